@@ -1,0 +1,45 @@
+# =============================================================================
+# Makefile : build, benches and sign-off of lumphase
+# =============================================================================
+PYTHON ?= python3
+CONFIG := signoff/lumphase.toml
+CORNER ?= tt_027C_1v80
+JOBS   ?= $(shell nproc)
+
+.PHONY: all deps build test lock bias tables slice clean
+
+all: build
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+build: build/modulator.vvp
+
+build/modulator.vvp: rtl/modulator.sv benches/cosim/modulator_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s modulator_cosim -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test: deps build
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG) -j $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Benches run by hand
+# -----------------------------------------------------------------------------
+lock: deps build
+	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out build/signoff/lock
+
+bias:
+	signoff sim $(CONFIG) bias --corner tt_027C_1v80 --at temp=-40,27,125 -j 3 --out build/signoff/bias-temperature
+
+tables:
+	$(PYTHON) tools/sweep_tables.py --out build/tables
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+// =============================================================================
+// settle_logic.v : behavioural divider and RTL modulator in one simulation
+// =============================================================================
+`timescale 1ps/1fs
+
+// ngspice loads one Icarus simulation a run, so the divider model and the
+// modulator share this top.
+module settle_logic (vco, rst_n, fb, ratio, dtc_code);
+    input  wire       vco;
+    input  wire       rst_n;
+    output wire       fb;
+    output wire [4:0] ratio;
+    output wire [7:0] dtc_code;
+
+    divider_model divider (.vco(vco), .ratio(ratio), .out(fb));
+
+    modulator_cosim modulator (.clk_div(fb), .rst_n(rst_n), .ratio(ratio), .dtc_code(dtc_code));
+endmodule

@@ -1,0 +1,49 @@
+lumphase loop bench, open-loop top
+* =============================================================================
+* open.sp : analog top with vctrl forced and the reference held low
+* =============================================================================
+.include @HEADER@
+.include @NETLIST@
+
+* -----------------------------------------------------------------------------
+* Simulator options
+* -----------------------------------------------------------------------------
+* The loop decks run at ngspice's default reltol of 1e-3, ten times looser
+* than the project's, so that a corner stays near 20 minutes of one core.
+* Over ten pull-in cycles at tt this moved phase errors near 1 ns by 13 ps.
+*
+* rshunt lets the operating point of the top converge while the mmd's dynamic
+* nodes float. Every loop deck takes it, so that the fits and the runs see the
+* same circuit. At tt it lowers the v2i's filtered mirror gate by 0.3 mV.
+.option reltol=1e-3 rshunt=1e10 klu
+@STANDINS@
+.include @ROOT@/cir/mmd.spice
+.include @ROOT@/cir/lumphase.spice
+
+* -----------------------------------------------------------------------------
+* Supply, control voltage and logic levels
+* -----------------------------------------------------------------------------
+* start is released at 0.1 ns, so the ring leaves its 10100101 rest state in
+* Mode-3 straight from the operating point.
+VDD    vdd     0  {vdd}
+VVC    vctrl   0  @VCTRL@
+VLO    lo      0  0
+VHI    hi      0  {vdd}
+VST    start   0  pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
+
+XTOP   vdd 0 lo lo lo start lo lo @ICP@ @BAND@ @RATIO@
++      lo lo lo lo lo lo lo lo
++      clk_ref clk_div sign vhi vlo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl  lumphase
+Cl_ref clk_ref 0 2f    $ logic input load
+Cl_div clk_div 0 2f    $ logic input load
+Cl_sgn sign    0 2f    $ logic input load
+Cl_hi  vhi     0 2f    $ logic input load
+Cl_lo  vlo     0 2f    $ logic input load
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran @STEP@ @STOP@ @BEGIN@ @TMAX@
+wrdata @OUTPUT@ @VECTORS@
+.endc
+.end

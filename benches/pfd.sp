@@ -1,0 +1,116 @@
+pfd bench: pulse width, sign polarity, arbiter offset and gain through zero
+* =============================================================================
+* pfd.sp : phase detector with sign arbiter, into the real pump
+* =============================================================================
+
+.param fbdelay = 0
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Vddp  vddp  0 {vdd}    $ pfd alone, for its power
+Vddc  vddc  0 {vdd}    $ cp alone, for its power
+Vben  benz  0 0
+XBEN  benz  0 0 vdd vdd en_n  sky130_fd_sc_hd__buf_2
+XBIAS vdd 0 en_n ib_v2i ib_dtc ib_cp  bias
+
+* the bias block's other outputs sink into diodes like their own loads
+XLV2I ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLDTC ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* -----------------------------------------------------------------------------
+* Reference, through a clock buffer and an inverter standing in for the DTC
+* -----------------------------------------------------------------------------
+Vref  refs  0 pulse({vdd} 0 6n 50p 50p 9.95n 20n)
+Rref  refs  refr 50
+XRB   refr  0 0 vdd vdd refc  sky130_fd_sc_hd__clkbuf_2
+XRI   refc  0 0 vdd vdd refpin  sky130_fd_sc_hd__inv_2
+Cwr   refpin 0 3f   $ wire estimate, dtc to pfd
+
+* -----------------------------------------------------------------------------
+* Divider edge, one phase step a cycle
+* -----------------------------------------------------------------------------
+* Cycles 0 and 1 settle and 2 to 6 step -20 -5 0 5 20 ps. Cycles 7 to 27
+* cover -10 to 10 ps by 1 ps out of order, so that a hysteretic arbiter would
+* show as a sign that is not monotonic. fbdelay cancels the skew of the two
+* input paths.
+Vfb   fbs   0 pwl(
++ 0 0  5000p 0 5050p {vdd}  15000p {vdd} 15050p 0
++ 25000p 0 25050p {vdd}  35000p {vdd} 35050p 0  44980p 0 45030p {vdd}
++ 54980p {vdd} 55030p 0  64995p 0 65045p {vdd}  74995p {vdd} 75045p 0
++ 85000p 0 85050p {vdd}  95000p {vdd} 95050p 0  105005p 0 105055p {vdd}
++ 115005p {vdd} 115055p 0  125020p 0 125070p {vdd}  135020p {vdd} 135070p 0
++ 144990p 0 145040p {vdd}  154990p {vdd} 155040p 0  164998p 0 165048p {vdd}
++ 174998p {vdd} 175048p 0  185006p 0 185056p {vdd}  195006p {vdd} 195056p 0
++ 204993p 0 205043p {vdd}  214993p {vdd} 215043p 0  225001p 0 225051p {vdd}
++ 235001p {vdd} 235051p 0  245009p 0 245059p {vdd}  255009p {vdd} 255059p 0
++ 264996p 0 265046p {vdd}  274996p {vdd} 275046p 0  285004p 0 285054p {vdd}
++ 295004p {vdd} 295054p 0  304991p 0 305041p {vdd}  314991p {vdd} 315041p 0
++ 324999p 0 325049p {vdd}  334999p {vdd} 335049p 0  345007p 0 345057p {vdd}
++ 355007p {vdd} 355057p 0  364994p 0 365044p {vdd}  374994p {vdd} 375044p 0
++ 385002p 0 385052p {vdd}  395002p {vdd} 395052p 0  405010p 0 405060p {vdd}
++ 415010p {vdd} 415060p 0  424997p 0 425047p {vdd}  434997p {vdd} 435047p 0
++ 445005p 0 445055p {vdd}  455005p {vdd} 455055p 0  464992p 0 465042p {vdd}
++ 474992p {vdd} 475042p 0  485000p 0 485050p {vdd}  495000p {vdd} 495050p 0
++ 505008p 0 505058p {vdd}  515008p {vdd} 515058p 0  524995p 0 525045p {vdd}
++ 534995p {vdd} 535045p 0  545003p 0 545053p {vdd}  555003p {vdd} 555053p 0
++ ) td={1n + fbdelay}
+Rfb   fbs   fbr 50
+XFB1  fbr   0 0 vdd vdd fbc  sky130_fd_sc_hd__clkbuf_2
+XFB2  fbc   0 0 vdd vdd fbpin  sky130_fd_sc_hd__buf_2
+Cwf   fbpin 0 4f   $ wire estimate, mmd to pfd
+
+* -----------------------------------------------------------------------------
+* Detector, pump and filter
+* -----------------------------------------------------------------------------
+XPFD  vddp 0 refpin fbpin up upb dn dnb sign  pfd
+Cwu   up    0 2f   $ wire estimate, pfd to cp
+Cwd   dn    0 2f   $ wire estimate, pfd to cp
+
+Vi0   i0s   0 {vdd}
+Vi1   i1s   0 0
+Ven   ens   0 {vdd}
+Vpr   prs   0 0
+XBI0  i0s   0 0 vdd vdd icp0  sky130_fd_sc_hd__buf_2
+XBI1  i1s   0 0 vdd vdd icp1  sky130_fd_sc_hd__buf_2
+XBEC  ens   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
+
+XCP   vddc 0 up upb dn dnb ib_cp icp0 icp1 en out  cp
+Vq    out   vctrl 0
+XLPF  vdd 0 vctrl preset  lpf
+Cwv   vctrl 0 10f  $ wire estimate, filter to v2i and vwin
+XDS   sign  0 0 vdd vdd signl  sky130_fd_sc_hd__buf_2
+
+.ic v(vctrl)=0.85 v(xlpf.vz)=0.85
+
+.save v(vdd) i(vddp) i(vddc) v(refpin) v(fbpin) v(up) v(dn) v(sign) i(vq) v(vctrl)
+
+* -----------------------------------------------------------------------------
+* Skew calibration, then the measured run
+* -----------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p 30n 0 10p
+let half = v(vdd)[0] / 2
+meas tran tref when v(refpin)=$&half rise=1
+meas tran tfb when v(fbpin)=$&half rise=1
+let skew = tref - tfb
+let skew_ps = skew * 1e12
+echo "input_skew_ps = $&skew_ps"
+alterparam fbdelay = $&skew
+reset
+tran 2p 565n 0 10p
+meas tran pfd_supply avg i(vddp) from=40n to=560n
+meas tran cp_supply avg i(vddc) from=40n to=560n
+let pfd_power_uw = -1e6 * pfd_supply * @vdd[dc]
+let cp_power_uw = -1e6 * cp_supply * @vdd[dc]
+echo "pfd_power_uw = $&pfd_power_uw"
+echo "cp_power_uw = $&cp_power_uw"
+wrdata pfd.dat v(refpin) v(fbpin) v(up) v(dn) v(sign) i(vq) v(vctrl)
+.endc
+
+.end

@@ -1,0 +1,103 @@
+tuning : ring frequency at every band and both window ends
+* =============================================================================
+* tuning.sp : ring, v2i and their loads for the tuning sweep
+* =============================================================================
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cir/mmd.spice
+
+* Frequency needs no more than ngspice's default reltol of 1e-3, ten times
+* looser than the project's, which shortens the run at every corner. Gear
+* integration is used because trap stopped on a band step at ss 125 C with
+* "timestep too small".
+.option reltol=1e-3 method=gear
+
+* -----------------------------------------------------------------------------
+* Supplies, with ammeters on the ring and on the buffers
+* -----------------------------------------------------------------------------
+Vdd    vdd      0        {vdd}
+Vmring vdd      vdd_ring 0
+Vmbuf  vdd      vdd_buf  0
+
+* -----------------------------------------------------------------------------
+* Bias and control voltage
+* -----------------------------------------------------------------------------
+Ven    en_src   0  0
+Xen    en_src   0 0 vdd vdd en_n  sky130_fd_sc_hd__buf_2
+XBIAS  vdd 0 en_n ib_v2i ib_dtc ib_cp  bias
+Cw_ib  ib_v2i   0  20f   $ wire estimate, bias to v2i
+XLD    ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dtc input diode
+XLC    ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cp input diode
+
+* filter resistor as the source impedance of vctrl, whose source vc_src is
+* stepped with the band sources b0_src to b3_src by the sweep
+Rctl   vc_src   vctrl 8.8k
+
+Vfast  fast_src 0  0
+Xfast  fast_src 0 0 vdd vdd fast  sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Band code, start and divide ratio through kit cells
+* -----------------------------------------------------------------------------
+XB0    b0_src   0 0 vdd vdd bank0    sky130_fd_sc_hd__buf_2
+XB1    b1_src   0 0 vdd vdd bank1    sky130_fd_sc_hd__buf_2
+XB2    b2_src   0 0 vdd vdd bank2    sky130_fd_sc_hd__buf_2
+XB3    b3_src   0 0 vdd vdd bank3    sky130_fd_sc_hd__buf_2
+XI0    b0_src   0 0 vdd vdd bank_n0  sky130_fd_sc_hd__inv_2
+XI1    b1_src   0 0 vdd vdd bank_n1  sky130_fd_sc_hd__inv_2
+XI2    b2_src   0 0 vdd vdd bank_n2  sky130_fd_sc_hd__inv_2
+XI3    b3_src   0 0 vdd vdd bank_n3  sky130_fd_sc_hd__inv_2
+
+* The operating point is solved with start low and the ring latched at
+* 10101010, a true DC state. Solving it with start high leaves the cut virtual
+* rails of n0 and n4 floating, and ngspice falls back to a transient
+* operating point in which the floor filter has not settled.
+Vst    st_src   0  pwl(0 0 0.05n 0 0.1n {vdd} 1.5n {vdd} 1.55n 0)
+Xst    st_src   0 0 vdd vdd start    sky130_fd_sc_hd__buf_2
+
+* ratio 16
+Vhi    hi_src   0  {vdd}
+Vlo    lo_src   0  0
+XRH    hi_src   0 0 vdd vdd ratio_hi sky130_fd_sc_hd__buf_2
+XRL    lo_src   0 0 vdd vdd ratio_lo sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Oscillator
+* -----------------------------------------------------------------------------
+XV2I   vdd_ring 0 ib_v2i vctrl fast vbp vbn  v2i
+XRING  vdd_ring 0 vbp vbn start bank0 bank1 bank2 bank3 bank_n0 bank_n1 bank_n2 bank_n3
++      n0 n1 n2 n3 n4 n5 n6 n7 clk  ring
+
+* -----------------------------------------------------------------------------
+* Divider on the clock tap
+* -----------------------------------------------------------------------------
+Cw_clk clk      0  4f    $ wire estimate, ring tap to mmd
+XMMD   vdd 0 clk ratio_lo ratio_lo ratio_lo ratio_lo ratio_hi fb  mmd
+Cw_fb  fb       0  4f    $ wire estimate, mmd to pfd and buffer
+XBDV   fb       0 0 vdd vdd clk_div  sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Output buffers and phase muxes
+* -----------------------------------------------------------------------------
+XOB0   vdd_buf 0 n0 ph0  outbuf
+XOB1   vdd_buf 0 n5 ph1  outbuf
+XOB2   vdd_buf 0 n2 ph2  outbuf
+XOB3   vdd_buf 0 n7 ph3  outbuf
+XOB4   vdd_buf 0 n4 ph4  outbuf
+XOB5   vdd_buf 0 n1 ph5  outbuf
+XOB6   vdd_buf 0 n6 ph6  outbuf
+XOB7   vdd_buf 0 n3 ph7  outbuf
+Cw_p0  ph0      0  6f    $ wire estimate, buffer to phase mux
+Cw_p1  ph1      0  6f    $ wire estimate, buffer to phase mux
+Cw_p2  ph2      0  6f    $ wire estimate, buffer to phase mux
+Cw_p3  ph3      0  6f    $ wire estimate, buffer to phase mux
+Cw_p4  ph4      0  6f    $ wire estimate, buffer to phase mux
+Cw_p5  ph5      0  6f    $ wire estimate, buffer to phase mux
+Cw_p6  ph6      0  6f    $ wire estimate, buffer to phase mux
+Cw_p7  ph7      0  6f    $ wire estimate, buffer to phase mux
+XMXA   ph0 ph1 ph2 ph3 0 0 0 0 vdd vdd mux_a  sky130_fd_sc_hd__mux4_1
+XMXB   ph4 ph5 ph6 ph7 0 0 0 0 vdd vdd mux_b  sky130_fd_sc_hd__mux4_1
+Cw_ma  mux_a    0  2f    $ wire estimate, mux output stub
+Cw_mb  mux_b    0  2f    $ wire estimate, mux output stub
+
+.ic v(n0)={vdd} v(n1)=0 v(n2)={vdd} v(n3)=0 v(n4)={vdd} v(n5)=0 v(n6)={vdd} v(n7)=0

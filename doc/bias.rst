@@ -1,0 +1,331 @@
+.. ============================================================================
+.. bias.rst : bias block and sizing tables datasheet section
+.. ============================================================================
+
+1. Bias
+=======
+
+The bias (``cir/bias.spice``) gives the ring floor and the DTC a current that
+is flat over temperature, and gives the charge pump a current that tracks the
+loop filter resistor. The flat current is the sum of two parts. A beta
+multiplier with a res_high_po source resistor gives a PTAT current, which
+rises by about 0.23 %/K. A Vgs/R branch gives a CTAT current, which falls by
+about 0.20 %/K. Each output is one PMOS copy of each part, and the widths of
+the two copies set the ratio of about 4.4 to 5.6 µA at which the slopes
+cancel. A beta multiplier alone would move from 0.73 to 1.39 of its typical
+current between -40 and 125 °C and would make the ring fastest at ss 125 °C.
+
+All mirrors use pfet_01v8_lvt at L = 2 µm. The plain pfet_01v8 needs about
+1.2 V of Vsg at these densities, which leaves too little for the NMOS side at
+1.71 V and -40 °C.
+
+1.1 Ports
+---------
+
+The ports are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V ±5 %
+   * - vss
+     - supply
+     - ground
+   * - en_n
+     - input
+     - Active-low enable from the logic through a kit buffer. At 1 every
+       output carries zero current.
+   * - ib_v2i
+     - output
+     - 10 µA sourced into the v2i input diode (flat)
+   * - ib_dtc
+     - output
+     - 10 µA sourced into the DTC input diode (flat)
+   * - ib_cp
+     - output
+     - 10 µA nominal sourced into the charge pump input (vdd over the
+       matched resistor)
+
+1.2 Flat current
+----------------
+
+The beta multiplier (XM1, XM2a to XM2d with K = 4, XRS of 20 kΩ) runs in
+moderate inversion at 3.3 µA per branch. The CTAT branch biases XM3, an LVT
+NMOS in weak inversion, from one PTAT unit, and XM4 forces the gate voltage
+of XM3 across XR2 (90 kΩ). The current in XR2, 4.6 µA at 27 °C, is taken out
+through the PMOS diode XMP4. Because XM3 carries a PTAT current, its Vgs falls
+by only 0.63 mV/K, and the resistor's positive temperature coefficient
+provides the remainder of the CTAT slope. A 1 pF MIM capacitor on the gate of
+XM4 sets the dominant pole of this loop.
+
+An output carries 1.31 PTAT units and 1.18 CTAT units. The widths include the
+2.4 % that each output gains over its diode from the higher Vsd at a consumer
+diode near 0.8 V. A consumer whose input sits 0.2 V higher receives about
+1 % less current.
+
+1.3 Pump current
+----------------
+
+A PMOS pass device (XMPP) drives ten series units of res_high_po, each drawn
+as the loop filter resistor (w = 1.41 µm, l = 36.95 µm). An NMOS-input error
+amplifier holds the top of the string at vdd/2 from a resistor ladder, and
+XMPO copies the pass current 1:1 with nearly the same Vsd. The pump current
+is therefore vdd/(20·R) for a filter resistor R, so Icp·R equals vdd/20 at
+every corner and the loop gain does not follow the resistor's process spread.
+The pump mirrors ib_cp by 5 to its 50 µA. A 2 pF capacitor from the pass gate
+to vdd sets a loop crossover near 7 MHz.
+
+1.4 Start-up and enable
+-----------------------
+
+While vbn lies below the LVT threshold of XMS2, node nst is held high by the
+long pull-up XMS1 and XMS3 draws current from the PMOS diode into vbn. Once
+the core runs, XMS2 holds nst low and XMS3 is off with a Vgs of -0.66 V. The
+pull-up costs 0.7 µA.
+
+With en_n high, the PMOS mirror gates are pulled to vdd, vbn and the gate of
+XM4 to vss, and the start-up pull-up and the pump ladder are switched off.
+The only current left in an output is the leakage of its LVT PMOS, which
+reaches 36 nA at ff and 125 °C.
+
+1.5 Results
+-----------
+
+The bias bench (``benches/bias.sp``) enables the block at 2 µs and runs to
+60 µs. The v2i and its ring (held at rest by start), the DTC and the pump with
+its filter are the real cells. A second copy of the bias, with en_n low from
+the start, is powered from a supply that ramps in 20 µs. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ib_v2i_ua, ib_dtc_ua, ib_cp_ua
+     - µA
+     - Output currents, averaged from 55 to 60 µs
+   * - settle_us
+     - µs
+     - Time from en_n falling until ib_v2i stays within 1 % of its final
+       value. The window closes at 6.9 µs, because the v2i bypass switch puts
+       a few ns of charge on the ib_v2i node when it opens at 7 µs.
+   * - settle_cp_us
+     - µs
+     - The same for ib_cp, over the whole run
+   * - floor_ua, floor_settle_us
+     - µA, µs
+     - Current in the floor mirror of the v2i at vctrl = 0, and its settling
+       to 1 %, with fast asserted until 7 µs
+   * - ramp_start_ua
+     - µA
+     - ib_v2i of the supply-ramp copy. A value near 10 shows that it left the
+       zero state.
+   * - ib_off_na
+     - nA
+     - Sum of the three outputs with en_n high
+   * - bias_power_uw
+     - µW
+     - Supply power of the bias alone
+
+The flat current must stay within ±3 % over -40, 27 and 125 °C, and
+``make bias`` runs the bench at tt_027C_1v80 at those temperatures.
+The results at tt over temperature, from the schematic, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Temperature
+     - ib_v2i (µA)
+     - ib_dtc (µA)
+     - ib_cp (µA)
+     - settle (µs)
+     - floor (µA)
+     - floor settle (µs)
+   * - -40 °C
+     - 9.961
+     - 9.968
+     - 10.446
+     - 1.16
+     - 59.6
+     - 2.77
+   * - 27 °C
+     - 9.967
+     - 9.977
+     - 10.182
+     - 0.95
+     - 57.5
+     - 2.50
+   * - 125 °C
+     - 9.958
+     - 9.970
+     - 9.628
+     - 0.59
+     - 55.3
+     - 2.26
+
+The spread of ib_v2i over the three temperatures is ±0.05 %. At the ss
+process with high resistors it is ±0.3 % (8.918, 8.908 and 8.857 µA), and
+at ff with low resistors ±0.6 % (11.489, 11.543 and 11.631 µA). The five
+corners, from the schematic, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 11 11 11 11 10 10 10
+
+   * - Corner
+     - ib_v2i (µA)
+     - ib_dtc (µA)
+     - ib_cp (µA)
+     - settle (µs)
+     - settle cp (µs)
+     - floor settle (µs)
+     - power (µW)
+     - off (nA)
+   * - tt_027C_1v80
+     - 9.967
+     - 9.977
+     - 10.18
+     - 0.95
+     - 2.31
+     - 2.50
+     - 117.5
+     - 0.07
+   * - ss_125C_1v71
+     - 8.857
+     - 8.861
+     - 8.09
+     - 0.93
+     - 2.04
+     - 3.28
+     - 96.4
+     - 4.1
+   * - ss_n40C_1v71
+     - 8.918
+     - 8.918
+     - 8.75
+     - 1.56
+     - 5.74
+     - 33.8
+     - 96.0
+     - 0.01
+   * - ff_n40C_1v89
+     - 11.489
+     - 11.505
+     - 12.79
+     - 0.80
+     - 2.25
+     - 1.77
+     - 146.1
+     - 0.01
+   * - ff_125C_1v89
+     - 11.631
+     - 11.651
+     - 11.77
+     - 0.34
+     - 0.84
+     - 1.64
+     - 147.7
+     - 108
+
+The flat currents follow the resistor corner, so they span -11 % to +17 %
+of typical over process. With the transistor and resistor corners crossed
+(ss with low resistors, ff with high resistors) they span 8.1 to 12.7 µA and
+still move by less than 1.2 % from -40 to 125 °C. A five-sample mismatch run
+at tt gave a sigma of 1.2 % for ib_v2i, 0.6 % for ib_dtc and 2.6 % for ib_cp. The pump current spans 8.1 to 12.8 µA, but its
+product with the filter resistor stays at vdd/20. The bias outputs settle
+within 6 µs of enable at every corner, and the supply-ramp copy reaches its
+full current at every corner. The floor
+settling at ss and -40 °C is set by the v2i bypass, whose switches conduct
+weakly at mid-supply there.
+
+2. Sizing tables
+================
+
+``tools/sweep_tables.py`` sweeps gm/ID and inverter-delay tables from the
+kit models with ngspice and writes them as CSV under ``build/tables/``, in a
+folder named after the corner (for example ``build/tables/ss_n40C_1v71``).
+Each table is one ngspice run with one thread, and the decks and logs are
+kept beside the tables. The script stops with an error if ngspice cannot be
+started, exits with an error, prints nothing, reports an error or leaves a
+measure out. A full sweep takes about 15 s.
+
+::
+
+    python3 tools/sweep_tables.py --corner ss --vdd 1.71 --temp -40
+
+The options are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--corner``
+     - tt
+     - Process section of the model library (tt, ss, ff, sf, fs)
+   * - ``--vdd``, ``--temp``
+     - 1.8, 27
+     - Supply (V) and temperature (°C)
+   * - ``--out``
+     - build/tables
+     - Output folder
+   * - ``--vds``, ``--width``, ``--step``
+     - 0.9, 2, 0.01
+     - gm/ID drain bias (V), device width (µm) and VGS step (V)
+   * - ``--freq``
+     - 500
+     - Toggle rate (MHz) at which the inverter power is given
+   * - ``--only``
+     - both
+     - gmid or inverter
+
+2.1 gm/ID tables
+----------------
+
+One file is written for each of nfet_01v8, pfet_01v8, nfet_01v8_lvt and
+pfet_01v8_lvt, at L = 0.15, 0.30, 0.50, 1.0 and 2.0 µm. The models bin
+pfet_01v8_lvt from L = 0.35 µm only, so that device is swept at 0.35, 0.5, 1
+and 2 µm. VGS runs from 0 to vdd at a VDS of 0.9 V, with source and body at
+vss (PMOS values are magnitudes). The columns are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Content
+   * - l
+     - Channel length (µm)
+   * - vgs
+     - Gate-source voltage (V)
+   * - id_per_um
+     - Drain current per µm of width (A/µm)
+   * - gm_over_id, gds_over_id
+     - gm/ID and gds/ID (1/V)
+   * - vth
+     - Threshold voltage reported by the model (V)
+   * - ft_ghz
+     - gm/(2π·Cgg) (GHz)
+
+2.2 Inverter-delay table
+------------------------
+
+``inverter_delay.csv`` holds plain nfet_01v8/pfet_01v8 inverters at L = 0.15
+and 0.30 µm, Wn = 0.5, 1, 2 and 4 µm with Wp = 2·Wn, each driven by an equal
+inverter and loaded by 5, 10, 20 and 50 fF. The delays are taken at 100 MHz so
+that every output settles between edges. The power column is the measured
+energy per cycle times ``--freq``, and it includes the charge of the load.
+The columns are l, wn, wp, cload_ff, tpd_ps (mean of tphl_ps and tplh_ps),
+energy_fj and power_uw.

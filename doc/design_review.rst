@@ -1,0 +1,111 @@
+.. ============================================================================
+.. design_review.rst : review findings of the plan and their coverage
+.. ============================================================================
+
+1. Design review
+================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it, working concrete cases by hand. The table below keeps each finding with its
+failing case, severity, fix and the test or run that covers it. A second reading
+of the plan added cases S1 to S4, which follow in section 2. The column *Part*
+says whether the first closed loop covers the finding or a later part does.
+
+1.1 Findings of the plan
+------------------------
+
+The findings and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Part
+   * - R1
+     - At 666.67 MHz a code of G·r delays the reference further, so the PFD
+       sees 1.0, 2.0 and 0 ns and the calibration drives G to zero. An mmd
+       that takes the ratio on the edge where it changes applies each carry a
+       cycle late.
+     - blocking
+     - Code G·(1 - r). One accumulator step per reference edge, with the
+       ratio latched by the mmd on the output edge that starts a cycle.
+     - Loop bench, transistor run: PFD pulse width for each of the three
+       residues (``xtor_pfd_pulse_ps_r*``), equal within one DTC LSB. The
+       modulator tests compare the RTL with a reference sequence.
+     - this
+   * - R2
+     - A kit flip-flop sampling the delayed reference against the divider edge
+       is near-metastable and races clk_div. A 20 ps threshold offset leaves a
+       2.7 % gain error.
+     - blocking
+     - Symmetric arbiter on the up and dn edges, retimed on the falling edge of
+       the delayed reference. The arbiter offset enters the model.
+     - pfd bench (``pfd.arbiter_offset_ps``, sign for both edge orders). The
+       logic-bench case with a late sign waits for the logic.
+     - this, logic
+   * - R3
+     - In integer mode r is always 0 and a static offset walks G to an end stop.
+     - blocking
+     - Correlate with r - r̄, freeze LMS when FRAC_NUM = 0, cal_fail is a
+       status flag only.
+     - Logic bench at 800 MHz for 20k cycles (not built yet).
+     - logic
+   * - R4
+     - Mode-3 advances 135 degrees per node, so n0, n3, n6 runs backwards.
+     - blocking
+     - ph[k] = n(5k mod 8).
+     - startup bench (``order_ok``). The phases bench waits for its part.
+     - this
+   * - R5
+     - A plain beta multiplier makes the ring fastest at ss 125 °C and the DTC
+       span too short there.
+     - blocking
+     - PTAT plus CTAT bias, flat within ±3 %. Five corners, both temperature
+       ends at each process extreme.
+     - ``make bias`` (floor current at -40, 27 and 125 °C). tuning and dtc
+       rows at all five corners.
+     - this
+   * - R6
+     - Bias noise through the unfiltered floor current gives 13 to 40 ps.
+     - blocking
+     - RC low-pass of 30 kHz or less on the floor mirror gate, with a start-up
+       bypass.
+     - bias bench (settling with the bypass). The .noise path into the jitter
+       estimate waits for the model.
+     - this, model
+   * - R7
+     - A 14.7 % band step and a plain 4-step search leave vctrl near the window
+       edge, and a ramp then drops lock.
+     - blocking
+     - Fifth count on the neighbour band, steps of 10 % or less, fine range
+       ±15 %.
+     - tuning bench (band steps, overlap). ramp_lock waits for the model.
+     - this, model
+   * - R8
+     - Corner spread of Icp, R and Kvco/N puts fc at 3.3 MHz with 47 degrees,
+       or below 1 MHz.
+     - serious
+     - Icp from a voltage over a res_high_po matched to the filter resistor.
+     - Bandwidth and phase-margin rows of the model (not built yet).
+     - model
+   * - R9
+     - The whole transistor loop takes 9 to 18 minutes per microsecond, and
+       the old fallback compared the model with itself.
+     - serious
+     - Two-run loop bench from the start, with a reference phase step in the
+       transistor run.
+     - Timed slice in the loop datasheet section. Loop bench.
+     - this
+   * - R10
+     - clk_div is still in reset, and channel writes are not atomic.
+     - serious
+     - Asynchronous reset with synchronous release, commit bit, refused
+       settings.
+     - Modulator reset test (outputs known with clk_div still). Register
+       cases wait for the logic.
+     - this, logic

@@ -1,0 +1,142 @@
+.. ============================================================================
+.. failures.rst : design failures met and their fixes
+.. ============================================================================
+
+1. Design failures
+==================
+
+Each failure met while the blocks, benches and logic were brought up is kept
+here with its cause and fix, grouped by block.
+
+1.1 Modulator
+-------------
+
+**Per-cycle division too slow.** The first RTL divided by FRAC_DEN in logic on
+every cycle. A synthesis and timing run at sky130_fd_sc_hd ss_100C_1v60 gave
+107 ns against the 20 ns cycle. The accumulator is now a 16-bit binary fraction
+with an exact remainder modulo FRAC_DEN, so carries stay exact and the residue
+is low by less than 2^-16. Only a divider on the static settings remains.
+
+**Step and multiply too long together.** With the multiply fed from the next
+accumulator value the path was 26.5 ns. A wrap threshold is computed from the
+static settings and the code stage does one multiply-add (G·~phase + G +
+error), which brought the path to 16.0 ns at ss_100C_1v60 before placement.
+
+**Reset low from time zero missed in Icarus.** With no falling edge the state
+stayed X. The modulator deck asserts reset at 2 ns and the testbench drives it
+from an initial block.
+
+**ngspice control-language traps.** ``>`` inside ``let`` is read as an output
+redirect, so ``gt`` is used, and ``meas`` does not find vectors made by
+``let``, so the deck reads them by index after ``linearize``.
+
+1.2 Bias
+--------
+
+**Start-up pull-up out of the model's range.** The start-up PMOS at L = 20 µm
+failed the kit's model-range check at ss in a plain deck, which the sign-off
+runs do not show. It was changed to L = 15 µm.
+
+**Numerical ringing.** The default integration method made the mirror and
+supply currents ring, which spoiled the 1 % settling measure. The bench uses
+``method=gear``.
+
+**Bypass release spike.** Opening the v2i filter bypass puts a spike of a few
+nanoseconds on the ib_v2i node, so the settling window of ib_v2i closes just
+before the bypass opens, and ib_cp is measured over the whole run because its
+own loop takes 5.7 µs to settle at ss -40 °C.
+
+**Running ring too slow for the bias bench.** 0.4 µs of a running ring had not
+finished after more than ten minutes. The ring is held at rest by ``start``
+and the floor current is read from the v2i floor mirror device.
+
+**Sweep script.** ngspice exits 0 on errors, so the table script scans the log
+for them. pfet_01v8_lvt has no model below L = 0.35 µm, so it is swept from
+there. A 50 fF load did not settle between edges at 500 MHz, so delays are
+taken at 100 MHz and power is energy per cycle times the given frequency.
+
+1.3 Divider
+-----------
+
+**Cell divided by 1 when p = 0.** In the first div23 the clocked PMOS sat at
+the supply end of the stage-1 pull-up, so while ``in`` was high the stack
+shared charge onto the stage-1 node and stage 2 evaluated again. The clocked
+PMOS now sits next to the output node, in the cell and in the ratio latch.
+
+**Bypassed fourth cell left running.** While the extension bypassed it, the
+fourth cell kept counting, so its phase was arbitrary when a ratio of 16 or more
+was selected and the cycle could end after 8 input periods. Its clock is now
+gated once its output is low (the start-of-cycle state) and weak keepers hold
+the TSPC third stages. A cycle-level model of the chain failed 191 of 200
+random ratio sequences without the gating and none with it.
+
+**Bench run time.** Fifteen separate transients with transistor-level stand-in
+logic took about 35 minutes per corner. The bench now runs one sequence from
+power-up, with a TSPC ratio latch of 13 devices in place of two kit
+flip-flops, an XSPICE counter on the bench side in place of the accumulator,
+and reltol 1e-3 in this deck alone (the delay moved by 0.8 ps). It takes 3.5
+to 4.5 minutes per corner.
+
+**Operating point with dynamic nodes.** gmin and source stepping failed on the
+TSPC nodes, so the divider deck starts from power-up with ``uic``.
+
+1.4 Phase detector and charge pump
+----------------------------------
+
+**Kit width bins broke the mirror ratio.** Devices of 8 and 20 µm width fell in
+different model bins and gave a 2.5:1 ratio about 2 % off. Every mirror is now
+built from repeated unit devices.
+
+**LVT PMOS at L = 0.15 µm.** ngspice found no model, because the kit's LVT PMOS
+starts at L = 0.35 µm. The steering switches use L = 0.35 µm.
+
+**Pump charge offset.** The PMOS and NMOS switch pairs changed over at
+different gate levels, so the steering nodes floated and the pump delivered
+-3.4 fC a pulse, with its balance at +74 ps. Each pair is now driven
+make-before-break from matched cross-coupled NOR gates.
+
+**Hysteresis in the arbiter and the comparators.** Each hold latch fed its own
+change of state back into the decision, which put the window comparator 44 mV
+high. Each decision is now buffered before its latch.
+
+**Net-name clash.** A net name used twice in the pfd broke the hold latch. It
+was renamed.
+
+**Pump balance moved with buffer offset.** About 0.25 fC per mV of offset
+between the idle buffer and ``out`` passes through the steering nodes. The
+buffer has cascoded loads and 30 µA tails. A version with long input pairs
+put 3.8 pF on ``out`` and was dropped.
+
+**PMOS mirror error at ff 125 °C.** The LVT PMOS reference cascode runs near
+triode when hot and the mirror was up to 4.7 % off. L = 2 µm devices and a
+30 kΩ drop brought the up/down match to 2.05 %, still above the 2 % budget
+(listed as open).
+
+**Bench traps.** The static pump test overloaded the idle buffer, so the bench
+measures Iup - Idn with both switches on. The comparator at ff -40 °C read its
+latch's power-up state, so the first 100 ns are skipped. ``v(vdd)`` was not
+saved in ``.control``, so the decks read ``@vdd[dc]``.
+
+1.5 DTC
+-------
+
+**Last stage lighter than the others.** Stage 7 drove the output buffer, a
+lighter load than a stage, and the INL was 2 LSB. An idle stage 8 and a
+three-inverter restoring chain brought it to about 0.2 LSB at tt.
+
+**Coupling through the bias line.** Each stage kicks the shared bias line as
+it fires, which moved the carries by up to 0.65 LSB with 1 pF of hold. The hold
+is 16 pF, which gives 0.30 LSB at ff -40 °C.
+
+**MIM loads spread too far over corners.** With MIM units the span moved by a
+factor of 1.9 between ss and ff at -40 °C and fell to 2.09 ns at ff, because
+the MIM capacitance and the bias current move the same way. Switched MOS-gate
+loads are used, whose oxide and current offset each other, for ±10 %.
+
+**Kit binning faults.** nfet w=4 nf=4 at L = 0.15 µm and pfet w=3.36 nf=8 fail
+the model's parameter check at ss. The four-unit groups are built as two nf=2
+devices.
+
+**Exploration runs with other simulator settings.** Runs without
+``ngbehavior=hsa``, which the sign-off runs set for this kit, gave spans about
+10 % off. Every recorded figure comes from runs with the sign-off settings.

@@ -1,0 +1,764 @@
+# =============================================================================
+# loop.py : two-run closed-loop bench at one corner
+# =============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+from lumphase import loop_measure as measure
+from lumphase import modulator_ref
+from lumphase.waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "benches" / "loop"
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+MODULATOR_SOURCES = [ROOT / "benches" / "cosim" / "modulator_cosim.sv", ROOT / "rtl" / "modulator.sv"]
+
+# -----------------------------------------------------------------------------
+# Channel and loop
+# -----------------------------------------------------------------------------
+REFERENCE_PERIOD = 20e-9
+NINT, FRAC_NUM, FRAC_DEN = 13, 1, 3
+TARGET = (NINT + FRAC_NUM / FRAC_DEN) / REFERENCE_PERIOD
+PRESET = 0.85
+ICP_CODE = (1, 0)                       # icp0, icp1 for 50 uA
+WINDOW = (0.5, 1.2)
+BANDS = 16
+
+# -----------------------------------------------------------------------------
+# Run lengths, all bound by cycle counts
+# -----------------------------------------------------------------------------
+RING_RUN = 50e-9                        # per f(vctrl) point
+RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
+DIVIDER_RUN = 70e-9
+SETTLE_CYCLES = 100
+SETTLE_WINDOW = 30                      # final cycles judged for steadiness
+INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
+SNAPSHOT_FROM = 44e-9
+RESET_RELEASE = 1.05e-9                 # divider edges before this are not counted
+PUMP_OFF_CYCLES = 2                     # cycles that bring the PFD into step first
+XTOR_CYCLES = 15                        # loop cycles after those
+STEP = 200e-12                          # reference made later by this much
+RESIDUE_FROM = 4                        # loop cycles skipped before residue levels
+SLICE_LENGTH = 50e-9
+
+# -----------------------------------------------------------------------------
+# Acceptance
+# -----------------------------------------------------------------------------
+# Settled means that over the final window the mean phase error moves less
+# than half a DTC LSB, which the code's own dither hides, and vctrl less
+# than 1 mV, about 0.05 % of frequency.
+SETTLED_PHASE_DRIFT_LSB = 0.5
+SETTLED_VCTRL_DRIFT = 1e-3
+
+CELLS = ["bias", "v2i", "ring", "outbuf", "dtc", "pfd", "cp", "lpf", "vwin", "div23"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_2",
+             "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__mux4_1", "sky130_fd_sc_hd__dfrtp_1",
+             "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__or2b_1", "sky130_fd_sc_hd__o21a_1"]
+STAND_INS = {"bias", "v2i", "pfd", "cp", "vwin"}
+SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
+SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in range(8)] + [
+    "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or left no usable result."""
+
+
+# =============================================================================
+# Corner and simulation plumbing
+# =============================================================================
+class Corner:
+    def __init__(self, name, header, netlist, directory, vdd):
+        self.name = name
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.directory = Path(directory)
+        self.vdd = float(vdd)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        self.directory.mkdir(parents=True, exist_ok=True)
+        (self.directory / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        found = re.findall(r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), flags=re.I | re.M)
+        self.subcircuits = {name.lower() for name in found}
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(os.environ.get("SIGNOFF_CORNER", "unnamed"), os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"])
+
+    def has(self, block):
+        return block.lower() in self.subcircuits
+
+    def common(self, stand_ins=()):
+        return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT,
+                "STANDINS": "\n".join(f".include {BEHAVIOURAL / f'standin_{block}.spice'}"
+                                      for block in sorted(set(stand_ins) & STAND_INS))}
+
+
+def render(template, values):
+    text = Path(template).read_text() if Path(template).is_absolute() else (TEMPLATES / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z_0-9]+@", text)))
+    if left:
+        raise BenchError(f"{template}: placeholders left unfilled: {' '.join(left)}")
+    return text
+
+
+_FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                      r"no such vector|singular matrix|could not find|unable to open", re.IGNORECASE)
+
+# A rejected analog step after Icarus has advanced is reported as an error by
+# the shim, but Icarus keeps its input values, so no edge is seen twice.
+_HARMLESS = re.compile(r"warning|time reversal .* in Icarus Shim VPI", re.IGNORECASE)
+
+
+def ngspice(corner, name, text):
+    """Write and run one deck in the corner's folder; return its wall time in seconds."""
+    deck = corner.directory / f"{name}.sp"
+    log = corner.directory / f"{name}.log"
+    deck.write_text(text)
+    start = time.monotonic()
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.directory,
+                                stdout=output, stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - start
+    lines = [line for line in log.read_text(errors="replace").splitlines()
+             if _FAILURE.search(line) and not _HARMLESS.search(line)]
+    if result.returncode != 0 or lines:
+        detail = lines[0].strip() if lines else f"exit code {result.returncode}"
+        raise BenchError(f"{deck.name} failed ({detail}); see {log}")
+    return elapsed
+
+
+def wave(corner, name):
+    try:
+        return read_wrdata(corner.directory / name)
+    except WaveError as error:
+        raise BenchError(str(error)) from None
+
+
+def compile_verilog(corner, output, sources, parameters=None):
+    command = ["iverilog", "-g2012", "-o", output]
+    for key, value in (parameters or {}).items():
+        command += ["-P", f"{key}={value}"]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, cwd=corner.directory, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {output}: {result.stderr.strip()}")
+
+
+def bit_nets(value, bits):
+    """'hi' or 'lo' for each bit of value, least significant first."""
+    return " ".join("hi" if (value >> bit) & 1 else "lo" for bit in range(bits))
+
+
+def pwl_clock(edges, vdd, width=REFERENCE_PERIOD / 2, transition=100e-12):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + transition, vdd),
+                   (edge + width, vdd), (edge + width + transition, 0.0)]
+    return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+
+
+def channel_sequence(word, edges):
+    """Ratio and code after each divider edge, and the residue each code serves."""
+    ratios, codes, ideal = modulator_ref.sequence(NINT, FRAC_NUM, FRAC_DEN, word, edges)
+    gain = Fraction(word, 1 << modulator_ref.GAIN_FRACTION_BITS)
+    residues = [int((1 - exact / gain) * FRAC_DEN) % FRAC_DEN for exact in ideal]
+    return ratios, codes, residues
+
+
+# =============================================================================
+# Step 1: block fits at this corner
+# =============================================================================
+def fit_dtc(corner, stand_ins):
+    """Reference-port-to-PFD delay at codes 0 and 255."""
+    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(4)]
+    text = render("dtc_fit.sp", dict(corner.common(stand_ins), **{
+        "REF_PWL": pwl_clock(edges, corner.vdd),
+        "CODE_RISE": f"{edges[1] + 10e-9:.6e}", "CODE_TOP": f"{edges[1] + 10.2e-9:.6e}",
+        "STOP": f"{edges[-1] + 6e-9:.6e}"}))
+    ngspice(corner, "dtc_fit", text)
+    data = wave(corner, "dtc_fit.txt")
+    level = corner.vdd / 2
+    source = measure.rising_edges(data, "ref", level)
+    delayed = measure.rising_edges(data, "ref_dly", level)
+    if source.size < 4 or delayed.size < 4:
+        raise BenchError("dtc_fit: fewer than four reference edges came through the DTC")
+    delay = delayed[:4] - source[:4]
+    if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
+        raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
+    offset, top = float(delay[1]), float(delay[3])
+    lsb = (top - offset) / 255
+    if lsb <= 0:
+        raise BenchError("dtc_fit: code 255 is not slower than code 0")
+    return {"offset": offset, "lsb": lsb}
+
+
+def fit_divider(corner):
+    """mmd delay from the input edge that ends a cycle to the rise of out."""
+    period = 1 / TARGET
+    text = render("divider_fit.sp", dict(corner.common(), **{
+        "HALF": f"{period / 2 - 50e-12:.6e}", "PERIOD": f"{period:.6e}", "STOP": f"{DIVIDER_RUN:.6e}"}))
+    ngspice(corner, "divider_fit", text)
+    data = wave(corner, "divider_fit.txt")
+    level = corner.vdd / 2
+    clock = measure.rising_edges(data, "clk", level)
+    out = measure.rising_edges(data, "fb", level)
+    out = out[out > 3 * period]
+    if out.size < 3:
+        raise BenchError("divider_fit: fewer than three divider output edges")
+    counts = measure.cycle_counts(clock, out)
+    if not np.all(counts == NINT):
+        raise BenchError(f"divider_fit: the mmd divided by {counts.tolist()}, not {NINT}")
+    before = np.searchsorted(clock, out) - 1
+    return float(np.mean(out - clock[before]))
+
+
+def ring_point(corner, band, vctrl):
+    bits = {f"BANK{bit}": corner.vdd if (band >> bit) & 1 else 0 for bit in range(4)}
+    bits.update({f"BANK_N{bit}": 0 if (band >> bit) & 1 else corner.vdd for bit in range(4)})
+    name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
+    text = render("ring_fit.sp", dict(corner.common(), **bits, **{
+        "VCTRL": f"{vctrl:.4f}", "STOP": f"{RING_RUN:.6e}", "OUTPUT": f"{name}.txt"}))
+    ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
+    edges = measure.rising_edges(data, "clk", corner.vdd / 2)
+    edges = edges[edges >= RING_MEASURE_FROM]
+    if edges.size < 4:
+        raise BenchError(f"{name}: the ring gave {edges.size} edges after "
+                         f"{RING_MEASURE_FROM * 1e9:g} ns, so it did not oscillate")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def fit_ring(corner):
+    """Band that puts the target nearest the preset, and f(vctrl) on it."""
+    cache = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in cache:
+            cache[key] = ring_point(corner, band, vctrl)
+        return cache[key]
+
+    # bank code falls or rises monotonically with frequency; search it at the preset
+    low, high = 0, BANDS - 1
+    rising = frequency(high, PRESET) > frequency(low, PRESET)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (frequency(middle, PRESET) > TARGET) == rising:
+            high = middle
+        else:
+            low = middle
+    crossings = {}
+    for band in (low, high):
+        points = [PRESET - 0.1, PRESET, PRESET + 0.1]
+        values = [frequency(band, point) for point in points]
+        try:
+            crossings[band] = measure.control_for(points, values, TARGET)
+        except measure.LoopError:
+            continue
+    band = measure.nearest_band(crossings, PRESET)
+    points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
+    values = [frequency(band, point) for point in points]
+    return {"band": band, "vctrl": np.array(points), "frequency": np.array(values),
+            "crossing": crossings[band], "runs": len(cache)}
+
+
+def fitted_table(vctrl, frequency):
+    """Smooth f(vctrl) over the window and a little past it, for the behavioural ring."""
+    coefficients = np.polyfit(vctrl, frequency, min(3, len(vctrl) - 1))
+    grid = np.linspace(WINDOW[0] - 0.1, WINDOW[1] + 0.1, 19)
+    return grid, np.polyval(coefficients, grid)
+
+
+def stand_in_ring():
+    """Nominal f(vctrl) for bring-up while the ring is not in the netlist."""
+    vctrl = np.linspace(WINDOW[0], WINDOW[1], 8)
+    return {"band": -1, "vctrl": vctrl, "frequency": TARGET * 0.97 * (1 + 0.43 * (vctrl - PRESET)),
+            "crossing": float("nan"), "runs": 0}
+
+
+# =============================================================================
+# Step 2: settling run
+# =============================================================================
+def settle_run(corner, ring, dtc, divider_delay, stand_ins):
+    grid, table = fitted_table(ring["vctrl"], ring["frequency"])
+    model = render(BEHAVIOURAL / "ring_model.spice", {
+        "CONTROL": " ".join(f"{value:.4f}" for value in grid),
+        "FREQUENCY": " ".join(f"{value:.6e}" for value in table)})
+    (corner.directory / "ring_model.spice").write_text(model)
+    compile_verilog(corner, "settle_logic.vvp",
+                    [BEHAVIOURAL / "settle_logic.v", BEHAVIOURAL / "divider_model.v"] + MODULATOR_SOURCES,
+                    {"settle_logic.divider.DELAY_PS": max(1, int(round(divider_delay * 1e12))),
+                     "settle_logic.divider.START": NINT})
+
+    gain = (1 / TARGET) / dtc["lsb"]
+    word = modulator_ref.gain_word(gain)
+    ratios, codes, _ = channel_sequence(word, PUMP_OFF_CYCLES)
+
+    # The pump waits for edge PUMP_OFF_CYCLES + 1, which is placed with the
+    # divider INITIAL_ERROR late. The ring model's first rising edge comes
+    # half a period in.
+    f_start = float(np.interp(PRESET, grid, table))
+    lengths = [NINT, NINT] + ratios
+    first_pumped = (sum(lengths[:PUMP_OFF_CYCLES + 1]) - 0.5) / f_start + divider_delay
+    first_pumped -= dtc["offset"] + codes[PUMP_OFF_CYCLES - 1] * dtc["lsb"] + INITIAL_ERROR
+    edges = first_pumped + REFERENCE_PERIOD * (np.arange(SETTLE_CYCLES) - PUMP_OFF_CYCLES)
+    if edges[0] < 2e-9:
+        raise BenchError("settle: the first reference edge falls before the reset is released")
+    pump_on = first_pumped - 4e-9
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+    text = render("settle.sp", dict(corner.common(stand_ins), **{
+        "RING_MODEL": corner.directory / "ring_model.spice",
+        "PRESET_END": "2n", "PRESET_FALL": "2.1n",
+        "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
+        "REF_PWL": pwl_clock(edges, corner.vdd),
+        "ICP0": "vdd" if ICP_CODE[0] else "0", "ICP1": "vdd" if ICP_CODE[1] else "0",
+        "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
+        "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "500p"}))
+    seconds = ngspice(corner, "settle", text)
+    data = wave(corner, "settle.txt")
+    level = corner.vdd / 2
+
+    reference = measure.rising_edges(data, "ref", level)[:SETTLE_CYCLES]
+    delayed = measure.rising_edges(data, "ref_dly", level)[:SETTLE_CYCLES]
+    divider = measure.rising_edges(data, "fb", level)
+    divider = divider[divider > RESET_RELEASE]
+    if delayed.size < SETTLE_CYCLES or reference.size < SETTLE_CYCLES:
+        raise BenchError(f"settle: {delayed.size} of {SETTLE_CYCLES} reference edges reached the PFD")
+    if np.any(delayed - reference <= 0) or np.any(delayed - reference > REFERENCE_PERIOD / 2):
+        raise BenchError("settle: the DTC output edges do not pair with the reference edges")
+
+    # The loop may slip cycles while it pulls in, so the modulator's state is
+    # followed by divider edges and pairing is judged in the final window only.
+    tail = np.arange(SETTLE_CYCLES - SETTLE_WINDOW, SETTLE_CYCLES)
+    counts = measure.divider_edges_per_reference(delayed, divider, REFERENCE_PERIOD)
+    if not np.all(counts[tail] == 1):
+        raise BenchError("settle: divider and reference edges do not pair over the final cycles")
+    paired = counts == 1
+    index = np.searchsorted(divider, delayed - REFERENCE_PERIOD / 2)
+    index = np.minimum(index, divider.size - 1)
+    error = np.where(paired, divider[index] - delayed, np.nan)
+
+    _, codes, residues = channel_sequence(word, divider.size + 1)
+    served = np.searchsorted(divider, reference)
+    expected = np.array([0] + codes)[served]
+    bits = [data[f"code{bit}"] for bit in range(8)]
+    code = measure.codes_at(data["time"], bits, reference, level)
+    code_misses = int(np.count_nonzero(code[tail] != expected[tail]))
+    residue = np.array([-1] + residues)[served]
+
+    after = np.minimum(divider[index] + 1e-9, data["time"][-1])
+    vctrl = measure.samples_at(data["time"], data["vctrl"], after)
+    vz = measure.samples_at(data["time"], data["xlpf.vz"], after)
+
+    # residue pattern removed by a running mean over one period of the fraction
+    smooth = np.convolve(np.where(paired, error, 1.0), np.ones(FRAC_DEN) / FRAC_DEN, mode="valid")
+    phase_drift = measure.drift(error[tail], SETTLE_WINDOW)
+    vctrl_drift = measure.drift(vctrl[tail], SETTLE_WINDOW)
+    settle_cycle = measure.settling_cycle(smooth, SETTLE_WINDOW - FRAC_DEN + 1, dtc["lsb"]) + FRAC_DEN - 1
+    settled = (abs(phase_drift) < SETTLED_PHASE_DRIFT_LSB * dtc["lsb"]
+               and abs(vctrl_drift) < SETTLED_VCTRL_DRIFT and code_misses == 0
+               and settle_cycle < SETTLE_CYCLES - SETTLE_WINDOW)
+
+    by_residue, offsets = {}, {}
+    for value in range(FRAC_DEN):
+        chosen = tail[residue[tail] == value]
+        if chosen.size == 0:
+            raise BenchError(f"settle: residue {value}/{FRAC_DEN} never came in the final cycles")
+        by_residue[value] = float(np.mean(error[chosen]))
+        offsets[value] = float(np.mean(divider[index[chosen]] - reference[chosen]))
+    return {"seconds": seconds, "gain": gain, "word": word,
+            "vctrl": float(vctrl[-1]), "vz": float(vz[-1]), "error": float(np.mean(error[tail])),
+            "phase_drift": phase_drift, "vctrl_drift": vctrl_drift, "settle_cycle": settle_cycle,
+            "settled": settled, "code_misses": code_misses,
+            "by_residue": by_residue, "offsets": offsets}
+
+
+# =============================================================================
+# Step 3: transistor run
+# =============================================================================
+def top_levels(corner, band):
+    icp = " ".join("hi" if level else "lo" for level in ICP_CODE)
+    return {"ICP": icp, "BAND": bit_nets(band, 4)}
+
+
+def snapshot_run(corner, band, vctrl, stand_ins):
+    """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
+    period = NINT / TARGET
+    stop = SNAPSHOT_FROM + 2 * period + 2e-9
+    text = render("open.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
+        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(NINT, 5), "STEP": "10p", "STOP": f"{stop:.6e}",
+        "BEGIN": f"{SNAPSHOT_FROM:.6e}", "TMAX": "50p", "OUTPUT": "snapshot.txt", "VECTORS": "all"}))
+    seconds = ngspice(corner, "snapshot", text)
+    data = wave(corner, "snapshot.txt")
+    level = corner.vdd / 2
+    divider = measure.rising_edges(data, "xtop.fb", level)
+    if divider.size < 2:
+        raise BenchError(f"snapshot: {divider.size} divider edges after {SNAPSHOT_FROM * 1e9:g} ns")
+    oscillator = measure.rising_edges(data, "xtop.clk", level)
+    counts = measure.cycle_counts(oscillator, divider[:2])
+    if not np.all(counts == NINT):
+        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {NINT}")
+
+    moment = divider[0] + 300e-12
+    row = int(np.searchsorted(data["time"], moment))
+    state = {}
+    for name, values in data.items():
+        lowered = name.lower()
+        if "#branch" in lowered or name == "time":
+            continue
+        if lowered.startswith(SNAPSHOT_PREFIXES) or lowered in SNAPSHOT_NETS:
+            state[lowered] = float(values[row])
+    start = float(data["time"][row])
+    cycle = oscillator[(oscillator > divider[0]) & (oscillator <= divider[1])]
+    frequency = (cycle.size - 1) / (cycle[-1] - cycle[0])
+
+    # the free-running cycle after the snapshot repeats the one that it ends
+    return {"seconds": seconds, "state": state, "first": divider[1] - start,
+            "second": 2 * divider[1] - divider[0] - start, "frequency": frequency,
+            "nodes": len(state)}
+
+
+def xtor_run(corner, band, settle, snapshot, kvco, stand_ins):
+    word = settle["word"]
+    ratios, codes, residues = channel_sequence(word, PUMP_OFF_CYCLES + XTOR_CYCLES + 2)
+    compile_verilog(corner, "modulator.vvp", MODULATOR_SOURCES)
+
+    # Reference edge k pairs with divider edge k. The PFD's state from the
+    # operating point is arbitrary, and a false divider edge in it would turn
+    # the next cycle into one long down pulse, so the pump stays off until two
+    # edge pairs have brought the PFD into step.
+    cycles = [NINT, NINT] + ratios
+    divider_edges = [snapshot["first"], snapshot["second"]]
+    for length in cycles[2:PUMP_OFF_CYCLES + 1]:
+        divider_edges.append(divider_edges[-1] + length / snapshot["frequency"])
+    first_pumped = (divider_edges[PUMP_OFF_CYCLES]
+                    - settle["offsets"][residues[PUMP_OFF_CYCLES - 1]] + STEP)
+    edges = first_pumped + REFERENCE_PERIOD * (np.arange(PUMP_OFF_CYCLES + XTOR_CYCLES) - PUMP_OFF_CYCLES)
+    if edges[0] < 2e-9:
+        raise BenchError("xtor: the first reference edge falls before the reset is released")
+    pump_on = divider_edges[PUMP_OFF_CYCLES - 1] + 6e-9
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+
+    initial = [f".ic v({name})={value:.6f}" for name, value in sorted(snapshot["state"].items())]
+    initial += [f".ic v(vctrl)={settle['vctrl']:.6f}", f".ic v(xtop.xlpf.vz)={settle['vz']:.6f}"]
+    vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.up", "xtop.dn", "xtop.clk", "vctrl",
+               "xtop.xlpf.vz"] + [f"code{bit}" for bit in range(8)]
+    text = render("xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
+        "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
+        "REF_PWL": pwl_clock(edges, corner.vdd),
+        "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
+        "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "50p",
+        "OUTPUT": "xtor.txt", "VECTORS": " ".join(vectors)}))
+    seconds = ngspice(corner, "xtor", text)
+    data = wave(corner, "xtor.txt")
+    level = corner.vdd / 2
+
+    reference = measure.rising_edges(data, "ref", level)
+    delayed = measure.rising_edges(data, "xtop.ref_dly", level)
+    divider = measure.rising_edges(data, "xtop.fb", level)
+    divider = divider[divider > RESET_RELEASE]
+    oscillator = measure.rising_edges(data, "xtop.clk", level)
+    total = PUMP_OFF_CYCLES + XTOR_CYCLES
+    if delayed.size < total or reference.size < total:
+        raise BenchError(f"xtor: {delayed.size} of {total} reference edges reached the PFD")
+    loop = np.arange(PUMP_OFF_CYCLES, total)
+    per_reference = measure.divider_edges_per_reference(delayed[loop], divider, REFERENCE_PERIOD)
+    edges_ok = bool(np.all(per_reference == 1)) and divider.size >= total
+
+    # counts of cycles E1 to E2 onwards; the mmd latches at E(n) what the logic set after E(n-1)
+    cycles = min(divider.size, total) - 1
+    counts = measure.cycle_counts(oscillator, divider[:cycles + 1])
+    commanded = np.array([NINT] + ratios[:cycles - 1])
+    count_ok = (bool(np.all(counts == commanded))
+                and measure.fractional_count_ok(counts[1:], NINT, FRAC_NUM, FRAC_DEN)
+                and edges_ok)
+
+    result = {"seconds": seconds, "points": data["time"].size, "edges_ok": edges_ok,
+              "count_ok": count_ok, "counts": counts, "count_mean": float(np.mean(counts[1:]))}
+    if not edges_ok:
+        return result
+
+    error = measure.phase_errors(delayed[loop], divider, REFERENCE_PERIOD)
+    served = slice(PUMP_OFF_CYCLES - 1, total - 1)
+    residue = np.array(residues[served])
+    bits = [data[f"code{bit}"] for bit in range(8)]
+    code = measure.codes_at(data["time"], bits, reference[loop], level)
+    result["code_misses"] = int(np.count_nonzero(code != np.array(codes[served])))
+    deviation = error - np.array([settle["by_residue"][value] for value in residue])
+
+    after = np.minimum(divider[loop] + 1e-9, data["time"][-1])
+    vctrl = measure.samples_at(data["time"], data["vctrl"], after)
+    before = delayed[PUMP_OFF_CYCLES] - 2e-9
+    vctrl_start = float(measure.samples_at(data["time"], data["vctrl"], [before])[0])
+    judged = measure.correction(deviation, vctrl, vctrl_start, STEP, kvco)
+
+    up = measure.pulse_widths(data["time"], data["xtop.up"], level, delayed[loop], REFERENCE_PERIOD)
+    down = measure.pulse_widths(data["time"], data["xtop.dn"], level, delayed[loop], REFERENCE_PERIOD)
+    width = up - down
+    levels = measure.residue_levels(width[RESIDUE_FROM:], residue[RESIDUE_FROM:], degree=3)
+    result.update({"deviation": deviation, "vctrl": vctrl, "vctrl_start": vctrl_start,
+                   "correction": judged, "widths": levels,
+                   "spread": max(levels.values()) - min(levels.values())})
+    return result
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+def figure(name, value):
+    if isinstance(value, (bool, np.bool_)):
+        value = int(value)
+    text = f"{value:.6g}" if isinstance(value, float) else str(value)
+    print(f"{name} = {text}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lumphase.loop")
+    parser.add_argument("--stand-in", action="append", default=[], metavar="BLOCK",
+                        help="bring-up only: take the behavioural stand-in of BLOCK "
+                             "(bias, v2i, pfd, cp, vwin, or ring for a nominal f(vctrl))")
+    parser.add_argument("--slice", metavar="FILE", type=Path,
+                        help="time 50 ns of the whole transistor deck at typical and write FILE")
+    options = parser.parse_args(argv)
+    try:
+        if options.slice:
+            return slice_run(options.slice)
+        corner = Corner.from_environment()
+        stand_ins = set(options.stand_in)
+        unknown = stand_ins - STAND_INS - {"ring"}
+        if unknown:
+            raise BenchError(f"no stand-in for {', '.join(sorted(unknown))}")
+        for block in CELLS:
+            if block not in stand_ins and not corner.has(block):
+                raise BenchError(f"block {block} is not in the netlist")
+        return run(corner, stand_ins)
+    except (BenchError, WaveError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        return 1
+
+
+def run(corner, stand_ins):
+    dtc = fit_dtc(corner, stand_ins)
+    figure("fit_dtc_offset_ps", dtc["offset"] * 1e12)
+    figure("fit_dtc_lsb_ps", dtc["lsb"] * 1e12)
+
+    ring = stand_in_ring() if "ring" in stand_ins else fit_ring(corner)
+    divider_delay = 250e-12 if "ring" in stand_ins else fit_divider(corner)
+    point = measure.control_for(ring["vctrl"], ring["frequency"], TARGET)
+    kvco = measure.gain_at(ring["vctrl"], ring["frequency"], point)
+    figure("fit_band", ring["band"])
+    figure("fit_ring_runs", ring["runs"])
+    figure("fit_f_preset_mhz", float(np.interp(PRESET, ring["vctrl"], ring["frequency"])) / 1e6)
+    figure("fit_vctrl_at_target_v", point)
+    figure("fit_kvco_mhz_per_v", kvco / 1e6)
+    figure("fit_div_delay_ps", divider_delay * 1e12)
+
+    settle = settle_run(corner, ring, dtc, divider_delay, stand_ins)
+    figure("fit_dtc_gain", settle["gain"])
+    figure("settle_cycles", SETTLE_CYCLES)
+    figure("settle_vctrl_v", settle["vctrl"])
+    figure("settle_vz_v", settle["vz"])
+    figure("settle_phase_err_ps", settle["error"] * 1e12)
+    for value, error in settle["by_residue"].items():
+        figure(f"settle_phase_err_ps_r{value}", error * 1e12)
+    figure("settle_phase_drift_ps", settle["phase_drift"] * 1e12)
+    figure("settle_vctrl_drift_mv", settle["vctrl_drift"] * 1e3)
+    figure("settle_time_ns", settle["settle_cycle"] * REFERENCE_PERIOD * 1e9)
+    figure("settle_code_errors", settle["code_misses"])
+    figure("settle_settled", settle["settled"])
+    figure("settle_run_s", settle["seconds"])
+
+    if stand_ins - {"vwin"}:
+        print("loop bench: stand-ins " + ", ".join(sorted(stand_ins)) +
+              " were used, so no transistor run and no lock figure", file=sys.stderr)
+        return 0
+
+    snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], stand_ins)
+    figure("snap_f_mhz", snapshot["frequency"] / 1e6)
+    figure("snap_nodes", snapshot["nodes"])
+    figure("snap_run_s", snapshot["seconds"])
+
+    xtor = xtor_run(corner, ring["band"], settle, snapshot, kvco, stand_ins)
+    figure("xtor_cycles", XTOR_CYCLES)
+    figure("xtor_edges_ok", xtor["edges_ok"])
+    figure("xtor_count_ok", xtor["count_ok"])
+    figure("xtor_count_mean", xtor["count_mean"])
+    correction_ok = False
+    if xtor["edges_ok"]:
+        figure("xtor_code_errors", xtor["code_misses"])
+        for cycle, value in enumerate(xtor["deviation"], start=1):
+            figure(f"xtor_phase_err_ps_c{cycle:02d}", value * 1e12)
+        judged = xtor["correction"]
+        figure("xtor_error_first_ps", judged["first"] * 1e12)
+        figure("xtor_error_last_ps", judged["last"] * 1e12)
+        figure("xtor_vctrl_move_mv", judged["vctrl_move"] * 1e3)
+        correction_ok = judged["error_ok"] and judged["vctrl_ok"]
+        figure("xtor_correction_ok", correction_ok)
+        for value, width in xtor["widths"].items():
+            figure(f"xtor_pfd_width_ps_r{value}", width * 1e12)
+        figure("xtor_pfd_width_spread_ps", xtor["spread"] * 1e12)
+        figure("xtor_pfd_width_spread_lsb", xtor["spread"] / dtc["lsb"])
+    figure("xtor_run_s", xtor["seconds"])
+    figure("xtor_points", xtor["points"])
+
+    locked = settle["settled"] and xtor["count_ok"] and correction_ok and not stand_ins
+    if stand_ins:
+        print("loop bench: the transistor run took the stand-in of vwin, so it cannot show lock",
+              file=sys.stderr)
+    figure("locked", locked)
+    return 0
+
+
+# =============================================================================
+# Timed slice of the whole transistor deck
+# =============================================================================
+SLICE_CORNER = {"name": "tt_027C_1v80", "process": "tt", "temp": 27, "vdd": 1.80}
+SLICE_BAND = 8
+
+
+def kit_cells(names):
+    """The kit's own subcircuits for names and every kit cell they use."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
+        "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise BenchError(f"{library}: no such kit library")
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library.read_text(), re.M | re.S):
+        blocks[match.group(1).lower()] = match.group(0)
+    wanted, done = list(names), []
+    while wanted:
+        name = wanted.pop().lower()
+        if name in done:
+            continue
+        if name not in blocks:
+            raise BenchError(f"{name} is not in the kit library")
+        done.append(name)
+        wanted += re.findall(r"sky130_fd_sc_hd__\w+", blocks[name].split("\n", 1)[1])
+    return "\n".join(blocks[name] for name in sorted(done))
+
+
+def slice_run(output):
+    """Time SLICE_LENGTH of the transistor deck at typical, outside signoff."""
+    directory = ROOT / "build" / "work" / "loop" / "slice"
+    directory.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = directory / "header.spice"
+    header.write_text(f"* {SLICE_CORNER['name']}\n"
+                      f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {SLICE_CORNER['process']}\n"
+                      f".option seed=1 reltol=1e-4\n.temp {SLICE_CORNER['temp']}\n"
+                      f".param vdd={SLICE_CORNER['vdd']}\n")
+    sources, stand_ins, used = [], set(), set()
+    for block in CELLS:
+        path = ROOT / "cir" / f"{block}.spice"
+        if path.is_file():
+            text = path.read_text()
+            sources.append(text)
+            used |= set(re.findall(r"sky130_fd_sc_hd__\w+", text))
+        elif block in STAND_INS:
+            stand_ins.add(block)
+        else:
+            raise BenchError(f"{path}: no such block")
+    used |= set(re.findall(r"sky130_fd_sc_hd__\w+", (ROOT / "cir" / "mmd.spice").read_text()))
+    used |= set(KIT_CELLS)
+    netlist = directory / "cells.spice"
+    netlist.write_text("\n".join(sources) + "\n" + kit_cells(sorted(used)) + "\n")
+    corner = Corner(SLICE_CORNER["name"], header, netlist, directory, SLICE_CORNER["vdd"])
+    compile_verilog(corner, "modulator.vvp", MODULATOR_SOURCES)
+
+    word = modulator_ref.gain_word(120.0)
+    edges = 5e-9 + REFERENCE_PERIOD * np.arange(3)
+    text = render("xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, SLICE_BAND), **{
+        "PUMP_ON": "4n", "PUMP_RISE": "4.1n", "REF_PWL": pwl_clock(edges, corner.vdd),
+        "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
+        "INITIAL": f".ic v(vctrl)={PRESET} v(xtop.xlpf.vz)={PRESET}",
+        "START": "pwl(0 {vdd} 0.1n {vdd} 0.12n 0)", "STEP": "10p", "STOP": f"{SLICE_LENGTH:.6e}",
+        "TMAX": "50p", "OUTPUT": "slice.txt", "VECTORS": "xtop.clk xtop.fb vctrl"}))
+    wall = ngspice(corner, "slice", text)
+    log = (directory / "slice.log").read_text(errors="replace")
+
+    def usage(label):
+        found = re.search(rf"^{label}(?: \(seconds\))?\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise BenchError(f"slice.log has no '{label}' line")
+        return float(found.group(1))
+
+    points = usage("Accepted timepoints")
+    transient = usage("Transient analysis time")
+    total = usage("Total analysis time")
+    data = wave(corner, "slice.txt")
+    edges = measure.rising_edges(data, "xtop.clk", corner.vdd / 2)
+    if edges.size < 10:
+        raise BenchError(f"slice: the ring gave only {edges.size} edges in {SLICE_LENGTH * 1e9:g} ns")
+    per_ns = points / (SLICE_LENGTH * 1e9)
+    per_point = transient / points
+    minutes_per_us = transient / SLICE_LENGTH * 1e-6 / 60
+    output.write_text(slice_report(stand_ins, points, per_ns, transient, per_point,
+                                   minutes_per_us, total - transient, wall))
+    print(f"slice: {per_ns:.1f} points/ns, {per_point * 1e3:.1f} ms/point, "
+          f"{minutes_per_us:.1f} min per simulated us; written to {output}")
+    return 0
+
+
+def slice_report(stand_ins, points, per_ns, transient, per_point, minutes_per_us, operating, wall):
+    settle_minutes = minutes_per_us * SETTLE_CYCLES * REFERENCE_PERIOD * 1e6
+    xtor_length = (XTOR_CYCLES + 2) * REFERENCE_PERIOD
+    xtor_minutes = minutes_per_us * xtor_length * 1e6
+    rows = [("Simulated time", f"{SLICE_LENGTH * 1e9:.0f} ns"),
+            ("Accepted time points", f"{points:.0f}"),
+            ("Points per ns", f"{per_ns:.1f}"),
+            ("Transient CPU time", f"{transient:.1f} s"),
+            ("Time per point", f"{per_point * 1e3:.1f} ms"),
+            ("Minutes per simulated microsecond", f"{minutes_per_us:.1f}"),
+            ("Operating point", f"{operating:.1f} s"),
+            ("Wall time of the run", f"{wall:.1f} s")]
+    width = max(len(label) for label, _ in rows)
+    rule = "=" * width + "  " + "=" * 12
+    table = [rule, f"{'Quantity':<{width}}  Value", rule]
+    table += [f"{label:<{width}}  {value}" for label, value in rows]
+    table.append(rule)
+    stood = ("" if not stand_ins else
+             "\nThe slice took the behavioural stand-in of " + ", ".join(sorted(stand_ins)) +
+             ", because that block was not yet in cir/.\n")
+    return f"""Timed slice of the transistor loop
+==================================
+
+The whole transistor deck of the loop bench (the analog top with every block,
+its kit buffers and phase-mux loads, and the RTL modulator in Icarus) was run
+for {SLICE_LENGTH * 1e9:.0f} ns at {SLICE_CORNER["name"]} on one core, starting from its
+operating point with the ring released by start. It is made by
+``python3 -m lumphase.loop --slice doc/loop_slice.rst``.
+{stood}
+The measured cost is given in the table below.
+
+{chr(10).join(table)}
+
+At this rate the {SETTLE_CYCLES} reference cycles of the settling run would
+take about {settle_minutes:.0f} minutes on transistors alone, and the transistor
+run of about {xtor_length * 1e9:.0f} ns takes about {xtor_minutes:.0f} minutes. The loop bench
+therefore settles the loop with a behavioural ring and divider fitted at the
+corner, and keeps the whole transistor deck for the short run that starts in
+lock.
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+# =============================================================================
+# test_loop.py : plumbing of the loop bench command
+# =============================================================================
+import numpy as np
+import pytest
+
+from lumphase import loop
+
+
+def test_channel_sequence_residues_follow_codes():
+    word = 2000                                  # G = 125.0
+    ratios, codes, residues = loop.channel_sequence(word, 9)
+    assert ratios == [13, 13, 14, 13, 13, 14, 13, 13, 14]
+    assert codes[:3] == [125, 83, 42]
+    # code G * (1 - r): the full code serves residue 0, two thirds serve 1/3
+    assert residues[:3] == [0, 1, 2]
+
+
+def test_pwl_clock_edges_and_levels():
+    text = loop.pwl_clock([1e-9, 21e-9], 1.8, width=10e-9, transition=0.1e-9)
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert times[1:5] == pytest.approx([1e-9, 1.1e-9, 11e-9, 11.1e-9])
+    assert levels[1:5] == [0, 1.8, 1.8, 0]
+
+
+def test_bit_nets_least_significant_first():
+    assert loop.bit_nets(13, 5) == "hi lo hi hi lo"
+    assert loop.bit_nets(6, 4) == "lo hi hi lo"
+
+
+def test_render_refuses_unfilled_placeholder(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nV1 a 0 @LEVEL@\nR1 a 0 @LOAD@\n.end\n")
+    assert "V1 a 0 0.9" in loop.render(template, {"LEVEL": 0.9, "LOAD": "1k"})
+    with pytest.raises(loop.BenchError, match="@LOAD@"):
+        loop.render(template, {"LEVEL": 0.9})
+
+
+def test_fitted_table_follows_points():
+    vctrl = np.array([0.65, 0.75, 0.85, 0.95, 1.05])
+    frequency = 600e6 + 280e6 * (vctrl - 0.65)
+    grid, table = loop.fitted_table(vctrl, frequency)
+    assert grid[0] < 0.5 and grid[-1] > 1.2
+    assert np.interp(0.85, grid, table) == pytest.approx(656e6, rel=1e-6)
+
+
+def test_figure_prints_integers_for_flags(capsys):
+    loop.figure("locked", True)
+    loop.figure("settle_vctrl_v", 0.8339451)
+    assert capsys.readouterr().out == "locked = 1\nsettle_vctrl_v = 0.833945\n"
+
+
+def test_main_outside_signoff_fails(monkeypatch, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(key, raising=False)
+    assert loop.main([]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_main_refuses_missing_block(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(".subckt bias vdd vss en_n ib_v2i ib_dtc ib_cp\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert loop.main([]) == 1
+    assert "block v2i is not in the netlist" in capsys.readouterr().err
+    assert loop.main(["--stand-in", "ring", "--stand-in", "mmd"]) == 1
+    assert "no stand-in for mmd" in capsys.readouterr().err
