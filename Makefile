@@ -27,6 +27,7 @@ build/modulator.vvp: rtl/modulator.sv benches/cosim/modulator_cosim.sv
 # -----------------------------------------------------------------------------
 test: deps build
 	$(PYTHON) -m pytest -q
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
 	signoff run $(CONFIG) -j $(JOBS)
 
 # -----------------------------------------------------------------------------
@@ -34,12 +35,16 @@ test: deps build
 # -----------------------------------------------------------------------------
 lock: deps build
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out build/signoff/lock
+	$(PYTHON) -m lumphase.plots build/signoff/lock/spec/loop/$(CORNER) doc/lock_transient.png
 
 bias:
 	signoff sim $(CONFIG) bias --corner tt_027C_1v80 --at temp=-40,27,125 -j 3 --out build/signoff/bias-temperature
 
 tables:
 	$(PYTHON) tools/sweep_tables.py --out build/tables
+
+slice: build
+	$(PYTHON) -m lumphase.loop --slice doc/loop_slice.rst
 
 clean:
 	rm -rf build

@@ -95,10 +95,12 @@ XMXB   ph4 ph5 ph6 ph7 0 0 0 0 vdd vdd mux_b  sky130_fd_sc_hd__mux4_1
 * -----------------------------------------------------------------------------
 .ic v(n0)={ic0*vdd} v(n1)={ic1*vdd} v(n2)={ic2*vdd} v(n3)={ic3*vdd}
 +   v(n4)={ic4*vdd} v(n5)={ic5*vdd} v(n6)={ic6*vdd} v(n7)={ic7*vdd}
-.tran 20p 15n
+.tran 20p 36n
 
 .control
-* Each case is judged from the rising edges of every node after 7 ns. The
+* At ss -40 C the ring needs about 25 ns after start falls to settle into
+* clean Mode-3 steps, so each case is judged from the rising edges of every
+* node after 28 ns. The
 * mode is the mean phase advance from node i-1 to node i in steps of 45
 * degrees, and 0 where a node does not toggle or the steps disagree. Without
 * start only 10101010 at the highest current is run, and it gates nothing.
@@ -124,15 +126,15 @@ foreach release 1 0
         let t_n6 = -1
         let t_n7 = -1
         let t_n0b = -1
-        meas tran t_n0  when v(n0)=$&vh rise=1 td=7n
-        meas tran t_n0b when v(n0)=$&vh rise=2 td=7n
-        meas tran t_n1  when v(n1)=$&vh rise=1 td=7n
-        meas tran t_n2  when v(n2)=$&vh rise=1 td=7n
-        meas tran t_n3  when v(n3)=$&vh rise=1 td=7n
-        meas tran t_n4  when v(n4)=$&vh rise=1 td=7n
-        meas tran t_n5  when v(n5)=$&vh rise=1 td=7n
-        meas tran t_n6  when v(n6)=$&vh rise=1 td=7n
-        meas tran t_n7  when v(n7)=$&vh rise=1 td=7n
+        meas tran t_n0  when v(n0)=$&vh rise=1 td=28n
+        meas tran t_n0b when v(n0)=$&vh rise=2 td=28n
+        meas tran t_n1  when v(n1)=$&vh rise=1 td=28n
+        meas tran t_n2  when v(n2)=$&vh rise=1 td=28n
+        meas tran t_n3  when v(n3)=$&vh rise=1 td=28n
+        meas tran t_n4  when v(n4)=$&vh rise=1 td=28n
+        meas tran t_n5  when v(n5)=$&vh rise=1 td=28n
+        meas tran t_n6  when v(n6)=$&vh rise=1 td=28n
+        meas tran t_n7  when v(n7)=$&vh rise=1 td=28n
 
         * phase advance per node
         let edges = vector(9)
@@ -179,14 +181,14 @@ foreach release 1 0
           let t_p5 = -1
           let t_p6 = -1
           let t_p7 = -1
-          meas tran t_p0 when v(ph0)=$&vh rise=1 td=7n
-          meas tran t_p1 when v(ph1)=$&vh rise=1 td=7n
-          meas tran t_p2 when v(ph2)=$&vh rise=1 td=7n
-          meas tran t_p3 when v(ph3)=$&vh rise=1 td=7n
-          meas tran t_p4 when v(ph4)=$&vh rise=1 td=7n
-          meas tran t_p5 when v(ph5)=$&vh rise=1 td=7n
-          meas tran t_p6 when v(ph6)=$&vh rise=1 td=7n
-          meas tran t_p7 when v(ph7)=$&vh rise=1 td=7n
+          meas tran t_p0 when v(ph0)=$&vh rise=1 td=28n
+          meas tran t_p1 when v(ph1)=$&vh rise=1 td=28n
+          meas tran t_p2 when v(ph2)=$&vh rise=1 td=28n
+          meas tran t_p3 when v(ph3)=$&vh rise=1 td=28n
+          meas tran t_p4 when v(ph4)=$&vh rise=1 td=28n
+          meas tran t_p5 when v(ph5)=$&vh rise=1 td=28n
+          meas tran t_p6 when v(ph6)=$&vh rise=1 td=28n
+          meas tran t_p7 when v(ph7)=$&vh rise=1 td=28n
           let t_p[0] = t_p0
           let t_p[1] = t_p1
           let t_p[2] = t_p2

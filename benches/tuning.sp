@@ -9,8 +9,10 @@ tuning : ring frequency at every band and both window ends
 * Frequency needs no more than ngspice's default reltol of 1e-3, ten times
 * looser than the project's, which shortens the run at every corner. Gear
 * integration is used because trap stopped on a band step at ss 125 C with
-* "timestep too small".
-.option reltol=1e-3 method=gear
+* "timestep too small". rshunt gives the mmd's dynamic nodes a path to
+* ground, without which the operating point fell back to a transient at
+* ss -40 C.
+.option reltol=1e-3 method=gear rshunt=1e10
 
 * -----------------------------------------------------------------------------
 * Supplies, with ammeters on the ring and on the buffers

@@ -109,3 +109,58 @@ The findings and their coverage are listed below.
      - Modulator reset test (outputs known with clk_div still). Register
        cases wait for the logic.
      - this, logic
+
+2. Cases from a second reading of the plan
+==========================================
+
+A second reading of the plan and the specification found four more cases,
+worked by hand. Each was then run on the shortest bench that shows it, and the
+cases that held for the plan are listed below with their outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - At 775 MHz the ratio alternates 15 and 16. The fourth 2/3 cell is
+       bypassed at 15 but still clocked, so when 16 is selected mid-count the
+       cycle ends after 8 input periods and the loop never locks. A held ratio
+       passes the divider row.
+     - The bypassed fourth cell is clocked only until its output is low, its
+       start-of-cycle state, and held there with keepers.
+     - divider bench: N and N+1 alternating for N = 10 to 16 with every cycle
+       counted (row ``divider_alternating``, 7 at five corners).
+     - fixed
+   * - S2
+     - With sign positive when the reference leads, G += μ·sign·(r - r̄)
+       raises an excess gain further, so calibration runs to an end stop
+       while every row passes.
+     - sign = 1 when up rises first. The update is G -= μ·sign·(r - r̄).
+     - pfd bench, both edge orders at every corner (rows
+       ``pfd_sign_ref_leads`` and ``pfd_sign_fb_leads``). The LMS update
+       and the model's use of the polarity wait for the logic and the model.
+     - fixed in the pfd, logic and model not built
+   * - S3
+     - Started at 10101010 the ring can latch static, so clk_div never runs
+       and band search counts zero.
+     - A start input forces the ring to a non-alternating rest state
+       (10100101) and is released before band search.
+     - startup bench from all-equal, 11001100 and 10101010 with start, at the
+       lowest and highest starving current. Without start the ring latches
+       from 10101010 and stays in Mode-2 from 11001100, printed as
+       ``free_mode`` figures, so the sequencer must assert start at every
+       power-up and before every band search.
+     - fixed with start, sequencer not built
+   * - S4
+     - The mmd loads one phase only, about 10 ps late at 800 MHz, a third of
+       the phase budget, and the phases bench omits that load.
+     - The mmd clock is tapped from n0 through a small buffer inside the ring,
+       with identical dummy buffers on the other seven nodes.
+     - tuning bench with the tap and dummies and the real mmd input. The
+       phases bench waits for its part.
+     - fixed in the ring, phases bench not built

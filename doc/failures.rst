@@ -140,3 +140,46 @@ devices.
 **Exploration runs with other simulator settings.** Runs without
 ``ngbehavior=hsa``, which the sign-off runs set for this kit, gave spans about
 10 % off. Every recorded figure comes from runs with the sign-off settings.
+
+1.6 Ring, v2i and output buffers
+--------------------------------
+
+**Top band short at ss 125 °C.** The plain pfet_01v8 has a threshold of
+0.91 V at tt and 1.05 V at ss -40 °C, which leaves no headroom under a starving
+device at 1.71 V, and the ring topped out near 890 MHz. Every PMOS in the
+signal path is pfet_01v8_lvt, at L = 0.35 µm for D and F.
+
+**Auxiliary inverter too heavy.** A at L = 1 µm added 21 fF of gate to each node
+and cost about 15 % of the top frequency. A is now of minimum width at
+L = 0.5 and 0.6 µm, which keeps its 1/16 ratio.
+
+**Fine range collapsed in the first v2i.** The control follower's drain sat at
+0.45 V at ss 125 °C and the fine range fell to 11 %. The control current is
+folded through its own PMOS diode.
+
+**Operating point with start high.** The operating point does not converge
+with start high, and ngspice's transient fallback leaves the floor filter
+unsettled. Benches hold start low through the operating point and pulse it
+in the transient, and the tuning command fails on a transient operating point.
+
+**Systematic phase error on ph0 and ph4.** Switching the starving gates of n0
+and n4 alone for start gave 4.4 degrees of error. Every node goes through an
+identical pass gate (1.8 degrees), which also raised every band by 6 to 13 %
+at tt.
+
+**Slow tuning bench.** With 1 pF on vbp and vbn the starving bias settled in
+about 10 ns and one run per band took 7.7 minutes a corner. The decoupling was
+removed and all bands are swept in one transient after 20 ns of bias settling.
+
+**Control-language redirections.** ``<`` and ``>`` redirect in ngspice control
+lines, so the startup deck uses ``lt`` and ``gt``.
+
+**Timestep too small at ss.** trap failed at ss 125 °C and gear fixed it there
+but failed at ss -40 °C. The vctrl step of the tuning bench is ramped over 1 ns.
+
+**Mode-2 without start.** Started from 11001100 with no start pulse, the ring
+stays in Mode-2 with A at 1/16 of D, with or without mismatch. A at 1/8 removes
+Mode-2 but latches the ring at ss 125 °C on band 15 and slows Mode-3 by 12 %,
+so A stays at 1/16 and start must be asserted at every power-up and before
+every band search. Started from 10101010 without start the ring latches static
+(``free_mode`` figures of the startup bench). This is open.

@@ -20,8 +20,9 @@ node selects one of 16 bands.
 
 The plain pfet_01v8 has a threshold of 0.91 V at tt and 1.05 V at ss -40 °C
 (gm/ID tables of ``tools/sweep_tables.py``). Under a starving device at 1.71 V
-that leaves no headroom, and a first ring with plain PMOS reached only 770 MHz
-at ss 125 °C on its fastest band. Every PMOS in the signal path is therefore
+that leaves no headroom. In exploratory runs with plain pfet_01v8 in D and F
+and ideal bias sources, the fastest band at ss 125 °C rose only from 825 to
+890 MHz when the starving current was doubled. Every PMOS in the signal path is therefore
 pfet_01v8_lvt, whose shortest modelled length is 0.35 µm. D and F use that
 length for the PMOS and 0.30 µm for the NMOS (nfet_01v8_lvt), twice the minimum,
 for lower flicker noise. A first A at L = 1 µm loaded each node with 21 fF of
@@ -210,9 +211,123 @@ The figures below were printed by ``signoff sim`` of the named bench at the
 corner of each column, on the schematic with estimated wire loads and without
 mismatch. The limits in parentheses are the specification's.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 12 12 12 12
 
-@DRIFT@
+   * - Figure
+     - Bench
+     - tt 27 °C 1.80 V
+     - ss 125 °C 1.71 V
+     - ss -40 °C 1.71 V
+     - ff -40 °C 1.89 V
+     - ff 125 °C 1.89 V
+   * - f_low_mhz, MHz (at most 500)
+     - tuning
+     - 423.2
+     - 312.4
+     - –
+     - –
+     - –
+   * - f_high_mhz, MHz (at least 800)
+     - tuning
+     - 1245.4
+     - 925.1
+     - –
+     - –
+     - –
+   * - overlap_pct, % (at least 25)
+     - tuning
+     - 64.2
+     - 42.4
+     - –
+     - –
+     - –
+   * - step_max_pct, %
+     - tuning
+     - 8.5
+     - 9.5
+     - –
+     - –
+     - –
+   * - band 0 at 0.5 / 1.2 V, MHz
+     - tuning
+     - 1008 / 1245
+     - 794 / 925
+     - –
+     - –
+     - –
+   * - band 15 at 0.5 / 1.2 V, MHz
+     - tuning
+     - 423 / 529
+     - 312 / 366
+     - –
+     - –
+     - –
+   * - kvco_b00 / kvco_b15, MHz/V
+     - tuning
+     - 339 / 151
+     - 187 / 77
+     - –
+     - –
+     - –
+   * - mode3_runs of 32
+     - tuning
+     - 32
+     - 32
+     - –
+     - –
+     - –
+   * - power_ring_mw near 800 MHz, mW
+     - tuning
+     - 3.70
+     - 2.81
+     - –
+     - –
+     - –
+   * - power_outbuf_mw near 800 MHz, mW
+     - tuning
+     - 0.47
+     - 0.45
+     - –
+     - –
+     - –
+   * - mode, six cases with start
+     - startup
+     - 3 in all six
+     - 3 in all six
+     - 3 in all six (40 ns run)
+     - 3 in all six
+     - 3 in all six
+   * - free_mode_s2_c1 (10101010, no start)
+     - startup
+     - 0
+     - 0
+     - 0 (15 ns run)
+     - 0
+     - 0
+   * - order_worst_deg, deg
+     - startup
+     - 1.83
+     - 2.27
+     - 0.13 (40 ns run)
+     - 2.17
+     - 0.84
+
+A dash marks a run that had not finished or that failed (see 4.1). The startup
+figures come from the 15 ns version of the bench, which judged the mode after
+7 ns. At ss -40 °C that version printed mode = 0 in all six cases, because the
+steps were still uneven, and the figures in that column come from the same
+signoff deck run directly in ngspice with 40 ns and the mode judged after
+32 ns. The committed bench runs 36 ns and judges after 28 ns, and had not been
+run through signoff at any corner when this table was written.
+
+Ring drift at a fixed band and vctrl was not measured on this schematic,
+because the tuning run at ss -40 °C failed. An exploratory run of an earlier
+version (same D, F, A and bank, without the pass gates on the starving gates,
+with 1 pF on vbp and vbn and an ideal 10 µA bias current) gave 1225 MHz at
+ss -40 °C and 919 MHz at ss 125 °C on band 0 at 1.2 V. That is about 11 % per
+60 °C, well above the 4 % of the plan.
 
 4.1 Open points
 ---------------
@@ -223,12 +338,16 @@ The following points are measured and not closed.
   794 to 925 MHz over the window (±7.6 %, against ±11 % at tt). Kvco of band 0
   is 187 MHz/V there and 339 MHz/V at tt, and the loop model must take it per
   corner from this bench. The cause was not isolated.
+* The tuning run at ss -40 °C stopped on "timestep too small" at the
+  control-voltage step, with trap and again with gear integration. The step
+  now ramps over 1 ns, which had not been run when this was written.
 * Without start, 11001100 stays in Mode-2 and 10101010 stays latched, so
   start must be asserted after every power-up and every loss of lock that
   restarts band search.
-* One run of the startup bench takes about 50 s and one of the tuning bench
-  3 to 12 min at one corner, so the mode3_start row costs about 80 min of one
-  core over its 100 runs.
+* One run of the startup bench took 25 to 50 s with a 15 ns transient and
+  53 s with 40 ns (ss -40 °C, run directly in ngspice). The mode3_start row
+  therefore costs about 90 min of one core over its 100 runs. One run of the
+  tuning bench took 4 to 14 min of one core.
 
 5. Benches
 ==========
@@ -248,7 +367,8 @@ The startup bench (``benches/startup.sp``) starts the ring from all nodes at
 mid-rail, from 11001100 and from 10101010, at vctrl = 0.5 V on band 15 and at
 vctrl = 1.2 V on band 0. start is asserted after the operating point and
 released at 2 ns, and the mode is taken from the rising edges of every node
-after 7 ns. Each case prints ``mode``, which the mode3_start row judges. The
+after 28 ns. At ss -40 °C on band 15 the steps were still uneven at 7 to
+12 ns and settled to Mode-3 by 32 ns. Each case prints ``mode``, which the mode3_start row judges. The
 bench also runs 10101010 at the highest current without start and prints it as
 free_mode_s2_c1, which gates nothing, and checks the phase order at the buffer
 outputs (order_ok, order_worst_deg).

@@ -45,6 +45,7 @@ SETTLE_PERIODS = 0.7
 MEASURE_PERIODS = 2.3
 BIAS_SETTLE = 20e-9
 EDGE = 50e-12
+VCTRL_EDGE = 1e-9
 
 
 class BenchError(RuntimeError):
@@ -72,11 +73,11 @@ def segments(process="tt"):
     return plan
 
 
-def pwl(points, vdd):
-    """PWL text for (time, level) steps, each a 50 ps ramp, level in units of vdd or volts."""
+def pwl(points, vdd, edge=EDGE):
+    """PWL text for (time, level) steps, each a linear ramp, level in units of vdd or volts."""
     words = ["0", f"{points[0][1] * vdd:.4g}"]
     for time, level in points[1:]:
-        words += [f"{time:.6g}", words[-1], f"{time + EDGE:.6g}", f"{level * vdd:.4g}"]
+        words += [f"{time:.6g}", words[-1], f"{time + edge:.6g}", f"{level * vdd:.4g}"]
     return "pwl(" + " ".join(words) + ")"
 
 
@@ -181,9 +182,11 @@ def stimulus(plan, vdd):
     lines = []
     for bit in range(4):
         steps = [(start, (band >> bit) & 1) for band, _, start, _, _ in plan]
-        lines.append(f"Vb{bit} b{bit}_src 0 {pwl([(0, steps[0][1])] + steps, vdd)}")
+        lines.append(f"Vb{bit} b{bit}_src 0 {pwl([(0, steps[0][1])] + steps, vdd, VCTRL_EDGE)}")
+    # Band bits and vctrl ramp over 1 ns. With 50 ps steps, ngspice stopped on
+    # "timestep too small" at ss -40 C.
     volts = [(start, vctrl) for _, vctrl, start, _, _ in plan]
-    lines.append(f"Vctl vc_src 0 {pwl([(0, volts[0][1])] + volts, 1.0)}")
+    lines.append(f"Vctl vc_src 0 {pwl([(0, volts[0][1])] + volts, 1.0, VCTRL_EDGE)}")
     return lines
 
 
