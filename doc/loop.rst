@@ -97,7 +97,11 @@ first reference cycle carries the modulator's reset code, and the state that
 the PFD takes in the operating point is arbitrary, so that a false divider
 edge in it would turn the next cycle into one long down pulse. Two edge
 pairs bring the PFD into step. The third edge is placed so that the divider
-is 0.5 ns late, and the run lasts 100 reference cycles.
+is 0.5 ns late, and the run lasts 160 reference cycles. The control voltage
+for 666.67 MHz can lie well away from the preset (0.92 V at tt_027C_1v80),
+and the pull-in from 0.85 V then takes more than 100 cycles.
+Every reference edge of the loop bench is a 100 ps ramp centred on its edge
+time, since edges are measured at their half-supply crossing.
 
 The modulator's state is followed by divider edges, because the loop may
 slip cycles while it pulls in. The run has settled when all of the following
@@ -128,17 +132,31 @@ divider edge, and the second follows one such cycle later.
 
 The transistor run is the analog top with every block, the RTL modulator and
 the kit buffers, started from those node voltages with vctrl and vz at their
-settled values. The pump stays off for the first two reference cycles, as in
-the settling run. The third reference edge is placed where the settling run
-put the edge of its residue, plus a step of 200 ps, and every later edge
-follows at 20 ns. The run covers 15 loop cycles with the pump on, 17
-reference cycles in all.
+settled values. The pump is enabled from the operating point, so its bias
+and idle-branch nodes start settled at that vctrl. They come from the
+operating point and not from the settling run, which does not record them.
+The reset line of the PFD flip-flops is held low by an initial condition
+through the operating point and released at time 0, because fb is high there
+and the flip-flops would otherwise take an arbitrary state.
+
+Reference edge k pairs with divider edge k and takes the DTC code that the
+modulator set after divider edge k - 1. The first two reference edges are a
+lead-in of locked pairs. Edge 2 is placed where the settling run put the edge
+of its residue, and edge 1 lies one reference period before it. Edge 0 meets
+the modulator's reset code 0, so it is placed on its own, ahead of its
+divider edge by the DTC delay at code 0 plus the settling run's mean phase
+error. That delay is taken from the settling run rather than from the fit,
+as the locked reference-to-divider time of the residue with the lowest code,
+less its phase error, less that code times the fitted LSB. In the loop the
+DTC runs about 65 ps faster than in the fit at tt_027C_1v80. From edge 2 on, every reference edge is 200 ps later, which is the
+phase step. The run covers 15 loop cycles from the step, 17 reference cycles
+in all, and stops half a reference period after the last edge.
 
 The count is right when each divider cycle holds exactly the ratio that the
 modulator set for it, the cycles follow the 13, 13, 14 pattern of 1/3, and
-every reference edge pairs with exactly one divider edge. The phase error of
-each cycle is taken relative to the settling run's locked error of its
-residue. The correction has the right sign when the mean error of the first
+every reference edge, lead-in included, pairs with exactly one divider edge.
+The phase error of each cycle is taken relative to the settling run's locked
+error of its residue. The correction has the right sign when the mean error of the first
 three cycles is negative (the later reference leaves the divider early), the
 mean of the last three is below half of it, and the largest excursion of
 vctrl lowers the frequency.
@@ -185,6 +203,7 @@ snap_nodes                       node voltages carried into the transistor run
 xtor_edges_ok                    1 when every reference edge has one divider edge
 xtor_count_ok                    1 when the divider count is right
 xtor_count_mean                  mean VCO periods per divider cycle (13.33 expected)
+xtor_lead_phase_err_ps_e0, e1    phase error of the two lead-in edges
 xtor_phase_err_ps_c01 to c15     phase error of each loop cycle less the locked error
 xtor_error_first_ps              mean of the first three
 xtor_error_last_ps               mean of the last three
@@ -208,16 +227,16 @@ tt_027C_1v80 took the times below on one core.
 Run                         Minutes, one core
 ==========================  ==================
 Block fits                  3
-Settling run                7 to 15
-Snapshot                    2.5
-Transistor run              19
-Whole corner                32 to 40
+Settling run                12
+Snapshot                    1.5
+Transistor run              13.5
+Whole corner                33
 ==========================  ==================
 
-The settling run took 7 minutes with one revision of the DTC and 15 with
-the next. A corner therefore takes more than the 20 minutes aimed at, and
-the bench entry allows 60. The transistor run is the largest part, and 15
-loop cycles are the fewest that show the count and the correction.
+A corner therefore takes more than the 20 minutes aimed at, and the bench
+entry allows 60. The settling run is the largest part, because the pull-in
+from the preset and the 30-cycle window need 160 cycles. The transistor run covers 15 loop cycles,
+the fewest that show the count and the correction.
 
 Three simulator options are set in every loop deck:
 
@@ -238,7 +257,14 @@ The slice is made by ``python3 -m lumphase.loop --slice doc/loop_slice.rst``.
 
 The transistor run covers 15 loop cycles, so it shows the proportional kick
 and the first part of the integration, not the whole settling on
-transistors. The behavioural ring carries no noise and no temperature drift.
+transistors. At the same vctrl, the ring of the transistor run is about
+0.08 % faster than that of the snapshot from its first cycle (1.2 ps a VCO
+period at tt_027C_1v80), and the cause has not been found. The divider
+therefore runs ahead of the prediction by about 16 ps a reference cycle,
+which shows in the lead-in errors and adds to the step until the loop has
+integrated it away. The figure ``model_error_pct``, which compares the phase
+errors of the transistor run with those of the model cycle by cycle, is not
+printed yet. The behavioural ring carries no noise and no temperature drift.
 The settling run leaves out the ring and the mmd, so its supply current and
 the ring's pull on vctrl are not those of the whole top. The shim between
 ngspice and Icarus reports a time reversal whenever ngspice rejects a step

@@ -39,13 +39,14 @@ BANDS = 16
 RING_RUN = 50e-9                        # per f(vctrl) point
 RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
 DIVIDER_RUN = 70e-9
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 160
 SETTLE_WINDOW = 30                      # final cycles judged for steadiness
 INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
 SNAPSHOT_FROM = 44e-9
 RESET_RELEASE = 1.05e-9                 # divider edges before this are not counted
-PUMP_OFF_CYCLES = 2                     # cycles that bring the PFD into step first
-XTOR_CYCLES = 15                        # loop cycles after those
+PUMP_OFF_CYCLES = 2                     # settling run cycles before the pump
+LEAD_CYCLES = 2                         # locked edge pairs ahead of the step
+XTOR_CYCLES = 15                        # loop cycles from the step
 STEP = 200e-12                          # reference made later by this much
 RESIDUE_FROM = 4                        # loop cycles skipped before residue levels
 SLICE_LENGTH = 50e-9
@@ -169,10 +170,13 @@ def bit_nets(value, bits):
 
 
 def pwl_clock(edges, vdd, width=REFERENCE_PERIOD / 2, transition=100e-12):
+    # Each ramp is centred on its edge time, because every edge is measured
+    # at its half-supply crossing.
+    half = transition / 2
     points = [(0.0, 0.0)]
     for edge in edges:
-        points += [(edge, 0.0), (edge + transition, vdd),
-                   (edge + width, vdd), (edge + width + transition, 0.0)]
+        points += [(edge - half, 0.0), (edge + half, vdd),
+                   (edge + width - half, vdd), (edge + width + half, 0.0)]
     return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
 
 
@@ -437,25 +441,58 @@ def snapshot_run(corner, band, vctrl, stand_ins):
             "nodes": len(state)}
 
 
-def xtor_run(corner, band, settle, snapshot, kvco, stand_ins):
+def xtor_reference_edges(divider, locked, first, lead, cycles, step, period=REFERENCE_PERIOD):
+    """Reference edge times of the transistor run.
+
+    divider holds the predicted divider edges 0 to lead. Edge lead is placed
+    the locked divider-minus-reference time ahead of its divider edge, and the
+    edges around it keep the reference period. From edge lead on, every edge
+    is later by step. Edge 0 is placed on its own, the time first ahead of
+    divider edge 0, because it meets the modulator's reset code.
+    """
+    divider = np.asarray(divider, dtype=float)
+    if lead < 1 or divider.size < lead + 1 or cycles < 1:
+        raise BenchError(f"xtor: {divider.size} divider edges cannot place a lead of {lead}")
+    edges = divider[lead] - locked + period * (np.arange(lead + cycles) - lead)
+    edges[lead:] += step
+    edges[0] = divider[0] - first
+    if not np.all(np.diff(edges) > period / 2):
+        raise BenchError("xtor: the first reference edge would fall too near the second")
+    return edges
+
+
+def code_zero_delay(settle, codes, residues, lsb):
+    """DTC delay at code 0 in the loop, from the settling run's residue of lowest code.
+
+    The locked reference-to-divider time less the locked phase error is the
+    DTC delay at that residue's code, which is taken back to code 0 by the
+    fitted LSB.
+    """
+    by_code = {residue: code for code, residue in zip(codes, residues)}
+    if not by_code or lsb <= 0:
+        raise BenchError("xtor: no residue code or no DTC LSB to take the code-0 delay from")
+    residue = min(by_code, key=by_code.get)
+    return settle["offsets"][residue] - settle["by_residue"][residue] - by_code[residue] * lsb
+
+
+def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
     word = settle["word"]
-    ratios, codes, residues = channel_sequence(word, PUMP_OFF_CYCLES + XTOR_CYCLES + 2)
+    ratios, codes, residues = channel_sequence(word, LEAD_CYCLES + XTOR_CYCLES + 2)
     compile_verilog(corner, "modulator.vvp", MODULATOR_SOURCES)
 
-    # Reference edge k pairs with divider edge k. The PFD's state from the
-    # operating point is arbitrary, and a false divider edge in it would turn
-    # the next cycle into one long down pulse, so the pump stays off until two
-    # edge pairs have brought the PFD into step.
+    # Reference edge k pairs with divider edge k, and edge k takes the code
+    # set after divider edge k - 1. The pump is on from the operating point
+    # and the PFD starts cleared, so the lead-in edges must already be locked
+    # pairs. Edge 0 meets the reset code 0 and is placed by the code-0 delay.
     cycles = [NINT, NINT] + ratios
     divider_edges = [snapshot["first"], snapshot["second"]]
-    for length in cycles[2:PUMP_OFF_CYCLES + 1]:
+    for length in cycles[2:LEAD_CYCLES + 1]:
         divider_edges.append(divider_edges[-1] + length / snapshot["frequency"])
-    first_pumped = (divider_edges[PUMP_OFF_CYCLES]
-                    - settle["offsets"][residues[PUMP_OFF_CYCLES - 1]] + STEP)
-    edges = first_pumped + REFERENCE_PERIOD * (np.arange(PUMP_OFF_CYCLES + XTOR_CYCLES) - PUMP_OFF_CYCLES)
+    locked = settle["offsets"][residues[LEAD_CYCLES - 1]]
+    first = settle["error"] + code_zero_delay(settle, codes, residues, dtc["lsb"])
+    edges = xtor_reference_edges(divider_edges, locked, first, LEAD_CYCLES, XTOR_CYCLES, STEP)
     if edges[0] < 2e-9:
         raise BenchError("xtor: the first reference edge falls before the reset is released")
-    pump_on = divider_edges[PUMP_OFF_CYCLES - 1] + 6e-9
     stop = edges[-1] + REFERENCE_PERIOD / 2
 
     initial = [f".ic v({name})={value:.6f}" for name, value in sorted(snapshot["state"].items())]
@@ -463,7 +500,6 @@ def xtor_run(corner, band, settle, snapshot, kvco, stand_ins):
     vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.up", "xtop.dn", "xtop.clk", "vctrl",
                "xtop.xlpf.vz"] + [f"code{bit}" for bit in range(8)]
     text = render("xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
-        "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
         "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "50p",
@@ -477,11 +513,11 @@ def xtor_run(corner, band, settle, snapshot, kvco, stand_ins):
     divider = measure.rising_edges(data, "xtop.fb", level)
     divider = divider[divider > RESET_RELEASE]
     oscillator = measure.rising_edges(data, "xtop.clk", level)
-    total = PUMP_OFF_CYCLES + XTOR_CYCLES
+    total = LEAD_CYCLES + XTOR_CYCLES
     if delayed.size < total or reference.size < total:
         raise BenchError(f"xtor: {delayed.size} of {total} reference edges reached the PFD")
-    loop = np.arange(PUMP_OFF_CYCLES, total)
-    per_reference = measure.divider_edges_per_reference(delayed[loop], divider, REFERENCE_PERIOD)
+    loop = np.arange(LEAD_CYCLES, total)
+    per_reference = measure.divider_edges_per_reference(delayed[:total], divider, REFERENCE_PERIOD)
     edges_ok = bool(np.all(per_reference == 1)) and divider.size >= total
 
     # counts of cycles E1 to E2 onwards; the mmd latches at E(n) what the logic set after E(n-1)
@@ -498,7 +534,8 @@ def xtor_run(corner, band, settle, snapshot, kvco, stand_ins):
         return result
 
     error = measure.phase_errors(delayed[loop], divider, REFERENCE_PERIOD)
-    served = slice(PUMP_OFF_CYCLES - 1, total - 1)
+    result["lead"] = measure.phase_errors(delayed[:LEAD_CYCLES], divider, REFERENCE_PERIOD)
+    served = slice(LEAD_CYCLES - 1, total - 1)
     residue = np.array(residues[served])
     bits = [data[f"code{bit}"] for bit in range(8)]
     code = measure.codes_at(data["time"], bits, reference[loop], level)
@@ -507,7 +544,7 @@ def xtor_run(corner, band, settle, snapshot, kvco, stand_ins):
 
     after = np.minimum(divider[loop] + 1e-9, data["time"][-1])
     vctrl = measure.samples_at(data["time"], data["vctrl"], after)
-    before = delayed[PUMP_OFF_CYCLES] - 2e-9
+    before = delayed[LEAD_CYCLES] - 2e-9
     vctrl_start = float(measure.samples_at(data["time"], data["vctrl"], [before])[0])
     judged = measure.correction(deviation, vctrl, vctrl_start, STEP, kvco)
 
@@ -597,7 +634,7 @@ def run(corner, stand_ins):
     figure("snap_nodes", snapshot["nodes"])
     figure("snap_run_s", snapshot["seconds"])
 
-    xtor = xtor_run(corner, ring["band"], settle, snapshot, kvco, stand_ins)
+    xtor = xtor_run(corner, ring["band"], settle, snapshot, dtc, kvco, stand_ins)
     figure("xtor_cycles", XTOR_CYCLES)
     figure("xtor_edges_ok", xtor["edges_ok"])
     figure("xtor_count_ok", xtor["count_ok"])
@@ -605,6 +642,8 @@ def run(corner, stand_ins):
     correction_ok = False
     if xtor["edges_ok"]:
         figure("xtor_code_errors", xtor["code_misses"])
+        for cycle, value in enumerate(xtor["lead"]):
+            figure(f"xtor_lead_phase_err_ps_e{cycle}", value * 1e12)
         for cycle, value in enumerate(xtor["deviation"], start=1):
             figure(f"xtor_phase_err_ps_c{cycle:02d}", value * 1e12)
         judged = xtor["correction"]
@@ -687,7 +726,7 @@ def slice_run(output):
     word = modulator_ref.gain_word(120.0)
     edges = 5e-9 + REFERENCE_PERIOD * np.arange(3)
     text = render("xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, SLICE_BAND), **{
-        "PUMP_ON": "4n", "PUMP_RISE": "4.1n", "REF_PWL": pwl_clock(edges, corner.vdd),
+        "REF_PWL": pwl_clock(edges, corner.vdd),
         "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
         "INITIAL": f".ic v(vctrl)={PRESET} v(xtop.xlpf.vz)={PRESET}",
         "START": "pwl(0 {vdd} 0.1n {vdd} 0.12n 0)", "STEP": "10p", "STOP": f"{SLICE_LENGTH:.6e}",

@@ -21,8 +21,47 @@ def test_pwl_clock_edges_and_levels():
     values = [float(word) for word in text.split()]
     times, levels = values[0::2], values[1::2]
     assert times == sorted(times)
-    assert times[1:5] == pytest.approx([1e-9, 1.1e-9, 11e-9, 11.1e-9])
+    # ramps centred on the edge times
+    assert times[1:5] == pytest.approx([0.95e-9, 1.05e-9, 10.95e-9, 11.05e-9])
     assert levels[1:5] == [0, 1.8, 1.8, 0]
+
+
+def test_xtor_reference_edges_place_lead_step_and_first():
+    divider = [19.5e-9, 39.0e-9, 58.5e-9]
+    edges = loop.xtor_reference_edges(divider, locked=4.0e-9, first=2.6e-9, lead=2,
+                                      cycles=3, step=200e-12, period=20e-9)
+    assert edges.size == 5
+    assert edges[2] == pytest.approx(54.7e-9)
+    assert edges[1] == pytest.approx(34.5e-9)
+    # the step delays the edges from the lead on, not before
+    assert np.diff(edges)[1:] == pytest.approx([20.2e-9, 20e-9, 20e-9])
+    # edge 0 follows its own divider edge, not the reference grid
+    assert edges[0] == pytest.approx(16.9e-9)
+
+
+def test_xtor_reference_edges_step_sign():
+    divider = [19.5e-9, 39.0e-9, 58.5e-9]
+    late = loop.xtor_reference_edges(divider, 4.0e-9, 2.6e-9, 2, 2, 200e-12, 20e-9)
+    early = loop.xtor_reference_edges(divider, 4.0e-9, 2.6e-9, 2, 2, -200e-12, 20e-9)
+    assert late[2] - early[2] == pytest.approx(400e-12)
+    assert late[1] == pytest.approx(early[1])
+
+
+def test_xtor_reference_edges_refuse_bad_input():
+    with pytest.raises(loop.BenchError, match="cannot place a lead"):
+        loop.xtor_reference_edges([19.5e-9, 39.0e-9], 4.0e-9, 2.6e-9, 2, 3, 200e-12, 20e-9)
+    with pytest.raises(loop.BenchError, match="too near"):
+        loop.xtor_reference_edges([19.5e-9, 39.0e-9, 58.5e-9], 4.0e-9, -8e-9, 2, 3, 200e-12, 20e-9)
+
+
+def test_code_zero_delay_from_lowest_code():
+    settle = {"offsets": {0: 4.10e-9, 1: 3.60e-9, 2: 3.10e-9},
+              "by_residue": {0: -3e-12, 1: -4e-12, 2: -10e-12}}
+    codes, residues = [123, 82, 41, 123], [0, 1, 2, 0]
+    delay = loop.code_zero_delay(settle, codes, residues, 12e-12)
+    assert delay == pytest.approx(3.11e-9 - 41 * 12e-12)
+    with pytest.raises(loop.BenchError, match="code-0 delay"):
+        loop.code_zero_delay(settle, [], [], 12e-12)
 
 
 def test_bit_nets_least_significant_first():

@@ -29,9 +29,10 @@ VHI    hi      0  {vdd}
 VRST   rst     0  pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
 VST    start   0  @START@
 
-* The pump stays off through the first reference cycle, whose DTC code is the
-* reset value and not one of the locked sequence.
-VCPE   cp_en   0  pwl(0 0 @PUMP_ON@ 0 @PUMP_RISE@ {vdd})
+* The pump is on from the operating point, so its bias and idle-branch nodes
+* start settled at the carried-over vctrl and no enable transient falls in
+* the judged cycles.
+VCPE   cp_en   0  {vdd}
 
 * -----------------------------------------------------------------------------
 * Reference, 50 ohm source into the top's clock buffer
@@ -75,6 +76,11 @@ Cl_lo  vlo     0 2f    $ logic input load
 * Start in lock
 * -----------------------------------------------------------------------------
 @INITIAL@
+
+* The PFD flip-flops take an arbitrary state at the operating point, where fb
+* is high. Their reset line is held low through the operating point, so both
+* start cleared, and it is released at time 0.
+.ic v(xtop.xpfd.rstb)=0
 
 .control
 set wr_singlescale
