@@ -183,3 +183,39 @@ Mode-2 but latches the ring at ss 125 °C on band 15 and slows Mode-3 by 12 %,
 so A stays at 1/16 and start must be asserted at every power-up and before
 every band search. Started from 10101010 without start the ring latches static
 (``free_mode`` figures of the startup bench). This is open.
+
+1.7 Loop bench
+--------------
+
+**One Icarus simulation per ngspice run.** A second d_cosim instance stopped the
+run, so the behavioural divider of the settling run and the modulator share
+one top.
+
+**False divider edge at time zero.** The behavioural divider started high, which
+put the PFD one edge out of step. It starts low.
+
+**Operating point of the whole top.** The mmd's dynamic nodes float, and
+ngspice's transient fallback left the v2i filter unsettled, so the ring ran at
+224 MHz in place of 667 MHz. Every loop deck sets rshunt = 1e10, which
+converges in 5 s.
+
+**Modulator file missing from the transistor deck.** The transistor run first
+started without its compiled modulator, and ngspice only printed "Unable to
+open". The bench compiles the file itself and treats that message as a
+failure.
+
+**Pump enabled inside the judged cycles.** The pump was held off for two
+reference cycles to hide a false first PFD pulse, and after cp_en rose it sank
+about 4 µA for 150 ns. vctrl fell 62 mV and the phase error ran from -307 to
++1013 ps. The pump is now on from the operating point, the PFD reset is held
+through the operating point by an initial condition, and the first reference
+edge, which meets the modulator's reset code, is placed by the code-0 delay
+measured in the settling run.
+
+**Reference ramps offset from their edges.** Edges were placed at the start of
+each ramp but measured at mid-swing, 50 ps apart. The ramps are centred on the
+edge times.
+
+**Settling run too short after the ring moved.** When the ring's revision put
+666.67 MHz at 0.918 V on band 8, against the 0.85 V preset, pull-in overshot
+and 100 reference cycles did not settle. The run is 160 cycles.

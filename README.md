@@ -31,28 +31,36 @@ blocks.
 
 ## 2. Results
 
-The table gives the state of every row of the specification. Figures come
-from the schematic (transistors with junction areas and estimated wire loads)
-and name the run that made them: `signoff sim signoff/lumphase.toml BENCH
---corner CORNER` for the design runs, and the whole `signoff run` of CI for
-the rest. Nothing here is extracted yet, and the model is not built yet.
+The table gives the state of every row of the specification. Every figure is
+from the schematic (transistors with junction areas and estimated wire loads),
+and every one was printed by the whole `signoff run signoff/lumphase.toml` of
+`.ci/run` on a clean clone of commit 5ff83e0 (the CI run), except the loop
+figures, which are from `signoff sim signoff/lumphase.toml loop --corner
+tt_027C_1v80` on the same netlists (the design run of section 2.1). Nothing is
+extracted yet, and the model is not built yet.
 
-| Row | Limit | Figure | Run | Source | State |
+| Row | Limit | Worst figure (corner) | Bench | Source | State |
 |---|---|---|---|---|---|
-| range_low | ≤ 500 MHz | 423.2 MHz (tt), 312.4 MHz (ss 125 °C) | tuning, design runs | schematic | met where run |
-| range_high | ≥ 800 MHz | 1245.4 MHz (tt), 925.1 MHz (ss 125 °C) | tuning, design runs | schematic | met where run |
-| band_overlap | ≥ 25 % | 64.2 % (tt), 42.4 % (ss 125 °C) | tuning, design runs | schematic | met where run |
-| mode3_start | Mode 3 | 3 in all six start cases at five corners, no mismatch | startup, design runs | schematic | mismatch samples in CI |
-| dtc_range | ≥ 2.2 ns | 2.781 ns (ff 125 °C) to 3.369 ns (ss -40 °C) | dtc, design runs at five corners | schematic | met |
-| divider_ratios | 8 | 8 at five corners | divider, design runs | schematic | met |
-| lock_typical | 1 | see section 2.1 | loop, tt_027C_1v80 | schematic | see section 2.1 |
-| lock_corners | 1 | see section 2.1 | loop | schematic | open |
-| phase_spacing, power | | not built | | | open |
+| range_low | ≤ 500 MHz | 553.0 MHz (ff_n40C_1v89); 312.1 to 464.4 MHz at the other four | tuning | schematic | missed at ff -40 °C, open |
+| range_high | ≥ 800 MHz | 924.7 MHz (ss_125C_1v71) | tuning | schematic | met |
+| band_overlap | ≥ 25 % | 42.5 % (ss_125C_1v71) | tuning | schematic | met |
+| mode3_start | Mode 3 | 3 in every case of 20 mismatch samples at five corners | startup | schematic | met |
+| dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | schematic | met |
+| divider_ratios | 8 | 8 at five corners | divider | schematic | met |
+| lock_typical | 1 | 1 (tt_027C_1v80) | loop | schematic, two runs | met |
+| lock_corners | 1 | 1 at tt_027C_1v80, other corners open | loop | schematic, two runs | open |
+| phase_spacing, power | | bench not built | | | open |
 | jitter, spurs, bandwidth, phase margin, ramps, model agreement | | model not built | | | open |
 | logic and flow rows | | not built | | | open |
 
+The project's own rows hold cases found in the review of the plan: N and N+1
+alternating on successive divider cycles (7 of 7 at five corners), the sign
+polarity for both edge orders (1 and 0 at five corners), the phase order of
+the buffered outputs (checked at typical) and the modulator's sequence inside
+ngspice (equal to the reference at five corners).
+
 Each block's datasheet section in `doc/` holds the full tables of its own
-benches at every corner, with the runs that made them.
+benches, with the runs that made them.
 
 ### 2.1 Closed loop
 
@@ -63,6 +71,22 @@ behavioural ring and divider fitted at the corner around the transistor DTC,
 PFD, pump, filter, v2i and bias. The transistor run starts the whole
 transistor deck in lock from that state, steps the reference phase and runs
 at least 15 reference cycles. Its figures are in `doc/loop.rst`.
+
+The table below gives the main figures of the loop bench at tt_027C_1v80, at
+666.67 MHz (13 + 1/3), from the design run.
+
+| Figure | Run | Value |
+|---|---|---|
+| settled control voltage | settling | 0.9171 V (band 8) |
+| phase drift, last 30 cycles | settling | 0.56 ps |
+| divider count, mean over 15 cycles | transistor | 13.333 |
+| phase error after the 200 ps step, first and 15th cycle | transistor | -245 ps, -42 ps |
+| vctrl move over the run | transistor | -7.7 mV |
+| PFD pulse width at residues 0, 1/3, 2/3 | transistor | 250.7, 252.2, 256.0 ps (0.43 LSB apart) |
+| locked | both | 1 |
+
+The plot `doc/lock_transient.png` shows vctrl in both runs. It is written by
+`lumphase/plots.py` from that run's folder, as `make lock` does.
 
 ## 3. Use
 
