@@ -35,7 +35,7 @@ test: deps build
 # -----------------------------------------------------------------------------
 lock: deps build
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out build/signoff/lock
-	$(PYTHON) -m lumphase.plots build/signoff/lock/spec/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) -m lumphase.plots lock build/signoff/lock/spec/loop/$(CORNER) doc/lock_transient.png
 
 bias:
 	signoff sim $(CONFIG) bias --corner tt_027C_1v80 --at temp=-40,27,125 -j 3 --out build/signoff/bias-temperature

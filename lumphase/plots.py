@@ -1,12 +1,14 @@
 # =============================================================================
 # plots.py : lock transient plot from a loop bench run
 # =============================================================================
-"""Plot the control voltage of the settling and transistor runs of one corner.
+"""Plots for the datasheet, from the folders of signoff runs.
 
-    python3 -m lumphase.plots RUN_FOLDER OUTPUT.png
+    python3 -m lumphase.plots lock RUN_FOLDER OUTPUT.png
+    python3 -m lumphase.plots tuning BENCH_FOLDER OUTPUT.png
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -43,13 +45,63 @@ def lock_figure(folder, output):
     plt.close(figure)
 
 
+BAND_FIGURE = re.compile(r"^f_b(\d\d)_v(\d\d\d) = (\S+)$")
+
+
+def band_table(log):
+    """{(band, vctrl): MHz} from the figures that the tuning bench printed."""
+    log = Path(log)
+    if not log.is_file():
+        raise WaveError(f"{log}: no such tuning log")
+    table = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = BAND_FIGURE.match(line.strip())
+        if match:
+            try:
+                table[int(match[1]), int(match[2]) / 100] = float(match[3])
+            except ValueError:
+                raise WaveError(f"{log}: not a number in {line.strip()!r}") from None
+    if not table:
+        raise WaveError(f"{log}: no band figures f_bNN_vNNN")
+    return table
+
+
+def tuning_figure(folder, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corners = sorted(path for path in Path(folder).iterdir() if (path / "command.log").is_file())
+    if not corners:
+        raise WaveError(f"{folder}: no corner folder with a command.log")
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=90)
+    for index, corner in enumerate(corners):
+        table = band_table(corner / "command.log")
+        bands = sorted({band for band, _ in table})
+        for volts, style in ((0.5, "-"), (1.2, "--")):
+            values = [table.get((band, volts), float("nan")) for band in bands]
+            axis.plot(bands, values, style, color=f"C{index}", linewidth=1,
+                      label=f"{corner.name}, {volts} V")
+    for limit in (500, 800):
+        axis.axhline(limit, color="black", linewidth=0.5)
+    axis.set_xlabel("band")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("ring tuning at the window ends, schematic", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lumphase.plots")
-    parser.add_argument("folder", type=Path, help="run folder of the loop bench at one corner")
+    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("folder", type=Path, help="loop run folder of one corner, or the tuning bench folder")
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
     try:
-        lock_figure(args.folder, args.output)
+        (lock_figure if args.kind == "lock" else tuning_figure)(args.folder, args.output)
     except WaveError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -59,6 +59,10 @@ polarity for both edge orders (1 and 0 at five corners), the phase order of
 the buffered outputs (checked at typical) and the modulator's sequence inside
 ngspice (equal to the reference at five corners).
 
+The plot `doc/tuning_curves.png` shows every band at both window ends at the
+five corners. It is written by `python3 -m lumphase.plots tuning` from the
+tuning bench folder of the CI run.
+
 Each block's datasheet section in `doc/` holds the full tables of its own
 benches, with the runs that made them.
 
@@ -86,7 +90,7 @@ The table below gives the main figures of the loop bench at tt_027C_1v80, at
 | locked | both | 1 |
 
 The plot `doc/lock_transient.png` shows vctrl in both runs. It is written by
-`lumphase/plots.py` from that run's folder, as `make lock` does.
+`python3 -m lumphase.plots lock` from that run's folder, as `make lock` does.
 
 ## 3. Use
 
