@@ -207,9 +207,11 @@ node. The second drives one input of a sky130_fd_sc_hd__mux4_1 and an estimated
 4. Measured figures
 ===================
 
-The figures below were printed by ``signoff sim`` of the named bench at the
-corner of each column, on the schematic with estimated wire loads and without
-mismatch. The limits in parentheses are the specification's.
+The figures below were printed by the tuning and startup benches in the whole
+``signoff run`` of ``.ci/run`` on a clean clone of commit 5ff83e0, at the
+corner of each column, on the schematic with estimated wire loads. The tuning
+bench runs without mismatch and the startup bench with 20 mismatch samples at
+each corner. The limits in parentheses are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -224,110 +226,88 @@ mismatch. The limits in parentheses are the specification's.
      - ff 125 °C 1.89 V
    * - f_low_mhz, MHz (at most 500)
      - tuning
-     - 423.2
-     - 312.4
-     - –
-     - –
-     - –
+     - 422.8
+     - 312.1
+     - 363.7
+     - 553.0 (missed)
+     - 464.4
    * - f_high_mhz, MHz (at least 800)
      - tuning
-     - 1245.4
-     - 925.1
-     - –
-     - –
-     - –
+     - 1244.8
+     - 924.7
+     - 1241.8
+     - 1610.9
+     - 1182.4
    * - overlap_pct, % (at least 25)
      - tuning
-     - 64.2
-     - 42.4
-     - –
-     - –
-     - –
+     - 64.3
+     - 42.5
+     - 57.8
+     - 75.1
+     - 63.7
    * - step_max_pct, %
      - tuning
      - 8.5
      - 9.5
-     - –
-     - –
-     - –
+     - 10.8
+     - 7.8
+     - 7.3
    * - band 0 at 0.5 / 1.2 V, MHz
      - tuning
-     - 1008 / 1245
+     - 1007 / 1245
      - 794 / 925
-     - –
-     - –
-     - –
+     - 989 / 1242
+     - 1232 / 1611
+     - 990 / 1182
    * - band 15 at 0.5 / 1.2 V, MHz
      - tuning
      - 423 / 529
      - 312 / 366
-     - –
-     - –
-     - –
+     - 364 / 453
+     - 553 / 738
+     - 464 / 571
    * - kvco_b00 / kvco_b15, MHz/V
      - tuning
      - 339 / 151
      - 187 / 77
-     - –
-     - –
-     - –
+     - 361 / 127
+     - 542 / 264
+     - 275 / 152
    * - mode3_runs of 32
      - tuning
      - 32
      - 32
-     - –
-     - –
-     - –
+     - 32
+     - 32
+     - 32
    * - power_ring_mw near 800 MHz, mW
      - tuning
      - 3.70
      - 2.81
-     - –
-     - –
-     - –
+     - 3.60
+     - 4.88
+     - 5.47
    * - power_outbuf_mw near 800 MHz, mW
      - tuning
-     - 0.47
+     - 0.48
      - 0.45
-     - –
-     - –
-     - –
-   * - mode, six cases with start
+     - 0.41
+     - 0.50
+     - 0.72
+   * - mode, six cases with start, 20 mismatch samples
      - startup
-     - 3 in all six
-     - 3 in all six
-     - 3 in all six (40 ns run)
-     - 3 in all six
-     - 3 in all six
-   * - free_mode_s2_c1 (10101010, no start)
-     - startup
-     - 0
-     - 0
-     - 0 (15 ns run)
-     - 0
-     - 0
-   * - order_worst_deg, deg
-     - startup
-     - 1.83
-     - 2.27
-     - 0.13 (40 ns run)
-     - 2.17
-     - 0.84
+     - 3 in every case
+     - 3 in every case
+     - 3 in every case
+     - 3 in every case
+     - 3 in every case
 
-A dash marks a run that had not finished or that failed (see 4.1). The startup
-figures come from the 15 ns version of the bench, which judged the mode after
-7 ns. At ss -40 °C that version printed mode = 0 in all six cases, because the
-steps were still uneven, and the figures in that column come from the same
-signoff deck run directly in ngspice with 40 ns and the mode judged after
-32 ns. The committed bench runs 36 ns and judges after 28 ns, and had not been
-run through signoff at any corner when this table was written.
+The slowest band misses range_low at ff -40 °C, where it reaches only
+553.0 MHz at 0.5 V. It stays open.
 
-Ring drift at a fixed band and vctrl was not measured on this schematic,
-because the tuning run at ss -40 °C failed. An exploratory run of an earlier
-version (same D, F, A and bank, without the pass gates on the starving gates,
-with 1 pF on vbp and vbn and an ideal 10 µA bias current) gave 1225 MHz at
-ss -40 °C and 919 MHz at ss 125 °C on band 0 at 1.2 V. That is about 11 % per
-60 °C, well above the 4 % of the plan.
+Ring drift at a fixed band and vctrl follows from the same run. Band 0 at
+1.2 V runs at 1241.8 MHz at ss -40 °C and 924.7 MHz at ss 125 °C, about 10 %
+per 60 °C, well above the 4 % of the plan. It stays open.
 
 4.1 Open points
 ---------------
@@ -338,9 +318,10 @@ The following points are measured and not closed.
   794 to 925 MHz over the window (±7.6 %, against ±11 % at tt). Kvco of band 0
   is 187 MHz/V there and 339 MHz/V at tt, and the loop model must take it per
   corner from this bench. The cause was not isolated.
-* The tuning run at ss -40 °C stopped on "timestep too small" at the
-  control-voltage step, with trap and again with gear integration. The step
-  now ramps over 1 ns, which had not been run when this was written.
+* The tuning run at ss -40 °C stopped on "timestep too small" at a band
+  step, and later fell back to a transient operating point. The band bits and
+  vctrl ramp over 1 ns and the deck sets rshunt, with which the CI run
+  completed at every corner.
 * Without start, 11001100 stays in Mode-2 and 10101010 stays latched, so
   start must be asserted after every power-up and every loss of lock that
   restarts band search.
