@@ -219,3 +219,9 @@ edge times.
 **Settling run too short after the ring moved.** When the ring's revision put
 666.67 MHz at 0.918 V on band 8, against the 0.85 V preset, pull-in overshot
 and 100 reference cycles did not settle. The run is 160 cycles.
+
+**DTC fit stopped before the last delayed edge.** The fit ran 6 ns past its
+last reference edge, and at ss -40 °C the code-255 delay of the DTC with its
+clock buffer is longer than that, so the CI run stopped the loop bench there
+with "fewer than four reference edges". The fit now runs half a reference
+period past its last edge.

@@ -197,7 +197,7 @@ def fit_dtc(corner, stand_ins):
     text = render("dtc_fit.sp", dict(corner.common(stand_ins), **{
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "CODE_RISE": f"{edges[1] + 10e-9:.6e}", "CODE_TOP": f"{edges[1] + 10.2e-9:.6e}",
-        "STOP": f"{edges[-1] + 6e-9:.6e}"}))
+        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}"}))
     ngspice(corner, "dtc_fit", text)
     data = wave(corner, "dtc_fit.txt")
     level = corner.vdd / 2
