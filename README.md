@@ -35,9 +35,9 @@ The table gives the state of every row of the specification. Every figure is
 from the schematic (transistors with junction areas and estimated wire loads),
 and every one was printed by the whole `signoff run signoff/lumphase.toml` of
 `.ci/run` on a clean clone of commit 5ff83e0 (the CI run), except the loop
-figures, which are from `signoff sim signoff/lumphase.toml loop --corner
-tt_027C_1v80` on the same netlists (the design run of section 2.1). Nothing is
-extracted yet, and the model is not built yet.
+figures of section 2.1, which are from `signoff sim signoff/lumphase.toml loop
+--corner tt_027C_1v80` on the same netlists and equal the CI run's at that
+corner. Nothing is extracted yet, and the model is not built yet.
 
 | Row | Limit | Worst figure (corner) | Bench | Source | State |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ extracted yet, and the model is not built yet.
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | schematic | met |
 | divider_ratios | 8 | 8 at five corners | divider | schematic | met |
 | lock_typical | 1 | 1 (tt_027C_1v80) | loop | schematic, two runs | met |
-| lock_corners | 1 | 1 at tt_027C_1v80, other corners open | loop | schematic, two runs | open |
+| lock_corners | 1 | 1 at tt_027C_1v80 and ff_n40C_1v89; no value at ss_125C_1v71, ff_125C_1v89 and ss_n40C_1v71 (bench failures, see `signoff/pending`) | loop | schematic, two runs | open |
 | phase_spacing, power | | bench not built | | | open |
 | jitter, spurs, bandwidth, phase margin, ramps, model agreement | | model not built | | | open |
 | logic and flow rows | | not built | | | open |
@@ -77,7 +77,7 @@ transistor deck in lock from that state, steps the reference phase and runs
 at least 15 reference cycles. Its figures are in `doc/loop.rst`.
 
 The table below gives the main figures of the loop bench at tt_027C_1v80, at
-666.67 MHz (13 + 1/3), from the design run.
+666.67 MHz (13 + 1/3), from the design run (the CI run printed the same).
 
 | Figure | Run | Value |
 |---|---|---|
