@@ -48,7 +48,7 @@ corner. Nothing is extracted yet, and the model is not built yet.
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | schematic | met |
 | divider_ratios | 8 | 8 at five corners | divider | schematic | met |
 | lock_typical | 1 | 1 (tt_027C_1v80) | loop | schematic, two runs | met |
-| lock_corners | 1 | 1 at tt_027C_1v80 and ff_n40C_1v89; no value at ss_125C_1v71, ff_125C_1v89 and ss_n40C_1v71 (bench failures, see `signoff/pending`) | loop | schematic, two runs | open |
+| lock_corners | 1 | 1 at tt_027C_1v80 and ff_n40C_1v89; 0 at ss_n40C_1v71 (design run); no value at ss_125C_1v71 and ff_125C_1v89 (snapshot operating point, see `signoff/pending`) | loop | schematic, two runs | open |
 | phase_spacing, power | | bench not built | | | open |
 | jitter, spurs, bandwidth, phase margin, ramps, model agreement | | model not built | | | open |
 | logic and flow rows | | not built | | | open |
