@@ -35,8 +35,10 @@ The findings and their coverage are listed below.
      - Code G·(1 - r). One accumulator step per reference edge, with the
        ratio latched by the mmd on the output edge that starts a cycle.
      - Loop bench, transistor run: PFD pulse width for each of the three
-       residues (``xtor_pfd_pulse_ps_r*``), equal within one DTC LSB. The
-       modulator tests compare the RTL with a reference sequence.
+       residues (``xtor_pfd_width_ps_r0`` to ``r2``), equal within one DTC
+       LSB. In the CI run they were 0.43 LSB apart at tt_027C_1v80 but
+       2.1 LSB apart at ff_n40C_1v89, which is open. The modulator tests
+       compare the RTL with a reference sequence.
      - this
    * - R2
      - A kit flip-flop sampling the delayed reference against the divider edge
