@@ -1,5 +1,5 @@
 # =============================================================================
-# plots.py : lock transient plot from a loop bench run
+# plots.py : datasheet plots from signoff run folders
 # =============================================================================
 """Plots for the datasheet, from the folders of signoff runs.
 

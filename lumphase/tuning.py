@@ -45,7 +45,7 @@ SETTLE_PERIODS = 0.7
 MEASURE_PERIODS = 2.3
 BIAS_SETTLE = 20e-9
 EDGE = 50e-12
-VCTRL_EDGE = 1e-9
+SWEEP_EDGE = 1e-9
 
 
 class BenchError(RuntimeError):
@@ -182,11 +182,11 @@ def stimulus(plan, vdd):
     lines = []
     for bit in range(4):
         steps = [(start, (band >> bit) & 1) for band, _, start, _, _ in plan]
-        lines.append(f"Vb{bit} b{bit}_src 0 {pwl([(0, steps[0][1])] + steps, vdd, VCTRL_EDGE)}")
+        lines.append(f"Vb{bit} b{bit}_src 0 {pwl([(0, steps[0][1])] + steps, vdd, SWEEP_EDGE)}")
     # Band bits and vctrl ramp over 1 ns. With 50 ps steps, ngspice stopped on
     # "timestep too small" at ss -40 C.
     volts = [(start, vctrl) for _, vctrl, start, _, _ in plan]
-    lines.append(f"Vctl vc_src 0 {pwl([(0, volts[0][1])] + volts, 1.0, VCTRL_EDGE)}")
+    lines.append(f"Vctl vc_src 0 {pwl([(0, volts[0][1])] + volts, 1.0, SWEEP_EDGE)}")
     return lines
 
 
