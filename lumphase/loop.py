@@ -5,9 +5,7 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
-import time
 from fractions import Fraction
 from pathlib import Path
 
@@ -15,11 +13,11 @@ import numpy as np
 
 from lumphase import loop_measure as measure
 from lumphase import modulator_ref
-from lumphase.waves import WaveError, read_wrdata
+from lumphase.corner import (BEHAVIOURAL, ROOT, STAND_INS, BenchError, Corner, bit_nets,
+                             compile_verilog, figure, kit_cells, ngspice, pwl_clock, render, wave)
+from lumphase.waves import WaveError
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches" / "loop"
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
 MODULATOR_SOURCES = [ROOT / "benches" / "cosim" / "modulator_cosim.sv", ROOT / "rtl" / "modulator.sv"]
 
 # -----------------------------------------------------------------------------
@@ -64,120 +62,9 @@ CELLS = ["bias", "v2i", "ring", "outbuf", "dtc", "pfd", "cp", "lpf", "vwin", "di
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_2",
              "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__mux4_1", "sky130_fd_sc_hd__dfrtp_1",
              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__or2b_1", "sky130_fd_sc_hd__o21a_1"]
-STAND_INS = {"bias", "v2i", "pfd", "cp", "vwin"}
 SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
 SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in range(8)] + [
     "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or left no usable result."""
-
-
-# =============================================================================
-# Corner and simulation plumbing
-# =============================================================================
-class Corner:
-    def __init__(self, name, header, netlist, directory, vdd):
-        self.name = name
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.directory = Path(directory)
-        self.vdd = float(vdd)
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        self.directory.mkdir(parents=True, exist_ok=True)
-        (self.directory / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-        found = re.findall(r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), flags=re.I | re.M)
-        self.subcircuits = {name.lower() for name in found}
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-        return cls(os.environ.get("SIGNOFF_CORNER", "unnamed"), os.environ["SIGNOFF_HEADER"],
-                   os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"])
-
-    def has(self, block):
-        return block.lower() in self.subcircuits
-
-    def common(self, stand_ins=()):
-        return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT,
-                "STANDINS": "\n".join(f".include {BEHAVIOURAL / f'standin_{block}.spice'}"
-                                      for block in sorted(set(stand_ins) & STAND_INS))}
-
-
-def render(template, values):
-    text = Path(template).read_text() if Path(template).is_absolute() else (TEMPLATES / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@[A-Z_0-9]+@", text)))
-    if left:
-        raise BenchError(f"{template}: placeholders left unfilled: {' '.join(left)}")
-    return text
-
-
-_FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                      r"no such vector|singular matrix|could not find|unable to open", re.IGNORECASE)
-
-# A rejected analog step after Icarus has advanced is reported as an error by
-# the shim, but Icarus keeps its input values, so no edge is seen twice.
-_HARMLESS = re.compile(r"warning|time reversal .* in Icarus Shim VPI", re.IGNORECASE)
-
-
-def ngspice(corner, name, text):
-    """Write and run one deck in the corner's folder; return its wall time in seconds."""
-    deck = corner.directory / f"{name}.sp"
-    log = corner.directory / f"{name}.log"
-    deck.write_text(text)
-    start = time.monotonic()
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.directory,
-                                stdout=output, stderr=subprocess.STDOUT)
-    elapsed = time.monotonic() - start
-    lines = [line for line in log.read_text(errors="replace").splitlines()
-             if _FAILURE.search(line) and not _HARMLESS.search(line)]
-    if result.returncode != 0 or lines:
-        detail = lines[0].strip() if lines else f"exit code {result.returncode}"
-        raise BenchError(f"{deck.name} failed ({detail}); see {log}")
-    return elapsed
-
-
-def wave(corner, name):
-    try:
-        return read_wrdata(corner.directory / name)
-    except WaveError as error:
-        raise BenchError(str(error)) from None
-
-
-def compile_verilog(corner, output, sources, parameters=None):
-    command = ["iverilog", "-g2012", "-o", output]
-    for key, value in (parameters or {}).items():
-        command += ["-P", f"{key}={value}"]
-    command += [str(source) for source in sources]
-    result = subprocess.run(command, cwd=corner.directory, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed on {output}: {result.stderr.strip()}")
-
-
-def bit_nets(value, bits):
-    """'hi' or 'lo' for each bit of value, least significant first."""
-    return " ".join("hi" if (value >> bit) & 1 else "lo" for bit in range(bits))
-
-
-def pwl_clock(edges, vdd, width=REFERENCE_PERIOD / 2, transition=100e-12):
-    # Each ramp is centred on its edge time, because every edge is measured
-    # at its half-supply crossing.
-    half = transition / 2
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - half, 0.0), (edge + half, vdd),
-                   (edge + width - half, vdd), (edge + width + half, 0.0)]
-    return " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
 
 
 def channel_sequence(word, edges):
@@ -194,7 +81,7 @@ def channel_sequence(word, edges):
 def fit_dtc(corner, stand_ins):
     """Reference-port-to-PFD delay at codes 0 and 255."""
     edges = [10e-9 + k * REFERENCE_PERIOD for k in range(4)]
-    text = render("dtc_fit.sp", dict(corner.common(stand_ins), **{
+    text = render(TEMPLATES / "dtc_fit.sp", dict(corner.common(stand_ins), **{
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "CODE_RISE": f"{edges[1] + 10e-9:.6e}", "CODE_TOP": f"{edges[1] + 10.2e-9:.6e}",
         "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}"}))
@@ -218,7 +105,7 @@ def fit_dtc(corner, stand_ins):
 def fit_divider(corner):
     """mmd delay from the input edge that ends a cycle to the rise of out."""
     period = 1 / TARGET
-    text = render("divider_fit.sp", dict(corner.common(), **{
+    text = render(TEMPLATES / "divider_fit.sp", dict(corner.common(), **{
         "HALF": f"{period / 2 - 50e-12:.6e}", "PERIOD": f"{period:.6e}", "STOP": f"{DIVIDER_RUN:.6e}"}))
     ngspice(corner, "divider_fit", text)
     data = wave(corner, "divider_fit.txt")
@@ -239,7 +126,7 @@ def ring_point(corner, band, vctrl):
     bits = {f"BANK{bit}": corner.vdd if (band >> bit) & 1 else 0 for bit in range(4)}
     bits.update({f"BANK_N{bit}": 0 if (band >> bit) & 1 else corner.vdd for bit in range(4)})
     name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
-    text = render("ring_fit.sp", dict(corner.common(), **bits, **{
+    text = render(TEMPLATES / "ring_fit.sp", dict(corner.common(), **bits, **{
         "VCTRL": f"{vctrl:.4f}", "STOP": f"{RING_RUN:.6e}", "OUTPUT": f"{name}.txt"}))
     ngspice(corner, name, text)
     data = wave(corner, f"{name}.txt")
@@ -329,7 +216,7 @@ def settle_run(corner, ring, dtc, divider_delay, stand_ins):
         raise BenchError("settle: the first reference edge falls before the reset is released")
     pump_on = first_pumped - 4e-9
     stop = edges[-1] + REFERENCE_PERIOD / 2
-    text = render("settle.sp", dict(corner.common(stand_ins), **{
+    text = render(TEMPLATES / "settle.sp", dict(corner.common(stand_ins), **{
         "RING_MODEL": corner.directory / "ring_model.spice",
         "PRESET_END": "2n", "PRESET_FALL": "2.1n",
         "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
@@ -408,7 +295,7 @@ def snapshot_run(corner, band, vctrl, stand_ins):
     """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
     period = NINT / TARGET
     stop = SNAPSHOT_FROM + 2 * period + 2e-9
-    text = render("open.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
+    text = render(TEMPLATES / "open.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
         "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(NINT, 5), "STEP": "10p", "STOP": f"{stop:.6e}",
         "BEGIN": f"{SNAPSHOT_FROM:.6e}", "TMAX": "50p", "OUTPUT": "snapshot.txt", "VECTORS": "all"}))
     seconds = ngspice(corner, "snapshot", text)
@@ -499,7 +386,7 @@ def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
     initial += [f".ic v(vctrl)={settle['vctrl']:.6f}", f".ic v(xtop.xlpf.vz)={settle['vz']:.6f}"]
     vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.up", "xtop.dn", "xtop.clk", "vctrl",
                "xtop.xlpf.vz"] + [f"code{bit}" for bit in range(8)]
-    text = render("xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
+    text = render(TEMPLATES / "xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
         "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "50p",
@@ -561,13 +448,6 @@ def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
 # =============================================================================
 # Figures
 # =============================================================================
-def figure(name, value):
-    if isinstance(value, (bool, np.bool_)):
-        value = int(value)
-    text = f"{value:.6g}" if isinstance(value, float) else str(value)
-    print(f"{name} = {text}", flush=True)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lumphase.loop")
     parser.add_argument("--stand-in", action="append", default=[], metavar="BLOCK",
@@ -674,27 +554,6 @@ SLICE_CORNER = {"name": "tt_027C_1v80", "process": "tt", "temp": 27, "vdd": 1.80
 SLICE_BAND = 8
 
 
-def kit_cells(names):
-    """The kit's own subcircuits for names and every kit cell they use."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
-        "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise BenchError(f"{library}: no such kit library")
-    blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library.read_text(), re.M | re.S):
-        blocks[match.group(1).lower()] = match.group(0)
-    wanted, done = list(names), []
-    while wanted:
-        name = wanted.pop().lower()
-        if name in done:
-            continue
-        if name not in blocks:
-            raise BenchError(f"{name} is not in the kit library")
-        done.append(name)
-        wanted += re.findall(r"sky130_fd_sc_hd__\w+", blocks[name].split("\n", 1)[1])
-    return "\n".join(blocks[name] for name in sorted(done))
-
-
 def slice_run(output):
     """Time SLICE_LENGTH of the transistor deck at typical, outside signoff."""
     directory = ROOT / "build" / "work" / "loop" / "slice"
@@ -725,7 +584,7 @@ def slice_run(output):
 
     word = modulator_ref.gain_word(120.0)
     edges = 5e-9 + REFERENCE_PERIOD * np.arange(3)
-    text = render("xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, SLICE_BAND), **{
+    text = render(TEMPLATES / "xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, SLICE_BAND), **{
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
         "INITIAL": f".ic v(vctrl)={PRESET} v(xtop.xlpf.vz)={PRESET}",

@@ -16,16 +16,6 @@ def test_channel_sequence_residues_follow_codes():
     assert residues[:3] == [0, 1, 2]
 
 
-def test_pwl_clock_edges_and_levels():
-    text = loop.pwl_clock([1e-9, 21e-9], 1.8, width=10e-9, transition=0.1e-9)
-    values = [float(word) for word in text.split()]
-    times, levels = values[0::2], values[1::2]
-    assert times == sorted(times)
-    # ramps centred on the edge times
-    assert times[1:5] == pytest.approx([0.95e-9, 1.05e-9, 10.95e-9, 11.05e-9])
-    assert levels[1:5] == [0, 1.8, 1.8, 0]
-
-
 def test_xtor_reference_edges_place_lead_step_and_first():
     divider = [19.5e-9, 39.0e-9, 58.5e-9]
     edges = loop.xtor_reference_edges(divider, locked=4.0e-9, first=2.6e-9, lead=2,
@@ -64,31 +54,12 @@ def test_code_zero_delay_from_lowest_code():
         loop.code_zero_delay(settle, [], [], 12e-12)
 
 
-def test_bit_nets_least_significant_first():
-    assert loop.bit_nets(13, 5) == "hi lo hi hi lo"
-    assert loop.bit_nets(6, 4) == "lo hi hi lo"
-
-
-def test_render_refuses_unfilled_placeholder(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("title\nV1 a 0 @LEVEL@\nR1 a 0 @LOAD@\n.end\n")
-    assert "V1 a 0 0.9" in loop.render(template, {"LEVEL": 0.9, "LOAD": "1k"})
-    with pytest.raises(loop.BenchError, match="@LOAD@"):
-        loop.render(template, {"LEVEL": 0.9})
-
-
 def test_fitted_table_follows_points():
     vctrl = np.array([0.65, 0.75, 0.85, 0.95, 1.05])
     frequency = 600e6 + 280e6 * (vctrl - 0.65)
     grid, table = loop.fitted_table(vctrl, frequency)
     assert grid[0] < 0.5 and grid[-1] > 1.2
     assert np.interp(0.85, grid, table) == pytest.approx(656e6, rel=1e-6)
-
-
-def test_figure_prints_integers_for_flags(capsys):
-    loop.figure("locked", True)
-    loop.figure("settle_vctrl_v", 0.8339451)
-    assert capsys.readouterr().out == "locked = 1\nsettle_vctrl_v = 0.833945\n"
 
 
 def test_main_outside_signoff_fails(monkeypatch, capsys):
