@@ -1,0 +1,322 @@
+# =============================================================================
+# tables.py : block equations shared by the plant and the sampled model
+# =============================================================================
+"""Block equations of the loop, read from one parameter set.
+
+The event-driven plant calls the scalar forms and the sampled time-domain
+model the array forms, so that both integrate the same loop.
+"""
+
+import bisect
+import math
+
+import numpy as np
+
+from lumphase.model import params as model_params
+
+# -----------------------------------------------------------------------------
+# Defaults of the optional keys
+# -----------------------------------------------------------------------------
+PRESET_R_OHM = 27e3          # ladder Thevenin (21 kOhm) plus the transmission gate
+FLOOR_SHARE = 0.5            # share of the ring current carried by the floor
+FLOOR_TAU_S = 9.3e-6         # 640 kOhm and 14.5 pF on the floor mirror gate
+FLOOR_FAST_TAU_S = 0.2e-6    # the same filter bypassed by fast
+
+
+def _hermite_slopes(x, y):
+    """Three-point slopes on a non-uniform grid, one-sided at the ends."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    slopes = np.empty_like(y)
+    if x.size == 1:
+        slopes[...] = 0.0
+        return slopes
+    h = np.diff(x)
+    delta = np.diff(y, axis=-1) / h
+    slopes[..., 0] = delta[..., 0]
+    slopes[..., -1] = delta[..., -1]
+    if x.size > 2:
+        left, right = h[:-1], h[1:]
+        slopes[..., 1:-1] = (right * delta[..., :-1] + left * delta[..., 1:]) / (left + right)
+    return slopes
+
+
+def _phi1(rate, t):
+    """(exp(rate t) - 1) / rate, which is t at rate 0."""
+    x = rate * t
+    if abs(x) < 1e-8:
+        return t * (1 + x / 2)
+    return math.expm1(x) / rate
+
+
+def _phi2(rate, t):
+    """(exp(rate t) - 1 - rate t) / rate^2, which is t^2 / 2 at rate 0."""
+    x = rate * t
+    if abs(x) < 1e-4:
+        return t * t * (0.5 + x / 6 + x * x / 24)
+    return (math.expm1(x) - x) / (rate * rate)
+
+
+def phi1(rate, t):
+    """Array form of _phi1."""
+    rate, t = np.broadcast_arrays(np.asarray(rate, dtype=float), np.asarray(t, dtype=float))
+    x = rate * t
+    small = np.abs(x) < 1e-8
+    safe = np.where(small, 1.0, rate)
+    return np.where(small, t * (1 + x / 2), np.expm1(x) / safe)
+
+
+def phi2(rate, t):
+    """Array form of _phi2."""
+    rate, t = np.broadcast_arrays(np.asarray(rate, dtype=float), np.asarray(t, dtype=float))
+    x = rate * t
+    small = np.abs(x) < 1e-4
+    safe = np.where(small, 1.0, rate)
+    return np.where(small, t * t * (0.5 + x / 6 + x * x / 24), (np.expm1(x) - x) / (safe * safe))
+
+
+# =============================================================================
+# Loop filter
+# =============================================================================
+class Filter:
+    """Series R and C1 with C2 across, and the preset tap through its resistance.
+
+    The state is (v, vz): vctrl across C2 and the node between R and C1.
+    With the pump current I and the preset switch p (0 or 1) to a tap at Vtap
+    through Rp,
+
+        C2 v'  = I - (v - vz) / R - p (v - Vtap) / Rp
+        C1 vz' = (v - vz) / R
+
+    which is solved exactly between events in the eigenbasis of its matrix.
+    """
+
+    def __init__(self, r_ohm, c1_f, c2_f, preset_r_ohm):
+        self.r, self.c1, self.c2, self.rp = float(r_ohm), float(c1_f), float(c2_f), float(preset_r_ohm)
+        self.modes = {preset: self._mode(preset) for preset in (0, 1)}
+
+    def _mode(self, preset):
+        a11 = -1 / (self.r * self.c2) - preset / (self.rp * self.c2)
+        a12 = 1 / (self.r * self.c2)
+        a21 = 1 / (self.r * self.c1)
+        a22 = -1 / (self.r * self.c1)
+        trace = a11 + a22
+        determinant = preset / (self.rp * self.c2 * self.r * self.c1)
+        fast = (trace - math.sqrt(trace * trace - 4 * determinant)) / 2
+        slow = determinant / fast
+        # eigenvectors (rate - a22, a21) and the inverse of their matrix
+        scale = a21 * (slow - fast)
+        forward = ((slow - a22, fast - a22), (a21, a21))
+        inverse = ((a21 / scale, -(fast - a22) / scale), (-a21 / scale, (slow - a22) / scale))
+        return {"rates": (slow, fast), "forward": forward, "inverse": inverse}
+
+    def drive(self, current, preset, tap):
+        """Input vector b of x' = A x + b."""
+        return (current / self.c2 + (preset * tap / (self.rp * self.c2) if preset else 0.0), 0.0)
+
+    # -------------------------------------------------------------------------
+    # Scalar forms for the plant
+    # -------------------------------------------------------------------------
+    def step(self, v, vz, current, preset, tap, t):
+        """State after t seconds, and the integral of v over them."""
+        mode = self.modes[preset]
+        (i11, i12), (i21, i22) = mode["inverse"]
+        (f11, f12), (f21, f22) = mode["forward"]
+        b1, _ = self.drive(current, preset, tap)
+        z1, z2 = i11 * v + i12 * vz, i21 * v + i22 * vz
+        beta1, beta2 = i11 * b1, i21 * b1
+        slow, fast = mode["rates"]
+        p1s, p1f = _phi1(slow, t), _phi1(fast, t)
+        e1 = z1 * math.exp(slow * t) + beta1 * p1s
+        e2 = z2 * math.exp(fast * t) + beta2 * p1f
+        integral1 = z1 * p1s + beta1 * _phi2(slow, t)
+        integral2 = z2 * p1f + beta2 * _phi2(fast, t)
+        return (f11 * e1 + f12 * e2, f21 * e1 + f22 * e2, f11 * integral1 + f12 * integral2)
+
+    # -------------------------------------------------------------------------
+    # Array forms for the sampled model (no preset)
+    # -------------------------------------------------------------------------
+    def step_array(self, v, vz, current, t):
+        mode = self.modes[0]
+        (i11, i12), (i21, i22) = mode["inverse"]
+        (f11, f12), (f21, f22) = mode["forward"]
+        b1 = current / self.c2
+        z1, z2 = i11 * v + i12 * vz, i21 * v + i22 * vz
+        beta1, beta2 = i11 * b1, i21 * b1
+        slow, fast = mode["rates"]
+        p1s, p1f = phi1(slow, t), phi1(fast, t)
+        e1 = z1 * np.exp(slow * t) + beta1 * p1s
+        e2 = z2 * np.exp(fast * t) + beta2 * p1f
+        integral1 = z1 * p1s + beta1 * phi2(slow, t)
+        integral2 = z2 * p1f + beta2 * phi2(fast, t)
+        return f11 * e1 + f12 * e2, f21 * e1 + f22 * e2, f11 * integral1 + f12 * integral2
+
+
+# =============================================================================
+# Ring, pump, DTC and window
+# =============================================================================
+class Tables:
+    """Every block of one parameter set, with scalar and array look-ups."""
+
+    def __init__(self, params):
+        params = model_params.check(params)
+        self.params = params
+        corner = params["corner"]
+        self.corner_temp = float(corner["temp"])
+        self.vdd = float(corner["vdd"])
+        self.reference_period = 1 / float(params["reference"]["hz"])
+
+        # ring f(T, band, v), smooth in v
+        ring = params["ring"]
+        self.ring_temps = np.asarray(ring["temps"], dtype=float)
+        self.ring_vctrl = np.asarray(ring["vctrl"], dtype=float)
+        self.ring_freq = np.asarray(ring["freq_hz"], dtype=float)
+        self.ring_slope = _hermite_slopes(self.ring_vctrl, self.ring_freq)
+        self._grid = self.ring_vctrl.tolist()
+        self._row_key = None
+        self.floor_share = float(ring.get("floor_share", FLOOR_SHARE))
+        self.floor_tau = float(ring.get("floor_tau_s", FLOOR_TAU_S))
+        self.floor_fast_tau = float(ring.get("floor_fast_tau_s", FLOOR_FAST_TAU_S))
+
+        pump = params["pump"]
+        self.pump_vctrl = np.asarray(pump["vctrl"], dtype=float)
+        self.pump_up = np.asarray(pump["up_a"], dtype=float)
+        self.pump_down = np.asarray(pump["down_a"], dtype=float)
+        self.reset = float(pump["reset_s"])
+
+        self.arbiter_offset = float(params["arbiter"]["offset_s"])
+        self.arbiter_sigma = float(params["arbiter"]["sigma_s"])
+
+        window = params["window"]
+        self.low_v, self.high_v = float(window["low_v"]), float(window["high_v"])
+        self.preset_v, self.preset_hi_v = float(window["preset_v"]), float(window["preset_hi_v"])
+        self.filter = Filter(params["filter"]["r_ohm"], params["filter"]["c1_f"], params["filter"]["c2_f"],
+                             window.get("preset_r_ohm", PRESET_R_OHM))
+
+        dtc = params["dtc"]
+        self.dtc_temps = np.asarray(dtc["temps"], dtype=float)
+        self.dtc_delay = np.asarray(dtc["delay_s"], dtype=float)
+        self._dtc_key = None
+        self.divider_delay = float(params["divider"]["delay_s"])
+
+    # -------------------------------------------------------------------------
+    # Temperature weights (linear, extrapolated past the end points)
+    # -------------------------------------------------------------------------
+    @staticmethod
+    def _weights(temps, temperature):
+        temperature = np.asarray(temperature, dtype=float)
+        if temps.size == 1:
+            zero = np.zeros(temperature.shape, dtype=int)
+            return zero, zero, np.zeros(temperature.shape)
+        index = np.clip(np.searchsorted(temps, temperature) - 1, 0, temps.size - 2)
+        weight = (temperature - temps[index]) / (temps[index + 1] - temps[index])
+        return index, index + 1, weight
+
+    def ring_row(self, band, temperature):
+        """f and df/dv on the vctrl grid for one band at one temperature."""
+        low, high, weight = self._weights(self.ring_temps, temperature)
+        low, high, weight = int(low), int(high), float(weight)
+        freq = self.ring_freq[low, band] * (1 - weight) + self.ring_freq[high, band] * weight
+        slope = self.ring_slope[low, band] * (1 - weight) + self.ring_slope[high, band] * weight
+        return freq, slope
+
+    def ring_rows(self, band, temperature):
+        """Array form: rows of f and df/dv for every run, shape (runs, grid)."""
+        low, high, weight = self._weights(self.ring_temps, temperature)
+        weight = weight[:, None]
+        freq = self.ring_freq[low, band] * (1 - weight) + self.ring_freq[high, band] * weight
+        slope = self.ring_slope[low, band] * (1 - weight) + self.ring_slope[high, band] * weight
+        return freq, slope
+
+    # -------------------------------------------------------------------------
+    # Ring frequency: cubic Hermite in v, held flat outside the grid
+    # -------------------------------------------------------------------------
+    def ring(self, band, temperature, v):
+        """Free-running frequency and its slope df/dv (scalar)."""
+        key = (band, temperature)
+        if key != self._row_key:
+            freq, slope = self.ring_row(band, temperature)
+            self._row = (freq.tolist(), slope.tolist())
+            self._row_key = key
+        freq, slope = self._row
+        grid = self._grid
+        if v <= grid[0]:
+            return freq[0], 0.0
+        if v >= grid[-1]:
+            return freq[-1], 0.0
+        i = bisect.bisect_right(grid, v) - 1
+        h = grid[i + 1] - grid[i]
+        s = (v - grid[i]) / h
+        s2, s3 = s * s, s * s * s
+        value = ((2 * s3 - 3 * s2 + 1) * freq[i] + (s3 - 2 * s2 + s) * h * slope[i]
+                 + (-2 * s3 + 3 * s2) * freq[i + 1] + (s3 - s2) * h * slope[i + 1])
+        gain = ((6 * s2 - 6 * s) * (freq[i] - freq[i + 1]) / h
+                + (3 * s2 - 4 * s + 1) * slope[i] + (3 * s2 - 2 * s) * slope[i + 1])
+        return value, gain
+
+    def ring_array(self, freq, slope, v):
+        """Array form of ring() on rows from ring_rows()."""
+        grid = self.ring_vctrl
+        v = np.asarray(v, dtype=float)
+        inside = (v > grid[0]) & (v < grid[-1])
+        i = np.clip(np.searchsorted(grid, v, side="right") - 1, 0, grid.size - 2)
+        rows = np.arange(v.size)
+        h = grid[i + 1] - grid[i]
+        s = np.clip((v - grid[i]) / h, 0.0, 1.0)
+        f0, f1 = freq[rows, i], freq[rows, i + 1]
+        m0, m1 = slope[rows, i], slope[rows, i + 1]
+        s2, s3 = s * s, s * s * s
+        value = ((2 * s3 - 3 * s2 + 1) * f0 + (s3 - 2 * s2 + s) * h * m0
+                 + (-2 * s3 + 3 * s2) * f1 + (s3 - s2) * h * m1)
+        gain = (6 * s2 - 6 * s) * (f0 - f1) / h + (3 * s2 - 4 * s + 1) * m0 + (3 * s2 - 2 * s) * m1
+        outside = np.where(v <= grid[0], freq[:, 0], freq[:, -1])
+        return np.where(inside, value, outside), np.where(inside, gain, 0.0)
+
+    # -------------------------------------------------------------------------
+    # Pump, balance point and DTC
+    # -------------------------------------------------------------------------
+    def pump(self, icp, v):
+        """Up and down current magnitudes at vctrl v (held flat outside the grid)."""
+        return (float(np.interp(v, self.pump_vctrl, self.pump_up[icp])),
+                float(np.interp(v, self.pump_vctrl, self.pump_down[icp])))
+
+    def pump_array(self, icp, v):
+        up = np.empty(np.shape(v))
+        down = np.empty(np.shape(v))
+        for code in np.unique(icp):
+            chosen = icp == code
+            up[chosen] = np.interp(v[chosen], self.pump_vctrl, self.pump_up[code])
+            down[chosen] = np.interp(v[chosen], self.pump_vctrl, self.pump_down[code])
+        return up, down
+
+    def balance(self, up, down):
+        """Phase error (divider less reference) at which a pair of pulses nets no charge.
+
+        With the reset overlap rho, a lead e > 0 of the reference gives
+        Iup (e + rho) - Idn rho, and a lag gives Iup rho - Idn (rho - e).
+        """
+        difference = down - up
+        if np.ndim(difference):
+            return self.reset * difference / np.where(difference >= 0, up, down)
+        return self.reset * difference / (up if difference >= 0 else down)
+
+    def dtc_row(self, temperature):
+        low, high, weight = self._weights(self.dtc_temps, temperature)
+        low, high, weight = int(low), int(high), float(weight)
+        return self.dtc_delay[low] * (1 - weight) + self.dtc_delay[high] * weight
+
+    def dtc(self, code, temperature):
+        """Delay from the reference port to the PFD input at one code (scalar)."""
+        if temperature != self._dtc_key:
+            self._dtc = self.dtc_row(temperature).tolist()
+            self._dtc_key = temperature
+        return self._dtc[code]
+
+    def dtc_array(self, code, temperature):
+        low, high, weight = self._weights(self.dtc_temps, temperature)
+        return self.dtc_delay[low, code] * (1 - weight) + self.dtc_delay[high, code] * weight
+
+    def lsb(self, temperature=None):
+        """DTC span over 255 codes."""
+        row = self.dtc_row(self.corner_temp if temperature is None else temperature)
+        return float((row[-1] - row[0]) / (model_params.CODES - 1))
