@@ -1,0 +1,275 @@
+# =============================================================================
+# logic_ref.py : bit-exact references of the control logic
+# =============================================================================
+"""Python references of the band search, the pump-code rule and the LMS.
+
+Each function and class below computes exactly what rtl/ computes, so that
+the model can run the loop with the logic's own arithmetic. The signatures
+are fixed:
+
+    band_search(count) -> band
+    band_search_trials(count) -> (band, [(band, count), ...])
+    pump_code(count_low, count_high) -> icp
+    Regressor().step(phase) -> x
+    GainTracker(gain_word, mu).update(x, sign) -> gain_word
+    FractionalPath(nint, frac_num, frac_den, gain_word, mu).clock(sign) -> (ratio, code)
+
+FractionalPath is the whole clk_div domain (accumulator, code, residue
+pipeline, regressor and gain tracker) and is the one to step once per rising
+edge of clk_div.
+"""
+
+from lumphase.modulator_ref import GAIN_BITS, PHASE_BITS, Modulator
+
+# -----------------------------------------------------------------------------
+# Band search and pump code
+# -----------------------------------------------------------------------------
+BANDS = 16
+COUNT_CYCLES = 256
+BAND_TARGET = COUNT_CYCLES
+
+# Pump code from the count difference between the two ladder taps. A
+# difference below PUMP_LIMITS[0] selects icp 3, below PUMP_LIMITS[1] icp 2,
+# below PUMP_LIMITS[2] icp 1, and anything else icp 0.
+PUMP_LIMITS = (17, 24, 41)
+
+# -----------------------------------------------------------------------------
+# Regressor and gain tracker
+# -----------------------------------------------------------------------------
+REGRESSOR_KP_SHIFT = 2
+REGRESSOR_KI_SHIFT = 6
+REGRESSOR_X_BITS = 19
+REGRESSOR_THETA_BITS = 18
+REGRESSOR_SUM_BITS = 20
+
+GAIN_ACC_FRACTION = 25
+GAIN_ACC_BITS = 8 + GAIN_ACC_FRACTION
+GAIN_ACC_MAX = (1 << GAIN_ACC_BITS) - 1
+GAIN_WORD_SHIFT = GAIN_ACC_BITS - GAIN_BITS
+MU_BITS = 3
+MU_RESET = 2
+END_CYCLES = 4096
+
+_HALF = 1 << (PHASE_BITS - 1)
+
+
+def _integer(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TypeError(f"{name} must be an int, not {type(value).__name__}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value} is outside {low} to {high}")
+    return value
+
+
+def _wrap(value, bits):
+    """Two's-complement wrap, as a register of that width holds it."""
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def band_search_trials(count):
+    """Band chosen from count(band), with every band counted in order.
+
+    count(band) is the number of divider cycles in COUNT_CYCLES reference
+    cycles with vctrl at the lower ladder tap. A count above the target means
+    the ring is still fast, so the trial bit (more bank capacitance) is kept.
+    After four trials the last trial and its neighbour on the other side of
+    the target are compared, and the one nearer to the target is chosen (the
+    faster band on a tie). A last trial of 15 that is still fast needs no
+    fifth count.
+    """
+    trials = []
+
+    def measure(band):
+        value = _integer(f"count({band})", count(band), 0, 1 << 20)
+        trials.append((band, value))
+        return value
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        last_count = measure(trial)
+        if last_count > BAND_TARGET:
+            band = trial
+
+    last = band | 1
+    if last_count > BAND_TARGET:
+        if last == BANDS - 1:
+            return last, trials
+        fast, slow = last, last + 1
+        fast_count, slow_count = last_count, measure(slow)
+    else:
+        fast, slow = last - 1, last
+        fast_count, slow_count = measure(fast), last_count
+
+    if abs(slow_count - BAND_TARGET) < abs(fast_count - BAND_TARGET):
+        return slow, trials
+    return fast, trials
+
+
+def band_search(count):
+    """The band that the logic's search picks, from count(band) (see band_search_trials)."""
+    return band_search_trials(count)[0]
+
+
+def pump_code(count_low, count_high):
+    """icp[1:0] from the counts at the lower and upper ladder taps on one band.
+
+    The difference is proportional to Kvco/N, and the loop bandwidth to
+    (icp + 1) times it, so a smaller difference selects more current.
+    """
+    low = _integer("count_low", count_low, 0, 1023)
+    high = _integer("count_high", count_high, 0, 1023)
+    difference = high - low
+    for code, limit in zip((3, 2, 1), PUMP_LIMITS):
+        if difference < limit:
+            return code
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Regressor
+# -----------------------------------------------------------------------------
+class Regressor:
+    """Residue through a fixed model of the loop's error transfer.
+
+    The model is a sampled type-2 loop with a proportional gain of 1/4 and an
+    integral gain of 1/64 per reference cycle. Its error output x has a double
+    zero at DC, so the mean residue needs no separate estimate, and its exact
+    integrator makes the mean of x zero over every periodic pattern.
+    """
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.theta = 0
+        self.total = 0
+        self.x = 0
+
+    def step(self, phase):
+        """Take one 16-bit residue phase and return x, in units of 2^-16 of a period."""
+        _integer("phase", phase, 0, (1 << PHASE_BITS) - 1)
+        u = phase - _HALF
+        x = _wrap(u - self.theta, REGRESSOR_X_BITS)
+        total = _wrap(self.total + x, REGRESSOR_SUM_BITS)
+        theta = self.theta + (x >> REGRESSOR_KP_SHIFT) + (total >> REGRESSOR_KI_SHIFT)
+        self.theta = _wrap(theta, REGRESSOR_THETA_BITS)
+        self.total = total
+        self.x = x
+        return x
+
+
+# -----------------------------------------------------------------------------
+# Gain tracker
+# -----------------------------------------------------------------------------
+class GainTracker:
+    """DTC gain G <- G - mu * sign * x, held between 0 and its top.
+
+    The accumulator holds G with GAIN_ACC_FRACTION fraction bits, and x moves
+    it by x * 2^-(16 + mu + 2) codes. A gain held at either end for
+    END_CYCLES updates in a row sets cal_fail until the next reset.
+    """
+
+    def __init__(self, gain_word, mu=MU_RESET):
+        self.mu = _integer("mu", mu, 0, (1 << MU_BITS) - 1)
+        self.load(gain_word)
+        self.cal_fail = False
+
+    def load(self, gain_word):
+        _integer("gain_word", gain_word, 0, (1 << GAIN_BITS) - 1)
+        self.accumulator = gain_word << GAIN_WORD_SHIFT
+        self.end_count = 0
+
+    @property
+    def gain_word(self):
+        return self.accumulator >> GAIN_WORD_SHIFT
+
+    def update(self, x, sign):
+        """One update with the regressor x and the sign bit (1 when the reference leads)."""
+        _integer("sign", sign, 0, 1)
+        step = x << (7 - self.mu)
+        value = self.accumulator - step if sign else self.accumulator + step
+        self.accumulator = min(max(value, 0), GAIN_ACC_MAX)
+
+        if self.accumulator in (0, GAIN_ACC_MAX):
+            self.end_count = min(self.end_count + 1, END_CYCLES)
+        else:
+            self.end_count = 0
+        if self.end_count == END_CYCLES:
+            self.cal_fail = True
+        return self.gain_word
+
+    def idle(self):
+        """A divider edge without an update: the end count starts again."""
+        self.end_count = 0
+
+
+# -----------------------------------------------------------------------------
+# Whole clk_div domain
+# -----------------------------------------------------------------------------
+class FractionalPath:
+    """Accumulator, DTC code, residue pipeline, regressor and gain tracker.
+
+    clock(sign) applies one rising edge of clk_div, with sign the value on
+    the sign input at that edge, and returns the ratio and code shown after
+    it. The residue of the code registered at edge m is filtered at edge
+    m + 2 together with the sign sampled there, and the gain moves at edge
+    m + 3, which pairs sign(k) with r(k) as the PFD produced them. The code at
+    each edge uses the gain held before that edge.
+
+    calibrating is the synchronised calibration enable. The gain moves only
+    while it is set and FRAC_NUM is not 0.
+    """
+
+    def __init__(self, nint, frac_num, frac_den, gain_word, mu=MU_RESET, calibrating=False):
+        self.modulator = Modulator(nint, frac_num, frac_den, gain_word)
+        self.tracker = GainTracker(gain_word, mu)
+        self.regressor = Regressor()
+        self.calibrating = calibrating
+        self.residue_code = 0
+        self.residue_held = 0
+        self.sign_held = 0
+
+    @property
+    def gain_word(self):
+        return self.tracker.gain_word
+
+    @property
+    def cal_fail(self):
+        return self.tracker.cal_fail
+
+    @property
+    def ratio(self):
+        return self.modulator.ratio
+
+    @property
+    def code(self):
+        return self.modulator.code
+
+    def clock(self, sign):
+        _integer("sign", sign, 0, 1)
+
+        # registers as they stand before the edge
+        phase = self.modulator.phase
+        residue_code = self.residue_code
+        residue_held = self.residue_held
+        x_held = self.regressor.x
+        sign_held = self.sign_held
+
+        # modulator with the gain held now
+        self.modulator.dtc_gain = self.tracker.gain_word
+        self.modulator.clock()
+
+        # gain update from the pair registered at the previous edge
+        if self.calibrating and not self.modulator.integer_mode:
+            self.tracker.update(x_held, sign_held)
+        else:
+            self.tracker.idle()
+
+        # residue pipeline, regressor and sign sample
+        self.regressor.step(residue_held)
+        self.residue_held = residue_code
+        self.residue_code = phase
+        self.sign_held = sign
+        return self.modulator.ratio, self.modulator.code
