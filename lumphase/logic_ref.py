@@ -81,7 +81,7 @@ def band_search_trials(count):
     trials = []
 
     def measure(band):
-        value = _integer(f"count({band})", count(band), 0, 1 << 20)
+        value = _integer(f"count({band})", count(band), 0, 1023)
         trials.append((band, value))
         return value
 
@@ -167,8 +167,10 @@ class GainTracker:
     """DTC gain G <- G - mu * sign * x, held between 0 and its top.
 
     The accumulator holds G with GAIN_ACC_FRACTION fraction bits, and x moves
-    it by x * 2^-(16 + mu + 2) codes. A gain held at either end for
-    END_CYCLES updates in a row sets cal_fail until the next reset.
+    it by x * 2^-(16 + mu + 2) codes. A gain within one code of either end
+    (integer part 0 or 255) for END_CYCLES updates in a row sets cal_fail
+    until the next reset. The end is a band of one code rather than the
+    clamp itself, because the updates dither the held gain off the clamp.
     """
 
     def __init__(self, gain_word, mu=MU_RESET):
@@ -192,7 +194,7 @@ class GainTracker:
         value = self.accumulator - step if sign else self.accumulator + step
         self.accumulator = min(max(value, 0), GAIN_ACC_MAX)
 
-        if self.accumulator in (0, GAIN_ACC_MAX):
+        if self.accumulator >> GAIN_ACC_FRACTION in (0, 255):
             self.end_count = min(self.end_count + 1, END_CYCLES)
         else:
             self.end_count = 0
@@ -218,8 +220,10 @@ class FractionalPath:
     m + 3, which pairs sign(k) with r(k) as the PFD produced them. The code at
     each edge uses the gain held before that edge.
 
-    calibrating is the synchronised calibration enable. The gain moves only
-    while it is set and FRAC_NUM is not 0.
+    The first edge after reset loads the gain and mu and moves nothing, as
+    does the edge after reload(). calibrating is the synchronised
+    calibration enable. The gain moves only while it is set and FRAC_NUM is
+    not 0.
     """
 
     def __init__(self, nint, frac_num, frac_den, gain_word, mu=MU_RESET, calibrating=False):
@@ -227,6 +231,10 @@ class FractionalPath:
         self.tracker = GainTracker(gain_word, mu)
         self.regressor = Regressor()
         self.calibrating = calibrating
+        self.gain_init = gain_word
+        self.mu_init = mu
+        self.loaded = False
+        self.reload_pending = False
         self.residue_code = 0
         self.residue_held = 0
         self.sign_held = 0
@@ -247,6 +255,13 @@ class FractionalPath:
     def code(self):
         return self.modulator.code
 
+    def reload(self, gain_word, mu=MU_RESET):
+        """New gain and mu, taken at the next edge as after a commit in lock."""
+        _integer("gain_word", gain_word, 0, (1 << GAIN_BITS) - 1)
+        self.gain_init = gain_word
+        self.mu_init = _integer("mu", mu, 0, (1 << MU_BITS) - 1)
+        self.reload_pending = True
+
     def clock(self, sign):
         _integer("sign", sign, 0, 1)
 
@@ -256,16 +271,22 @@ class FractionalPath:
         residue_held = self.residue_held
         x_held = self.regressor.x
         sign_held = self.sign_held
+        load = not self.loaded or self.reload_pending
 
         # modulator with the gain held now
-        self.modulator.dtc_gain = self.tracker.gain_word
+        self.modulator.dtc_gain = self.tracker.gain_word if self.loaded else self.gain_init
         self.modulator.clock()
 
-        # gain update from the pair registered at the previous edge
-        if self.calibrating and not self.modulator.integer_mode:
+        # gain load, or update from the pair registered at the previous edge
+        if load:
+            self.tracker.load(self.gain_init)
+            self.tracker.mu = self.mu_init
+        elif self.calibrating and not self.modulator.integer_mode:
             self.tracker.update(x_held, sign_held)
         else:
             self.tracker.idle()
+        self.loaded = True
+        self.reload_pending = False
 
         # residue pipeline, regressor and sign sample
         self.regressor.step(residue_held)

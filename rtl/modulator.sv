@@ -11,7 +11,8 @@ module modulator (
   input  logic [15:0] frac_den,
   input  logic [11:0] dtc_gain,
   output logic [4:0]  ratio,
-  output logic [7:0]  dtc_code
+  output logic [7:0]  dtc_code,
+  output logic [15:0] residue
 );
 
   // ---------------------------------------------------------------------------
@@ -74,7 +75,8 @@ module modulator (
   assign part_next  = integer_mode ? 16'd0 : part_carry ? part_wrap : part_up;
 
   // ratio is combinational so that its reset value follows nint without a clock
-  assign ratio = nint + {4'd0, carry};
+  assign ratio   = nint + {4'd0, carry};
+  assign residue = phase;
 
   // ---------------------------------------------------------------------------
   // Code G * (1 - phase), noise shaped

@@ -182,7 +182,9 @@ def test_tracker_cal_fail_after_end_cycles(word, sign):
         tracker.update(x, sign)
         assert tracker.accumulator in (0, GAIN_ACC_MAX)
         assert tracker.cal_fail == (n == END_CYCLES - 1)
-    tracker.update(-x, sign)
+    # 7.3 codes away from the clamp is off the end
+    for _ in range(31):
+        tracker.update(-x, sign)
     assert tracker.cal_fail and tracker.end_count == 0
 
 
@@ -190,10 +192,29 @@ def test_tracker_end_count_restarts_off_the_end():
     tracker = GainTracker(0, mu=0)
     for _ in range(END_CYCLES - 1):
         tracker.update(1000, 1)
-    tracker.update(1000, 0)
+    # one code up is off the end, and the count starts again
+    tracker.update(1 << 18, 0)
+    assert tracker.gain_word == 16 and tracker.end_count == 0
     for _ in range(END_CYCLES - 1):
         tracker.update(100000, 1)
     assert not tracker.cal_fail
+    tracker.update(100000, 1)
+    assert tracker.cal_fail
+
+
+def test_tracker_end_band_is_one_code():
+    tracker = GainTracker(gain_word(254.9375), mu=0)
+    tracker.update(0, 1)
+    assert tracker.end_count == 0
+    tracker.load(gain_word(255.0))
+    tracker.update(0, 1)
+    assert tracker.end_count == 1
+    tracker.load(gain_word(0.9375))
+    tracker.update(0, 1)
+    assert tracker.end_count == 1
+    tracker.load(gain_word(1.0))
+    tracker.update(0, 1)
+    assert tracker.end_count == 0
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,144 @@
+// =============================================================================
+// div_path.sv : clk_div domain, modulator and gain calibration
+// =============================================================================
+`timescale 1ns / 1ps
+
+module div_path (
+  input  logic        clk_div,
+  input  logic        rst_n,
+  input  logic [4:0]  nint,
+  input  logic [15:0] frac_num,
+  input  logic [15:0] frac_den,
+  input  logic [11:0] gain_init,
+  input  logic [2:0]  mu_init,
+  input  logic        reload,
+  input  logic        lms_run,
+  input  logic        sign,
+  output logic [4:0]  ratio,
+  output logic [7:0]  dtc_code,
+  output logic [11:0] gain_shown,
+  output logic        gain_flag,
+  output logic        cal_fail
+);
+
+  // ---------------------------------------------------------------------------
+  // Crossings from clk_ref
+  // ---------------------------------------------------------------------------
+  // nint, frac_num, frac_den, gain_init and mu_init change only while this
+  // domain is held in reset, or, for the gain and mu alone, some cycles
+  // before reload toggles. They are read without synchronisers.
+  logic reload_sync;
+  logic run_sync;
+  logic reload_seen;
+  logic loaded;
+  logic load;
+
+  synchronizer #(.WIDTH(2)) sync_control (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .in    ({reload, lms_run}),
+    .out   ({reload_sync, run_sync})
+  );
+
+  assign load = !loaded || (reload_sync != reload_seen);
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      loaded      <= 1'b0;
+      reload_seen <= 1'b0;
+    end else begin
+      loaded      <= 1'b1;
+      reload_seen <= reload_sync;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Modulator
+  // ---------------------------------------------------------------------------
+  logic [11:0] gain;
+  logic [11:0] gain_used;
+  logic [15:0] phase;
+
+  assign gain_used = loaded ? gain : gain_init;
+
+  modulator core (
+    .clk_div  (clk_div),
+    .rst_n    (rst_n),
+    .nint     (nint),
+    .frac_num (frac_num),
+    .frac_den (frac_den),
+    .dtc_gain (gain_used),
+    .ratio    (ratio),
+    .dtc_code (dtc_code),
+    .residue  (phase)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Residue pipeline and sign sample
+  // ---------------------------------------------------------------------------
+  // The code registered at edge m serves reference edge m + 1, whose sign is
+  // retimed half a reference period later and sampled here at edge m + 2.
+  // The residue follows two registers behind, so regressor and sign meet at
+  // edge m + 2 and the gain moves at m + 3.
+  logic [15:0]        residue_code;
+  logic [15:0]        residue_held;
+  logic               sign_held;
+  logic signed [18:0] x;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      residue_code <= '0;
+      residue_held <= '0;
+      sign_held    <= 1'b0;
+    end else begin
+      residue_code <= phase;
+      residue_held <= residue_code;
+      sign_held    <= sign;
+    end
+  end
+
+  regressor model (
+    .clk_div (clk_div),
+    .rst_n   (rst_n),
+    .phase   (residue_held),
+    .x       (x)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Gain
+  // ---------------------------------------------------------------------------
+  gain_tracker tracker (
+    .clk_div   (clk_div),
+    .rst_n     (rst_n),
+    .load      (load),
+    .load_gain (gain_init),
+    .load_mu   (mu_init),
+    .run       (run_sync && (frac_num != 16'd0)),
+    .x         (x),
+    .sign      (sign_held),
+    .gain      (gain),
+    .cal_fail  (cal_fail)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Gain shown to clk_ref
+  // ---------------------------------------------------------------------------
+  // gain_shown changes once in 16 cycles, together with gain_flag, and is
+  // taken on clk_ref after gain_flag has passed a synchroniser.
+  logic [3:0] show_count;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      show_count <= '0;
+      gain_shown <= '0;
+      gain_flag  <= 1'b0;
+    end else begin
+      show_count <= show_count + 1'b1;
+      if (show_count == 4'd15) begin
+        gain_shown <= gain_used;
+        gain_flag  <= !gain_flag;
+      end
+    end
+  end
+
+endmodule
