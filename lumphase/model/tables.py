@@ -57,24 +57,6 @@ def _phi2(rate, t):
     return (math.expm1(x) - x) / (rate * rate)
 
 
-def phi1(rate, t):
-    """Array form of _phi1."""
-    rate, t = np.broadcast_arrays(np.asarray(rate, dtype=float), np.asarray(t, dtype=float))
-    x = rate * t
-    small = np.abs(x) < 1e-8
-    safe = np.where(small, 1.0, rate)
-    return np.where(small, t * (1 + x / 2), np.expm1(x) / safe)
-
-
-def phi2(rate, t):
-    """Array form of _phi2."""
-    rate, t = np.broadcast_arrays(np.asarray(rate, dtype=float), np.asarray(t, dtype=float))
-    x = rate * t
-    small = np.abs(x) < 1e-4
-    safe = np.where(small, 1.0, rate)
-    return np.where(small, t * t * (0.5 + x / 6 + x * x / 24), (np.expm1(x) - x) / (safe * safe))
-
-
 # =============================================================================
 # Loop filter
 # =============================================================================
@@ -134,22 +116,23 @@ class Filter:
         return (f11 * e1 + f12 * e2, f21 * e1 + f22 * e2, f11 * integral1 + f12 * integral2)
 
     # -------------------------------------------------------------------------
-    # Array forms for the sampled model (no preset)
+    # Array form for the sampled model (no preset)
     # -------------------------------------------------------------------------
     def step_array(self, v, vz, current, t):
-        mode = self.modes[0]
-        (i11, i12), (i21, i22) = mode["inverse"]
-        (f11, f12), (f21, f22) = mode["forward"]
-        b1 = current / self.c2
-        z1, z2 = i11 * v + i12 * vz, i21 * v + i22 * vz
-        beta1, beta2 = i11 * b1, i21 * b1
-        slow, fast = mode["rates"]
-        p1s, p1f = phi1(slow, t), phi1(fast, t)
-        e1 = z1 * np.exp(slow * t) + beta1 * p1s
-        e2 = z2 * np.exp(fast * t) + beta2 * p1f
-        integral1 = z1 * p1s + beta1 * phi2(slow, t)
-        integral2 = z2 * p1f + beta2 * phi2(fast, t)
-        return f11 * e1 + f12 * e2, f21 * e1 + f22 * e2, f11 * integral1 + f12 * integral2
+        """The same solution without preset, in charge Q = C2 v + C1 vz and d = v - vz.
+
+        Q rises as I t, and d settles to I R C1 / (C1 + C2) with tau = R Cs.
+        """
+        total = self.c1 + self.c2
+        tau = self.r * self.c1 * self.c2 / total
+        charge = self.c2 * v + self.c1 * vz
+        difference = v - vz
+        final = current * (self.r * self.c1 / total)
+        decay = np.exp(-t / tau)
+        settled = difference - final
+        v1 = (charge + current * t + self.c1 * (final + settled * decay)) / total
+        integral = (charge * t + current * t * t / 2 + self.c1 * (final * t + settled * tau * (1 - decay))) / total
+        return v1, v1 - final - settled * decay, integral
 
 
 # =============================================================================
@@ -173,6 +156,9 @@ class Tables:
         self.ring_freq = np.asarray(ring["freq_hz"], dtype=float)
         self.ring_slope = _hermite_slopes(self.ring_vctrl, self.ring_freq)
         self._grid = self.ring_vctrl.tolist()
+        if self.ring_vctrl.size < 2:
+            raise model_params.ParamsError("ring.vctrl needs two points or more")
+        self._steps = np.diff(self.ring_vctrl)
         self._row_key = None
         self.floor_share = float(ring.get("floor_share", FLOOR_SHARE))
         self.floor_tau = float(ring.get("floor_tau_s", FLOOR_TAU_S))
@@ -221,12 +207,20 @@ class Tables:
         return freq, slope
 
     def ring_rows(self, band, temperature):
-        """Array form: rows of f and df/dv for every run, shape (runs, grid)."""
+        """Array form: cubic coefficients of f on every grid interval, one row a run.
+
+        On interval i with s = (v - x_i) / h_i, f = a + b s + c s^2 + d s^3,
+        which is the same Hermite cubic as ring() uses.
+        """
         low, high, weight = self._weights(self.ring_temps, temperature)
         weight = weight[:, None]
         freq = self.ring_freq[low, band] * (1 - weight) + self.ring_freq[high, band] * weight
         slope = self.ring_slope[low, band] * (1 - weight) + self.ring_slope[high, band] * weight
-        return freq, slope
+        h = np.diff(self.ring_vctrl)
+        f0, f1 = freq[:, :-1], freq[:, 1:]
+        m0, m1 = slope[:, :-1] * h, slope[:, 1:] * h
+        coefficients = np.stack([f0, m0, 3 * (f1 - f0) - 2 * m0 - m1, 2 * (f0 - f1) + m0 + m1], axis=-1)
+        return coefficients.reshape(-1, 4)
 
     # -------------------------------------------------------------------------
     # Ring frequency: cubic Hermite in v, held flat outside the grid
@@ -254,23 +248,18 @@ class Tables:
                 + (3 * s2 - 4 * s + 1) * slope[i] + (3 * s2 - 2 * s) * slope[i + 1])
         return value, gain
 
-    def ring_array(self, freq, slope, v):
-        """Array form of ring() on rows from ring_rows()."""
+    def ring_array(self, coefficients, v):
+        """Array form of ring() on coefficients from ring_rows()."""
         grid = self.ring_vctrl
-        v = np.asarray(v, dtype=float)
+        intervals = grid.size - 1
+        index = np.minimum(np.maximum(np.searchsorted(grid, v, side="right") - 1, 0), intervals - 1)
+        raw = (v - grid[index]) / self._steps[index]
+        s = np.minimum(np.maximum(raw, 0.0), 1.0)
+        a, b, c, d = coefficients[np.arange(index.size) * intervals + index].T
+        value = a + s * (b + s * (c + s * d))
         inside = (v > grid[0]) & (v < grid[-1])
-        i = np.clip(np.searchsorted(grid, v, side="right") - 1, 0, grid.size - 2)
-        rows = np.arange(v.size)
-        h = grid[i + 1] - grid[i]
-        s = np.clip((v - grid[i]) / h, 0.0, 1.0)
-        f0, f1 = freq[rows, i], freq[rows, i + 1]
-        m0, m1 = slope[rows, i], slope[rows, i + 1]
-        s2, s3 = s * s, s * s * s
-        value = ((2 * s3 - 3 * s2 + 1) * f0 + (s3 - 2 * s2 + s) * h * m0
-                 + (-2 * s3 + 3 * s2) * f1 + (s3 - s2) * h * m1)
-        gain = (6 * s2 - 6 * s) * (f0 - f1) / h + (3 * s2 - 4 * s + 1) * m0 + (3 * s2 - 2 * s) * m1
-        outside = np.where(v <= grid[0], freq[:, 0], freq[:, -1])
-        return np.where(inside, value, outside), np.where(inside, gain, 0.0)
+        gain = np.where(inside, (b + s * (2 * c + s * 3 * d)) / self._steps[index], 0.0)
+        return value, gain
 
     # -------------------------------------------------------------------------
     # Pump, balance point and DTC
