@@ -300,3 +300,26 @@ def figures(params):
         if not np.isfinite(value):
             raise ValueError(f"figure {name} is not a number")
     return result
+
+
+def main():
+    import argparse
+    import sys
+
+    from lumphase.model import params as model_params
+
+    parser = argparse.ArgumentParser(description="Print the model's figures of one parameter set.")
+    parser.add_argument("params", help="parameter set (JSON)")
+    arguments = parser.parse_args()
+    try:
+        result = figures(model_params.load(arguments.params))
+    except (ValueError, RuntimeError) as error:
+        print(f"model figures failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
