@@ -6,7 +6,7 @@ CONFIG := signoff/lumphase.toml
 CORNER ?= tt_027C_1v80
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps build test lock bias tables slice clean
+.PHONY: all deps build test lock bias tables slice logic clean
 
 all: build
 
@@ -16,11 +16,21 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: build/modulator.vvp
+LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
+
+build: build/modulator.vvp build/logic_tb.vvp build/logic_reset.vvp
 
 build/modulator.vvp: rtl/modulator.sv benches/cosim/modulator_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s modulator_cosim -o $@ $^
+
+build/logic_tb.vvp: $(LOGIC_RTL) benches/logic/logic_tb.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s logic_tb -o $@ $^
+
+build/logic_reset.vvp: $(LOGIC_RTL) benches/logic/reset_tb.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s reset_tb -o $@ $^
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -42,6 +52,9 @@ bias:
 
 tables:
 	$(PYTHON) tools/sweep_tables.py --out build/tables
+
+logic: build
+	$(PYTHON) -m lumphase.logic_bench
 
 slice: build
 	$(PYTHON) -m lumphase.loop --slice doc/loop_slice.rst
