@@ -98,6 +98,10 @@ def test_fractional_paths_are_bit_exact():
                   for channel, word, mu in zip(channels, words, mus)]
     for cycle in range(3000):
         sign = rng.integers(0, 2, len(channels)) if cycle < 1500 else (rng.random(len(channels)) < 0.95)
+        if cycle == 1000:
+            paths.reload([2000, 1400, 2100, 1600, 200], 4)
+            for reference, word in zip(references, [2000, 1400, 2100, 1600, 200]):
+                reference.reload(word, 4)
         ratio, code = paths.clock(sign.astype(int))
         for index, reference in enumerate(references):
             assert reference.clock(int(sign[index])) == (ratio[index], code[index])

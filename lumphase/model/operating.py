@@ -44,7 +44,8 @@ def count(tables, band, vctrl, ratio, temperature):
 def band_for(tables, ratio, temperature=None):
     """The band that the logic's search picks for an average ratio N.F."""
     temperature = tables.corner_temp if temperature is None else temperature
-    return logic_ref.band_search(lambda band: count(tables, band, tables.preset_v, ratio, temperature))
+    # the counter holds 10 bits
+    return logic_ref.band_search(lambda band: min(count(tables, band, tables.preset_v, ratio, temperature), 1023))
 
 
 def pump_for(tables, band, ratio, temperature=None):

@@ -109,6 +109,9 @@ class FractionalPaths:
         self.mu = _column(mu, runs, np.int64)
         self.calibrating = _column(calibrating, runs, bool)
         self.accumulator = word << logic_ref.GAIN_WORD_SHIFT
+        self.gain_init = word.copy()
+        self.mu_init = self.mu.copy()
+        self.loaded = np.zeros(runs, dtype=bool)
         self.end_count = np.zeros(runs, dtype=np.int64)
         self.cal_fail = np.zeros(runs, dtype=bool)
         self.theta = np.zeros(runs, dtype=np.int64)
@@ -122,9 +125,11 @@ class FractionalPaths:
     def gain_word(self):
         return self.accumulator >> logic_ref.GAIN_WORD_SHIFT
 
-    def load(self, gain_word):
-        self.accumulator = _column(gain_word, self.accumulator.size, np.int64) << logic_ref.GAIN_WORD_SHIFT
-        self.end_count[:] = 0
+    def reload(self, gain_word, mu=logic_ref.MU_RESET):
+        """New gain and mu, taken at the next edge as after a commit in lock."""
+        self.gain_init = _column(gain_word, self.accumulator.size, np.int64)
+        self.mu_init = _column(mu, self.accumulator.size, np.int64)
+        self.loaded[:] = False
 
     def clock(self, sign):
         """One clk_div edge with the sign input as it stands; returns (ratio, code)."""
@@ -132,17 +137,22 @@ class FractionalPaths:
         phase = modulator.phase.copy()
         x_held, sign_held = self.x, self.sign_held
 
-        ratio, code = modulator.clock(self.gain_word)
+        ratio, code = modulator.clock(np.where(self.loaded, self.gain_word, self.gain_init))
 
-        # gain update from the pair registered at the previous edge
-        moving = self.calibrating & ~modulator.integer
+        # the first edge after reset or reload loads the gain and moves nothing
+        load = ~self.loaded
+        self.mu = np.where(load, self.mu_init, self.mu)
+        moving = self.calibrating & ~modulator.integer & ~load
         step = x_held << (7 - self.mu)
         value = np.where(sign_held == 1, self.accumulator - step, self.accumulator + step)
         value = np.minimum(np.maximum(value, 0), logic_ref.GAIN_ACC_MAX)
         self.accumulator = np.where(moving, value, self.accumulator)
-        at_end = (self.accumulator == 0) | (self.accumulator == logic_ref.GAIN_ACC_MAX)
+        self.accumulator = np.where(load, self.gain_init << logic_ref.GAIN_WORD_SHIFT, self.accumulator)
+        whole = self.accumulator >> logic_ref.GAIN_ACC_FRACTION
+        at_end = (whole == 0) | (whole == 255)
         self.end_count = np.where(moving & at_end, np.minimum(self.end_count + 1, logic_ref.END_CYCLES), 0)
         self.cal_fail |= self.end_count == logic_ref.END_CYCLES
+        self.loaded[:] = True
 
         # residue pipeline and regressor
         u = self.residue_held - (1 << (ref.PHASE_BITS - 1))
