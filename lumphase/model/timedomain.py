@@ -112,6 +112,7 @@ class FractionalPaths:
         self.gain_init = word.copy()
         self.mu_init = self.mu.copy()
         self.loaded = np.zeros(runs, dtype=bool)
+        self.reload_pending = np.zeros(runs, dtype=bool)
         self.end_count = np.zeros(runs, dtype=np.int64)
         self.cal_fail = np.zeros(runs, dtype=bool)
         self.theta = np.zeros(runs, dtype=np.int64)
@@ -129,7 +130,7 @@ class FractionalPaths:
         """New gain and mu, taken at the next edge as after a commit in lock."""
         self.gain_init = _column(gain_word, self.accumulator.size, np.int64)
         self.mu_init = _column(mu, self.accumulator.size, np.int64)
-        self.loaded[:] = False
+        self.reload_pending[:] = True
 
     def clock(self, sign):
         """One clk_div edge with the sign input as it stands; returns (ratio, code)."""
@@ -140,7 +141,7 @@ class FractionalPaths:
         ratio, code = modulator.clock(np.where(self.loaded, self.gain_word, self.gain_init))
 
         # the first edge after reset or reload loads the gain and moves nothing
-        load = ~self.loaded
+        load = ~self.loaded | self.reload_pending
         self.mu = np.where(load, self.mu_init, self.mu)
         moving = self.calibrating & ~modulator.integer & ~load
         step = x_held << (7 - self.mu)
@@ -153,6 +154,7 @@ class FractionalPaths:
         self.end_count = np.where(moving & at_end, np.minimum(self.end_count + 1, logic_ref.END_CYCLES), 0)
         self.cal_fail |= self.end_count == logic_ref.END_CYCLES
         self.loaded[:] = True
+        self.reload_pending[:] = False
 
         # residue pipeline and regressor
         u = self.residue_held - (1 << (ref.PHASE_BITS - 1))
