@@ -249,3 +249,29 @@ def test_refuses_garbled_parameters(nominal):
     del broken["filter"]["c1_f"]
     with pytest.raises(model_params.ParamsError, match="c1_f"):
         Plant(broken)
+
+
+# -----------------------------------------------------------------------------
+# Counts at the ladder taps, as the logic takes them
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("band, preset_hi", [(7, False), (7, True), (12, False)])
+def test_plant_counts_match_the_operating_point_rule(nominal, band, preset_hi):
+    from lumphase.model import operating
+
+    tables = Tables(nominal)
+    plant = Plant(nominal, seed=1, noise=False)
+    plant.band, plant.bias_en_n, plant.preset, plant.preset_hi = band, False, True, preset_hi
+    plant._floor = 1.0
+    plant._v = plant._vz = tables.preset_hi_v if preset_hi else tables.preset_v
+    modulator = modulator_ref.Modulator(13, 1, 3, 0)
+    plant.ratio = 13
+    references, divider = 0, 0
+    while references < 256 + 4:
+        event = plant.advance()
+        if event.kind == "div":
+            plant.ratio, _ = modulator.clock()
+            divider += references >= 4
+        elif event.kind == "ref":
+            references += 1
+    tap = tables.preset_hi_v if preset_hi else tables.preset_v
+    assert abs(divider - operating.count(tables, band, tap, 40 / 3, 27.0)) <= 1

@@ -1,0 +1,457 @@
+.. ============================================================================
+.. model.rst : sampled loop model, its figures and known-answer tests
+.. ============================================================================
+
+1. Loop model
+=============
+
+The loop model (``lumphase/model``) is the analog side of the clock generator
+in Python, built from one parameter set per corner. It serves three users.
+The model bench prints the specification's model rows from it, the logic
+bench closes the RTL's loops around its event-driven plant, and the loop
+bench compares its step response with the transistor run. Every figure that
+it gives is a model figure. Random jitter and phase noise are estimates from
+the parameter set's simulated sensitivities and device noise, because
+ngspice's devices are silent in transient.
+
+The model is split into one module per concern, as listed below.
+
+=================  ==========================================================
+Module             Contents
+=================  ==========================================================
+params.py          parameter set schema, load and save
+tables.py          block equations shared by the plant and the sampled run
+plant.py           event-driven plant in continuous time, for the logic bench
+timedomain.py      sampled run of many locked loops at once, spurs, entry
+                   points for the loop bench
+operating.py       band, pump code and vctrl that the logic settles on
+transfer.py        loop transfer functions, bandwidth and phase margin
+noise.py           phase noise by source and the jitter integrator
+figures.py         every figure of the model rows
+study.py           the same figures on a set changed in one respect
+noise_plot.py      phase noise by source as a PNG
+nominal.py         generator of the hand-written typical set
+=================  ==========================================================
+
+1.1 Parameter set
+-----------------
+
+A parameter set is a JSON dictionary whose required groups are documented
+in ``lumphase/model/params.py``: corner, reference, ring tables f(T, band,
+vctrl), pump currents per icp code against vctrl with the reset overlap,
+arbiter offset and its random spread, filter R, C1 and C2, DTC delay at every
+code and temperature, divider delay, window thresholds and preset taps, and
+the noise group. The model reads the optional keys below, which keep their
+defaults where a set leaves them out.
+
+=========================  ==========  ============================================
+Key                        Default     Meaning
+=========================  ==========  ============================================
+window.preset_r_ohm        27 kΩ       ladder Thevenin (21 kΩ) and preset switch
+ring.floor_share           0.5         share of the ring current in the floor
+ring.floor_tau_s           9.3 µs      floor mirror filter, 640 kΩ and 14.5 pF
+ring.floor_fast_tau_s      0.2 µs      the same filter bypassed by fast
+note                       none        where the set comes from
+=========================  ==========  ============================================
+
+``tests/cases/model_nominal.json`` is written by ``python3 -m
+lumphase.model.nominal``. It is hand-written from the plan's and the first
+loop's figures at tt_027C_1v80 and is not fitted. Its ring takes bands 0 and
+15 at 0.5 and 1.2 V from the tuning bench, 1/f linear in the band code in
+between, and a curvature that puts Kvco at 218 MHz/V where band 8 reaches
+666.67 MHz. Its ring drifts by the one measured slope (band 0 at 1.2 V at ss,
+about 10 % per 60 °C) at every band and vctrl. The DTC has the tt offset and
+LSB with a bow of 0.29 LSB, the pump 25, 50, 75 and 100 µA with 2 % between
+up and down, the arbiter offset 1 ps with an assumed spread of 1.5 ps, and
+the noise group holds estimates (ring at -97 dBc/Hz at 1 MHz with a 300 kHz
+flicker corner).
+
+2. Plant
+========
+
+2.1 Interface
+-------------
+
+The plant is made as ``Plant(params, temperature=None, seed=1, noise=True)``
+and moved from event to event by ``advance()``. Every input takes effect from
+the plant's present time. The inputs, test controls and outputs are listed
+below.
+
+=======================  ==========  ==================================================
+Name                     Kind        Function
+=======================  ==========  ==================================================
+band                     input       0 to 15
+icp                      input       0 to 3
+cp_en                    input       pump enable
+preset, preset_hi        input       vctrl to the 0.85 V tap, or to the upper tap
+start                    input       ring at rest while high
+bias_en_n                input       bias off while high: ring, pump and DTC stop
+fast                     input       bypass of the floor filter
+ratio                    input       8 to 31, latched at each divider edge
+code                     input       0 to 255, taken at each reference edge
+temperature              control     °C, may change between events
+frozen                   control     ring stopped, no divider edges
+reference_shift_s        control     added to every later reference edge
+arbiter_offset_s         control     overrides the set's arbiter offset
+time, vctrl              output      seconds, volts
+frequency                output      ring frequency now, 0 while stopped
+phase_error_s            output      last pair at the PFD, divider less reference
+=======================  ==========  ==================================================
+
+``advance()`` returns the next event, listed below. Events at the same
+moment come out in the order div, ref, sign.
+
+======  =============================================================  ===============
+Kind    Moment                                                         Fields
+======  =============================================================  ===============
+ref     reference rising edge (clk_ref)                                vhi, vlo
+div     divider output rising edge (clk_div)                           none
+sign    falling edge of the delayed reference, retimed sign            sign
+======  =============================================================  ===============
+
+The divider latches ``ratio`` on its output edge for the cycle that the edge
+opens, so a ratio set in answer to a div event serves the cycle after next.
+This is the mmd's own timing and the modulator's pipeline.
+
+2.2 Equations
+-------------
+
+The filter state is vctrl (v, across C2) and the node vz between R and C1.
+With the pump current I and the preset switch p to a tap Vtap through Rp,
+
+::
+
+    C2 dv/dt  = I - (v - vz) / R - p (v - Vtap) / Rp
+    C1 dvz/dt = (v - vz) / R
+
+which is solved exactly between events in the eigenbasis of its matrix,
+together with the integral of v. The pump current is constant over each
+segment between events at the table value for the segment's starting vctrl:
+Iup while up alone is on, -Idn while dn alone is on, and Iup - Idn through
+the reset overlap.
+
+The ring's frequency is a cubic Hermite interpolation of its table in vctrl
+(held flat outside the grid) and linear in temperature. Over each segment it
+is linearised about the starting vctrl, f = f(v0) + Kvco (v - v0), so the
+ring's phase is a closed form in the integral of v. The divider edge is the
+crossing of the latched ratio, found by Newton steps on that closed form,
+plus the divider delay. While the floor current settles, the frequency is
+scaled by 1 - share (1 - s), with s settling at the floor filter's time
+constant.
+
+The PFD is tristate with the reset overlap rho. The delayed reference
+arrives at the reference edge plus the DTC delay at the code taken on that
+edge. The arbiter compares the pair's phase error e (divider less reference)
+with its threshold,
+
+::
+
+    sign = 1  when  e > e_bal + offset
+    e_bal = rho (Idn - Iup) / Iup   for Idn >= Iup, otherwise rho (Idn - Iup) / Idn
+
+where e_bal is the error at which the pair's pulses net no charge. An edge
+that arrives alone sets the sign to the input that came first. The window
+comparators sample vctrl against the set's thresholds on each reference
+edge.
+
+With noise on, each divider cycle adds the ring's white frequency noise as a
+random phase step of variance (S_f / 2) N / f in cycles², and the reference,
+DTC with PFD, and divider edges carry white jitter from the noise group. The
+ring's flicker noise is left to the frequency-domain estimate of section 5.
+
+3. Sampled run
+==============
+
+``timedomain.Runs`` steps many locked loops at once, one reference cycle per
+call, with numpy arrays over the runs. Each cycle is integrated over four
+segments of constant pump current, whose order follows the edges at the
+PFD.
+
+=====================  ======================================================
+Order                  Segments after the last reset
+=====================  ======================================================
+divider first          off to the crossing, off to the divider edge, dn to
+                       the reference, both through the overlap
+reference first        off to the crossing, off to the reference, up to the
+                       divider edge, both through the overlap
+crossing after ref     off to the reference, up to the crossing, up to the
+                       divider edge, both through the overlap
+=====================  ======================================================
+
+The equations are those of the plant (``tables.py``): the filter's exact
+solution (in charge and R-C1 voltage form for the array code), the ring
+linearised at each segment's start, the same pump and arbiter rules. The
+clk_div domain is the array form of the logic's bit-exact
+``FractionalPath`` (accumulator, code with its rounding, residue pipeline,
+regressor and gain tracker), clocked at each divider edge with the sign
+retimed from the pair before. A run that slips, with an error beyond half a
+reference period, is marked lost and held.
+
+The ring's time error at each divider edge is the edge less the VCO periods
+that it ends times the ideal period. Spurs and the residue's jitter are read
+from it, because it is the output clock's phase, after the loop has filtered
+the DTC's pattern.
+
+4. Loop transfer functions
+==========================
+
+The loop is linearised about a locked operating point (band, vctrl, pump
+code, ratio N). With phases in radians at the PFD,
+
+::
+
+    L(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / s * 1 / N * exp(-s Tref / 2)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),     Cs = C1 C2 / (C1 + C2)
+
+where Icp is the mean of the up and down currents and the exponential is the
+PFD's sampling delay. The unity-gain frequency fc solves |L(j 2 pi fc)| = 1,
+and the phase margin is 180° plus the angle of L there, which matches the
+plan's atan(fc/fz) - atan(fc/fp) - 180° fc/fref.
+
+5. Noise
+========
+
+Each source is taken to the ring's phase through its closed-loop transfer,
+with T = L / (1 + L). The sources are listed below with their one-sided phase
+density at the output frequency f_out.
+
+=============  ==========================================================
+Source         Density at the ring
+=============  ==========================================================
+ring           (white + flicker / f) (f_out / f0)² / f² · |1 - T|²
+bias           floor-path frequency noise of the set / f² · |1 - T|²
+pump           S_i · (rho fref) · (2 pi N / Icp)² · |T|²
+resistor       4kTR · |Hr 2 pi Kvco / s|² · |1 - T|², Hr = C1 / (C1 + C2) / (1 + s R Cs)
+dtc            (2 pi f_out)² · 2 sigma_dtc² / fref · |T|²
+divider        (2 pi f_out)² · 2 (sigma_div² + sigma_pfd²) / fref · |T|²
+reference      N² · 2 · 10^(-150 / 10) · |T|²
+residue        rms of the ring's time error in the sampled run after LMS
+=============  ==========================================================
+
+The jitter of a density is
+
+::
+
+    sigma_t = sqrt( integral from 10 kHz to 25 MHz of S_phi df ) / (2 pi f_out)
+
+integrated as a power law between the profile's points, which is exact for
+flat and 1/f^n profiles. The profile must cover the band and be finite and
+positive, otherwise the integrator fails. The residue enters as its rms, and
+the total is the root sum of squares.
+
+6. Figures
+==========
+
+``figures(params)`` returns every figure of the model rows with the cases
+behind each worst value. ``python3 -m lumphase.model.figures PARAMS`` prints
+them as ``name = number``. The rows' figures are listed below.
+
+=====================  ======================================================
+Figure                 How it is computed
+=====================  ======================================================
+jitter_ps              Largest total over 500, 533.33, 666.67, 701 and
+                       800 MHz, each on the band and pump code that the
+                       logic picks, with every source as jitter_NAME_ps
+spur_533_dbc,          Largest line of the ring's phase above 10 kHz after
+spur_667_dbc,          LMS, worst of four runs: gain started 20 % high and
+spur_701_dbc           20 % low, arbiter offset at its mean plus and minus
+                       3 sigma, bit-exact logic
+spur_worst_dbc         Worst of the three
+bw_min_mhz,            Least and greatest fc over every band and every channel
+bw_max_mhz             of ratio 10 to 16 and the three grades that the band
+                       reaches between the window thresholds, at the vctrl
+                       where it does, with the pump code of the logic's rule
+pm_min_deg             Least phase margin over the same cases
+ramp_lock_lost         Ramps that lose lock (window alarm or slip)
+ramp_gain_error_pct    Worst distance of the tracked gain from its settled
+                       value during the ramps
+=====================  ======================================================
+
+The spur runs start near lock, converge for 10240 cycles and are measured
+over the next 8192. A line of peak A seconds in the ring's time error is
+read through a flat-top window and gives sidebands at 20 log10(pi f_out A)
+dBc. Each run also prints its converged gain against Tvco / LSB and the
+gain's drift between the two halves of the window. The random spread is
+taken at 3 sigma so that the figure covers the mismatch population rather
+than its mean.
+
+The logic's counts are modelled as floor(256 f / (N.F fref)) with vctrl at
+a tap, so band search and the pump code are ``lumphase.logic_ref``'s own
+functions on those counts.
+
+The ramps start every 15 °C from -40 to 125 °C and run 60 °C in 1 ms
+(50,000 reference cycles) up and down wherever the range allows, 16 ramps
+per channel. The channels are the three grades, 500 and 800 MHz, and two
+channels 0.2 % on either side of the midpoint between the two bands whose
+presets lie farthest apart at the start temperature, which are those that
+band search leaves farthest from the preset. Each starts on the band that
+band search picks at its start temperature, at the vctrl of lock, and
+settles with LMS for 10240 cycles before the ramp. A ramp has lost lock when
+vctrl lies outside the window thresholds for 64 reference cycles in a row (the
+logic's window alarm) or the divider slips. The settled gain at the
+temperature reached is the gain settled at the start scaled by the DTC's
+LSB at the start over its LSB at the temperature reached, which is how
+Tvco / LSB moves. The gain error is taken on fractional channels while lock
+holds.
+
+The figures take about 70 s of one core per corner on the nominal set.
+
+7. Entry points for the loop bench
+==================================
+
+``timedomain.step_response(params, nint, frac_num, frac_den, band, vctrl,
+gain_word, step_s, cycles=15, icp=1, settle=600)`` runs the loop from vctrl
+with the gain word held, makes every reference edge from the step on later
+by step_s, and returns the phase error of each cycle from the step on, less
+the locked error of its residue. The phase error is the divider edge less
+the delayed reference edge at the PFD, as ``lumphase.loop_measure`` defines
+it, and the locked error of a residue is its mean over the last fraction
+periods before the step, as the loop bench takes it from its settling run.
+
+``timedomain.converged_gain_word(params, nint, frac_num, frac_den)`` returns
+the gain word that LMS settles on at the set's corner, on the band and pump
+code that the logic picks, as the mean over the last 2048 of 16384 cycles.
+It refuses an integer channel, where LMS is frozen.
+
+8. Known-answer tests
+=====================
+
+The tests in ``tests/test_model_*.py`` are listed below.
+
+=========================================  =================================================
+Test                                       Known answer
+=========================================  =================================================
+flat profile                               -100 dBc/Hz over 10 kHz to 25 MHz at 1 GHz gives
+                                           11.2517 ps
+1/f² profile                               2e-8 (1e5 / f)² rad²/Hz gives 22.5032 ps, most of
+                                           it at the 10 kHz edge
+band edges                                 a flat profile over 1 kHz to 100 MHz integrates
+                                           over 10 kHz to 25 MHz only
+garbled profiles                           unequal lengths, NaN, falling frequencies,
+                                           negative density, band not covered, text, empty
+unity gain and margin                      |L(fc)| = 1 by hand, and the plan's PM formula
+filter                                     the exact solution against scipy's solve_ivp
+plant against sampled run                  phase errors agree cycle by cycle after steps of
+                                           200 ps (0.05 ps) and ±600 ps (0.3 ps)
+bit-exact logic path                       array form against logic_ref.FractionalPath on
+                                           random signs over 3000 edges, with a reload
+arbiter dead zone (V1)                     150 ps offset at 666.67 MHz: gain started 5 %
+                                           high stays within 0.3 %, one sign throughout,
+                                           while a 1 ps offset converges within 1.2 %
+step response                              starts within one LSB of minus the step, and has
+                                           the opposite sign for the opposite step
+spur reader                                a -30 dBc tone at 16.67 MHz, 1 MHz and 47 kHz
+                                           reads -30 dB, twice its amplitude -24 dB, the
+                                           larger of two tones in either order
+ramps                                      no drift loses no ramp, a 25 % drift loses some
+=========================================  =================================================
+
+9. Results
+==========
+
+9.1 Nominal set
+---------------
+
+The figures below are from the model on the hand-written nominal set (not
+fitted), printed by ``python3 -m lumphase.model.figures
+tests/cases/model_nominal.json`` at commit 01512b3. They show the model
+working and are not the corner's figures, which come from the model bench's
+fitted sets.
+
+=====================  ========  ======  ============  ==============================================
+Figure                 Value     Unit    Limit         Case
+=====================  ========  ======  ============  ==============================================
+jitter_ps              6.35      ps      at most 15    701 MHz channel, ring 6.18 ps, residue 1.21 ps
+spur_533_dbc           -62.5     dBc     at most -30   worst of four runs
+spur_667_dbc           -61.0     dBc     at most -30   worst of four runs
+spur_701_dbc           -49.4     dBc     at most -30   gain 20 % low, offset -3.5 ps
+bw_min_mhz             1.44      MHz     at least 1    band 6, N = 13, vctrl 0.51 V, icp 2
+bw_max_mhz             2.29      MHz     at most 4     band 14, N = 11, vctrl 1.20 V, icp 3
+pm_min_deg             57.0      °       at least 50   band 14, N = 11, vctrl 1.20 V, icp 3
+ramp_lock_lost         47        of 112  0             first loss from -40 °C rising at 666.67 MHz
+ramp_gain_error_pct    1.46      %       at most 5     from 20 °C rising at 666.67 MHz
+=====================  ========  ======  ============  ==============================================
+
+9.2 Arbiter offset
+------------------
+
+The spur at 701 MHz is the one that the arbiter's offset decides, because
+its residue pattern (1 MHz) lies inside the loop's bandwidth. The nominal
+set was rerun with the offset changed and its spread kept at 1.5 ps (so the
+runs take the offset plus and minus 4.5 ps) by ``python3 -m
+lumphase.model.study tests/cases/model_nominal.json offset X`` at commit
+01512b3.
+
+The figures of these runs are given below, with the gain error that LMS
+settled on at 701 MHz in its worst run.
+
+=================  ===========  =========  =========  =========  =========
+Offset (ps)        Taken (ps)   spur_701   gain (%)   spur_667   spur_533
+=================  ===========  =========  =========  =========  =========
+6.0                10.5, 1.5    -49.2      -0.43      -57.9      -60.9
+10.0               14.5, 5.5    -32.9      +1.65      -54.1      -56.6
+12.0               16.5, 7.5    -30.0      +2.44      -52.4      -53.9
+14.0               18.5, 9.5    -27.6      +3.38      -51.4      -53.9
+16.2 (no spread)   16.2         -30.5      +2.30      -52.6      -53.9
+16.2               20.7, 11.7   -25.5      +4.33      -51.2      -51.8
+=================  ===========  =========  =========  =========  =========
+
+LMS stalls with the gain high once the largest offset taken nears the
+spread of the residues' errors, as the arbiter's dead zone of the review
+predicts, and the ring follows the 1 MHz pattern that is left. The spur at
+701 MHz reaches -30 dBc where the largest offset taken is about 16 ps, and
+at the offset measured at ff_125C_1v89 (16.2 ps) with the assumed spread it
+is -25.5 dBc. The spurs at 533.33 and 666.67 MHz stay below -50 dBc at every
+offset tried, because their patterns (16.7 MHz) lie far above the bandwidth
+and the loop filters them out of the ring's phase. The row at 701 MHz
+therefore asks for the arbiter to sit within about 12 ps of the pump's
+balance point at its mean, with its 3 sigma spread inside 16 ps, and the
+stretch row (-35 dBc) for less than about 10 ps. At ff_125C_1v89 this needs
+the replica-feedback pump bias that the pump's datasheet section names,
+which forces the source to equal the sink and removes the charge at zero
+error that moves the balance point.
+
+9.3 Ring drift
+--------------
+
+The ramps were rerun with the nominal ring given other temperature slopes at
+every band and vctrl by ``python3 -m lumphase.model.study
+tests/cases/model_nominal.json drift X`` at commit 01512b3.
+
+The figures of these runs are given below. The worst vctrl is the one
+farthest from the preset in any ramp.
+
+===================  ===========  ===============  ==============
+Drift (% per 60 °C)  Ramps lost   Worst vctrl (V)  Gain error (%)
+===================  ===========  ===============  ==============
+4                    0 of 112     0.589            1.72
+6                    0 of 112     0.511            1.54
+8                    22 of 112    0.430            1.47
+10                   45 of 112    0.339            1.45
+===================  ===========  ===============  ==============
+
+At 6 % per 60 °C every ramp holds, with vctrl 11 mV inside the lower
+threshold at its lowest. At the measured 10 % two ramps in five lose lock,
+rising from the cold end where the ring slows past the upper threshold and
+falling from the hot end where it speeds past the lower one. The ramp row
+therefore asks for a ring slope of about 6 % per 60 °C or less at a fixed
+band and vctrl, for example by a PTAT share in the v2i's control current.
+The tracked gain stays within 1.8 % of its settled value at every slope,
+well inside the 5 % row, because LMS follows the DTC's own drift.
+
+10. Limits of the model
+=======================
+
+The model leaves out the following, each of which a later set or run may
+add.
+
+* The pump's leakage with en low, and any current from the pump outside its
+  pulses.
+* The comparators' random offsets. The window is taken at the set's
+  thresholds.
+* Flicker noise in the time domain. The plant and the sampled run carry the
+  ring's white frequency noise only.
+* The DTC's settling when the code changes and the code-change hazard of its
+  datasheet section.
+* Where a large error moves vctrl by tens of mV within a segment, the ring's
+  linearisation costs up to 0.3 ps a cycle against a finer segmentation.
