@@ -2,17 +2,16 @@
 # logic_bench.py : logic bench, the RTL in Icarus around the plant
 # =============================================================================
 import argparse
-import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from lumphase.logic_checks import CheckError, read_cases, reset_counts
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 IMAGES = {"cases": ROOT / "build" / "logic_tb.vvp", "reset": ROOT / "build" / "logic_reset.vvp"}
-RESET_LINE = re.compile(r"^(unknown_in_reset|unknown_after_release) = (\d+)$")
 
 
 class LogicBenchError(RuntimeError):
@@ -34,12 +33,10 @@ def reset_unknown_outputs():
     """Output bits still X or Z, after reset with both clocks and with clk_div stopped."""
     total = 0
     for arguments in ([], ["+div_stopped"]):
-        run = subprocess.run(["vvp", "-n", str(IMAGES["reset"]), *arguments], capture_output=True, text=True,
-                             timeout=600)
-        found = dict(match.groups() for match in map(RESET_LINE.match, run.stdout.splitlines()) if match)
-        if run.returncode != 0 or set(found) != {"unknown_in_reset", "unknown_after_release"}:
-            raise LogicBenchError(f"reset test {' '.join(arguments) or 'with clk_div'} gave no counts:\n"
-                                  f"{run.stdout}{run.stderr}")
+        run = subprocess.run(["vvp", "-n", str(IMAGES["reset"]), *arguments], capture_output=True, text=True)
+        if run.returncode != 0:
+            raise LogicBenchError(f"reset test failed (exit {run.returncode}):\n{run.stdout}{run.stderr}")
+        found = reset_counts(run.stdout)
         label = "clk_div stopped" if arguments else "both clocks"
         print(f"reset test, {label}: {found['unknown_in_reset']} unknown in reset, "
               f"{found['unknown_after_release']} after release")
@@ -78,7 +75,7 @@ def run_cases(results, only=None):
     if not results.is_file():
         raise LogicBenchError(f"the cases wrote no results (exit {run.returncode}); see {log}:\n"
                               f"{(run.stdout + run.stderr)[-3000:]}")
-    return json.loads(results.read_text())
+    return read_cases(results)
 
 
 def main(argv=None):
@@ -91,8 +88,6 @@ def main(argv=None):
     build()
     unknown = reset_unknown_outputs()
     cases = run_cases(arguments.out / "logic_cases.json", arguments.only)
-    if not cases:
-        raise LogicBenchError("no case ran")
 
     failures = 0
     for case in cases:
@@ -108,6 +103,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except LogicBenchError as error:
+    except (LogicBenchError, CheckError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ from collections import deque
 
 from cocotb.triggers import ReadOnly, Timer
 
+from lumphase.logic_checks import unpack_control
 from lumphase.model.plant import Plant
 
 # -----------------------------------------------------------------------------
@@ -31,13 +32,6 @@ RESET_CONTROL = {"state": 0, "band": 8, "icp": 1, "cp_en": 0, "preset": 1, "pres
 
 SETUP_PS = 200
 RESET_OFFSET_PS = 100_000
-
-
-def unpack_control(word):
-    return {"state": word >> 14 & 0xF, "band": word >> 10 & 0xF, "icp": word >> 8 & 3,
-            "cp_en": word >> 7 & 1, "preset": word >> 6 & 1, "preset_hi": word >> 5 & 1,
-            "start": word >> 4 & 1, "fast": word >> 3 & 1, "bias_en_n": word >> 2 & 1,
-            "lock": word >> 1 & 1, "irq": word & 1}
 
 
 class BenchFailure(AssertionError):

@@ -14,9 +14,10 @@ from harness import (ALARM, LOCK, BAND_MANUAL, CAL_EN, CAL_FAIL, COMMIT, CTRL, D
                      FRAC_NUM, GAIN, IRQ_ALL, LOCK_CFG, LOCKED_STATE, LOST, NINT, PUMP_STATE, REFUSED,
                      RESET_CONTROL, RETRAIN, SEARCH_STATE, STATES, STATUS, BenchFailure, Loop)
 from lumphase import logic_ref
+from lumphase.logic_checks import replay_search, residue_spread, snapshot
 from lumphase.model import operating
 from lumphase.model import params as model_params
-from lumphase.modulator_ref import Modulator, gain_word
+from lumphase.modulator_ref import gain_word
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES_DIR = ROOT / "tests" / "cases"
@@ -150,13 +151,7 @@ def check_search(loop, watch, channel, since_index=0):
     trials, pump = watch.search_from(since_index)
     if not trials:
         return False, "no band search seen"
-    # logic_ref asks for bands in its own order and gets the RTL's counts in the RTL's order
-    recorded = iter(trials)
-
-    def replay(band):
-        asked, count = next(recorded, (None, 0))
-        return count if asked == band else 1023
-    reference_band, reference_trials = logic_ref.band_search_trials(replay)
+    reference_band, reference_trials = replay_search(trials)
     band = loop.fields["band"]
     same_decision = reference_trials == trials and reference_band == band
     counts = dict(trials)
@@ -175,10 +170,7 @@ def check_search(loop, watch, channel, since_index=0):
 
 
 def residue_spread_lsb(loop, watch):
-    means = [sum(values) / len(values) for values in watch.errors.values() if len(values) >= 5]
-    if len(means) < 2:
-        raise BenchFailure("too few residues recorded for the spread")
-    return (max(means) - min(means)) / loop.plant.tables.lsb(loop.plant.temperature)
+    return residue_spread(watch.errors, loop.plant.tables.lsb(loop.plant.temperature))
 
 
 async def power_up(loop, channel, gain=None, control=RUN, lock_cfg=None):
@@ -432,18 +424,6 @@ async def case_refused(dut, now):
 # -----------------------------------------------------------------------------
 # 9: channel committed in lock
 # -----------------------------------------------------------------------------
-def snapshot_ok(log, channel, gain):
-    """Divider outputs after a commit: reset values, then the new channel's sequence from reset."""
-    nint = channel[0]
-    reset_edges = 0
-    while reset_edges < len(log) and log[reset_edges] == (nint, 0):
-        reset_edges += 1
-    modulator = Modulator(*channel, gain_word(gain))
-    expected = [modulator.clock() for _ in range(40)]
-    seen = log[reset_edges:reset_edges + 40]
-    return reset_edges <= 3 and seen == expected, reset_edges
-
-
 async def change_channel(loop, watch, old, new):
     gain = operating.ideal_gain(loop.plant.tables, ratio_of(new), loop.plant.temperature)
     start = loop.references
@@ -458,12 +438,12 @@ async def change_channel(loop, watch, old, new):
     cycles = await relock(loop, start)
     searched, search_text = check_search(loop, watch, new, index)
     restarted = watch.visited(2, start)
-    snapshot, reset_edges = snapshot_ok(watch.divider_log or [], new, gain)
+    snapshot_same, reset_edges = snapshot(watch.divider_log or [], new, gain_word(gain))
     watch.divider_log = None
     watch.extra = None
-    ok = searched and restarted and snapshot and abs(frequency_error_pct(loop, new)) < 0.1
+    ok = searched and restarted and snapshot_same and abs(frequency_error_pct(loop, new)) < 0.1
     return ok, (f"{mhz(old):.2f} -> {mhz(new):.2f} MHz: restart at preset {int(restarted)}, "
-                f"accumulator sequence from reset {int(snapshot)} after {reset_edges} reset edges, "
+                f"accumulator sequence from reset {int(snapshot_same)} after {reset_edges} reset edges, "
                 f"{search_text}, relock after {cycles} cycles")
 
 
