@@ -10,7 +10,7 @@ from pathlib import Path
 import cocotb
 from cocotb.utils import get_sim_time
 
-from harness import (ALARM, LOCK, BAND_MANUAL, CAL_EN, CAL_FAIL, COMMIT, CTRL, DTC_GAIN, ENABLE, FRAC_DEN,
+from harness import (LOCK, CAL_EN, CAL_FAIL, COMMIT, CTRL, DTC_GAIN, ENABLE, FRAC_DEN,
                      FRAC_NUM, GAIN, IRQ_ALL, LOCK_CFG, LOCKED_STATE, LOST, NINT, PUMP_STATE, REFUSED,
                      RESET_CONTROL, RETRAIN, SEARCH_STATE, STATES, STATUS, BenchFailure, Loop)
 from lumphase import logic_ref
@@ -74,6 +74,15 @@ def ss_hot():
     derived["ring"]["temps"] = [value + 98.0 for value in params["ring"]["temps"]]
     return model_params.check(derived), ("nominal set with the ring scaled by 0.743 to the ss_125C_1v71 "
                                          "tuning figure and the taps and thresholds by 1.71/1.8")
+
+
+def ff_cold():
+    """Parameter set and arbiter offset for the ff_n40C_1v89 LMS cases."""
+    fitted = load_set("ff_n40C_1v89")
+    if fitted is not None:
+        return fitted, abs(float(fitted["arbiter"]["offset_s"])), "fitted ff_n40C_1v89 set"
+    params, _ = nominal()
+    return params, FF_COLD_ARBITER_S, "nominal set"
 
 
 def short_dtc():
@@ -283,9 +292,10 @@ async def case_integer_800(dut, now):
 # -----------------------------------------------------------------------------
 # 4: LMS from 20 % off, arbiter offset both ways
 # -----------------------------------------------------------------------------
-def lms_case(channel, start, offset):
+def lms_case(channel, start, side):
     async def case(dut, now):
-        params, source = nominal()
+        params, offset, source = ff_cold()
+        offset *= side
         loop = Loop(dut, params, now_ps=now)
         loop.watch = Watch()
         loop.plant.arbiter_offset_s = offset
@@ -589,14 +599,14 @@ CASES = [
     ("lock_701", case_lock_701),
     ("integer_500", case_integer_500),
     ("integer_800", case_integer_800),
-    ("lms_667_high_offset_pos", lms_case(CH_667, 0.2, FF_COLD_ARBITER_S)),
-    ("lms_667_high_offset_neg", lms_case(CH_667, 0.2, -FF_COLD_ARBITER_S)),
-    ("lms_667_low_offset_pos", lms_case(CH_667, -0.2, FF_COLD_ARBITER_S)),
-    ("lms_667_low_offset_neg", lms_case(CH_667, -0.2, -FF_COLD_ARBITER_S)),
-    ("lms_701_high_offset_pos", lms_case(CH_701, 0.2, FF_COLD_ARBITER_S)),
-    ("lms_701_high_offset_neg", lms_case(CH_701, 0.2, -FF_COLD_ARBITER_S)),
-    ("lms_701_low_offset_pos", lms_case(CH_701, -0.2, FF_COLD_ARBITER_S)),
-    ("lms_701_low_offset_neg", lms_case(CH_701, -0.2, -FF_COLD_ARBITER_S)),
+    ("lms_667_high_offset_pos", lms_case(CH_667, 0.2, 1)),
+    ("lms_667_high_offset_neg", lms_case(CH_667, 0.2, -1)),
+    ("lms_667_low_offset_pos", lms_case(CH_667, -0.2, 1)),
+    ("lms_667_low_offset_neg", lms_case(CH_667, -0.2, -1)),
+    ("lms_701_high_offset_pos", lms_case(CH_701, 0.2, 1)),
+    ("lms_701_high_offset_neg", lms_case(CH_701, 0.2, -1)),
+    ("lms_701_low_offset_pos", lms_case(CH_701, -0.2, 1)),
+    ("lms_701_low_offset_neg", lms_case(CH_701, -0.2, -1)),
     ("cal_fail", case_cal_fail),
     ("lock_loss", case_lock_loss),
     ("ramp_alarm", case_ramp_alarm),
