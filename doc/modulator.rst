@@ -123,6 +123,11 @@ The ports of ``modulator`` are listed below in order.
      - out
      - 8
      - DTC code, to the DTC through kit buffers
+   * - residue
+     - out
+     - 16
+     - Phase register, the residue of the step registered last, to the gain
+       calibration
 
 In reset the ratio is nint, the code is 0 and the accumulator is cleared,
 without a clock. The first divider edge after reset registers the code G for

@@ -1,0 +1,503 @@
+.. ============================================================================
+.. logic.rst : control logic and its bench
+.. ============================================================================
+
+1. Control logic
+================
+
+The control logic ``lumphase_ctrl`` (``rtl/``) drives every logic input of
+the analog top. It runs in two clock domains. clk_ref, the buffered 50 MHz
+reference, clocks the register block, the sequencer with its band search and
+pump code, the lock detector and the window monitor. clk_div, the divider
+output, clocks the fractional modulator, the DTC gain calibration and a Gray
+counter of divider cycles. clk_div is still until the ring runs, so every
+clk_div register takes its reset without a clock.
+
+The sequencer brings the loop up in a fixed order: bias wait with the floor
+filter bypassed, vctrl preset, a start pulse on the ring, band search, pump
+code, acquisition, calibration and lock. The DTC gain is then tracked by an
+LMS loop for as long as the channel is fractional. Loss of lock is flagged,
+and it restarts the sequence at preset when retraining is enabled. A new
+channel always restarts the sequence at preset.
+
+The RTL is SystemVerilog for sky130_fd_sc_hd, one module a file, as listed
+below.
+
+==================  ==========================================================
+File                Contents
+==================  ==========================================================
+lumphase_ctrl.sv    top, resets and crossings into clk_ref
+registers.sv        bus registers, commit, refusal and status
+sequencer.sv        states, band search and pump code
+lock_detector.sv    divider cycles against reference cycles
+window_monitor.sv   vctrl outside the window for 64 cycles
+cycle_count.sv      Gray count of divider cycles, synchronised to clk_ref
+div_path.sv         clk_div domain: modulator, residue pipeline and gain
+modulator.sv        accumulator and noise-shaped DTC code (doc/modulator.rst)
+regressor.sv        residue through a fixed model of the loop's error transfer
+gain_tracker.sv     LMS update of the DTC gain, and cal_fail
+gray_counter.sv     Gray counter of divider cycles
+synchronizer.sv     two-flop synchroniser
+reset_sync.sv       asynchronous assertion, synchronous release
+==================  ==========================================================
+
+The Python module ``lumphase/logic_ref.py`` holds bit-exact references of the
+band search, the pump-code rule, the regressor and the gain tracker, and of
+the whole clk_div domain (``FractionalPath``). The model runs the loop with
+them.
+
+1.1 Ports
+---------
+
+The ports of ``lumphase_ctrl`` are listed below.
+
+============  =====  =====  ==================================================
+Port          Dir    Width  Function
+============  =====  =====  ==================================================
+clk_ref       in     1      buffered reference, 50 MHz
+clk_div       in     1      buffered divider output
+rst_n         in     1      reset, asserted low asynchronously
+sel           in     1      bus select
+enable        in     1      bus access phase
+write         in     1      bus write
+addr          in     4      register address
+wdata         in     16     write data
+rdata         out    16     read data, valid in the access phase
+sign          in     1      retimed phase-error sign, 1 when the reference leads
+vhi, vlo      in     1      window comparators, sampled on the reference
+band          out    4      ring band, 0 fastest
+ratio         out    5      divide ratio NINT + carry, to the mmd
+dtc_code      out    8      DTC code
+icp           out    2      pump current 25, 50, 75 or 100 µA for 0 to 3
+cp_en         out    1      pump enable
+preset        out    1      vctrl to a ladder tap
+preset_hi     out    1      upper tap (about 1.05 V at 1.8 V) while preset is
+                            high, else the lower tap (0.85 V)
+start         out    1      ring held at its start state while high
+fast          out    1      floor filter bypass during the bias wait
+bias_en_n     out    1      bias off while high
+lock          out    1      loop locked and calibrated
+irq           out    1      an enabled status flag is set
+============  =====  =====  ==================================================
+
+Every output to the analog top comes from a register, so the analog blocks
+see no decoding glitch. In reset, band is 8, icp is 1, preset and start are
+high, bias_en_n is high, ratio is the reset NINT (13), and every other output
+is low, with or without clk_div.
+
+1.2 Bus
+-------
+
+The bus is synchronous to clk_ref. A transfer takes a setup cycle (sel high,
+enable low) and an access cycle (sel and enable high). A write takes effect on
+the clk_ref edge that ends the access cycle. Read data is registered at the
+end of the setup cycle and holds through the access cycle.
+
+1.3 Registers
+-------------
+
+The register map is given below. RW fields read back what was written, W1C
+bits are cleared by writing 1, and RO fields ignore writes.
+
+=====  =========  =======  ======  ======  =====================================
+Addr   Register   Bits     Reset   Access  Function
+=====  =========  =======  ======  ======  =====================================
+0x0    CTRL       0        0       RW      ENABLE: run the sequence; 0 stops it
+                                           and turns the bias off
+\                 1        0       W       COMMIT: apply NINT, FRAC_NUM,
+                                           FRAC_DEN, DTC_GAIN and LMS_MU (reads 0)
+\                 2        0       RW      RETRAIN: restart at preset on loss
+                                           of lock
+\                 3        1       RW      CAL_EN: track the DTC gain in
+                                           fractional mode
+\                 4        0       RW      BAND_MANUAL: use BAND[3:0], no search
+\                 5        0       RW      ICP_MANUAL: use ICP[1:0], no count
+\                 11:8     0       RW      IRQ_EN for LOST, ALARM, CAL_FAIL,
+                                           REFUSED
+0x1    NINT       4:0      13      RW      integer ratio, 10 to 16
+0x2    FRAC_NUM   15:0     1       RW      numerator, below FRAC_DEN; 0 is
+                                           integer mode
+0x3    FRAC_DEN   15:0     3       RW      modulus, 1 to 65535
+0x4    BAND       3:0      8       RW      band for BAND_MANUAL
+\                 11:8     8       RO      band in use
+0x5    ICP        1:0      1       RW      pump code for ICP_MANUAL
+\                 9:8      1       RO      pump code in use
+0x6    DTC_GAIN   11:0     1958    RW      starting gain, codes per VCO period,
+                                           unsigned 8.4 (1958 is 122.375)
+0x7    LMS_MU     2:0      2       RW      step: the gain moves by
+                                           2^-(MU+2) codes per period of x
+0x8    LOCK_CFG   1:0      1       RW      lock window of 32 << LOCK_CFG
+                                           reference cycles (64)
+0x9    STATUS     0        0       RO      LOCK
+\                 1        0       W1C     LOST: lock was lost
+\                 2        0       W1C     ALARM: vctrl outside the window for
+                                           64 cycles
+\                 3        0       RO      CAL_FAIL: gain held at an end
+\                 4        0       W1C     REFUSED: a commit was refused
+\                 5        0       RO      BUSY: a commit is being applied
+\                 6, 7     0       RO      vhi, vlo after their synchronisers
+\                 11:8     0       RO      sequencer state (section 1.4)
+0xA    GAIN       11:0     1958    RO      tracked gain, 8.4
+0xB    KVCO       9:0      0       RO      count difference between the ladder
+                                           taps at the last pump measure
+=====  =========  =======  ======  ======  =====================================
+
+A commit with NINT outside 10 to 16, FRAC_DEN of 0 or FRAC_NUM of FRAC_DEN or
+more is refused as a whole. REFUSED is set, nothing is applied, and NINT,
+FRAC_NUM, FRAC_DEN, DTC_GAIN and LMS_MU read back the setting still in use.
+The sequence is not disturbed, so a refusal in lock keeps the lock.
+
+A valid commit that changes NINT, FRAC_NUM or FRAC_DEN is staged, the
+sequencer holds the clk_div domain in reset, and the staged setting is applied
+one clk_ref cycle after the hold has reached it. The sequence then restarts at
+preset whether RETRAIN is set or not, because one band reaches only about 11 %
+either way from the preset. The accumulator starts from zero with the new
+setting. A commit that leaves NINT, FRAC_NUM and FRAC_DEN as they are
+reloads the gain tracker from DTC_GAIN and LMS_MU without a restart. A second
+commit waits until the first has been applied and 15 more cycles have passed.
+Band search and the lock detector use only the applied setting.
+
+1.4 Sequencer
+-------------
+
+The states and their lengths in reference cycles are given below. The
+outputs are registered, so each takes the value of a state one cycle after
+the state is entered.
+
+=========  ====  ==================  =========================================
+State      Code  Length              Outputs and exit
+=========  ====  ==================  =========================================
+OFF        0     until ENABLE        bias_en_n, start and preset high
+BIAS       1     2500 (50 µs)        fast, start and preset high
+PRESET     2     512                 start and preset high; held at its start
+                                     while a channel commit is applied
+RING       3     16                  preset high; clk_div domain released
+SEARCH     4     5 × 265             preset high; four trials and a neighbour,
+                                     each 8 cycles to settle and 256 counted
+PUMP       5     2 × 769             preset high; preset_hi high for the
+                                     first count; 512 cycles to settle and
+                                     256 counted
+ACQUIRE    6     to lock, 16384 at   cp_en high; with RETRAIN a timeout
+                 most with RETRAIN   restarts at PRESET
+CALIBRATE  7     8192                cp_en high, gain tracked
+LOCKED     8     —                   cp_en and lock high, gain tracked
+=========  ====  ==================  =========================================
+
+With BAND_MANUAL set, SEARCH is skipped and the band is taken from BAND at the
+end of RING. With ICP_MANUAL set, PUMP is skipped in the same way. In integer
+mode, or with CAL_EN clear, ACQUIRE goes straight to LOCKED. In CALIBRATE and
+LOCKED a lock detector miss or a window alarm sets LOST and goes to PRESET
+with RETRAIN set, or to ACQUIRE on the same band and pump code without it.
+
+1.5 Band search
+---------------
+
+Each count holds vctrl at the lower ladder tap and counts divider cycles over
+256 reference cycles, after 8 cycles for the band to settle. The modulator
+runs the applied channel during the counts, so a ring on target gives 256
+whatever the channel. A count above 256 means the ring is still fast, and the
+trial's bit (more bank capacitance) is kept. The trials run from band 8 down
+the bits. After the fourth trial, the band counted last and its neighbour on
+the other side of the target are compared, and the one whose count is nearer
+256 is chosen (the faster on a tie). A last trial of band 15 that is still
+fast needs no fifth count. The residual is therefore at most half a band step.
+
+1.6 Pump code
+-------------
+
+On the chosen band, the divider is counted once with vctrl at the upper tap
+and once at the lower tap, in that order so that acquisition starts from the
+lower tap. The difference D of the two counts is proportional to Kvco/N over
+the taps' 0.2 V, and the unity-gain frequency is close to (icp + 1)·D·34.2 kHz
+with the nominal filter (Icp·R·Kvco/(2πN), Icp·R being a share of vdd like
+the taps). The rule aims at 2 MHz, that is (icp + 1)·D near 58.5, with the
+limits at the geometric means of adjacent codes rounded to the nearest count.
+
+=============  =========
+Difference D   icp[1:0]
+=============  =========
+below 17       3 (100 µA)
+17 to 23       2 (75 µA)
+24 to 40       1 (50 µA)
+41 and more    0 (25 µA)
+=============  =========
+
+The rule was sized with the model's transfer function over every band and
+ratio of the model's bandwidth rows, by ``python3 tools/pump_rule.py`` at
+commit 06fcd06. The nominal set was changed in one respect at a time to
+cover the spread of Kvco and of the filter. The figures are the model's.
+
+==================  ==========  ==========  ==========  =====
+Parameter set       bw_min_mhz  bw_max_mhz  pm_min_deg  icp
+==================  ==========  ==========  ==========  =====
+nominal             1.44        2.29        57.0        2-3
+slope × 0.5         0.99        1.25        55.9        3
+slope × 0.7         1.32        1.69        58.4        3
+slope × 1.4         1.41        2.30        57.0        1-2
+slope × 2.5         1.35        2.57        55.6        0-1
+ring × 0.743        1.39        2.26        57.2        2-3
+capacitors × 0.74   1.49        2.34        55.7        2-3
+capacitors × 1.35   1.40        2.22        55.9        2-3
+==================  ==========  ==========  ==========  =====
+
+The rule holds the bandwidth inside 1 to 4 MHz and the phase margin above
+50 degrees for a tuning slope from 0.5 to 2.5 times the nominal set's. Below
+half the nominal slope 100 µA is not enough, and the bandwidth falls under
+1 MHz. The fitted sets of each corner will replace these variants.
+
+1.7 Gain calibration
+--------------------
+
+The gain G, in DTC codes per VCO period, is tracked by
+
+    G ← G − μ·s·x
+
+with s = +1 when the sign input is 1 (the reference leads) and −1 otherwise.
+The regressor x is the residue r less one half, passed through a fixed
+sampled model of the loop's error transfer, a type-2 loop with a
+proportional gain of 1/4 and an integral gain of 1/64 per reference cycle:
+
+    x(k) = u(k) − θ(k),  u(k) = r(k) − 1/2
+    S(k + 1) = S(k) + x(k)
+    θ(k + 1) = θ(k) + x(k)/4 + S(k + 1)/64
+
+The shifts round towards minus infinity. Where the residue pattern is fast
+(666.67 and 533.33 MHz), x follows r − r̄. Where the loop follows the pattern
+(the 50-cycle ramp of 701 MHz), x follows the high-passed transient that the
+PFD sees, so an arbiter offset of a few ps leaves no false equilibrium. The
+double zero at DC removes the mean residue, and the exact integrator S holds
+the mean of x at zero over every periodic pattern. x, θ and S are 19, 18 and
+20 bits, at least twice the largest values of a sweep over every modulus up
+to 256 and a sample of larger ones.
+
+The table gives the pipeline around reference edge k. The code registered at
+divider edge k − 1 serves reference edge k, and its sign arrives half a
+reference period later.
+
+================  ============================================================
+Divider edge      Registered
+================  ============================================================
+k − 2             carry and residue r(k)
+k − 1             code G·(1 − r(k)); r(k) into the residue pipeline
+k                 r(k) one stage on
+k + 1             x(k) from r(k); the sign input, sign(k), sampled
+k + 2             G moved by sign(k) and x(k)
+================  ============================================================
+
+The sign is sampled by one flip-flop half a reference period after it changes,
+and only that flip-flop sees the asynchronous input. G is held with 25
+fraction bits (33 bits, 0 to 255.99 codes), and the modulator takes its top
+12 bits. μ·x moves G by x·2^-(LMS_MU+2) codes, that is 0.0625 codes for a
+full period of x at the reset LMS_MU. Tracking runs in CALIBRATE and LOCKED,
+and never in integer mode (FRAC_NUM = 0), so a static sign offset there moves
+nothing. Each restart and each gain-only commit loads G from DTC_GAIN.
+
+CAL_FAIL is set when G stays within one code of either end (integer part 0 or
+255) for 4096 updates in a row. The end is a band of one code, because the
+updates dither a gain held at its clamp off the clamp. CAL_FAIL is a status
+flag only, and the loop stays locked.
+
+1.8 Lock detector and window monitor
+------------------------------------
+
+The lock detector counts divider cycles over windows of 32 << LOCK_CFG
+reference cycles (64 at reset). Lock is taken after four windows in a row in
+which the count equals the window exactly and neither vhi nor vlo was seen.
+In lock, a window whose count misses is a loss of lock. So is a reference
+cycle that does not see exactly one divider cycle, because each divider edge
+falls a DTC delay after its clk_ref edge, and a phase error that moves it
+across clk_ref would otherwise be pulled back within the window and leave the
+count exact. A slip is flagged about 6 cycles after it, and a frequency
+error within one window and 4 cycles.
+
+The window monitor runs in CALIBRATE and LOCKED. vhi or vlo held for 64
+reference cycles after their synchronisers raises ALARM, which is also a loss
+of lock. The band changes only by a restart, so it stays frozen in lock unless
+RETRAIN is set.
+
+1.9 Resets and crossings
+------------------------
+
+Each domain has asynchronous reset and synchronous release (``reset_sync``).
+The clk_div domain of the modulator and gain is also held in reset while the
+sequencer is in OFF, BIAS or PRESET, which is how a channel commit reaches it
+as one snapshot. Its ratio output is NINT plus a registered carry, so its
+reset value needs no clock. The crossings are listed below.
+
+==========================  ============  ====================================
+Signal                      Direction     Scheme
+==========================  ============  ====================================
+Gray count, 10 bits         div to ref    one bit changes per divider cycle,
+                                          two flip-flops a bit
+vhi, vlo                    vwin to ref   two flip-flops
+cal_fail                    div to ref    level, two flip-flops
+gain shown, gain flag       div to ref    value held 16 divider cycles, flag
+                                          toggled with it, two flip-flops
+lms_run                     ref to div    level, two flip-flops
+reload                      ref to div    toggle, two flip-flops; DTC_GAIN and
+                                          LMS_MU applied with it and held 15
+                                          cycles
+NINT, FRAC_NUM, FRAC_DEN    ref to div    quasi-static, changed only while the
+                                          domain is held in reset
+sign                        PFD to div    one flip-flop, half a reference
+                                          period from its change
+modulator reset             ref to div    asynchronous assertion, release
+                                          through two flip-flops
+==========================  ============  ====================================
+
+The paths from the applied setting and from the quasi-static inputs into the
+clk_div domain are static and must be excluded from timing, as is the
+modulator's step-constant divider.
+
+1.10 Synthesis
+--------------
+
+``yosys -p "read_slang rtl/*.sv --top lumphase_ctrl; synth -top lumphase_ctrl;
+check -assert"`` passes with no latch and no combinational loop, with 6337
+generic cells of which 636 are flip-flops. Mapped to the typical
+sky130_fd_sc_hd library with dfflibmap and abc it is 5817 cells and
+48 896 µm² (commit 63dc09f). About half of it is the modulator's
+step-constant divider and code multiplier.
+
+2. Logic bench
+==============
+
+The bench ``logic`` (``python3 -m lumphase.logic_bench``) runs the RTL in
+Icarus under cocotb, closed around the model's event-driven plant
+(``lumphase/model/plant.py``). Each plant event becomes a clock edge or a sign
+change at the plant's own time. The wrapper ``benches/logic/logic_tb.sv``
+delays the data inputs by 1 ps, so data written on the time step of a clock
+edge lands after it. The logic's outputs are read after each edge and given to
+the plant before it moves on, so ratio, code and the sequencer outputs act
+where the pipeline of section 1.7 puts them. The plant is built from
+``tests/cases/model_nominal.json``. Where a case needs another corner, it
+uses the fitted set of that corner from ``tests/cases/`` when one exists, and
+otherwise a set derived from the nominal one, as its printed text says.
+
+The bench prints each case with its result and figures, then
+``required_cases``, ``required_failures`` and ``reset_unknown_outputs``. A
+case that raises an error counts as failed. The rows logic_bench,
+logic_cases and logic_reset take these figures. The bench builds its two
+Icarus images with ``make build/logic_tb.vvp build/logic_reset.vvp``, and
+``make logic`` runs it by hand.
+
+2.1 Reset test
+--------------
+
+The reset test (``benches/logic/reset_tb.sv``) runs the whole logic in plain
+Icarus, once with both clocks and once with clk_div never toggling. It
+asserts rst_n for 200 ns and counts the output bits that are X or Z in reset
+and 400 ns after release. ``reset_unknown_outputs`` is the sum of the four
+counts. A pytest test removes the reset of the DTC code in a copy of the RTL
+and checks that the test then counts 8 bits.
+
+2.2 Cases
+---------
+
+The cases, their figures and their results below were printed by
+``signoff sim signoff/lumphase.toml logic --corner tt_027C_1v80 -j 1`` at
+commit 06fcd06 (the bench has no corner of its own). Every figure comes from
+the RTL against the model's plant. The run printed ``required_cases = 26``,
+``required_failures = 0`` and ``reset_unknown_outputs = 0``, and took 2 min
+37 s of one core.
+
+Every lock case also checks that the RTL's band and pump code equal
+logic_ref's on the RTL's own counts, that those counts lie within one of the
+model's counts, and that the band equals the model's band search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 66 10
+
+   * - Case
+     - What is checked, and the figures printed
+     - Result
+   * - lock_667
+     - power-up to lock at 13 + 1/3: lock after 14422 cycles, band 7, icp 2
+       (counts 261 and 279), gain −0.16 % from the ideal 2048 cycles later,
+       mean phase error by residue 0.05 LSB apart
+     - pass
+   * - lock_533
+     - the same at 10 + 2/3 with a 128-cycle window: band 12, icp 2, gain −0.07
+       %, 0.10 LSB
+     - pass
+   * - lock_701
+     - the same at 14 + 1/50: band 6, icp 2, gain −0.26 %, 0.48 LSB
+     - pass
+   * - integer_500, integer_800
+     - lock at 10 and 16, then 20000 cycles with the sign threshold moved by 30
+       ps: gain word, cal_fail and lock unchanged (bands 13 and 4)
+     - pass
+   * - lms_667_*, lms_701_* (8 cases)
+     - from gains 20 % high and low, with the arbiter offset of ff_n40C_1v89
+       (2.2 ps, design review V9) taken both ways: final gain −0.10 to −0.36 %
+       from the ideal
+     - pass
+   * - cal_fail
+     - DTC span 0.6 of nominal at 10 + 1/3 (ideal gain 264.6 codes): cal_fail
+       after 10639 cycles, gain 255.94 codes, lock held 10000 cycles more
+     - pass
+   * - lock_loss
+     - 5 ns reference jump, retraining off: flagged after 6 cycles, relock on
+       the same band without a search. Ring frozen, retraining on: flagged
+       after 6 cycles, restart with a band search, relock
+     - pass
+   * - ramp_alarm
+     - 1 °C/µs ramp from 27 °C, retraining off: vctrl left the window at 105.6
+       °C, alarm 67 cycles after the first comparator sample outside, band 7
+       kept
+     - pass
+   * - refused_in_lock
+     - NINT 9 and 17, FRAC_DEN 0, FRAC_NUM 3 of 3 committed in lock: each
+       refused, setting kept, lock never dropped
+     - pass
+   * - channel_533_667_533
+     - new channels committed in lock: restart at preset, the accumulator's
+       sequence from a cleared start after 2 reset edges, band search again (7,
+       then 12), relock
+     - pass
+   * - channel_667_701_ss_hot
+     - 666.67 to 701 MHz on a ring derived from the nominal set for
+       ss_125C_1v71 (× 0.743, taps and thresholds × 1.71/1.8): band 2, icp 3,
+       relock
+     - pass
+   * - sign_before_edge
+     - sign changed 200 ps before the clk_div edge that samples it: gain from
+       +20 % to −0.12 %
+     - pass
+   * - sign_late
+     - sign delivered one divider edge late (design review R2): the gain runs
+       to +79 %, so the wrong pairing is caught
+     - pass
+   * - reset_div_stopped
+     - ring frozen, reset held 50 cycles with clk_div still: no unknown output,
+       every output at its reset value, relock after release
+     - pass
+   * - integer_to_fractional
+     - 800 MHz integer with a 30 ps sign offset, gain unchanged. 701 MHz
+       committed, relock, gain −0.32 %, no cal_fail
+     - pass
+   * - writes_before_start
+     - NINT, FRAC_NUM, FRAC_DEN and CTRL written before clk_div runs: lock at
+       701.013 MHz
+     - pass
+   * - write_order_den_first, write_order_num_first
+     - 549 to 533.33 MHz with either fraction register written first: relock at
+       533.348 MHz, nothing refused
+     - pass
+
+The configuration also plants a slip (``tests/faults/logic_residue_early.patch``)
+that feeds the regressor the residue one divider edge early. The lock and LMS
+cases must then fail, and on a design run lock_667 ended with the gain 44 %
+low and lms_667_high_offset_pos with it 84 % high.
+
+2.3 Unit tests
+--------------
+
+``tests/test_logic_ref.py`` checks the references against worked answers.
+``tests/test_logic_rtl.py`` compiles the clk_div domain in Icarus and compares
+ratio, code, gain, x and cal_fail on every edge with ``FractionalPath`` at
+533.33, 666.67, 701 and 800 MHz and a wide modulus, with random signs, a
+calibration enable that comes and goes, a reload, and a gain driven into
+either end until cal_fail. ``tests/test_logic_checks.py`` gives the bench's
+judgements known answers, and each refuses a missing or garbled input.
