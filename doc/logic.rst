@@ -137,7 +137,8 @@ Addr   Register   Bits     Reset   Access  Function
 \                 5        0       RO      BUSY: a commit is being applied
 \                 6, 7     0       RO      vhi, vlo after their synchronisers
 \                 11:8     0       RO      sequencer state (section 1.4)
-0xA    GAIN       11:0     1958    RO      tracked gain, 8.4
+0xA    GAIN       11:0     1958    RO      tracked gain, 8.4; the applied
+                                           DTC_GAIN while clk_div is held
 0xB    KVCO       9:0      0       RO      count difference between the ladder
                                            taps at the last pump measure
 =====  =========  =======  ======  ======  =====================================

@@ -260,7 +260,7 @@ module registers (
           A_LMS_MU:   rdata <= {13'd0, mu_pending};
           A_LOCK_CFG: rdata <= {14'd0, window_code};
           A_STATUS:   rdata <= status;
-          A_GAIN:     rdata <= {4'd0, gain_live};
+          A_GAIN:     rdata <= {4'd0, div_held ? gain_init : gain_live};
           A_KVCO:     rdata <= {6'd0, kvco};
           default:    rdata <= '0;
         endcase
