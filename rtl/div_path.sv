@@ -25,8 +25,9 @@ module div_path (
   // Crossings from clk_ref
   // ---------------------------------------------------------------------------
   // nint, frac_num, frac_den, gain_init and mu_init change only while this
-  // domain is held in reset, or, for the gain and mu alone, some cycles
-  // before reload toggles. They are read without synchronisers.
+  // domain is held in reset, or, for the gain and mu alone, together with
+  // reload, which is seen here two flip-flops later. They are read without
+  // synchronisers and are held for 15 clk_ref cycles after a change.
   logic reload_sync;
   logic run_sync;
   logic reload_seen;
