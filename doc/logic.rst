@@ -308,8 +308,8 @@ In lock, a window whose count misses is a loss of lock. So is a reference
 cycle that does not see exactly one divider cycle, because each divider edge
 falls a DTC delay after its clk_ref edge, and a phase error that moves it
 across clk_ref would otherwise be pulled back within the window and leave the
-count exact. A slip is flagged about 6 cycles after it, and a frequency
-error within one window and 4 cycles.
+count exact. A slip sets LOST within 8 reference cycles, and a frequency
+error within one window and 8 cycles.
 
 The window monitor runs in CALIBRATE and LOCKED. vhi or vlo held for 64
 reference cycles after their synchronisers raises ALARM, which is also a loss
@@ -439,9 +439,9 @@ model's counts, and that the band equals the model's band search.
        after 10639 cycles, gain 255.94 codes, lock held 10000 cycles more
      - pass
    * - lock_loss
-     - 5 ns reference jump, retraining off: flagged after 6 cycles, relock on
-       the same band without a search. Ring frozen, retraining on: flagged
-       after 6 cycles, restart with a band search, relock
+     - 5 ns reference jump, retraining off: flagged after 6 cycles (limit 8),
+       relock on the same band without a search. Ring frozen, retraining on:
+       flagged after 6 cycles, restart with a band search, relock
      - pass
    * - ramp_alarm
      - 1 °C/µs ramp from 27 °C, retraining off: vctrl left the window at 105.6

@@ -37,7 +37,7 @@ LOCK_LIMIT = 40000            # reference cycles from enable to lock
 RELOCK_LIMIT = 30000          # reference cycles from a restart to lock
 SETTLE_AFTER_LOCK = 2048      # reference cycles in lock before the gain is judged
 GAIN_TOLERANCE_PCT = 1.0
-LOSS_LIMIT = 64 + 8           # window plus crossing and register latency
+SLIP_LIMIT = 8                # synchroniser, detector, sequencer and status register
 ALARM_CYCLES = 64
 FF_COLD_ARBITER_S = 2.2e-12   # ff_n40C_1v89, design review V9
 STATIC_OFFSET_S = 30e-12      # far outside the error's spread in lock
@@ -347,7 +347,7 @@ async def case_lock_loss(dut, now):
     # reference phase jump with retraining off: flagged, then relock on the same band
     start = loop.references
     loop.plant.reference_shift_s = 5e-9
-    flagged = await loop.run(4 * LOSS_LIMIT, until=lambda loop: loop.fields["irq"] == 1)
+    flagged = await loop.run(200, until=lambda loop: loop.fields["irq"] == 1)
     jump_cycles = loop.references - start
     jump_relock = await relock(loop, start)
     same_band = loop.fields["band"] == band and not watch.visited(SEARCH_STATE, start)
@@ -357,7 +357,7 @@ async def case_lock_loss(dut, now):
     await loop.write(CTRL, RUN | RETRAIN)
     start = loop.references
     loop.plant.frozen = True
-    frozen = await loop.run(4 * LOSS_LIMIT, until=lambda loop: loop.fields["irq"] == 1)
+    frozen = await loop.run(200, until=lambda loop: loop.fields["irq"] == 1)
     frozen_cycles = loop.references - start
 
     def thaw(loop, event):
@@ -366,11 +366,11 @@ async def case_lock_loss(dut, now):
     watch.extra = thaw
     frozen_relock = await relock(loop, start)
     searched = watch.visited(SEARCH_STATE, start)
-    ok = (flagged and jump_cycles <= LOSS_LIMIT and same_band and frozen and frozen_cycles <= LOSS_LIMIT
+    ok = (flagged and jump_cycles <= SLIP_LIMIT and same_band and frozen and frozen_cycles <= SLIP_LIMIT
           and searched)
     return ok, (f"666.67 MHz, {source}: 5 ns reference jump flagged after {jump_cycles} cycles, relock "
                 f"after {jump_relock} on band {band} without a search {int(same_band)}; frozen ring flagged after {frozen_cycles} cycles, retrain with a band search "
-                f"and relock after {frozen_relock} (limit for a flag {LOSS_LIMIT} cycles)")
+                f"and relock after {frozen_relock} (limit for a flag {SLIP_LIMIT} cycles)")
 
 
 # -----------------------------------------------------------------------------
