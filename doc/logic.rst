@@ -448,6 +448,10 @@ model's counts, and that the band equals the model's band search.
        °C, alarm 67 cycles after the first comparator sample outside, band 7
        kept
      - pass
+   * - ramp_retrain
+     - the same ramp to 125 °C with retraining on: the alarm restarts the
+       sequence, band search picks band 4, relock with vctrl at 0.762 V
+     - pass
    * - refused_in_lock
      - NINT 9 and 17, FRAC_DEN 0, FRAC_NUM 3 of 3 committed in lock: each
        refused, setting kept, lock never dropped

@@ -405,6 +405,27 @@ async def case_ramp_alarm(dut, now):
                 f"comparator sample outside, band {loop.fields['band']} kept (was {band})")
 
 
+async def case_ramp_retrain(dut, now):
+    params, source = nominal()
+    loop, watch = await lock_up(dut, now, CH_667, params, control=RUN | RETRAIN)
+    band = loop.fields["band"]
+    start = loop.references
+
+    def ramp(loop, event):
+        if event.kind == "ref":
+            loop.plant.temperature = min(125.0, loop.plant.temperature + 0.02)
+    watch.extra = ramp
+    alarmed = await loop.run(12000, until=lambda loop: loop.peek("dut.bus.alarm_flag") == 1)
+    cycles = await relock(loop, start)
+    searched = watch.visited(SEARCH_STATE, start)
+    inside = loop.plant.tables.low_v < loop.plant.vctrl < loop.plant.tables.high_v
+    ok = alarmed and searched and inside and loop.fields["band"] < band
+    return ok, (f"666.67 MHz, {source}, ramp of 1 C per us from 27 C to 125 C with retraining on: alarm "
+                f"{int(alarmed)}, band search again {int(searched)}, band {band} -> {loop.fields['band']}, "
+                f"relock {cycles} cycles after the ramp began at {loop.plant.temperature:.1f} C with vctrl "
+                f"{loop.plant.vctrl:.3f} V")
+
+
 # -----------------------------------------------------------------------------
 # 8: refused settings in lock
 # -----------------------------------------------------------------------------
@@ -610,6 +631,7 @@ CASES = [
     ("cal_fail", case_cal_fail),
     ("lock_loss", case_lock_loss),
     ("ramp_alarm", case_ramp_alarm),
+    ("ramp_retrain", case_ramp_retrain),
     ("refused_in_lock", case_refused),
     ("channel_533_667_533", case_channel_533_667_533),
     ("channel_667_701_ss_hot", case_channel_667_701_ss),
