@@ -26,7 +26,7 @@ LOCK, LOST, ALARM, CAL_FAIL, REFUSED, BUSY, VHI, VLO = (1 << bit for bit in rang
 STATES = ["off", "bias", "preset", "ring", "search", "pump", "acquire", "calibrate", "locked"]
 SEARCH_STATE, PUMP_STATE, LOCKED_STATE = 4, 5, 8
 
-# reset values seen on the pins, as the control word below packs them
+# reset values of the control word's fields
 RESET_CONTROL = {"state": 0, "band": 8, "icp": 1, "cp_en": 0, "preset": 1, "preset_hi": 0,
                  "start": 1, "fast": 0, "bias_en_n": 1, "lock": 0, "irq": 0}
 
