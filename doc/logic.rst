@@ -361,8 +361,9 @@ sky130_fd_sc_hd library with dfflibmap and abc it is 5817 cells and
 step-constant divider and code multiplier.
 
 clk_div equals the reference rate in lock (20 ns). During band search and
-the pump counts it runs at the trial band's frequency over the ratio, which
-stays near 110 MHz or below (band 8 at the upper tap, ff, NINT of 10). Only
+the pump counts it runs at the counted band's frequency over the ratio. The
+fastest case is the first trial, band 8 at the lower tap with NINT of 10 at
+ff_n40C_1v89, estimated from the tuning figures at about 84 MHz. Only
 the Gray counter and the accumulator's carry must be right then, because the
 code and the gain are not used until acquisition. The crossings of section
 1.9 are the only paths between the two clocks.
