@@ -405,10 +405,10 @@ and checks that the test then counts 8 bits.
 
 The cases, their figures and their results below were printed by
 ``signoff sim signoff/lumphase.toml logic --corner tt_027C_1v80 -j 1`` at
-commit 06fcd06 (the bench has no corner of its own). Every figure comes from
-the RTL against the model's plant. The run printed ``required_cases = 26``,
-``required_failures = 0`` and ``reset_unknown_outputs = 0``, and took 2 min
-37 s of one core.
+commit bbac70c (the bench has no corner of its own). Every figure comes from
+the RTL against the model's plant. The run printed ``required_cases = 27``,
+``required_failures = 0`` and ``reset_unknown_outputs = 0``, and took 3 min
+4 s of one core.
 
 Every lock case also checks that the RTL's band and pump code equal
 logic_ref's on the RTL's own counts, that those counts lie within one of the
