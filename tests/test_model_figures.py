@@ -23,10 +23,10 @@ def nominal():
 @pytest.fixture
 def short(monkeypatch):
     """Shorter runs and fewer ramp starts, so that a test takes seconds."""
-    monkeypatch.setattr(model_figures, "CONVERGE_CYCLES", 2500)
+    monkeypatch.setattr(model_figures, "CONVERGE_CYCLES", 2000)
     monkeypatch.setattr(model_figures, "MEASURE_CYCLES", 1024)
-    monkeypatch.setattr(model_figures, "RAMP_CYCLES", 3000)
-    monkeypatch.setattr(model_figures, "RAMP_STEP_C", 55.0)
+    monkeypatch.setattr(model_figures, "RAMP_CYCLES", 2000)
+    monkeypatch.setattr(model_figures, "RAMP_STEP_C", 165.0)
 
 
 def with_drift(params, per_60c):

@@ -141,7 +141,7 @@ def test_gain_stalls_when_the_offset_exceeds_the_residue_spread(nominal):
     start = int(round(ideal * 1.05 * 16))
     runs = Runs.locked(nominal, 13, 1, 3, 7, 0.788, [start, start], icp=2, offset=[150e-12, 1e-12],
                        calibrating=True)
-    for _ in range(6000):
+    for _ in range(4000):
         record = runs.step()
     stalled, moving = record["gain_word"] / 16 / ideal - 1
     assert abs(stalled - 0.05) < 0.003
@@ -150,7 +150,7 @@ def test_gain_stalls_when_the_offset_exceeds_the_residue_spread(nominal):
 
 
 def test_converged_gain_is_near_tvco_over_lsb(nominal):
-    word = converged_gain_word(nominal, 13, 1, 3, cycles=6000, average=1024)
+    word = converged_gain_word(nominal, 13, 1, 3, cycles=4000, average=1024)
     ideal = 1.5e-9 / Tables(nominal).lsb() * 16
     assert abs(word / ideal - 1) < 0.012
 

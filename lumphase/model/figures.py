@@ -1,15 +1,7 @@
 # =============================================================================
 # figures.py : every figure of the model rows from one parameter set
 # =============================================================================
-"""figures(params) returns the model's figures as an ordered name -> number map.
-
-    jitter_ps, jitter_<source>_ps          worst channel, 10 kHz to 25 MHz
-    spur_533_dbc, spur_667_dbc, spur_701_dbc, spur_worst_dbc
-    bw_min_mhz, bw_max_mhz, pm_min_deg     every band and ratio in the window
-    ramp_lock_lost, ramp_gain_error_pct    60 C ramps in 1 ms, bands frozen
-
-with the cases behind each worst figure, so that a failure reads from the log.
-"""
+"""Every figure of the model rows, with the cases behind each worst value."""
 
 import math
 

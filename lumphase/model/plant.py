@@ -3,18 +3,9 @@
 # =============================================================================
 """The analog blocks of the loop as one event-driven plant in continuous time.
 
-    plant = Plant(model_params.load("tests/cases/model_nominal.json"), temperature=None, seed=1)
-    plant.band, plant.icp, plant.ratio, plant.code, ...   inputs from the logic
-    event = plant.advance()                               "ref", "div" or "sign"
-
-Every input takes effect from the plant's present time. The divider latches
-ratio on each of its output edges, for the cycle that the edge opens, and the
-DTC takes code on each reference edge. Edges at the same moment come out in
-the order div, ref, sign.
-
 A phase error is the divider edge less the delayed reference edge at the PFD
-inputs, so it is positive when the divider is late (the reference leads), and
-then sign = 1 unless the arbiter's offset says otherwise.
+inputs, so it is positive when the divider is late. The arbiter then gives
+sign = 1 unless its offset from the pump's balance point says otherwise.
 """
 
 import math
