@@ -294,7 +294,8 @@ LSB at the start over its LSB at the temperature reached, which is how
 Tvco / LSB moves. The gain error is taken on fractional channels while lock
 holds.
 
-The figures take about 70 s of one core per corner on the nominal set.
+The figures took 80 s of one core on the nominal set (wall time at commit
+01512b3).
 
 7. Entry points for the loop bench
 ==================================
