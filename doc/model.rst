@@ -440,6 +440,17 @@ band and vctrl, for example by a PTAT share in the v2i's control current.
 The tracked gain stays within 1.8 % of its settled value at every slope,
 well inside the 5 % row, because LMS follows the DTC's own drift.
 
+9.4 Pump current
+----------------
+
+The nominal set was rerun with every pump current 1.5 times its value, the
+case in which the review found a plain regressor settling 10.6 % off at
+701 MHz, by ``python3 -m lumphase.model.study tests/cases/model_nominal.json
+pump 1.5`` at commit 01512b3. The bandwidth then spans 2.08 to 3.30 MHz with
+a least phase margin of 51.2°. With the logic's filtered regressor every
+701 MHz run settles within 0.2 % of Tvco / LSB, and the spurs are -63.5,
+-56.4 and -53.7 dBc at 533.33, 666.67 and 701 MHz.
+
 10. Limits of the model
 =======================
 
