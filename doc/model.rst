@@ -294,7 +294,8 @@ LSB at the start over its LSB at the temperature reached, which is how
 Tvco / LSB moves. The gain error is taken on fractional channels while lock
 holds.
 
-The figures take about 70 s of one core per corner on the nominal set.
+The figures took 80 s of one core on the nominal set (wall time at commit
+01512b3).
 
 7. Entry points for the loop bench
 ==================================
@@ -438,6 +439,17 @@ therefore asks for a ring slope of about 6 % per 60 °C or less at a fixed
 band and vctrl, for example by a PTAT share in the v2i's control current.
 The tracked gain stays within 1.8 % of its settled value at every slope,
 well inside the 5 % row, because LMS follows the DTC's own drift.
+
+9.4 Pump current
+----------------
+
+The nominal set was rerun with every pump current 1.5 times its value, the
+case in which the review found a plain regressor settling 10.6 % off at
+701 MHz, by ``python3 -m lumphase.model.study tests/cases/model_nominal.json
+pump 1.5`` at commit 01512b3. The bandwidth then spans 2.08 to 3.30 MHz with
+a least phase margin of 51.2°. With the logic's filtered regressor every
+701 MHz run settles within 0.2 % of Tvco / LSB, and the spurs are -63.5,
+-56.4 and -53.7 dBc at 533.33, 666.67 and 701 MHz.
 
 10. Limits of the model
 =======================
