@@ -13,6 +13,7 @@ are fixed:
     Regressor().step(phase) -> x
     GainTracker(gain_word, mu).update(x, sign) -> gain_word
     FractionalPath(nint, frac_num, frac_den, gain_word, mu).clock(sign) -> (ratio, code)
+    FractionalPath(...).reload(gain_word, mu)
 
 FractionalPath is the whole clk_div domain (accumulator, code, residue
 pipeline, regressor and gain tracker) and is the one to step once per rising
