@@ -5,7 +5,9 @@
 
 The set is typed in from the plan and the first loop's measured figures at
 tt_027C_1v80. It is not fitted: the model bench fits its own set at every
-corner.
+corner. With --corner, a set for another corner is typed in the same way
+from the block benches' figures at that corner, for studies made before the
+fitted sets exist.
 """
 
 import argparse
@@ -113,11 +115,99 @@ def nominal():
     }
 
 
+# =============================================================================
+# Other corners, from the block benches' datasheet tables
+# =============================================================================
+# ring: band 0 and band 15 at the window ends at each measured temperature of
+# the process (tuning bench); dtc: offset, LSB and INL at the same
+# temperatures (dtc bench); pump: icp codes 0 to 3 and the up/down mismatch
+# (cp bench); reset and arbiter offset (pfd bench); window thresholds (vwin
+# bench); divider delay (divider bench).
+CORNERS = {
+    "ss_125C_1v71": {"process": "ss", "vdd": 1.71, "temp": 125.0, "passives": "high",
+                     "pump_ua": (20.3, 40.5, 60.7, 80.9), "mismatch": 0.0052, "reset_ps": 498,
+                     "arbiter_ps": -0.7, "divider_ps": 487, "window": (0.476, 1.140)},
+    "ss_n40C_1v71": {"process": "ss", "vdd": 1.71, "temp": -40.0, "passives": "high",
+                     "pump_ua": (21.9, 43.8, 65.6, 87.5), "mismatch": 0.0019, "reset_ps": 478,
+                     "arbiter_ps": 3.1, "divider_ps": 484, "window": (0.476, 1.140)},
+    "ff_n40C_1v89": {"process": "ff", "vdd": 1.89, "temp": -40.0, "passives": "low",
+                     "pump_ua": (32.0, 64.0, 96.0, 128.0), "mismatch": 0.0022, "reset_ps": 265,
+                     "arbiter_ps": 2.2, "divider_ps": 291, "window": (0.526, 1.260)},
+    "ff_125C_1v89": {"process": "ff", "vdd": 1.89, "temp": 125.0, "passives": "low",
+                     "pump_ua": (29.8, 59.4, 89.0, 118.6), "mismatch": 0.0205, "reset_ps": 289,
+                     "arbiter_ps": 16.2, "divider_ps": 317, "window": (0.527, 1.260)},
+}
+PROCESS_RING = {
+    "ss": {-40.0: ((989e6, 1242e6), (364e6, 453e6)), 125.0: ((794e6, 925e6), (312e6, 366e6))},
+    "ff": {-40.0: ((1232e6, 1611e6), (553e6, 738e6)), 125.0: ((990e6, 1182e6), (464e6, 571e6))},
+}
+PROCESS_DTC = {
+    "ss": {-40.0: (3.133e-9, 13.21e-12, 0.47), 125.0: (2.811e-9, 11.45e-12, 0.34)},
+    "ff": {-40.0: (2.076e-9, 12.23e-12, 0.30), 125.0: (1.942e-9, 10.91e-12, 0.12)},
+}
+# Filter R and C at the corner's passives: an estimate that puts R C at 1.35
+# and 0.74 of typical, the spread of the plan's review.
+PASSIVES = {"high": (1.20, 1.125), "low": (0.85, 0.87)}
+
+
+def _bands(ends, shape):
+    rows = []
+    for band in range(model_params.BANDS):
+        share = band / (model_params.BANDS - 1)
+        low, high = (1 / (1 / fast + share * (1 / slow - 1 / fast)) for fast, slow in zip(*ends))
+        rows.append(low + (high - low) * shape)
+    return rows
+
+
+def corner_set(name):
+    """A hand-written set for one of the other four corners."""
+    corner = CORNERS[name]
+    ring = PROCESS_RING[corner["process"]]
+    dtc = PROCESS_DTC[corner["process"]]
+    u = (RING_VCTRL - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
+    shape = u + CURVATURE * u * (u - 1)
+    code = np.arange(model_params.CODES)
+    rows = []
+    for offset, lsb, inl in dtc.values():
+        bow = inl * (1 - (2 * code / (model_params.CODES - 1) - 1) ** 2)
+        rows.append(offset + lsb * (code + bow))
+    r_scale, c_scale = PASSIVES[corner["passives"]]
+    vdd = corner["vdd"]
+    params = nominal()
+    params.update({
+        "note": (f"Hand-written by lumphase/model/nominal.py from the block benches' figures at {name} "
+                 "(ring, DTC, pump, PFD, window and divider datasheet sections); not fitted."),
+        "corner": {"name": name, "process": corner["process"], "vdd": vdd, "temp": corner["temp"],
+                   "res": corner["passives"], "cap": corner["passives"]},
+        "ring": {"temps": list(ring), "vctrl": RING_VCTRL,
+                 "freq_hz": [_bands(ends, shape) for ends in ring.values()]},
+        "pump": {"vctrl": PUMP_VCTRL,
+                 "up_a": [[current * 1e-6 * (1 + corner["mismatch"] / 2)] * len(PUMP_VCTRL)
+                          for current in corner["pump_ua"]],
+                 "down_a": [[current * 1e-6 * (1 - corner["mismatch"] / 2)] * len(PUMP_VCTRL)
+                            for current in corner["pump_ua"]],
+                 "reset_s": corner["reset_ps"] * 1e-12},
+        "arbiter": {"offset_s": corner["arbiter_ps"] * 1e-12, "sigma_s": ARBITER_SIGMA_S},
+        "filter": {"r_ohm": 8.8e3 * r_scale, "c1_f": 40e-12 * c_scale, "c2_f": 2e-12 * c_scale},
+        "dtc": {"temps": list(dtc), "delay_s": np.array(rows)},
+        "divider": {"delay_s": corner["divider_ps"] * 1e-12},
+        "window": {"low_v": corner["window"][0], "high_v": corner["window"][1],
+                   "preset_v": 0.847 * vdd / 1.8, "preset_hi_v": 1.05 * vdd / 1.8},
+    })
+    return params
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=ROOT / "tests" / "cases" / "model_nominal.json", type=Path)
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="a corner other than tt_027C_1v80")
+    parser.add_argument("--out", type=Path)
     arguments = parser.parse_args()
-    model_params.save(nominal(), arguments.out)
+    if arguments.corner:
+        if arguments.out is None:
+            parser.error("--corner needs --out")
+        model_params.save(corner_set(arguments.corner), arguments.out)
+    else:
+        model_params.save(nominal(), arguments.out or ROOT / "tests" / "cases" / "model_nominal.json")
 
 
 if __name__ == "__main__":
