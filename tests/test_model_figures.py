@@ -112,3 +112,11 @@ def test_ramps_hold_without_drift_and_lose_lock_with_a_large_one(nominal, short)
     lost = model_figures.ramps(drifting, Tables(drifting))
     assert lost["ramp_lock_lost"] > 0
     assert "ramp_lost_01_start_c" in lost
+
+
+def test_unreached_channels_are_listed_not_skipped_silently(nominal):
+    fast = copy.deepcopy(nominal)
+    fast["ring"]["freq_hz"] = (np.asarray(fast["ring"]["freq_hz"]) * 1.4).tolist()
+    figures = model_figures.jitter(fast, Tables(fast), {})
+    assert figures["jitter_unreached"] >= 1
+    assert "jitter_unreached_500_band" in figures

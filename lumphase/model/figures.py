@@ -83,13 +83,14 @@ def bandwidth(tables):
 def _grade_cases(tables):
     """One row per spur case: grade, gain start and arbiter offset side."""
     spread = SPREAD_SIGMAS * tables.arbiter_sigma
-    cases = []
+    cases, unreached = [], []
     for grade, channel in GRADES.items():
         ratio = operating.channel_ratio(*channel)
         band = operating.band_for(tables, ratio)
         vctrl = operating.vctrl_for(tables, band, ratio / tables.reference_period, window=False)
         if vctrl is None:
-            raise operating.OperatingError(f"band {band} does not reach the {grade} MHz grade")
+            unreached.append(grade)
+            continue
         icp = operating.pump_for(tables, band, ratio)
         ideal = operating.ideal_gain(tables, ratio)
         for start, scale in GAIN_STARTS.items():
@@ -97,18 +98,25 @@ def _grade_cases(tables):
                 cases.append({"name": f"{grade}_{start}_{side}", "grade": grade, "channel": channel,
                               "band": band, "vctrl": vctrl, "icp": icp, "offset": offset, "ideal": ideal,
                               "word": int(round(ideal * scale * 16)), "ratio": ratio})
-    return cases
+    return cases, unreached
 
 
 def spurs(params, tables):
-    cases = _grade_cases(tables)
+    cases, unreached = _grade_cases(tables)
+    figures, residues = {}, {}
+    # a grade that no band reaches has no spur to read, and is printed as failing at 0 dBc
+    for grade in unreached:
+        figures[f"spur_{grade}_unreached"] = 1
+        figures[f"spur_{grade}_dbc"] = 0.0
+    if not cases:
+        figures["spur_worst_dbc"] = 0.0
+        return figures, residues
     columns = {key: [case[key] for case in cases] for key in ("band", "vctrl", "icp", "offset", "word")}
     nint, num, den = zip(*(case["channel"] for case in cases))
     runs = Runs.locked(params, list(nint), list(num), list(den), columns["band"], columns["vctrl"],
                        columns["word"], icp=columns["icp"], offset=columns["offset"], calibrating=True)
     kept, last = _settle(runs, CONVERGE_CYCLES + MEASURE_CYCLES, MEASURE_CYCLES)
 
-    figures, residues = {}, {}
     for index, case in enumerate(cases):
         output_hz = case["ratio"] / tables.reference_period
         name = case["name"]
@@ -126,8 +134,9 @@ def spurs(params, tables):
         residue = residue_jitter(kept["output"][:, index])
         residues[case["grade"]] = max(residues.get(case["grade"], 0.0), residue)
     for grade in GRADES:
-        figures[f"spur_{grade}_dbc"] = max(figures[f"spur_{case['name']}_dbc"]
-                                           for case in cases if case["grade"] == grade)
+        if grade not in unreached:
+            figures[f"spur_{grade}_dbc"] = max(figures[f"spur_{case['name']}_dbc"]
+                                               for case in cases if case["grade"] == grade)
     figures["spur_worst_dbc"] = max(figures[f"spur_{grade}_dbc"] for grade in GRADES)
     return figures, residues
 
@@ -137,19 +146,25 @@ def spurs(params, tables):
 # =============================================================================
 def jitter(params, tables, residues):
     channels = dict(INTEGER, **GRADES)
-    worst = None
+    worst, unreached = None, {}
     for grade, channel in channels.items():
         ratio = operating.channel_ratio(*channel)
         band = operating.band_for(tables, ratio)
         vctrl = operating.vctrl_for(tables, band, ratio / tables.reference_period, window=False)
         if vctrl is None:
-            raise operating.OperatingError(f"band {band} does not reach {grade} MHz")
+            # the tuning rows judge the reach, so the channel is listed and left out here
+            unreached[f"jitter_unreached_{grade}_band"] = band
+            continue
         loop = Loop.at(tables, band, vctrl, operating.pump_for(tables, band, ratio), ratio)
         result = noise.jitter_by_source(params, loop, ratio / tables.reference_period, residues.get(grade, 0.0))
         if worst is None or result["total"] > worst[1]["total"]:
             worst = (ratio, result)
+    if worst is None:
+        raise operating.OperatingError("no channel is reached for the jitter")
     ratio, result = worst
-    figures = {"jitter_ps": result["total"] * 1e12, "jitter_channel_mhz": ratio / tables.reference_period / 1e6}
+    figures = {"jitter_ps": result["total"] * 1e12, "jitter_channel_mhz": ratio / tables.reference_period / 1e6,
+               "jitter_unreached": len(unreached)}
+    figures.update(unreached)
     for name in noise.SOURCES + ("residue",):
         figures[f"jitter_{name}_ps"] = result[name] * 1e12
     return figures
@@ -235,7 +250,8 @@ def ramps(params, tables):
         newly = ~lost & ((alarm >= ALARM_CYCLES) | ~record["alive"])
         lost_cycle = np.where(newly, cycle, lost_cycle)
         lost |= newly
-        extreme = np.where(np.abs(record["vctrl"] - preset) > np.abs(extreme - preset), record["vctrl"], extreme)
+        farther = (np.abs(record["vctrl"] - preset) > np.abs(extreme - preset)) & ~lost
+        extreme = np.where(farther, record["vctrl"], extreme)
 
         # settled gain at the temperature reached follows Tvco / LSB from the start
         lsb_now = np.interp(ramp.temperature, lsb_grid, lsb_table)

@@ -275,6 +275,9 @@ class Runs:
         """Filter state at the end of a segment and the ring cycles gained over it."""
         frequency, gain = self.ring(v)
         v1, vz1, integral = self.tables.filter.step_array(v, vz, current, span)
+        # the pump cannot drive the filter past its rails, as in the plant
+        vdd = self.tables.vdd
+        v1, vz1 = np.minimum(np.maximum(v1, 0.0), vdd), np.minimum(np.maximum(vz1, 0.0), vdd)
         return v1, vz1, frequency * span + gain * (integral - v * span)
 
     def _crossing(self, v, vz, current, remaining):
