@@ -294,8 +294,8 @@ LSB at the start over its LSB at the temperature reached, which is how
 Tvco / LSB moves. The gain error is taken on fractional channels while lock
 holds.
 
-The figures took 80 s of one core on the nominal set (wall time at commit
-01512b3).
+The figures took 69 to 78 s of one core per set (wall time at commit
+8ce88e0).
 
 7. Entry points for the loop bench
 ==================================
@@ -450,6 +450,49 @@ pump 1.5`` at commit 01512b3. The bandwidth then spans 2.08 to 3.30 MHz with
 a least phase margin of 51.2°. With the logic's filtered regressor every
 701 MHz run settles within 0.2 % of Tvco / LSB, and the spurs are -63.5,
 -56.4 and -53.7 dBc at 533.33, 666.67 and 701 MHz.
+
+9.5 Hand-written corner sets
+----------------------------
+
+Until the model bench's fitted sets exist, sets for the other four corners
+are typed in from the block benches' datasheet tables at each corner by
+``python3 -m lumphase.model.nominal --corner NAME --out FILE``. Each takes the
+ring's bands 0 and 15 at both window ends at -40 and 125 °C of its process
+(so the drift is the measured one), the DTC's offset, LSB and INL at the same
+temperatures, the pump's currents and match, the PFD's reset pulse and
+arbiter offset, the window thresholds, and the divider delay. The filter's R
+and C are scaled by an estimate (1.20 and 1.125 at high passives, 0.85 and
+0.87 at low). The arbiter's spread, the Kvco curvature and the noise group
+are the nominal set's. These sets are not fitted and are not committed.
+
+The figures of ``python3 -m lumphase.model.figures`` on each set at commit
+8ce88e0 are given below, beside the nominal set's.
+
+=====================  =============  =============  =============  =============  =============
+Figure                 tt (nominal)   ss 125 °C      ss -40 °C      ff -40 °C      ff 125 °C
+=====================  =============  =============  =============  =============  =============
+jitter_ps              6.35           6.75           6.33           6.61           19.11
+jitter_residue_ps      1.21           1.20           0.59           0.65           18.02
+spur_533_dbc           -62.5          -68.7          -61.8          -63.9          -51.0
+spur_667_dbc           -61.0          -64.2          -58.8          -57.3          -49.6
+spur_701_dbc           -49.4          -50.2          -57.3          -50.1          -25.6
+bw_min_mhz             1.44           1.26           1.48           1.46           1.40
+bw_max_mhz             2.29           1.60           2.28           2.40           2.23
+pm_min_deg             57.0           59.6           55.5           55.6           55.2
+ramp_lock_lost         47 of 112      41 of 112      41 of 112      36 of 120      36 of 120
+ramp_gain_error_pct    1.46           1.48           1.85           1.48           4.03
+=====================  =============  =============  =============  =============  =============
+
+Every corner holds the bandwidth and phase margin rows on these sets, with
+the pump code of the logic's rule. At ff_n40C_1v89 no band reaches 500 MHz,
+which the tuning rows already show (range_low), so that channel is printed as
+unreached and left out of the jitter. Every corner loses about a third of
+its ramps, which is the ring's drift of the section before. At ff_125C_1v89
+the arbiter's offset (16.2 ps, taken at 20.7 and 11.7 ps) stalls LMS at
+701 MHz with the gain 4.3 % high, which gives a spur of -25.6 dBc and 18.0 ps
+of residue jitter, so that corner also misses the jitter row (19.1 ps) and
+comes within 1 % of the ramp gain row. Both follow from the offset alone, as
+section 9.2 shows on the nominal loop.
 
 10. Limits of the model
 =======================
