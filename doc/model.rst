@@ -489,7 +489,7 @@ which the tuning rows already show (range_low), so that channel is printed as
 unreached and left out of the jitter. Every corner loses about a third of
 its ramps, which is the ring's drift of the section before. At ff_125C_1v89
 the arbiter's offset (16.2 ps, taken at 20.7 and 11.7 ps) stalls LMS at
-701 MHz with the gain 4.3 % high, which gives a spur of -25.6 dBc and 18.0 ps
+701 MHz with the gain 4.1 % high, which gives a spur of -25.6 dBc and 18.0 ps
 of residue jitter, so that corner also misses the jitter row (19.1 ps) and
 comes within 1 % of the ramp gain row. Both follow from the offset alone, as
 section 9.2 shows on the nominal loop.
