@@ -46,8 +46,9 @@ XLPF  vdd 0 out preset  lpf
 * Sweeps
 * -----------------------------------------------------------------------------
 * Each code is swept twice from 0.45 to 1.25 V: up alone gives Iup, and up
-* with dn gives Iup - Idn directly, so the idle buffer is never overdriven.
-* Point 8 of each sweep is 0.85 V.
+* with dn gives Iup - Idn directly. With up alone the buffer cannot hold vbuf
+* against the whole sink current, which moves neither Iup nor the match
+* servo, because the servo reads out itself. Point 8 of each sweep is 0.85 V.
 .control
 set num_threads=1
 let hi = @vdd[dc]
@@ -123,6 +124,18 @@ let mis_worst = vecmax(abs(mis))
 let icp = 0.5e6 * (dc7.iup[8] + idn[8])
 echo "icp_ua_code3 = $&icp"
 echo "mismatch_pct_code3 = $&mis_worst"
+
+* idle at code 1: the buffer holds vbuf at out
+alter Vi1 dc = 0
+alter Vi0 dc = $&hi
+alter Vdn dc = 0
+alter Vdnb dc = $&hi
+alter Vup dc = 0
+alter Vupb dc = $&hi
+dc Vout 0.45 1.25 0.05
+let gap = 1e3 * (v(xcp.vbuf) - v(out))
+let vbuf_offset = vecmax(abs(gap))
+echo "vbuf_offset_mv = $&vbuf_offset"
 
 * pump off, up and dn commanded on
 alter Ven dc = 0

@@ -1,5 +1,5 @@
 * =============================================================================
-* cp.spice : current-steering charge pump with idle-branch buffer
+* cp.spice : current-steering charge pump with replica-matched source
 * =============================================================================
 .subckt cp vdd vss up upb dn dnb ib icp0 icp1 en out
 
@@ -7,27 +7,30 @@
 * NMOS reference, resistor-biased low-voltage cascode
 * -----------------------------------------------------------------------------
 * ib enters at the cascode gate. The 20 k drop sets the bottom devices' Vds
-* near 0.16 V, so both stacks fit below 0.45 V at the output. Every mirror is
+* near 0.2 V, so both stacks fit below 0.45 V at the output. Every mirror is
 * built from repeated unit devices because the kit's width bins alone move a
-* 2.5:1 ratio by 2 %.
+* 2.5:1 ratio by 2 %. Cascodes are short units of the mirror's W/L, because
+* their drains load the steering nodes (see the source array).
 XRN   ib   vbn  vss sky130_fd_pr__res_high_po w=0.69 l=41.3   $ 20 k, 0.2 V at 10 uA
-XMN1a  vbn   ib    xn1   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, unit 4/1 at 5 uA
-XMN1b  vbn   ib    xn1   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2a  xn1   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two units take ib
+XMN1a  vbn   ib    xn1   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode unit 2/0.5, W/L of the mirror unit
+XMN1b  vbn   ib    xn1   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2a  xn1   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror unit 4/1 at 5 uA, two take ib
 XMN2b  xn1   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * -----------------------------------------------------------------------------
 * PMOS reference
 * -----------------------------------------------------------------------------
-* LVT PMOS keeps vbpc near 0.6 V at ss cold, which the NMOS copy needs.
-XMN3a  vbpc  ib    xn2   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of XMN1
-XMN3b  vbpc  ib    xn2   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LVT PMOS keeps vbpc near 0.6 V at ss cold, which the NMOS copy needs. The
+* match servo trims this branch's current at vbp, which every source unit
+* mirrors.
+XMN3a  vbpc  ib    xn2   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of XMN1
+XMN3b  vbpc  ib    xn2   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4a  xn2   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of XMN2, 10 uA
 XMN4b  xn2   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRP   vbp  vbpc vss sky130_fd_pr__res_high_po w=0.69 l=62.5   $ 30 k, wider bottom Vsd for hot LVT
-XMP1a  vbp   vbpc  xp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ cascode, L 2 against DIBL
-XMP1b  vbp   vbpc  xp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP2a  xp1   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ two units
+XMP1a  vbp   vbpc  xp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode unit 4/0.5, W/L of the mirror unit
+XMP1b  vbp   vbpc  xp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2a  xp1   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ mirror unit 16/2 at 5 uA, L 2 against DIBL
 XMP2b  xp1   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
@@ -55,9 +58,11 @@ XMP17 enca  encb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * -----------------------------------------------------------------------------
 * Segment gate switches
 * -----------------------------------------------------------------------------
-* A segment is turned off at its cascode gate, which costs no headroom. The
-* LVT source segments B and C also have their bottom gates lifted to vdd,
-* because a single off LVT cascode leaks 1 % of the pump current at ff 125 C.
+* A segment is turned off at its cascode gate, which costs no headroom. An
+* off source segment also has its bottom gate lifted to vdd and its middle
+* node pulled to vss, so its LVT cascode is held with the gate above the
+* source. Two stacked off LVT units still leak 13 nA each into pu at ff 125 C,
+* which the replica cannot see (0.7 % of the code 0 current).
 XMN20 gna   ena  ib   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP20 gna   enb  ib   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN21 gna   enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -84,40 +89,48 @@ XMP37 hpb   enba vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMN38 hpc   enca vbp  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP38 hpc   encb vbp  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP39 hpc   enca vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN46 hpa   ena  vbp  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP46 hpa   enb  vbp  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP47 hpa   ena  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* middle nodes of off source segments
+XMN47 spa   enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN48 spb   enbb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN49 spc   encb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Down sink: 25 uA always, 25 uA on icp0, 50 uA on icp1
 * -----------------------------------------------------------------------------
-XMN40a  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment A, 5 units
-XMN40b  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN40c  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN40d  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN40e  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN40a  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ segment A, 5 units
+XMN40b  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN40c  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN40d  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN40e  pd    gna   sna   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN41a  sna   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN41b  sna   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN41c  sna   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN41d  sna   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN41e  sna   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN42a  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment B, 5 units
-XMN42b  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN42c  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN42d  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN42e  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN42a  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ segment B, 5 units
+XMN42b  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN42c  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN42d  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN42e  pd    gnb   snb   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN43a  snb   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN43b  snb   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN43c  snb   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN43d  snb   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN43e  snb   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44a  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment C, 10 units
-XMN44b  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44c  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44d  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44e  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44f  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44g  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44h  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44i  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN44j  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN44a  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ segment C, 10 units
+XMN44b  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44c  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44d  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44e  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44f  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44g  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44h  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44i  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN44j  pd    gnc   snc   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN45a  snc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN45b  snc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN45c  snc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -132,36 +145,40 @@ XMN45j  snc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 * -----------------------------------------------------------------------------
 * Up source, same segments
 * -----------------------------------------------------------------------------
-XMP40a  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ segment A, 5 units
-XMP40b  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP40c  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP40d  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP40e  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP41a  spa   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP41b  spa   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP41c  spa   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP41d  spa   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP41e  spa   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP42a  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ segment B, 5 units
-XMP42b  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP42c  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP42d  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP42e  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The cascodes are 4/0.5 units rather than the mirror's 16/2. Their drains and
+* gate overlaps make up most of pu, and a smaller pu both moves less charge
+* per mV between vbuf and out and recovers faster after each switch-over,
+* which had left the up side 0.13 fC long at every corner.
+XMP40a  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment A, 5 units
+XMP40b  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP40c  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP40d  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP40e  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP41a  spa   hpa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP41b  spa   hpa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP41c  spa   hpa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP41d  spa   hpa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP41e  spa   hpa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP42a  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment B, 5 units
+XMP42b  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP42c  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP42d  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP42e  pu    gpb   spb   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP43a  spb   hpb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP43b  spb   hpb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP43c  spb   hpb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP43d  spb   hpb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP43e  spb   hpb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44a  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ segment C, 10 units
-XMP44b  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44c  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44d  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44e  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44f  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44g  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44h  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44i  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP44j  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP44a  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment C, 10 units
+XMP44b  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44c  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44d  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44e  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44f  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44g  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44h  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44i  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44j  pu    gpc   spc   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP45a  spc   hpc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP45b  spc   hpc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP45c  spc   hpc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -190,42 +207,96 @@ XMD3  vbuf dn   vbuf vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74
 XMD4  vbuf dnb  vbuf vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ dummy
 
 * -----------------------------------------------------------------------------
-* Idle-branch buffer, complementary 5T pairs into one output
+* Idle-branch buffer, rail-to-rail folded cascode
 * -----------------------------------------------------------------------------
-* The NMOS pair follows above about 0.75 V and the PMOS pair below about
-* 0.9 V, so together they cover the 0.45 to 1.25 V window at 1.71 V. The
-* buffer sinks the idle branches' current mismatch, so its 30 uA tails are
-* sized to keep vbuf within a few mV of out, because every mV between them
-* moves 0.25 fC a pulse through the steering nodes' capacitance. Both loads
-* are cascoded from the mirror's own cascode gates for the same reason.
-XMN60a  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 30 uA tail
-XMN60b  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN60c  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN60d  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN60e  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN60f  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP65a  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 30 uA tail
-XMP65b  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP65c  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP65d  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP65e  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP65f  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN61 da   out  tn   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ small, its gate adds to C2
-XMN62 vbuf vbuf tn   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP63 xa1  da   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ LVT load keeps the pair saturated
-XMP64 xa2  da   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP73 da   vbpc xa1  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ cascoded load, mirror density
-XMP74 vbuf vbpc xa2  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP66 db   out  tp   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ small, its gate adds to C2
-XMP67 vbuf vbuf tp   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMN68 xb1  db   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMN69 xb2  db   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMN78 db   ib   xb1  vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58           $ cascoded load, mirror density
-XMN79 vbuf ib   xb2  vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The NMOS pair works above about 0.6 V and the PMOS pair below about 1 V, and
+* both fold into the same cascoded output. Each pair's drains sit on folding
+* nodes that do not move with out, so the pair stays balanced at every vout
+* and vbuf follows out within 0.6 mV from 0.45 to 1.25 V. Every mV between
+* them moves about 0.1 fC a pulse through the steering nodes, about 2 ps at
+* 50 uA.
+XMP60a  f1    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 15 uA a side, three units
+XMP60b  f1    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP60c  f1    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP61a  f2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP61b  f2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP61c  f2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP62a  o1    vbpc  f1    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ long cascodes for output resistance
+XMP62b  o1    vbpc  f1    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP63a  vbuf  vbpc  f2    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP63b  vbuf  vbpc  f2    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+XMN64a  o1    ib    g1    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ long cascodes for output resistance
+XMN64b  o1    ib    g1    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN64c  o1    ib    g1    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN65a  vbuf  ib    g2    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN65b  vbuf  ib    g2    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN65c  vbuf  ib    g2    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN66a  g1    o1    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 7.5 to 22.5 uA as the pairs share
+XMN66b  g1    o1    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN66c  g1    o1    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN67a  g2    o1    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN67b  g2    o1    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN67c  g2    o1    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XMN68a  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 15 uA tail
+XMN68b  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN68c  tn    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN69   f1    out   tn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ small, its gate adds to C2
+XMN70   f2    vbuf  tn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP71a  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 15 uA tail
+XMP71b  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP71c  tp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP72   g1    out   tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ small, its gate adds to C2
+XMP73   g2    vbuf  tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 XCB   vbuf vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, holds vbuf through a pulse
+
+* -----------------------------------------------------------------------------
+* Replica and match servo
+* -----------------------------------------------------------------------------
+* One source unit and one sink unit in series through on-switches at the code
+* 1 density. The servo holds their middle node vrep at out by trimming the
+* PMOS reference current, so the source equals the sink at the output's own
+* voltage for every code. Its halves are NMOS and PMOS pairs, for the same
+* input range as the buffer, and each can move vbp by at most its 0.3 uA
+* tail, about 3 % of the reference. The servo's output current into vbp is
+* set by the input difference, so the residual gap between vrep and out is
+* the needed trim over gm (up to 50 mV at ff 125 C), which the replica's
+* cascodes turn into less than 0.05 % of current.
+XMP80   sr    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ source unit
+XMP81   pr    vbpc  sr    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP82   vrep  vss   pr    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78   $ XMP50 at 5 uA, always on
+XMN82   vrep  vdd   nr    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ XMN50 at 5 uA, always on
+XMN81   nr    ib    snr   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sink unit
+XMN80   snr   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCR   vrep vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, dominant pole below the vbp pole of about 3 MHz
+
+* NMOS half, output into vbp
+XMN83   ts1   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 0.3 uA tail
+XMN84   na    vrep  ts1   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN85   vbp   out   ts1   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP84   na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP85   vbp   na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS half, folded up into vbp
+XMP86   ts2   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 0.3 uA tail
+XMP87   pa    vrep  ts2   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP88   pb    out   ts2   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN87   pa    pa    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN88   pb    pb    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN89   vbp   pa    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN90   pm    pb    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP89   pm    pm    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP90   vbp   pm    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Cw1   pu   vss  10f   $ wire estimate, source array to switches
 Cw2   pd   vss  10f   $ wire estimate, sink array to switches
 Cw3   vbuf vss  5f    $ wire estimate
+Cw4   vbp  vss  20f   $ wire estimate, gate line to every source unit
+Cw5   f1   vss  2f    $ wire estimate
+Cw6   f2   vss  2f    $ wire estimate
+Cw7   g1   vss  2f    $ wire estimate
+Cw8   g2   vss  2f    $ wire estimate
+Cw9   vrep vss  2f    $ wire estimate
 .ends cp
