@@ -212,8 +212,8 @@ XMD4  vbuf dnb  vbuf vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74
 * The NMOS pair works above about 0.6 V and the PMOS pair below about 1 V, and
 * both fold into the same cascoded output. Each pair's drains sit on folding
 * nodes that do not move with out, so the pair stays balanced at every vout
-* and vbuf follows out within 0.6 mV from 0.45 to 1.25 V. Every mV between
-* them moves about 0.1 fC a pulse through the steering nodes, about 2 ps at
+* and vbuf follows out within 0.7 mV from 0.45 to 1.25 V. Every mV between
+* them moves about 0.07 fC a pulse through the steering nodes, 1.4 ps at
 * 50 uA.
 XMP60a  f1    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 15 uA a side, three units
 XMP60b  f1    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -259,28 +259,27 @@ XCB   vbuf vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, holds vbuf th
 * 1 density. The servo holds their middle node vrep at out by trimming the
 * PMOS reference current, so the source equals the sink at the output's own
 * voltage for every code. Its halves are NMOS and PMOS pairs, for the same
-* input range as the buffer, and each can move vbp by at most its 0.3 uA
-* tail, about 3 % of the reference. The servo's output current into vbp is
-* set by the input difference, so the residual gap between vrep and out is
-* the needed trim over gm (up to 50 mV at ff 125 C), which the replica's
-* cascodes turn into less than 0.05 % of current.
+* input range as the buffer, and their 0.3 to 0.6 uA tails bound the trim to
+* a few percent of the 10 uA reference. The servo has no integrator, so vrep
+* settles away from out by the trim current over gm (up to 50 mV at ff
+* 125 C), across the replica's cascodes.
 XMP80   sr    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ source unit
 XMP81   pr    vbpc  sr    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP82   vrep  vss   pr    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78   $ XMP50 at 5 uA, always on
 XMN82   vrep  vdd   nr    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ XMN50 at 5 uA, always on
 XMN81   nr    ib    snr   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sink unit
 XMN80   snr   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCR   vrep vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, dominant pole below the vbp pole of about 3 MHz
+XCR   vrep vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, crossover near 0.5 MHz, vbp pole 3.6 MHz or above
 
 * NMOS half, output into vbp
-XMN83   ts1   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 0.3 uA tail
+XMN83   ts1   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 0.4 to 0.6 uA tail, weak inversion
 XMN84   na    vrep  ts1   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN85   vbp   out   ts1   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP84   na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP85   vbp   na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS half, folded up into vbp
-XMP86   ts2   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 0.3 uA tail
+XMP86   ts2   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 0.3 uA tail, weak inversion
 XMP87   pa    vrep  ts2   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP88   pb    out   ts2   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN87   pa    pa    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
