@@ -119,28 +119,81 @@ Code    icp1  icp0  Segments on             Current at ib 10 µA
 
 The source and sink are low-voltage cascode mirrors of ib. The cascode gate
 sits 20 kΩ (NMOS) and 30 kΩ (PMOS) of res_high_po above the mirror gate, which
-puts the bottom devices' drains near 0.2 V and keeps both stacks in saturation
-from 0.45 to 1.25 V at 1.71 V. Every mirror is built from repeated unit
-devices (NMOS 4/1 µm and LVT PMOS 16/2 µm at 5 µA), because the kit's width
-bins alone move a 2.5 to 1 ratio by 2 %. A segment is turned off at its
-cascode gate, and the LVT source segments also at their mirror gate, because a
-single off LVT cascode leaks 1 % of the pump current at ff 125 °C.
+keeps both stacks in saturation from 0.45 to 1.25 V at 1.71 V. Every mirror
+is built from repeated unit devices (NMOS 4/1 µm and LVT PMOS 16/2 µm at
+5 µA), because the kit's width bins alone move a 2.5 to 1 ratio by 2 %. The
+cascodes are short units of the same W/L (NMOS 2/0.5 µm, LVT PMOS 4/0.5 µm),
+because their drains make up most of the capacitance of the steering nodes
+(section 3.5).
 
-Each branch steers its current either to out or to an idle node vbuf, which a
-unity-gain buffer holds at vout. The buffer is an NMOS and a PMOS 5T pair,
-both LVT, summed into one output, so that one of the two pairs follows at every
-vout from 0.45 to 1.25 V. Its loads are cascoded from the mirror's cascode
-gates and its tails carry 30 µA each. The input pairs are kept small because
-their gates add to C2. A 2 pF MIM capacitor on vbuf carries the steered current
-through each pulse. LVT PMOS steering switches conduct with out at 0.45 V.
+A segment is turned off at its cascode gate. An off source segment also has
+its mirror gate lifted to vdd and its middle node pulled to vss, so its LVT
+cascode is held with the gate above the source. Without the pull-down, two
+stacked off LVT units leak about 13 nA each into the output at ff 125 °C,
+which no replica can follow (0.7 % of the code 0 current).
 
-Every millivolt between vbuf and out moves about 0.25 fC per pulse through the
-capacitance of the steering nodes, which shifts the pump's balance point by
-about 5 ps at 50 µA. The buffer therefore sets the static phase offset of the
-loop as much as the current match does.
+Each branch steers its current either to out or to an idle node vbuf, which
+a unity-gain buffer holds at out. LVT PMOS steering switches conduct with out
+at 0.45 V. A 2 pF MIM capacitor on vbuf carries the steered current through
+each pulse.
 
-With en low every segment is off and out is high impedance. A leakage of up to
-320 nA remains at ff 125 °C through the LVT source cascodes (section 6).
+With en low every segment is off and out is high impedance, with 18 nA of
+leakage left at ff 125 °C.
+
+3.4 Match servo
+---------------
+
+The resistor-biased PMOS reference alone leaves the source up to 2 % above
+the sink at ff 125 °C, because its cascode nears triode when the LVT
+threshold falls. A replica of one source unit and one sink unit, joined
+through always-on switches at the code 1 current density, therefore sits
+beside the pump. A small amplifier compares the replica's middle node (vrep)
+with out and trims the PMOS reference current at vbp until the two are
+equal, so the source equals the sink at the output's own voltage. Because
+every source unit mirrors vbp, the trim holds for every code.
+
+The amplifier has an NMOS and a PMOS LVT input pair, so that one of them works
+at every out from 0.45 to 1.25 V, and both deliver their output current into
+vbp. Their tails of 0.3 to 0.6 µA bound the trim to a few percent of the
+10 µA reference. A 2 pF MIM capacitor on vrep sets the dominant pole, with the
+crossover estimated near 0.5 MHz, while the pole of vbp (the gates of every
+PMOS unit) lies at 3.6 MHz or above in an AC run with the servo opened. In
+design runs a 50 mV step of out settled without overshoot at tt, ss -40 °C
+and ff 125 °C. The amplifier has no integrator, so vrep settles
+up to 50 mV from out at ff 125 °C, which the replica's cascodes make
+negligible in current.
+
+3.5 Idle-branch buffer
+----------------------
+
+At each switch-over the steering nodes (pu and pd) move between their idle
+and active levels. Every millivolt between vbuf and out changes that move
+and adds about 0.07 fC to each pulse, which shifts the pump's balance point
+by 1.4 ps at 50 µA. The buffer is therefore a rail-to-rail folded cascode.
+An NMOS and a PMOS LVT pair, each with a 15 µA tail, fold into one cascoded
+output, and the pairs' drains sit on folding nodes that do not follow out. The
+pairs therefore stay balanced at every out, and vbuf follows out within
+0.7 mV from 0.45 to 1.25 V at every corner (vbuf_offset_mv in section 6.2).
+The buffer can source or sink only about 15 µA, which is enough in lock,
+where the up and down pulses overlap and the idle branches stay balanced.
+
+3.6 Sizes
+---------
+
+The main device sizes of the pump are given below.
+
+==========================  ==========================  ===========================================
+Stage                       W / L (µm)                  Reason
+==========================  ==========================  ===========================================
+mirror units                NMOS 4/1, PMOS 16/2         5 µA each, unit ratios, long against DIBL
+cascode units               NMOS 2/0.5, PMOS 4/0.5      W/L of the mirror unit, small drains
+up switches (LVT)           6/0.35                      100 µA at code 3 with out at 0.45 V
+down switches               2/0.15                      100 µA at code 3
+buffer input pairs (LVT)    NMOS 10/0.5, PMOS 20/0.5    small, their gates add to C2
+buffer sources and tails    three mirror units each     15 µA
+replica                     one unit a side             switches at the code 1 density
+servo input pairs (LVT)     NMOS 2/1, PMOS 4/1          weak inversion at 0.15 to 0.3 µA
+==========================  ==========================  ===========================================
 
 4. Loop filter
 ==============
@@ -227,7 +280,10 @@ the ladder is a ratio of vdd.
 Every figure below is from the schematic with kit models, run by
 ``signoff sim signoff/lumphase.toml BENCH --corner CORNER -j 1``. The crossing
 column is ff 125 °C with the supply at 1.71 V (``--at vdd=1.71``). The benches
-feed logic through kit buffers and use the bias block for ib.
+feed logic through kit buffers and use the bias block for ib. The pfd and cp
+figures are from commit 5b27f93 (the netlists of 704b5f2 differ only in
+comments). The window comparators were not rerun with this pump, and their
+block is unchanged.
 
 6.1 Phase detector
 ------------------
@@ -237,47 +293,50 @@ The figures of the pfd bench (benches/pfd.sp, with the real pump and filter at
 flips minus the phase error at which the pump's net charge is zero, both from
 a 1 ps sweep.
 
-===================  ===============  ================  ================  ================  ================  ================
-Figure               tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
-===================  ===============  ================  ================  ================  ================  ================
-pulse_min_ps         356              498               478               265               289               324
-sign_ref_leads       1                1                 1                 1                 1                 1
-sign_fb_leads        0                0                 0                 0                 0                 0
-sign_flip_ps         1.9              2.4               3.6               1.5               1.4               1.6
-balance_ps           0.9              3.2               0.5               -0.8              -14.8             -11.4
-arbiter_offset_ps    1.0              -0.7              3.1               2.2               16.2              13.1
-gain_fc_per_ps       0.0506           0.0385            0.0444            0.0655            0.0566            0.0506
-charge_m20_fc        -1.031           -0.902            -0.930            -1.224            -0.313            -0.442
-charge_m5_fc         -0.294           -0.334            -0.243            -0.287            0.523             0.286
-charge_0_fc          -0.054           -0.140            -0.012            0.033             0.838             0.568
-charge_p5_fc         0.209            0.066             0.214             0.400             1.140             0.838
-charge_p20_fc        0.985            0.660             0.848             1.307             2.032             1.624
-gain_ratio_5_20      0.998            1.016             1.080             1.065             1.070             1.068
-===================  ===============  ================  ================  ================  ================  ================
+=================  ===============  ================  ================  ================  ================  ================
+Figure             tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
+=================  ===============  ================  ================  ================  ================  ================
+pulse_min_ps       356              498               478               265               289               324
+sign_ref_leads     1                1                 1                 1                 1                 1
+sign_fb_leads      0                0                 0                 0                 0                 0
+sign_flip_ps       1.9              2.4               3.6               1.5               1.4               1.6
+balance_ps         0.4              -0.2              1.7               0.1               -3.5              -3.3
+arbiter_offset_ps  1.5              2.6               1.9               1.3               4.9               4.9
+gain_fc_per_ps     0.0519           0.0396            0.0449            0.0666            0.0578            0.0513
+charge_m20_fc      -1.026           -0.790            -0.987            -1.323            -0.990            -0.882
+charge_m5_fc       -0.274           -0.204            -0.302            -0.353            -0.123            -0.121
+charge_0_fc        -0.031           -0.008            -0.064            -0.022            0.198             0.157
+charge_p5_fc       0.237            0.198             0.161             0.347             0.501             0.426
+charge_p20_fc      1.027            0.804             0.810             1.287             1.390             1.211
+gain_ratio_5_20    0.995            1.000             1.082             1.051             1.068             1.045
+=================  ===============  ================  ================  ================  ================  ================
 
 6.2 Charge pump
 ---------------
 
 The figures of the cp bench (benches/cp.sp) are given below. The match is the
-worst of (Iup - Idn) over the mean current from 0.45 to 1.25 V. The off
-leakage is the output current with en low and up commanded on.
+worst of (Iup - Idn) over the mean current from 0.45 to 1.25 V. The buffer's
+offset is the worst of vbuf - out over the same sweep with both commands
+idle at code 1. The off leakage is the output current with en low and up
+commanded on.
 
-====================  ===============  ================  ================  ================  ================  ================
-Figure                tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
-====================  ===============  ================  ================  ================  ================  ================
-icp_ua                50.9             40.5              43.8              64.0              59.4              53.5
-mismatch_pct          0.29             0.52              0.19              0.22              2.05              2.02
-icp_ua_code0          25.5             20.3              21.9              32.0              29.8              26.8
-icp_ua_code1          50.9             40.5              43.8              64.0              59.4              53.5
-icp_ua_code2          76.4             60.7              65.6              96.0              89.0              80.2
-icp_ua_code3          101.9            80.9              87.5              128.0             118.6             106.9
-mismatch_pct_code0    0.29             0.55              0.17              0.23              2.49              2.51
-mismatch_pct_code1    0.29             0.52              0.19              0.22              2.05              2.02
-mismatch_pct_code2    0.29             0.57              0.23              0.22              1.92              1.87
-mismatch_pct_code3    0.29             0.93              0.29              0.22              1.87              1.81
-off_up_na             0.2              12.1              0.0               0.0               317.9             311.4
-off_dn_na             0.0              0.7               0.0               0.0               -16.2             -15.9
-====================  ===============  ================  ================  ================  ================  ================
+==================  ===============  ================  ================  ================  ================  ================
+Figure              tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
+==================  ===============  ================  ================  ================  ================  ================
+icp_ua              50.9             40.5              43.8              64.0              58.9              53.2
+mismatch_pct        0.03             0.07              0.04              0.02              0.13              0.17
+icp_ua_code0        25.5             20.2              21.9              32.0              29.5              26.6
+icp_ua_code1        50.9             40.5              43.8              64.0              58.9              53.2
+icp_ua_code2        76.4             60.7              65.6              96.0              88.4              79.7
+icp_ua_code3        101.8            80.9              87.5              127.9             117.8             106.2
+mismatch_pct_code0  0.07             0.18              0.07              0.03              0.19              0.50
+mismatch_pct_code1  0.03             0.07              0.04              0.02              0.13              0.17
+mismatch_pct_code2  0.05             0.31              0.09              0.02              0.14              0.58
+mismatch_pct_code3  0.15             0.72              0.22              0.04              0.17              1.39
+vbuf_offset_mv      0.36             0.49              0.35              0.28              0.58              0.63
+off_up_na           0.0              0.9               0.0               0.0               18.4              18.1
+off_dn_na           0.0              0.1               0.0               0.0               -16.9             -16.6
+==================  ===============  ================  ================  ================  ================  ================
 
 6.3 Window comparators
 ----------------------
@@ -298,40 +357,95 @@ power_uw    26.5             21.9              21.9              32.6           
 The supply power of the pfd and the pump is given below, from separate
 supplies in the pfd bench (code 1, 50 MHz). The window comparators' power is in
 section 6.3. The filter draws only its 21 µA ladder current while preset is
-high. At typical the three blocks take 305 µW.
+high. At typical the three blocks take 283 µW.
 
-==========================  ===============  ================  ================  ================  ================  ================
-Figure                      tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
-==========================  ===============  ================  ================  ================  ================  ================
-pfd_power_uw (pfd bench)    53               49                45                57                70                56
-cp_power_uw (pfd bench)     226              172               178               297               282               230
-==========================  ===============  ================  ================  ================  ================  ================
+========================  ===============  ================  ================  ================  ================  ================
+Figure                    tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
+========================  ===============  ================  ================  ================  ================  ================
+pfd_power_uw (pfd bench)  53               49                45                57                70                56
+cp_power_uw (pfd bench)   204              154               165               269               249               203
+========================  ===============  ================  ================  ================  ================  ================
+
+6.5 Balance over the control window
+-----------------------------------
+
+The pfd bench holds vctrl near 0.85 V, while the loop locks anywhere in the
+window. The arbiter offset at the window's ends is given below, with the
+earlier pump (idle buffer of two 5T pairs, no match servo) for comparison.
+These are design runs, not signoff runs. They use the pfd deck with the
+initial condition of vctrl and xlpf.vz set to 0.55 or 1.15 V, run by ngspice
+on the same kit model files, options and cells as ``signoff sim``, with
+cir/cp.spice of 704b5f2 and of 7b60c5e (the earlier pump, whose tt row is
+from the same deck on that commit).
+
+==================  =============  =============  =============
+arbiter_offset_ps   vctrl 0.55 V   vctrl 0.85 V   vctrl 1.15 V
+==================  =============  =============  =============
+tt 27 °C 1.80 V     3.2            1.5            2.8
+ss -40 °C 1.71 V    5.5            1.9            -0.3
+ff 125 °C 1.89 V    2.6            4.9            6.9
+earlier, tt         21.5           1.0            -19.4
+earlier, ss -40 °C  24.4           3.1            -16.9
+earlier, ff 125 °C  33.1           16.2           -0.5
+==================  =============  =============  =============
+
+The earlier pump's offset followed vctrl at about 2.8 ps per mV of buffer
+offset, because its 5T pairs let vbuf drift ±10 mV from out across the
+window. The remaining spread at ff 125 °C comes from the up switch-over. With
+out high the gates of the LVT switch pair pull pu down by about 50 mV and
+then up by about 25 mV within each edge, and pu takes about 200 ps to settle
+through the switch. The up pulse delivers about 0.3 fC more than its overlap
+width times the current. Wider or narrower up switches move this residue by
+corner in opposite directions (section 7).
+
+6.6 Spur at the measured offset
+-------------------------------
+
+The model's offset study (``python3 -m lumphase.model.study PARAMS offset
+OFFSET``, commit 704b5f2, offset spread 1.5 ps taken at 3 sigma) gives the
+spurs below. The nominal set is tests/cases/model_nominal.json. The ff 125 °C
+set is the hand-written one of ``python3 -m lumphase.model.nominal --corner
+ff_125C_1v89``, with its pump currents and match changed to those of section
+6.2 (29.5, 58.9, 88.4 and 117.8 µA, 0.13 %).
+
+=====================  ===========  ========  ========  ========
+Set                    Offset (ps)  spur_533  spur_667  spur_701
+=====================  ===========  ========  ========  ========
+nominal                4.9          -60.9     -61.0     -61.4
+nominal                6.9          -60.9     -57.9     -49.1
+ff 125 °C, this pump   4.9          -59.5     -59.6     -51.7
+ff 125 °C, this pump   6.9          -57.0     -58.2     -40.8
+ff 125 °C, as before   16.2         -51.0     -49.6     -25.6
+=====================  ===========  ========  ========  ========
+
+All spurs are in dBc. The worst offset of the pfd bench (4.9 ps) leaves the
+701 MHz spur 21.7 dB inside the -30 dBc row at ff 125 °C, and the worst
+window end (6.9 ps) leaves it 5.8 dB inside the -35 dBc stretch goal.
 
 7. Open points
 ==============
 
 The points below are measured and not met, or not yet covered.
 
-- The arbiter offset is 16.2 ps at ff 125 °C (13.1 ps at 1.71 V), against 6 ps
-  that the spur budget allows, while the other four corners stay within
-  3.2 ps. At ff 125 °C the pump delivers 0.84 fC at zero phase error. About
-  0.4 fC of it is the 1.6 % excess of the LVT PMOS source over the sink, and
-  most of the rest comes from vbuf sitting above out (section 3.3). Three
-  recorded designs gave 27.1 ps (10 µA buffer tails, plain loads), about
-  25 ps in a shorter run (30 µA tails, L 2 loads) and 16.2 ps (the present
-  buffer with cascoded loads). A replica-feedback bias that forces the source
-  to equal the sink would remove the main part and is not built.
-- The up and down match at ff 125 °C is 2.05 % at 1.89 V and 2.02 % at 1.71 V
-  (code 1), against 2 %. The PMOS reference cascode runs close to triode when
-  the LVT threshold falls at 125 °C, so its bottom devices see a different
-  drain voltage from the output's. Unit devices with L 2 and a 30 kΩ cascode
-  drop brought it down from 4.7 %.
-- With en low the LVT source cascodes still leak 320 nA into out at ff
-  125 °C (off_up_na). The pump is off only during preset and band search,
-  while the preset switch holds vctrl, so the leak is not seen in normal use.
+- At the top of the control window the arbiter offset reaches 6.9 ps at
+  ff 125 °C (vctrl 1.15 V, section 6.5), against the plan's 6 ps. The pfd
+  bench measures only near 0.85 V, where every corner stays within 4.9 ps.
+  The residue is the up switch-over at high out. On an earlier step of this
+  design (long cascodes), up switches of W 3, 4 and 9 µm instead of 6 µm
+  moved the net charge at zero phase error by corner in opposite directions
+  (at W 9 µm, -0.005 fC at ss -40 °C but 0.45 fC at ff 125 °C, against 0.16
+  and 0.26 fC at W 6 µm), so the width is kept.
+- Random mismatch is not simulated in these benches. The replica's units,
+  the buffer's pairs (1.4 ps per mV of offset at 50 µA), the servo and the
+  arbiter will each add a random part to the arbiter offset.
+- At code 3 with the supply at 1.71 V the match falls to 1.39 % at
+  ff 125 °C and 0.72 % at ss 125 °C, because the replica's switches copy the
+  code 1 density and the up switch's drop at 100 µA takes headroom from the
+  source cascode at out 1.25 V.
+- The buffer can source or sink only about 15 µA. During long one-sided
+  pulses in acquisition vbuf leaves out, and the next few pulses carry the
+  charge-sharing error of section 3.5 until it recovers.
 - The window thresholds and the preset tap are ratios of vdd, so they move by
   ±5 % with the supply (0.476 and 1.140 V at 1.71 V).
-- Random mismatch is not simulated in these benches. The comparators' and the
-  arbiter's random offsets are therefore not included.
 - No signoff bench of its own covers the filter, and no block here is run
   with the passives at the corner opposite to the transistors.
