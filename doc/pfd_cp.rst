@@ -338,6 +338,10 @@ off_up_na           0.0              0.9               0.0               0.0    
 off_dn_na           0.0              0.1               0.0               0.0               -16.9             -16.6
 ==================  ===============  ================  ================  ================  ================  ================
 
+The same bench with the supply at 1.71 V (``--at vdd=1.71``) at tt and
+ff -40 °C gives a worst match of 0.05 and 0.03 % at code 1 and 0.50 and
+0.41 % at code 3, with vbuf within 0.38 mV of out.
+
 6.3 Window comparators
 ----------------------
 
