@@ -7,7 +7,7 @@
 * NMOS reference, resistor-biased low-voltage cascode
 * -----------------------------------------------------------------------------
 * ib enters at the cascode gate. The 20 k drop sets the bottom devices' Vds
-* near 0.2 V, so both stacks fit below 0.45 V at the output. Every mirror is
+* near 0.15 V, so both stacks fit below 0.45 V at the output. Every mirror is
 * built from repeated unit devices because the kit's width bins alone move a
 * 2.5:1 ratio by 2 %. Cascodes are short units of the mirror's W/L, because
 * their drains load the steering nodes (see the source array).
@@ -61,8 +61,8 @@ XMP17 enca  encb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * A segment is turned off at its cascode gate, which costs no headroom. An
 * off source segment also has its bottom gate lifted to vdd and its middle
 * node pulled to vss, so its LVT cascode is held with the gate above the
-* source. Two stacked off LVT units still leak 13 nA each into pu at ff 125 C,
-* which the replica cannot see (0.7 % of the code 0 current).
+* source. Without the pull-down, two stacked off LVT units leak 13 nA each
+* into pu at ff 125 C, which the replica cannot see (0.7 % of code 0).
 XMN20 gna   ena  ib   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP20 gna   enb  ib   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN21 gna   enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -148,7 +148,7 @@ XMN45j  snc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 * The cascodes are 4/0.5 units rather than the mirror's 16/2. Their drains and
 * gate overlaps make up most of pu, and a smaller pu both moves less charge
 * per mV between vbuf and out and recovers faster after each switch-over,
-* which had left the up side 0.13 fC long at every corner.
+* which had left the up side 0.13 fC long at tt and at ff 125 C.
 XMP40a  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ segment A, 5 units
 XMP40b  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP40c  pu    gpa   spa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
