@@ -47,15 +47,18 @@ The findings and their coverage are listed below.
      - blocking
      - Symmetric arbiter on the up and dn edges, retimed on the falling edge of
        the delayed reference. The arbiter offset enters the model.
-     - pfd bench (``pfd.arbiter_offset_ps``, sign for both edge orders). The
-       logic-bench case with a late sign waits for the logic.
+     - pfd bench (``pfd.arbiter_offset_ps``, sign for both edge orders).
+       Logic bench cases sign_before_edge (sign 200 ps before the sampling
+       edge, gain from +20 % to -0.12 %) and sign_late (sign one divider edge
+       late, the gain runs to +79 %, so the wrong pairing is caught).
      - this, logic
    * - R3
      - In integer mode r is always 0 and a static offset walks G to an end stop.
      - blocking
      - Correlate with r - r̄, freeze LMS when FRAC_NUM = 0, cal_fail is a
        status flag only.
-     - Logic bench at 800 MHz for 20k cycles (not built yet).
+     - Logic bench cases integer_500 and integer_800: 20,000 cycles with the
+       sign threshold moved by 30 ps, gain word, cal_fail and lock unchanged.
      - logic
    * - R4
      - Mode-3 advances 135 degrees per node, so n0, n3, n6 runs backwards.
@@ -108,8 +111,10 @@ The findings and their coverage are listed below.
      - serious
      - Asynchronous reset with synchronous release, commit bit, refused
        settings.
-     - Modulator reset test (outputs known with clk_div still). Register
-       cases wait for the logic.
+     - Modulator reset test (outputs known with clk_div still). Logic bench
+       cases refused_in_lock, writes_before_start, write_order_den_first,
+       write_order_num_first and reset_div_stopped, and the reset test
+       (``reset_unknown_outputs`` = 0).
      - this, logic
 
 2. Cases from a second reading of the plan

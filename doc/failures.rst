@@ -109,8 +109,22 @@ put 3.8 pF on ``out`` and was dropped.
 
 **PMOS mirror error at ff 125 °C.** The LVT PMOS reference cascode runs near
 triode when hot and the mirror was up to 4.7 % off. L = 2 µm devices and a
-30 kΩ drop brought the up/down match to 2.05 %, still above the 2 % budget
-(listed as open).
+30 kΩ drop brought the up/down match to 2.05 %, still above the 2 % budget.
+A servo now sets the PMOS reference from a replica of the output branch,
+which brought the match to 1.39 % or better at code 3 and five corners.
+
+**Arbiter offset from the pump's balance point.** The idle buffer's two 5T
+pairs let vbuf drift ±10 mV from out across the control window, and the
+balance point moved about 2.8 ps per mV, 16.2 ps at ff 125 °C near 0.85 V.
+Below twice that offset the LMS sees the same sign at every residue and
+stalls. The idle buffer is a folded cascode, the steering nodes have short
+cascodes and the off source segments are held reverse-biased, which gives
+4.9 ps or less at five corners near 0.85 V. At the window's top, ff 125 °C
+still gives 6.9 ps (listed as open).
+
+**Leakage of the off pump.** With the steering nodes free, the off pump
+leaked 318 nA at ff 125 °C, which moves vctrl between pulses. Holding the off
+segments reverse-biased brought it to 18 nA.
 
 **Bench traps.** The static pump test overloaded the idle buffer, so the bench
 measures Iup - Idn with both switches on. The comparator at ff -40 °C read its
@@ -225,3 +239,34 @@ last reference edge, and at ss -40 °C the code-255 delay of the DTC with its
 clock buffer is longer than that, so the CI run stopped the loop bench there
 with "fewer than four reference edges". The fit now runs half a reference
 period past its last edge.
+
+1.8 Control logic
+-----------------
+
+**cal_fail never fired.** The calibration case that cannot succeed held the
+gain one code inside its clamp, because each update dithers a clamped gain
+off the clamp, so the 4096-cycle count never completed. cal_fail now counts
+cycles within one code of either end.
+
+**Reference phase jump not flagged.** A 5 ns jump of the reference did not
+change the divider count of a window, so the lock detector held.
+In lock the detector now also requires one divider edge between every pair of
+reference edges, and the jump is flagged after 6 cycles.
+
+1.9 Loop model
+--------------
+
+**Gain load and reload out of step with the logic.** The sampled run's DTC
+codes differed from the RTL's around a gain load and a reload. It now loads
+the gain on the first edge, as the logic does, and keeps the held gain for
+the reload edge's own code.
+
+**vctrl beyond the rails.** The sampled run let vctrl leave the supply on
+channels that the band could not reach. vctrl is held within the rails as the
+plant holds it, and a channel that no band reaches is printed as an unreached
+figure.
+
+**End band of the gain clamp.** The model counted a gain at its clamp only when
+equal to the end code, while the logic counts one code inside it. Both use the
+one-code end band.
+
