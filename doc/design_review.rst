@@ -10,6 +10,8 @@ it, working concrete cases by hand. The table below keeps each finding with its
 failing case, severity, fix and the test or run that covers it. A second reading
 of the plan added cases S1 to S4, which follow in section 2. The column *Part*
 says whether the first closed loop covers the finding or a later part does.
+Logic-bench figures are from the run of the logic bench at commit bbac70c
+(logic datasheet, section 2.2).
 
 1.1 Findings of the plan
 ------------------------
