@@ -3,6 +3,7 @@
 # =============================================================================
 PYTHON ?= python3
 CONFIG := signoff/lumphase.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNER ?= tt_027C_1v80
 JOBS   ?= $(shell nproc)
 
@@ -38,7 +39,7 @@ build/logic_reset.vvp: $(LOGIC_RTL) benches/logic/reset_tb.sv
 test: deps build
 	$(PYTHON) -m pytest -q
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # -----------------------------------------------------------------------------
 # Benches run by hand
