@@ -45,11 +45,11 @@ def lock_figure(folder, output):
     plt.close(figure)
 
 
-BAND_FIGURE = re.compile(r"^f_b(\d\d)_v(\d\d\d) = (\S+)$")
+BAND_FIGURE = re.compile(r"^f_b(\d\d)_(lo|hi) = (\S+)$")
 
 
 def band_table(log):
-    """{(band, vctrl): MHz} from the figures that the tuning bench printed."""
+    """{(band, "lo" or "hi"): MHz} from the figures that the tuning bench printed."""
     log = Path(log)
     if not log.is_file():
         raise WaveError(f"{log}: no such tuning log")
@@ -58,11 +58,11 @@ def band_table(log):
         match = BAND_FIGURE.match(line.strip())
         if match:
             try:
-                table[int(match[1]), int(match[2]) / 100] = float(match[3])
+                table[int(match[1]), match[2]] = float(match[3])
             except ValueError:
                 raise WaveError(f"{log}: not a number in {line.strip()!r}") from None
     if not table:
-        raise WaveError(f"{log}: no band figures f_bNN_vNNN")
+        raise WaveError(f"{log}: no band figures f_bNN_lo or f_bNN_hi")
     return table
 
 
@@ -78,15 +78,15 @@ def tuning_figure(folder, output):
     for index, corner in enumerate(corners):
         table = band_table(corner / "command.log")
         bands = sorted({band for band, _ in table})
-        for volts, style in ((0.5, "-"), (1.2, "--")):
-            values = [table.get((band, volts), float("nan")) for band in bands]
+        for end, style in (("lo", "-"), ("hi", "--")):
+            values = [table.get((band, end), float("nan")) for band in bands]
             axis.plot(bands, values, style, color=f"C{index}", linewidth=1,
-                      label=f"{corner.name}, {volts} V")
+                      label=f"{corner.name}, {end} trip")
     for limit in (500, 800):
         axis.axhline(limit, color="black", linewidth=0.5)
     axis.set_xlabel("band")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("ring tuning at the window ends, schematic", fontsize=10)
+    axis.set_title("ring tuning at the window trip points, schematic", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()

@@ -4,8 +4,8 @@
 """Tuning bench of the ring, run by signoff once per corner.
 
 ``python3 -m lumphase.tuning`` simulates the ring with v2i, bias, output
-buffers, phase muxes and the mmd at every band and at both ends of the
-control-voltage window, prints ``name = number`` figures, and exits non-zero
+buffers, phase muxes and the mmd at every band and at both trip points of
+the window comparators, prints ``name = number`` figures, and exits non-zero
 when a simulation fails or a waveform cannot be judged.
 """
 
@@ -23,17 +23,22 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tuning.sp"
 
 BANDS = 16
-WINDOW_V = (0.5, 1.2)
 NODES = 8
+
+# The window comparators compare vctrl with taps 5 and 12 of an 18-unit
+# ladder on vdd. The vwin bench measured their trip points within 2 mV of
+# those taps at every corner (0.476 and 1.140 V at 1.71 V), so every band is
+# read at the taps of the corner's own supply.
+LADDER_TAPS = (5 / 18, 12 / 18)
 
 # -----------------------------------------------------------------------------
 # Run plan
 # -----------------------------------------------------------------------------
-# One transient visits every band at 0.5 V and then every band at 1.2 V, so
-# the operating point is solved once. start is released at 1.5 ns. Each
-# segment settles for 0.8 ns and 0.7 periods after its band change and is
-# measured over 2.3 periods, which holds two rising edges of every node while
-# the period is within 15 % of the estimate. The estimate is 900 MHz at band 0
+# One transient visits every band at the low trip point and then every band
+# at the high one, so the operating point is solved once. start is released
+# at 1.5 ns. Each segment settles for 0.8 ns and 0.7 periods after its band
+# change and is measured over 2.3 periods, which holds two rising edges of
+# every node while the period is within 15 % of the estimate. The estimate is 900 MHz at band 0
 # (750 MHz at ss) and falls by 10 % a band.
 #
 # The starving biases move by 3 % of frequency between the resting and the
@@ -59,10 +64,18 @@ def period_estimate(band, process="tt"):
     return (1 + 0.1 * band) / (750e6 if process == "ss" else 900e6)
 
 
-def segments(process="tt"):
+def window(vdd):
+    """Trip points (low, high) of the window comparators at supply vdd."""
+    if not vdd > 0:
+        raise BenchError(f"no window at a supply of {vdd} V")
+    return tuple(vdd * tap for tap in LADDER_TAPS)
+
+
+def segments(process="tt", vdd=1.8):
     """(band, vctrl, start, measure_from, end) for every point of the sweep."""
-    order = [(band, WINDOW_V[0]) for band in range(BANDS)]
-    order += [(band, WINDOW_V[1]) for band in reversed(range(BANDS))]
+    low, high = window(vdd)
+    order = [(band, low) for band in range(BANDS)]
+    order += [(band, high) for band in reversed(range(BANDS))]
     plan, time, previous = [], FIRST_SEGMENT, None
     for band, vctrl in order:
         period = period_estimate(band, process)
@@ -173,10 +186,6 @@ _FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\)
                       r"no such vector|singular matrix|could not find", re.IGNORECASE)
 
 
-def volts_tag(vctrl):
-    return f"v{round(vctrl * 100):03d}"
-
-
 def stimulus(plan, vdd):
     """Sources for the band bits and the control voltage over the whole sweep."""
     lines = []
@@ -196,7 +205,7 @@ def write_deck(directory, header, netlist, vdd, process):
         text = text.replace(key, str(value))
     if "@" in text:
         raise BenchError(f"{DECK}: a placeholder is left unfilled")
-    plan = segments(process)
+    plan = segments(process, vdd)
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {plan[-1][4]:.6g}",
                "wrdata sweep.dat " + " ".join(f"v(n{node})" for node in range(NODES))
                + " i(vmring) i(vmbuf)", ".endc", ".end"]
@@ -234,17 +243,19 @@ def measure(directory, vdd, plan):
         except BenchError as error:
             raise BenchError(f"band {band} at {vctrl} V: {error}") from None
         modes[band, vctrl] = ring_mode(edges)
-        window = (wave["time"] >= start) & (wave["time"] <= end)
-        supply[band, vctrl] = tuple(float(np.mean(wave[name][window])) * vdd * 1e3
+        inside = (wave["time"] >= start) & (wave["time"] <= end)
+        supply[band, vctrl] = tuple(float(np.mean(wave[name][inside])) * vdd * 1e3
                                     for name in ("i(vmring)", "i(vmbuf)"))
     return table, modes, supply
 
 
 def report(table, modes, supply):
     figures = band_figures(table)
-    lines = []
+    volts = sorted({vctrl for _, vctrl in table})
+    ends = {volts[0]: "lo", volts[-1]: "hi"}
+    lines = [f"window_lo_v = {volts[0]:.4f}", f"window_hi_v = {volts[-1]:.4f}"]
     for (band, vctrl), mhz in sorted(table.items()):
-        lines.append(f"f_b{band:02d}_{volts_tag(vctrl)} = {mhz:.2f}")
+        lines.append(f"f_b{band:02d}_{ends[vctrl]} = {mhz:.2f}")
     for band, slope in sorted(figures["kvco"].items()):
         lines.append(f"kvco_b{band:02d} = {slope:.2f}")
     mode3 = sum(1 for mode, spread in modes.values() if mode == 3 and spread < 20)

@@ -34,14 +34,15 @@ def test_lock_figure_needs_files(tmp_path):
 
 def test_band_table_reads_figures(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("f_b00_v050 = 1008.5\nf_b00_v120 = 1245.0\nf_b15_v050 = 423.2\nf_low_mhz = 423.2\n")
+    log.write_text("window_lo_v = 0.5000\nf_b00_lo = 1008.5\nf_b00_hi = 1245.0\nf_b15_lo = 423.2\n"
+                   "f_low_mhz = 423.2\n")
     table = plots.band_table(log)
-    assert table == {(0, 0.5): 1008.5, (0, 1.2): 1245.0, (15, 0.5): 423.2}
+    assert table == {(0, "lo"): 1008.5, (0, "hi"): 1245.0, (15, "lo"): 423.2}
 
 
 def test_band_table_refuses_garbled(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("f_low_mhz = 423.2\n")
+    log.write_text("f_low_mhz = 423.2\nf_b00_v050 = 1008.5\n")
     with pytest.raises(WaveError, match="no band figures"):
         plots.band_table(log)
     with pytest.raises(WaveError, match="no such"):
@@ -51,7 +52,7 @@ def test_band_table_refuses_garbled(tmp_path):
 def test_tuning_figure_writes_png(tmp_path):
     for corner in ("tt_027C_1v80", "ss_125C_1v71"):
         (tmp_path / corner).mkdir()
-        (tmp_path / corner / "command.log").write_text("f_b00_v050 = 900\nf_b00_v120 = 1100\nf_b01_v050 = 800\nf_b01_v120 = 990\n")
+        (tmp_path / corner / "command.log").write_text("f_b00_lo = 900\nf_b00_hi = 1100\nf_b01_lo = 800\nf_b01_hi = 990\n")
     output = tmp_path / "tuning.png"
     plots.tuning_figure(tmp_path, output)
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -140,10 +140,22 @@ def test_incomplete_table_fails():
 # -----------------------------------------------------------------------------
 # Sweep plan
 # -----------------------------------------------------------------------------
-def test_plan_visits_every_band_at_both_ends_in_time_order():
-    plan = tuning.segments("ss")
-    assert sorted((band, vctrl) for band, vctrl, *_ in plan) == sorted(
-        (band, vctrl) for band in range(16) for vctrl in (0.5, 1.2))
+def test_window_is_the_ladder_taps_of_the_supply():
+    assert tuning.window(1.8) == pytest.approx((0.5, 1.2))
+    assert tuning.window(1.71) == pytest.approx((0.475, 1.14))
+    assert tuning.window(1.89) == pytest.approx((0.525, 1.26))
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan")])
+def test_window_refuses_a_missing_supply(vdd):
+    with pytest.raises(BenchError, match="supply"):
+        tuning.window(vdd)
+
+
+def test_plan_visits_every_band_at_both_trip_points_in_time_order():
+    plan = tuning.segments("ss", 1.71)
+    assert sorted((band, round(vctrl, 6)) for band, vctrl, *_ in plan) == sorted(
+        (band, vctrl) for band in range(16) for vctrl in (0.475, 1.14))
     for band, vctrl, start, measure_from, end in plan:
         assert start < measure_from < end
         assert end - measure_from >= 2 * 1.15 * tuning.period_estimate(band, "ss") * 0.99
@@ -160,6 +172,20 @@ def test_slow_corner_gets_longer_windows():
 def test_pwl_steps():
     text = tuning.pwl([(0, 0), (1e-9, 1), (3e-9, 0)], 1.8)
     assert text == "pwl(0 0 1e-09 0 1.05e-09 1.8 3e-09 1.8 3.05e-09 0)"
+
+
+def test_report_names_each_trip_point():
+    table = {key: value for band, (low, high) in {0: (900, 1200), 1: (820, 1100)}.items()
+             for key, value in (((band, 0.475), low), ((band, 1.14), high))}
+    modes = {key: (3, 1.0) for key in table}
+    supply = {key: (3.0, 0.5) for key in table}
+    lines = tuning.report(table, modes, supply)
+    assert "window_lo_v = 0.4750" in lines
+    assert "window_hi_v = 1.1400" in lines
+    assert "f_b00_lo = 900.00" in lines
+    assert "f_b00_hi = 1200.00" in lines
+    assert "f_b01_lo = 820.00" in lines
+    assert "kvco_b01 = 421.05" in lines
 
 
 # -----------------------------------------------------------------------------
