@@ -33,7 +33,7 @@ XCF8  nflt   vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMBN  ib     fast   nflt vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMBP  ib     fast_n nflt vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-XMFL  nfl    nflt   vss  vss sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ x5 of the diode, 50 uA floor
+XMFL  nfl    nflt   vss  vss sky130_fd_pr__nfet_01v8     w=7.2  l=2    ad=2.09  as=2.09  pd=14.98 ps=14.98  $ x3.6 of the diode, 36 uA floor: slowest band under 500 MHz at ff -40 C
 XMPF  nfl    nfl    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMPG  vbn    nfl    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
@@ -41,8 +41,8 @@ XMPG  vbn    nfl    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  
 * Control path
 * -----------------------------------------------------------------------------
 XMV   nvc    vctrl  nsrc vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ low Vt: conducts from 0.5 V, gm/ID 16 at 1 uA/um
-XRV   nsrc   vss    vss      sky130_fd_pr__res_high_po   w=1    l=35                                      $ 11.5 k, sets the span over the window
-XMPX  nvc    nvc    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ VSG 0.7 V leaves XMV in saturation at 1.2 V
+XRV   nsrc   vss    vss      sky130_fd_pr__res_high_po   w=1    l=22                                      $ 7.2 k, span keeps band 0 near 890 MHz at ss 125 C
+XMPX  nvc    nvc    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ VSG 1.0 V at ss -40 C leaves XMV 0.2 V above saturation at 1.14 V
 XMPY  vbn    nvc    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 Cw_vc vctrl  vss    5f                                                                                    $ wire estimate, filter to v2i
 
