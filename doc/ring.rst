@@ -155,13 +155,19 @@ before band search.
 The converter (``cir/v2i.spice``) sums a floor current and a control current
 into the NMOS diode of vbn, and mirrors it into the PMOS diode of vbp. The
 floor is the 10 µA bias current, received by a diode-connected nfet_01v8 and
-mirrored five times. The mirror gate is filtered by 640 kΩ of res_high_po and
+mirrored 3.6 times (36 µA). The mirror gate is filtered by 640 kΩ of res_high_po and
 14.5 pF of cap_mim_m3_1 (17 kHz), because bias noise through the floor current
 would otherwise dominate the ring's jitter. fast shorts the filter resistor
 with a pass gate during the bias wait. The control current flows in an
-nfet_01v8_lvt source follower with 11.5 kΩ of res_high_po under it, and is
-folded through a PMOS diode so that the follower stays in saturation at
-vctrl = 1.2 V and vdd = 1.71 V.
+nfet_01v8_lvt source follower with 7.2 kΩ of res_high_po under it, and is
+folded through a PMOS diode so that the follower stays in saturation at the
+top of the window at 1.71 V. At ss -40 °C and 1.14 V it has 0.39 V across it
+against a saturation voltage of 0.18 V, with 38 µA in it.
+
+The floor sets the slowest band's lowest frequency, because at the low trip
+point the follower carries almost no current at ff -40 °C. The control
+resistor sets the top of the fastest band at ss 125 °C. Section 4.4 gives the
+design runs from which both were sized.
 
 vbp and vbn carry no decoupling capacitor. With 1 pF on each, the starving
 biases moved by 3 % of frequency between the resting and the running ring and
@@ -188,7 +194,7 @@ The ports are listed below in netlist order.
      - 10 µA from the bias block into the floor diode
    * - vctrl
      - input
-     - control voltage, window 0.5 to 1.2 V
+     - control voltage, window 5/18 to 12/18 of vdd (0.5 to 1.2 V at 1.8 V)
    * - fast
      - input
      - active high, bypasses the floor filter during start-up
@@ -207,128 +213,300 @@ node. The second drives one input of a sky130_fd_sc_hd__mux4_1 and an estimated
 4. Measured figures
 ===================
 
-The figures below were printed by the tuning and startup benches in the whole
-``signoff run`` of ``.ci/run`` on a clean clone of commit 5ff83e0, at the
-corner of each column, on the schematic with estimated wire loads. The tuning
-bench runs without mismatch and the startup bench with 20 mismatch samples at
-each corner. The limits in parentheses are the specification's.
+4.1 Tuning
+----------
+
+The tuning figures below were printed by ``signoff sim signoff/lumphase.toml
+tuning --corner CORNER`` on commit 99f1380, on the schematic with estimated
+wire loads and without mismatch. Every band is read at the trip points of the
+window comparators at the corner's supply (section 5). The limits in
+parentheses are the specification's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 12 12 12 12 12
+   :widths: 30 14 14 14 14 14
 
    * - Figure
-     - Bench
      - tt 27 °C 1.80 V
      - ss 125 °C 1.71 V
      - ss -40 °C 1.71 V
      - ff -40 °C 1.89 V
      - ff 125 °C 1.89 V
+   * - window_lo_v / window_hi_v, V
+     - 0.500 / 1.200
+     - 0.475 / 1.140
+     - 0.475 / 1.140
+     - 0.525 / 1.260
+     - 0.525 / 1.260
    * - f_low_mhz, MHz (at most 500)
-     - tuning
-     - 422.8
-     - 312.1
-     - 363.7
-     - 553.0 (missed)
-     - 464.4
+     - 343.0
+     - 264.2
+     - 292.9
+     - 425.4
+     - 381.7
    * - f_high_mhz, MHz (at least 800)
-     - tuning
-     - 1244.8
-     - 924.7
-     - 1241.8
-     - 1610.9
-     - 1182.4
+     - 1232.1
+     - 900.1
+     - 1196.0
+     - 1639.2
+     - 1189.5
    * - overlap_pct, % (at least 25)
-     - tuning
-     - 64.3
-     - 42.5
-     - 57.8
-     - 75.1
-     - 63.7
+     - 82.2
+     - 70.4
+     - 77.6
+     - 88.0
+     - 81.9
    * - step_max_pct, %
-     - tuning
      - 8.5
-     - 9.5
-     - 10.8
-     - 7.8
-     - 7.3
-   * - band 0 at 0.5 / 1.2 V, MHz
-     - tuning
-     - 1007 / 1245
-     - 794 / 925
-     - 989 / 1242
-     - 1232 / 1611
-     - 990 / 1182
-   * - band 15 at 0.5 / 1.2 V, MHz
-     - tuning
-     - 423 / 529
-     - 312 / 366
-     - 364 / 453
-     - 553 / 738
-     - 464 / 571
+     - 9.6
+     - 10.9
+     - 7.9
+     - 7.4
+   * - band 0 at the low / high trip point, MHz
+     - 831 / 1232
+     - 680 / 900
+     - 803 / 1196
+     - 985 / 1639
+     - 848 / 1189
+   * - band 15 at the low / high trip point, MHz
+     - 343 / 523
+     - 264 / 355
+     - 293 / 431
+     - 425 / 752
+     - 382 / 574
    * - kvco_b00 / kvco_b15, MHz/V
-     - tuning
-     - 339 / 151
-     - 187 / 77
-     - 361 / 127
-     - 542 / 264
-     - 275 / 152
+     - 573 / 257
+     - 330 / 137
+     - 591 / 208
+     - 890 / 444
+     - 465 / 262
    * - mode3_runs of 32
-     - tuning
      - 32
      - 32
      - 32
      - 32
      - 32
    * - power_ring_mw near 800 MHz, mW
-     - tuning
-     - 3.70
-     - 2.81
-     - 3.60
-     - 4.88
-     - 5.47
+     - 4.39
+     - 3.18
+     - 2.50
+     - 4.17
+     - 4.26
    * - power_outbuf_mw near 800 MHz, mW
-     - tuning
-     - 0.48
-     - 0.45
+     - 0.47
+     - 0.46
      - 0.41
-     - 0.50
-     - 0.72
-   * - mode, six cases with start, 20 mismatch samples
-     - startup
-     - 3 in every case
-     - 3 in every case
-     - 3 in every case
-     - 3 in every case
-     - 3 in every case
+     - 0.51
+     - 0.75
+   * - wall time of the bench, s
+     - 123
+     - 162
+     - 132
+     - 256
+     - 137
 
-The slowest band misses range_low at ff -40 °C, where it reaches only
-553.0 MHz at 0.5 V. It stays open.
+Every row holds at the five corners. The wall times are for two benches
+running side by side on a machine shared with other runs.
 
-Ring drift at a fixed band and vctrl follows from the same run. Band 0 at
-1.2 V runs at 1241.8 MHz at ss -40 °C and 924.7 MHz at ss 125 °C, about 10 %
-per 60 °C, well above the 4 % of the plan. It stays open.
+At ff -40 °C the top of every band is the same as with the previous v2i
+(band 0 at 1639.2 MHz, band 15 at 751.9 MHz), because there the ring is no
+longer limited by its starving current at 1.26 V.
 
-4.1 Open points
+4.2 Start-up
+------------
+
+The startup bench was run with ``signoff sim signoff/lumphase.toml startup
+--corner CORNER`` on commit 99f1380 at tt 27 °C 1.80 V and ff -40 °C 1.89 V
+only, with 20 mismatch samples each, because the bench is long.
+
+The mode3_start row held at both, with mode 3 in all six cases of every
+sample, and phase_order held at both (order_worst_deg at most 9.1 degrees
+over the samples at tt). The wall times were 539 s at tt and 756 s at
+ff -40 °C on two cores.
+
+The ss corners were not run with mismatch after the change. There the slowest
+case runs slower than before, because band 15 gets less current at the low
+end of the window. In the tuning bench it runs at 264 MHz at ss 125 °C and
+293 MHz at ss -40 °C at the low trip point (311 and 363 MHz before), while the
+startup bench judges the mode from 28 to 36 ns.
+One nominal run of the bench at each (``--samples 0``, same commit) gave
+mode 3 in all six cases. The CI run at 5ff83e0, with the previous v2i, gave 3
+in every case of 20 samples at all five corners.
+
+4.3 Ring bench
+--------------
+
+The ring bench of signoff/ring.toml prints f_high_mhz, the frequency of band 0
+with vctrl at the high trip point, which the ring_range_high row judges. Its
+figures below were printed by ``signoff sim signoff/ring.toml ring --corner
+CORNER``, before the v2i change on commit 66a8427 and after it on commit
+99f1380. The wall time is that of the run after the change, with two
+benches side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt 27 °C 1.80 V
+     - ss 125 °C 1.71 V
+     - ss -40 °C 1.71 V
+     - ff -40 °C 1.89 V
+     - ff 125 °C 1.89 V
+   * - vctrl, V
+     - 1.200
+     - 1.140
+     - 1.140
+     - 1.260
+     - 1.260
+   * - f_high_mhz before, MHz (at least 800)
+     - 1244.6
+     - 914.8
+     - 1217.5
+     - 1639.1
+     - 1195.1
+   * - f_high_mhz after, MHz (at least 800)
+     - 1232.1
+     - 899.6
+     - 1189.5
+     - 1639.3
+     - 1189.1
+   * - n5_lag_deg after, degrees
+     - 45.0
+     - 45.1
+     - 43.6
+     - 45.0
+     - 45.0
+   * - wall time of the bench, s
+     - 41
+     - 23
+     - 31
+     - 54
+     - 50
+
+n5_lag_deg, the lag of n5 behind n0, was within 1.4 degrees of 45 in every
+run, so every figure is in Mode-3. The bench's band 0 is within 0.6 % of the
+tuning bench's band 0 at the same point.
+
+4.4 range_low
+-------------
+
+range_low was missed by the first-cut ring and met on the second recorded
+attempt. The attempts are listed below with the slowest band's lowest
+frequency at ff -40 °C, the corner that sets the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 44 28
+
+   * - Attempt
+     - Run
+     - Circuit
+     - f_low_mhz at ff -40 °C
+   * - 1
+     - CI run, 5ff83e0
+     - first-cut ring, 50 µA floor, 11.5 kΩ, read at 0.5 V
+     - 553.0 (missed)
+   * - 1
+     - design run, 1a737b4
+     - the same, read at the low trip point (0.525 V)
+     - 556.6 (missed)
+   * - 2
+     - design run, 99f1380
+     - 36 µA floor, 7.2 kΩ control resistor
+     - 425.4 (met)
+
+The second attempt was sized in design runs of the ring bench's deck at
+66a8427, with the v2i edited in the deck and not kept, band 15 at the low trip
+point at ff -40 °C and band 0 at the high trip point at ss 125 °C. The results
+are given below in MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Floor
+     - Control resistor
+     - band 15, 0.525 V, ff -40 °C
+     - band 0, 1.14 V, ss 125 °C
+   * - 50 µA
+     - 11.5 kΩ
+     - 556.6 (tuning bench)
+     - 914.8
+   * - 34 µA
+     - 11.5 kΩ
+     - 399.2
+     - 845.8
+   * - 34 µA
+     - 9.2 kΩ
+     - 400.1
+     - 867.6
+   * - 34 µA
+     - 7.2 kΩ
+     - 400.9
+     - 891.3
+
+Lowering the floor by a third brought the slowest band down by 28 %, while
+the fastest band at ss 125 °C lost 7.5 %. The control resistor moved band 15
+at ff -40 °C by less than 2 MHz, so it was used to win back the top. The floor
+was then set at 36 µA to leave both rows a similar margin (15 % and 12.5 % in
+the tuning bench). The bank was not changed. Its largest step stays at
+10.9 % at ss -40 °C (10.8 % before), because the floor does not change the
+node capacitance.
+
+4.5 Oscillator gain and drift
+-----------------------------
+
+A change of the v2i moves the oscillator gain that the loop is fitted from.
+The table below gives the two-point gain over the window (kvco_bNN of the
+tuning bench) of the band in which 666.67 MHz lies nearest the middle of the
+band's range, before (1a737b4) and after (99f1380) the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Corner
+     - Before
+     - After
+   * - tt 27 °C 1.80 V
+     - 207.0 MHz/V (band 8)
+     - 388.1 MHz/V (band 6)
+   * - ss 125 °C 1.71 V
+     - 147.1 MHz/V (band 3)
+     - 278.9 MHz/V (band 2)
+
+The gain nearly doubles, because the control resistor is 0.63 times its former
+value and the floor is lower. The loop bench and the model were not rerun
+after the change, so their fitted Kvco and bandwidth figures are those of the
+previous v2i. The two-point gain of a band is a chord over the window and
+differs from the fitted slope at the locked point.
+
+Ring drift at a fixed band and vctrl is almost unchanged. Band 0 at the high
+trip point runs at 1196.0 MHz at ss -40 °C and 900.1 MHz at ss 125 °C, 24.7 %
+lower when hot, or about 9 % per 60 °C (1223.1 and 915.2 MHz before, 25.2 %).
+
+4.6 Open points
 ---------------
 
 The following points are measured and not closed.
 
-* The fine range is narrow at ss 125 °C, where band 0 moves only from
-  794 to 925 MHz over the window (±7.6 %, against ±11 % at tt). Kvco of band 0
-  is 187 MHz/V there and 339 MHz/V at tt, and the loop model must take it per
-  corner from this bench. The cause was not isolated.
+* The gain near 666.67 MHz is about 1.9 times what it was with the previous
+  v2i at tt and ss 125 °C, and the largest band gain is at ff -40 °C
+  (kvco_b00 890 MHz/V). The pump code that the logic chooses from its
+  two-point measure of Kvco/N must cover it, and the loop bench has not been
+  rerun on it.
+* The largest band step is 10.9 % at ss -40 °C, above the 10 % of the plan.
 * The tuning run at ss -40 °C stopped on "timestep too small" at a band
   step, and later fell back to a transient operating point. The band bits and
-  vctrl ramp over 1 ns and the deck sets rshunt, with which the CI run
-  completed at every corner.
+  vctrl ramp over 1 ns and the deck sets rshunt, with which every run since
+  has completed.
 * Without start, 11001100 stays in Mode-2 and 10101010 stays latched, so
   start must be asserted after every power-up and every loss of lock that
   restarts band search.
 * One run of the startup bench took 25 to 50 s with a 15 ns transient and
   53 s with 40 ns (ss -40 °C, run directly in ngspice). The mode3_start row
-  therefore costs about 90 min of one core over its 100 runs. One run of the
-  tuning bench took 4 to 14 min of one core.
+  therefore costs about 90 min of one core over its 100 runs.
 
 5. Benches
 ==========
@@ -336,20 +514,39 @@ The following points are measured and not closed.
 The tuning bench (``python3 -m lumphase.tuning`` with ``benches/tuning.sp``)
 holds the ring, v2i, the bias block, eight output buffers with their mux loads
 and the mmd on clk at ratio 16. vctrl comes through 8.8 kΩ, the filter resistor.
-One transient visits the 16 bands at 0.5 V and then at 1.2 V, with the band
-code stepped through kit buffers, so the operating point is solved once. Each
-point is measured from two rising edges of every node, and a point that is not
-in Mode-3 is counted out of mode3_runs. It prints f_bNN_vVVV for every point,
-kvco_bNN in MHz/V for every band, f_low_mhz, f_high_mhz, overlap_pct,
-step_max_pct and the supply power of the ring with v2i and of the buffers at
-the point nearest 800 MHz.
+One transient visits the 16 bands at the low trip point of the window
+comparators and then at the high one, with the band code stepped through kit
+buffers, so the operating point is solved once. Each point is measured from
+two rising edges of every node, and a point that is not in Mode-3 is counted
+out of mode3_runs. It prints window_lo_v and window_hi_v, f_bNN_lo and
+f_bNN_hi for every band, kvco_bNN in MHz/V for every band, f_low_mhz,
+f_high_mhz, overlap_pct, step_max_pct and the supply power of the ring with
+v2i and of the buffers at the point nearest 800 MHz.
+
+The trip points are taps 5 and 12 of the 18-unit ladder of the window
+comparators, taken at the corner's supply (0.475 and 1.140 V at 1.71 V,
+0.525 and 1.260 V at 1.89 V). They are computed, not simulated in the bench.
+The vwin bench measured the comparators within 2 mV of these taps at every
+corner, without mismatch.
+
+The ring bench (``benches/ring.sp``, the one bench of signoff/ring.toml) holds
+the ring with its drive and its loads as in the analog top: the bias block and
+v2i, vctrl at the high trip point through 8.8 kΩ, eight output buffers with
+their phase muxes, the mmd at ratio 16 on clk with its wire, and the seven
+dummy taps inside the ring. The band code is 0, through kit buffers and
+inverters. Start is pulsed after the operating point. One 40 ns transient
+gives f_high_mhz from 12 periods of n0 after 22 ns, and n5_lag_deg, the lag
+of n5 behind n0, which is 45 degrees in Mode-3. The v2i, bias, output buffers
+and mmd are included by the deck, so the ring is the configuration's only
+cell, and its extracted netlist replaces the schematic once it is drawn.
 
 The startup bench (``benches/startup.sp``) starts the ring from all nodes at
 mid-rail, from 11001100 and from 10101010, at vctrl = 0.5 V on band 15 and at
 vctrl = 1.2 V on band 0. start is asserted after the operating point and
 released at 2 ns, and the mode is taken from the rising edges of every node
-after 28 ns. At ss -40 °C on band 15 the steps were still uneven at 7 to
-12 ns and settled to Mode-3 by 32 ns. Each case prints ``mode``, which the mode3_start row judges. The
+after 28 ns. With the previous v2i, at ss -40 °C on band 15 the steps were
+still uneven at 7 to 12 ns and settled to Mode-3 by 32 ns. Each case prints
+``mode``, which the mode3_start row judges. The
 bench also runs 10101010 at the highest current without start and prints it as
 free_mode_s2_c1, which gates nothing, and checks the phase order at the buffer
 outputs (order_ok, order_worst_deg).
