@@ -198,6 +198,24 @@ so A stays at 1/16 and start must be asserted at every power-up and before
 every band search. Started from 10101010 without start the ring latches static
 (``free_mode`` figures of the startup bench). This is open.
 
+**Slowest band above 500 MHz at ff -40 °C.** With a 50 µA floor in the v2i the
+slowest band of the first-cut ring stopped at 553 MHz at ff_n40C_1v89, and
+reading the bands at the comparators' own trip points moved it to 556.6 MHz.
+The floor current was lowered to 36 µA and the control resistor to 7.2 kΩ,
+which brought it to 425.4 MHz and kept the fastest band at 899.6 MHz at
+ss_125C_1v71 (tuning bench at 99f1380). The same change nearly doubled the
+tuning slope near 666.67 MHz, from 207 to 388 MHz/V at tt.
+
+**Tuning rows read outside the usable window.** The tuning bench read every
+band at 0.5 and 1.2 V, while the window comparators trip at ladder taps of vdd
+(0.475 and 1.140 V at 1.71 V). The bench now reads at 5/18 and 12/18 of the
+corner's vdd, which moved the fastest band at ss_125C_1v71 from 924.7 to
+915.2 MHz before the v2i change.
+
+**Ring bench with no figure.** The first ring deck did not save v(vdd), so the
+half-supply level of its measures was undefined and none of them found an
+edge. The deck saves v(vdd).
+
 1.7 Loop bench
 --------------
 
