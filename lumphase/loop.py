@@ -6,6 +6,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from fractions import Fraction
 from pathlib import Path
 
@@ -24,12 +25,15 @@ MODULATOR_SOURCES = [ROOT / "benches" / "cosim" / "modulator_cosim.sv", ROOT / "
 # Channel and loop
 # -----------------------------------------------------------------------------
 REFERENCE_PERIOD = 20e-9
-NINT, FRAC_NUM, FRAC_DEN = 13, 1, 3
+NINT, FRAC_NUM, FRAC_DEN = 13, 1, 3     # default channel, 666.67 MHz
 TARGET = (NINT + FRAC_NUM / FRAC_DEN) / REFERENCE_PERIOD
 PRESET = 0.85
 ICP_CODE = (1, 0)                       # icp0, icp1 for 50 uA
 WINDOW = (0.5, 1.2)
 BANDS = 16
+RATIO_RANGE = (8, 31)
+CHANNEL_VARIABLE = "LUMPHASE_LOOP_CHANNEL"
+FINE_RELTOL_VARIABLE = "LUMPHASE_LOOP_FINE_RELTOL"
 
 # -----------------------------------------------------------------------------
 # Run lengths, all bound by cycle counts
@@ -37,17 +41,21 @@ BANDS = 16
 RING_RUN = 50e-9                        # per f(vctrl) point
 RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
 DIVIDER_RUN = 70e-9
-SETTLE_CYCLES = 160
-SETTLE_WINDOW = 30                      # final cycles judged for steadiness
+DTC_FIT_CODES = [0, 0, 32, 64, 96, 128, 160, 192, 224, 255]   # one per reference edge
+DTC_FIT_TMAX = 10e-12                   # see fit_dtc
+PULL_IN_CYCLES = 130                    # settling run cycles ahead of the judged window
+SETTLE_WINDOW = 30                      # least number of final cycles judged for steadiness
 INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
 SNAPSHOT_FROM = 44e-9
 RESET_RELEASE = 1.05e-9                 # divider edges before this are not counted
 PUMP_OFF_CYCLES = 2                     # settling run cycles before the pump
 LEAD_CYCLES = 2                         # locked edge pairs ahead of the step
 XTOR_CYCLES = 15                        # loop cycles from the step
+XTOR_POINTS = 50                        # least time points per VCO cycle
 STEP = 200e-12                          # reference made later by this much
 RESIDUE_FROM = 4                        # loop cycles skipped before residue levels
 SLICE_LENGTH = 50e-9
+RELTOL = 1e-3
 
 # -----------------------------------------------------------------------------
 # Acceptance
@@ -58,6 +66,47 @@ SLICE_LENGTH = 50e-9
 SETTLED_PHASE_DRIFT_LSB = 0.5
 SETTLED_VCTRL_DRIFT = 1e-3
 
+
+class Channel:
+    """Output channel NINT + FRAC_NUM / FRAC_DEN of the reference."""
+
+    def __init__(self, nint, frac_num, frac_den):
+        if not (RATIO_RANGE[0] <= nint and nint + (frac_num > 0) <= RATIO_RANGE[1]):
+            raise BenchError(f"ratio {nint} + {frac_num}/{frac_den} lies outside the divider's "
+                             f"{RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+        if frac_den < 1 or not 0 <= frac_num < frac_den:
+            raise BenchError(f"fraction {frac_num}/{frac_den} is not proper")
+        self.nint, self.frac_num, self.frac_den = nint, frac_num, frac_den
+
+    @classmethod
+    def parse(cls, text):
+        found = re.fullmatch(r"\s*(\d+)\s*\+\s*(\d+)\s*/\s*(\d+)\s*", text or "")
+        if not found:
+            raise BenchError(f"channel {text!r} is not of the form NINT+NUM/DEN (13+1/3)")
+        return cls(*(int(group) for group in found.groups()))
+
+    @property
+    def name(self):
+        return f"{self.nint}+{self.frac_num}/{self.frac_den}"
+
+    @property
+    def target(self):
+        return (self.nint + self.frac_num / self.frac_den) / REFERENCE_PERIOD
+
+    @property
+    def window(self):
+        """Judged cycles: two halves of whole fraction periods, SETTLE_WINDOW or more."""
+        periods = -(-SETTLE_WINDOW // (2 * self.frac_den))
+        return 2 * periods * self.frac_den
+
+    @property
+    def settle_cycles(self):
+        return PULL_IN_CYCLES + self.window
+
+
+DEFAULT_CHANNEL = Channel(NINT, FRAC_NUM, FRAC_DEN)
+SETTLE_CYCLES = DEFAULT_CHANNEL.settle_cycles
+
 CELLS = ["bias", "v2i", "ring", "outbuf", "dtc", "pfd", "cp", "lpf", "vwin", "div23"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_2",
              "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__mux4_1", "sky130_fd_sc_hd__dfrtp_1",
@@ -67,45 +116,87 @@ SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in r
     "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
 
 
-def channel_sequence(word, edges):
+def deck_values(corner, stand_ins=(), reltol=RELTOL):
+    return dict(corner.common(stand_ins), RELTOL=f"{reltol:g}")
+
+
+def time_limit(channel):
+    return 1 / (XTOR_POINTS * channel.target)
+
+
+def channel_sequence(word, edges, channel=DEFAULT_CHANNEL):
     """Ratio and code after each divider edge, and the residue each code serves."""
-    ratios, codes, ideal = modulator_ref.sequence(NINT, FRAC_NUM, FRAC_DEN, word, edges)
+    ratios, codes, ideal = modulator_ref.sequence(channel.nint, channel.frac_num, channel.frac_den,
+                                                  word, edges)
     gain = Fraction(word, 1 << modulator_ref.GAIN_FRACTION_BITS)
-    residues = [int((1 - exact / gain) * FRAC_DEN) % FRAC_DEN for exact in ideal]
+    residues = [int((1 - exact / gain) * channel.frac_den) % channel.frac_den for exact in ideal]
     return ratios, codes, residues
 
 
 # =============================================================================
 # Step 1: block fits at this corner
 # =============================================================================
-def fit_dtc(corner, stand_ins):
-    """Reference-port-to-PFD delay at codes 0 and 255."""
-    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(4)]
-    text = render(TEMPLATES / "dtc_fit.sp", dict(corner.common(stand_ins), **{
-        "REF_PWL": pwl_clock(edges, corner.vdd),
-        "CODE_RISE": f"{edges[1] + 10e-9:.6e}", "CODE_TOP": f"{edges[1] + 10.2e-9:.6e}",
-        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}"}))
+def fit_dtc(corner, channel, stand_ins):
+    """Reference-port-to-PFD delay across the codes, loaded and stepped as in the loop."""
+    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(len(DTC_FIT_CODES))]
+    feedback = [edge + REFERENCE_PERIOD / 2 for edge in edges]
+    changes = [edge + 0.6 * REFERENCE_PERIOD for edge in edges[:-1]]
+    bits = {}
+    for bit in range(8):
+        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in DTC_FIT_CODES]
+        points = [(0.0, levels[0])]
+        for moment, before, after in zip(changes, levels, levels[1:]):
+            points += [(moment, before), (moment + 100e-12, after)]
+        bits[f"CODE{bit}_PWL"] = " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+
+    # Nothing else switches while the DTC ramps, so ngspice takes long steps
+    # on the ramp. At ss 125 C a 50 ps limit put the code-0 delay 72 ps late
+    # and 30 ps still 29 ps late, against 10 ps and the settling run.
+    text = render(TEMPLATES / "dtc_fit.sp", dict(deck_values(corner, stand_ins), **bits, **{
+        "REF_PWL": pwl_clock(edges, corner.vdd), "FB_PWL": pwl_clock(feedback, corner.vdd, width=2e-9),
+        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_TMAX:.6e}"}))
     ngspice(corner, "dtc_fit", text)
     data = wave(corner, "dtc_fit.txt")
     level = corner.vdd / 2
+    count = len(DTC_FIT_CODES)
     source = measure.rising_edges(data, "ref", level)
     delayed = measure.rising_edges(data, "ref_dly", level)
-    if source.size < 4 or delayed.size < 4:
-        raise BenchError("dtc_fit: fewer than four reference edges came through the DTC")
-    delay = delayed[:4] - source[:4]
+    if source.size < count or delayed.size < count:
+        raise BenchError(f"dtc_fit: fewer than {count} reference edges came through the DTC")
+    delay = delayed[:count] - source[:count]
     if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
         raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
-    offset, top = float(delay[1]), float(delay[3])
-    lsb = (top - offset) / 255
-    if lsb <= 0:
+    codes = np.array(DTC_FIT_CODES[1:])
+    delays = delay[1:]
+    span = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if span <= 0:
         raise BenchError("dtc_fit: code 255 is not slower than code 0")
-    return {"offset": offset, "lsb": lsb}
+    return {"offset": float(delays[0]), "span_lsb": float(span),
+            "lsb": loop_lsb(codes, delays, 1 / channel.target), "codes": codes, "delays": delays}
 
 
-def fit_divider(corner):
-    """mmd delay from the input edge that ends a cycle to the rise of out."""
-    period = 1 / TARGET
-    text = render(TEMPLATES / "divider_fit.sp", dict(corner.common(), **{
+def loop_lsb(codes, delays, period):
+    """LSB of the chord from code 0 to the code G that spans one VCO period.
+
+    The loop's codes lie between 0 and G, so the chord over them sets the
+    gain, rather than the span over all 255 codes, which the DTC's bow moves.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float) - delays[0]
+    if codes.size < 2 or codes[0] != 0 or np.any(np.diff(codes) <= 0) or np.any(np.diff(delays) <= 0):
+        raise BenchError("dtc_fit: the delays do not rise with the code from code 0")
+    if period > delays[-1] or period <= 0:
+        raise BenchError(f"dtc_fit: the DTC spans {delays[-1] * 1e12:.0f} ps, "
+                         f"less than the VCO period of {period * 1e12:.0f} ps")
+    gain = float(np.interp(period, delays, codes))
+    return period / gain
+
+
+def fit_divider(corner, channel):
+    """mmd delay from the input edge that ends a cycle to the rise of out, and its state."""
+    period = 1 / channel.target
+    ratio = {f"RATIO{bit}": "hi" if (channel.nint >> bit) & 1 else "lo" for bit in range(5)}
+    text = render(TEMPLATES / "divider_fit.sp", dict(deck_values(corner), **ratio, **{
         "HALF": f"{period / 2 - 50e-12:.6e}", "PERIOD": f"{period:.6e}", "STOP": f"{DIVIDER_RUN:.6e}"}))
     ngspice(corner, "divider_fit", text)
     data = wave(corner, "divider_fit.txt")
@@ -116,17 +207,38 @@ def fit_divider(corner):
     if out.size < 3:
         raise BenchError("divider_fit: fewer than three divider output edges")
     counts = measure.cycle_counts(clock, out)
-    if not np.all(counts == NINT):
-        raise BenchError(f"divider_fit: the mmd divided by {counts.tolist()}, not {NINT}")
+    if not np.all(counts == channel.nint):
+        raise BenchError(f"divider_fit: the mmd divided by {counts.tolist()}, not {channel.nint}")
     before = np.searchsorted(clock, out) - 1
-    return float(np.mean(out - clock[before]))
+    return {"delay": float(np.mean(out - clock[before])), "state": mmd_state(data, clock, out, period)}
+
+
+def mmd_state(data, clock, out, period):
+    """mmd node voltages with its input high, as the ring at rest holds it.
+
+    The moment is the middle of the input's high phase two input cycles
+    after the last divider edge but one, in the names of the analog top.
+    """
+    moment = clock[np.searchsorted(clock, out[-2]) + 2] + period / 4
+    row = int(np.searchsorted(data["time"], moment))
+    if row >= data["time"].size or data["clk"][row] < 0.9 * data["clk"].max():
+        raise BenchError("divider_fit: no settled high input phase to take the mmd state from")
+    state = {}
+    for name, values in data.items():
+        lowered = name.lower()
+        if lowered.startswith("xmmd.") and "#" not in lowered:
+            state["xtop." + lowered] = float(values[row])
+    state["xtop.fb"] = float(data["fb"][row])
+    if len(state) < 10:
+        raise BenchError(f"divider_fit: only {len(state)} mmd nodes in the waveform file")
+    return state
 
 
 def ring_point(corner, band, vctrl):
     bits = {f"BANK{bit}": corner.vdd if (band >> bit) & 1 else 0 for bit in range(4)}
     bits.update({f"BANK_N{bit}": 0 if (band >> bit) & 1 else corner.vdd for bit in range(4)})
     name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
-    text = render(TEMPLATES / "ring_fit.sp", dict(corner.common(), **bits, **{
+    text = render(TEMPLATES / "ring_fit.sp", dict(deck_values(corner), **bits, **{
         "VCTRL": f"{vctrl:.4f}", "STOP": f"{RING_RUN:.6e}", "OUTPUT": f"{name}.txt"}))
     ngspice(corner, name, text)
     data = wave(corner, f"{name}.txt")
@@ -138,8 +250,8 @@ def ring_point(corner, band, vctrl):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def fit_ring(corner):
-    """Band that puts the target nearest the preset, and f(vctrl) on it."""
+def fit_ring(corner, channel, mmd):
+    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs."""
     cache = {}
 
     def frequency(band, vctrl):
@@ -153,7 +265,7 @@ def fit_ring(corner):
     rising = frequency(high, PRESET) > frequency(low, PRESET)
     while high - low > 1:
         middle = (low + high) // 2
-        if (frequency(middle, PRESET) > TARGET) == rising:
+        if (frequency(middle, PRESET) > channel.target) == rising:
             high = middle
         else:
             low = middle
@@ -162,14 +274,20 @@ def fit_ring(corner):
         points = [PRESET - 0.1, PRESET, PRESET + 0.1]
         values = [frequency(band, point) for point in points]
         try:
-            crossings[band] = measure.control_for(points, values, TARGET)
+            crossings[band] = measure.control_for(points, values, channel.target)
         except measure.LoopError:
             continue
     band = measure.nearest_band(crossings, PRESET)
     points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
-    values = [frequency(band, point) for point in points]
-    return {"band": band, "vctrl": np.array(points), "frequency": np.array(values),
-            "crossing": crossings[band], "runs": len(cache)}
+    values = np.array([frequency(band, point) for point in points])
+
+    # The ring alone runs a few tenths of a percent away from the ring inside
+    # the top (0.25 % at ss -40 C), which the transistor run would see as a
+    # frequency step. One point of the top at the crossing scales the curve.
+    crossing = measure.control_for(points, values, channel.target)
+    ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.interp(crossing, points, values))
+    return {"band": band, "vctrl": np.array(points), "frequency": values * ratio,
+            "crossing": crossing, "top_ratio": ratio, "runs": len(cache)}
 
 
 def fitted_table(vctrl, frequency):
@@ -179,17 +297,17 @@ def fitted_table(vctrl, frequency):
     return grid, np.polyval(coefficients, grid)
 
 
-def stand_in_ring():
+def stand_in_ring(channel=DEFAULT_CHANNEL):
     """Nominal f(vctrl) for bring-up while the ring is not in the netlist."""
     vctrl = np.linspace(WINDOW[0], WINDOW[1], 8)
-    return {"band": -1, "vctrl": vctrl, "frequency": TARGET * 0.97 * (1 + 0.43 * (vctrl - PRESET)),
-            "crossing": float("nan"), "runs": 0}
+    return {"band": -1, "vctrl": vctrl, "frequency": channel.target * 0.97 * (1 + 0.43 * (vctrl - PRESET)),
+            "crossing": float("nan"), "top_ratio": 1.0, "runs": 0}
 
 
 # =============================================================================
 # Step 2: settling run
 # =============================================================================
-def settle_run(corner, ring, dtc, divider_delay, stand_ins):
+def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
     grid, table = fitted_table(ring["vctrl"], ring["frequency"])
     model = render(BEHAVIOURAL / "ring_model.spice", {
         "CONTROL": " ".join(f"{value:.4f}" for value in grid),
@@ -198,48 +316,49 @@ def settle_run(corner, ring, dtc, divider_delay, stand_ins):
     compile_verilog(corner, "settle_logic.vvp",
                     [BEHAVIOURAL / "settle_logic.v", BEHAVIOURAL / "divider_model.v"] + MODULATOR_SOURCES,
                     {"settle_logic.divider.DELAY_PS": max(1, int(round(divider_delay * 1e12))),
-                     "settle_logic.divider.START": NINT})
+                     "settle_logic.divider.START": channel.nint})
 
-    gain = (1 / TARGET) / dtc["lsb"]
+    gain = (1 / channel.target) / dtc["lsb"]
     word = modulator_ref.gain_word(gain)
-    ratios, codes, _ = channel_sequence(word, PUMP_OFF_CYCLES)
+    ratios, codes, _ = channel_sequence(word, PUMP_OFF_CYCLES, channel)
 
     # The pump waits for edge PUMP_OFF_CYCLES + 1, which is placed with the
     # divider INITIAL_ERROR late. The ring model's first rising edge comes
     # half a period in.
     f_start = float(np.interp(PRESET, grid, table))
-    lengths = [NINT, NINT] + ratios
+    lengths = [channel.nint, channel.nint] + ratios
     first_pumped = (sum(lengths[:PUMP_OFF_CYCLES + 1]) - 0.5) / f_start + divider_delay
     first_pumped -= dtc["offset"] + codes[PUMP_OFF_CYCLES - 1] * dtc["lsb"] + INITIAL_ERROR
-    edges = first_pumped + REFERENCE_PERIOD * (np.arange(SETTLE_CYCLES) - PUMP_OFF_CYCLES)
+    cycles, window, den = channel.settle_cycles, channel.window, channel.frac_den
+    edges = first_pumped + REFERENCE_PERIOD * (np.arange(cycles) - PUMP_OFF_CYCLES)
     if edges[0] < 2e-9:
         raise BenchError("settle: the first reference edge falls before the reset is released")
     pump_on = first_pumped - 4e-9
     stop = edges[-1] + REFERENCE_PERIOD / 2
-    text = render(TEMPLATES / "settle.sp", dict(corner.common(stand_ins), **{
+    text = render(TEMPLATES / "settle.sp", dict(deck_values(corner, stand_ins), **{
         "RING_MODEL": corner.directory / "ring_model.spice",
         "PRESET_END": "2n", "PRESET_FALL": "2.1n",
         "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "ICP0": "vdd" if ICP_CODE[0] else "0", "ICP1": "vdd" if ICP_CODE[1] else "0",
-        "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
+        "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": den, "GAIN_WORD": word,
         "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "500p"}))
     seconds = ngspice(corner, "settle", text)
     data = wave(corner, "settle.txt")
     level = corner.vdd / 2
 
-    reference = measure.rising_edges(data, "ref", level)[:SETTLE_CYCLES]
-    delayed = measure.rising_edges(data, "ref_dly", level)[:SETTLE_CYCLES]
+    reference = measure.rising_edges(data, "ref", level)[:cycles]
+    delayed = measure.rising_edges(data, "ref_dly", level)[:cycles]
     divider = measure.rising_edges(data, "fb", level)
     divider = divider[divider > RESET_RELEASE]
-    if delayed.size < SETTLE_CYCLES or reference.size < SETTLE_CYCLES:
-        raise BenchError(f"settle: {delayed.size} of {SETTLE_CYCLES} reference edges reached the PFD")
+    if delayed.size < cycles or reference.size < cycles:
+        raise BenchError(f"settle: {delayed.size} of {cycles} reference edges reached the PFD")
     if np.any(delayed - reference <= 0) or np.any(delayed - reference > REFERENCE_PERIOD / 2):
         raise BenchError("settle: the DTC output edges do not pair with the reference edges")
 
     # The loop may slip cycles while it pulls in, so the modulator's state is
     # followed by divider edges and pairing is judged in the final window only.
-    tail = np.arange(SETTLE_CYCLES - SETTLE_WINDOW, SETTLE_CYCLES)
+    tail = np.arange(cycles - window, cycles)
     counts = measure.divider_edges_per_reference(delayed, divider, REFERENCE_PERIOD)
     if not np.all(counts[tail] == 1):
         raise BenchError("settle: divider and reference edges do not pair over the final cycles")
@@ -248,7 +367,7 @@ def settle_run(corner, ring, dtc, divider_delay, stand_ins):
     index = np.minimum(index, divider.size - 1)
     error = np.where(paired, divider[index] - delayed, np.nan)
 
-    _, codes, residues = channel_sequence(word, divider.size + 1)
+    _, codes, residues = channel_sequence(word, divider.size + 1, channel)
     served = np.searchsorted(divider, reference)
     expected = np.array([0] + codes)[served]
     bits = [data[f"code{bit}"] for bit in range(8)]
@@ -261,19 +380,19 @@ def settle_run(corner, ring, dtc, divider_delay, stand_ins):
     vz = measure.samples_at(data["time"], data["xlpf.vz"], after)
 
     # residue pattern removed by a running mean over one period of the fraction
-    smooth = np.convolve(np.where(paired, error, 1.0), np.ones(FRAC_DEN) / FRAC_DEN, mode="valid")
-    phase_drift = measure.drift(error[tail], SETTLE_WINDOW)
-    vctrl_drift = measure.drift(vctrl[tail], SETTLE_WINDOW)
-    settle_cycle = measure.settling_cycle(smooth, SETTLE_WINDOW - FRAC_DEN + 1, dtc["lsb"]) + FRAC_DEN - 1
+    smooth = np.convolve(np.where(paired, error, 1.0), np.ones(den) / den, mode="valid")
+    phase_drift = measure.drift(error[tail], window)
+    vctrl_drift = measure.drift(vctrl[tail], window)
+    settle_cycle = measure.settling_cycle(smooth, window - den + 1, dtc["lsb"]) + den - 1
     settled = (abs(phase_drift) < SETTLED_PHASE_DRIFT_LSB * dtc["lsb"]
                and abs(vctrl_drift) < SETTLED_VCTRL_DRIFT and code_misses == 0
-               and settle_cycle < SETTLE_CYCLES - SETTLE_WINDOW)
+               and settle_cycle < cycles - window)
 
     by_residue, offsets = {}, {}
-    for value in range(FRAC_DEN):
+    for value in range(den):
         chosen = tail[residue[tail] == value]
         if chosen.size == 0:
-            raise BenchError(f"settle: residue {value}/{FRAC_DEN} never came in the final cycles")
+            raise BenchError(f"settle: residue {value}/{den} never came in the final cycles")
         by_residue[value] = float(np.mean(error[chosen]))
         offsets[value] = float(np.mean(divider[index[chosen]] - reference[chosen]))
     return {"seconds": seconds, "gain": gain, "word": word,
@@ -291,23 +410,43 @@ def top_levels(corner, band):
     return {"ICP": icp, "BAND": bit_nets(band, 4)}
 
 
-def snapshot_run(corner, band, vctrl, stand_ins):
+def open_top(corner, name, band, vctrl, channel, mmd, stop, begin, vectors, stand_ins=()):
+    """Analog top in open loop at vctrl with the reference held low."""
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(mmd.items()))
+    text = render(TEMPLATES / "open.sp", dict(deck_values(corner, stand_ins), **top_levels(corner, band), **{
+        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(channel.nint, 5), "INITIAL": initial,
+        "STEP": "10p", "STOP": f"{stop:.6e}", "BEGIN": f"{begin:.6e}", "TMAX": f"{time_limit(channel):.6e}",
+        "OUTPUT": f"{name}.txt", "VECTORS": vectors}))
+    seconds = ngspice(corner, name, text)
+    return seconds, wave(corner, f"{name}.txt")
+
+
+def top_frequency(corner, band, vctrl, channel, mmd):
+    """Free-running frequency of the ring inside the analog top."""
+    name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
+    _, data = open_top(corner, name, band, vctrl, channel, mmd, RING_RUN, RING_MEASURE_FROM, "xtop.clk")
+    edges = measure.rising_edges(data, "xtop.clk", corner.vdd / 2)
+    edges = edges[edges >= RING_MEASURE_FROM]
+    if edges.size < 4:
+        raise BenchError(f"{name}: the ring of the top gave {edges.size} edges after "
+                         f"{RING_MEASURE_FROM * 1e9:g} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=()):
     """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
-    period = NINT / TARGET
+    period = channel.nint / channel.target
     stop = SNAPSHOT_FROM + 2 * period + 2e-9
-    text = render(TEMPLATES / "open.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
-        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(NINT, 5), "STEP": "10p", "STOP": f"{stop:.6e}",
-        "BEGIN": f"{SNAPSHOT_FROM:.6e}", "TMAX": "50p", "OUTPUT": "snapshot.txt", "VECTORS": "all"}))
-    seconds = ngspice(corner, "snapshot", text)
-    data = wave(corner, "snapshot.txt")
+    seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd, stop, SNAPSHOT_FROM, "all",
+                             stand_ins)
     level = corner.vdd / 2
     divider = measure.rising_edges(data, "xtop.fb", level)
     if divider.size < 2:
         raise BenchError(f"snapshot: {divider.size} divider edges after {SNAPSHOT_FROM * 1e9:g} ns")
     oscillator = measure.rising_edges(data, "xtop.clk", level)
     counts = measure.cycle_counts(oscillator, divider[:2])
-    if not np.all(counts == NINT):
-        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {NINT}")
+    if not np.all(counts == channel.nint):
+        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {channel.nint}")
 
     moment = divider[0] + 300e-12
     row = int(np.searchsorted(data["time"], moment))
@@ -362,16 +501,16 @@ def code_zero_delay(settle, codes, residues, lsb):
     return settle["offsets"][residue] - settle["by_residue"][residue] - by_code[residue] * lsb
 
 
-def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
+def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, reltol=RELTOL, name="xtor"):
     word = settle["word"]
-    ratios, codes, residues = channel_sequence(word, LEAD_CYCLES + XTOR_CYCLES + 2)
+    ratios, codes, residues = channel_sequence(word, LEAD_CYCLES + XTOR_CYCLES + 2, channel)
     compile_verilog(corner, "modulator.vvp", MODULATOR_SOURCES)
 
     # Reference edge k pairs with divider edge k, and edge k takes the code
     # set after divider edge k - 1. The pump is on from the operating point
     # and the PFD starts cleared, so the lead-in edges must already be locked
     # pairs. Edge 0 meets the reset code 0 and is placed by the code-0 delay.
-    cycles = [NINT, NINT] + ratios
+    cycles = [channel.nint, channel.nint] + ratios
     divider_edges = [snapshot["first"], snapshot["second"]]
     for length in cycles[2:LEAD_CYCLES + 1]:
         divider_edges.append(divider_edges[-1] + length / snapshot["frequency"])
@@ -386,13 +525,14 @@ def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
     initial += [f".ic v(vctrl)={settle['vctrl']:.6f}", f".ic v(xtop.xlpf.vz)={settle['vz']:.6f}"]
     vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.up", "xtop.dn", "xtop.clk", "vctrl",
                "xtop.xlpf.vz"] + [f"code{bit}" for bit in range(8)]
-    text = render(TEMPLATES / "xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
+    text = render(TEMPLATES / "xtor.sp", dict(deck_values(corner, stand_ins, reltol), **top_levels(corner, band), **{
         "REF_PWL": pwl_clock(edges, corner.vdd),
-        "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
-        "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "50p",
-        "OUTPUT": "xtor.txt", "VECTORS": " ".join(vectors)}))
-    seconds = ngspice(corner, "xtor", text)
-    data = wave(corner, "xtor.txt")
+        "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": channel.frac_den,
+        "GAIN_WORD": word,
+        "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}",
+        "TMAX": f"{time_limit(channel):.6e}", "OUTPUT": f"{name}.txt", "VECTORS": " ".join(vectors)}))
+    seconds = ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
     level = corner.vdd / 2
 
     reference = measure.rising_edges(data, "ref", level)
@@ -410,9 +550,9 @@ def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
     # counts of cycles E1 to E2 onwards; the mmd latches at E(n) what the logic set after E(n-1)
     cycles = min(divider.size, total) - 1
     counts = measure.cycle_counts(oscillator, divider[:cycles + 1])
-    commanded = np.array([NINT] + ratios[:cycles - 1])
+    commanded = np.array([channel.nint] + ratios[:cycles - 1])
     count_ok = (bool(np.all(counts == commanded))
-                and measure.fractional_count_ok(counts[1:], NINT, FRAC_NUM, FRAC_DEN)
+                and measure.fractional_count_ok(counts[1:], channel.nint, channel.frac_num, channel.frac_den)
                 and edges_ok)
 
     result = {"seconds": seconds, "points": data["time"].size, "edges_ok": edges_ok,
@@ -438,10 +578,15 @@ def xtor_run(corner, band, settle, snapshot, dtc, kvco, stand_ins):
     up = measure.pulse_widths(data["time"], data["xtop.up"], level, delayed[loop], REFERENCE_PERIOD)
     down = measure.pulse_widths(data["time"], data["xtop.dn"], level, delayed[loop], REFERENCE_PERIOD)
     width = up - down
-    levels = measure.residue_levels(width[RESIDUE_FROM:], residue[RESIDUE_FROM:], degree=3)
     result.update({"deviation": deviation, "vctrl": vctrl, "vctrl_start": vctrl_start,
-                   "correction": judged, "widths": levels,
-                   "spread": max(levels.values()) - min(levels.values())})
+                   "correction": judged, "widths": {}, "spread": float("nan")})
+
+    # A long fraction period brings each residue once or never in the run,
+    # so its levels cannot be told from the trend and are not printed.
+    fitted = residue[RESIDUE_FROM:]
+    if min(np.count_nonzero(fitted == value) for value in range(channel.frac_den)) >= 2:
+        levels = measure.residue_levels(width[RESIDUE_FROM:], fitted, degree=3)
+        result.update({"widths": levels, "spread": max(levels.values()) - min(levels.values())})
     return result
 
 
@@ -453,12 +598,21 @@ def main(argv=None):
     parser.add_argument("--stand-in", action="append", default=[], metavar="BLOCK",
                         help="bring-up only: take the behavioural stand-in of BLOCK "
                              "(bias, v2i, pfd, cp, vwin, or ring for a nominal f(vctrl))")
+    parser.add_argument("--channel", default=os.environ.get(CHANNEL_VARIABLE) or DEFAULT_CHANNEL.name,
+                        help=f"NINT+NUM/DEN of the reference (default {DEFAULT_CHANNEL.name}, "
+                             f"or ${CHANNEL_VARIABLE})")
+    parser.add_argument("--fine-reltol", type=float, default=os.environ.get(FINE_RELTOL_VARIABLE),
+                        help="repeat the transistor run at this reltol and print its figures "
+                             f"with the prefix fine_ (or ${FINE_RELTOL_VARIABLE})")
     parser.add_argument("--slice", metavar="FILE", type=Path,
                         help="time 50 ns of the whole transistor deck at typical and write FILE")
     options = parser.parse_args(argv)
     try:
         if options.slice:
             return slice_run(options.slice)
+        channel = Channel.parse(options.channel)
+        if options.fine_reltol is not None and not 0 < options.fine_reltol < RELTOL:
+            raise BenchError(f"a fine reltol must lie between 0 and {RELTOL:g}")
         corner = Corner.from_environment()
         stand_ins = set(options.stand_in)
         unknown = stand_ins - STAND_INS - {"ring"}
@@ -467,31 +621,46 @@ def main(argv=None):
         for block in CELLS:
             if block not in stand_ins and not corner.has(block):
                 raise BenchError(f"block {block} is not in the netlist")
-        return run(corner, stand_ins)
+        return run(corner, stand_ins, channel, options.fine_reltol)
     except (BenchError, WaveError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 
 
-def run(corner, stand_ins):
-    dtc = fit_dtc(corner, stand_ins)
+def run(corner, stand_ins, channel=DEFAULT_CHANNEL, fine_reltol=None):
+    began = time.monotonic()
+    figure("channel_mhz", channel.target / 1e6)
+    figure("channel_nint", channel.nint)
+    figure("channel_frac_num", channel.frac_num)
+    figure("channel_frac_den", channel.frac_den)
+    dtc = fit_dtc(corner, channel, stand_ins)
     figure("fit_dtc_offset_ps", dtc["offset"] * 1e12)
-    figure("fit_dtc_lsb_ps", dtc["lsb"] * 1e12)
+    figure("fit_dtc_lsb_ps", dtc["span_lsb"] * 1e12)
+    figure("fit_dtc_lsb_loop_ps", dtc["lsb"] * 1e12)
+    for code, delay in zip(dtc["codes"][1:], dtc["delays"][1:]):
+        figure(f"fit_dtc_inl_ps_c{code:03d}", (delay - dtc["offset"] - code * dtc["span_lsb"]) * 1e12)
 
-    ring = stand_in_ring() if "ring" in stand_ins else fit_ring(corner)
-    divider_delay = 250e-12 if "ring" in stand_ins else fit_divider(corner)
-    point = measure.control_for(ring["vctrl"], ring["frequency"], TARGET)
+    if "ring" in stand_ins:
+        ring, divider = stand_in_ring(channel), {"delay": 250e-12, "state": {}}
+    else:
+        divider = fit_divider(corner, channel)
+        ring = fit_ring(corner, channel, divider["state"])
+    divider_delay = divider["delay"]
+    point = measure.control_for(ring["vctrl"], ring["frequency"], channel.target)
     kvco = measure.gain_at(ring["vctrl"], ring["frequency"], point)
     figure("fit_band", ring["band"])
     figure("fit_ring_runs", ring["runs"])
+    figure("fit_top_ratio", ring["top_ratio"])
     figure("fit_f_preset_mhz", float(np.interp(PRESET, ring["vctrl"], ring["frequency"])) / 1e6)
     figure("fit_vctrl_at_target_v", point)
     figure("fit_kvco_mhz_per_v", kvco / 1e6)
     figure("fit_div_delay_ps", divider_delay * 1e12)
+    figure("fit_run_s", time.monotonic() - began)
 
-    settle = settle_run(corner, ring, dtc, divider_delay, stand_ins)
+    settle = settle_run(corner, channel, ring, dtc, divider_delay, stand_ins)
     figure("fit_dtc_gain", settle["gain"])
-    figure("settle_cycles", SETTLE_CYCLES)
+    figure("settle_cycles", channel.settle_cycles)
+    figure("settle_window", channel.window)
     figure("settle_vctrl_v", settle["vctrl"])
     figure("settle_vz_v", settle["vz"])
     figure("settle_phase_err_ps", settle["error"] * 1e12)
@@ -509,42 +678,62 @@ def run(corner, stand_ins):
               " were used, so no transistor run and no lock figure", file=sys.stderr)
         return 0
 
-    snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], stand_ins)
+    snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], channel, divider["state"], stand_ins)
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
+    figure("snap_f_error_ppm", (snapshot["frequency"] / channel.target - 1) * 1e6)
     figure("snap_nodes", snapshot["nodes"])
     figure("snap_run_s", snapshot["seconds"])
 
-    xtor = xtor_run(corner, ring["band"], settle, snapshot, dtc, kvco, stand_ins)
-    figure("xtor_cycles", XTOR_CYCLES)
-    figure("xtor_edges_ok", xtor["edges_ok"])
-    figure("xtor_count_ok", xtor["count_ok"])
-    figure("xtor_count_mean", xtor["count_mean"])
-    correction_ok = False
-    if xtor["edges_ok"]:
-        figure("xtor_code_errors", xtor["code_misses"])
-        for cycle, value in enumerate(xtor["lead"]):
-            figure(f"xtor_lead_phase_err_ps_e{cycle}", value * 1e12)
-        for cycle, value in enumerate(xtor["deviation"], start=1):
-            figure(f"xtor_phase_err_ps_c{cycle:02d}", value * 1e12)
-        judged = xtor["correction"]
-        figure("xtor_error_first_ps", judged["first"] * 1e12)
-        figure("xtor_error_last_ps", judged["last"] * 1e12)
-        figure("xtor_vctrl_move_mv", judged["vctrl_move"] * 1e3)
-        correction_ok = judged["error_ok"] and judged["vctrl_ok"]
-        figure("xtor_correction_ok", correction_ok)
-        for value, width in xtor["widths"].items():
-            figure(f"xtor_pfd_width_ps_r{value}", width * 1e12)
-        figure("xtor_pfd_width_spread_ps", xtor["spread"] * 1e12)
-        figure("xtor_pfd_width_spread_lsb", xtor["spread"] / dtc["lsb"])
-    figure("xtor_run_s", xtor["seconds"])
-    figure("xtor_points", xtor["points"])
+    # The model comparison starts the transistor run from the model's
+    # converged LMS gain; until then it takes the fitted gain in settle.
+    xtor = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins)
+    correction_ok = report_xtor("xtor", xtor, dtc)
 
     locked = settle["settled"] and xtor["count_ok"] and correction_ok and not stand_ins
     if stand_ins:
         print("loop bench: the transistor run took the stand-in of vwin, so it cannot show lock",
               file=sys.stderr)
     figure("locked", locked)
+    figure("bench_run_s", time.monotonic() - began)
+
+    if fine_reltol is not None:
+        fine = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins,
+                        reltol=fine_reltol, name="xtor_fine")
+        figure("fine_reltol", fine_reltol)
+        report_xtor("fine_xtor", fine, dtc)
+        if xtor["edges_ok"] and fine["edges_ok"]:
+            figure("fine_xtor_max_difference_ps",
+                   float(np.max(np.abs(fine["deviation"] - xtor["deviation"]))) * 1e12)
     return 0
+
+
+def report_xtor(prefix, xtor, dtc):
+    """Print the figures of one transistor run; True when its correction has the right sign."""
+    figure(f"{prefix}_cycles", XTOR_CYCLES)
+    figure(f"{prefix}_edges_ok", xtor["edges_ok"])
+    figure(f"{prefix}_count_ok", xtor["count_ok"])
+    figure(f"{prefix}_count_mean", xtor["count_mean"])
+    correction_ok = False
+    if xtor["edges_ok"]:
+        figure(f"{prefix}_code_errors", xtor["code_misses"])
+        for cycle, value in enumerate(xtor["lead"]):
+            figure(f"{prefix}_lead_phase_err_ps_e{cycle}", value * 1e12)
+        for cycle, value in enumerate(xtor["deviation"], start=1):
+            figure(f"{prefix}_phase_err_ps_c{cycle:02d}", value * 1e12)
+        judged = xtor["correction"]
+        figure(f"{prefix}_error_first_ps", judged["first"] * 1e12)
+        figure(f"{prefix}_error_last_ps", judged["last"] * 1e12)
+        figure(f"{prefix}_vctrl_move_mv", judged["vctrl_move"] * 1e3)
+        correction_ok = judged["error_ok"] and judged["vctrl_ok"]
+        figure(f"{prefix}_correction_ok", correction_ok)
+        for value, width in xtor["widths"].items():
+            figure(f"{prefix}_pfd_width_ps_r{value}", width * 1e12)
+        if xtor["widths"]:
+            figure(f"{prefix}_pfd_width_spread_ps", xtor["spread"] * 1e12)
+            figure(f"{prefix}_pfd_width_spread_lsb", xtor["spread"] / dtc["lsb"])
+    figure(f"{prefix}_run_s", xtor["seconds"])
+    figure(f"{prefix}_points", xtor["points"])
+    return correction_ok
 
 
 # =============================================================================
@@ -584,7 +773,7 @@ def slice_run(output):
 
     word = modulator_ref.gain_word(120.0)
     edges = 5e-9 + REFERENCE_PERIOD * np.arange(3)
-    text = render(TEMPLATES / "xtor.sp", dict(corner.common(stand_ins), **top_levels(corner, SLICE_BAND), **{
+    text = render(TEMPLATES / "xtor.sp", dict(deck_values(corner, stand_ins), **top_levels(corner, SLICE_BAND), **{
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "NINT": NINT, "FRAC_NUM": FRAC_NUM, "FRAC_DEN": FRAC_DEN, "GAIN_WORD": word,
         "INITIAL": f".ic v(vctrl)={PRESET} v(xtop.xlpf.vz)={PRESET}",

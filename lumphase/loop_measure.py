@@ -108,16 +108,24 @@ def cycle_counts(oscillator, divider):
 
 
 def fractional_count_ok(counts, nint, frac_num, frac_den):
-    """True when every count is nint or nint + 1 and every frac_den cycles carry frac_num."""
+    """True when every count is nint or nint + 1 and the extra cycles follow the fraction.
+
+    Any frac_den successive cycles carry exactly frac_num extra ones. A run
+    shorter than one period of the fraction is judged over all of its
+    cycles, which a first-order accumulator fills within one of the exact
+    share.
+    """
     counts = np.asarray(counts, dtype=int)
     if frac_den < 1 or not 0 <= frac_num < frac_den:
         raise LoopError(f"fraction {frac_num}/{frac_den} is not proper")
-    if counts.size < frac_den:
-        raise LoopError(f"{counts.size} cycles are fewer than one period of the fraction")
+    if counts.size < min(frac_den, 3):
+        raise LoopError(f"{counts.size} cycles are too few to judge the fraction {frac_num}/{frac_den}")
     if not np.all((counts == nint) | (counts == nint + 1)):
         return False
-    window = np.convolve(counts, np.ones(frac_den, dtype=int), mode="valid")
-    return bool(np.all(window == frac_den * nint + frac_num))
+    span = min(frac_den, counts.size)
+    window = np.convolve(counts - nint, np.ones(span, dtype=int), mode="valid")
+    share = span * frac_num / frac_den
+    return bool(np.all((window >= np.floor(share)) & (window <= np.ceil(share))))
 
 
 # -----------------------------------------------------------------------------

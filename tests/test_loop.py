@@ -82,3 +82,85 @@ def test_main_refuses_missing_block(monkeypatch, tmp_path, capsys):
     assert "block v2i is not in the netlist" in capsys.readouterr().err
     assert loop.main(["--stand-in", "ring", "--stand-in", "mmd"]) == 1
     assert "no stand-in for mmd" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, target, window, cycles", [
+    ("13+1/3", 666.667e6, 30, 160),
+    ("10+2/3", 533.333e6, 30, 160),
+    ("14+1/50", 701e6, 100, 230),
+    ("12+0/1", 600e6, 30, 160),
+])
+def test_channel_window_holds_whole_fraction_periods(text, target, window, cycles):
+    channel = loop.Channel.parse(text)
+    assert channel.target == pytest.approx(target, rel=1e-6)
+    assert channel.window == window
+    assert channel.window % (2 * channel.frac_den) == 0
+    assert channel.settle_cycles == cycles
+
+
+@pytest.mark.parametrize("text, says", [
+    ("13 1/3", "form"),
+    ("", "form"),
+    ("13+3/3", "proper"),
+    ("7+1/3", "outside"),
+    ("31+1/2", "outside"),
+])
+def test_channel_refuses_garbled_or_unreachable(text, says):
+    with pytest.raises(loop.BenchError, match=says):
+        loop.Channel.parse(text)
+
+
+def test_channel_sequence_of_another_channel():
+    channel = loop.Channel.parse("10+2/3")
+    ratios, _, residues = loop.channel_sequence(2448, 6, channel)   # G = 153.0
+    assert sorted(ratios[:3]) == [10, 11, 11]
+    assert sum(ratios[:6]) == 64
+    assert sorted(residues[:3]) == [0, 1, 2]
+
+
+def test_time_limit_gives_fifty_points_a_cycle():
+    channel = loop.Channel.parse("13+1/3")
+    assert loop.time_limit(channel) == pytest.approx(30e-12, rel=1e-6)
+    assert loop.time_limit(loop.Channel.parse("10+2/3")) > loop.time_limit(channel)
+
+
+def test_mmd_state_taken_with_input_high():
+    period = 1.5e-9
+    time = np.arange(0, 60e-9, 10e-12)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    fb = np.where((time % (13 * period)) < 6 * period, 1.8, 0.0)
+    data = {"time": time, "clk": clock, "fb": fb, "xmmd.xc0.tog1": time * 1e9,
+            "xmmd.p0": np.full_like(time, 1.8), "xmmd.xc0.xmt1.msky130#body": time}
+    data.update({f"xmmd.n{k}": np.zeros_like(time) for k in range(10)})
+    edges = np.arange(0, 60e-9, period)
+    out = np.arange(0, 60e-9, 13 * period)
+    state = loop.mmd_state(data, edges, out, period)
+    moment = edges[np.searchsorted(edges, out[-2]) + 2] + period / 4
+    assert state["xtop.xmmd.xc0.tog1"] == pytest.approx(moment * 1e9, abs=0.02)
+    assert state["xtop.xmmd.p0"] == 1.8
+    assert not any("#" in name for name in state)
+    with pytest.raises(loop.BenchError, match="mmd nodes"):
+        loop.mmd_state({"time": time, "clk": clock, "fb": fb}, edges, out, period)
+
+
+def test_loop_lsb_is_the_chord_over_the_codes_in_use():
+    codes = [0, 64, 128, 192, 255]
+    straight = [3.0e-9 + code * 12e-12 for code in codes]
+    assert loop.loop_lsb(codes, straight, 1.5e-9) == pytest.approx(12e-12)
+    # a bow that slows the top codes leaves the chord to G = 125 nearly alone
+    bowed = [3.0e-9, 3.768e-9, 4.536e-9, 5.504e-9, 6.58e-9]
+    lsb = loop.loop_lsb(codes, bowed, 1.5e-9)
+    assert lsb == pytest.approx(12e-12, rel=0.01)
+    assert (bowed[-1] - bowed[0]) / 255 > 1.1 * lsb
+    # a longer period needs more codes, so a smaller share of the bow
+    assert loop.loop_lsb(codes, bowed, 2.0e-9) > lsb
+
+
+@pytest.mark.parametrize("codes, delays, says", [
+    ([0, 64, 128], [3e-9, 3.7e-9, 3.6e-9], "rise"),
+    ([32, 64, 128], [3e-9, 3.7e-9, 4.4e-9], "rise"),
+    ([0, 64, 128], [3e-9, 3.4e-9, 3.8e-9], "less than"),
+])
+def test_loop_lsb_refuses_bad_tables(codes, delays, says):
+    with pytest.raises(loop.BenchError, match=says):
+        loop.loop_lsb(codes, delays, 1.5e-9)

@@ -111,8 +111,20 @@ def test_fractional_count_refuses_wrong_patterns(counts):
     assert not measure.fractional_count_ok(counts, 13, 1, 3)
 
 
+def test_fractional_count_over_less_than_one_period():
+    # 14 + 1/50: sixteen cycles may carry no extra cycle or one, never two
+    assert measure.fractional_count_ok([14] * 16, 14, 1, 50)
+    assert measure.fractional_count_ok([14] * 9 + [15] + [14] * 6, 14, 1, 50)
+    assert not measure.fractional_count_ok([14] * 9 + [15, 15] + [14] * 5, 14, 1, 50)
+    assert not measure.fractional_count_ok([14] * 9 + [13] + [14] * 6, 14, 1, 50)
+    # 10 + 2/3 in both orders of the short cycle
+    assert measure.fractional_count_ok([11, 11, 10, 11, 11, 10], 10, 2, 3)
+    assert measure.fractional_count_ok([10, 11, 11, 10, 11, 11], 10, 2, 3)
+    assert not measure.fractional_count_ok([10, 10, 11, 11, 11, 10], 10, 2, 3)
+
+
 def test_fractional_count_refuses_short_or_improper():
-    with pytest.raises(measure.LoopError, match="fewer"):
+    with pytest.raises(measure.LoopError, match="too few"):
         measure.fractional_count_ok([13, 14], 13, 1, 3)
     with pytest.raises(measure.LoopError, match="proper"):
         measure.fractional_count_ok([13, 14, 13], 13, 3, 3)

@@ -1,6 +1,6 @@
 lumphase loop bench, divider fit
 * =============================================================================
-* divider_fit.sp : mmd input-to-output delay at ratio 13
+* divider_fit.sp : mmd input-to-output delay and state at one ratio
 * =============================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -8,18 +8,18 @@ lumphase loop bench, divider fit
 * -----------------------------------------------------------------------------
 * Simulator options
 * -----------------------------------------------------------------------------
-* The loop decks run at ngspice's default reltol of 1e-3, ten times looser
-* than the project's, so that a corner stays near 20 minutes of one core.
-* Over ten pull-in cycles at tt this moved phase errors near 1 ns by 13 ps.
+* The loop decks run at reltol 1e-3, ten times looser than the project's,
+* so that a corner stays near 35 minutes of one core. This line follows the
+* header and overrides its reltol, because ngspice keeps the last value set.
 *
 * rshunt lets the operating point of the top converge while the mmd's dynamic
 * nodes float. Every loop deck takes it, so that the fits and the runs see the
 * same circuit. At tt it lowers the v2i's filtered mirror gate by 0.3 mV.
-.option reltol=1e-3 rshunt=1e10 klu
+.option reltol=@RELTOL@ rshunt=1e10 klu
 .include @ROOT@/cir/mmd.spice
 
 * -----------------------------------------------------------------------------
-* Supply, clock as from the ring tap, ratio 13
+* Supply, clock as from the ring tap, ratio
 * -----------------------------------------------------------------------------
 VDD    vdd     0  {vdd}
 VLO    lo      0  0
@@ -29,11 +29,11 @@ XCI    clk_src  0 0 vdd vdd clk_n     sky130_fd_sc_hd__inv_2
 XCB    clk_n    0 0 vdd vdd clk       sky130_fd_sc_hd__buf_2
 Cw_clk clk      0 4f    $ wire estimate, ring tap to mmd
 
-XBR0   hi       0 0 vdd vdd ratio_a0  sky130_fd_sc_hd__buf_2
-XBR1   lo       0 0 vdd vdd ratio_a1  sky130_fd_sc_hd__buf_2
-XBR2   hi       0 0 vdd vdd ratio_a2  sky130_fd_sc_hd__buf_2
-XBR3   hi       0 0 vdd vdd ratio_a3  sky130_fd_sc_hd__buf_2
-XBR4   lo       0 0 vdd vdd ratio_a4  sky130_fd_sc_hd__buf_2
+XBR0   @RATIO0@  0 0 vdd vdd ratio_a0  sky130_fd_sc_hd__buf_2
+XBR1   @RATIO1@  0 0 vdd vdd ratio_a1  sky130_fd_sc_hd__buf_2
+XBR2   @RATIO2@  0 0 vdd vdd ratio_a2  sky130_fd_sc_hd__buf_2
+XBR3   @RATIO3@  0 0 vdd vdd ratio_a3  sky130_fd_sc_hd__buf_2
+XBR4   @RATIO4@  0 0 vdd vdd ratio_a4  sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
 * Divider with its PFD and logic loads
@@ -46,8 +46,7 @@ XLD    fb lo lo 0 0 vdd vdd fb_q  sky130_fd_sc_hd__dfrtp_1   $ the pfd's feedbac
 .control
 set wr_singlescale
 set wr_vecnames
-save clk fb
 tran 10p @STOP@ 0 50p
-wrdata divider_fit.txt clk fb
+wrdata divider_fit.txt all
 .endc
 .end

@@ -8,14 +8,14 @@ lumphase loop bench, open-loop top
 * -----------------------------------------------------------------------------
 * Simulator options
 * -----------------------------------------------------------------------------
-* The loop decks run at ngspice's default reltol of 1e-3, ten times looser
-* than the project's, so that a corner stays near 20 minutes of one core.
-* Over ten pull-in cycles at tt this moved phase errors near 1 ns by 13 ps.
+* The loop decks run at reltol 1e-3, ten times looser than the project's,
+* so that a corner stays near 35 minutes of one core. This line follows the
+* header and overrides its reltol, because ngspice keeps the last value set.
 *
 * rshunt lets the operating point of the top converge while the mmd's dynamic
 * nodes float. Every loop deck takes it, so that the fits and the runs see the
 * same circuit. At tt it lowers the v2i's filtered mirror gate by 0.3 mV.
-.option reltol=1e-3 rshunt=1e10 klu
+.option reltol=@RELTOL@ rshunt=1e10 klu
 @STANDINS@
 .include @ROOT@/cir/mmd.spice
 .include @ROOT@/cir/lumphase.spice
@@ -39,6 +39,15 @@ Cl_div clk_div 0 2f    $ logic input load
 Cl_sgn sign    0 2f    $ logic input load
 Cl_hi  vhi     0 2f    $ logic input load
 Cl_lo  vlo     0 2f    $ logic input load
+
+* -----------------------------------------------------------------------------
+* mmd state from the divider fit
+* -----------------------------------------------------------------------------
+* With the ring at rest the mmd input is held high, and its dynamic and
+* keeper nodes have no unique operating point. At 125 C gmin and source
+* stepping then fail on the whole top, so the mmd is held at a state of its
+* own fit through the operating point and released at time 0.
+@INITIAL@
 
 .control
 set wr_singlescale

@@ -8,14 +8,14 @@ lumphase loop bench, settling run
 * -----------------------------------------------------------------------------
 * Simulator options
 * -----------------------------------------------------------------------------
-* The loop decks run at ngspice's default reltol of 1e-3, ten times looser
-* than the project's, so that a corner stays near 20 minutes of one core.
-* Over ten pull-in cycles at tt this moved phase errors near 1 ns by 13 ps.
+* The loop decks run at reltol 1e-3, ten times looser than the project's,
+* so that a corner stays near 35 minutes of one core. This line follows the
+* header and overrides its reltol, because ngspice keeps the last value set.
 *
 * rshunt lets the operating point of the top converge while the mmd's dynamic
 * nodes float. Every loop deck takes it, so that the fits and the runs see the
 * same circuit. At tt it lowers the v2i's filtered mirror gate by 0.3 mV.
-.option reltol=1e-3 rshunt=1e10 klu
+.option reltol=@RELTOL@ rshunt=1e10 klu
 @STANDINS@
 .include @RING_MODEL@
 
