@@ -6,7 +6,7 @@ CONFIG := signoff/lumphase.toml
 CORNER ?= tt_027C_1v80
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps build test lock bias tables slice logic clean
+.PHONY: all deps build test lock loop-channels loop-reltol bias tables slice logic clean
 
 all: build
 
@@ -46,6 +46,21 @@ test: deps build
 lock: deps build
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out build/signoff/lock
 	$(PYTHON) -m lumphase.plots lock build/signoff/lock/spec/loop/$(CORNER) doc/lock_transient.png
+
+# the loop bench on the other two grades at typical, one core each
+loop-channels: deps build
+	LUMPHASE_LOOP_CHANNEL=10+2/3 signoff sim $(CONFIG) loop --corner tt_027C_1v80 -j 1 \
+		--out build/signoff/loop-533 > build/loop-533.log 2>&1 & \
+	LUMPHASE_LOOP_CHANNEL=14+1/50 signoff sim $(CONFIG) loop --corner tt_027C_1v80 -j 1 \
+		--out build/signoff/loop-701 > build/loop-701.log 2>&1 & \
+	wait
+	grep "locked\|error_first\|error_last\|spread_lsb\|run_s" \
+		build/signoff/loop-533/spec/loop/tt_027C_1v80/command.log \
+		build/signoff/loop-701/spec/loop/tt_027C_1v80/command.log
+
+# the transistor run of the last 'make lock' repeated at the project's reltol
+loop-reltol: build
+	$(PYTHON) -m lumphase.loop --repeat-xtor build/signoff/lock/spec/loop/$(CORNER) --xtor-reltol 1e-4
 
 bias:
 	signoff sim $(CONFIG) bias --corner tt_027C_1v80 --at temp=-40,27,125 -j 3 --out build/signoff/bias-temperature

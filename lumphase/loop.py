@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -33,7 +34,7 @@ WINDOW = (0.5, 1.2)
 BANDS = 16
 RATIO_RANGE = (8, 31)
 CHANNEL_VARIABLE = "LUMPHASE_LOOP_CHANNEL"
-FINE_RELTOL_VARIABLE = "LUMPHASE_LOOP_FINE_RELTOL"
+XTOR_RELTOL_VARIABLE = "LUMPHASE_LOOP_XTOR_RELTOL"
 
 # -----------------------------------------------------------------------------
 # Run lengths, all bound by cycle counts
@@ -56,6 +57,7 @@ STEP = 200e-12                          # reference made later by this much
 RESIDUE_FROM = 4                        # loop cycles skipped before residue levels
 SLICE_LENGTH = 50e-9
 RELTOL = 1e-3
+HANDOVER = "handover.json"
 
 # -----------------------------------------------------------------------------
 # Acceptance
@@ -601,9 +603,11 @@ def main(argv=None):
     parser.add_argument("--channel", default=os.environ.get(CHANNEL_VARIABLE) or DEFAULT_CHANNEL.name,
                         help=f"NINT+NUM/DEN of the reference (default {DEFAULT_CHANNEL.name}, "
                              f"or ${CHANNEL_VARIABLE})")
-    parser.add_argument("--fine-reltol", type=float, default=os.environ.get(FINE_RELTOL_VARIABLE),
-                        help="repeat the transistor run at this reltol and print its figures "
-                             f"with the prefix fine_ (or ${FINE_RELTOL_VARIABLE})")
+    parser.add_argument("--xtor-reltol", type=float, default=os.environ.get(XTOR_RELTOL_VARIABLE) or RELTOL,
+                        help=f"reltol of the transistor run alone, for a study of its accuracy "
+                             f"(default {RELTOL:g}, or ${XTOR_RELTOL_VARIABLE})")
+    parser.add_argument("--repeat-xtor", metavar="FOLDER", type=Path,
+                        help="repeat the transistor run of a finished corner folder at --xtor-reltol")
     parser.add_argument("--slice", metavar="FILE", type=Path,
                         help="time 50 ns of the whole transistor deck at typical and write FILE")
     options = parser.parse_args(argv)
@@ -611,8 +615,10 @@ def main(argv=None):
         if options.slice:
             return slice_run(options.slice)
         channel = Channel.parse(options.channel)
-        if options.fine_reltol is not None and not 0 < options.fine_reltol < RELTOL:
-            raise BenchError(f"a fine reltol must lie between 0 and {RELTOL:g}")
+        if not 0 < options.xtor_reltol <= RELTOL:
+            raise BenchError(f"the transistor run's reltol must lie above 0 and at most {RELTOL:g}")
+        if options.repeat_xtor:
+            return repeat_xtor(options.repeat_xtor, options.xtor_reltol)
         corner = Corner.from_environment()
         stand_ins = set(options.stand_in)
         unknown = stand_ins - STAND_INS - {"ring"}
@@ -621,13 +627,13 @@ def main(argv=None):
         for block in CELLS:
             if block not in stand_ins and not corner.has(block):
                 raise BenchError(f"block {block} is not in the netlist")
-        return run(corner, stand_ins, channel, options.fine_reltol)
+        return run(corner, stand_ins, channel, options.xtor_reltol)
     except (BenchError, WaveError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 
 
-def run(corner, stand_ins, channel=DEFAULT_CHANNEL, fine_reltol=None):
+def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     began = time.monotonic()
     figure("channel_mhz", channel.target / 1e6)
     figure("channel_nint", channel.nint)
@@ -684,9 +690,12 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, fine_reltol=None):
     figure("snap_nodes", snapshot["nodes"])
     figure("snap_run_s", snapshot["seconds"])
 
+    save_handover(corner, channel, ring["band"], settle, snapshot, dtc, kvco)
+
     # The model comparison starts the transistor run from the model's
     # converged LMS gain; until then it takes the fitted gain in settle.
-    xtor = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins)
+    xtor = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins, xtor_reltol)
+    figure("xtor_reltol", xtor_reltol)
     correction_ok = report_xtor("xtor", xtor, dtc)
 
     locked = settle["settled"] and xtor["count_ok"] and correction_ok and not stand_ins
@@ -695,15 +704,46 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, fine_reltol=None):
               file=sys.stderr)
     figure("locked", locked)
     figure("bench_run_s", time.monotonic() - began)
+    return 0
 
-    if fine_reltol is not None:
-        fine = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins,
-                        reltol=fine_reltol, name="xtor_fine")
-        figure("fine_reltol", fine_reltol)
-        report_xtor("fine_xtor", fine, dtc)
-        if xtor["edges_ok"] and fine["edges_ok"]:
-            figure("fine_xtor_max_difference_ps",
-                   float(np.max(np.abs(fine["deviation"] - xtor["deviation"]))) * 1e12)
+
+def save_handover(corner, channel, band, settle, snapshot, dtc, kvco):
+    """Write what the transistor run starts from, so that it can be repeated alone."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return [plain(item) for item in value]
+        if isinstance(value, (np.generic, bool)):
+            return value.item() if isinstance(value, np.generic) else value
+        return value
+
+    record = {"corner": corner.name, "vdd": corner.vdd, "channel": channel.name, "band": band,
+              "kvco": kvco, "settle": plain(settle), "snapshot": plain(snapshot), "dtc": plain(dtc)}
+    (corner.directory / HANDOVER).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def repeat_xtor(directory, reltol):
+    """Repeat the transistor run of a finished bench folder at another reltol."""
+    directory = Path(directory)
+    path = directory / HANDOVER
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file, so no transistor run to repeat")
+    try:
+        record = json.loads(path.read_text())
+        corner = Corner(record["corner"], directory / "header.spice", directory / "cells.spice",
+                        directory, record["vdd"])
+        channel = Channel.parse(record["channel"])
+        settle, snapshot, dtc = record["settle"], record["snapshot"], record["dtc"]
+        for table in ("by_residue", "offsets"):
+            settle[table] = {int(key): value for key, value in settle[table].items()}
+        band, kvco = record["band"], record["kvco"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: not a hand-over record ({error})") from None
+    xtor = xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, set(), reltol,
+                    name=f"xtor_reltol_{reltol:g}")
+    figure("xtor_reltol", reltol)
+    report_xtor("xtor", xtor, dtc)
     return 0
 
 

@@ -164,3 +164,36 @@ def test_loop_lsb_is_the_chord_over_the_codes_in_use():
 def test_loop_lsb_refuses_bad_tables(codes, delays, says):
     with pytest.raises(loop.BenchError, match=says):
         loop.loop_lsb(codes, delays, 1.5e-9)
+
+
+def test_handover_round_trip(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* nokit\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = loop.Corner("nokit_027C_1v80", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+    settle = {"word": 2000, "vctrl": 0.91, "vz": 0.909, "error": -3e-12,
+              "by_residue": {0: -1e-12, 1: -4e-12, 2: -5e-12}, "offsets": {0: 4.1e-9, 1: 3.6e-9, 2: 3.1e-9},
+              "settled": np.bool_(True), "gain": np.float64(125.0)}
+    snapshot = {"state": {"xtop.n0": 1.8}, "first": 19.5e-9, "second": 39e-9, "frequency": 666.7e6}
+    dtc = {"offset": 3e-9, "lsb": 12e-12, "codes": np.array([0, 32]), "delays": np.array([3e-9, 3.4e-9])}
+    loop.save_handover(corner, loop.Channel.parse("10+2/3"), 12, settle, snapshot, dtc, 2.4e8)
+    seen = {}
+
+    def fake_xtor(corner_, channel, band, settle_, snapshot_, dtc_, kvco, stand_ins, reltol, name):
+        seen.update(channel=channel.name, band=band, settle=settle_, reltol=reltol, name=name)
+        return {"edges_ok": False, "count_ok": False, "count_mean": 10.67, "seconds": 1.0, "points": 10}
+
+    monkeypatch.setattr(loop, "xtor_run", fake_xtor)
+    assert loop.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-4"]) == 0
+    assert seen["channel"] == "10+2/3" and seen["band"] == 12 and seen["reltol"] == 1e-4
+    assert seen["settle"]["offsets"][2] == 3.1e-9
+    assert "xtor_reltol = 0.0001" in capsys.readouterr().out
+
+
+def test_repeat_refuses_missing_or_garbled_handover(tmp_path, capsys):
+    assert loop.main(["--repeat-xtor", str(tmp_path)]) == 1
+    assert "no transistor run to repeat" in capsys.readouterr().err
+    (tmp_path / "handover.json").write_text('{"corner": "x"}')
+    assert loop.main(["--repeat-xtor", str(tmp_path)]) == 1
+    assert "not a hand-over record" in capsys.readouterr().err
+    assert loop.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-2"]) == 1
+    assert "at most" in capsys.readouterr().err
