@@ -41,13 +41,15 @@ XTOR_RELTOL_VARIABLE = "LUMPHASE_LOOP_XTOR_RELTOL"
 # -----------------------------------------------------------------------------
 RING_RUN = 50e-9                        # per f(vctrl) point
 RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
+TOP_RUN = 90e-9                         # the point of the top that scales the fit
+TOP_MEASURE_FROM = 70e-9                # start's gates on n0 and n4 settle by 60 ns at ss -40 C
 DIVIDER_RUN = 70e-9
 DTC_FIT_CODES = [0, 0, 32, 64, 96, 128, 160, 192, 224, 255]   # one per reference edge
 DTC_FIT_TMAX = 10e-12                   # see fit_dtc
 PULL_IN_CYCLES = 130                    # settling run cycles ahead of the judged window
 SETTLE_WINDOW = 30                      # least number of final cycles judged for steadiness
 INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
-SNAPSHOT_FROM = 44e-9
+SNAPSHOT_FROM = 80e-9                   # as TOP_MEASURE_FROM
 RESET_RELEASE = 1.05e-9                 # divider edges before this are not counted
 PUMP_OFF_CYCLES = 2                     # settling run cycles before the pump
 LEAD_CYCLES = 2                         # locked edge pairs ahead of the step
@@ -283,9 +285,10 @@ def fit_ring(corner, channel, mmd):
     points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
     values = np.array([frequency(band, point) for point in points])
 
-    # The ring alone runs a few tenths of a percent away from the ring inside
-    # the top (0.25 % at ss -40 C), which the transistor run would see as a
-    # frequency step. One point of the top at the crossing scales the curve.
+    # The fit points are taken before the ring has fully settled, and the ring
+    # alone does not run exactly as the ring inside the top. A difference of
+    # 0.25 % is a drift of 50 ps a reference cycle in the transistor run, so
+    # one settled point of the top at the crossing scales the curve.
     crossing = measure.control_for(points, values, channel.target)
     ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.interp(crossing, points, values))
     return {"band": band, "vctrl": np.array(points), "frequency": values * ratio,
@@ -426,12 +429,12 @@ def open_top(corner, name, band, vctrl, channel, mmd, stop, begin, vectors, stan
 def top_frequency(corner, band, vctrl, channel, mmd):
     """Free-running frequency of the ring inside the analog top."""
     name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
-    _, data = open_top(corner, name, band, vctrl, channel, mmd, RING_RUN, RING_MEASURE_FROM, "xtop.clk")
+    _, data = open_top(corner, name, band, vctrl, channel, mmd, TOP_RUN, TOP_MEASURE_FROM, "xtop.clk")
     edges = measure.rising_edges(data, "xtop.clk", corner.vdd / 2)
-    edges = edges[edges >= RING_MEASURE_FROM]
+    edges = edges[edges >= TOP_MEASURE_FROM]
     if edges.size < 4:
         raise BenchError(f"{name}: the ring of the top gave {edges.size} edges after "
-                         f"{RING_MEASURE_FROM * 1e9:g} ns")
+                         f"{TOP_MEASURE_FROM * 1e9:g} ns")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
