@@ -441,14 +441,18 @@ def top_frequency(corner, band, vctrl, channel, mmd):
 def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=()):
     """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
     period = channel.nint / channel.target
-    stop = SNAPSHOT_FROM + 2 * period + 2e-9
+    stop = SNAPSHOT_FROM + 3 * period + 2e-9
     seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd, stop, SNAPSHOT_FROM, "all",
                              stand_ins)
     level = corner.vdd / 2
+
+    # The saved data start at SNAPSHOT_FROM, so a divider edge ahead of the
+    # first saved VCO edge cannot be counted and is dropped.
+    oscillator = measure.rising_edges(data, "xtop.clk", level)
     divider = measure.rising_edges(data, "xtop.fb", level)
+    divider = divider[divider > oscillator[0]] if oscillator.size else divider[:0]
     if divider.size < 2:
         raise BenchError(f"snapshot: {divider.size} divider edges after {SNAPSHOT_FROM * 1e9:g} ns")
-    oscillator = measure.rising_edges(data, "xtop.clk", level)
     counts = measure.cycle_counts(oscillator, divider[:2])
     if not np.all(counts == channel.nint):
         raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {channel.nint}")
