@@ -54,7 +54,9 @@ around the transistor DTC, PFD, pump, filter, v2i and bias. The transistor
 run starts the whole transistor deck in lock from the state that the settling
 run reached, steps the reference phase and follows the correction. Both runs
 use the RTL modulator in Icarus through ``d_cosim``. The channel is
-666.67 MHz (13 + 1/3) from the 50 MHz reference.
+666.67 MHz (13 + 1/3) from the 50 MHz reference unless another is given as
+``--channel NINT+NUM/DEN`` or in the variable ``LUMPHASE_LOOP_CHANNEL``, which
+the sign-off run leaves unset.
 
 The bench is the command ``python3 -m lumphase.loop``, run once for each corner
 with every block in its cell list. Every figure that it prints carries the
@@ -67,19 +69,33 @@ transistor run.
 
 The fits are short transient runs through the corner's header and netlist.
 
-* The DTC is run with the kit clock buffer and the PFD as its load at codes 0
-  and 255. Its offset is the delay from the reference port to the PFD input at
-  code 0, and its LSB is the span over 255. The gain G is Tvco / LSB, written
-  to the modulator as an 8.4 word.
-* The mmd is run from a kit buffer at 666.67 MHz and ratio 13. Its delay is
-  taken from the input edge that ends a cycle to the rise of out.
+* The DTC is driven through the kit clock buffer, with the window monitor's
+  clock input on the buffer and the PFD on its output, as in the top. A pulse
+  on the PFD's divider input half a period after every reference edge clears
+  the PFD each cycle as in lock. Ten reference edges take the codes 0, 0 and
+  32 to 224 in steps of 32, then 255. The offset is the delay from the
+  reference port to the PFD input at code 0 (second edge). The gain G is the
+  code at which the delay has grown by one VCO period, read from the measured
+  table, so the LSB used by the loop is the chord over the codes that the
+  loop uses (0 to G) and not the span over 255. G is written to the
+  modulator as an 8.4 word.
+* The mmd is run from a kit buffer at the channel's rate and integer ratio.
+  Its delay is taken from the input edge that ends a cycle to the rise of out.
+  The voltage of every mmd node is also taken in the middle of a high input
+  phase, for the open top described below.
 * The ring is run with the bias, v2i, phase buffers and mux loads of the top,
   and the mmd input as a 15 fF load. Each point runs 50 ns and is measured
   after 38 ns, because the starving bias settles with a time constant near
-  8 ns. A binary search at 0.85 V finds the two bands around 666.67 MHz, and
-  three points on each give the control voltage at which it reaches
-  666.67 MHz. The band whose crossing lies nearest 0.85 V is kept, and five
+  8 ns. A binary search at 0.85 V finds the two bands around the channel, and
+  three points on each give the control voltage at which it reaches the
+  channel. The band whose crossing lies nearest 0.85 V is kept, and five
   points from 0.65 to 1.05 V give f(vctrl) and Kvco on it.
+* The analog top is then run open at the crossing voltage on that band, and
+  the five points are scaled by the ratio of its frequency to the ring's
+  own. It runs 90 ns and is measured from 70 ns, because the start gates of
+  n0 and n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not
+  run exactly as it does in the top, and the settling run must settle at the
+  vctrl at which the top runs at the channel.
 
 The behavioural ring is an event-driven oscillator whose frequency table is a
 cubic fit of those five points over the window. The behavioural divider
@@ -97,20 +113,23 @@ first reference cycle carries the modulator's reset code, and the state that
 the PFD takes in the operating point is arbitrary, so that a false divider
 edge in it would turn the next cycle into one long down pulse. Two edge
 pairs bring the PFD into step. The third edge is placed so that the divider
-is 0.5 ns late, and the run lasts 160 reference cycles. The control voltage
+is 0.5 ns late, and the run lasts 130 reference cycles plus its judged window. The control voltage
 for 666.67 MHz can lie well away from the preset (0.92 V at tt_027C_1v80),
 and the pull-in from 0.85 V then takes more than 100 cycles.
 Every reference edge of the loop bench is a 100 ps ramp centred on its edge
 time, since edges are measured at their half-supply crossing.
 
 The modulator's state is followed by divider edges, because the loop may
-slip cycles while it pulls in. The run has settled when all of the following
-hold over its final 30 cycles:
+slip cycles while it pulls in. The judged window holds an even number of
+whole fraction periods and at least 30 cycles, so that each of its halves
+holds every residue equally often. It is 30 cycles for 13 + 1/3 and
+10 + 2/3, and 100 cycles for 14 + 1/50. The run has settled when all of the
+following hold over the window:
 
 * every reference edge pairs with exactly one divider edge,
 * every DTC code equals the bit-exact reference of the modulator,
-* the mean phase error of the last 15 cycles differs from that of the 15
-  before by less than half a DTC LSB,
+* the mean phase error of the second half of the window differs from that
+  of the first half by less than half a DTC LSB,
 * vctrl differs between the same two halves by less than 1 mV,
 * the phase error, averaged over each period of the fraction, has stayed
   within one LSB of its final value since before the window.
@@ -123,9 +142,13 @@ time from the reference port edge to its divider edge.
 ~~~~~~~~~~~~~~~~~~
 
 The snapshot is the analog top in open loop with vctrl held at the settled
-value, the band from the fit, ratio 13 and the reference held low. The ring
-is released by start at 0.1 ns. The first divider edge after 44 ns opens a
-cycle, and the voltage of every node of the ring, mmd, v2i, phase buffers,
+value, the band from the fit, the integer ratio and the reference held low.
+With the ring at rest the mmd input is held high, so its dynamic and keeper
+nodes have no unique operating point, and at 125 C gmin and source stepping
+fail on the whole top. Every mmd node is therefore held at the state taken
+from the mmd fit through the operating point and released at time 0. The ring
+is released by start at 0.1 ns. The first divider edge after 80 ns that
+follows a saved VCO edge opens a cycle, and the voltage of every node of the ring, mmd, v2i, phase buffers,
 muxes and the ``clk_div`` buffer is taken 300 ps after it. The next divider
 edge of the free-running top gives the time of the transistor run's first
 divider edge, and the second follows one such cycle later.
@@ -147,24 +170,37 @@ the modulator's reset code 0, so it is placed on its own, ahead of its
 divider edge by the DTC delay at code 0 plus the settling run's mean phase
 error. That delay is taken from the settling run rather than from the fit,
 as the locked reference-to-divider time of the residue with the lowest code,
-less its phase error, less that code times the fitted LSB. In the loop the
-DTC runs about 65 ps faster than in the fit at tt_027C_1v80. From edge 2 on, every reference edge is 200 ps later, which is the
-phase step. The run covers 15 loop cycles from the step, 17 reference cycles
-in all, and stops half a reference period after the last edge.
+less its phase error, less that code times the fitted LSB. From edge 2 on,
+every reference edge is 200 ps later, which is the phase step. The run covers
+15 loop cycles from the step, 17 reference cycles in all, and stops half a
+reference period after the last edge.
 
 The count is right when each divider cycle holds exactly the ratio that the
-modulator set for it, the cycles follow the 13, 13, 14 pattern of 1/3, and
-every reference edge, lead-in included, pairs with exactly one divider edge.
-The phase error of each cycle is taken relative to the settling run's locked
-error of its residue. The correction has the right sign when the mean error of the first
-three cycles is negative (the later reference leaves the divider early), the
-mean of the last three is below half of it, and the largest excursion of
-vctrl lowers the frequency.
+modulator set for it, every FRAC_DEN successive cycles carry FRAC_NUM extra
+VCO periods (a run shorter than FRAC_DEN cycles carries the nearest whole
+number below or above its share), and every reference edge, lead-in
+included, pairs with exactly one divider edge. The phase error of each cycle
+is taken relative to the settling run's locked error of its residue. The
+correction has the right sign when the mean error of the first three cycles
+is negative (the later reference leaves the divider early), the mean of the
+last three is below half of it, and the largest excursion of vctrl lowers the
+frequency.
 
 The PFD pulse width of a cycle is the width of up less the width of dn. From
 the fifth loop cycle on, the widths are fitted by a cubic trend in cycle index
-plus one level for each residue, and the three levels are printed. With a
-correct DTC correction they agree within one LSB.
+plus one level for each residue, and the levels are printed. With a correct
+DTC correction they agree within one LSB. A fraction whose residues do not
+each come twice in those cycles (14 + 1/50) prints no levels.
+
+The transistor run takes the gain G of the DTC fit, as the settling run
+does. Starting it from the gain to which the model's LMS converges at the
+corner needs only another gain word for the transistor run.
+
+The transistor run is limited to 1/50 of a VCO period a step (30 ps at
+666.67 MHz). The settling run's state, the snapshot and the fits are written
+to ``handover.json`` in the corner's folder, and
+``python3 -m lumphase.loop --repeat-xtor FOLDER --xtor-reltol 1e-4`` repeats
+the transistor run alone from them at another reltol.
 
 2.4 Lock
 ~~~~~~~~
@@ -178,18 +214,24 @@ any block is a behavioural stand-in never prints 1.
 
 The figures of the loop bench are listed below.
 
-===============================  ===========================================================
+===============================  ==================================================================
 Figure                           Meaning
-===============================  ===========================================================
+===============================  ==================================================================
+channel_mhz                      channel, with channel_nint, channel_frac_num and channel_frac_den
 fit_dtc_offset_ps                reference port to PFD input at code 0
 fit_dtc_lsb_ps                   DTC span over 255
+fit_dtc_lsb_loop_ps              chord over codes 0 to G, the LSB that the loop uses
+fit_dtc_inl_ps_c032 to c255      delay at each fitted code less the straight line of the span
 fit_dtc_gain                     G = Tvco / LSB in codes
-fit_band                         band kept for 666.67 MHz
+fit_band                         band kept for the channel
 fit_ring_runs                    ring points simulated for the fit
-fit_f_preset_mhz                 ring frequency on that band at 0.85 V
-fit_vctrl_at_target_v            control voltage for 666.67 MHz from the fit
+fit_top_ratio                    frequency of the top over that of the ring alone at the crossing
+fit_f_preset_mhz                 ring frequency on that band at 0.85 V, scaled to the top
+fit_vctrl_at_target_v            control voltage for the channel from the fit
 fit_kvco_mhz_per_v               Kvco at that voltage
 fit_div_delay_ps                 mmd input edge to output rise
+fit_run_s                        wall time of the fits
+settle_cycles, settle_window     length of the settling run and of its judged window
 settle_vctrl_v, settle_vz_v      filter state handed to the transistor run
 settle_phase_err_ps              mean phase error over the final window
 settle_phase_err_ps_r0 to r2     the same for residues 0, 1/3 and 2/3
@@ -199,10 +241,12 @@ settle_time_ns                   time after which the phase error stayed within 
 settle_code_errors               DTC codes that differ from the modulator reference
 settle_settled                   1 when the settling run has settled
 snap_f_mhz                       free-running transistor ring at the settled vctrl
+snap_f_error_ppm                 its offset from the channel
 snap_nodes                       node voltages carried into the transistor run
+xtor_reltol                      reltol of the transistor run
 xtor_edges_ok                    1 when every reference edge has one divider edge
 xtor_count_ok                    1 when the divider count is right
-xtor_count_mean                  mean VCO periods per divider cycle (13.33 expected)
+xtor_count_mean                  mean VCO periods per divider cycle
 xtor_lead_phase_err_ps_e0, e1    phase error of the two lead-in edges
 xtor_phase_err_ps_c01 to c15     phase error of each loop cycle less the locked error
 xtor_error_first_ps              mean of the first three
@@ -212,37 +256,87 @@ xtor_correction_ok               1 when the correction has the right sign
 xtor_pfd_width_ps_r0 to r2       PFD pulse width of each residue
 xtor_pfd_width_spread_lsb        their spread in DTC LSB
 locked                           1 when the loop is shown to lock
-===============================  ===========================================================
+settle_run_s, snap_run_s         wall time of each run, with xtor_run_s and bench_run_s
+===============================  ==================================================================
 
-4. Run time
+4. Results at the corners
+-------------------------
+
+The loop bench was run once at each corner with ``signoff sim`` on one core.
+The results are given in the table below, with the commit that ran them.
+The snapshot offset is the free-running top's frequency at the settled
+vctrl less the channel. First and last are the phase errors after the
+200 ps step less the locked error of the residue, as means of the first and
+the last three loop cycles.
+
+==============  =======  ======  ========  ==========  ========  ========  =============
+Corner          Commit   locked  Snapshot  Lead-in e1  First     Last      PFD widths
+                                 offset    (ps)        (ps)      (ps)      spread (LSB)
+                                 (ppm)
+==============  =======  ======  ========  ==========  ========  ========  =============
+tt_027C_1v80    dce8b47  1       -58       -33.3       -239.0    -42.5     0.76
+ss_125C_1v71    d1de560  1       -170      -52.8       -264.8    -130.3    0.53
+ff_125C_1v89    d1de560  1       -199      -53.4       -239.0    -36.6     0.41
+ff_n40C_1v89    dce8b47  1       526       -5.2        -207.0    2.2       0.29
+ss_n40C_1v71    dce8b47  none    none      none        none      none      none
+==============  =======  ======  ========  ==========  ========  ========  =============
+
+Every run that reached the transistor run showed the right count
+(13.333 VCO periods a cycle, no code error) and a correction of the right
+sign. The PFD widths of the three residues agree within 0.8 LSB at every
+corner run, and at ff_n40C_1v89 within 0.29 LSB, where the bench before
+these runs gave 2.1 LSB. Its DTC fit now runs at a 10 ps step, with the
+window monitor's load and over the loop's codes (sections 2.1 and 6), and
+which of these made the difference was not separated.
+
+The two runs at 125 C on d1de560 took the snapshot at 44 ns and scaled the
+ring fit by a point of the top measured from 38 ns. At ss_n40C_1v71 the
+ring is still speeding up then, because the start gates of n0 and n4 settle
+over about 20 ns after start falls, and the later windows of dce8b47 were
+introduced. With them the top at ss_n40C_1v71 runs 0.256 % faster than the
+ring alone (``fit_top_ratio``), which is the offset that the earlier bench
+carried into its transistor run. The run of dce8b47 at ss_n40C_1v71 settled
+(vctrl 0.8694 V) but stopped in the snapshot, because a divider edge fell
+ahead of the first saved VCO edge. ce84e2f drops such an edge, and that
+corner has not been run again.
+
+5. Run time
 -----------
 
 The whole transistor deck costs close to an hour of one core per simulated
 microsecond at typical, as the timed slice of the transistor loop records.
 At that rate the settling run would take well over an hour on transistors,
-which is why the two-run form is used. The bench's own runs at
-tt_027C_1v80 took the times below on one core.
+which is why the two-run form is used. The wall times of each part in
+minutes are listed below, from the runs of section 4. The runs of dce8b47
+shared a machine whose load stood near 9 on 8 cores, so their wall times are
+about 1.4 times their own CPU time (20.4 against 14.8 minutes for one settling run), while the runs of d1de560 had a core
+each. On a free core a corner takes about 35 minutes, and under that load up
+to 53.
 
-==========================  ==================
-Run                         Minutes, one core
-==========================  ==================
-Block fits                  3
-Settling run                12
-Snapshot                    1.5
-Transistor run              13.5
-Whole corner                33
-==========================  ==================
+==============  =======  ======  ========  ========  ==========  ======
+Corner          Commit   Fits    Settling  Snapshot  Transistor  Whole
+==============  =======  ======  ========  ========  ==========  ======
+tt_027C_1v80    dce8b47  6.2     20.5      3.4       17.0        47.2
+ss_125C_1v71    d1de560  3.9     12.2      1.6       14.2        31.9
+ff_125C_1v89    d1de560  5.4     11.9      2.0       17.4        36.8
+ff_n40C_1v89    dce8b47  9.1     20.1      4.1       20.0        53.4
+ss_n40C_1v71    dce8b47  6.0     22.0      none      none        none
+==============  =======  ======  ========  ========  ==========  ======
 
-A corner therefore takes more than the 20 minutes aimed at, and the bench
-entry allows 60. The settling run is the largest part, because the pull-in
-from the preset and the 30-cycle window need 160 cycles. The transistor run covers 15 loop cycles,
-the fewest that show the count and the correction.
+The transistor run is the largest part, because its step is limited to
+1/50 of a VCO period. The settling run follows, because the pull-in from the
+preset and the judged window need 160 cycles. The transistor run covers 15
+loop cycles, the fewest that show the count and the correction. The bench
+entry allows 60 minutes.
 
 Three simulator options are set in every loop deck:
 
 * ``reltol=1e-3``, ngspice's default and ten times looser than the project's
-  setting, which halves the run time. Over ten pull-in cycles at typical it
-  moved phase errors near 1 ns by at most 13 ps.
+  setting, which halves the run time. The option line of a loop deck follows
+  the corner's header, and ngspice keeps the last reltol that it is given, so
+  the decks do run at 1e-3 and not at the header's 1e-4. This was checked on
+  a small deck, in which only the later of two option lines changed the
+  number of accepted time points.
 * ``rshunt=1e10``, because the operating point of the analog top does not
   converge while the mmd's dynamic nodes float, and ngspice's transient
   operating point then leaves the v2i's 20 kHz mirror filter unsettled. The
@@ -252,22 +346,64 @@ Three simulator options are set in every loop deck:
 
 The slice is made by ``python3 -m lumphase.loop --slice doc/loop_slice.rst``.
 
-5. Limits of the bench
+6. Numerical accuracy
+---------------------
+
+The transistor run, the snapshot and the point of the top take at most
+1/50 of a VCO period a step (30 ps at 666.67 MHz), and the settling run
+500 ps. The settling run's many digital events keep its steps short where
+the DTC ramps: its code-0 delay at ss_125C_1v71 moved by 0.2 ps from a 500 ps
+to a 50 ps limit and by 12 ps more at 10 ps.
+
+The DTC fit is the exception, because nothing else switches while the DTC
+ramps and ngspice then takes long steps on the ramp. Its code-0 delay at
+ss_125C_1v71 came out as below, which is why the fit runs at 10 ps.
+
+==============  ==========  ==================  =====================
+Step limit      reltol      Code-0 delay (ps)   Span over 255 (ps)
+==============  ==========  ==================  =====================
+50 ps           1e-3        3033.6              11.423
+30 ps           1e-3        2989.7              11.493
+30 ps           1e-4        2989.7              11.493
+10 ps           1e-3        2961.3              11.506
+==============  ==========  ==================  =====================
+
+The earlier fit at 50 ps was therefore about 60 ps slower than the DTC in
+the settling run, which was read as a difference of loading. The LSB moved
+by only 0.7 %, and reltol did not matter at a 30 ps limit.
+
+The transistor run at the project's reltol of 1e-4 beside the bench's 1e-3
+is made by ``make loop-reltol`` after ``make lock``, which repeats the
+transistor run of the typical corner from its hand-over record. It has not
+been run yet, so the numerical floor of the model comparison is not known
+from it. The earlier estimate stands, in which reltol 1e-3 moved phase errors
+near 1 ns by at most 13 ps over ten pull-in cycles at typical.
+
+7. Other channels
+-----------------
+
+The bench takes the channel as a parameter, and ``make loop-channels`` runs
+533.33 MHz (10 + 2/3) and 701 MHz (14 + 1/50) at tt_027C_1v80, one core
+each. For 14 + 1/50 the settling run lasts 230 cycles and its window 100, and
+the transistor run prints no residue levels, because its 15 cycles hold each
+residue once at most. Neither channel has been run on the present bench yet,
+so no figures are given for them. A corner of the default channel took about
+40 minutes of one core with these run lengths (section 5), and the settling
+run of 14 + 1/50 is 70 cycles longer.
+
+8. Limits of the bench
 ----------------------
 
 The transistor run covers 15 loop cycles, so it shows the proportional kick
 and the first part of the integration, not the whole settling on
-transistors. At the same vctrl, the ring of the transistor run is about
-0.08 % faster than that of the snapshot from its first cycle (1.2 ps a VCO
-period at tt_027C_1v80), and the cause has not been found. The divider
-therefore runs ahead of the prediction by about 16 ps a reference cycle,
-which shows in the lead-in errors and adds to the step until the loop has
-integrated it away. The figure ``model_error_pct``, which compares the phase
-errors of the transistor run with those of the model cycle by cycle, is not
-printed yet. The behavioural ring carries no noise and no temperature drift.
-The settling run leaves out the ring and the mmd, so its supply current and
-the ring's pull on vctrl are not those of the whole top. The shim between
-ngspice and Icarus reports a time reversal whenever ngspice rejects a step
-after Icarus has advanced. Icarus keeps its input values through it, so no
-edge is counted twice, but an event can be placed up to one rejected step
-late. Only the 666.67 MHz channel is run.
+transistors. The lead-in edges of the transistor run show errors of a few
+tens of ps before the step (section 4), so the prediction of the first
+divider edges from the snapshot is not exact. The figure ``model_error_pct``,
+which compares the phase errors of the transistor run with those of the
+model cycle by cycle, is not printed yet. The behavioural ring carries no
+noise and no temperature drift. The settling run leaves out the ring and the
+mmd, so its supply current and the ring's pull on vctrl are not those of the
+whole top. The shim between ngspice and Icarus reports a time reversal
+whenever ngspice rejects a step after Icarus has advanced. Icarus keeps its
+input values through it, so no edge is counted twice, but an event can be
+placed up to one rejected step late.
