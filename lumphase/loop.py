@@ -138,8 +138,8 @@ def ring_point(corner, band, vctrl):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def fit_ring(corner):
-    """Band that puts the target nearest the preset, and f(vctrl) on it."""
+def fit_ring(corner, target=TARGET):
+    """Band that puts target nearest the preset, and f(vctrl) on it."""
     cache = {}
 
     def frequency(band, vctrl):
@@ -153,7 +153,7 @@ def fit_ring(corner):
     rising = frequency(high, PRESET) > frequency(low, PRESET)
     while high - low > 1:
         middle = (low + high) // 2
-        if (frequency(middle, PRESET) > TARGET) == rising:
+        if (frequency(middle, PRESET) > target) == rising:
             high = middle
         else:
             low = middle
@@ -162,7 +162,7 @@ def fit_ring(corner):
         points = [PRESET - 0.1, PRESET, PRESET + 0.1]
         values = [frequency(band, point) for point in points]
         try:
-            crossings[band] = measure.control_for(points, values, TARGET)
+            crossings[band] = measure.control_for(points, values, target)
         except measure.LoopError:
             continue
     band = measure.nearest_band(crossings, PRESET)
@@ -291,12 +291,12 @@ def top_levels(corner, band):
     return {"ICP": icp, "BAND": bit_nets(band, 4)}
 
 
-def snapshot_run(corner, band, vctrl, stand_ins):
+def snapshot_run(corner, band, vctrl, stand_ins, nint=NINT, target=TARGET):
     """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
-    period = NINT / TARGET
+    period = nint / target
     stop = SNAPSHOT_FROM + 2 * period + 2e-9
     text = render(TEMPLATES / "open.sp", dict(corner.common(stand_ins), **top_levels(corner, band), **{
-        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(NINT, 5), "STEP": "10p", "STOP": f"{stop:.6e}",
+        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(nint, 5), "STEP": "10p", "STOP": f"{stop:.6e}",
         "BEGIN": f"{SNAPSHOT_FROM:.6e}", "TMAX": "50p", "OUTPUT": "snapshot.txt", "VECTORS": "all"}))
     seconds = ngspice(corner, "snapshot", text)
     data = wave(corner, "snapshot.txt")
@@ -306,8 +306,8 @@ def snapshot_run(corner, band, vctrl, stand_ins):
         raise BenchError(f"snapshot: {divider.size} divider edges after {SNAPSHOT_FROM * 1e9:g} ns")
     oscillator = measure.rising_edges(data, "xtop.clk", level)
     counts = measure.cycle_counts(oscillator, divider[:2])
-    if not np.all(counts == NINT):
-        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {NINT}")
+    if not np.all(counts == nint):
+        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {nint}")
 
     moment = divider[0] + 300e-12
     row = int(np.searchsorted(data["time"], moment))
