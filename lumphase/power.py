@@ -29,7 +29,7 @@ TARGET = NINT / REFERENCE_PERIOD
 # Run length, by reference cycles
 # -----------------------------------------------------------------------------
 LEAD_CYCLES = 2
-MEASURED_CYCLES = 5
+MEASURED_CYCLES = 4
 
 # -----------------------------------------------------------------------------
 # Supply groups of the top, by the subcircuit of each instance
