@@ -3,7 +3,8 @@
 # =============================================================================
 """Pulse width, sign polarity, arbiter offset and pump charge per cycle.
 
-Run as ``python3 -m lumphase.pfd_figures [DIRECTORY]`` after benches/pfd.sp.
+Run as ``python3 -m lumphase.pfd_figures [DIRECTORY]`` after benches/pfd.sp, or
+with ``--mismatch`` first after benches/pfd_mismatch.sp.
 The directory defaults to $SIGNOFF_DIR and the supply to $SIGNOFF_VDD.
 """
 
@@ -19,6 +20,8 @@ WAVE_FILE = "pfd.dat"
 LINEARITY = {2: -20, 3: -5, 4: 0, 5: 5, 6: 20}
 SWEEP = range(7, 28)
 ZERO_CYCLES = (1, 4)
+MISMATCH_SWEEP = {2 + k: -12 + 2 * ((5 * k) % 13) for k in range(13)}
+MISMATCH_ZERO_CYCLES = (1, 11)
 PAIRING_LIMIT = 2e-9
 PHASE_TOLERANCE = 2e-12
 CHARGE_BEFORE = 1e-9
@@ -184,8 +187,49 @@ def figures(wave, vdd):
     }
 
 
+def mismatch_figures(wave, vdd):
+    """Figures of the pfd mismatch bench, whose 2 ps sweep follows two settling cycles."""
+    time = wave["time"]
+    half = vdd / 2
+    starts, phase = cycle_phases(time, _column(wave, "v(refpin)"), _column(wave, "v(fbpin)"), half)
+    needed = max(MISMATCH_SWEEP) + 1
+    if starts.size < needed:
+        raise PfdFiguresError(f"{starts.size} reference cycles where the bench drives {needed}")
+    for cycle, target in MISMATCH_SWEEP.items():
+        if abs(phase[cycle] - target * 1e-12) > PHASE_TOLERANCE:
+            raise PfdFiguresError(f"cycle {cycle} has a phase error of {phase[cycle] * 1e12:.2f} ps "
+                                  f"where the bench steps {target} ps")
+
+    zero = np.array(MISMATCH_ZERO_CYCLES)
+    up_width = pulse_widths(time, _column(wave, "v(up)"), half, starts[zero])
+    dn_width = pulse_widths(time, _column(wave, "v(dn)"), half, starts[zero])
+    charge = cycle_charges(time, _column(wave, "i(vq)"), starts)
+    sign = cycle_signs(time, _column(wave, "v(sign)"), half, starts)
+
+    sweep = np.array(list(MISMATCH_SWEEP))
+    flip = flip_point(phase[sweep], sign[sweep])
+    balance, gain = zero_charge_point(phase[sweep], charge[sweep])
+    leads = sweep[phase[sweep] >= POLARITY_MARGIN]
+    lags = sweep[phase[sweep] <= -POLARITY_MARGIN]
+    if leads.size == 0 or lags.size == 0:
+        raise PfdFiguresError("no cycle with a clear lead or lag to check the sign polarity")
+    return {
+        "pulse_min_ps": 1e12 * min(up_width.min(), dn_width.min()),
+        "sign_ref_leads": int(sign[leads].min()),
+        "sign_fb_leads": int(sign[lags].max()),
+        "sign_flip_ps": 1e12 * flip,
+        "balance_ps": 1e12 * balance,
+        "arbiter_offset_ps": 1e12 * (flip - balance),
+        "gain_fc_per_ps": 1e15 * 1e-12 * gain,
+    }
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    measure = figures
+    if argv and argv[0] == "--mismatch":
+        measure = mismatch_figures
+        argv = argv[1:]
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("pfd_figures: give a directory or set SIGNOFF_DIR", file=sys.stderr)
@@ -196,7 +240,7 @@ def main(argv=None):
         print("pfd_figures: SIGNOFF_VDD must give the supply in volts", file=sys.stderr)
         return 2
     try:
-        result = figures(read_wrdata(Path(directory) / WAVE_FILE), vdd)
+        result = measure(read_wrdata(Path(directory) / WAVE_FILE), vdd)
     except WaveError as error:
         print(f"pfd_figures: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ PERIOD = 20e-9
 FIRST = 6e-9
 SWEEP_STEPS = [(-10 + (8 * k) % 21) for k in range(21)]
 STEPS = [0, 0, -20, -5, 0, 5, 20] + SWEEP_STEPS
+MISMATCH_STEPS = [0, 0, -12, -2, 8, -8, 2, 12, -4, 6, -10, 0, 10, -6, 4]
 
 
 def pulse_train(time, starts, widths, edge=20e-12):
@@ -25,9 +26,9 @@ def pulse_train(time, starts, widths, edge=20e-12):
 
 
 def bench_waves(balance=-2e-12, flip=3e-12, gain=0.05e-15 / 1e-12, up_width=300e-12,
-                dn_width=310e-12, sign_levels=(0, 1)):
+                dn_width=310e-12, sign_levels=(0, 1), steps=STEPS):
     """A pfd bench run: charge = gain * (phase - balance), sign flips at flip."""
-    steps = np.array(STEPS) * 1e-12
+    steps = np.array(steps) * 1e-12
     ref_edges = FIRST + PERIOD * np.arange(len(steps))
     fb_edges = ref_edges + steps
     time = np.arange(0, ref_edges[-1] + PERIOD, 2e-12)
@@ -163,6 +164,48 @@ def test_garbled_file_fails_in_main(tmp_path, monkeypatch, capsys):
     (tmp_path / pf.WAVE_FILE).write_text("time v(refpin)\n0 0\n1e-9 zero\n")
     assert pf.main([str(tmp_path)]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Mismatch bench
+# -----------------------------------------------------------------------------
+def test_mismatch_sweep_matches_the_deck():
+    assert [0, 0] + [pf.MISMATCH_SWEEP[cycle] for cycle in sorted(pf.MISMATCH_SWEEP)] == MISMATCH_STEPS
+    assert all(MISMATCH_STEPS[cycle] == 0 for cycle in pf.MISMATCH_ZERO_CYCLES)
+
+
+def test_mismatch_known_figures():
+    result = pf.mismatch_figures(bench_waves(steps=MISMATCH_STEPS), VDD)
+    assert result["sign_ref_leads"] == 1
+    assert result["sign_fb_leads"] == 0
+    assert result["sign_flip_ps"] == pytest.approx(3.0, abs=0.05)
+    assert result["balance_ps"] == pytest.approx(-2.0, abs=0.05)
+    assert result["arbiter_offset_ps"] == pytest.approx(5.0, abs=0.1)
+    assert result["gain_fc_per_ps"] == pytest.approx(0.05, rel=0.01)
+    assert result["pulse_min_ps"] == pytest.approx(300, abs=1)
+
+
+def test_mismatch_balance_outside_the_sweep_and_both_signs():
+    far = pf.mismatch_figures(bench_waves(balance=40e-12, flip=-5e-12, steps=MISMATCH_STEPS), VDD)
+    assert far["balance_ps"] == pytest.approx(40.0, abs=0.1)
+    assert far["arbiter_offset_ps"] == pytest.approx(-45.0, abs=0.2)
+    near = pf.mismatch_figures(bench_waves(balance=-40e-12, flip=5e-12, steps=MISMATCH_STEPS), VDD)
+    assert near["arbiter_offset_ps"] == pytest.approx(45.0, abs=0.2)
+
+
+@pytest.mark.parametrize("flip, ref_leads, fb_leads", [(7e-12, 0, 0), (-7e-12, 1, 1)])
+def test_mismatch_polarity_fails_with_a_large_flip(flip, ref_leads, fb_leads):
+    result = pf.mismatch_figures(bench_waves(flip=flip, steps=MISMATCH_STEPS), VDD)
+    assert result["sign_ref_leads"] == ref_leads
+    assert result["sign_fb_leads"] == fb_leads
+
+
+def test_mismatch_refuses_the_nominal_sweep_and_a_missing_file(tmp_path, monkeypatch, capsys):
+    with pytest.raises(pf.PfdFiguresError, match="cycle 2"):
+        pf.mismatch_figures(bench_waves(), VDD)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert pf.main(["--mismatch", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
 
 
 def test_flip_point_needs_both_levels():

@@ -1,0 +1,56 @@
+vwin mismatch bench: thresholds of the two window comparators on 4 mV steps
+* =============================================================================
+* vwin_mismatch.sp : window comparator thresholds, short ramps for mismatch
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Simulator options
+* -----------------------------------------------------------------------------
+.option klu
+
+* -----------------------------------------------------------------------------
+* Supply
+* -----------------------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Reference clock, 50 MHz through the kit clock buffer of the top
+* -----------------------------------------------------------------------------
+Vref  refs  0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+Rref  refs  refr 50
+XRB   refr  0 0 vdd vdd clk  sky130_fd_sc_hd__clkbuf_4
+Cwc   clk   0 8f   $ wire estimate, clock buffer to dtc and vwin
+
+* -----------------------------------------------------------------------------
+* Control voltage, two ramps through the filter
+* -----------------------------------------------------------------------------
+* 0.40 to 0.60 V, then 1.10 to 1.30 V, each over 50 clock cycles (4 mV a
+* cycle), twice the rate of the vwin bench. The filter is driven through 1 k,
+* so vctrl lags by its RC and is read at the node itself. The first 100 ns
+* are skipped because the output latches start from an unknown state.
+Vvc   vcs   0 pwl(0 0.40 0.2u 0.40 1.2u 0.60 1.25u 1.10 1.4u 1.10 2.4u 1.30)
+Rvc   vcs   vctrl 1k
+Vpr   prs   0 0
+XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
+XLPF  vdd 0 vctrl preset  lpf
+
+* -----------------------------------------------------------------------------
+* Comparators and their logic loads
+* -----------------------------------------------------------------------------
+XDUT  vdd 0 clk vctrl hi lo  vwin
+XLH   hi    0 0 vdd vdd hil  sky130_fd_sc_hd__buf_2
+XLL   lo    0 0 vdd vdd lol  sky130_fd_sc_hd__buf_2
+Cwh   hi    0 5f   $ wire estimate, vwin to logic
+Cwl   lo    0 5f   $ wire estimate, vwin to logic
+
+.save v(vctrl) v(hi) v(lo) v(clk)
+
+.control
+set num_threads=1
+tran 20p 2.4u 0 100p
+let half = @vdd[dc] / 2
+meas tran lo_v find v(vctrl) when v(lo)=$&half fall=1 td=0.1u
+meas tran hi_v find v(vctrl) when v(hi)=$&half rise=1 td=0.1u
+.endc
+
+.end
