@@ -207,21 +207,28 @@ def mismatch_figures(wave, vdd):
     sign = cycle_signs(time, _column(wave, "v(sign)"), half, starts)
 
     sweep = np.array(list(MISMATCH_SWEEP))
-    flip = flip_point(phase[sweep], sign[sweep])
     balance, gain = zero_charge_point(phase[sweep], charge[sweep])
     leads = sweep[phase[sweep] >= POLARITY_MARGIN]
     lags = sweep[phase[sweep] <= -POLARITY_MARGIN]
     if leads.size == 0 or lags.size == 0:
         raise PfdFiguresError("no cycle with a clear lead or lag to check the sign polarity")
-    return {
+    result = {
         "pulse_min_ps": 1e12 * min(up_width.min(), dn_width.min()),
         "sign_ref_leads": int(sign[leads].min()),
         "sign_fb_leads": int(sign[lags].max()),
-        "sign_flip_ps": 1e12 * flip,
         "balance_ps": 1e12 * balance,
-        "arbiter_offset_ps": 1e12 * (flip - balance),
         "gain_fc_per_ps": 1e15 * 1e-12 * gain,
     }
+
+    # A random offset can put the flip outside the sweep. The polarity figures
+    # then show the failure, and the offset is left out, so its row fails as
+    # unmeasured rather than taking a bound for a value.
+    if sign[sweep].min() == sign[sweep].max():
+        return result
+    flip = flip_point(phase[sweep], sign[sweep])
+    result["sign_flip_ps"] = 1e12 * flip
+    result["arbiter_offset_ps"] = 1e12 * (flip - balance)
+    return result
 
 
 def main(argv=None):

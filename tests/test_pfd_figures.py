@@ -200,6 +200,21 @@ def test_mismatch_polarity_fails_with_a_large_flip(flip, ref_leads, fb_leads):
     assert result["sign_fb_leads"] == fb_leads
 
 
+@pytest.mark.parametrize("flip, ref_leads, fb_leads", [(-13e-12, 1, 1), (13e-12, 0, 0)])
+def test_mismatch_flip_outside_the_sweep_gives_polarity_but_no_offset(flip, ref_leads, fb_leads):
+    result = pf.mismatch_figures(bench_waves(flip=flip, steps=MISMATCH_STEPS), VDD)
+    assert result["sign_ref_leads"] == ref_leads
+    assert result["sign_fb_leads"] == fb_leads
+    assert result["balance_ps"] == pytest.approx(-2.0, abs=0.05)
+    assert "arbiter_offset_ps" not in result
+    assert "sign_flip_ps" not in result
+
+
+def test_mismatch_refuses_a_reversed_sign():
+    with pytest.raises(pf.PfdFiguresError, match="monotonic"):
+        pf.mismatch_figures(bench_waves(sign_levels=(1, 0), steps=MISMATCH_STEPS), VDD)
+
+
 def test_mismatch_refuses_the_nominal_sweep_and_a_missing_file(tmp_path, monkeypatch, capsys):
     with pytest.raises(pf.PfdFiguresError, match="cycle 2"):
         pf.mismatch_figures(bench_waves(), VDD)
