@@ -45,12 +45,20 @@ Cwl   lo    0 5f   $ wire estimate, vwin to logic
 
 .save v(vctrl) v(hi) v(lo) v(clk)
 
+* A trip outside its own ramp would be read on the 0.6 to 1.1 V step, so it
+* gives no figure at all and the row cannot pass on it.
 .control
 set num_threads=1
 tran 20p 2.4u 0 100p
 let half = @vdd[dc] / 2
-meas tran lo_v find v(vctrl) when v(lo)=$&half fall=1 td=0.1u
-meas tran hi_v find v(vctrl) when v(hi)=$&half rise=1 td=0.1u
+meas tran lo_t when v(lo)=$&half fall=1 td=0.1u
+meas tran hi_t when v(hi)=$&half rise=1 td=0.1u
+if lo_t > 0.2e-6 & lo_t < 1.2e-6
+  meas tran lo_v find v(vctrl) at=$&lo_t
+end
+if hi_t > 1.4e-6 & hi_t < 2.4e-6
+  meas tran hi_v find v(vctrl) at=$&hi_t
+end
 .endc
 
 .end
