@@ -426,6 +426,82 @@ All spurs are in dBc. The worst offset of the pfd bench (4.9 ps) leaves the
 701 MHz spur 21.7 dB inside the -30 dBc row at ff 125 °C, and the worst
 window end (6.9 ps) leaves it 5.8 dB inside the -35 dBc stretch goal.
 
+6.7 Random offsets
+------------------
+
+Two short decks run the phase detector with its pump, and the window
+comparators, with the kit's mismatch models on. Each runs 20 samples at every
+corner with the seeds that signoff gives the samples. The pfd mismatch deck
+(``benches/pfd_mismatch.sp``) holds the circuit of the pfd bench on one
+supply, without the linearity cycles, and sweeps the phase error from -12 to
+12 ps by 2 ps in place of -10 to 10 ps by 1 ps. The vwin mismatch deck
+(``benches/vwin_mismatch.sp``) ramps vctrl at 4 mV a cycle in place of 2 mV.
+Both decks use KLU, which gave the same pfd figures as the default solver on
+one sample at tt. On two samples at tt the short pfd deck gives the offsets of
+the pfd bench within 0.8 ps.
+
+The pfd figures below are from ``signoff sim signoff/lumphase.toml
+pfd_mismatch --corner CORNER -j 1`` on the deck of commit 97a85af, with the
+figures taken from each sample's waveform by the post of commit a246cbf, which
+keeps the polarity figures of a sample whose sign does not flip inside the
+sweep. The runs at ss 125 °C and ff -40 °C hold samples 1 to 10 only. The
+offset range covers the samples whose sign flips inside the sweep.
+
+The pfd mismatch figures at each corner are given below.
+
+=============================  ===============  ================  ================  ================  ================
+Figure                         tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V
+=============================  ===============  ================  ================  ================  ================
+samples                        20               10                20                10                20
+sign flips inside the sweep    15               5                 8                 8                 20
+arbiter_offset_ps              -50.2 to 53.0    -60.2 to 42.9     -63.6 to 38.8     -39.8 to 22.3     -36.7 to 44.6
+offset within ±6 ps            5                1                 2                 2                 7
+balance_ps                     -60.2 to 45.1    -51.9 to 55.2     -80.6 to 56.0     -27.3 to 34.6     -47.5 to 35.8
+sign_flip_ps, inside           -10.8 to 9.0     -9.1 to 8.9       -11.3 to 11.2     -5.2 to 8.9       -9.3 to 11.4
+sign_ref_leads = 0             7                4                 9                 3                 5
+sign_fb_leads = 1              6                4                 9                 1                 4
+=============================  ===============  ================  ================  ================  ================
+
+The balance point spreads from -81 to 56 ps over the samples and the sign
+decision by more than the ±12 ps of the sweep, so the arbiter offset misses
+the 6 ps budget in most samples at every corner. The balance point moves more
+than the sign decision, so it is the larger part of the offset. Where the sign
+decision lies beyond ±6 ps, a polarity row fails.
+
+The window comparators' trip points are given below, from ``signoff sim
+signoff/lumphase.toml vwin_mismatch -j 1`` at commit 97a85af. The tuning rows
+read each band at 0.5 and 1.2 V, so the low trip must lie at or below 0.5 V
+and the high trip at or above 1.2 V.
+
+==========================  ===============  ================  ================  ================  ================
+Figure, 20 samples          tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V
+==========================  ===============  ================  ================  ================  ================
+lo_v, V                     0.462 to 0.540   0.436 to 0.520    0.447 to 0.508    0.489 to 0.564    0.466 to 0.674
+samples above 0.5 V         11               3                 4                 18                18
+hi_v, V                     1.176 to 1.228   1.119 to 1.169    1.118 to 1.169    1.235 to 1.289    1.239 to 1.289
+samples below 1.2 V         5                20                20                0                 0 of 19
+==========================  ===============  ================  ================  ================  ================
+
+The trips spread by 15 to 21 mV (one sigma) at every corner, except the low
+trip at ff 125 °C (40 mV with sample 8). At ff 125 °C the low trip of sample 8
+lies above 0.60 V, the top of its ramp, and was read as 0.674 V on the following step, and the high comparator of sample
+17 had not tripped at 1.30 V, so that sample gave no high trip. The deck of
+commit 3e7e75f gives no figure for a trip outside its own ramp, which gives
+sample 8 no low trip. Its comparator trips at 1.21 µs, after the ramp, in a
+run of that sample's deck by hand with the new measures.
+
+The cost of these decks on one core is given below.
+
+=============  ==================  ===================================
+Deck           Minutes per sample  Minutes for 20 samples at 5 corners
+=============  ==================  ===================================
+pfd mismatch   1.6                 about 160
+vwin mismatch  0.33                33
+=============  ==================  ===================================
+
+The pfd bench itself takes about 3.7 minutes a sample, which would have been
+about 370 minutes.
+
 7. Open points
 ==============
 
@@ -439,9 +515,12 @@ The points below are measured and not met, or not yet covered.
   moved the net charge at zero phase error by corner in opposite directions
   (at W 9 µm, -0.005 fC at ss -40 °C but 0.45 fC at ff 125 °C, against 0.16
   and 0.26 fC at W 6 µm), so the width is kept.
-- Random mismatch is not simulated in these benches. The replica's units,
-  the buffer's pairs (1.4 ps per mV of offset at 50 µA), the servo and the
-  arbiter will each add a random part to the arbiter offset.
+- Under mismatch the arbiter offset reaches about ±50 ps (section 6.7),
+  against the 6 ps budget. The pump's balance point is its largest part. The
+  replica's units, the buffer's pairs (1.4 ps per mV of offset at 50 µA) and
+  the servo are the candidates, and none of them is changed here.
+- Under mismatch the window comparators' trips leave the 0.5 to 1.2 V window
+  that the tuning rows assume in most samples (section 6.7).
 - At code 3 with the supply at 1.71 V the match falls to 1.39 % at
   ff 125 °C and 0.72 % at ss 125 °C, because the replica's switches copy the
   code 1 density and the up switch's drop at 100 µA takes headroom from the
