@@ -544,6 +544,16 @@ def run(corner, stand_ins):
         print("loop bench: the transistor run took the stand-in of vwin, so it cannot show lock",
               file=sys.stderr)
     figure("locked", locked)
+
+    # model fitted at this corner, same step
+    if xtor["edges_ok"]:
+        from lumphase.model import compare
+        try:
+            figure("model_error_pct", compare.loop_agreement(
+                corner, ring["band"], settle["vctrl"], settle["gain"], STEP, xtor["deviation"],
+                (NINT, FRAC_NUM, FRAC_DEN), ICP_CODE))
+        except (BenchError, WaveError, ValueError) as error:
+            print(f"loop bench: no model comparison: {error}", file=sys.stderr)
     return 0
 
 

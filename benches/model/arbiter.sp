@@ -1,0 +1,63 @@
+lumphase model bench, arbiter and pump balance
+* =============================================================================
+* arbiter.sp : PFD sign and pump charge per cycle over a phase error sweep
+* =============================================================================
+.include @HEADER@
+.include @NETLIST@
+.option reltol=1e-3 rshunt=1e10 klu
+
+* -----------------------------------------------------------------------------
+* Supply and bias
+* -----------------------------------------------------------------------------
+VDD    vdd     0  {vdd}
+VLO    lo      0  0
+VHI    hi_src  0  {vdd}
+XBEN   lo       0 0 vdd vdd en_n_a    sky130_fd_sc_hd__buf_2
+XBIAS  vdd 0 en_n_a ib_v2i ib_dtc ib_cp  bias
+XLV    ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ v2i input diode
+XLD    ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dtc input diode
+Cw_ic  ib_cp    0 20f   $ wire estimate, bias to cp
+
+* -----------------------------------------------------------------------------
+* Reference through kit buffers standing in for the DTC's output stage
+* -----------------------------------------------------------------------------
+* The DTC itself would cost ten times the run time, and its delay is the DTC
+* run's. Both inputs are measured at the PFD pins.
+VREF   ref_src 0  pwl(@REF_PWL@)
+RREF   ref_src refr 50
+XRB1   refr     0 0 vdd vdd refc      sky130_fd_sc_hd__clkbuf_2
+XRB2   refc     0 0 vdd vdd ref_dly   sky130_fd_sc_hd__buf_2
+Cw_dly ref_dly  0 3f    $ wire estimate, dtc to pfd
+
+* -----------------------------------------------------------------------------
+* Divider edge through kit buffers, as from the mmd
+* -----------------------------------------------------------------------------
+VFB    fb_src  0  pwl(@FB_PWL@)
+RFB    fb_src  fbr 50
+XFB1   fbr      0 0 vdd vdd fbc       sky130_fd_sc_hd__clkbuf_2
+XFB2   fbc      0 0 vdd vdd fb        sky130_fd_sc_hd__buf_2
+Cw_fb  fb       0 4f    $ wire estimate, mmd to pfd and buffer
+XBDV   fb       0 0 vdd vdd clk_div   sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* PFD and pump at code @ICP_CODE@, output held at the control voltage
+* -----------------------------------------------------------------------------
+XPFD   vdd 0 ref_dly fb up upb dn dnb sign  pfd
+Cwu    up       0 2f    $ wire estimate, pfd to cp
+Cwd    dn       0 2f    $ wire estimate, pfd to cp
+XDS    sign     0 0 vdd vdd sign_l    sky130_fd_sc_hd__buf_2
+XBI0   @ICP0@   0 0 vdd vdd icp0      sky130_fd_sc_hd__buf_2
+XBI1   @ICP1@   0 0 vdd vdd icp1      sky130_fd_sc_hd__buf_2
+XBEC   hi_src   0 0 vdd vdd en        sky130_fd_sc_hd__buf_2
+XCP    vdd 0 up upb dn dnb ib_cp icp0 icp1 en out  cp
+VOUT   out      0  @VCTRL@
+@BREAKPOINTS@
+
+.control
+set wr_singlescale
+set wr_vecnames
+save ref_dly fb up dn sign i(vout)
+tran 10p @STOP@ 0 200p
+wrdata @OUTPUT@ ref_dly fb up dn sign i(vout)
+.endc
+.end

@@ -1,0 +1,5 @@
+import sys
+
+from lumphase.model.bench import main
+
+sys.exit(main())

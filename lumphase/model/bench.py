@@ -1,0 +1,287 @@
+# =============================================================================
+# bench.py : model bench, fit at one corner and every model figure
+# =============================================================================
+"""Model bench: ``python3 -m lumphase.model``, run by signoff once per corner.
+
+The block runs at the corner are fitted into a parameter set, which is saved
+in the run folder as model_params.json, and every figure of the model rows
+is printed from it as ``name = number``.
+"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from lumphase import loop
+from lumphase.corner import BenchError, Corner, figure
+from lumphase.model import fit, noise, operating
+from lumphase.model import params as model_params
+from lumphase.model import runs
+from lumphase.model.figures import figures
+from lumphase.model.nominal import nominal
+from lumphase.model.tables import Tables
+from lumphase.waves import WaveError
+
+CELLS = ["bias", "v2i", "ring", "outbuf", "dtc", "pfd", "cp", "lpf", "vwin", "div23"]
+OUTPUT = "model_params.json"
+
+# -----------------------------------------------------------------------------
+# Run plan
+# -----------------------------------------------------------------------------
+TEMPERATURE_ENDS = (-40.0, 125.0)
+WINDOW_ENDS = (0.5, 1.2)
+RING_GRID = (0.35, 0.5, 0.7, 0.85, 1.0, 1.2, 1.35)
+RING_CHECK = (8, 0.85)
+OTHER_TEMP_VOLTS = (0.5, 0.85, 1.2)
+OTHER_TEMP_BANDS = (0, 8, 15)
+DTC_CODES = runs_codes = [0, 1, 2, 4, 8, 16, 31, 32, 64, 128, 3, 15, 17, 63, 100, 171, 255]
+DTC_END_CODES = [0, 255]
+MISMATCH_SAMPLES = 20
+NOISE_CHANNEL = (13, 1, 3)
+
+# -----------------------------------------------------------------------------
+# Window comparators and ladder taps, as fractions of vdd
+# -----------------------------------------------------------------------------
+# The vwin bench measured the thresholds at 0.2783 and 0.6667 of vdd at both
+# supply ends. The preset taps are the filter ladder's.
+WINDOW_SHARE = (0.2783, 0.6667)
+PRESET_SHARE = (8 / 17, 1.05 / 1.8)
+
+# -----------------------------------------------------------------------------
+# Carried over from the hand-written set
+# -----------------------------------------------------------------------------
+# No block run of the model bench gives the ring's own device noise or the
+# edge jitter of the DTC, divider and PFD. They keep the nominal set's
+# estimates, and the bench prints a 1 beside each to say so.
+CARRIED = ("ring_white_hz2", "ring_flicker_hz2", "dtc_jitter_s", "divider_jitter_s", "pfd_jitter_s")
+
+
+def period_guess(process):
+    fastest = {"ss": 750e6, "ff": 1050e6}.get(process, 900e6)
+
+    def guess(band, vctrl):
+        return (1 + 0.09 * band) / fastest * (1.2 if vctrl < 0.6 else 1.0)
+    return guess
+
+
+# =============================================================================
+# Block runs
+# =============================================================================
+def ring_runs(corner, process, temps):
+    guess = period_guess(process)
+    points = [(band, WINDOW_ENDS[0]) for band in range(16)]
+    points += [(band, WINDOW_ENDS[1]) for band in reversed(range(16))]
+    for vctrl in RING_GRID:
+        if vctrl not in WINDOW_ENDS:
+            points += [(0, vctrl), (15, vctrl)]
+    points.append(RING_CHECK)
+    header = runs.header_variant(corner, "corner_temp", temp=temps[0])
+    tables, seconds = {}, 0.0
+    tables[temps[0]], elapsed = runs.ring_sweep(corner, "ring_corner", header, points, guess)
+    seconds += elapsed
+    others = [(band, vctrl) for vctrl in OTHER_TEMP_VOLTS for band in OTHER_TEMP_BANDS]
+    for temp in temps[1:]:
+        header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)
+        tables[temp], elapsed = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, guess)
+        seconds += elapsed
+    return tables, seconds
+
+
+def ring_group(tables, temps):
+    corner_table = tables[temps[0]]
+    check_band, check_v = RING_CHECK
+    fitted = {key: value for key, value in corner_table.items() if key != (check_band, check_v)}
+    rows = fit.ring_rows(fitted, RING_GRID, WINDOW_ENDS)
+    miss = fit.ring_check(rows, {RING_CHECK: corner_table[RING_CHECK]}, np.array(RING_GRID))
+    by_temp = {temps[0]: rows}
+    for temp in temps[1:]:
+        by_temp[temp] = fit.temperature_rows(rows, RING_GRID, WINDOW_ENDS, corner_table, tables[temp])
+    order = sorted(by_temp)
+    return {"temps": order, "vctrl": list(RING_GRID), "freq_hz": np.array([by_temp[t] for t in order])}, miss
+
+
+def dtc_group(corner, temps):
+    header = runs.header_variant(corner, "corner_temp", temp=temps[0])
+    delays, seconds = runs.dtc_delays(corner, "dtc_corner", header, DTC_CODES)
+    table, miss = fit.dtc_table(DTC_CODES, delays)
+    by_temp = {temps[0]: table}
+    ends = (table[0], table[-1])
+    for temp in temps[1:]:
+        header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)
+        other, elapsed = runs.dtc_delays(corner, f"dtc_t{temp:+.0f}", header, DTC_END_CODES)
+        seconds += elapsed
+        by_temp[temp] = fit.dtc_at_temperature(table, ends, tuple(other))
+    order = sorted(by_temp)
+    return {"temps": order, "delay_s": np.array([by_temp[t] for t in order])}, miss, seconds
+
+
+def arbiter_group(corner, vctrl, icp, currents):
+    """Nominal run at the reference period, and the mismatch samples' offsets with their own nominal."""
+    header = runs.header_variant(corner, "corner_temp")
+    result = runs.arbiter_run(corner, "arbiter", header, vctrl, icp, currents)
+    short = dict(sweep=runs.SAMPLE_ERRORS_PS, period=runs.SAMPLE_PERIOD)
+    reference = runs.arbiter_run(corner, "arbiter_short", header, vctrl, icp, currents, **short)
+    seconds = result["seconds"] + reference["seconds"]
+    samples = []
+    for seed in range(1, MISMATCH_SAMPLES + 1):
+        sample = runs.arbiter_run(corner, f"arbiter_s{seed:02d}",
+                                  runs.header_variant(corner, f"s{seed:02d}", seed=seed), vctrl, icp, currents,
+                                  **short)
+        samples.append(sample["offset"])
+        seconds += sample["seconds"]
+    return result, reference, samples, seconds
+
+
+# =============================================================================
+# The whole fit
+# =============================================================================
+def fit_corner(corner, name, process, temp, vdd, whole=True):
+    """Parameter set and run report at the corner.
+
+    Without whole, the set holds the corner's temperature only, and the
+    arbiter, pump overlap and noise keep the nominal set's values, which is
+    all that a step response with the gain held reads.
+    """
+    started = time.monotonic()
+    temps = [temp] + [end for end in TEMPERATURE_ENDS if whole and not math.isclose(end, temp)]
+    report = {}
+
+    ring_tables, report["ring_run_s"] = ring_runs(corner, process, temps)
+    ring, report["ring_fit_miss_pct"] = ring_group(ring_tables, temps)
+    dtc, report["dtc_fit_miss_ps"], report["dtc_run_s"] = dtc_group(corner, temps)
+
+    header = runs.header_variant(corner, "corner_temp")
+    grid, up, down, report["pump_run_s"] = runs.pump_currents(corner, header)
+    r_ohm, c1_f, c2_f, report["filter_run_s"] = runs.filter_run(corner, header)
+    started_divider = time.monotonic()
+    divider_delay = loop.fit_divider(corner)
+    report["divider_run_s"] = time.monotonic() - started_divider
+
+    # operating point of 666.67 MHz for the arbiter and the noise runs
+    params = nominal()
+    params["note"] = f"fitted at {name} by the model bench (python3 -m lumphase.model)"
+    params["corner"] = {"name": name, "process": process, "vdd": vdd, "temp": temp}
+    params["ring"] = ring
+    params["dtc"] = dtc
+    params["pump"] = {"vctrl": grid, "up_a": up, "down_a": down, "reset_s": params["pump"]["reset_s"]}
+    params["filter"] = {"r_ohm": r_ohm, "c1_f": c1_f, "c2_f": c2_f}
+    params["divider"] = {"delay_s": divider_delay}
+    params["window"] = {"low_v": WINDOW_SHARE[0] * vdd, "high_v": WINDOW_SHARE[1] * vdd,
+                        "preset_v": PRESET_SHARE[0] * vdd, "preset_hi_v": PRESET_SHARE[1] * vdd}
+    tables = Tables(model_params.check(params))
+    ratio = operating.channel_ratio(*NOISE_CHANNEL)
+    band = operating.band_for(tables, ratio)
+    vctrl = operating.vctrl_for(tables, band, ratio / tables.reference_period, window=False)
+    if vctrl is None:
+        raise BenchError(f"band {band} does not reach {ratio / tables.reference_period / 1e6:.2f} MHz")
+    icp = operating.pump_for(tables, band, ratio)
+    frequency_at, kvco = tables.ring(band, temp, vctrl)
+    report.update({"op_band": band, "op_vctrl_v": vctrl, "op_icp": icp, "kvco_mhz_per_v": kvco / 1e6})
+
+    if not whole:
+        report["fit_s"] = time.monotonic() - started
+        return model_params.check(params), report
+
+    currents = tables.pump(icp, vctrl)
+    arbiter, reference, samples, report["arbiter_run_s"] = arbiter_group(corner, vctrl, icp, currents)
+    sigma, deviation, worst = fit.arbiter_spread(reference["offset"], samples)
+    params["pump"]["reset_s"] = arbiter["overlap"]
+    tables = Tables(model_params.check(params))
+    balance = tables.balance(*tables.pump(icp, vctrl))
+    params["arbiter"] = {"offset_s": arbiter["threshold"] - balance, "sigma_s": sigma}
+    report.update({"arbiter_threshold_ps": arbiter["threshold"] * 1e12, "arbiter_balance_ps": balance * 1e12,
+                   "arbiter_width_balance_ps": arbiter["balance"] * 1e12,
+                   "arbiter_short_offset_ps": reference["offset"] * 1e12,
+                   "arbiter_sample_mean_ps": float(np.mean(samples)) * 1e12,
+                   "arbiter_sample_sigma_ps": deviation * 1e12, "arbiter_worst_sample_ps": worst * 1e12,
+                   "arbiter_nonmonotonic": arbiter["wrong"] + reference["wrong"]})
+
+    frequency, vbn, vbp, report["bias_noise_run_s"] = runs.bias_noise(corner, header, vctrl)
+    bias_f, bias_hz2 = fit.bias_frequency_noise(frequency, vbn, vbp, kvco)
+    pump_f, pump_a2, report["pump_noise_run_s"] = runs.pump_noise(corner, header, vctrl, icp)
+    params["noise"].update({"ring_f0_hz": frequency_at, "bias_f_hz": bias_f, "bias_hz2": bias_hz2,
+                            "pump_a2_hz": float(np.interp(1e6, pump_f, pump_a2))})
+    report["fit_s"] = time.monotonic() - started
+    return model_params.check(params), report
+
+
+def corner_of(environment=os.environ):
+    corner = Corner.from_environment()
+    missing = [block for block in CELLS if not corner.has(block)]
+    if missing:
+        raise BenchError("blocks not in the netlist: " + ", ".join(missing))
+    name = environment.get("SIGNOFF_CORNER", corner.name)
+    process = environment.get("SIGNOFF_PROCESS", name.split("_")[0])
+    temp = float(environment.get("SIGNOFF_TEMP", "27"))
+    return corner, name, process, temp
+
+
+def fit_for_loop(corner):
+    """The set that the loop bench's comparison steps, fitted in its own run folder."""
+    _, name, process, temp = corner_of()
+    from lumphase.corner import Corner as Folder
+
+    folder = Folder(corner.name, corner.header, corner.netlist, corner.directory / "model", corner.vdd)
+    params, _ = fit_corner(folder, name, process, temp, corner.vdd, whole=False)
+    model_params.save(params, folder.directory / OUTPUT)
+    return params
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+def print_parameters(params, report):
+    tables = Tables(params)
+    for name, value in report.items():
+        figure(f"fit_{name}", value)
+    temps = tables.ring_temps
+    band, vctrl = report["op_band"], report["op_vctrl_v"]
+    cold, hot = max(-40.0, temps[0]), min(125.0, temps[-1])
+    span = hot - cold
+    drift = tables.ring(band, hot, vctrl)[0] / tables.ring(band, cold, vctrl)[0] - 1
+    figure("fit_ring_drift_pct_per_60c", -100 * drift * 60 / span)
+    figure("fit_pump_up_ua", tables.pump(report["op_icp"], vctrl)[0] * 1e6)
+    figure("fit_pump_down_ua", tables.pump(report["op_icp"], vctrl)[1] * 1e6)
+    figure("fit_pump_reset_ps", tables.reset * 1e12)
+    figure("fit_arbiter_offset_ps", tables.arbiter_offset * 1e12)
+    figure("fit_arbiter_sigma_ps", tables.arbiter_sigma * 1e12)
+    row = np.asarray(params["dtc"]["delay_s"])[list(params["dtc"]["temps"]).index(params["corner"]["temp"])]
+    lsb, inl = fit.dtc_linearity(row)
+    figure("fit_dtc_offset_ps", row[0] * 1e12)
+    figure("fit_dtc_lsb_ps", lsb * 1e12)
+    figure("fit_dtc_inl_lsb", inl)
+    figure("fit_div_delay_ps", tables.divider_delay * 1e12)
+    figure("fit_filter_r_kohm", tables.filter.r / 1e3)
+    figure("fit_filter_c1_pf", tables.filter.c1 * 1e12)
+    figure("fit_filter_c2_pf", tables.filter.c2 * 1e12)
+    for key in CARRIED:
+        figure(f"fit_carried_{key}", 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lumphase.model")
+    parser.add_argument("--params", type=Path, help="print the figures of this set, with no block runs")
+    options = parser.parse_args(argv)
+    try:
+        if options.params:
+            params, report = model_params.load(options.params), None
+        else:
+            corner, name, process, temp = corner_of()
+            params, report = fit_corner(corner, name, process, temp, corner.vdd)
+            model_params.save(params, corner.directory / OUTPUT)
+            print_parameters(params, report)
+        started = time.monotonic()
+        result = figures(params)
+        for name, value in result.items():
+            figure(name, float(value))
+        figure("figures_s", time.monotonic() - started)
+    except (BenchError, WaveError, fit.FitError, model_params.ParamsError, noise.NoiseError,
+            operating.OperatingError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,426 @@
+# =============================================================================
+# runs.py : block runs of the model bench at one corner
+# =============================================================================
+"""Block runs that the model's parameter set is fitted from.
+
+Every run fills a deck under benches/model with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST of the corner, runs it in the corner's folder and returns
+what it measured, in seconds, hertz, amperes and volts.
+"""
+
+import re
+
+import numpy as np
+
+from lumphase import loop_measure as measure
+from lumphase.corner import ROOT, BenchError, ngspice, render, wave
+from lumphase.waves import WaveError, crossings
+
+DECKS = ROOT / "benches" / "model"
+NODES = 8
+BANDS = 16
+
+
+# =============================================================================
+# Corner variants
+# =============================================================================
+def header_variant(corner, name, temp=None, seed=None):
+    """Copy of the corner's header at another temperature, or with mismatch on at a seed."""
+    text = corner.header.read_text()
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{corner.header}: no single .temp line to change")
+    if seed is not None:
+        text, count = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", text,
+                              flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"{corner.header}: no single MC_MM_SWITCH line to turn mismatch on")
+        text, count = re.subn(r"seed=\d+", f"seed={seed}", text)
+        if count != 1:
+            raise BenchError(f"{corner.header}: no single seed option to change")
+    path = (corner.directory / f"header_{name}.spice").resolve()
+    path.write_text(text)
+    return path
+
+
+def _fill(corner, header, values):
+    return dict({"HEADER": header, "NETLIST": corner.netlist, "ROOT": ROOT}, **values)
+
+
+def breakpoints(windows, step):
+    """A dummy source whose PWL corners hold the time step to step inside each window.
+
+    ngspice sets a breakpoint at every PWL corner, so the edges that a run
+    measures are resolved to step while the quiet time between them goes by
+    in long steps.
+    """
+    moments = np.unique(np.concatenate([np.arange(start, end, step) for start, end in windows]))
+    words = ["0", "0"] + [word for moment in moments[moments > 0] for word in (f"{moment:.6e}", "0")]
+    lines = ["Vbrk brk 0 pwl(" + " ".join(words[:12])]
+    lines += ["+ " + " ".join(words[index:index + 12]) for index in range(12, len(words), 12)]
+    lines[-1] += ")"
+    return "\n".join(lines) + "\nRbrk brk 0 1k"
+
+
+def _pwl(points, edge):
+    words = ["0", f"{points[0][1]:.6g}"]
+    for moment, level in points[1:]:
+        words += [f"{moment:.6e}", words[-1], f"{moment + edge:.6e}", f"{level:.6g}"]
+    return "pwl(" + " ".join(words) + ")"
+
+
+# =============================================================================
+# Ring: frequency over bands and control voltages
+# =============================================================================
+# The ring is released at 1.5 ns and its starving biases move by about 3 %
+# of frequency between rest and run, so the first segment gets 20 ns. A
+# control step settles in a few ns with the ring running.
+RING_START = 1.5e-9
+RING_FIRST_SETTLE = 20e-9
+RING_VCTRL_SETTLE = 6e-9
+RING_BAND_SETTLE = 0.6e-9
+RING_SETTLE_PERIODS = 0.6
+RING_MEASURE_PERIODS = 2.3
+RING_EDGE = 1e-9
+
+
+def ring_plan(points, period_guess):
+    """(band, vctrl, start, measure_from, end) for each (band, vctrl) in order."""
+    plan, moment, previous = [], RING_START, None
+    for band, vctrl in points:
+        period = period_guess(band, vctrl)
+        settle = RING_BAND_SETTLE + RING_SETTLE_PERIODS * period
+        if previous is None:
+            settle += RING_FIRST_SETTLE
+        elif vctrl != previous:
+            settle += RING_VCTRL_SETTLE
+        end = moment + settle + RING_MEASURE_PERIODS * period
+        plan.append((band, vctrl, moment, moment + settle, end))
+        moment, previous = end, vctrl
+    return plan
+
+
+def ring_stimulus(plan, vdd):
+    lines = []
+    for bit in range(4):
+        steps = [(0.0, vdd * ((plan[0][0] >> bit) & 1))]
+        steps += [(start, vdd * ((band >> bit) & 1)) for band, _, start, _, _ in plan]
+        lines.append(f"Vb{bit} b{bit}_src 0 {_pwl(steps, RING_EDGE)}")
+    steps = [(0.0, plan[0][1])] + [(start, vctrl) for _, vctrl, start, _, _ in plan]
+    lines.append(f"Vctl vc_src 0 {_pwl(steps, RING_EDGE)}")
+    return "\n".join(lines)
+
+
+def node_frequency(data, level, start, end):
+    """Mean frequency over the rising edges of n0 to n7 between start and end."""
+    periods = []
+    for node in range(NODES):
+        name = f"v(n{node})"
+        if name not in data:
+            raise BenchError(f"the ring waveform has no {name}")
+        edges = crossings(data["time"], data[name], level, "rise")
+        edges = edges[(edges >= start) & (edges <= end)]
+        if edges.size < 2:
+            raise BenchError(f"n{node} has {edges.size} rising edges in "
+                             f"{start * 1e9:.2f} to {end * 1e9:.2f} ns, so the ring did not run")
+        periods.append((edges[-1] - edges[0]) / (edges.size - 1))
+    return 1.0 / float(np.mean(periods))
+
+
+def ring_sweep(corner, name, header, points, period_guess):
+    """{(band, vctrl): Hz} for points visited in order in one transient."""
+    plan = ring_plan(points, period_guess)
+    text = render(DECKS / "ring.sp", _fill(corner, header, {
+        "STIMULUS": ring_stimulus(plan, corner.vdd), "STOP": f"{plan[-1][4]:.6e}",
+        "OUTPUT": f"{name}.txt"}))
+    seconds = ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
+    table = {}
+    for band, vctrl, _, start, end in plan:
+        table[band, vctrl] = node_frequency(data, corner.vdd / 2, start, end)
+    return table, seconds
+
+
+# =============================================================================
+# DTC: delay from the reference port to the PFD input at each code
+# =============================================================================
+# Each code is set 7 ns after the edge before the one it serves, while the
+# reference is high, as the modulator does. The first edge warms up at code 0.
+REFERENCE_PERIOD = 20e-9
+DTC_FIRST_EDGE = 10e-9
+DTC_CODE_AFTER = 7e-9
+DTC_CODE_EDGE = 0.1e-9
+
+
+def dtc_stimulus(codes, vdd):
+    edges = DTC_FIRST_EDGE + REFERENCE_PERIOD * np.arange(len(codes) + 1)
+    lines = []
+    for bit in range(8):
+        levels = [(0.0, 0.0)] + [(edges[index] + DTC_CODE_AFTER, vdd * ((code >> bit) & 1))
+                                 for index, code in enumerate(codes)]
+        lines.append(f"VC{bit} c{bit} 0 {_pwl(levels, DTC_CODE_EDGE)}")
+    return edges, "\n".join(lines)
+
+
+def dtc_delays(corner, name, header, codes):
+    """Delay in seconds for each code in order, one reference edge each."""
+    from lumphase.corner import pwl_clock
+
+    edges, sources = dtc_stimulus(codes, corner.vdd)
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+    text = render(DECKS / "dtc.sp", _fill(corner, header, {
+        "REF_PWL": pwl_clock(edges, corner.vdd), "CODE_SOURCES": sources,
+        "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
+    seconds = ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
+    level = corner.vdd / 2
+    source = measure.rising_edges(data, "ref", level)
+    delayed = measure.rising_edges(data, "ref_dly", level)
+    if source.size != edges.size or delayed.size != edges.size:
+        raise BenchError(f"{name}: {delayed.size} of {edges.size} reference edges came through the DTC")
+    delay = (delayed - source)[1:]
+    if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
+        raise BenchError(f"{name}: a delay outside 0 to half a period, so the edges do not pair")
+    return delay, seconds
+
+
+# =============================================================================
+# PFD and pump: sign threshold over a phase error sweep
+# =============================================================================
+# The pump's charge per cycle cannot be read to the 0.05 fC that 1 ps needs
+# within a few cycles, because its switches inject and recover several fC
+# and its replica servo settles over 1 to 2 us. The balance point is
+# therefore taken from the up and dn widths at the pump's DC currents.
+# Errors are divider less reference at the PFD pins, in ps. They alternate in
+# sign so that a hysteretic arbiter shows as a sign that is not monotonic, and
+# widen from 1 ps steps near zero to reach a mismatch sample's threshold.
+ARBITER_WARM_UP = 1
+ARBITER_ERRORS_PS = [0, 1, -1, 2, -2, 3, -3, 5, -5, 8, -8, 12, -12]
+ARBITER_FIRST_EDGE = 6e-9
+ARBITER_WINDOW = (-0.05e-9, 0.7e-9)
+ARBITER_STEP = 10e-12
+
+# Mismatch samples run at a 5 ns period, which the PFD's reset and the sign's
+# retiming on the falling edge allow, to keep 20 samples within the budget.
+# Their steps reach the wider spread of a sample's threshold.
+SAMPLE_PERIOD = 5e-9
+SAMPLE_ERRORS_PS = [0, 3, -3, 7, -7, 12, -12, 18, -18, 25, -25, 33, -33]
+
+
+def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERIOD):
+    from lumphase.corner import pwl_clock
+
+    edges = ARBITER_FIRST_EDGE + period * np.arange(len(errors))
+    fb = edges + np.asarray(errors, dtype=float)
+    stop = edges[-1] + period - 0.5e-9
+    text = render(DECKS / "arbiter.sp", _fill(corner, header, {
+        "REF_PWL": pwl_clock(edges, corner.vdd, width=period / 2),
+        "FB_PWL": pwl_clock(fb, corner.vdd, width=period / 2),
+        "ICP0": "hi_src" if icp & 1 else "lo", "ICP1": "hi_src" if icp & 2 else "lo",
+        "ICP_CODE": icp, "VCTRL": f"{vctrl:.4f}", "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt",
+        "BREAKPOINTS": breakpoints([(edge + ARBITER_WINDOW[0], edge + ARBITER_WINDOW[1]) for edge in edges],
+                                   ARBITER_STEP)}))
+    seconds = ngspice(corner, name, text)
+    return wave(corner, f"{name}.txt"), seconds
+
+
+def pin_errors(data, level, cycles, period=REFERENCE_PERIOD):
+    """Divider less delayed reference at the PFD pins, one per reference edge."""
+    reference = measure.rising_edges(data, "ref_dly", level)
+    divider = measure.rising_edges(data, "fb", level)
+    if reference.size != cycles:
+        raise BenchError(f"arbiter: {reference.size} of {cycles} reference edges reached the PFD")
+    return reference, measure.phase_errors(reference, divider, period)
+
+
+def cycle_figures(data, level, reference, period=REFERENCE_PERIOD):
+    """Sign after each edge, and the up and dn widths."""
+    time = data["time"]
+    sign = measure.samples_at(time, data["sign"], reference + 0.8 * period) > level
+    up = measure.pulse_widths(time, data["up"], level, reference, period)
+    down = measure.pulse_widths(time, data["dn"], level, reference, period)
+    return sign.astype(int), up, down
+
+
+def sign_threshold(errors, signs):
+    """Error at which sign turns from 0 to 1, and the count of errors on the wrong side of it.
+
+    sign = 1 means the reference leads, which is a positive error. The
+    threshold is placed midway between the largest error with sign 0 and the
+    smallest with sign 1, or, where those overlap, at the middle of the
+    overlap.
+    """
+    errors = np.asarray(errors, dtype=float)
+    signs = np.asarray(signs, dtype=int)
+    if errors.shape != signs.shape or errors.size < 2:
+        raise BenchError("sign threshold: needs one sign for each of two errors or more")
+    if not np.any(signs == 1) or not np.any(signs == 0):
+        raise BenchError(f"sign threshold: the sign never changed over {errors.min() * 1e12:.1f} to "
+                         f"{errors.max() * 1e12:.1f} ps")
+    highest_zero = errors[signs == 0].max()
+    lowest_one = errors[signs == 1].min()
+    threshold = 0.5 * (highest_zero + lowest_one)
+    wrong = int(np.count_nonzero((signs == 1) & (errors < threshold))
+                + np.count_nonzero((signs == 0) & (errors > threshold)))
+    return threshold, wrong
+
+
+def balance_point(errors, up, down, currents):
+    """Pin error at which the pulses net no charge, Iup w_up = Idn w_dn, from a line through every cycle.
+
+    The widths carry the PFD's own skews, and the currents are the pump's DC
+    currents at the operating point.
+    """
+    source, sink = currents
+    charge = source * np.asarray(up, dtype=float) - sink * np.asarray(down, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or charge.shape != errors.shape:
+        raise BenchError("balance point: needs three cycles or more with both widths")
+    slope, intercept = np.polyfit(errors, charge, 1)
+    if not slope > 0:
+        raise BenchError("balance point: the net charge does not rise with the error")
+    return -intercept / slope
+
+
+def arbiter_run(corner, name, header, vctrl, icp, currents, sweep=ARBITER_ERRORS_PS, period=REFERENCE_PERIOD):
+    """Sign threshold and balance point at the PFD pins, and the reset overlap, of one sample."""
+    errors = [0.0] * ARBITER_WARM_UP + [value * 1e-12 for value in sweep]
+    data, seconds = arbiter_deck(corner, name, header, vctrl, icp, errors, period)
+    level = corner.vdd / 2
+    reference, measured = pin_errors(data, level, len(errors), period)
+    signs, up, down = cycle_figures(data, level, reference, period)
+    swept = slice(ARBITER_WARM_UP, None)
+    threshold, wrong = sign_threshold(measured[swept], signs[swept])
+    balance = balance_point(measured[swept], up[swept], down[swept], currents)
+    overlap = float(np.min(np.minimum(up[swept], down[swept])))
+    return {"threshold": threshold, "balance": balance, "offset": threshold - balance, "wrong": wrong,
+            "overlap": overlap, "seconds": seconds}
+
+
+# =============================================================================
+# Pump: up and down currents of every code against vctrl
+# =============================================================================
+PUMP_SWEEP = (0.35, 1.35, 0.1)
+
+
+def pump_sweeps():
+    low, high, step = PUMP_SWEEP
+    lines = []
+    for code in range(4):
+        lines += [f"alter Vi0 dc = {'$&hi' if code & 1 else '0'}",
+                  f"alter Vi1 dc = {'$&hi' if code & 2 else '0'}",
+                  "alter Vdn dc = 0", "alter Vdnb dc = $&hi",
+                  f"dc Vout {low} {high} {step}", f"wrdata pump_up_{code}.txt i(vout)",
+                  "alter Vdn dc = $&hi", "alter Vdnb dc = 0",
+                  f"dc Vout {low} {high} {step}", f"wrdata pump_net_{code}.txt i(vout)"]
+    return "\n".join(lines)
+
+
+def read_sweep(path):
+    """Sweep values and one vector from a wrdata file of a DC sweep or a noise analysis."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such sweep file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines()[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(rows[-1]) != 2:
+            raise BenchError(f"{path}:{number}: {len(rows[-1])} columns, not 2")
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two sweep points")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
+def pump_currents(corner, header):
+    """vctrl grid and the up and down current magnitudes of codes 0 to 3 on it."""
+    text = render(DECKS / "pump.sp", _fill(corner, header, {"SWEEPS": pump_sweeps()}))
+    seconds = ngspice(corner, "pump", text)
+    up, down = [], []
+    for code in range(4):
+        grid, source = read_sweep(corner.directory / f"pump_up_{code}.txt")
+        other, net = read_sweep(corner.directory / f"pump_net_{code}.txt")
+        if grid.shape != other.shape or np.any(np.abs(grid - other) > 1e-9):
+            raise BenchError(f"pump code {code}: the two sweeps have different grids")
+        up.append(source)
+        down.append(source - net)
+    return grid, np.array(up), np.array(down), seconds
+
+
+# =============================================================================
+# Filter: R, C1 and C2 from one AC point
+# =============================================================================
+FILTER_FREQUENCY = 1e6
+
+
+def echo_values(log, name, count):
+    found = re.findall(rf"^{name}\s*=\s*(.+)$", log, flags=re.M)
+    if len(found) != 1:
+        raise BenchError(f"the log has {len(found)} '{name}' lines, not one")
+    try:
+        values = [float(word) for word in found[0].split()]
+    except ValueError:
+        raise BenchError(f"'{name}' is not numeric: {found[0].strip()}") from None
+    if len(values) != count:
+        raise BenchError(f"'{name}' holds {len(values)} numbers, not {count}")
+    return values
+
+
+def filter_elements(v, vz, frequency=FILTER_FREQUENCY):
+    """R, C1 and C2 from the voltages at vctrl and vz for a unit current into vctrl.
+
+    With C2 at vctrl and R in series with C1 to vz, I / (j w) = C2 v + C1 vz,
+    which is two real equations in C1 and C2, and R = (v - vz) / (j w C1 vz).
+    """
+    omega = 2 * np.pi * frequency
+    charge = 1 / (1j * omega)
+    matrix = np.array([[v.real, vz.real], [v.imag, vz.imag]])
+    c2, c1 = np.linalg.solve(matrix, [charge.real, charge.imag])
+    resistance = (v - vz) / (1j * omega * c1 * vz)
+    if not (c1 > 0 and c2 > 0 and resistance.real > 0):
+        raise BenchError(f"filter: R {resistance.real:.4g}, C1 {c1:.4g}, C2 {c2:.4g} are not all positive")
+    if abs(resistance.imag) > 0.05 * resistance.real:
+        raise BenchError("filter: the impedance is not that of R in series with C1")
+    return float(resistance.real), float(c1), float(c2)
+
+
+def filter_run(corner, header):
+    text = render(DECKS / "filter.sp", _fill(corner, header, {"FREQUENCY": f"{FILTER_FREQUENCY:g}"}))
+    seconds = ngspice(corner, "filter", text)
+    log = (corner.directory / "filter.log").read_text(errors="replace")
+    vr, vi = echo_values(log, "filter_v", 2)
+    zr, zi = echo_values(log, "filter_vz", 2)
+    return filter_elements(complex(vr, vi), complex(zr, zi)) + (seconds,)
+
+
+# =============================================================================
+# Noise: bias lines referred to vctrl, and the pump's output current
+# =============================================================================
+PUMP_NOISE_R = 1e3
+
+
+def bias_noise(corner, header, vctrl):
+    """Frequencies and the vbn and vbp noise densities referred to vctrl, in V^2/Hz."""
+    text = render(DECKS / "bias_noise.sp", _fill(corner, header, {"VCTRL": f"{vctrl:.4f}"}))
+    seconds = ngspice(corner, "bias_noise", text)
+    frequency, vbn = read_sweep(corner.directory / "bias_noise_vbn.txt")
+    other, vbp = read_sweep(corner.directory / "bias_noise_vbp.txt")
+    if frequency.shape != other.shape:
+        raise BenchError("bias noise: the two analyses have different frequencies")
+    return frequency, vbn ** 2, vbp ** 2, seconds
+
+
+def pump_noise(corner, header, vctrl, icp):
+    """Frequencies and the pump's output current noise density with up and dn on, in A^2/Hz."""
+    text = render(DECKS / "pump_noise.sp", _fill(corner, header, {
+        "VCTRL": f"{vctrl:.4f}", "ICP_CODE": icp,
+        "ICP0": "his" if icp & 1 else "los", "ICP1": "his" if icp & 2 else "los"}))
+    seconds = ngspice(corner, "pump_noise", text)
+    frequency, referred = read_sweep(corner.directory / "pump_noise.txt")
+    return frequency, (referred / PUMP_NOISE_R) ** 2, seconds
