@@ -175,17 +175,29 @@ def test_sign_threshold_of_a_swapped_sign_fails():
         runs.sign_threshold(errors, np.ones(5, dtype=int))
 
 
-def test_balance_point_of_unequal_currents():
-    errors = np.array([0, 2, -2, 5, -5]) * 1e-12
-    overlap = 400e-12
-    up = overlap + np.maximum(errors, 0)
-    down = overlap - np.minimum(errors, 0)
-    assert runs.balance_point(errors, up, down, (50e-6, 50e-6)) == pytest.approx(0, abs=1e-15)
-    # a sink 2 % stronger needs the reference to lead by 2 % of the overlap
-    balance = runs.balance_point(errors[[0, 1, 3]], up[[0, 1, 3]], down[[0, 1, 3]], (50e-6, 51e-6))
-    assert balance == pytest.approx(0.02 * overlap, rel=1e-6)
+def test_internal_offset_cancels_an_input_skew():
+    rise = np.array([-60, -50, -40, -30, -20]) * 1e-12
+    signs = (rise > -45e-12).astype(int)
+    up = (np.zeros(5), np.full(5, 400e-12))
+    down = (rise, np.full(5, 510e-12))
+    offset, wrong = runs.internal_offset(signs, up, down)
+    assert offset == pytest.approx(-45e-12 - 110e-12)
+    assert wrong == 0
+    skewed = (up[0] + 20e-12, up[1] + 20e-12)
+    moved = (down[0] + 20e-12, down[1] + 20e-12)
+    assert runs.internal_offset(signs, skewed, moved)[0] == pytest.approx(offset)
+    late = (down[0], down[1] + 10e-12)
+    assert runs.internal_offset(signs, up, late)[0] == pytest.approx(offset - 10e-12)
+
+
+def test_pulse_edges_of_known_pulses():
+    time = np.linspace(0, 40e-9, 40001)
+    values = np.where(((time > 10.2e-9) & (time < 10.6e-9)) | ((time > 30.1e-9) & (time < 30.4e-9)), 1.8, 0.0)
+    rise, fall = runs.pulse_edges(time, values, 0.9, np.array([10e-9, 30e-9]), 20e-9)
+    assert rise == pytest.approx([10.2e-9, 30.1e-9], abs=2e-12)
+    assert fall - rise == pytest.approx([0.4e-9, 0.3e-9], abs=3e-12)
     with pytest.raises(BenchError):
-        runs.balance_point(errors, down, up, (50e-6, 50e-6))
+        runs.pulse_edges(time, values, 0.9, np.array([20e-9]), 20e-9)
 
 
 # -----------------------------------------------------------------------------

@@ -120,18 +120,17 @@ def dtc_group(corner, temps):
     return {"temps": order, "delay_s": np.array([by_temp[t] for t in order])}, miss, seconds
 
 
-def arbiter_group(corner, vctrl, icp, currents):
+def arbiter_group(corner, vctrl, icp):
     """Nominal run at the reference period, and the mismatch samples' offsets with their own nominal."""
     header = runs.header_variant(corner, "corner_temp")
-    result = runs.arbiter_run(corner, "arbiter", header, vctrl, icp, currents)
+    result = runs.arbiter_run(corner, "arbiter", header, vctrl, icp)
     short = dict(sweep=runs.SAMPLE_ERRORS_PS, period=runs.SAMPLE_PERIOD)
-    reference = runs.arbiter_run(corner, "arbiter_short", header, vctrl, icp, currents, **short)
+    reference = runs.arbiter_run(corner, "arbiter_short", header, vctrl, icp, **short)
     seconds = result["seconds"] + reference["seconds"]
     samples = []
     for seed in range(1, MISMATCH_SAMPLES + 1):
         sample = runs.arbiter_run(corner, f"arbiter_s{seed:02d}",
-                                  runs.header_variant(corner, f"s{seed:02d}", seed=seed), vctrl, icp, currents,
-                                  **short)
+                                  runs.header_variant(corner, f"s{seed:02d}", seed=seed), vctrl, icp, **short)
         samples.append(sample["offset"])
         seconds += sample["seconds"]
     return result, reference, samples, seconds
@@ -187,15 +186,14 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
         report["fit_s"] = time.monotonic() - started
         return model_params.check(params), report
 
-    currents = tables.pump(icp, vctrl)
-    arbiter, reference, samples, report["arbiter_run_s"] = arbiter_group(corner, vctrl, icp, currents)
+    arbiter, reference, samples, report["arbiter_run_s"] = arbiter_group(corner, vctrl, icp)
     sigma, deviation, worst = fit.arbiter_spread(reference["offset"], samples)
     params["pump"]["reset_s"] = arbiter["overlap"]
     tables = Tables(model_params.check(params))
     balance = tables.balance(*tables.pump(icp, vctrl))
     params["arbiter"] = {"offset_s": arbiter["threshold"] - balance, "sigma_s": sigma}
     report.update({"arbiter_threshold_ps": arbiter["threshold"] * 1e12, "arbiter_balance_ps": balance * 1e12,
-                   "arbiter_width_balance_ps": arbiter["balance"] * 1e12,
+                   "arbiter_output_offset_ps": arbiter["offset"] * 1e12,
                    "arbiter_short_offset_ps": reference["offset"] * 1e12,
                    "arbiter_sample_mean_ps": float(np.mean(samples)) * 1e12,
                    "arbiter_sample_sigma_ps": deviation * 1e12, "arbiter_worst_sample_ps": worst * 1e12,

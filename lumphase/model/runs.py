@@ -191,7 +191,8 @@ def dtc_delays(corner, name, header, codes):
 # The pump's charge per cycle cannot be read to the 0.05 fC that 1 ps needs
 # within a few cycles, because its switches inject and recover several fC
 # and its replica servo settles over 1 to 2 us. The balance point is
-# therefore taken from the up and dn widths at the pump's DC currents.
+# therefore the model's own, from the pump's DC currents and the overlap,
+# and the mismatch samples are judged on the PFD's outputs.
 # Errors are divider less reference at the PFD pins, in ps. They alternate in
 # sign so that a hysteretic arbiter shows as a sign that is not monotonic, and
 # widen from 1 ps steps near zero to reach a mismatch sample's threshold.
@@ -234,12 +235,29 @@ def pin_errors(data, level, cycles, period=REFERENCE_PERIOD):
     return reference, measure.phase_errors(reference, divider, period)
 
 
+def pulse_edges(time, values, level, reference, period):
+    """Rise and fall of the first pulse that rises within a quarter period of each reference edge."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    rise, fall = [], []
+    for edge in reference:
+        found = rises[(rises > edge - period / 4) & (rises < edge + period / 4)]
+        if found.size == 0:
+            raise BenchError(f"no pulse near {edge * 1e9:.3f} ns")
+        after = falls[falls > found[0]]
+        if after.size == 0:
+            raise BenchError(f"the pulse at {found[0] * 1e9:.3f} ns never ends")
+        rise.append(found[0])
+        fall.append(after[0])
+    return np.array(rise), np.array(fall)
+
+
 def cycle_figures(data, level, reference, period=REFERENCE_PERIOD):
-    """Sign after each edge, and the up and dn widths."""
+    """Sign after each edge, and the rise and fall of up and dn."""
     time = data["time"]
     sign = measure.samples_at(time, data["sign"], reference + 0.8 * period) > level
-    up = measure.pulse_widths(time, data["up"], level, reference, period)
-    down = measure.pulse_widths(time, data["dn"], level, reference, period)
+    up = pulse_edges(time, data["up"], level, reference, period)
+    down = pulse_edges(time, data["dn"], level, reference, period)
     return sign.astype(int), up, down
 
 
@@ -266,25 +284,24 @@ def sign_threshold(errors, signs):
     return threshold, wrong
 
 
-def balance_point(errors, up, down, currents):
-    """Pin error at which the pulses net no charge, Iup w_up = Idn w_dn, from a line through every cycle.
+def internal_offset(signs, up, down):
+    """Arbiter threshold from the pump's balance, both taken on the PFD's own outputs.
 
-    The widths carry the PFD's own skews, and the currents are the pump's DC
-    currents at the operating point.
+    The arbiter decides on the rising edges of up and dn, and with the
+    source equal to the sink the pump balances where up and dn are equally
+    wide, that is where dn rises later than up by as much as it falls
+    later. Both move with a skew of the PFD's input paths, which cancels in
+    their difference, so a mismatch sample's offset is the arbiter's own
+    and the reset path's.
     """
-    source, sink = currents
-    charge = source * np.asarray(up, dtype=float) - sink * np.asarray(down, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 3 or charge.shape != errors.shape:
-        raise BenchError("balance point: needs three cycles or more with both widths")
-    slope, intercept = np.polyfit(errors, charge, 1)
-    if not slope > 0:
-        raise BenchError("balance point: the net charge does not rise with the error")
-    return -intercept / slope
+    (up_rise, up_fall), (down_rise, down_fall) = up, down
+    rise = down_rise - up_rise
+    threshold, wrong = sign_threshold(rise, signs)
+    return threshold - float(np.mean(down_fall - up_fall)), wrong
 
 
-def arbiter_run(corner, name, header, vctrl, icp, currents, sweep=ARBITER_ERRORS_PS, period=REFERENCE_PERIOD):
-    """Sign threshold and balance point at the PFD pins, and the reset overlap, of one sample."""
+def arbiter_run(corner, name, header, vctrl, icp, sweep=ARBITER_ERRORS_PS, period=REFERENCE_PERIOD):
+    """Sign threshold at the PFD pins, the offset on its outputs, and the reset overlap of one sample."""
     errors = [0.0] * ARBITER_WARM_UP + [value * 1e-12 for value in sweep]
     data, seconds = arbiter_deck(corner, name, header, vctrl, icp, errors, period)
     level = corner.vdd / 2
@@ -292,10 +309,10 @@ def arbiter_run(corner, name, header, vctrl, icp, currents, sweep=ARBITER_ERRORS
     signs, up, down = cycle_figures(data, level, reference, period)
     swept = slice(ARBITER_WARM_UP, None)
     threshold, wrong = sign_threshold(measured[swept], signs[swept])
-    balance = balance_point(measured[swept], up[swept], down[swept], currents)
-    overlap = float(np.min(np.minimum(up[swept], down[swept])))
-    return {"threshold": threshold, "balance": balance, "offset": threshold - balance, "wrong": wrong,
-            "overlap": overlap, "seconds": seconds}
+    offset, _ = internal_offset(signs[swept], [edge[swept] for edge in up], [edge[swept] for edge in down])
+    widths = np.minimum(up[1] - up[0], down[1] - down[0])[swept]
+    return {"threshold": threshold, "offset": offset, "wrong": wrong, "overlap": float(np.min(widths)),
+            "seconds": seconds}
 
 
 # =============================================================================
