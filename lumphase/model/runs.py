@@ -206,7 +206,7 @@ ARBITER_STEP = 10e-12
 # retiming on the falling edge allow, to keep 20 samples within the budget.
 # Their steps reach the wider spread of a sample's threshold.
 SAMPLE_PERIOD = 5e-9
-SAMPLE_ERRORS_PS = [0, 3, -3, 7, -7, 12, -12, 18, -18, 25, -25, 33, -33]
+SAMPLE_ERRORS_PS = [0, 3, -3, 7, -7, 12, -12, 18, -18, 25, -25, 33, -33, 44, -44, 58, -58]
 
 
 def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERIOD):
