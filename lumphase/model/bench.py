@@ -152,7 +152,8 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
 
     ring_tables, report["ring_run_s"] = ring_runs(corner, process, temps)
     ring, report["ring_fit_miss_pct"] = ring_group(ring_tables, temps)
-    dtc, report["dtc_fit_miss_ps"], report["dtc_run_s"] = dtc_group(corner, temps)
+    dtc, miss, report["dtc_run_s"] = dtc_group(corner, temps)
+    report["dtc_fit_miss_ps"] = miss * 1e12
 
     header = runs.header_variant(corner, "corner_temp")
     grid, up, down, report["pump_run_s"] = runs.pump_currents(corner, header)
