@@ -1,0 +1,266 @@
+.. ============================================================================
+.. model_fit.rst : model bench, fit at each corner from block runs
+.. ============================================================================
+
+==================================
+Model bench and the fit by corner
+==================================
+
+1. Design
+=========
+
+The model bench (``python3 -m lumphase.model``, bench ``model``) fits the
+loop model's parameter set at one corner from block runs made at that corner
+through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, saves it in the run
+folder as ``model_params.json``, and prints every figure of the model rows
+from it together with the fitted quantities. The block runs live in
+``lumphase/model/runs.py`` with their decks under ``benches/model``, and the
+equations that turn their numbers into the set live in
+``lumphase/model/fit.py``. Every run is bound by counts of points, codes,
+cycles and samples.
+
+Temperatures other than the corner's are made by a copy of the corner's
+header with its ``.temp`` line changed, so the process, supply and passives
+stay those of the corner. A mismatch sample is a copy with
+``MC_MM_SWITCH=1`` and the sample's seed (1 to 20).
+
+2. Block runs
+=============
+
+The runs made at every corner are listed below, with their cost at
+tt_027C_1v80 at commit 56ecd05, run beside another corner.
+
+================  ==============  =====================================================  ==========
+Run               Deck            Content                                                Seconds
+================  ==============  =====================================================  ==========
+ring              ring.sp         one transient at the corner's temperature: all 16      174
+                                  bands at 0.5 and 1.2 V, bands 0 and 15 at 0.35, 0.7,
+                                  0.85, 1.0 and 1.35 V, band 8 at 0.85 V; one
+                                  transient at each other end of -40 and 125 °C: bands
+                                  0, 8 and 15 at 0.5, 0.85 and 1.2 V
+dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      102
+                                  255 at each other temperature, one reference edge
+                                  a code
+pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          35
+                                  0.35 to 1.35 V by 0.1 V
+filter            filter.sp       one AC point at 1 MHz                                  0.2
+divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 6
+arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns, one nominal and     522
+                                  20 mismatch runs of 17 steps of ±3 to ±58 ps at 5 ns
+bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      1.0
+                                  100 MHz
+pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.0
+figures           none            ``figures.figures`` on the fitted set                  71
+================  ==============  =====================================================  ==========
+
+The ring and the DTC carry the loads of the analog top (output buffers and
+phase muxes, the kit clock buffers and the PFD), and the bias block's other
+outputs sink into diodes as in the block benches.
+
+3. Fit
+======
+
+3.1 Ring
+--------
+
+The bank adds capacitance, so the period is linear in the bank's weight,
+
+::
+
+    1 / f(b, v) = A(v) + w(b, v) B(v),    A = 1 / f(0, v),    B = 1 / f(15, v) - A
+
+where w(b) is measured for every band at both window ends and taken as linear
+in v. Bands 0 and 15 give A and B on the whole grid. Band 8 at 0.85 V is not
+used by the fit and is printed as ``fit_ring_fit_miss_pct``. At another
+temperature the corner's rows are multiplied by the ratio measured there,
+quadratic in v through its three points and linear in the bank weight.
+
+3.2 DTC
+-------
+
+The five low bits load one stage in binary steps, bit 5 one stage, bit 6 two
+and bit 7 four, and every stage ends in a buffer that restores its edge, so
+the upper bits add. The shared stage bends with its load x = c & 31, which
+gives
+
+::
+
+    d(c) = d(0) + sum_k b_k w_k + F2 (x^2 - sum_k b_k 4^k)
+
+with w_k the step of each bit alone and F2 from code 31. Seven codes that the
+fit does not use (3, 15, 17, 63, 100, 171 and 255) are compared with it, and
+the worst miss is printed as ``fit_dtc_fit_miss_ps``. At another temperature
+the table is mapped through the line that takes codes 0 and 255 to their
+delays there.
+
+All 256 codes were not run, because the DTC deck costs about 4 ms a time
+point with the 20 ps step that 1 ps of edge accuracy needs, which puts 256
+edges near 19 minutes a corner. Longer steps with breakpoints only at the
+edges moved the delays by up to 10 ps.
+
+3.3 Pump, filter and divider
+----------------------------
+
+The pump's up and down currents at every code come straight from the DC
+sweeps, Idn being Iup less the net current with both on. The filter's R, C1
+and C2 follow from the voltages at vctrl and vz for a unit AC current, since
+I / (jω) = C2 v + C1 vz and R = (v - vz) / (jω C1 vz). The divider's delay is
+the loop bench's own fit.
+
+3.4 Arbiter
+-----------
+
+The arbiter's threshold is the phase error at the PFD pins midway between
+the largest error that gave sign 0 and the smallest that gave sign 1. Its
+offset in the set is that threshold less the model's balance point, the
+error at which the pump's DC currents net no charge through the measured
+overlap. The reset overlap is the narrower of the up and dn pulses.
+
+The pump's charge per cycle could not be read to the 0.05 fC that 1 ps needs
+within a short run, because its switches inject and recover several fC a
+cycle and its replica servo settles over 1 to 2 µs. A mismatch sample's
+pin threshold also moves by up to ±25 ps with the skew of the PFD's own
+input paths, which moves the pump's balance point by as much. Each sample is
+therefore judged on the PFD's outputs, where that skew cancels: the offset is
+the difference of the dn and up rises at which the sign turns, less the
+difference of their falls, which is where equal currents balance. The spread
+in the set is the samples' standard deviation, raised where needed so that
+three of it reach the sample farthest from the nominal run of the same deck.
+
+3.5 Noise
+---------
+
+The bias lines' noise is referred to vctrl by ``.noise`` on vbn and on vbp
+with the ring at rest as their load. Noise from ahead of vbn moves both
+lines and refers to the same vctrl noise from either, while noise on one
+line alone moves half the period, so the mean of the two referred densities
+times Kvco squared is taken as the bias frequency noise (the second part
+counted twice, on the safe side). The pump's noise is its output current
+noise with up and dn on, referred through a 1 kΩ source resistance and read
+at 1 MHz.
+
+The ring's own device noise, from its impulse sensitivity function and
+``.noise`` at its bias points, was not built. The ring's white and flicker
+levels and the DTC, divider and PFD edge jitters keep the nominal set's
+estimates, and the bench prints ``fit_carried_NAME = 1`` for each.
+
+4. Figures by corner
+====================
+
+The bench was run once at each corner with ``signoff sim
+signoff/lumphase.toml model --corner NAME``, two corners at a time on a
+machine shared with other runs. ff_n40C_1v89 ran before the mismatch sweep
+was widened to ±58 ps, which its samples did not need. The commit of each run is given in the first row of
+the table below, and the fitted sets are kept as
+``tests/cases/model_NAME.json`` by ``python3 -m lumphase.model.cases``.
+The DTC's fit miss was printed in seconds by these runs and is given here in
+ps.
+
+==========================  ==============  ==============  ==============  ==============  ==============
+Figure                      tt_027C_1v80    ss_125C_1v71    ss_n40C_1v71    ff_n40C_1v89    ff_125C_1v89
+==========================  ==============  ==============  ==============  ==============  ==============
+Commit                      56ecd05         56ecd05         2095ac8         5e8fb5e         2095ac8
+jitter_ps                   65.7            83.9            85.1            51.3            44.5
+spur_533_dbc                -43.7           -42.1           -40.2           0.0             -46.4
+spur_667_dbc                -43.0           -41.1           -38.0           -40.3           -42.9
+spur_701_dbc                -15.3           -12.9           -12.9           -18.2           -19.0
+spur_worst_dbc              -15.3           -12.9           -12.9           0.0             -19.0
+bw_min_mhz                  0.80            1.00            1.01            0.98            0.73
+bw_max_mhz                  2.27            2.10            1.96            2.90            2.86
+pm_min_deg                  52.8            56.7            58.0            50.2            46.4
+ramp_lock_lost              23              40              63              33              27
+ramp_gain_error_pct         1.65            1.76            1.49            1.55            1.58
+Kvco at 666.67 MHz (MHz/V)  250             178             254             331             226
+Ring drift (% per 60 °C)    7.2             6.9             8.1             7.1             6.3
+Iup, Idn (µA)               76.4, 76.4      80.9, 80.8      65.6, 65.6      96.0, 96.0      117.8, 117.8
+Reset overlap (ps)          372             522             487             262             287
+Arbiter offset (ps)         0.09            0.64            -1.16           -0.31           0.63
+Arbiter sigma (ps)          12.9            21.3            27.4            10.0            9.0
+Worst sample (ps)           30.9            36.4            65.7            22.2            20.4
+DTC LSB (ps)                12.22           11.49           13.23           12.26           10.92
+DTC INL (LSB)               0.33            0.28            0.27            0.77            0.24
+DTC fit miss (ps)           2.0             4.6             3.7             3.8             3.4
+Ring fit miss (%)           2.7             2.3             3.2             2.5             2.3
+R (kΩ)                      8.79            10.52           9.65            7.34            7.98
+C1 (pF)                     40.1            45.0            45.0            35.5            35.6
+C2 (pF)                     2.01            2.25            2.25            1.78            1.78
+Divider delay (ps)          374             480             480             299             324
+Wall time (min)             15.3            14.0            16.0            14.2            17.3
+==========================  ==============  ==============  ==============  ==============  ==============
+
+The sources of jitter at the worst channel (701 MHz at every corner) are
+given below in ps.
+
+==========  ==============  ==============  ==============  ==============  ==============
+Source      tt_027C_1v80    ss_125C_1v71    ss_n40C_1v71    ff_n40C_1v89    ff_125C_1v89
+==========  ==============  ==============  ==============  ==============  ==============
+ring        5.58            5.51            5.99            4.82            5.11
+bias        23.16           17.23           28.85           22.83           17.16
+pump        2.51            3.11            2.63            2.47            2.18
+resistor    0.70            0.74            0.64            0.64            0.60
+dtc         0.21            0.22            0.20            0.25            0.24
+divider     0.12            0.12            0.11            0.14            0.13
+reference   0.30            0.31            0.28            0.36            0.34
+residue     61.21           81.86           79.82           45.63           40.72
+total       65.73           83.89           85.12           51.32           44.54
+==========  ==============  ==============  ==============  ==============  ==============
+
+The logic bench takes the ss_125C_1v71 and ff_n40C_1v89 sets by name. Run
+by ``make logic`` at commit 9c32cbd, it gave 27 required cases and no
+failure. Its LMS cases take the ff_n40C_1v89 offset alone (0.3 ps), not its
+spread.
+
+5. Reading of the figures
+=========================
+
+The bandwidth, phase margin and ramp gain rows follow from the fitted ring,
+pump and filter alone. The least bandwidth falls below 1 MHz at three
+corners, where Kvco is lowest on the band that the logic picks: at
+tt_027C_1v80 on band 3 at ratio 16 near the bottom of the window (0.80 MHz),
+at ff_n40C_1v89 (0.98 MHz) and at ff_125C_1v89 on band 15 at ratio 11
+(0.73 MHz). The phase margin holds 50° except at ff_125C_1v89, where the
+same case gives 46.4°. Both follow from the pump code of the logic's rule,
+which is too low for those cases.
+
+The ring drifts by 6.3 to 8.1 % per 60 °C at a fixed band and vctrl, so 23
+to 63 of the 112 ramps lose lock, as section 9.3 of the model's datasheet
+predicts for those slopes (design review V2). The tracked gain stays within
+2 % of its settled value.
+
+The arbiter's own offset from the balance point is within 1.2 ps at every
+corner, but its random spread over the 20 samples is 9 to 27 ps, with the
+worst sample 20 to 66 ps away. The spur runs take the offset at plus and
+minus three times the spread, where sign-sign LMS stalls with the gain 2 to
+10 % off (design reviews V1, V7 and V9). At 701 MHz the residue pattern lies
+inside the bandwidth, the ring follows it, and the spur rises to -13 to
+-19 dBc. That residue is also most of the jitter. The spurs at 533.33 and
+666.67 MHz, whose patterns lie far above the bandwidth, stay at -38 to
+-46 dBc with the same stalled gains and the DTC's fitted nonlinearity (design
+review V8). At ff_n40C_1v89 no band reaches 500 or 533.33 MHz, which the
+tuning rows already show, so that spur is printed as unreached (0 dBc).
+
+Without the residue the jitter would still be 18 to 30 ps, mostly the bias
+source. Its noise referred to vctrl at tt_027C_1v80 is 160 to 450 nV/√Hz
+between 1 and 30 MHz, far above what the floor filter leaves of the bias
+block, so it comes from the floor mirror's own devices after the filter and
+from the control path. The phase noise by source of the tt_027C_1v80 set at
+666.67 MHz is shown in ``doc/phase_noise.png``, made by ``python3 -m
+lumphase.model.noise_plot tests/cases/model_tt_027C_1v80.json
+doc/phase_noise.png``.
+
+6. What was not run
+===================
+
+* The ring's impulse sensitivity function and its device noise at the
+  cycle's bias points were not built, so the ring's noise is the nominal
+  set's estimate.
+* The DTC ran 17 codes at the corner's temperature, not all 256 (section
+  3.2).
+* The pump's balance point is the model's own, from DC currents, and its
+  random part under mismatch is not measured apart from the PFD's reset path.
+* The loop bench's ``model_error_pct`` was not run on transistors. The
+  comparison was tested on a deviation list saved from the model's own step
+  response (``tests/cases/loop_deviation_model.json``).
+* The bench took 14 to 17 minutes of wall time a corner, two corners at a
+  time, against the 10 minutes of one core aimed at. The 20 arbiter samples
+  are about half of it.
