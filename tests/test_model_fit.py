@@ -241,13 +241,6 @@ def test_echo_values_need_exactly_one_numeric_line():
         runs.echo_values("filter_v = 1.5 nope\n", "filter_v", 2)
 
 
-def test_white_and_flicker_of_a_known_density():
-    frequency = np.logspace(3, 8, 11)
-    white, flicker = fit.white_and_flicker(frequency, 1e-20 + 1e-14 / frequency)
-    assert white == pytest.approx(1e-20, rel=1e-5)
-    assert flicker == pytest.approx(1e-14, rel=1e-4)
-
-
 def test_bias_frequency_noise_takes_the_mean_of_both_lines():
     frequency = np.array([1e3, 1e6])
     _, density = fit.bias_frequency_noise(frequency, [1e-12, 1e-14], [3e-12, 3e-14], 200e6)

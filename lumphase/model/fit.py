@@ -15,7 +15,6 @@ from lumphase.model import params as model_params
 
 BANDS = model_params.BANDS
 CODES = model_params.CODES
-BOLTZMANN = 1.380649e-23
 
 
 class FitError(ValueError):
@@ -179,17 +178,6 @@ def arbiter_spread(nominal_offset, samples):
 # =============================================================================
 # Noise
 # =============================================================================
-def white_and_flicker(frequency, density):
-    """White level and 1/f coefficient of a density, from its top and bottom points."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
-        raise FitError("a noise density needs two ascending frequencies with positive values")
-    white = float(density[-1])
-    flicker = max(0.0, float(density[0] - white) * float(frequency[0]))
-    return white, flicker
-
-
 def bias_frequency_noise(frequency, vbn_referred, vbp_referred, kvco):
     """Ring frequency noise in Hz^2/Hz from the bias lines' noise referred to vctrl.
 

@@ -14,7 +14,7 @@ import numpy as np
 
 from lumphase import loop_measure as measure
 from lumphase.corner import ROOT, BenchError, ngspice, render, wave
-from lumphase.waves import WaveError, crossings
+from lumphase.waves import crossings
 
 DECKS = ROOT / "benches" / "model"
 NODES = 8
