@@ -46,18 +46,25 @@ Cwl   lo    0 5f   $ wire estimate, vwin to logic
 .save v(vctrl) v(hi) v(lo) v(clk)
 
 * A trip outside its own ramp would be read on the 0.6 to 1.1 V step, so it
-* gives no figure at all and the row cannot pass on it.
+* gives no figure at all and the row cannot pass on it. The margins are taken
+* outward from the ladder taps at which the tuning bench reads every band.
 .control
 set num_threads=1
 tran 20p 2.4u 0 100p
 let half = @vdd[dc] / 2
 meas tran lo_t when v(lo)=$&half fall=1 td=0.1u
 meas tran hi_t when v(hi)=$&half rise=1 td=0.1u
+let tap_lo = @vdd[dc] * 5 / 18
+let tap_hi = @vdd[dc] * 12 / 18
 if lo_t > 0.2e-6 & lo_t < 1.2e-6
   meas tran lo_v find v(vctrl) at=$&lo_t
+  let lo_margin_mv = (tap_lo - lo_v) * 1000
+  print lo_margin_mv
 end
 if hi_t > 1.4e-6 & hi_t < 2.4e-6
   meas tran hi_v find v(vctrl) at=$&hi_t
+  let hi_margin_mv = (hi_v - tap_hi) * 1000
+  print hi_margin_mv
 end
 .endc
 
