@@ -82,8 +82,9 @@ The findings and their coverage are listed below.
      - blocking
      - RC low-pass of 30 kHz or less on the floor mirror gate, with a start-up
        bypass.
-     - bias bench (settling with the bypass). The .noise path into the jitter
-       estimate waits for the model.
+     - bias bench (settling with the bypass). The model bench fits the bias
+       noise through the floor current at five corners, 17 to 29 ps of
+       jitter, which is above budget and open.
      - this, model
    * - R7
      - A 14.7 % band step and a plain 4-step search leave vctrl near the window
@@ -91,14 +92,17 @@ The findings and their coverage are listed below.
      - blocking
      - Fifth count on the neighbour band, steps of 10 % or less, fine range
        ±15 %.
-     - tuning bench (band steps, overlap). ramp_lock waits for the model.
+     - tuning bench (band steps, overlap). ramp_lock in the model bench
+       loses 23 to 63 of 112 ramps, which is open.
      - this, model
    * - R8
      - Corner spread of Icp, R and Kvco/N puts fc at 3.3 MHz with 47 degrees,
        or below 1 MHz.
      - serious
      - Icp from a voltage over a res_high_po matched to the filter resistor.
-     - Bandwidth and phase-margin rows of the model (not built yet).
+     - Bandwidth and phase-margin rows of the model bench (0.73 to 2.90 MHz,
+       phase margin down to 46.4 degrees in design runs before 99f1380),
+       open on the slowest bands.
      - model
    * - R9
      - The whole transistor loop takes 9 to 18 minutes per microsecond, and
@@ -151,9 +155,10 @@ cases that held for the plan are listed below with their outcome.
        while every row passes.
      - sign = 1 when up rises first. The update is G -= μ·sign·(r - r̄).
      - pfd bench, both edge orders at every corner (rows
-       ``pfd_sign_ref_leads`` and ``pfd_sign_fb_leads``). The LMS update
-       and the model's use of the polarity wait for the logic and the model.
-     - fixed in the pfd, logic and model not built
+       ``pfd_sign_ref_leads`` and ``pfd_sign_fb_leads``). The logic bench's
+       LMS cases (lms_667_* and lms_701_*) converge with this polarity, and
+       the model uses it.
+     - fixed
    * - S3
      - Started at 10101010 the ring can latch static, so clk_div never runs
        and band search counts zero.
@@ -162,9 +167,9 @@ cases that held for the plan are listed below with their outcome.
      - startup bench from all-equal, 11001100 and 10101010 with start, at the
        lowest and highest starving current. Without start the ring latches
        from 10101010 and stays in Mode-2 from 11001100, printed as
-       ``free_mode`` figures, so the sequencer must assert start at every
-       power-up and before every band search.
-     - fixed with start, sequencer not built
+       ``free_mode`` figures, so the sequencer asserts start at every
+       power-up and before every band search (logic bench lock cases).
+     - fixed with start
    * - S4
      - The mmd loads one phase only, about 10 ps late at 800 MHz, a third of
        the phase budget, and the phases bench omits that load.
@@ -173,3 +178,119 @@ cases that held for the plan are listed below with their outcome.
      - tuning bench with the tap and dummies and the real mmd input. The
        phases bench waits for its part.
      - fixed in the ring, phases bench not built
+
+3. Findings of the review of the first loop
+===========================================
+
+The first closed loop was reviewed in the same way, with the requirements, the
+plan and the loop's datasheet section as the only inputs. Its findings V1 to
+V11 are listed below with the run or test that covers each. Figures name their
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - At ff_125C_1v89 the arbiter decided 16.2 ps from the pump's balance
+       point, so below about 3 % of gain error the sign is the same at every
+       residue and sign-sign LMS stops.
+     - Replica-servo pump bias that puts the balance point on the arbiter's
+       threshold. The model takes the measured offset and its 20-sample
+       spread, both ways.
+     - pfd bench (offset from the balance point within 4.9 ps at five corners
+       near 0.85 V). Model bench: offset from the balance point within
+       1.2 ps at five corners, with the 20-sample spread of 9 to 27 ps taken
+       at three sigma both ways into the spur runs. LMS then stalls 2 to 10 %
+       off and spur_701 misses (-12.9 to -19.0 dBc, design runs before
+       99f1380), so the random part is open.
+   * - V2
+     - The ring drifts about 10 % per 60 °C at a fixed band and vctrl,
+       against 4 % in the plan, so a warm-up can take vctrl past the window.
+     - The ramp rows decide. The temperature slope has not been mended yet.
+     - ramp_lock and ramp_dtc_gain at five corners in the model bench. With
+       a fitted drift of 6.3 to 8.1 % per 60 °C, 23 to 63 of 112 ramps lose
+       lock, while the tracked gain stays within 1.8 %. Open.
+   * - V3
+     - The window comparators trip at 0.476 and 1.140 V at 1.71 V while the
+       tuning bench read every band at 0.5 and 1.2 V.
+     - The tuning and ring benches read every band at 5/18 and 12/18 of the
+       corner's vdd, the ladder taps that the vwin bench measured within
+       2 mV at every corner (1a737b4).
+     - tuning rows at five corners and ring_range_high. The comparators'
+       random offsets are covered by V7's rows.
+   * - V4
+     - CI took about 50 minutes on 8 cores before the model and logic
+       benches were added.
+     - Each bench's wall time per corner is recorded, and the longest runs
+       were shortened without dropping a row, corner or sample.
+     - The bench time table in the loop datasheet section and the README,
+       from the CI run. The arbiter mismatch rows run at typical only, and
+       the other corners were run once outside CI.
+   * - V5
+     - The transistor run's step limit gave 30 points a cycle, and the
+       numerical floor of the model comparison was unknown.
+     - Transistor run, snapshot and top point limited to 1/50 of a VCO
+       period a step (30 ps). The loop decks run at reltol 1e-3, which is
+       recorded.
+     - Loop datasheet section 6 (step-size table). The repeat of the
+       transistor run at reltol 1e-4 (``make loop-reltol``) has not been
+       run, so the numerical floor is open.
+   * - V6
+     - The loop bench had ratio 13 wired into its divider fit and a settling
+       window that needed every residue in 30 cycles.
+     - The channel is a parameter of the loop bench, and the settling window
+       spans whole fraction periods.
+     - ``--channel`` of the loop bench and ``make loop-channels`` for 533.33
+       and 701 MHz at typical, which has not been run yet. The logic bench
+       locks all three grades against the model (lock_533, lock_667,
+       lock_701).
+   * - V7
+     - The pfd and vwin benches ran without mismatch.
+     - 20-sample runs of short pfd and vwin decks as project rows, and a
+       20-sample arbiter run in the model bench whose worst sample enters
+       the model.
+     - Rows pfd_arbiter_offset_mismatch, pfd_sign_ref_leads_mismatch and
+       pfd_sign_fb_leads_mismatch (20 samples at typical in CI, the other
+       corners once outside CI), and vwin_low_trip_mismatch and
+       vwin_high_trip_mismatch (20 samples at five corners). All five miss,
+       with the arbiter offset spanning -50.2 to 53.0 ps at typical, and are
+       open.
+   * - V8
+     - At ff_n40C_1v89 the PFD widths of the three residues were 2.1 LSB
+       apart in the transistor run.
+     - The DTC is fitted as loaded in the loop, over the loop's codes.
+     - Loop bench: PFD width spread 0.29 LSB at ff_n40C_1v89 and 0.41 to
+       0.76 LSB at three other corners (design runs at d1de560 and dce8b47).
+       The model bench takes its DTC table as loaded in the loop, and
+       spur_667 was -38.0 to -43.0 dBc. The transistor run still starts from
+       the fitted gain, not from the model's converged one.
+   * - V9
+     - At 701 MHz the residue ramp lies inside the loop bandwidth, and LMS
+       correlating with the plain r - r̄ stalled at +3.1 %.
+     - The regressor is r - r̄ through a fixed model of the loop's error
+       transfer where the pattern is slow.
+     - Logic bench cases lms_667_* and lms_701_* from gains 20 % high and
+       low with the ff_n40C_1v89 offset both ways (final gain -0.10 to
+       -0.36 %, bbac70c). spur_701 at five corners in the model bench, which misses through
+       the random arbiter spread of V1.
+   * - V10
+     - A grade change in lock asked one band for +25 %, and with retraining
+       off the loop never relocked.
+     - A commit that changes NINT, FRAC_NUM or FRAC_DEN restarts the sequence
+       at preset, whether retraining is enabled or not.
+     - Logic bench cases channel_533_667_533 and channel_667_701_ss_hot,
+       both relocked (bbac70c).
+   * - V11
+     - fc fell below 1 MHz on the slow bands with a fixed pump code, and the
+       plan's lock detector compared counts that never agree.
+     - icp[1:0] from a two-point Kvco count after band search. The lock
+       detector compares divider cycles with reference cycles over a window.
+     - Logic bench lock cases (lock_667 chose icp 2 from counts 261 and 279,
+       lock_loss flagged after 6 cycles, bbac70c). bandwidth_low and phase_margin in the model bench miss on the slowest
+       bands (0.73 MHz and 46.4 degrees on band 15 at ratio 11 at
+       ff_125C_1v89), so the pump-code rule is open.

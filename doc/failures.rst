@@ -258,6 +258,34 @@ clock buffer is longer than that, so the CI run stopped the loop bench there
 with "fewer than four reference edges". The fit now runs half a reference
 period past its last edge.
 
+**Snapshot operating point at 125 °C.** With the ring at rest the mmd input is
+held high, so its dynamic and keeper nodes have no unique operating point, and
+gmin and source stepping failed on the whole top at ss_125C_1v71 and
+ff_125C_1v89. The singular-matrix warnings at the window comparator and the
+reference buffer came from that diverged solution. The divider fit now saves
+every mmd node in a high input phase, and the open-top deck holds them with
+initial conditions through the operating point.
+
+**Top faster than the fitted ring at ss -40 °C.** After start falls, the start
+gates of n0 and n4 settle for about 60 ns at ss -40 °C, so the ring was still
+speeding up when the fit points (38 to 50 ns) and the snapshot (from 44 ns)
+were taken, and the top ran 0.25 % above the fitted ring. One settled point of
+the top at the crossing now scales the fitted curve (1.00256 there), and the
+snapshot starts at 80 ns.
+
+**First snapshot cycle not counted.** After the snapshot moved to 80 ns a
+divider edge could fall before the first saved VCO edge. That edge is dropped
+and the snapshot runs three divider cycles.
+
+**DTC fit slower than the loop's DTC.** With nothing else switching, ngspice
+took long steps on the DTC's ramp. The code-0 delay at ss 125 °C was 3033.6,
+2989.7 and 2961.3 ps at 50, 30 and 10 ps step limits, against 2966 ps in the
+settling run. The fit runs at a 10 ps step.
+
+**reltol of the loop decks.** The loop decks set reltol = 1e-3 after the
+header's 1e-4, and ngspice keeps the last value, so they run at 1e-3. This is
+recorded in the loop datasheet section.
+
 1.8 Control logic
 -----------------
 
@@ -287,4 +315,49 @@ figure.
 **End band of the gain clamp.** The model counted a gain at its clamp only when
 equal to the end code, while the logic counts one code inside it. Both use the
 one-code end band.
+
+**Arbiter spread puts LMS in its dead zone.** The model bench's 20-sample
+arbiter runs spread the sign threshold by 9 to 27 ps (one sigma, worst sample
+20 to 66 ps). Taken at three sigma both ways, sign-sign LMS stalls 2 to 10 %
+off its gain and spur_701 reaches -13 to -19 dBc. The fix is in the circuit,
+an arbiter and pump whose random offset stays under about 12 ps at three
+sigma, and is open.
+
+**Bias noise above its budget.** The fitted bias noise puts 160 to 450 nV/√Hz
+on the ring's control between 1 and 30 MHz, 17 to 29 ps of jitter. It is more
+than the floor filter leaves of the bias block, so it seems to come from the
+floor mirror devices after the filter and the control path. It has not been
+split by device and is open.
+
+**Bandwidth below 1 MHz on the slowest bands.** On band 15 at ratio 11 at
+ff_125C_1v89 the pump code of the logic's rule gave 0.73 MHz and 46.4 degrees.
+The rule needs revising against the fitted Kvco, which is open.
+
+**Arbiter sweep too narrow.** One ss_125C_1v71 sample of the model bench never
+changed sign over -25.3 to 40.7 ps. The sweep spans ±58 ps.
+
+1.10 Power and mismatch benches
+-------------------------------
+
+**pfd mismatch deck with a looser step.** At a 25 ps step limit the pump's
+balance point moved 3.8 ps, and at 50 ps the sign flip moved one sweep step.
+The deck keeps 10 ps, runs 15 cycles in place of 28 and uses KLU, which gave
+the same figures about 20 % faster.
+
+**Sweep too narrow under mismatch.** In 5 of 20 samples at tt and 12 of 20 at
+ss -40 °C the sign never flipped inside the ±12 ps sweep of the pfd mismatch
+deck, so the post stopped and every figure of those samples was lost. The
+polarity figures are now printed and only the offset is left out. A wider
+sweep is open.
+
+**Window trip read outside its ramp.** The vwin mismatch deck read a low trip
+of 0.674 V on the 0.6 to 1.1 V step at ff 125 °C. A trip outside its own ramp
+now gives no figure. The plain vwin bench uses the same ramp layout and has the
+same exposure.
+
+**Window rows against fixed voltages.** The first mismatch rows of the window
+comparators held the trips to 0.5 and 1.2 V, which the high comparator misses
+at 1.71 V by design, because its ladder tap is 1.140 V there. The rows now
+hold each trip outward from the ladder tap at which the tuning bench reads the
+bands.
 
