@@ -95,7 +95,10 @@ XMXB   ph4 ph5 ph6 ph7 0 0 0 0 vdd vdd mux_b  sky130_fd_sc_hd__mux4_1
 * -----------------------------------------------------------------------------
 .ic v(n0)={ic0*vdd} v(n1)={ic1*vdd} v(n2)={ic2*vdd} v(n3)={ic3*vdd}
 +   v(n4)={ic4*vdd} v(n5)={ic5*vdd} v(n6)={ic6*vdd} v(n7)={ic7*vdd}
-.tran 20p 36n
+
+* Two periods of n0 must follow the 28 ns settling time. The slowest band at
+* ss 125 C runs near 250 MHz in the worst mismatch sample, so 40 ns.
+.tran 20p 40n
 
 .control
 * At ss -40 C the ring needs about 25 ns after start falls to settle into

@@ -83,8 +83,8 @@ The findings and their coverage are listed below.
      - RC low-pass of 30 kHz or less on the floor mirror gate, with a start-up
        bypass.
      - bias bench (settling with the bypass). The model bench fits the bias
-       noise through the floor current at five corners, 17 to 29 ps of
-       jitter, which is above budget and open.
+       noise through the floor current at five corners, 20.8 to 29.8 ps of
+       jitter (CI run of 585c615), which is above budget and open.
      - this, model
    * - R7
      - A 14.7 % band step and a plain 4-step search leave vctrl near the window
@@ -93,16 +93,17 @@ The findings and their coverage are listed below.
      - Fifth count on the neighbour band, steps of 10 % or less, fine range
        ±15 %.
      - tuning bench (band steps, overlap). ramp_lock in the model bench
-       loses 23 to 63 of 112 ramps, which is open.
+       loses 2 of 112 ramps at ss_n40C_1v71 and none elsewhere (CI run of
+       585c615), which is open.
      - this, model
    * - R8
      - Corner spread of Icp, R and Kvco/N puts fc at 3.3 MHz with 47 degrees,
        or below 1 MHz.
      - serious
      - Icp from a voltage over a res_high_po matched to the filter resistor.
-     - Bandwidth and phase-margin rows of the model bench (0.73 to 2.90 MHz,
-       phase margin down to 46.4 degrees in design runs before 99f1380),
-       open on the slowest bands.
+     - Bandwidth and phase-margin rows of the model bench (0.224 to
+       3.73 MHz, phase margin down to 24.2 degrees, CI run of 585c615),
+       open at the bottom of the window.
      - model
    * - R9
      - The whole transistor loop takes 9 to 18 minutes per microsecond, and
@@ -205,16 +206,19 @@ run.
      - pfd bench (offset from the balance point within 4.9 ps at five corners
        near 0.85 V). Model bench: offset from the balance point within
        1.2 ps at five corners, with the 20-sample spread of 9 to 27 ps taken
-       at three sigma both ways into the spur runs. LMS then stalls 2 to 10 %
-       off and spur_701 misses (-12.9 to -19.0 dBc, design runs before
-       99f1380), so the random part is open.
+       at three sigma both ways into the spur runs. From a gain 20 % off,
+       LMS then does not move where the offset opposes the error, and
+       spur_701 misses (-12.9 to -19.8 dBc in the CI run of 585c615), so
+       the random part is open.
    * - V2
      - The ring drifts about 10 % per 60 °C at a fixed band and vctrl,
        against 4 % in the plan, so a warm-up can take vctrl past the window.
      - The ramp rows decide. The temperature slope has not been mended yet.
      - ramp_lock and ramp_dtc_gain at five corners in the model bench. With
-       a fitted drift of 6.3 to 8.1 % per 60 °C, 23 to 63 of 112 ramps lose
-       lock, while the tracked gain stays within 1.8 %. Open.
+       the v2i of 99f1380 the fitted drift is 4.6 to 7.9 % per 60 °C, and
+       2 of 112 ramps lose lock at ss_n40C_1v71 and none at the other four
+       corners, while the tracked gain stays within 1.7 % (CI run of
+       585c615). Open at ss -40 °C.
    * - V3
      - The window comparators trip at 0.476 and 1.140 V at 1.71 V while the
        tuning bench read every band at 0.5 and 1.2 V.
@@ -228,9 +232,10 @@ run.
        benches were added.
      - Each bench's wall time per corner is recorded, and the longest runs
        were shortened without dropping a row, corner or sample.
-     - The bench time table in the loop datasheet section and the README,
-       from the CI run. The arbiter mismatch rows run at typical only, and
-       the other corners were run once outside CI.
+     - The bench time table (bench run times section), from the CI run of
+       585c615, which took 77.7 minutes, so the 60-minute aim is missed and
+       open. The arbiter mismatch rows run at typical only, and the other
+       corners were run once outside CI.
    * - V5
      - The transistor run's step limit gave 30 points a cycle, and the
        numerical floor of the model comparison was unknown.
@@ -264,10 +269,10 @@ run.
      - At ff_n40C_1v89 the PFD widths of the three residues were 2.1 LSB
        apart in the transistor run.
      - The DTC is fitted as loaded in the loop, over the loop's codes.
-     - Loop bench: PFD width spread 0.29 LSB at ff_n40C_1v89 and 0.41 to
-       0.76 LSB at three other corners (design runs at d1de560 and dce8b47).
-       The model bench takes its DTC table as loaded in the loop, and
-       spur_667 was -38.0 to -43.0 dBc. The transistor run still starts from
+     - Loop bench: PFD width spread 0.28 LSB at ff_n40C_1v89 and 0.35 to
+       0.70 LSB at the other corners (CI run of 585c615). The model bench
+       takes its DTC table as loaded in the loop, and spur_667 is -36.4 to
+       -41.0 dBc. The transistor run still starts from
        the fitted gain, not from the model's converged one.
    * - V9
      - At 701 MHz the residue ramp lies inside the loop bandwidth, and LMS
@@ -291,6 +296,7 @@ run.
      - icp[1:0] from a two-point Kvco count after band search. The lock
        detector compares divider cycles with reference cycles over a window.
      - Logic bench lock cases (lock_667 chose icp 2 from counts 261 and 279,
-       lock_loss flagged after 6 cycles, bbac70c). bandwidth_low and phase_margin in the model bench miss on the slowest
-       bands (0.73 MHz and 46.4 degrees on band 15 at ratio 11 at
-       ff_125C_1v89), so the pump-code rule is open.
+       lock_loss flagged after 6 cycles, bbac70c). bandwidth_low and phase_margin in the model bench
+       miss where the v2i of 99f1380 leaves a low tuning slope at the bottom
+       of the window (0.224 MHz and 24.2 degrees on band 6 at 533.33 MHz at
+       tt in the CI run of 585c615), so the pump-code rule is open.

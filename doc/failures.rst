@@ -206,6 +206,12 @@ which brought it to 425.4 MHz and kept the fastest band at 899.6 MHz at
 ss_125C_1v71 (tuning bench at 99f1380). The same change nearly doubled the
 tuning slope near 666.67 MHz, from 207 to 388 MHz/V at tt.
 
+**Start-up window too short for the slower slowest band.** After the v2i
+change the slowest band at ss_125C_1v71 ran near 250 MHz in one mismatch
+sample (sample 19), and the start-up deck's 36 ns run left no second rising
+edge of n0 after its 28 ns settling time, so the case printed mode 0 although
+every node stepped 45 degrees apart (CI run of 585c615). The deck runs 40 ns.
+
 **Tuning rows read outside the usable window.** The tuning bench read every
 band at 0.5 and 1.2 V, while the window comparators trip at ladder taps of vdd
 (0.475 and 1.140 V at 1.71 V). The bench now reads at 5/18 and 12/18 of the
@@ -332,6 +338,15 @@ split by device and is open.
 **Bandwidth below 1 MHz on the slowest bands.** On band 15 at ratio 11 at
 ff_125C_1v89 the pump code of the logic's rule gave 0.73 MHz and 46.4 degrees.
 The rule needs revising against the fitted Kvco, which is open.
+
+**Bandwidth collapse at the bottom of the window.** The v2i change that met
+range_low (99f1380) made the tuning slope steep near the top of the window
+(512 MHz/V at 666.67 MHz at tt) and flat near its bottom. Band search then
+left 533.33 MHz on band 6 at vctrl 0.509 V, where the slope is low, and the
+logic's two-point count, taken between the ladder taps, chose the lowest pump
+code. The model gave 0.224 MHz and 24.2 degrees there (model run at f6d252e,
+tt). The pump code has to follow the local slope, or the v2i's curvature has
+to come down, and this is open.
 
 **Arbiter sweep too narrow.** One ss_125C_1v71 sample of the model bench never
 changed sign over -25.3 to 40.7 ps. The sweep spans ±58 ps.

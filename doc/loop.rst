@@ -300,6 +300,32 @@ carried into its transistor run. The run of dce8b47 at ss_n40C_1v71 settled
 ahead of the first saved VCO edge. ce84e2f drops such an edge, and that
 corner has not been run again.
 
+4.1 CI run with the v2i of 99f1380
+----------------------------------
+
+The runs above used the v2i before 99f1380, which lowered the floor current
+to meet range_low and raised the tuning slope near 666.67 MHz. The CI run of
+585c615 ran the bench on that v2i, with the mmd held through the open top's
+operating point and the snapshot from 80 ns at every corner. It locked at all
+five corners, as the table below gives. model_error_pct is the model fitted at
+the same corner stepped in the same way.
+
+==============  ====  ========  ==========  ========  ========  =============  ===============
+Corner          Band  Snapshot  Lead-in e1  First     Last      PFD widths     model_error_pct
+                      offset    (ps)        (ps)      (ps)      spread (LSB)
+                      (ppm)
+==============  ====  ========  ==========  ========  ========  =============  ===============
+tt_027C_1v80    6     125       -25.9       -214.6    -1.3      0.70           25.4
+ss_125C_1v71    2     -152      -50.4       -246.6    -22.3     0.51           37.7
+ss_n40C_1v71    4     1492      -13.8       -267.5    -85.4     0.35           67.0
+ff_n40C_1v89    11    499       -2.1        -164.7    10.1      0.28           12.3
+ff_125C_1v89    7     -397      -54.8       -204.1    24.6      0.42           20.6
+==============  ====  ========  ==========  ========  ========  =============  ===============
+
+At ss_n40C_1v71 the top still ran 1492 ppm off the fitted ring in the
+snapshot, about 30 ps of drift a reference cycle, which the model does not
+carry, and the comparison there is the worst. The model agreement row is open.
+
 5. Run time
 -----------
 

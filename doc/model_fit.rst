@@ -210,6 +210,39 @@ by ``make logic`` at commit 9c32cbd, it gave 27 required cases and no
 failure. Its LMS cases take the ff_n40C_1v89 offset alone (0.3 ps), not its
 spread.
 
+4.1 CI run with the v2i of 99f1380
+----------------------------------
+
+The table above is from runs before the v2i change of 99f1380. The CI run of
+585c615 fitted the model on that v2i at every corner and gave the figures
+below. The fitted sets in ``tests/cases`` were copied from this run.
+
+==========================  ============  ============  ============  ============  ============
+Figure                      tt_027C_1v80  ss_125C_1v71  ss_n40C_1v71  ff_n40C_1v89  ff_125C_1v89
+==========================  ============  ============  ============  ============  ============
+jitter_ps                   76.07         85.18         86.96         60.66         42.87
+  residue                   71.26         81.53         81.43         55.38         36.96
+  bias                      25.96         23.77         29.80         24.16         20.79
+  ring (nominal estimate)   4.89          5.58          5.66          4.46          5.28
+spur_533_dbc                -41.48        -42.59        -38.51        -40.01        -45.35
+spur_667_dbc                -40.02        -41.02        -36.45        -39.99        -40.73
+spur_701_dbc                -14.38        -12.93        -12.87        -16.88        -19.76
+bw_min_mhz                  0.224         1.183         1.182         0.787         0.937
+bw_max_mhz                  2.895         2.125         2.828         3.726         3.684
+pm_min_deg                  24.2          56.6          52.2          45.8          50.7
+ramp_lock_lost (of 112)     0             0             2             0             0
+ramp_gain_error_pct         1.70          1.65          1.47          1.47          1.52
+Kvco at 666.67 MHz (MHz/V)  512.5         359.0         423.1         610.2         384.3
+drift (% per 60 °C)         6.21          5.06          7.87          7.14          4.58
+arbiter sigma (ps)          13.0          21.4          28.4          9.9           9.0
+model bench (min)           15.7          14.6          15.1          16.8          16.1
+==========================  ============  ============  ============  ============  ============
+
+The higher tuning slope lowered the drift and the ramp losses, but at
+tt_027C_1v80 band search leaves 533.33 MHz on band 6 at 0.509 V, where the
+slope is low and the logic's pump code is the lowest, which gives the least
+bandwidth and phase margin of the run.
+
 5. Reading of the figures
 =========================
 

@@ -105,6 +105,11 @@ counted, draw 0.051 mW. Where a block bench reads the same block under the
 same conditions it agrees within 1 µW: the bias bench gives 117.5 µW, the pfd
 bench 53 µW for the pfd and 204 µW for the pump, and the vwin bench 26.5 µW.
 
+The CI run of 585c615, after the v2i change of 99f1380, gave 4.999 mW in all,
+with the ring at 3.380 mW and the v2i at 0.315 mW, and the other blocks within
+2 µW of the table above. Its loop held lock with every count exactly 16, on
+band 3 at vctrl 0.799 V.
+
 The lock and fit figures of the same run are given below.
 
 ==========================  ==================
