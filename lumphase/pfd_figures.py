@@ -135,25 +135,34 @@ def _column(wave, name):
     raise PfdFiguresError(f"the waveform file has no column {name} (it has {', '.join(wave)})")
 
 
-def figures(wave, vdd):
-    """Every figure of the pfd bench from one waveform table."""
+def _cycles(wave, vdd, steps, zero_cycles, needed):
+    """Cycle starts, phases, pulse widths at zero_cycles, charges and signs.
+
+    steps maps a cycle to the phase step in ps that the bench drives there,
+    and each is checked against the measured phase.
+    """
     time = wave["time"]
     half = vdd / 2
     starts, phase = cycle_phases(time, _column(wave, "v(refpin)"), _column(wave, "v(fbpin)"), half)
-    needed = max(max(LINEARITY), max(SWEEP)) + 1
     if starts.size < needed:
         raise PfdFiguresError(f"{starts.size} reference cycles where the bench drives {needed}")
-
-    for cycle, target in LINEARITY.items():
+    for cycle, target in steps.items():
         if abs(phase[cycle] - target * 1e-12) > PHASE_TOLERANCE:
             raise PfdFiguresError(f"cycle {cycle} has a phase error of {phase[cycle] * 1e12:.2f} ps "
                                   f"where the bench steps {target} ps")
 
-    zero = np.array(ZERO_CYCLES)
+    zero = np.array(zero_cycles)
     up_width = pulse_widths(time, _column(wave, "v(up)"), half, starts[zero])
     dn_width = pulse_widths(time, _column(wave, "v(dn)"), half, starts[zero])
     charge = cycle_charges(time, _column(wave, "i(vq)"), starts)
     sign = cycle_signs(time, _column(wave, "v(sign)"), half, starts)
+    return phase, up_width, dn_width, charge, sign
+
+
+def figures(wave, vdd):
+    """Every figure of the pfd bench from one waveform table."""
+    needed = max(max(LINEARITY), max(SWEEP)) + 1
+    phase, up_width, dn_width, charge, sign = _cycles(wave, vdd, LINEARITY, ZERO_CYCLES, needed)
 
     sweep = np.array(SWEEP)
     flip = flip_point(phase[sweep], sign[sweep])
@@ -189,22 +198,9 @@ def figures(wave, vdd):
 
 def mismatch_figures(wave, vdd):
     """Figures of the pfd mismatch bench, whose 2 ps sweep follows two settling cycles."""
-    time = wave["time"]
-    half = vdd / 2
-    starts, phase = cycle_phases(time, _column(wave, "v(refpin)"), _column(wave, "v(fbpin)"), half)
     needed = max(MISMATCH_SWEEP) + 1
-    if starts.size < needed:
-        raise PfdFiguresError(f"{starts.size} reference cycles where the bench drives {needed}")
-    for cycle, target in MISMATCH_SWEEP.items():
-        if abs(phase[cycle] - target * 1e-12) > PHASE_TOLERANCE:
-            raise PfdFiguresError(f"cycle {cycle} has a phase error of {phase[cycle] * 1e12:.2f} ps "
-                                  f"where the bench steps {target} ps")
-
-    zero = np.array(MISMATCH_ZERO_CYCLES)
-    up_width = pulse_widths(time, _column(wave, "v(up)"), half, starts[zero])
-    dn_width = pulse_widths(time, _column(wave, "v(dn)"), half, starts[zero])
-    charge = cycle_charges(time, _column(wave, "i(vq)"), starts)
-    sign = cycle_signs(time, _column(wave, "v(sign)"), half, starts)
+    phase, up_width, dn_width, charge, sign = _cycles(wave, vdd, MISMATCH_SWEEP, MISMATCH_ZERO_CYCLES,
+                                                      needed)
 
     sweep = np.array(list(MISMATCH_SWEEP))
     balance, gain = zero_charge_point(phase[sweep], charge[sweep])
