@@ -44,7 +44,7 @@ the model, not a simulation of the transistors.
 | range_low | ≤ 500 MHz | 425.4 MHz (ff_n40C_1v89) | tuning | transistors | met |
 | range_high | ≥ 800 MHz | 900.1 MHz (ss_125C_1v71) | tuning | transistors | met |
 | band_overlap | ≥ 25 % | 70.4 % (ss_125C_1v71) | tuning | transistors | met |
-| mode3_start | Mode 3 | 3 in every case of 20 samples at four corners; at ss_125C_1v71 one case printed 0 in the CI run because the deck ended before a second period of its slowest band, 3 in all 20 samples after the deck was lengthened (design run at the next commit) | startup | transistors | met |
+| mode3_start | Mode 3 | 3 in every case of 20 samples at five corners (`signoff sim` at dc81f6e, after the deck was lengthened to 40 ns); in the CI run of 585c615 one case at ss_125C_1v71 printed 0 because the 36 ns deck ended before a second period of its slowest band | startup | transistors | met |
 | phase_spacing | ≤ 3 deg | bench not built | | | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners | divider | transistors | met |
