@@ -245,12 +245,16 @@ def ring_point(corner, band, vctrl):
     text = render(TEMPLATES / "ring_fit.sp", dict(deck_values(corner), **bits, **{
         "VCTRL": f"{vctrl:.4f}", "STOP": f"{RING_RUN:.6e}", "OUTPUT": f"{name}.txt"}))
     ngspice(corner, name, text)
-    data = wave(corner, f"{name}.txt")
-    edges = measure.rising_edges(data, "clk", corner.vdd / 2)
-    edges = edges[edges >= RING_MEASURE_FROM]
+    return steady_frequency(wave(corner, f"{name}.txt"), "clk", corner.vdd / 2, RING_MEASURE_FROM,
+                            f"{name}: the ring")
+
+
+def steady_frequency(data, net, level, start, label):
+    """Mean frequency of net over its rising edges from start on, the ring having settled."""
+    edges = measure.rising_edges(data, net, level)
+    edges = edges[edges >= start]
     if edges.size < 4:
-        raise BenchError(f"{name}: the ring gave {edges.size} edges after "
-                         f"{RING_MEASURE_FROM * 1e9:g} ns, so it did not oscillate")
+        raise BenchError(f"{label} gave {edges.size} edges after {start * 1e9:g} ns, so it did not oscillate")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -430,12 +434,7 @@ def top_frequency(corner, band, vctrl, channel, mmd):
     """Free-running frequency of the ring inside the analog top."""
     name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
     _, data = open_top(corner, name, band, vctrl, channel, mmd, TOP_RUN, TOP_MEASURE_FROM, "xtop.clk")
-    edges = measure.rising_edges(data, "xtop.clk", corner.vdd / 2)
-    edges = edges[edges >= TOP_MEASURE_FROM]
-    if edges.size < 4:
-        raise BenchError(f"{name}: the ring of the top gave {edges.size} edges after "
-                         f"{TOP_MEASURE_FROM * 1e9:g} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return steady_frequency(data, "xtop.clk", corner.vdd / 2, TOP_MEASURE_FROM, f"{name}: the ring of the top")
 
 
 def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=()):
