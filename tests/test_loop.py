@@ -200,17 +200,10 @@ def test_repeat_refuses_missing_or_garbled_handover(tmp_path, capsys):
 
 
 def test_steady_frequency_known_answer_and_no_edges():
-    import numpy as np
-
-    from lumphase import loop
     time = np.linspace(0, 100e-9, 100001)
     clock = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
     assert abs(loop.steady_frequency({"time": time, "clk": clock}, "clk", 0.9, 50e-9, "ring") - 1e9) < 1e6
     doubled = 0.9 + 0.9 * np.sin(2 * np.pi * 2e9 * time)
     assert abs(loop.steady_frequency({"time": time, "clk": doubled}, "clk", 0.9, 50e-9, "ring") - 2e9) < 2e6
-    try:
+    with pytest.raises(loop.BenchError, match="0 edges"):
         loop.steady_frequency({"time": time, "clk": 0 * clock}, "clk", 0.9, 50e-9, "ring")
-    except loop.BenchError as error:
-        assert "0 edges" in str(error)
-    else:
-        raise AssertionError("a flat clock gave a frequency")
