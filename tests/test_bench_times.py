@@ -35,6 +35,7 @@ def test_samples_are_summed_by_corner(tmp_path):
     text = bench_times.render(table, "test run")
     assert "2.0 (2 runs, longest 1.5)" in text
     assert "     - 1.0" in text
+    assert "The total is 3.0 core-minutes against a budget of 400 core-minutes." in text
 
 
 def test_missing_folder_fails(tmp_path):
