@@ -1,7 +1,7 @@
 # =============================================================================
 # logic_ref.py : bit-exact references of the control logic
 # =============================================================================
-"""Python references of the band search, the pump-code rule and the LMS.
+"""Python references of the band search, the pump-code rule, the LMS and the offset servo.
 
 Each function and class below computes exactly what rtl/ computes, so that
 the model can run the loop with the logic's own arithmetic. The signatures
@@ -12,12 +12,14 @@ are fixed:
     pump_code(count_low, count_high) -> icp
     Regressor().step(phase) -> x
     GainTracker(gain_word, mu).update(x, sign) -> gain_word
+    OffsetServo(shift).update(sign) -> next trim
     FractionalPath(nint, frac_num, frac_den, gain_word, mu).clock(sign) -> (ratio, code)
     FractionalPath(...).reload(gain_word, mu)
+    FractionalPath(...).write_trim(trim)
 
 FractionalPath is the whole clk_div domain (accumulator, code, residue
-pipeline, regressor and gain tracker) and is the one to step once per rising
-edge of clk_div.
+pipeline, regressor, gain tracker and offset servo) and is the one to step
+once per cycle of clk_div.
 """
 
 from lumphase.modulator_ref import GAIN_BITS, PHASE_BITS, Modulator
@@ -50,6 +52,16 @@ GAIN_WORD_SHIFT = GAIN_ACC_BITS - GAIN_BITS
 MU_BITS = 3
 MU_RESET = 2
 END_CYCLES = 4096
+
+# -----------------------------------------------------------------------------
+# Offset servo
+# -----------------------------------------------------------------------------
+TRIM_BITS = 7
+TRIM_MAX = (1 << TRIM_BITS) - 1
+TRIM_RESET = 64
+SHIFT_BITS = 3
+SHIFT_RESET = 6
+OFFSET_CYCLES = 4096          # calibrate state, servo alone, in reference cycles
 
 _HALF = 1 << (PHASE_BITS - 1)
 
@@ -209,33 +221,109 @@ class GainTracker:
 
 
 # -----------------------------------------------------------------------------
+# Offset servo
+# -----------------------------------------------------------------------------
+class OffsetServo:
+    """Arbiter trim from sign counted up and down.
+
+    Each running edge adds +1 to a count for sign = 1 and -1 for sign = 0.
+    When the count reaches +2^shift the next trim is one code up, at
+    -2^shift one code down, held between 0 and TRIM_MAX, and the count
+    clears. target is the next trim, taken on a rising edge of clk_div, and
+    trim follows it on the falling edge (fall()). A next trim of 0 or
+    TRIM_MAX for END_CYCLES running edges in a row sets trim_fail until reset
+    or a write.
+    """
+
+    def __init__(self, shift=SHIFT_RESET):
+        self.shift = _integer("shift", shift, 0, (1 << SHIFT_BITS) - 1)
+        self.target = TRIM_RESET
+        self.trim = TRIM_RESET
+        self.count = 0
+        self.end_count = 0
+        self.trim_fail = False
+
+    def update(self, sign):
+        """One running edge with the sign bit (1 when the reference leads); returns the next trim."""
+        _integer("sign", sign, 0, 1)
+        count = self.count + (1 if sign else -1)
+        if count == 1 << self.shift:
+            self.target, self.count = min(self.target + 1, TRIM_MAX), 0
+        elif count == -(1 << self.shift):
+            self.target, self.count = max(self.target - 1, 0), 0
+        else:
+            self.count = count
+
+        if self.target in (0, TRIM_MAX):
+            self.end_count = min(self.end_count + 1, END_CYCLES)
+        else:
+            self.end_count = 0
+        if self.end_count == END_CYCLES:
+            self.trim_fail = True
+        return self.target
+
+    def idle(self):
+        """A rising edge with the servo stopped: the end count starts again."""
+        self.end_count = 0
+
+    def load(self, shift):
+        """A rising edge that loads the shift and clears the count."""
+        self.shift = _integer("shift", shift, 0, (1 << SHIFT_BITS) - 1)
+        self.count = 0
+        self.end_count = 0
+
+    def write(self, trim):
+        """A rising edge that takes a written trim, which also clears trim_fail."""
+        self.target = _integer("trim", trim, 0, TRIM_MAX)
+        self.count = 0
+        self.end_count = 0
+        self.trim_fail = False
+
+    def fall(self):
+        """The falling edge: the trim output takes the next trim."""
+        self.trim = self.target
+        return self.trim
+
+
+# -----------------------------------------------------------------------------
 # Whole clk_div domain
 # -----------------------------------------------------------------------------
 class FractionalPath:
-    """Accumulator, DTC code, residue pipeline, regressor and gain tracker.
+    """Accumulator, DTC code, residue pipeline, regressor, gain tracker and servo.
 
     clock(sign) applies one rising edge of clk_div, with sign the value on
-    the sign input at that edge, and returns the ratio and code shown after
-    it. The residue of the code registered at edge m is filtered at edge
-    m + 2 together with the sign sampled there, and the gain moves at edge
-    m + 3, which pairs sign(k) with r(k) as the PFD produced them. The code at
-    each edge uses the gain held before that edge.
+    the sign input at that edge, and the falling edge after it, and returns
+    the ratio and code shown after them. The residue of the code registered
+    at edge m is filtered at edge m + 2 together with the sign sampled
+    there, and the gain and the servo's count move at edge m + 3, which
+    pairs sign(k) with r(k) as the PFD produced them. The code at each edge
+    uses the gain held before that edge. The trim takes the servo's next
+    trim on the falling edge, so trim after clock() is the one in force at
+    the next decision.
 
-    The first edge after reset loads the gain and mu and moves nothing, as
-    does the edge after reload(). calibrating is the synchronised
-    calibration enable. The gain moves only while it is set and FRAC_NUM is
-    not 0.
+    The first edge after reset loads the gain, mu and shift and moves
+    nothing, as does the edge after reload(). calibrating and
+    servo_running are the synchronised enables of LMS and the servo. The
+    gain moves only while calibrating is set and FRAC_NUM is not 0, and an
+    integer channel (FRAC_NUM = 0) is coded with a gain of 0. The servo is
+    not reset with the path: it keeps its trim through reload() and is set
+    only by write_trim().
     """
 
-    def __init__(self, nint, frac_num, frac_den, gain_word, mu=MU_RESET, calibrating=False):
+    def __init__(self, nint, frac_num, frac_den, gain_word, mu=MU_RESET, calibrating=False,
+                 shift=SHIFT_RESET, servo_running=False):
         self.modulator = Modulator(nint, frac_num, frac_den, gain_word)
         self.tracker = GainTracker(gain_word, mu)
         self.regressor = Regressor()
+        self.servo = OffsetServo(shift)
         self.calibrating = calibrating
+        self.servo_running = servo_running
         self.gain_init = gain_word
         self.mu_init = mu
+        self.shift_init = self.servo.shift
         self.loaded = False
         self.reload_pending = False
+        self.trim_pending = None
         self.residue_code = 0
         self.residue_held = 0
         self.sign_held = 0
@@ -249,6 +337,14 @@ class FractionalPath:
         return self.tracker.cal_fail
 
     @property
+    def trim(self):
+        return self.servo.trim
+
+    @property
+    def trim_fail(self):
+        return self.servo.trim_fail
+
+    @property
     def ratio(self):
         return self.modulator.ratio
 
@@ -256,12 +352,17 @@ class FractionalPath:
     def code(self):
         return self.modulator.code
 
-    def reload(self, gain_word, mu=MU_RESET):
-        """New gain and mu, taken at the next edge as after a commit in lock."""
+    def reload(self, gain_word, mu=MU_RESET, shift=SHIFT_RESET):
+        """New gain, mu and shift, taken at the next edge as after a commit in lock."""
         _integer("gain_word", gain_word, 0, (1 << GAIN_BITS) - 1)
         self.gain_init = gain_word
         self.mu_init = _integer("mu", mu, 0, (1 << MU_BITS) - 1)
+        self.shift_init = _integer("shift", shift, 0, (1 << SHIFT_BITS) - 1)
         self.reload_pending = True
+
+    def write_trim(self, trim):
+        """A trim written through the register, taken at the next edge."""
+        self.trim_pending = _integer("trim", trim, 0, TRIM_MAX)
 
     def clock(self, sign):
         _integer("sign", sign, 0, 1)
@@ -274,8 +375,11 @@ class FractionalPath:
         sign_held = self.sign_held
         load = not self.loaded or self.reload_pending
 
-        # modulator with the gain held now
-        self.modulator.dtc_gain = self.tracker.gain_word if self.loaded else self.gain_init
+        # modulator with the gain held now, or 0 on an integer channel
+        if self.modulator.integer_mode:
+            self.modulator.dtc_gain = 0
+        else:
+            self.modulator.dtc_gain = self.tracker.gain_word if self.loaded else self.gain_init
         self.modulator.clock()
 
         # gain load, or update from the pair registered at the previous edge
@@ -286,6 +390,19 @@ class FractionalPath:
             self.tracker.update(x_held, sign_held)
         else:
             self.tracker.idle()
+
+        # servo on the same sign; a write comes before a load
+        if load:
+            self.servo.shift = self.shift_init
+        if self.trim_pending is not None:
+            self.servo.write(self.trim_pending)
+            self.trim_pending = None
+        elif load:
+            self.servo.load(self.shift_init)
+        elif self.servo_running:
+            self.servo.update(sign_held)
+        else:
+            self.servo.idle()
         self.loaded = True
         self.reload_pending = False
 
@@ -294,4 +411,6 @@ class FractionalPath:
         self.residue_held = residue_code
         self.residue_code = phase
         self.sign_held = sign
+
+        self.servo.fall()
         return self.modulator.ratio, self.modulator.code

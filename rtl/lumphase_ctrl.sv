@@ -22,6 +22,7 @@ module lumphase_ctrl (
   output logic [3:0]  band,
   output logic [4:0]  ratio,
   output logic [7:0]  dtc_code,
+  output logic [6:0]  trim,
   output logic [1:0]  icp,
   output logic        cp_en,
   output logic        preset,
@@ -70,6 +71,7 @@ module lumphase_ctrl (
   logic        cal_en;
   logic        band_manual;
   logic        icp_manual;
+  logic        trim_manual;
   logic [3:0]  band_value;
   logic [1:0]  icp_value;
   logic [1:0]  window_code;
@@ -78,8 +80,11 @@ module lumphase_ctrl (
   logic [15:0] frac_den;
   logic [11:0] gain_init;
   logic [2:0]  mu_init;
+  logic [2:0]  shift_init;
   logic        hold_request;
   logic        reload;
+  logic        trim_request;
+  logic [6:0]  trim_value;
   logic [3:0]  state;
   logic [9:0]  kvco;
   logic        lock_lost;
@@ -89,6 +94,13 @@ module lumphase_ctrl (
   logic        gain_flag_sync;
   logic        cal_fail;
   logic        cal_fail_sync;
+  logic        trim_done;
+  logic        trim_done_sync;
+  logic        trim_fail;
+  logic        trim_fail_sync;
+  logic [6:0]  trim_shown;
+  logic        trim_flag;
+  logic        trim_flag_sync;
   logic        vhi_sync;
   logic        vlo_sync;
 
@@ -106,6 +118,7 @@ module lumphase_ctrl (
     .cal_en       (cal_en),
     .band_manual  (band_manual),
     .icp_manual   (icp_manual),
+    .trim_manual  (trim_manual),
     .band_value   (band_value),
     .icp_value    (icp_value),
     .window_code  (window_code),
@@ -114,8 +127,11 @@ module lumphase_ctrl (
     .frac_den     (frac_den),
     .gain_init    (gain_init),
     .mu_init      (mu_init),
+    .shift_init   (shift_init),
     .hold_request (hold_request),
     .reload       (reload),
+    .trim_request (trim_request),
+    .trim_value   (trim_value),
     .div_run      (div_run),
     .lock         (lock),
     .lock_lost    (lock_lost),
@@ -127,6 +143,10 @@ module lumphase_ctrl (
     .gain_shown   (gain_shown),
     .gain_flag    (gain_flag_sync),
     .cal_fail     (cal_fail_sync),
+    .trim_done    (trim_done_sync),
+    .trim_fail    (trim_fail_sync),
+    .trim_shown   (trim_shown),
+    .trim_flag    (trim_flag_sync),
     .vhi          (vhi_sync),
     .vlo          (vlo_sync),
     .irq          (irq)
@@ -138,11 +158,12 @@ module lumphase_ctrl (
   logic [9:0] gray;
   logic [9:0] count;
 
-  synchronizer #(.WIDTH(4)) sync_ref (
+  synchronizer #(.WIDTH(7)) sync_ref (
     .clk   (clk_ref),
     .rst_n (rst_ref_n),
-    .in    ({vhi, vlo, cal_fail, gain_flag}),
-    .out   ({vhi_sync, vlo_sync, cal_fail_sync, gain_flag_sync})
+    .in    ({vhi, vlo, cal_fail, gain_flag, trim_done, trim_fail, trim_flag}),
+    .out   ({vhi_sync, vlo_sync, cal_fail_sync, gain_flag_sync, trim_done_sync, trim_fail_sync,
+             trim_flag_sync})
   );
 
   cycle_count divider_cycles (
@@ -156,6 +177,7 @@ module lumphase_ctrl (
   // Sequencer, lock detector and window monitor
   // ---------------------------------------------------------------------------
   logic lms_run;
+  logic servo_run;
   logic detect_run;
   logic monitor_run;
   logic locked;
@@ -169,6 +191,7 @@ module lumphase_ctrl (
     .calibrate    (cal_en && (frac_num != 16'd0)),
     .band_manual  (band_manual),
     .icp_manual   (icp_manual),
+    .trim_manual  (trim_manual),
     .band_value   (band_value),
     .icp_value    (icp_value),
     .hold_request (hold_request),
@@ -188,6 +211,7 @@ module lumphase_ctrl (
     .cp_en        (cp_en),
     .div_run      (div_run),
     .lms_run      (lms_run),
+    .servo_run    (servo_run),
     .detect_run   (detect_run),
     .monitor_run  (monitor_run),
     .lock         (lock),
@@ -223,21 +247,31 @@ module lumphase_ctrl (
   );
 
   div_path path (
-    .clk_div    (clk_div),
-    .rst_n      (rst_path_n),
-    .nint       (nint),
-    .frac_num   (frac_num),
-    .frac_den   (frac_den),
-    .gain_init  (gain_init),
-    .mu_init    (mu_init),
-    .reload     (reload),
-    .lms_run    (lms_run),
-    .sign       (sign),
-    .ratio      (ratio),
-    .dtc_code   (dtc_code),
-    .gain_shown (gain_shown),
-    .gain_flag  (gain_flag),
-    .cal_fail   (cal_fail)
+    .clk_div      (clk_div),
+    .rst_n        (rst_path_n),
+    .rst_trim_n   (rst_count_n),
+    .nint         (nint),
+    .frac_num     (frac_num),
+    .frac_den     (frac_den),
+    .gain_init    (gain_init),
+    .mu_init      (mu_init),
+    .shift_init   (shift_init),
+    .reload       (reload),
+    .lms_run      (lms_run),
+    .servo_run    (servo_run),
+    .sign         (sign),
+    .trim_request (trim_request),
+    .trim_value   (trim_value),
+    .ratio        (ratio),
+    .dtc_code     (dtc_code),
+    .gain_shown   (gain_shown),
+    .gain_flag    (gain_flag),
+    .cal_fail     (cal_fail),
+    .trim_done    (trim_done),
+    .trim         (trim),
+    .trim_fail    (trim_fail),
+    .trim_shown   (trim_shown),
+    .trim_flag    (trim_flag)
   );
 
 endmodule

@@ -12,6 +12,7 @@ module sequencer (
   input  logic       calibrate,
   input  logic       band_manual,
   input  logic       icp_manual,
+  input  logic       trim_manual,
   input  logic [3:0] band_value,
   input  logic [1:0] icp_value,
   input  logic       hold_request,
@@ -32,6 +33,7 @@ module sequencer (
   output logic       cp_en,
   output logic       div_run,
   output logic       lms_run,
+  output logic       servo_run,
   output logic       detect_run,
   output logic       monitor_run,
   output logic       lock,
@@ -58,6 +60,11 @@ module sequencer (
   localparam logic [14:0] COUNT_CYCLES   = 15'd256;
   localparam logic [14:0] ACQUIRE_CYCLES = 15'd16384;
   localparam logic [14:0] CAL_CYCLES     = 15'd8192;
+
+  // Calibration starts with the offset servo alone, long enough for 64
+  // steps at S = 6 with a sign that never changes (half the trim's range),
+  // so that LMS starts with the arbiter's threshold inside the error spread.
+  localparam logic [14:0] OFFSET_CYCLES  = 15'd4096;
 
   localparam logic [9:0]  TARGET = 10'd256;
 
@@ -265,7 +272,7 @@ module sequencer (
           end
 
           S_CALIBRATE: begin
-            if (timer == CAL_CYCLES - 15'd1) begin
+            if (timer == OFFSET_CYCLES + CAL_CYCLES - 15'd1) begin
               state <= S_LOCKED;
               timer <= '0;
             end else begin
@@ -299,6 +306,7 @@ module sequencer (
       cp_en       <= 1'b0;
       div_run     <= 1'b0;
       lms_run     <= 1'b0;
+      servo_run   <= 1'b0;
       monitor_run <= 1'b0;
       lock        <= 1'b0;
     end else begin
@@ -311,7 +319,8 @@ module sequencer (
       preset_hi   <= (state == S_PUMP) && (step == 3'd0);
       cp_en       <= (state >= S_ACQUIRE) && (state <= S_LOCKED);
       div_run     <= (state >= S_RING) && (state <= S_LOCKED);
-      lms_run     <= in_lock && calibrate;
+      lms_run     <= calibrate && (state == S_LOCKED || (state == S_CALIBRATE && timer >= OFFSET_CYCLES));
+      servo_run   <= in_lock && !trim_manual;
       monitor_run <= in_lock;
       lock        <= (state == S_LOCKED);
     end

@@ -4,8 +4,8 @@
 import pytest
 
 from lumphase import logic_ref
-from lumphase.logic_ref import (END_CYCLES, GAIN_ACC_MAX, FractionalPath, GainTracker, Regressor,
-                                band_search, band_search_trials, pump_code)
+from lumphase.logic_ref import (END_CYCLES, GAIN_ACC_MAX, TRIM_MAX, TRIM_RESET, FractionalPath, GainTracker,
+                                OffsetServo, Regressor, band_search, band_search_trials, pump_code)
 from lumphase.modulator_ref import Modulator, gain_word
 
 
@@ -256,10 +256,10 @@ def test_path_pairs_sign_with_its_residue():
     assert late.tracker.accumulator > start
 
 
-def test_path_frozen_in_integer_mode():
+def test_path_frozen_in_integer_mode_with_code_0():
     path = FractionalPath(16, 0, 1, 2400, calibrating=True)
     for _ in range(20000):
-        assert path.clock(1) == (16, 150)
+        assert path.clock(1) == (16, 0)
     assert path.gain_word == 2400 and not path.cal_fail
 
 
@@ -271,3 +271,131 @@ def test_path_refuses_bad_sign():
 def test_constants_fit_rtl_widths():
     assert logic_ref.GAIN_WORD_SHIFT == 21
     assert GAIN_ACC_MAX >> logic_ref.GAIN_WORD_SHIFT == 4095
+
+
+# -----------------------------------------------------------------------------
+# Offset servo
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("shift", [0, 3, 6, 7])
+def test_servo_steps_at_plus_and_minus_two_to_the_shift(shift):
+    servo = OffsetServo(shift)
+    for _ in range((1 << shift) - 1):
+        assert servo.update(1) == TRIM_RESET
+    assert servo.update(1) == TRIM_RESET + 1 and servo.count == 0
+    for _ in range((1 << shift) - 1):
+        assert servo.update(0) == TRIM_RESET + 1
+    assert servo.update(0) == TRIM_RESET and servo.count == 0
+    # one step down needs 2^S more zeros than ones
+    for _ in range(3):
+        servo.update(1)
+        servo.update(0)
+    for _ in range((1 << shift) - 1):
+        servo.update(0)
+    assert servo.target == TRIM_RESET
+    servo.update(0)
+    assert servo.target == TRIM_RESET - 1
+
+
+def test_servo_trim_follows_on_the_falling_edge():
+    servo = OffsetServo(0)
+    servo.update(1)
+    assert (servo.target, servo.trim) == (TRIM_RESET + 1, TRIM_RESET)
+    assert servo.fall() == TRIM_RESET + 1
+
+
+@pytest.mark.parametrize("start, sign, end", [(TRIM_MAX, 1, TRIM_MAX), (0, 0, 0)])
+def test_servo_clamps_at_either_end(start, sign, end):
+    servo = OffsetServo(2)
+    servo.write(start)
+    for _ in range(40):
+        servo.update(sign)
+    assert servo.target == end and servo.count == 0
+
+
+@pytest.mark.parametrize("start, sign", [(TRIM_MAX, 1), (0, 0), (TRIM_MAX, None)])
+def test_servo_trim_fail_after_exactly_end_cycles(start, sign):
+    servo = OffsetServo(6)
+    servo.write(start)
+    for edge in range(END_CYCLES):
+        servo.update(edge % 2 if sign is None else sign)
+        assert servo.trim_fail == (edge == END_CYCLES - 1)
+    assert servo.target == start
+    servo.write(TRIM_RESET)
+    assert not servo.trim_fail
+
+
+def test_servo_end_count_restarts_off_the_end():
+    servo = OffsetServo(0)
+    servo.write(1)
+    servo.update(0)
+    for _ in range(END_CYCLES - 2):
+        servo.update(0)
+    # one step up leaves the end
+    servo.update(1)
+    assert servo.target == 1 and servo.end_count == 0
+    for _ in range(END_CYCLES - 1):
+        servo.update(0)
+    assert not servo.trim_fail
+    servo.update(0)
+    assert servo.trim_fail
+
+
+def test_servo_idle_clears_the_end_count():
+    servo = OffsetServo(6)
+    servo.write(0)
+    for _ in range(END_CYCLES - 1):
+        servo.update(0)
+    servo.idle()
+    servo.update(0)
+    assert servo.end_count == 1 and not servo.trim_fail
+
+
+@pytest.mark.parametrize("bad", [8, -1, 2.0])
+def test_servo_refuses_bad_shift(bad):
+    with pytest.raises((TypeError, ValueError)):
+        OffsetServo(bad)
+
+
+def test_path_servo_pairs_with_the_held_sign():
+    # edge 0 loads; the sign given at edge m is counted at edge m + 1
+    path = FractionalPath(13, 1, 3, 2400, servo_running=True)
+    for _ in range(64):
+        path.clock(1)
+    assert path.trim == TRIM_RESET
+    path.clock(0)
+    assert path.trim == TRIM_RESET + 1
+    path.reload(2400, shift=0)
+    path.clock(1)
+    assert path.servo.shift == 0 and path.trim == TRIM_RESET + 1
+    path.clock(1)
+    assert path.trim == TRIM_RESET + 2
+
+
+def test_path_servo_off_moves_nothing():
+    path = FractionalPath(13, 1, 3, 2400, calibrating=True)
+    path.write_trim(0)
+    for edge in range(2 * END_CYCLES):
+        path.clock(int(edge % 7 == 0))
+    assert path.trim == 0 and not path.trim_fail and path.servo.count == 0
+
+
+def test_path_write_sets_the_trim_at_the_next_edge():
+    path = FractionalPath(16, 0, 1, 2400, servo_running=True)
+    path.clock(1)
+    path.write_trim(TRIM_MAX)
+    assert path.trim == TRIM_RESET
+    path.clock(1)
+    assert path.trim == TRIM_MAX
+    for _ in range(END_CYCLES):
+        path.clock(1)
+    assert path.trim_fail
+    path.write_trim(20)
+    path.clock(0)
+    assert path.trim == 20 and not path.trim_fail
+
+
+def test_path_servo_runs_in_integer_mode():
+    path = FractionalPath(16, 0, 1, 2400, servo_running=True)
+    for _ in range(1 + 64 * 5):
+        path.clock(0)
+    assert path.trim == TRIM_RESET - 5 and path.gain_word == 2400

@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from lumphase.logic_ref import FractionalPath
+from lumphase.logic_ref import END_CYCLES, TRIM_MAX, TRIM_RESET, FractionalPath
 from lumphase.modulator_ref import Modulator, gain_word
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 DIV_PATH_TB = ROOT / "benches" / "logic" / "div_path_tb.sv"
-EDGE = re.compile(r"^edge (\d+) (\d+) (\d+) (\d+) (-?\d+) ([01])$")
+EDGE = re.compile(r"^edge (\d+) (\d+) (\d+) (\d+) (-?\d+) ([01]) (\d+) (\d+) ([01]) ([01])$")
 
 
 # -----------------------------------------------------------------------------
@@ -38,13 +38,19 @@ def div_path_image(tmp_path_factory):
     return vvp, image
 
 
-def run_div_path(image, tmp_path, channel, gain, mu, stimulus, reload_gain=None):
+def stimulus_word(reload, run, sign, servo=0, request=0):
+    return request << 4 | servo << 3 | reload << 2 | run << 1 | sign
+
+
+def run_div_path(image, tmp_path, channel, gain, mu, stimulus, reload_gain=None, shift=6, trim_value=64):
+    """Rows of (ratio, code, gain word, x, cal_fail, trim before the edge, trim after, trim_fail, done)."""
     vvp, path = image
     stimulus_file = tmp_path / "stimulus.hex"
-    stimulus_file.write_text("".join(f"{reload << 2 | run << 1 | sign:x}\n" for reload, run, sign in stimulus))
+    stimulus_file.write_text("".join(f"{stimulus_word(*row):02x}\n" for row in stimulus))
     nint, num, den = channel
     arguments = [f"+stimulus={stimulus_file}", f"+edges={len(stimulus)}", f"+nint={nint}",
-                 f"+frac_num={num}", f"+frac_den={den}", f"+gain={gain}", f"+mu={mu}"]
+                 f"+frac_num={num}", f"+frac_den={den}", f"+gain={gain}", f"+mu={mu}", f"+shift={shift}",
+                 f"+trim_value={trim_value}"]
     if reload_gain is not None:
         arguments.append(f"+reload_gain={reload_gain}")
     run = subprocess.run([vvp, "-n", str(path), *arguments], capture_output=True, text=True, timeout=300)
@@ -55,18 +61,28 @@ def run_div_path(image, tmp_path, channel, gain, mu, stimulus, reload_gain=None)
     return rows
 
 
-def reference_rows(channel, gain, mu, stimulus, reload_gain=None):
-    """FractionalPath behind the same two-flop synchronisers as div_path."""
-    path = FractionalPath(*channel, gain, mu)
+def reference_rows(channel, gain, mu, stimulus, reload_gain=None, shift=6, trim_value=64):
+    """FractionalPath behind the same two-flop synchronisers and trim handshake as div_path."""
+    path = FractionalPath(*channel, gain, mu, shift=shift)
     run_stage = run_sync = reload_stage = reload_sync = reload_seen = 0
+    servo_stage = servo_sync = request_stage = request_sync = done = 0
     rows = []
-    for reload, run, sign in stimulus:
+    for row in stimulus:
+        reload, run, sign, servo, request = (tuple(row) + (0, 0))[:5]
         path.calibrating = bool(run_sync)
+        path.servo_running = bool(servo_sync)
         if path.loaded and reload_sync != reload_seen:
-            path.reload(reload_gain if reload_gain is not None else gain, mu)
+            path.reload(reload_gain if reload_gain is not None else gain, mu, shift)
+        if request_sync and not done:
+            path.write_trim(trim_value)
+        before = path.trim
         ratio, code = path.clock(sign)
-        rows.append((ratio, code, path.gain_word, path.regressor.x, int(path.cal_fail)))
+        done = request_sync
+        rows.append((ratio, code, path.gain_word, path.regressor.x, int(path.cal_fail), before, path.trim,
+                     int(path.trim_fail), done))
         run_sync, run_stage = run_stage, run
+        servo_sync, servo_stage = servo_stage, servo
+        request_sync, request_stage = request_stage, request
         reload_seen, reload_sync, reload_stage = reload_sync, reload_stage, reload
     return rows
 
@@ -132,8 +148,59 @@ def test_div_path_cal_fail_at_either_end(div_path_image, tmp_path, gain, upward)
     assert 4096 <= [row[4] for row in rtl].index(1) < 5000
 
 
-def test_div_path_integer_mode_frozen(div_path_image, tmp_path):
+def test_div_path_integer_mode_frozen_at_code_0(div_path_image, tmp_path):
     stimulus = [(0, 1, 1)] * 5000
     rtl = run_div_path(div_path_image, tmp_path, CHANNELS["800"], gain_word(150.0), 0, stimulus)
-    assert {row[:3] for row in rtl[2:]} == {(16, 150, gain_word(150.0))}
+    assert {row[:3] for row in rtl} == {(16, 0, gain_word(150.0))}
     assert not any(row[4] for row in rtl)
+
+
+# -----------------------------------------------------------------------------
+# Offset servo against the reference
+# -----------------------------------------------------------------------------
+def trim_write(stimulus, at, span=8):
+    """Hold the write request for span edges from at, then drop it for as long."""
+    for edge in range(at, at + 2 * span):
+        reload, run, sign, servo, _ = stimulus[edge]
+        stimulus[edge] = (reload, run, sign, servo, int(edge < at + span))
+
+
+@pytest.mark.parametrize("name, shift", [("667", 2), ("701", 3), ("800", 1), ("wide", 6)])
+def test_servo_matches_reference(div_path_image, tmp_path, name, shift):
+    rng = random.Random(f"servo {name}")
+    edges = 3000
+    stimulus = [(0, int(edge >= 40), int(rng.random() < (0.6 if edge < 1500 else 0.42)),
+                 int(30 <= edge < 1200 or edge >= 1400), 0) for edge in range(edges)]
+    trim_write(stimulus, 1300)
+    rtl = run_div_path(div_path_image, tmp_path, CHANNELS[name], gain_word(140.0), 1, stimulus, shift=shift,
+                       trim_value=90)
+    reference = reference_rows(CHANNELS[name], gain_word(140.0), 1, stimulus, shift=shift, trim_value=90)
+    assert first_miss(rtl, reference) is None, first_miss(rtl, reference)
+    trims = [row[6] for row in rtl]
+    assert max(trims) - min(trims) >= 8
+    # the servo is stopped from edge 1200, and the request reaches it two edges later
+    assert len(set(trims[1205:1302])) == 1 and trims[1302] == 90
+    # the trim never moves at a rising edge, only at the falling edge after it
+    assert all(rtl[edge][5] == rtl[edge - 1][6] for edge in range(1, edges))
+    assert any(row[5] != row[6] for row in rtl)
+
+
+@pytest.mark.parametrize("start, sign", [(TRIM_MAX, 1), (0, 0)])
+def test_servo_trim_fail_at_either_end(div_path_image, tmp_path, start, sign):
+    edges = END_CYCLES + 200
+    stimulus = [(0, 0, sign, int(edge >= 40), 0) for edge in range(edges)]
+    trim_write(stimulus, 2)
+    rtl = run_div_path(div_path_image, tmp_path, CHANNELS["667"], gain_word(140.0), 1, stimulus, shift=0,
+                       trim_value=start)
+    reference = reference_rows(CHANNELS["667"], gain_word(140.0), 1, stimulus, shift=0, trim_value=start)
+    assert first_miss(rtl, reference) is None, first_miss(rtl, reference)
+    # run passes two flops: counted from edge 42 on, the 4096th sets the flag
+    assert [row[7] for row in rtl].index(1) == 42 + END_CYCLES - 1
+    assert {row[6] for row in rtl[5:]} == {start}
+
+
+def test_servo_off_moves_nothing(div_path_image, tmp_path):
+    rng = random.Random(11)
+    stimulus = [(0, 1, int(rng.random() < 0.9), 0, 0) for _ in range(2000)]
+    rtl = run_div_path(div_path_image, tmp_path, CHANNELS["533"], gain_word(140.0), 1, stimulus, shift=0)
+    assert {row[5:8] for row in rtl} == {(TRIM_RESET, TRIM_RESET, 0)}

@@ -23,6 +23,7 @@ def nominal():
 @pytest.fixture
 def short(monkeypatch):
     """Shorter runs and fewer ramp starts, so that a test takes seconds."""
+    monkeypatch.setattr(model_figures, "OFFSET_CYCLES", 2048)
     monkeypatch.setattr(model_figures, "CONVERGE_CYCLES", 2000)
     monkeypatch.setattr(model_figures, "MEASURE_CYCLES", 1024)
     monkeypatch.setattr(model_figures, "RAMP_CYCLES", 2000)
@@ -94,6 +95,34 @@ def test_spur_figures_name_every_case(nominal, short):
         assert figures[f"spur_{grade}_dbc"] == max(cases)
         assert residues[grade] > 0
     assert figures["spur_worst_dbc"] == max(figures[f"spur_{grade}_dbc"] for grade in model_figures.GRADES)
+
+
+def test_spur_runs_servo_the_raw_offset_away(nominal, short, monkeypatch):
+    # 40 ps at +-3 sigma of 5 ps: trims near 64 - 37 and 64 - 17 at 1.5 ps a code; the
+    # threshold is left at the median of the error, a few ps from the balance point
+    monkeypatch.setattr(model_figures, "OFFSET_CYCLES", 4096)
+    monkeypatch.setattr(model_figures, "CONVERGE_CYCLES", 6000)
+    changed = copy.deepcopy(nominal)
+    changed["arbiter"].update({"offset_s": 40e-12, "sigma_s": 5e-12})
+    figures, _ = model_figures.spurs(changed, Tables(changed))
+    for grade in model_figures.GRADES:
+        for start in ("p20", "m20"):
+            for side, offset in (("hi", 55e-12), ("lo", 25e-12)):
+                name = f"spur_{grade}_{start}_{side}"
+                assert figures[f"{name}_arbiter_ps"] == pytest.approx(offset * 1e12)
+                assert abs(figures[f"{name}_threshold_ps"]) < 5.0
+                assert figures[f"{name}_trim"] == pytest.approx(64 - offset / 1.5e-12, abs=4)
+                assert figures[f"{name}_trim_fail"] == 0
+
+
+def test_sets_without_trim_keys_say_so(nominal, short, monkeypatch):
+    for name in ("ramps", "bandwidth"):
+        monkeypatch.setattr(model_figures, name, lambda *arguments: {})
+    monkeypatch.setattr(model_figures, "spurs", lambda *arguments: ({}, {}))
+    assert "fit_carried_trim" not in model_figures.figures(nominal)
+    carried = copy.deepcopy(nominal)
+    carried["arbiter"] = {"offset_s": 1e-12, "sigma_s": 1.5e-12}
+    assert model_figures.figures(carried)["fit_carried_trim"] == 1
 
 
 def test_jitter_takes_the_worst_channel(nominal):

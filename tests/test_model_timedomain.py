@@ -93,20 +93,27 @@ def test_fractional_paths_are_bit_exact():
     rng = np.random.default_rng(3)
     channels = [(13, 1, 3), (10, 2, 3), (14, 1, 50), (16, 0, 1), (12, 12345, 40000)]
     words, mus = [1900, 1500, 2200, 1700, 100], [2, 0, 5, 7, 3]
-    paths = FractionalPaths(*zip(*channels), words, mus, True, len(channels))
-    references = [logic_ref.FractionalPath(*channel, word, mu, calibrating=True)
-                  for channel, word, mu in zip(channels, words, mus)]
+    shifts, servo = [0, 2, 6, 1, 3], [True, True, True, True, False]
+    paths = FractionalPaths(*zip(*channels), words, mus, True, len(channels), shift=shifts, servo_running=servo)
+    references = [logic_ref.FractionalPath(*channel, word, mu, calibrating=True, shift=shift, servo_running=on)
+                  for channel, word, mu, shift, on in zip(channels, words, mus, shifts, servo)]
+    trims = set()
     for cycle in range(3000):
         sign = rng.integers(0, 2, len(channels)) if cycle < 1500 else (rng.random(len(channels)) < 0.95)
         if cycle == 1000:
-            paths.reload([2000, 1400, 2100, 1600, 200], 4)
-            for reference, word in zip(references, [2000, 1400, 2100, 1600, 200]):
-                reference.reload(word, 4)
+            paths.reload([2000, 1400, 2100, 1600, 200], 4, [1, 0, 3, 2, 7])
+            for reference, word, shift in zip(references, [2000, 1400, 2100, 1600, 200], [1, 0, 3, 2, 7]):
+                reference.reload(word, 4, shift)
         ratio, code = paths.clock(sign.astype(int))
         for index, reference in enumerate(references):
             assert reference.clock(int(sign[index])) == (ratio[index], code[index])
             assert reference.gain_word == paths.gain_word[index]
             assert reference.cal_fail == paths.cal_fail[index]
+            assert (reference.trim, reference.trim_fail) == (paths.trim[index], paths.trim_fail[index])
+        trims.update(paths.trim.tolist())
+    # the servo clamps at the top end, and the run without it never moves
+    assert 127 in trims and paths.trim[0] == 127
+    assert paths.trim[4] == logic_ref.TRIM_RESET
 
 
 def test_fractional_paths_set_cal_fail_at_an_end():
@@ -120,6 +127,12 @@ def test_fractional_paths_set_cal_fail_at_an_end():
         reference.clock(sign)
     assert reference.cal_fail and bool(paths.cal_fail[0])
     assert reference.gain_word == paths.gain_word[0]
+
+
+def test_integer_channel_codes_0(nominal):
+    runs = Runs.locked(nominal, 16, 0, 1, 4, 0.9, 1641)
+    codes = {int(runs.path.clock(runs.sign)[1][0]) for _ in range(50)}
+    assert codes == {0}
 
 
 def test_runs_refuse_bad_channels(nominal):
@@ -147,6 +160,73 @@ def test_gain_stalls_when_the_offset_exceeds_the_residue_spread(nominal):
     assert abs(stalled - 0.05) < 0.003
     assert abs(moving) < 0.012
     assert set(record["sign"][:1]) == {0}
+
+
+# -----------------------------------------------------------------------------
+# Offset servo in the loop
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [60e-12, -45e-12])
+def test_servo_removes_the_raw_offset(nominal, offset):
+    # 1.5 ps a code: 60 ps needs trim 24, -45 ps needs trim 94
+    tables = Tables(nominal)
+    word = modulator_ref.gain_word(1.5e-9 / tables.lsb())
+    runs = Runs.locked(nominal, 13, 1, 3, 7, 0.788, [word, word], icp=2, offset=offset, servo=[True, False])
+    trims = [runs.step()["trim"] for _ in range(6000)]
+    settled = np.array(trims[-1000:])
+    shift = tables.trim_shift(settled[:, 0])
+    assert abs(offset + np.mean(shift)) < 2 * tables.trim_step
+    assert np.ptp(settled[:, 0]) <= 2
+    assert set(settled[:, 1]) == {logic_ref.TRIM_RESET}
+
+
+def test_trim_in_force_is_the_one_before_the_edge(nominal):
+    runs = Runs.locked(nominal, 13, 1, 3, 7, 0.788, 2000, icp=2, offset=60e-12, servo=True)
+    previous = None
+    for _ in range(400):
+        record = runs.step()
+        if previous is not None:
+            assert record["trim"][0] == previous
+        previous = int(runs.path.trim[0])
+    assert previous < logic_ref.TRIM_RESET
+
+
+def test_servo_flags_a_raw_offset_beyond_the_range(nominal):
+    tables = Tables(nominal)
+    runs = Runs.locked(nominal, 13, 1, 3, 7, 0.788, 2000, icp=2, offset=-tables.trim_low + 20e-12, servo=True)
+    for cycle in range(64 * 64 + logic_ref.END_CYCLES + 300):
+        record = runs.step()
+    assert record["trim"][0] == 0 and record["trim_fail"][0]
+
+
+def test_trim_shift_is_piecewise_linear(nominal):
+    tables = Tables(nominal)
+    assert tables.trim_shift(64) == 0
+    assert tables.trim_shift(0) == pytest.approx(-96e-12)
+    assert tables.trim_shift(127) == pytest.approx(94.5e-12)
+    assert tables.trim_shift(32) == pytest.approx(-48e-12)
+    assert tables.trim_shift(65) == pytest.approx(1.5e-12)
+    assert not tables.trim_carried
+
+
+def test_sets_without_trim_keys_take_the_nominal_trim(nominal):
+    changed = copy.deepcopy(nominal)
+    changed["arbiter"] = {"offset_s": 3e-12, "sigma_s": 2e-12}
+    tables = Tables(changed)
+    assert tables.trim_carried and tables.trim_step == pytest.approx(1.5e-12)
+    changed["arbiter"].update({"trim_step_s": 2e-12, "trim_low_s": -50e-12, "trim_high_s": 130e-12})
+    tables = Tables(changed)
+    assert not tables.trim_carried and tables.trim_shift(127) == pytest.approx(130e-12)
+    assert tables.trim_shift(63) == pytest.approx(-50e-12 / 64)
+
+
+@pytest.mark.parametrize("arbiter", [{"trim_step_s": 1e-12}, {"trim_step_s": 1e-12, "trim_low_s": -9e-11},
+                                     {"trim_step_s": -1e-12, "trim_low_s": -9e-11, "trim_high_s": 9e-11},
+                                     {"trim_step_s": 1e-12, "trim_low_s": 9e-11, "trim_high_s": 9e-11}])
+def test_garbled_trim_keys_are_refused(nominal, arbiter):
+    changed = copy.deepcopy(nominal)
+    changed["arbiter"] = {"offset_s": 3e-12, "sigma_s": 2e-12, **arbiter}
+    with pytest.raises(model_params.ParamsError):
+        model_params.check(changed)
 
 
 def test_converged_gain_is_near_tvco_over_lsb(nominal):

@@ -11,7 +11,7 @@ from lumphase.model.plant import Plant
 # -----------------------------------------------------------------------------
 # Registers
 # -----------------------------------------------------------------------------
-CTRL, NINT, FRAC_NUM, FRAC_DEN, BAND, ICP, DTC_GAIN, LMS_MU, LOCK_CFG, STATUS, GAIN, KVCO = range(12)
+CTRL, NINT, FRAC_NUM, FRAC_DEN, BAND, ICP, DTC_GAIN, LMS_MU, LOCK_CFG, STATUS, GAIN, KVCO, TRIM = range(13)
 
 ENABLE = 1 << 0
 COMMIT = 1 << 1
@@ -19,9 +19,11 @@ RETRAIN = 1 << 2
 CAL_EN = 1 << 3
 BAND_MANUAL = 1 << 4
 ICP_MANUAL = 1 << 5
+TRIM_MANUAL = 1 << 6
 IRQ_ALL = 0xF << 8
 
 LOCK, LOST, ALARM, CAL_FAIL, REFUSED, BUSY, VHI, VLO = (1 << bit for bit in range(8))
+TRIM_FAIL = 1 << 12
 
 STATES = ["off", "bias", "preset", "ring", "search", "pump", "acquire", "calibrate", "locked"]
 SEARCH_STATE, PUMP_STATE, LOCKED_STATE = 4, 5, 8
@@ -165,6 +167,7 @@ class Loop:
             self._bus_edge()
 
             await ReadOnly()
+            plant.trim = int(dut.trim.value)
             word = int(dut.control.value)
             if word != self.control:
                 self.control = word
@@ -193,6 +196,7 @@ class Loop:
                 self.pending_sign = None
 
             await ReadOnly()
+            plant.trim = int(dut.trim.value)
             word = int(dut.divider.value)
             plant.ratio = word >> 8 & 0x1F
             plant.code = word & 0xFF
@@ -252,3 +256,7 @@ class Loop:
     @property
     def gain_codes(self):
         return self.peek("dut.path.tracker.acc") / (1 << 25)
+
+    @property
+    def trim(self):
+        return int(self.dut.trim.value)

@@ -12,7 +12,8 @@ from cocotb.utils import get_sim_time
 
 from harness import (LOCK, CAL_EN, CAL_FAIL, COMMIT, CTRL, DTC_GAIN, ENABLE, FRAC_DEN,
                      FRAC_NUM, GAIN, IRQ_ALL, LOCK_CFG, LOCKED_STATE, LOST, NINT, PUMP_STATE, REFUSED,
-                     RESET_CONTROL, RETRAIN, SEARCH_STATE, STATES, STATUS, BenchFailure, Loop)
+                     RESET_CONTROL, RETRAIN, SEARCH_STATE, STATES, STATUS, TRIM, TRIM_FAIL, TRIM_MANUAL,
+                     BenchFailure, Loop)
 from lumphase import logic_ref
 from lumphase.logic_checks import replay_search, residue_spread, snapshot
 from lumphase.model import operating
@@ -41,6 +42,9 @@ SLIP_LIMIT = 8                # synchroniser, detector, sequencer and status reg
 ALARM_CYCLES = 64
 FF_COLD_ARBITER_S = 2.2e-12   # ff_n40C_1v89, design review V9
 STATIC_OFFSET_S = 30e-12      # far outside the error's spread in lock
+SERVO_SIGMAS = 3              # raw arbiter offset at its mean plus and minus 3 sigma
+RESIDUAL_STEPS = 2            # trim steps of threshold left after the servo, dither included
+BEYOND_RANGE_S = 24e-12       # raw offset past the end of the trim's range
 
 
 # -----------------------------------------------------------------------------
@@ -265,20 +269,39 @@ async def case_lock_701(dut, now):
 # -----------------------------------------------------------------------------
 # 3: integer mode under a static sign offset
 # -----------------------------------------------------------------------------
+def residual_s(loop, trims):
+    """Arbiter threshold from the pump's balance point, averaged over the trims seen."""
+    shifts = [float(loop.plant.tables.trim_shift(trim)) for trim in trims]
+    return loop.plant.offset + sum(shifts) / len(shifts)
+
+
 async def integer_case(dut, now, channel):
     params, source = nominal()
     loop, watch = await lock_up(dut, now, channel, params)
     searched, search_text = check_search(loop, watch, channel)
     loop.plant.arbiter_offset_s = STATIC_OFFSET_S
     word = loop.gain_word
-    drops = []
-    watch.extra = lambda loop, event: drops.append(loop.references) if not loop.locked else None
+    drops, codes, trims = [], set(), []
+
+    def record(loop, event):
+        if not loop.locked:
+            drops.append(loop.references)
+        if event.kind == "div":
+            codes.add(loop.plant.code)
+        elif event.kind == "ref" and loop.references % 16 == 0:
+            trims.append(loop.trim)
+    watch.extra = record
     await loop.run(20000)
     status = await loop.read(STATUS)
-    ok = searched and loop.gain_word == word and not status & CAL_FAIL and not drops
+    residual = residual_s(loop, trims[-256:])
+    step = loop.plant.tables.trim_step
+    ok = (searched and loop.gain_word == word and not status & CAL_FAIL and not drops and codes == {0}
+          and abs(residual) < RESIDUAL_STEPS * step and not status & TRIM_FAIL)
     return ok, (f"{mhz(channel):.0f} MHz, {source}: {search_text}; sign threshold moved by "
                 f"{STATIC_OFFSET_S * 1e12:.0f} ps for 20000 cycles: gain word {word} -> {loop.gain_word}, "
-                f"cal_fail {int(bool(status & CAL_FAIL))}, lock dropped on {len(drops)} cycles")
+                f"cal_fail {int(bool(status & CAL_FAIL))}, lock dropped on {len(drops)} cycles, DTC codes "
+                f"{sorted(codes)}, trim {loop.trim} leaving {residual * 1e12:+.1f} ps of threshold "
+                f"(limit {RESIDUAL_STEPS * step * 1e12:.1f} ps), trim_fail {int(bool(status & TRIM_FAIL))}")
 
 
 async def case_integer_500(dut, now):
@@ -310,6 +333,86 @@ def lms_case(channel, start, side):
                     f"{offset * 1e12:+.1f} ps: gain from {start * 100:+.0f} % to {error:+.2f} % of "
                     f"{truth:.2f} codes, {loop.references} cycles from enable")
     return case
+
+
+# -----------------------------------------------------------------------------
+# 4b: offset servo from the raw offset at mean +-3 sigma, LMS beside it
+# -----------------------------------------------------------------------------
+def servo_case(corner, channel, side, start):
+    async def case(dut, now):
+        params = load_set(corner)
+        if params is None:
+            raise BenchFailure(f"no fitted {corner} set in {CASES_DIR}")
+        tables_mean, sigma = float(params["arbiter"]["offset_s"]), float(params["arbiter"]["sigma_s"])
+        offset = tables_mean + side * SERVO_SIGMAS * sigma
+        loop = Loop(dut, params, now_ps=now)
+        watch = Watch()
+        loop.watch = watch
+        loop.plant.arbiter_offset_s = offset
+        truth = ideal_gain(loop, channel)
+        await power_up(loop, channel, truth * (1 + start))
+        if not await loop.run(LOCK_LIMIT, until=lambda loop: loop.locked):
+            raise BenchFailure(f"no lock (state {STATES[loop.state]})")
+        lock_cycles = loop.references
+        trims, drops = [], []
+
+        def record(loop, event):
+            if event.kind == "ref":
+                trims.append(loop.trim)
+                if not loop.locked:
+                    drops.append(loop.references)
+        watch.extra = record
+        watch.errors = {}
+        await loop.run(SETTLE_AFTER_LOCK)
+        status = await loop.read(STATUS)
+        error = gain_error_pct(loop, channel)
+        spread = residue_spread_lsb(loop, watch)
+        residual = residual_s(loop, trims[-1024:])
+        step = loop.plant.tables.trim_step
+        carried = " (trim step and range carried from the nominal set)" if loop.plant.tables.trim_carried else ""
+        ok = (not drops and abs(error) < GAIN_TOLERANCE_PCT and abs(residual) < RESIDUAL_STEPS * step
+              and 0 < min(trims) and max(trims) < 127 and not status & TRIM_FAIL and not status & CAL_FAIL)
+        return ok, (f"{mhz(channel):.2f} MHz, fitted {corner} set{carried}, raw arbiter offset "
+                    f"{offset * 1e12:+.1f} ps (mean {side * SERVO_SIGMAS:+d} sigma): lock after {lock_cycles} "
+                    f"cycles, trim {min(trims)} to {max(trims)} over the {SETTLE_AFTER_LOCK} cycles after, "
+                    f"threshold left {residual * 1e12:+.2f} ps (limit {RESIDUAL_STEPS * step * 1e12:.1f} ps), "
+                    f"gain from {start * 100:+.0f} % to {error:+.2f} % of {truth:.2f} codes, residue error "
+                    f"spread {spread:.2f} LSB, trim_fail {int(bool(status & TRIM_FAIL))}, lock dropped on "
+                    f"{len(drops)} cycles")
+    return case
+
+
+async def case_trim_fail(dut, now):
+    """A raw offset past the trim's range: trim_fail, lock held, then a manual trim."""
+    params, source = nominal()
+    loop = Loop(dut, params, now_ps=now)
+    loop.watch = Watch()
+    offset = -loop.plant.tables.trim_low + BEYOND_RANGE_S
+    loop.plant.arbiter_offset_s = offset
+    await power_up(loop, CH_667, ideal_gain(loop, CH_667))
+    flagged = await loop.run(LOCK_LIMIT, until=lambda loop: loop.peek("dut.trim_fail_sync") == 1)
+    flagged_at = loop.references
+    locked = await loop.run(LOCK_LIMIT, until=lambda loop: loop.locked)
+    drops = []
+    loop.watch.extra = lambda loop, event: drops.append(1) if event.kind == "ref" and not loop.locked else None
+    await loop.run(2000)
+    status = await loop.read(STATUS)
+    read_back = await loop.read(TRIM)
+
+    # servo off, trim written by hand
+    await loop.write(CTRL, RUN | TRIM_MANUAL)
+    await loop.write(TRIM, 64)
+    await loop.run(2000)
+    manual_status = await loop.read(STATUS)
+    manual_read = await loop.read(TRIM)
+    ok = (flagged and locked and status & TRIM_FAIL and status & LOCK and not status & LOST and not drops
+          and read_back == 0 and loop.trim == 64 and manual_read == 64 and not manual_status & TRIM_FAIL
+          and manual_status & LOCK)
+    return ok, (f"666.67 MHz, {source}, raw arbiter offset {offset * 1e12:+.1f} ps against a trim range of "
+                f"{loop.plant.tables.trim_low * 1e12:.1f} ps: trim_fail after {flagged_at} cycles, TRIM {read_back}, "
+                f"status 0x{status:04x} 2000 cycles later (lock {int(bool(status & LOCK))}, lost "
+                f"{int(bool(status & LOST))}); servo off and 64 written: TRIM {manual_read}, trim pin "
+                f"{loop.trim}, status 0x{manual_status:04x}")
 
 
 # -----------------------------------------------------------------------------
@@ -628,6 +731,19 @@ CASES = [
     ("lms_701_high_offset_neg", lms_case(CH_701, 0.2, -1)),
     ("lms_701_low_offset_pos", lms_case(CH_701, -0.2, 1)),
     ("lms_701_low_offset_neg", lms_case(CH_701, -0.2, -1)),
+    ("servo_533_ss_cold_pos", servo_case("ss_n40C_1v71", CH_533, 1, 0.2)),
+    ("servo_533_ss_cold_neg", servo_case("ss_n40C_1v71", CH_533, -1, -0.2)),
+    ("servo_667_ss_cold_pos", servo_case("ss_n40C_1v71", CH_667, 1, 0.2)),
+    ("servo_667_ss_cold_neg", servo_case("ss_n40C_1v71", CH_667, -1, -0.2)),
+    ("servo_701_ss_cold_pos", servo_case("ss_n40C_1v71", CH_701, 1, 0.2)),
+    ("servo_701_ss_cold_neg", servo_case("ss_n40C_1v71", CH_701, -1, -0.2)),
+    ("servo_533_ff_hot_pos", servo_case("ff_125C_1v89", CH_533, 1, -0.2)),
+    ("servo_533_ff_hot_neg", servo_case("ff_125C_1v89", CH_533, -1, 0.2)),
+    ("servo_667_ff_hot_pos", servo_case("ff_125C_1v89", CH_667, 1, -0.2)),
+    ("servo_667_ff_hot_neg", servo_case("ff_125C_1v89", CH_667, -1, 0.2)),
+    ("servo_701_ff_hot_pos", servo_case("ff_125C_1v89", CH_701, 1, -0.2)),
+    ("servo_701_ff_hot_neg", servo_case("ff_125C_1v89", CH_701, -1, 0.2)),
+    ("trim_fail", case_trim_fail),
     ("cal_fail", case_cal_fail),
     ("lock_loss", case_lock_loss),
     ("ramp_alarm", case_ramp_alarm),

@@ -18,7 +18,8 @@ module logic_tb (
   output logic [15:0] rdata,
   output logic [17:0] control,
   output logic [28:0] divider,
-  output logic [13:0] search
+  output logic [13:0] search,
+  output logic [6:0]  trim
 );
 
   // ---------------------------------------------------------------------------
@@ -76,6 +77,7 @@ module logic_tb (
     .band      (band),
     .ratio     (ratio),
     .dtc_code  (dtc_code),
+    .trim      (trim),
     .icp       (icp),
     .cp_en     (cp_en),
     .preset    (preset),

@@ -20,6 +20,7 @@ module reset_tb;
   logic [3:0]  band;
   logic [4:0]  ratio;
   logic [7:0]  dtc_code;
+  logic [6:0]  trim;
   logic [1:0]  icp;
   logic        cp_en;
   logic        preset;
@@ -50,14 +51,14 @@ module reset_tb;
   // ---------------------------------------------------------------------------
   // Count of output bits that are X or Z
   // ---------------------------------------------------------------------------
-  logic [42:0] outputs;
+  logic [49:0] outputs;
 
-  assign outputs = {rdata, band, ratio, dtc_code, icp, cp_en, preset, preset_hi, start, fast,
+  assign outputs = {rdata, band, ratio, dtc_code, trim, icp, cp_en, preset, preset_hi, start, fast,
                     bias_en_n, lock, irq};
 
-  function automatic int unknown_bits(input logic [42:0] value);
+  function automatic int unknown_bits(input logic [49:0] value);
     int total = 0;
-    for (int bit_index = 0; bit_index < 43; bit_index++) begin
+    for (int bit_index = 0; bit_index < 50; bit_index++) begin
       if (value[bit_index] === 1'bx || value[bit_index] === 1'bz) total++;
     end
     return total;

@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 
+from lumphase import logic_ref
 from lumphase.model import noise, operating
 from lumphase.model.tables import Tables
 from lumphase.model.timedomain import Runs, residue_jitter, spur
@@ -26,6 +27,7 @@ FAR_STEP = 0.002             # their distance from the midpoint, as a share of f
 # -----------------------------------------------------------------------------
 GAIN_STARTS = {"p20": 1.2, "m20": 0.8}
 SPREAD_SIGMAS = 3            # arbiter offset taken at its mean plus and minus 3 sigma
+OFFSET_CYCLES = logic_ref.OFFSET_CYCLES   # servo alone, as the sequencer's calibrate state begins
 CONVERGE_CYCLES = 10240
 MEASURE_CYCLES = 8192
 RAMP_STEP_C = 15.0
@@ -38,12 +40,13 @@ LOST_LISTED = 8
 
 def _settle(runs, cycles, measure=0):
     """Step runs for cycles and keep what the last measure cycles saw."""
-    kept = {"output": [], "gain_word": [], "vhi": [], "vlo": []}
+    kept = {"output": [], "gain_word": [], "trim": [], "vhi": [], "vlo": []}
     for cycle in range(cycles):
         record = runs.step()
         if cycle >= cycles - measure:
             kept["output"].append(runs.output_error(record))
             kept["gain_word"].append(record["gain_word"])
+            kept["trim"].append(record["trim"])
     return {name: np.array(values) for name, values in kept.items() if values}, record
 
 
@@ -102,6 +105,7 @@ def _grade_cases(tables):
 
 
 def spurs(params, tables):
+    """Spur of each grade after the servo alone, then LMS beside it, from both gain starts and offsets."""
     cases, unreached = _grade_cases(tables)
     figures, residues = {}, {}
     # a grade that no band reaches has no spur to read, and is printed as failing at 0 dBc
@@ -114,7 +118,9 @@ def spurs(params, tables):
     columns = {key: [case[key] for case in cases] for key in ("band", "vctrl", "icp", "offset", "word")}
     nint, num, den = zip(*(case["channel"] for case in cases))
     runs = Runs.locked(params, list(nint), list(num), list(den), columns["band"], columns["vctrl"],
-                       columns["word"], icp=columns["icp"], offset=columns["offset"], calibrating=True)
+                       columns["word"], icp=columns["icp"], offset=columns["offset"], servo=True)
+    _settle(runs, OFFSET_CYCLES)
+    runs.path.calibrating[:] = True
     kept, last = _settle(runs, CONVERGE_CYCLES + MEASURE_CYCLES, MEASURE_CYCLES)
 
     for index, case in enumerate(cases):
@@ -131,6 +137,11 @@ def spurs(params, tables):
         figures[f"spur_{name}_offset_khz"] = offset / 1e3
         figures[f"spur_{name}_gain_pct"] = 100 * (words[half:].mean() / case["ideal"] - 1)
         figures[f"spur_{name}_gain_drift_pct"] = 100 * (words[half:].mean() - words[:half].mean()) / case["ideal"]
+        trims = kept["trim"][:, index]
+        figures[f"spur_{name}_arbiter_ps"] = case["offset"] * 1e12
+        figures[f"spur_{name}_trim"] = float(trims.mean())
+        figures[f"spur_{name}_threshold_ps"] = (case["offset"] + float(np.mean(tables.trim_shift(trims)))) * 1e12
+        figures[f"spur_{name}_trim_fail"] = int(last["trim_fail"][index])
         residue = residue_jitter(kept["output"][:, index])
         residues[case["grade"]] = max(residues.get(case["grade"], 0.0), residue)
     for grade in GRADES:
@@ -212,7 +223,7 @@ def ramps(params, tables):
     runs = Runs.locked(params, list(nint), list(num), list(den), [case["band"] for case in chosen],
                        [case["vctrl"] for case in chosen], [case["word"] for case in chosen],
                        icp=[case["icp"] for case in chosen], temperature=[case["start"] for case in chosen],
-                       calibrating=True)
+                       calibrating=True, servo=True)
     kept, _ = _settle(runs, CONVERGE_CYCLES, 1)
     settled = kept["gain_word"][-1] / 16
 
@@ -299,6 +310,8 @@ def figures(params):
     tables = Tables(params)
     noise.check_noise_group(params)
     result = {}
+    if tables.trim_carried:
+        result["fit_carried_trim"] = 1
     spur_figures, residues = spurs(params, tables)
     result.update(jitter(params, tables, residues))
     result.update(spur_figures)

@@ -55,6 +55,9 @@ PUMP_VCTRL = [0.3, 0.45, 0.85, 1.25, 1.5]
 RESET_S = 356e-12
 ARBITER_OFFSET_S = 1.0e-12
 ARBITER_SIGMA_S = 1.5e-12       # assumed; no mismatch run of the arbiter exists yet
+TRIM_STEP_S = 1.5e-12           # threshold move per trim code near mid-code (plan)
+TRIM_LOW_S = -96e-12            # shift at code 0 from code 64
+TRIM_HIGH_S = 94.5e-12          # shift at code 127 from code 64
 DIVIDER_DELAY_S = 372e-12
 
 # -----------------------------------------------------------------------------
@@ -102,7 +105,8 @@ def nominal():
                  "up_a": [[current * (1 + PUMP_MISMATCH / 2)] * len(PUMP_VCTRL) for current in PUMP_A],
                  "down_a": [[current * (1 - PUMP_MISMATCH / 2)] * len(PUMP_VCTRL) for current in PUMP_A],
                  "reset_s": RESET_S},
-        "arbiter": {"offset_s": ARBITER_OFFSET_S, "sigma_s": ARBITER_SIGMA_S},
+        "arbiter": {"offset_s": ARBITER_OFFSET_S, "sigma_s": ARBITER_SIGMA_S, "trim_step_s": TRIM_STEP_S,
+                    "trim_low_s": TRIM_LOW_S, "trim_high_s": TRIM_HIGH_S},
         "filter": {"r_ohm": 8.8e3, "c1_f": 40e-12, "c2_f": 2e-12},
         "dtc": {"temps": DTC_TEMPS, "delay_s": dtc_table()},
         "divider": {"delay_s": DIVIDER_DELAY_S},

@@ -16,9 +16,12 @@ ring        temps [T], vctrl [V], freq_hz [T][band][V]: free-running
 pump        vctrl [V], up_a [code][V], down_a [code][V]: magnitudes of the
             up and down currents for icp codes 0 to 3; reset_s, the width of
             the overlapping up and down pulse that the PFD's reset leaves
-arbiter     offset_s: the arbiter's threshold from the pump's balance point,
-            positive where the reference must lead further for sign = 1;
-            sigma_s: its random spread over mismatch samples
+arbiter     offset_s: the arbiter's threshold from the pump's balance point
+            with the trim at mid-code (64), positive where the reference must
+            lead further for sign = 1; sigma_s: its random spread over
+            mismatch samples; optionally trim_step_s, the threshold's move
+            per trim code near mid-code, and trim_low_s, trim_high_s, its
+            shift at codes 0 and 127 from code 64 (all three or none)
 filter      r_ohm, c1_f, c2_f: series R and C1, with C2 across
 dtc         temps [T], delay_s [T][256]: reference port to PFD input at
             every code, as loaded in the loop
@@ -56,6 +59,7 @@ REQUIRED = {
     "noise": ("ring_white_hz2", "ring_flicker_hz2", "ring_f0_hz", "bias_f_hz", "bias_hz2",
               "pump_a2_hz", "dtc_jitter_s", "divider_jitter_s", "pfd_jitter_s"),
 }
+TRIM_KEYS = ("trim_step_s", "trim_low_s", "trim_high_s")
 
 
 class ParamsError(ValueError):
@@ -115,6 +119,17 @@ def check(params):
         raise ParamsError("window: the preset must lie between the thresholds")
     noise = params["noise"]
     _shape("noise.bias_hz2", noise["bias_hz2"], _ascending("noise.bias_f_hz", noise["bias_f_hz"]).shape)
+
+    # trim of the arbiter, all keys or none
+    arbiter = params["arbiter"]
+    present = [key for key in TRIM_KEYS if key in arbiter]
+    if present and len(present) != len(TRIM_KEYS):
+        raise ParamsError(f"arbiter has {', '.join(present)} but not every one of {', '.join(TRIM_KEYS)}")
+    if present:
+        step, low, high = (float(arbiter[key]) for key in TRIM_KEYS)
+        if not (np.isfinite([step, low, high]).all() and step > 0 and low < 0 < high):
+            raise ParamsError("arbiter trim: the step must be positive, the shift at code 0 negative "
+                              "and at code 127 positive")
     return params
 
 

@@ -4,8 +4,9 @@
 """The analog blocks of the loop as one event-driven plant in continuous time.
 
 A phase error is the divider edge less the delayed reference edge at the PFD
-inputs, so it is positive when the divider is late. The arbiter then gives
-sign = 1 unless its offset from the pump's balance point says otherwise.
+inputs, so it is positive when the divider is late. The arbiter gives
+sign = 1 where the error exceeds the pump's balance point plus its raw
+offset plus the shift of the trim code that the logic drives.
 """
 
 import math
@@ -62,6 +63,7 @@ class Plant:
 
         # inputs from the logic, at their reset values
         self._band, self._icp, self._ratio, self._code = 0, 1, 10, 0
+        self._trim = 64
         self._cp_en = self._preset = self._preset_hi = self._start = self._fast = False
         self._bias_en_n = True
 
@@ -99,6 +101,8 @@ class Plant:
                      lambda self, value: setattr(self, "_ratio", _integer("ratio", value, 8, 31)))
     code = property(lambda self: self._code,
                     lambda self, value: setattr(self, "_code", _integer("code", value, 0, 255)))
+    trim = property(lambda self: self._trim,
+                    lambda self, value: setattr(self, "_trim", _integer("trim", value, 0, 127)))
     cp_en = property(lambda self: self._cp_en,
                      lambda self, value: setattr(self, "_cp_en", _flag("cp_en", value)))
     preset = property(lambda self: self._preset,
@@ -223,7 +227,7 @@ class Plant:
         """Both inputs are high: decide the sign and start the reset."""
         self._error = self._down_time - self._up_time
         up, down = self.tables.pump(self._icp, self._v)
-        threshold = self.tables.balance(up, down) + self.offset
+        threshold = self.tables.balance(up, down) + self.offset + float(self.tables.trim_shift(self._trim))
         self._decision = int(self._error > threshold)
         self._reset_at = self._t + self.tables.reset
 

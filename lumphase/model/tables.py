@@ -12,6 +12,7 @@ import math
 
 import numpy as np
 
+from lumphase.model import nominal as nominal_set
 from lumphase.model import params as model_params
 
 # -----------------------------------------------------------------------------
@@ -170,8 +171,14 @@ class Tables:
         self.pump_down = np.asarray(pump["down_a"], dtype=float)
         self.reset = float(pump["reset_s"])
 
-        self.arbiter_offset = float(params["arbiter"]["offset_s"])
-        self.arbiter_sigma = float(params["arbiter"]["sigma_s"])
+        arbiter = params["arbiter"]
+        self.arbiter_offset = float(arbiter["offset_s"])
+        self.arbiter_sigma = float(arbiter["sigma_s"])
+        self.trim_carried = "trim_step_s" not in arbiter
+        if self.trim_carried:
+            arbiter = {"trim_step_s": nominal_set.TRIM_STEP_S, "trim_low_s": nominal_set.TRIM_LOW_S,
+                       "trim_high_s": nominal_set.TRIM_HIGH_S}
+        self.trim_step, self.trim_low, self.trim_high = (float(arbiter[key]) for key in model_params.TRIM_KEYS)
 
         window = params["window"]
         self.low_v, self.high_v = float(window["low_v"]), float(window["high_v"])
@@ -288,6 +295,10 @@ class Tables:
         if np.ndim(difference):
             return self.reset * difference / np.where(difference >= 0, up, down)
         return self.reset * difference / (up if difference >= 0 else down)
+
+    def trim_shift(self, code):
+        """Arbiter threshold's shift at a trim code from its value at mid-code, piecewise linear."""
+        return np.interp(code, (0, 64, 127), (self.trim_low, 0.0, self.trim_high))
 
     def dtc_row(self, temperature):
         low, high, weight = self._weights(self.dtc_temps, temperature)

@@ -12,8 +12,10 @@ equals the plant's. The order of the edges at the PFD decides the segments:
 
 The ring is linearised about the start of each segment, f = f(v0) + Kvco
 (v - v0), and the filter is solved exactly, so the crossing of the divider
-count is found by Newton steps on a closed form. The modulator runs through
-the array form of its bit-exact reference once per divider edge.
+count is found by Newton steps on a closed form. The modulator, LMS and
+offset servo run through the array form of their bit-exact reference once per
+divider edge, and the arbiter decides against its raw offset plus the shift
+of the trim in force.
 """
 
 import numpy as np
@@ -99,15 +101,28 @@ def _wrap(value, bits):
 
 
 class FractionalPaths:
-    """Accumulator, code, residue pipeline, regressor and gain tracker of every run."""
+    """Accumulator, code, residue pipeline, regressor, gain tracker and offset servo of every run."""
 
-    def __init__(self, nint, frac_num, frac_den, gain_word, mu, calibrating, runs):
+    def __init__(self, nint, frac_num, frac_den, gain_word, mu, calibrating, runs,
+                 shift=logic_ref.SHIFT_RESET, servo_running=False, trim=logic_ref.TRIM_RESET):
         self.modulator = Modulators(nint, frac_num, frac_den, runs)
         word = _column(gain_word, runs, np.int64)
         if np.any((word < 0) | (word >= 1 << ref.GAIN_BITS)):
             raise RunError("a gain word does not fit unsigned 8.4")
         self.mu = _column(mu, runs, np.int64)
         self.calibrating = _column(calibrating, runs, bool)
+        self.servo_running = _column(servo_running, runs, bool)
+        self.shift = _column(shift, runs, np.int64)
+        self.target = _column(trim, runs, np.int64)
+        if np.any((self.shift < 0) | (self.shift >= 1 << logic_ref.SHIFT_BITS)):
+            raise RunError("a shift does not fit its 3 bits")
+        if np.any((self.target < 0) | (self.target > logic_ref.TRIM_MAX)):
+            raise RunError("a trim lies outside 0 to 127")
+        self.shift_init = self.shift.copy()
+        self.trim = self.target.copy()
+        self.count = np.zeros(runs, dtype=np.int64)
+        self.trim_end = np.zeros(runs, dtype=np.int64)
+        self.trim_fail = np.zeros(runs, dtype=bool)
         self.accumulator = word << logic_ref.GAIN_WORD_SHIFT
         self.gain_init = word.copy()
         self.mu_init = self.mu.copy()
@@ -126,10 +141,11 @@ class FractionalPaths:
     def gain_word(self):
         return self.accumulator >> logic_ref.GAIN_WORD_SHIFT
 
-    def reload(self, gain_word, mu=logic_ref.MU_RESET):
-        """New gain and mu, taken at the next edge as after a commit in lock."""
+    def reload(self, gain_word, mu=logic_ref.MU_RESET, shift=logic_ref.SHIFT_RESET):
+        """New gain, mu and shift, taken at the next edge as after a commit in lock."""
         self.gain_init = _column(gain_word, self.accumulator.size, np.int64)
         self.mu_init = _column(mu, self.accumulator.size, np.int64)
+        self.shift_init = _column(shift, self.accumulator.size, np.int64)
         self.reload_pending[:] = True
 
     def clock(self, sign):
@@ -138,7 +154,9 @@ class FractionalPaths:
         phase = modulator.phase.copy()
         x_held, sign_held = self.x, self.sign_held
 
-        ratio, code = modulator.clock(np.where(self.loaded, self.gain_word, self.gain_init))
+        # an integer channel is coded with a gain of 0
+        gain = np.where(self.loaded, self.gain_word, self.gain_init)
+        ratio, code = modulator.clock(np.where(modulator.integer, 0, gain))
 
         # the first edge after reset or reload loads the gain and moves nothing
         load = ~self.loaded | self.reload_pending
@@ -153,6 +171,20 @@ class FractionalPaths:
         at_end = (whole == 0) | (whole == 255)
         self.end_count = np.where(moving & at_end, np.minimum(self.end_count + 1, logic_ref.END_CYCLES), 0)
         self.cal_fail |= self.end_count == logic_ref.END_CYCLES
+
+        # servo on the same sign, stepping the next trim at +-2^S
+        self.shift = np.where(load, self.shift_init, self.shift)
+        servo = self.servo_running & ~load
+        count = self.count + np.where(sign_held == 1, 1, -1)
+        limit = np.left_shift(1, self.shift)
+        up, down = count == limit, count == -limit
+        target = np.where(up, np.minimum(self.target + 1, logic_ref.TRIM_MAX),
+                          np.where(down, np.maximum(self.target - 1, 0), self.target))
+        self.target = np.where(servo, target, self.target)
+        self.count = np.where(servo, np.where(up | down, 0, count), np.where(load, 0, self.count))
+        at_end = (self.target == 0) | (self.target == logic_ref.TRIM_MAX)
+        self.trim_end = np.where(servo & at_end, np.minimum(self.trim_end + 1, logic_ref.END_CYCLES), 0)
+        self.trim_fail |= self.trim_end == logic_ref.END_CYCLES
         self.loaded[:] = True
         self.reload_pending[:] = False
 
@@ -166,6 +198,9 @@ class FractionalPaths:
         self.residue_held = self.residue_code
         self.residue_code = phase
         self.sign_held = np.asarray(sign, dtype=np.int64)
+
+        # falling edge: the trim takes the next trim
+        self.trim = self.target.copy()
         return ratio, code
 
 
@@ -185,19 +220,22 @@ class Runs:
 
     Every argument may be a scalar or one value per run. shift is the
     reference's offset (seconds) added to edge k at k * Tref, and may be
-    changed between cycles, as temperature may.
+    changed between cycles, as temperature may. offset is the arbiter's raw
+    threshold from the pump's balance point with the trim at mid-code; servo
+    runs the offset servo from the trim given, and calibrating runs LMS.
     """
 
     def __init__(self, params, nint, frac_num, frac_den, band, vctrl, gain_word, icp=1, offset=None,
                  temperature=None, shift=0.0, mu=logic_ref.MU_RESET, calibrating=False, runs=None,
-                 noise=False, seed=1):
+                 noise=False, seed=1, servo=False, trim=logic_ref.TRIM_RESET):
         self.tables = Tables(params)
         tables = self.tables
         if runs is None:
             runs = max(np.size(value) for value in (nint, frac_num, frac_den, band, vctrl, gain_word, icp,
                                                     offset, temperature, shift))
         self.runs = runs
-        self.path = FractionalPaths(nint, frac_num, frac_den, gain_word, mu, calibrating, runs)
+        self.path = FractionalPaths(nint, frac_num, frac_den, gain_word, mu, calibrating, runs,
+                                    servo_running=servo, trim=trim)
         self.modulator = self.path.modulator
         self.band = _column(band, runs, np.int64)
         self.icp = _column(icp, runs, np.int64)
@@ -240,12 +278,15 @@ class Runs:
         reference placed so that the first pair shows about the given phase error."""
         runs = cls(params, nint, frac_num, frac_den, band, vctrl, gain_word, **options)
         calibrating = runs.path.calibrating.copy()
+        servo = runs.path.servo_running.copy()
         runs.path.calibrating[:] = False
+        runs.path.servo_running[:] = False
         first, _ = runs.path.clock(runs.sign)
         runs.target = first.astype(float)
         runs.residue = runs.modulator.phase.copy()
         runs.pending_ratio, runs.code = (array.copy() for array in runs.path.clock(runs.sign))
         runs.path.calibrating = calibrating
+        runs.path.servo_running = servo
         frequency, _ = runs.ring(runs.v)
         delay = runs.tables.dtc_array(runs.code, runs.temperature)
         runs.shift = (runs.shift + runs.target / frequency + runs.tables.divider_delay
@@ -341,10 +382,11 @@ class Runs:
         v3, vz3, gained = self._segment(v2, vz2, current3, end3 - end2)
         phase = phase + gained
 
-        # segment 4: both on through the reset overlap
+        # segment 4: both on through the reset overlap; the arbiter decides with the trim in force
         up3, down3 = self._pump(v3)
         error = t_divider - t_arrive
-        sign = error > tables.balance(up3, down3) + self.offset
+        trim = self.path.trim.copy()
+        sign = error > tables.balance(up3, down3) + self.offset + tables.trim_shift(trim)
         v4, vz4, gained = self._segment(v3, vz3, up3 - down3, np.full(self.runs, tables.reset))
         phase = phase + gained
 
@@ -369,7 +411,8 @@ class Runs:
         self.ring_phase = np.where(keep, phase, self.ring_phase)
         return {"error": error, "sign": sign.astype(np.int64), "divider": t_divider, "reference": t_ref,
                 "vctrl": v_ref, "cycles": self.cycles_done.copy(), "alive": keep.copy(),
-                "gain_word": self.path.gain_word, "residue": served}
+                "gain_word": self.path.gain_word, "residue": served, "trim": trim,
+                "trim_fail": self.path.trim_fail.copy()}
 
     def take(self, chosen):
         """New runs that continue the chosen ones (indices, repeats allowed)."""
