@@ -9,14 +9,15 @@ The control logic ``lumphase_ctrl`` (``rtl/``) drives every logic input of
 the analog top. It runs in two clock domains. clk_ref, the buffered 50 MHz
 reference, clocks the register block, the sequencer with its band search and
 pump code, the lock detector and the window monitor. clk_div, the divider
-output, clocks the fractional modulator, the DTC gain calibration and a Gray
-counter of divider cycles. clk_div is still until the ring runs, so every
+output, clocks the fractional modulator, the DTC gain calibration, the offset
+servo of the sign arbiter and a Gray counter of divider cycles. clk_div is still until the ring runs, so every
 clk_div register takes its reset without a clock.
 
 The sequencer brings the loop up in a fixed order: bias wait with the floor
 filter bypassed, vctrl preset, a start pulse on the ring, band search, pump
-code, acquisition, calibration and lock. The DTC gain is then tracked by an
-LMS loop for as long as the channel is fractional. Loss of lock is flagged,
+code, acquisition, calibration and lock. The arbiter's threshold is then
+servoed onto the loop's phase error, and the DTC gain is tracked by an LMS
+loop for as long as the channel is fractional. Loss of lock is flagged,
 and it restarts the sequence at preset when retraining is enabled. A new
 channel always restarts the sequence at preset.
 
@@ -32,18 +33,20 @@ sequencer.sv        states, band search and pump code
 lock_detector.sv    divider cycles against reference cycles
 window_monitor.sv   vctrl outside the window for 64 cycles
 cycle_count.sv      Gray count of divider cycles, synchronised to clk_ref
-div_path.sv         clk_div domain: modulator, residue pipeline and gain
+div_path.sv         clk_div domain: modulator, residue pipeline, gain, trim
 modulator.sv        accumulator and noise-shaped DTC code (doc/modulator.rst)
 regressor.sv        residue through a fixed model of the loop's error transfer
 gain_tracker.sv     LMS update of the DTC gain, and cal_fail
+offset_servo.sv     arbiter trim from the counted sign, and trim_fail
 gray_counter.sv     Gray counter of divider cycles
 synchronizer.sv     two-flop synchroniser
 reset_sync.sv       asynchronous assertion, synchronous release
 ==================  ==========================================================
 
 The Python module ``lumphase/logic_ref.py`` holds bit-exact references of the
-band search, the pump-code rule, the regressor and the gain tracker, and of
-the whole clk_div domain (``FractionalPath``). The model runs the loop with
+band search, the pump-code rule, the regressor, the gain tracker and the
+offset servo (``OffsetServo``), and of the whole clk_div domain
+(``FractionalPath``). The model runs the loop with
 them.
 
 1.1 Ports
@@ -67,7 +70,9 @@ sign          in     1      retimed phase-error sign, 1 when the reference leads
 vhi, vlo      in     1      window comparators, sampled on the reference
 band          out    4      ring band, 0 fastest
 ratio         out    5      divide ratio NINT + carry, to the mmd
-dtc_code      out    8      DTC code
+dtc_code      out    8      DTC code, 0 on an integer channel
+trim          out    7      arbiter trim, 64 at mid-code; changes on the
+                            falling edge of clk_div
 icp           out    2      pump current 25, 50, 75 or 100 µA for 0 to 3
 cp_en         out    1      pump enable
 preset        out    1      vctrl to a ladder tap
@@ -82,8 +87,8 @@ irq           out    1      an enabled status flag is set
 
 Every output to the analog top comes from a register, so the analog blocks
 see no decoding glitch. In reset, band is 8, icp is 1, preset and start are
-high, bias_en_n is high, ratio is the reset NINT (13), and every other output
-is low, with or without clk_div.
+high, bias_en_n is high, ratio is the reset NINT (13), trim is 64, and every
+other output is low, with or without clk_div.
 
 1.2 Bus
 -------
@@ -112,8 +117,10 @@ Addr   Register   Bits     Reset   Access  Function
                                            fractional mode
 \                 4        0       RW      BAND_MANUAL: use BAND[3:0], no search
 \                 5        0       RW      ICP_MANUAL: use ICP[1:0], no count
-\                 11:8     0       RW      IRQ_EN for LOST, ALARM, CAL_FAIL,
-                                           REFUSED
+\                 6        0       RW      TRIM_MANUAL: offset servo off, the
+                                           trim holds the value last set
+\                 12:8     0       RW      IRQ_EN for LOST, ALARM, CAL_FAIL,
+                                           REFUSED, TRIM_FAIL
 0x1    NINT       4:0      13      RW      integer ratio, 10 to 16
 0x2    FRAC_NUM   15:0     1       RW      numerator, below FRAC_DEN; 0 is
                                            integer mode
@@ -126,6 +133,8 @@ Addr   Register   Bits     Reset   Access  Function
                                            unsigned 8.4 (1958 is 122.375)
 0x7    LMS_MU     2:0      2       RW      step: the gain moves by
                                            2^-(MU+2) codes per period of x
+\                 6:4      6       RW      S: the servo steps the trim at a
+                                           count of ±2^S
 0x8    LOCK_CFG   1:0      1       RW      lock window of 32 << LOCK_CFG
                                            reference cycles (64)
 0x9    STATUS     0        0       RO      LOCK
@@ -137,10 +146,13 @@ Addr   Register   Bits     Reset   Access  Function
 \                 5        0       RO      BUSY: a commit is being applied
 \                 6, 7     0       RO      vhi, vlo after their synchronisers
 \                 11:8     0       RO      sequencer state (section 1.4)
+\                 12       0       RO      TRIM_FAIL: trim held at 0 or 127
 0xA    GAIN       11:0     1958    RO      tracked gain, 8.4; the applied
                                            DTC_GAIN while clk_div is held
 0xB    KVCO       9:0      0       RO      count difference between the ladder
                                            taps at the last pump measure
+0xC    TRIM       6:0      64      RW      write: sets the trim, with the servo
+                                           on or off; read: the trim in use
 =====  =========  =======  ======  ======  =====================================
 
 A commit with NINT outside 10 to 16, FRAC_DEN of 0 or FRAC_NUM of FRAC_DEN or
@@ -154,7 +166,8 @@ one clk_ref cycle after the hold has reached it. The sequence then restarts at
 preset whether RETRAIN is set or not, because one band reaches only about 11 %
 either way from the preset. The accumulator starts from zero with the new
 setting. A commit that leaves NINT, FRAC_NUM and FRAC_DEN as they are
-reloads the gain tracker from DTC_GAIN and LMS_MU without a restart. A second
+reloads the gain tracker and the servo's S from DTC_GAIN and LMS_MU without
+a restart. A second
 commit waits until the first has been applied and 15 more cycles have passed.
 Band search and the lock detector use only the applied setting.
 
@@ -180,13 +193,16 @@ PUMP       5     2 × 769             preset high; preset_hi high for the
                                      256 counted
 ACQUIRE    6     to lock, 16384 at   cp_en high; with RETRAIN a timeout
                  most with RETRAIN   restarts at PRESET
-CALIBRATE  7     8192                cp_en high, gain tracked
-LOCKED     8     —                   cp_en and lock high, gain tracked
+CALIBRATE  7     4096 + 8192         cp_en high; offset servo alone, then
+                                     gain tracked beside it
+LOCKED     8     —                   cp_en and lock high, trim and gain
+                                     tracked
 =========  ====  ==================  =========================================
 
 With BAND_MANUAL set, SEARCH is skipped and the band is taken from BAND at the
 end of RING. With ICP_MANUAL set, PUMP is skipped in the same way. In integer
-mode, or with CAL_EN clear, ACQUIRE goes straight to LOCKED. In CALIBRATE and
+mode, or with CAL_EN clear, ACQUIRE goes straight to LOCKED, where the
+offset servo runs alone. In CALIBRATE and
 LOCKED a lock detector miss or a window alarm sets LOST and goes to PRESET
 with RETRAIN set, or to ACQUIRE on the same band and pump code without it.
 
@@ -289,16 +305,49 @@ The sign is sampled by one flip-flop half a reference period after it changes,
 and only that flip-flop sees the asynchronous input. G is held with 25
 fraction bits (33 bits, 0 to 255.99 codes), and the modulator takes its top
 12 bits. μ·x moves G by x·2^-(LMS_MU+2) codes, that is 0.0625 codes for a
-full period of x at the reset LMS_MU. Tracking runs in CALIBRATE and LOCKED,
+full period of x at the reset LMS_MU. Tracking runs in LOCKED and in
+CALIBRATE after its first 4096 cycles (section 1.8),
 and never in integer mode (FRAC_NUM = 0), so a static sign offset there moves
-nothing. Each restart and each gain-only commit loads G from DTC_GAIN.
+nothing. Each restart and each gain-only commit loads G from DTC_GAIN. In
+integer mode the modulator is given a gain of 0, so the DTC code is 0 and
+an integer channel carries none of the DTC's delay and noise.
 
 CAL_FAIL is set when G stays within one code of either end (integer part 0 or
 255) for 4096 updates in a row. The end is a band of one code, because the
 updates dither a gain held at its clamp off the clamp. CAL_FAIL is a status
 flag only, and the loop stays locked.
 
-1.8 Lock detector and window monitor
+1.8 Offset servo
+----------------
+
+The arbiter decides sign = 1 when the phase error at the PFD exceeds its
+threshold. Its raw threshold lies up to tens of ps from the pump's balance
+point, where the loop holds the mean error, and LMS sees nothing while one
+sign comes at every residue. The trim output moves the threshold. Code c
+puts c unit loads on the arbiter's up side and 127 − c on its dn side, so a
+higher code raises the threshold. The servo counts the same retimed sign
+that LMS uses, on the same divider edge (k + 2 in the table of section 1.7),
++1 for sign = 1 and −1 for sign = 0. At a count of +2^S the next trim is one
+code up, at −2^S one code down, held between 0 and 127, and the count
+clears. The trim output takes the next trim on the falling edge of clk_div,
+half a divider period from the arbiter's decision at the rising edge, so a
+load never switches during a decision. The threshold settles at the median
+of the loop's phase error and then dithers by one code.
+
+The servo runs in CALIBRATE and LOCKED unless TRIM_MANUAL is set, in
+integer mode too, so that the trim follows temperature. CALIBRATE runs it
+alone for its first 4096 reference cycles, which is 64 steps at S = 6 with a
+sign that never changes, half the trim's range, and then LMS beside it. The
+regressor has zero mean, so the two loops do not pull against each other.
+The trim is kept through loss of lock and through a restart. Only reset or
+a TRIM write sets it, and a write also clears the count and TRIM_FAIL.
+
+TRIM_FAIL is set when the next trim stays at 0 or 127 for 4096 servo edges
+in a row, which means that the raw offset lies outside the trim's range. It
+stays set until reset or a TRIM write. It is a status flag only, and the
+loop stays locked.
+
+1.9 Lock detector and window monitor
 ------------------------------------
 
 The lock detector counts divider cycles over windows of 32 << LOCK_CFG
@@ -316,14 +365,16 @@ reference cycles after their synchronisers raises ALARM, which is also a loss
 of lock. The band changes only by a restart, so it stays frozen in lock unless
 RETRAIN is set.
 
-1.9 Resets and crossings
+1.10 Resets and crossings
 ------------------------
 
 Each domain has asynchronous reset and synchronous release (``reset_sync``).
 The clk_div domain of the modulator and gain is also held in reset while the
 sequencer is in OFF, BIAS or PRESET, which is how a channel commit reaches it
 as one snapshot. Its ratio output is NINT plus a registered carry, so its
-reset value needs no clock. The crossings are listed below.
+reset value needs no clock. The offset servo shares the clk_div reset of the
+Gray counter, which follows rst_n alone, so that the trim survives a
+restart. The crossings are listed below.
 
 ==========================  ============  ====================================
 Signal                      Direction     Scheme
@@ -331,13 +382,17 @@ Signal                      Direction     Scheme
 Gray count, 10 bits         div to ref    one bit changes per divider cycle,
                                           two flip-flops a bit
 vhi, vlo                    vwin to ref   two flip-flops
-cal_fail                    div to ref    level, two flip-flops
+cal_fail, trim_fail          div to ref    level, two flip-flops
 gain shown, gain flag       div to ref    value held 16 divider cycles, flag
                                           toggled with it, two flip-flops
-lms_run                     ref to div    level, two flip-flops
+trim shown, trim flag       div to ref    as the gain shown
+lms_run, servo_run          ref to div    level, two flip-flops
 reload                      ref to div    toggle, two flip-flops; DTC_GAIN and
                                           LMS_MU applied with it and held 15
                                           cycles
+TRIM value                  ref to div    four-phase request and done, two
+                                          flip-flops each way; the value is
+                                          held from request to done
 NINT, FRAC_NUM, FRAC_DEN    ref to div    quasi-static, changed only while the
                                           domain is held in reset
 sign                        PFD to div    one flip-flop, half a reference
@@ -350,15 +405,18 @@ The paths from the applied setting and from the quasi-static inputs into the
 clk_div domain are static and must be excluded from timing, as is the
 modulator's step-constant divider.
 
-1.10 Synthesis
+1.11 Synthesis
 --------------
 
 ``yosys -p "read_slang rtl/*.sv --top lumphase_ctrl; synth -top lumphase_ctrl;
-check -assert"`` passes with no latch and no combinational loop, with 6337
-generic cells of which 636 are flip-flops. Mapped to the typical
-sky130_fd_sc_hd library with dfflibmap and abc it is 5817 cells and
-48 896 µm² (commit 63dc09f). About half of it is the modulator's
-step-constant divider and code multiplier.
+check -assert"`` passes with no latch and no combinational loop, with 6662
+generic cells of which 734 are flip-flops (commit 8bea65a, Yosys 0.69). The
+offset servo, its register and its crossings add 359 cells and 98 flip-flops
+to the 6303 and 636 of the commit before. The seven trim flip-flops clock on
+the falling edge and map to sky130_fd_sc_hd__dfrtn. Mapped to the typical
+sky130_fd_sc_hd library with dfflibmap and abc, the logic before the servo
+was 5817 cells and 48 896 µm² (commit 63dc09f). About half of it is the
+modulator's step-constant divider and code multiplier.
 
 clk_div equals the reference rate in lock (20 ns). During band search and
 the pump counts it runs at the counted band's frequency over the ratio. The
@@ -366,7 +424,9 @@ fastest case is the first trial, band 8 at the lower tap with NINT of 10 at
 ff_n40C_1v89, estimated from the tuning figures at about 84 MHz. Only
 the Gray counter and the accumulator's carry must be right then, because the
 code and the gain are not used until acquisition. The crossings of section
-1.9 are the only paths between the two clocks.
+1.10 are the only paths between the two clocks. The path from the trim's
+falling-edge register to the rising-edge register that shows it is half a
+divider period.
 
 2. Logic bench
 ==============
@@ -378,7 +438,10 @@ change at the plant's own time. The wrapper ``benches/logic/logic_tb.sv``
 delays the data inputs by 1 ps, so data written on the time step of a clock
 edge lands after it. The logic's outputs are read after each edge and given to
 the plant before it moves on, so ratio, code and the sequencer outputs act
-where the pipeline of section 1.7 puts them. The plant is built from
+where the pipeline of section 1.7 puts them. The trim is read in the same way
+after every edge, so the plant's arbiter decides with the trim in force,
+against the raw offset of its set plus the trim's shift (doc/model.rst,
+section 2.2). The plant is built from
 ``tests/cases/model_nominal.json``. Where a case needs another corner, it
 uses the fitted set of that corner from ``tests/cases/`` when one exists, and
 otherwise a set derived from the nominal one, as its printed text says.
@@ -405,10 +468,11 @@ and checks that the test then counts 8 bits.
 
 The cases, their figures and their results below were printed by
 ``signoff sim signoff/lumphase.toml logic --corner tt_027C_1v80 -j 1`` at
-commit bbac70c (the bench has no corner of its own). Every figure comes from
-the RTL against the model's plant. The run printed ``required_cases = 27``,
-``required_failures = 0`` and ``reset_unknown_outputs = 0``, and took 3 min
-4 s of one core.
+commit 8bea65a (the bench has no corner of its own). Every figure comes from
+the RTL against the model's plant. The run printed ``required_cases = 40``,
+``required_failures = 0`` and ``reset_unknown_outputs = 0``, and took 4 min
+35 s of one core. Calibration now begins with 4096 cycles of the offset
+servo alone, so lock comes about 4100 cycles later than before the servo.
 
 Every lock case also checks that the RTL's band and pump code equal
 logic_ref's on the RTL's own counts, that those counts lie within one of the
@@ -422,29 +486,50 @@ model's counts, and that the band equals the model's band search.
      - What is checked, and the figures printed
      - Result
    * - lock_667
-     - power-up to lock at 13 + 1/3: lock after 14422 cycles, band 7, icp 2
-       (counts 261 and 279), gain −0.16 % from the ideal 2048 cycles later,
+     - power-up to lock at 13 + 1/3: lock after 18518 cycles, band 7, icp 2
+       (counts 261 and 279), gain −0.17 % from the ideal 2048 cycles later,
        mean phase error by residue 0.05 LSB apart
      - pass
    * - lock_533
-     - the same at 10 + 2/3 with a 128-cycle window: band 12, icp 2, gain −0.07
-       %, 0.10 LSB
+     - the same at 10 + 2/3 with a 128-cycle window: band 12, icp 2, gain −0.12
+       %, 0.07 LSB
      - pass
    * - lock_701
-     - the same at 14 + 1/50: band 6, icp 2, gain −0.26 %, 0.48 LSB
+     - the same at 14 + 1/50: band 6, icp 2, gain −0.12 %, 0.42 LSB
      - pass
    * - integer_500, integer_800
-     - lock at 10 and 16, then 20000 cycles with the sign threshold moved by 30
-       ps: gain word, cal_fail and lock unchanged (bands 13 and 4)
+     - lock at 10 and 16, then 20000 cycles with the raw sign threshold moved
+       by 30 ps: gain word, cal_fail and lock unchanged (bands 13 and 4), every
+       DTC code 0 (design review W7), and the servo moves the trim to 44,
+       leaving 0.1 ps of threshold
      - pass
    * - lms_667_*, lms_701_* (8 cases)
      - from gains 20 % high and low, with the arbiter offset of ff_n40C_1v89
-       (2.2 ps, design review V9) taken both ways: final gain −0.10 to −0.36 %
-       from the ideal
+       at its mean (0.3 ps) taken both ways: final gain −0.21 to +0.29 % from
+       the ideal
+     - pass
+   * - servo_533_*, servo_667_*, servo_701_* (12 cases)
+     - the raw arbiter offset at its mean plus and minus 3 sigma of the fitted
+       ss_n40C_1v71 set (+84.1 and −86.4 ps) and ff_125C_1v89 set (+27.7 and
+       −26.4 ps), at each grade, with the trim's step and range carried from
+       the nominal set. The gain starts 20 % high with the positive offset
+       and 20 % low with the negative one at ss_n40C_1v71, and the other way
+       round at ff_125C_1v89 (design review W9). Over 2048 cycles after lock
+       the trim holds within one code (7 to 9, 121 to 122, 44 to 46 and 80 to
+       82), the threshold left from the pump's balance point is −1.40 to +0.75
+       ps (limit two trim steps, 3.0 ps), the gain is −0.26 to +0.36 % from
+       the ideal, the residues' mean errors lie 0.07 to 0.66 LSB apart, and
+       neither trim_fail nor cal_fail rises
+     - pass
+   * - trim_fail
+     - raw offset +120 ps at 666.67 MHz, 24 ps past the trim's range:
+       TRIM_FAIL after 14424 cycles with TRIM at 0, lock held 2000 cycles
+       more. TRIM_MANUAL set and 64 written: trim and TRIM 64, TRIM_FAIL clear,
+       lock held
      - pass
    * - cal_fail
      - DTC span 0.6 of nominal at 10 + 1/3 (ideal gain 264.6 codes): cal_fail
-       after 10639 cycles, gain 255.94 codes, lock held 10000 cycles more
+       after 14742 cycles, gain 255.94 codes, lock held 10000 cycles more
      - pass
    * - lock_loss
      - 5 ns reference jump, retraining off: flagged after 6 cycles (limit 8),
@@ -452,13 +537,13 @@ model's counts, and that the band equals the model's band search.
        flagged after 6 cycles, restart with a band search, relock
      - pass
    * - ramp_alarm
-     - 1 °C/µs ramp from 27 °C, retraining off: vctrl left the window at 105.6
+     - 1 °C/µs ramp from 27 °C, retraining off: vctrl left the window at 105.5
        °C, alarm 67 cycles after the first comparator sample outside, band 7
        kept
      - pass
    * - ramp_retrain
      - the same ramp to 125 °C with retraining on: the alarm restarts the
-       sequence, band search picks band 4, relock with vctrl at 0.762 V
+       sequence, band search picks band 4, relock with vctrl at 0.763 V
      - pass
    * - refused_in_lock
      - NINT 9 and 17, FRAC_DEN 0, FRAC_NUM 3 of 3 committed in lock: each
@@ -470,17 +555,16 @@ model's counts, and that the band equals the model's band search.
        then 12), relock
      - pass
    * - channel_667_701_ss_hot
-     - 666.67 to 701 MHz on a ring derived from the nominal set for
-       ss_125C_1v71 (× 0.743, taps and thresholds × 1.71/1.8): band 2, icp 3,
+     - 666.67 to 701 MHz on the fitted ss_125C_1v71 set: band 1, icp 1,
        relock
      - pass
    * - sign_before_edge
      - sign changed 200 ps before the clk_div edge that samples it: gain from
-       +20 % to −0.12 %
+       +20 % to −0.32 %
      - pass
    * - sign_late
      - sign delivered one divider edge late (design review R2): the gain runs
-       to +79 %, so the wrong pairing is caught
+       to +92 %, so the wrong pairing is caught
      - pass
    * - reset_div_stopped
      - ring frozen, reset held 50 cycles with clk_div still: no unknown output,
@@ -488,29 +572,35 @@ model's counts, and that the band equals the model's band search.
      - pass
    * - integer_to_fractional
      - 800 MHz integer with a 30 ps sign offset, gain unchanged. 701 MHz
-       committed, relock, gain −0.32 %, no cal_fail
+       committed, relock, gain −0.44 %, no cal_fail
      - pass
    * - writes_before_start
      - NINT, FRAC_NUM, FRAC_DEN and CTRL written before clk_div runs: lock at
-       701.013 MHz
+       701.009 MHz
      - pass
    * - write_order_den_first, write_order_num_first
      - 549 to 533.33 MHz with either fraction register written first: relock at
-       533.348 MHz, nothing refused
+       533.383 MHz, nothing refused
      - pass
 
 The configuration also plants a slip (``tests/faults/logic_residue_early.patch``)
 that feeds the regressor the residue one divider edge early. The lock and LMS
-cases must then fail, and on a design run lock_667 ended with the gain 44 %
-low and lms_667_high_offset_pos with it 84 % high.
+cases must then fail. With the patch applied to a copy of commit 8bea65a,
+``python3 -m lumphase.logic_bench`` printed ``required_failures = 19`` of 40
+in 5 min 5 s: lock_667 ended with the gain 65 % low, lms_667_high_offset_pos
+with it 75 % high, and eight of the twelve servo cases failed.
 
 2.3 Unit tests
 --------------
 
 ``tests/test_logic_ref.py`` checks the references against worked answers.
 ``tests/test_logic_rtl.py`` compiles the clk_div domain in Icarus and compares
-ratio, code, gain, x and cal_fail on every edge with ``FractionalPath`` at
-533.33, 666.67, 701 and 800 MHz and a wide modulus, with random signs, a
-calibration enable that comes and goes, a reload, and a gain driven into
-either end until cal_fail. ``tests/test_logic_checks.py`` gives the bench's
+ratio, code, gain, x, cal_fail, the trim before each rising edge and after
+the falling edge, trim_fail and the write handshake on every edge with
+``FractionalPath`` at 533.33, 666.67, 701 and 800 MHz and a wide modulus,
+with random signs, calibration and servo enables that come and go, a reload,
+a TRIM write, a gain driven into either end until cal_fail, and a trim held
+at either end until trim_fail, which rises on exactly the 4096th servo edge.
+It also checks that the trim moves only on falling edges, that nothing moves
+with the servo off, and that the DTC code is 0 in integer mode. ``tests/test_logic_checks.py`` gives the bench's
 judgements known answers, and each refuses a missing or garbled input.

@@ -51,8 +51,18 @@ window.preset_r_ohm        27 kΩ       ladder Thevenin (21 kΩ) and preset swit
 ring.floor_share           0.5         share of the ring current in the floor
 ring.floor_tau_s           9.3 µs      floor mirror filter, 640 kΩ and 14.5 pF
 ring.floor_fast_tau_s      0.2 µs      the same filter bypassed by fast
+arbiter.trim_step_s        1.5 ps      threshold move per trim code near mid-code
+arbiter.trim_low_s         −96 ps      threshold shift at trim code 0 from code 64
+arbiter.trim_high_s        +94.5 ps    threshold shift at trim code 127 from code 64
 note                       none        where the set comes from
 =========================  ==========  ============================================
+
+The three trim keys come together or not at all, and a set that gives only
+some of them, a step that is not positive or a shift at code 0 that is not
+negative (or at 127 not positive) is refused. A set without them takes the
+nominal set's values, and ``figures()`` then prints ``fit_carried_trim = 1``.
+The arbiter's offset_s is its raw threshold from the pump's balance point
+with the trim at mid-code (64).
 
 ``tests/cases/model_nominal.json`` is written by ``python3 -m
 lumphase.model.nominal``. It is hand-written from the plan's and the first
@@ -62,7 +72,8 @@ between, and a curvature that puts Kvco at 218 MHz/V where band 8 reaches
 666.67 MHz. Its ring drifts by the one measured slope (band 0 at 1.2 V at ss,
 about 10 % per 60 °C) at every band and vctrl. The DTC has the tt offset and
 LSB with a bow of 0.29 LSB, the pump 25, 50, 75 and 100 µA with 2 % between
-up and down, the arbiter offset 1 ps with an assumed spread of 1.5 ps, and
+up and down, the arbiter offset 1 ps with an assumed spread of 1.5 ps, the
+trim's step and range of the plan (1.5 ps a code, −96 to +94.5 ps), and
 the noise group holds estimates (ring at -97 dBc/Hz at 1 MHz with a 300 kHz
 flicker corner).
 
@@ -89,10 +100,11 @@ bias_en_n                input       bias off while high: ring, pump and DTC sto
 fast                     input       bypass of the floor filter
 ratio                    input       8 to 31, latched at each divider edge
 code                     input       0 to 255, taken at each reference edge
+trim                     input       0 to 127, arbiter trim in force from now (64)
 temperature              control     °C, may change between events
 frozen                   control     ring stopped, no divider edges
 reference_shift_s        control     added to every later reference edge
-arbiter_offset_s         control     overrides the set's arbiter offset
+arbiter_offset_s         control     overrides the set's raw arbiter offset
 time, vctrl              output      seconds, volts
 frequency                output      ring frequency now, 0 while stopped
 phase_error_s            output      last pair at the PFD, divider less reference
@@ -146,10 +158,13 @@ with its threshold,
 
 ::
 
-    sign = 1  when  e > e_bal + offset
+    sign = 1  when  e > e_bal + offset + shift(trim)
     e_bal = rho (Idn - Iup) / Iup   for Idn >= Iup, otherwise rho (Idn - Iup) / Idn
 
-where e_bal is the error at which the pair's pulses net no charge. An edge
+where e_bal is the error at which the pair's pulses net no charge, offset is
+the raw offset at mid-code, and shift(c) is piecewise linear through
+(0, trim_low_s), (64, 0) and (127, trim_high_s). The trim is the one that
+the logic drives at the decision. An edge
 that arrives alone sets the sign to the input that came first. The window
 comparators sample vctrl against the set's thresholds on each reference
 edge.
@@ -183,8 +198,13 @@ solution (in charge and R-C1 voltage form for the array code), the ring
 linearised at each segment's start, the same pump and arbiter rules. The
 clk_div domain is the array form of the logic's bit-exact
 ``FractionalPath`` (accumulator, code with its rounding, residue pipeline,
-regressor and gain tracker), clocked at each divider edge with the sign
-retimed from the pair before. A run that slips, with an error beyond half a
+regressor, gain tracker and offset servo), clocked at each divider edge with
+the sign retimed from the pair before. ``Runs(..., servo=True)`` runs the
+servo, and ``calibrating`` runs LMS. The servo's next trim is taken at the
+divider edge, as on the logic's rising edge, and comes into force for the
+next cycle's decision, as the logic's falling-edge register does. Each
+cycle's record holds the trim in force at its decision and trim_fail. An
+integer channel is coded with a gain of 0, so its DTC code is 0. A run that slips, with an error beyond half a
 reference period, is marked lost and held.
 
 The ring's time error at each divider edge is the edge less the VCO periods
@@ -253,9 +273,9 @@ jitter_ps              Largest total over 500, 533.33, 666.67, 701 and
                        800 MHz, each on the band and pump code that the
                        logic picks, with every source as jitter_NAME_ps
 spur_533_dbc,          Largest line of the ring's phase above 10 kHz after
-spur_667_dbc,          LMS, worst of four runs: gain started 20 % high and
-spur_701_dbc           20 % low, arbiter offset at its mean plus and minus
-                       3 sigma, bit-exact logic
+spur_667_dbc,          the offset servo and LMS, worst of four runs: gain
+spur_701_dbc           started 20 % high and 20 % low, raw arbiter offset
+                       at its mean plus and minus 3 sigma, bit-exact logic
 spur_worst_dbc         Worst of the three
 bw_min_mhz,            Least and greatest fc over every band and every channel
 bw_max_mhz             of ratio 10 to 16 and the three grades that the band
@@ -267,8 +287,13 @@ ramp_gain_error_pct    Worst distance of the tracked gain from its settled
                        value during the ramps
 =====================  ======================================================
 
-The spur runs start near lock, converge for 10240 cycles and are measured
-over the next 8192. A line of peak A seconds in the ring's time error is
+The spur runs start near lock with the trim at 64, run the offset servo
+alone for 4096 cycles as the logic's calibrate state does, converge with LMS
+beside it for 10240 cycles and are measured over the next 8192. Each run
+also prints its raw offset (``spur_NAME_arbiter_ps``), its mean trim
+(``spur_NAME_trim``), the threshold left from the balance point at that trim
+(``spur_NAME_threshold_ps``, the mean of offset plus shift over the measured
+cycles) and ``spur_NAME_trim_fail``. A line of peak A seconds in the ring's time error is
 read through a flat-top window and gives sidebands at 20 log10(pi f_out A)
 dBc. Each run also prints its converged gain against Tvco / LSB and the
 gain's drift between the two halves of the window. The random spread is
@@ -286,7 +311,8 @@ channels 0.2 % on either side of the midpoint between the two bands whose
 presets lie farthest apart at the start temperature, which are those that
 band search leaves farthest from the preset. Each starts on the band that
 band search picks at its start temperature, at the vctrl of lock, and
-settles with LMS for 10240 cycles before the ramp. A ramp has lost lock when
+settles with LMS and the offset servo for 10240 cycles before the ramp, and
+both keep running through it. A ramp has lost lock when
 vctrl lies outside the window thresholds for 64 reference cycles in a row (the
 logic's window alarm) or the divider slips. The settled gain at the
 temperature reached is the gain settled at the start scaled by the DTC's
@@ -335,7 +361,23 @@ filter                                     the exact solution against scipy's so
 plant against sampled run                  phase errors agree cycle by cycle after steps of
                                            200 ps (0.05 ps) and ±600 ps (0.3 ps)
 bit-exact logic path                       array form against logic_ref.FractionalPath on
-                                           random signs over 3000 edges, with a reload
+                                           random signs over 3000 edges, with a reload,
+                                           the servo at four shifts and one run without it
+integer code                               an integer channel codes the DTC at 0
+offset servo                               raw offsets of 60 and −45 ps at 666.67 MHz are
+                                           left within two trim steps, the trim dithers
+                                           by two codes at most, and a run without the
+                                           servo keeps 64
+trim in force                              each decision uses the trim set after the
+                                           divider edge before
+trim beyond range                          a raw offset 20 ps past code 0: trim 0 and
+                                           trim_fail after 4096 cycles there
+trim shift and keys                        shift 0 at 64, −96 ps at 0, +94.5 ps at 127,
+                                           −48 ps at 32; a set without keys takes the
+                                           nominal trim; partial or wrong-signed keys fail
+spur runs with the servo                   40 ps offset, ±15 ps: every run's trim within
+                                           4 codes of 64 − offset / 1.5 ps and threshold
+                                           within 5 ps
 arbiter dead zone (V1)                     150 ps offset at 666.67 MHz: gain started 5 %
                                            high stays within 0.3 %, one sign throughout,
                                            while a 1 ps offset converges within 1.2 %
@@ -411,6 +453,8 @@ stretch row (-35 dBc) for less than about 10 ps. At ff_125C_1v89 this needs
 the replica-feedback pump bias that the pump's datasheet section names,
 which forces the source to equal the sink and removes the charge at zero
 error that moves the balance point.
+
+These runs predate the offset servo, which section 9.6 adds.
 
 9.3 Ring drift
 --------------
@@ -493,6 +537,58 @@ the arbiter's offset (16.2 ps, taken at 20.7 and 11.7 ps) stalls LMS at
 of residue jitter, so that corner also misses the jitter row (19.1 ps) and
 comes within 1 % of the ramp gain row. Both follow from the offset alone, as
 section 9.2 shows on the nominal loop.
+
+9.6 Offset servo on the fitted sets
+-----------------------------------
+
+The spur rows were run with the offset servo on every committed set by
+``python3 -m lumphase.model.figures tests/cases/model_NAME.json`` at commit
+8bea65a. The fitted sets carry no trim keys yet, so each took the nominal
+trim (1.5 ps a code, −96 to +94.5 ps) and printed ``fit_carried_trim = 1``.
+The residue jitter of each grade is the largest over its four runs, read from
+the same runs through ``lumphase.model.figures.spurs``. The column "no
+offset" repeats the spur rows with the raw offset and its spread set to 0,
+once with the servo and once without, to show the floor that the arbiter
+leaves to the rest of the loop (a design run at the same commit).
+
+The figures are given below.
+
+================  =======  ========  ========  ========  =========  =================  ==================
+Set               ±3σ      spur_533  spur_667  spur_701  no offset  threshold left     residue, worst
+                  (ps)     (dBc)     (dBc)     (dBc)     spur_701   (ps)               grade (ps)
+================  =======  ========  ========  ========  =========  =================  ==================
+nominal           ±4.5     −57.9     −61.3     −59.0     —          −3.5 to +2.1       0.90 (533)
+tt_027C_1v80      ±39.0    −62.4     −65.8     −55.3     −55.9      −3.1 to +2.2       1.27 (701)
+ss_n40C_1v71      ±85.2    −61.3     −60.4     −54.8     −53.7      −2.7 to +2.1       1.25 (533)
+ff_125C_1v89      ±27.1    −60.8     −56.6     −56.3     −51.0      −2.4 to +1.3       1.26 (701)
+ff_n40C_1v89      ±29.7    −52.0     −52.7     −45.3     −47.4      −2.8 to −0.4       3.03 (701)
+ss_125C_1v71      ±64.1    −71.7     −59.5     −49.9     −51.0      −1.0 to +2.1       2.18 (667)
+================  =======  ========  ========  ========  =========  =================  ==================
+
+Every run converged with no trim_fail, the gain within 0.92 % of Tvco / LSB,
+and the trim within a few codes of the one that cancels the raw offset
+(6.4 to 9.3 and 119.8 to 123.0 at ss_n40C_1v71, where the offset is +84.1
+and −86.4 ps). The threshold is left at the median of the loop's phase
+error, which lies up to
+3.5 ps from the balance point at 666.67 MHz, where three residues make a
+coarse distribution, and within 0.6 ps at 701 MHz. At 701 MHz, the grade
+that the offset decides, every set then lies within 2.1 dB of the spur that
+it gives with no arbiter offset at all, so what remains there is not the
+arbiter's. At 666.67 MHz ff_125C_1v89 reads −56.6 dBc against −60.6 dBc
+without an offset, and one run of ss_125C_1v71 (gain started low, offset
++64.6 ps) −59.5 dBc against about −72 dBc for the other three. Neither
+case has been traced further.
+
+At ss_n40C_1v71 and ff_125C_1v89, the two sets of the review, the spurs are
+−54.8 to −61.3 dBc and the residue jitter 1.1 to 1.3 ps. Before the servo
+the model bench's runs of the CI at 585c615 gave −12.9 and −19.8 dBc at
+701 MHz there. ff_n40C_1v89 keeps −45 to −47 dBc at 701 MHz and about 3 ps
+of residue jitter without any arbiter offset, which is that set's own floor
+rather than the arbiter's. The total jitter is 27.8, 30.9 and 21.8 ps at tt,
+ss_n40C_1v71 and ff_125C_1v89, set by the bias path's 27.2, 30.2 and 20.8 ps.
+
+The servo adds 4096 cycles to the 18432 of each spur run. The whole
+figures took about 110 s of one core per set at this commit.
 
 10. Limits of the model
 =======================
