@@ -366,7 +366,7 @@ of lock. The band changes only by a restart, so it stays frozen in lock unless
 RETRAIN is set.
 
 1.10 Resets and crossings
-------------------------
+-------------------------
 
 Each domain has asynchronous reset and synchronous release (``reset_sync``).
 The clk_div domain of the modulator and gain is also held in reset while the
