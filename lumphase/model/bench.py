@@ -35,10 +35,13 @@ OUTPUT = "model_params.json"
 # -----------------------------------------------------------------------------
 TEMPERATURE_ENDS = (-40.0, 125.0)
 WINDOW_ENDS = (0.5, 1.2)
-RING_GRID = (0.35, 0.5, 0.7, 0.85, 1.0, 1.2, 1.35)
+RING_GRID = (0.35, 0.5, 0.7, 0.85, 1.2, 1.35)
 RING_CHECK = (8, 0.85)
+RING_EDGE_BANDS = (0, 15)
+LAG_BAND = 8
 OTHER_TEMP_VOLTS = (0.5, 0.85, 1.2)
-OTHER_TEMP_BANDS = (0, 8, 15)
+OTHER_TEMP_BANDS = (0, 15)
+OTHER_TEMP_LAG = 1.25        # the lag at -40 C ran 13 % longer than at 27 C at tt
 DTC_CODES = [0, 1, 2, 4, 8, 16, 31, 32, 64, 128, 3, 15, 17, 63, 100, 171, 255]
 DTC_END_CODES = [0, 255]
 MISMATCH_SAMPLES = 20
@@ -72,37 +75,58 @@ def period_guess(process):
 # =============================================================================
 # Block runs
 # =============================================================================
-def ring_runs(corner, process, temps):
+def ring_points(grid, ends, edge_bands, check=None):
+    """Sweep order: vctrl ascending, every band at the window ends, and each level's first point read again last."""
+    points = []
+    for vctrl in grid:
+        level = [(band, vctrl) for band in (range(16) if vctrl in ends else edge_bands)]
+        if check is not None and math.isclose(check[1], vctrl):
+            level.append(check)
+        points += level + [level[0]]
+    return points
+
+
+def ring_runs(corner, process, temps, window):
+    """Lag at both window ends, then the settled sweeps at every temperature."""
     guess = period_guess(process)
-    points = [(band, WINDOW_ENDS[0]) for band in range(16)]
-    points += [(band, WINDOW_ENDS[1]) for band in reversed(range(16))]
-    for vctrl in RING_GRID:
-        if vctrl not in WINDOW_ENDS:
-            points += [(0, vctrl), (15, vctrl)]
-    points.append(RING_CHECK)
     header = runs.header_variant(corner, "corner_temp", temp=temps[0])
-    tables, seconds = {}, 0.0
-    tables[temps[0]], elapsed = runs.ring_sweep(corner, "ring_corner", header, points, guess)
-    seconds += elapsed
-    others = [(band, vctrl) for vctrl in OTHER_TEMP_VOLTS for band in OTHER_TEMP_BANDS]
+    lag = runs.ring_lag(corner, "ring_lag", header, LAG_BAND, *window)
+    lag_s, lag_vctrl = [lag["low_s"], lag["high_s"]], list(window)
+    tail_s = [lag["low_tail_s"], lag["high_tail_s"]]
+    report = {"lag_run_s": lag["seconds"], "lag_tail_low_ns": tail_s[0] * 1e9, "lag_tail_high_ns": tail_s[1] * 1e9}
+
+    points = ring_points(RING_GRID, WINDOW_ENDS, RING_EDGE_BANDS, RING_CHECK)
+    tables = {}
+    tables[temps[0]], sweep = runs.ring_sweep(corner, "ring_corner", header, points, guess,
+                                              runs.lag_line(lag_s, lag_vctrl, tail_s))
+    sweeps = [sweep]
+    others = ring_points(OTHER_TEMP_VOLTS, (), OTHER_TEMP_BANDS)
+    longer = runs.lag_line(lag_s, lag_vctrl, tail_s, scale=OTHER_TEMP_LAG)
     for temp in temps[1:]:
         header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)
-        tables[temp], elapsed = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, guess)
-        seconds += elapsed
-    return tables, seconds
+        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, guess, longer)
+        sweeps.append(sweep)
+    report["ring_run_s"] = sum(sweep["seconds"] for sweep in sweeps)
+    report["ring_repeat_pct"] = max(sweep["repeat_pct"] for sweep in sweeps)
+    report["ring_simulated_ns"] = sum(sweep["simulated_s"] for sweep in sweeps) * 1e9
+    return tables, {"lag_s": lag_s, "lag_vctrl_v": lag_vctrl}, report
 
 
 def ring_group(tables, temps):
+    """Rows at every temperature, the check point's miss in % and the largest fall in % of any band."""
     corner_table = tables[temps[0]]
-    check_band, check_v = RING_CHECK
-    fitted = {key: value for key, value in corner_table.items() if key != (check_band, check_v)}
+    fall = max(fit.ring_fall(table, None, f"the sweep at {temp:g} C") for temp, table in tables.items())
+    fitted = {key: value for key, value in corner_table.items() if key != RING_CHECK}
     rows = fit.ring_rows(fitted, RING_GRID, WINDOW_ENDS)
     miss = fit.ring_check(rows, {RING_CHECK: corner_table[RING_CHECK]}, np.array(RING_GRID))
     by_temp = {temps[0]: rows}
     for temp in temps[1:]:
         by_temp[temp] = fit.temperature_rows(rows, RING_GRID, WINDOW_ENDS, corner_table, tables[temp])
+    for temp, table in by_temp.items():
+        fall = max(fall, fit.ring_fall(table, RING_GRID, f"the ring table at {temp:g} C"))
     order = sorted(by_temp)
-    return {"temps": order, "vctrl": list(RING_GRID), "freq_hz": np.array([by_temp[t] for t in order])}, miss
+    ring = {"temps": order, "vctrl": list(RING_GRID), "freq_hz": np.array([by_temp[t] for t in order])}
+    return ring, miss, fall
 
 
 def dtc_group(corner, temps):
@@ -150,8 +174,11 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     temps = [temp] + [end for end in TEMPERATURE_ENDS if whole and not math.isclose(end, temp)]
     report = {}
 
-    ring_tables, report["ring_run_s"] = ring_runs(corner, process, temps)
-    ring, report["ring_fit_miss_pct"] = ring_group(ring_tables, temps)
+    window = (WINDOW_SHARE[0] * vdd, WINDOW_SHARE[1] * vdd)
+    ring_tables, lag, ring_report = ring_runs(corner, process, temps, window)
+    report.update(ring_report)
+    ring, report["ring_fit_miss_pct"], report["ring_fall_pct"] = ring_group(ring_tables, temps)
+    ring.update(lag)
     dtc, miss, report["dtc_run_s"] = dtc_group(corner, temps)
     report["dtc_fit_miss_ps"] = miss * 1e12
 
@@ -171,7 +198,7 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     params["pump"] = {"vctrl": grid, "up_a": up, "down_a": down, "reset_s": params["pump"]["reset_s"]}
     params["filter"] = {"r_ohm": r_ohm, "c1_f": c1_f, "c2_f": c2_f}
     params["divider"] = {"delay_s": divider_delay}
-    params["window"] = {"low_v": WINDOW_SHARE[0] * vdd, "high_v": WINDOW_SHARE[1] * vdd,
+    params["window"] = {"low_v": window[0], "high_v": window[1],
                         "preset_v": PRESET_SHARE[0] * vdd, "preset_hi_v": PRESET_SHARE[1] * vdd}
     tables = Tables(model_params.check(params))
     ratio = operating.channel_ratio(*NOISE_CHANNEL)
@@ -262,6 +289,15 @@ def print_parameters(params, report):
         figure(f"fit_carried_{key}", 1)
 
 
+def lag_figures(params):
+    """The lag at both window ends and the larger, or a flag where the set carries none."""
+    ring = params["ring"]
+    if "lag_s" not in ring:
+        return {"vctrl_lag_absent": 1}
+    low, high = (float(value) * 1e9 for value in ring["lag_s"])
+    return {"vctrl_lag_low_ns": low, "vctrl_lag_high_ns": high, "vctrl_lag_ns": max(low, high)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lumphase.model")
     parser.add_argument("--params", type=Path, help="print the figures of this set, with no block runs")
@@ -274,6 +310,8 @@ def main(argv=None):
             params, report = fit_corner(corner, name, process, temp, corner.vdd)
             model_params.save(params, corner.directory / OUTPUT)
             print_parameters(params, report)
+        for name, value in lag_figures(params).items():
+            figure(name, value)
         started = time.monotonic()
         result = figures(params)
         for name, value in result.items():

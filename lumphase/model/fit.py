@@ -66,6 +66,44 @@ def ring_check(rows, table, grid):
     return worst
 
 
+RING_FALL_PCT = 0.5
+
+
+def ring_fall(rows, grid, label="the ring table"):
+    """Largest fall in % of any band's frequency between rising grid points, which must stay within RING_FALL_PCT.
+
+    rows is f(b, v) on grid; a band's points may also come as a table
+    {(band, v): Hz} of the reads of a sweep.
+    """
+    if isinstance(rows, dict):
+        bands = sorted({band for band, _ in rows})
+        lines = []
+        for band in bands:
+            points = sorted((v, value) for (key, v), value in rows.items() if key == band)
+            lines.append((band, np.array([v for v, _ in points]), np.array([value for _, value in points])))
+    else:
+        rows = np.asarray(rows, dtype=float)
+        grid = np.asarray(grid, dtype=float)
+        if rows.ndim != 2 or rows.shape[1] != grid.size or np.any(np.diff(grid) <= 0):
+            raise FitError(f"{label}: rows and a rising grid of the same length are needed")
+        lines = [(band, grid, rows[band]) for band in range(rows.shape[0])]
+    worst, where = 0.0, None
+    for band, volts, values in lines:
+        if values.size < 2:
+            continue
+        if not np.all(values > 0):
+            raise FitError(f"{label}: band {band} has a frequency that is not positive")
+        falls = (1 - values[1:] / values[:-1]) * 100
+        index = int(np.argmax(falls))
+        if falls[index] > worst:
+            worst, where = float(falls[index]), (band, volts[index], volts[index + 1])
+    if worst > RING_FALL_PCT:
+        band, low, high = where
+        raise FitError(f"{label}: band {band} falls by {worst:.2f} % from {low:.3f} to {high:.3f} V, "
+                       f"more than {RING_FALL_PCT} %")
+    return worst
+
+
 def temperature_rows(rows, grid, ends, corner_table, other_table):
     """f(b, v) at another temperature: the corner's rows times the ratio measured there.
 

@@ -12,7 +12,10 @@ corner      name, process, vdd, temp (and res, cap where given)
 reference   hz (50e6), noise_dbc_hz (flat phase noise of the source)
 ring        temps [T], vctrl [V], freq_hz [T][band][V]: free-running
             frequency of every band on a vctrl grid at each temperature,
-            all at the corner's process and supply
+            all at the corner's process and supply; optional lag_s [2] and
+            lag_vctrl_v [2]: the 63 % time constant of the frequency after a
+            small vctrl step at the window's two ends, linear in v between
+            them and clamped outside
 pump        vctrl [V], up_a [code][V], down_a [code][V]: magnitudes of the
             up and down currents for icp codes 0 to 3; reset_s, the width of
             the overlapping up and down pulse that the PFD's reset leaves
@@ -93,6 +96,13 @@ def check(params):
     freq = _shape("ring.freq_hz", ring["freq_hz"], (temps.size, BANDS, vctrl.size))
     if np.any(freq <= 0):
         raise ParamsError("ring.freq_hz holds a frequency that is not positive")
+    if "lag_s" in ring or "lag_vctrl_v" in ring:
+        if "lag_s" not in ring or "lag_vctrl_v" not in ring:
+            raise ParamsError("ring.lag_s and ring.lag_vctrl_v come together")
+        lag = _shape("ring.lag_s", ring["lag_s"], (2,))
+        _ascending("ring.lag_vctrl_v", _shape("ring.lag_vctrl_v", ring["lag_vctrl_v"], (2,)))
+        if np.any(lag < 0):
+            raise ParamsError("ring.lag_s holds a negative lag")
 
     pump = params["pump"]
     grid = _ascending("pump.vctrl", pump["vctrl"])

@@ -8,6 +8,7 @@ $SIGNOFF_NETLIST of the corner, runs it in the corner's folder and returns
 what it measured, in seconds, hertz, amperes and volts.
 """
 
+import math
 import re
 
 import numpy as np
@@ -73,32 +74,88 @@ def _pwl(points, edge):
 # =============================================================================
 # Ring: frequency over bands and control voltages
 # =============================================================================
-# The ring is released at 1.5 ns and its starving biases move by about 3 %
-# of frequency between rest and run, so the first segment gets 20 ns. A
-# control step settles in a few ns with the ring running.
+# The ring is released at 1.5 ns and its starving biases move by about
+# RING_START_SHARE of frequency between rest and run. After a vctrl step the
+# frequency makes 63 % of its change in the lag measured by ring_lag and the
+# rest decays with the tail time constant measured there, and a step of dv
+# moves it by at most RING_RELATIVE_GAIN dv of itself, so each step waits
+# until its change is within RING_SETTLED. Steps only ascend, because a
+# falling step starves the bias lines and settles far slower than a small one.
+# A band change moves the bias lines too, through the ring's load on them, by
+# about RING_BAND_SHARE of frequency for each unit of log frequency change
+# (0.25 % from band 15 to band 0 at tt), and settles with the same lag.
 RING_START = 1.5e-9
-RING_FIRST_SETTLE = 20e-9
-RING_VCTRL_SETTLE = 6e-9
+RING_START_SHARE = 0.15
+RING_RELATIVE_GAIN = 1.0
+RING_BAND_SHARE = 0.005
+RING_SETTLED = 2e-3
+RING_FALL_V = 0.005
 RING_BAND_SETTLE = 0.6e-9
 RING_SETTLE_PERIODS = 0.6
 RING_MEASURE_PERIODS = 2.3
 RING_EDGE = 1e-9
+RING_REPEAT_PCT = 0.5
 
 
-def ring_plan(points, period_guess):
+def ring_settle(lag, previous, vctrl, share=None):
+    """Wait after moving vctrl from previous (None at the start) to vctrl, or after a band change of share.
+
+    lag(v) gives the 63 % time and the tail time constant at v, in seconds.
+    """
+    if previous is None:
+        share = RING_START_SHARE
+        rise, tail = lag(vctrl)
+    else:
+        share = RING_RELATIVE_GAIN * abs(vctrl - previous) if share is None else share
+        rise, tail = (max(pair) for pair in zip(lag(previous), lag(vctrl)))
+    if not (rise > 0 and tail > 0):
+        raise BenchError(f"ring sweep: the lag at {vctrl:.3f} V is not positive")
+    if share <= RING_SETTLED:
+        return 0.0
+    return rise + tail * max(math.log((1 - LAG_SHARE) * share / RING_SETTLED), 0.0)
+
+
+def ring_plan(points, period_guess, lag):
     """(band, vctrl, start, measure_from, end) for each (band, vctrl) in order."""
     plan, moment, previous = [], RING_START, None
     for band, vctrl in points:
+        if previous is not None and vctrl < previous - RING_FALL_V:
+            raise BenchError(f"ring sweep: vctrl falls from {previous:.3f} to {vctrl:.3f} V, "
+                             "and a falling step does not settle within the lag")
         period = period_guess(band, vctrl)
         settle = RING_BAND_SETTLE + RING_SETTLE_PERIODS * period
-        if previous is None:
-            settle += RING_FIRST_SETTLE
-        elif vctrl != previous:
-            settle += RING_VCTRL_SETTLE
+        if previous is None or vctrl != previous:
+            settle += ring_settle(lag, previous, vctrl)
+        elif band != plan[-1][0]:
+            change = abs(math.log(period / period_guess(plan[-1][0], vctrl)))
+            settle += ring_settle(lag, vctrl, vctrl, RING_BAND_SHARE * change)
         end = moment + settle + RING_MEASURE_PERIODS * period
         plan.append((band, vctrl, moment, moment + settle, end))
         moment, previous = end, vctrl
     return plan
+
+
+def lag_line(lag_s, lag_vctrl_v, tail_s=None, below=True, scale=1.0):
+    """lag(v) -> (63 % time, tail time constant), linear through the two ends and clamped above.
+
+    With below set the line is extended under the window's low end, where
+    the bias current is lower and the lag longer, so that a sweep starting
+    there waits long enough. Without tail_s the tail is taken as the lag.
+    """
+    tail_s = lag_s if tail_s is None else tail_s
+    (v_low, v_high) = lag_vctrl_v
+    if not (min(lag_s) > 0 and min(tail_s) > 0 and v_high > v_low):
+        raise BenchError(f"lag: {lag_s} s at {lag_vctrl_v} V is not a positive lag at two rising vctrl")
+
+    def line(pair, v):
+        low, high = pair
+        if v >= v_high:
+            return high
+        if v <= v_low and not below:
+            return low
+        return max(low + (high - low) / (v_high - v_low) * (v - v_low), min(low, high))
+
+    return lambda v: (scale * line(lag_s, v), scale * line(tail_s, v))
 
 
 def ring_stimulus(plan, vdd):
@@ -128,18 +185,154 @@ def node_frequency(data, level, start, end):
     return 1.0 / float(np.mean(periods))
 
 
-def ring_sweep(corner, name, header, points, period_guess):
-    """{(band, vctrl): Hz} for points visited in order in one transient."""
-    plan = ring_plan(points, period_guess)
+def ring_sweep(corner, name, header, points, period_guess, lag):
+    """{(band, vctrl): Hz} for points visited in order in one transient, and its report.
+
+    A point visited twice must read the same within RING_REPEAT_PCT, since
+    the second read comes long after the first and shows whether the first
+    had settled. The report holds the largest repeat difference in %.
+    """
+    plan = ring_plan(points, period_guess, lag)
     text = render(DECKS / "ring.sp", _fill(corner, header, {
         "STIMULUS": ring_stimulus(plan, corner.vdd), "STOP": f"{plan[-1][4]:.6e}",
         "OUTPUT": f"{name}.txt"}))
     seconds = ngspice(corner, name, text)
     data = wave(corner, f"{name}.txt")
-    table = {}
-    for band, vctrl, _, start, end in plan:
-        table[band, vctrl] = node_frequency(data, corner.vdd / 2, start, end)
-    return table, seconds
+    reads = [((band, vctrl), node_frequency(data, corner.vdd / 2, start, end))
+             for band, vctrl, _, start, end in plan]
+    table, repeat = repeated_points(reads, name)
+    return table, {"seconds": seconds, "repeat_pct": repeat, "simulated_s": plan[-1][4]}
+
+
+def repeated_points(reads, name="ring sweep"):
+    """Table of the last read of each point, and the largest difference of a repeated read in %."""
+    table, worst = {}, 0.0
+    for key, value in reads:
+        if key in table:
+            difference = abs(value / table[key] - 1) * 100
+            if difference > RING_REPEAT_PCT:
+                raise BenchError(f"{name}: band {key[0]} at {key[1]:.3f} V read {table[key] / 1e6:.2f} and "
+                                 f"then {value / 1e6:.2f} MHz, {difference:.2f} % apart, so the first read "
+                                 "had not settled")
+            worst = max(worst, difference)
+        table[key] = value
+    return table, worst
+
+
+# =============================================================================
+# Ring: lag of the frequency behind a small vctrl step
+# =============================================================================
+# Both window ends run side by side in one transient, each ring on its own
+# bias and v2i. The ring starts at 1.5 ns, and its bias moves by about 3 %
+# of frequency between rest and run, so the step waits LAG_BEFORE.
+LAG_STEP_V = 0.03
+LAG_BEFORE = 45e-9
+LAG_AFTER = 90e-9
+LAG_EDGE = 0.1e-9
+LAG_BASELINE = 10e-9
+LAG_SHARE = 1 - math.exp(-1)
+LAG_TAIL_SHARE = 0.95
+LAG_SETTLED = 0.05
+LAG_LEAST_PERIODS = 8
+
+
+def period_sequence(time, nodes, level, start, end):
+    """(start, end) edge pairs of every period of every node inside start to end, in time order."""
+    pairs = []
+    for name, values in nodes.items():
+        edges = crossings(time, values, level, "rise")
+        edges = edges[(edges >= start) & (edges <= end)]
+        if edges.size < 2:
+            raise BenchError(f"{name} has {edges.size} rising edges in {start * 1e9:.2f} to "
+                             f"{end * 1e9:.2f} ns, so the ring did not run")
+        pairs.append(np.column_stack([edges[:-1], edges[1:]]))
+    pairs = np.concatenate(pairs)
+    return pairs[np.argsort(pairs.sum(axis=1))]
+
+
+def step_lag(periods, step_time, end, share=LAG_SHARE):
+    """Time from a vctrl step at step_time until the frequency has made share of its change.
+
+    The frequency before is the mean over LAG_BASELINE ahead of the step,
+    the frequency after is the mean over the last quarter of the run, and
+    the third quarter must lie within LAG_SETTLED of the change from it, or
+    the step did not settle inside the run. The crossing is interpolated
+    between successive periods, each taken at its midpoint.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim != 2 or periods.shape[1] != 2 or np.any(periods[:, 1] <= periods[:, 0]):
+        raise BenchError("lag: the periods must be (start, end) pairs of rising edges")
+    middle = periods.mean(axis=1)
+    frequency = 1 / (periods[:, 1] - periods[:, 0])
+    span = end - step_time
+    before = (periods[:, 1] <= step_time) & (periods[:, 0] >= step_time - LAG_BASELINE)
+    after = periods[:, 0] >= step_time
+    third = after & (middle >= step_time + span / 2) & (middle < step_time + 3 * span / 4)
+    last = after & (middle >= step_time + 3 * span / 4) & (periods[:, 1] <= end)
+    for label, chosen in (("before the step", before), ("in the third quarter", third),
+                          ("in the last quarter", last)):
+        if np.count_nonzero(chosen) < LAG_LEAST_PERIODS:
+            raise BenchError(f"lag: {np.count_nonzero(chosen)} periods {label}, fewer than {LAG_LEAST_PERIODS}")
+    initial, final = float(frequency[before].mean()), float(frequency[last].mean())
+    change = final - initial
+    scatter = float(np.std(frequency[last]))
+    if not abs(change) > 10 * scatter:
+        raise BenchError(f"lag: the step moved the frequency by {change / 1e6:.3f} MHz, within ten times "
+                         f"its scatter of {scatter / 1e6:.3f} MHz")
+    late = float(frequency[third].mean())
+    if abs(late - final) > LAG_SETTLED * abs(change):
+        raise BenchError(f"lag: the frequency still moved {100 * abs(late - final) / abs(change):.1f} % of "
+                         f"the step in the run's last half, so it did not settle within "
+                         f"{span * 1e9:.0f} ns")
+    progress = (frequency[after] - initial) / change
+    times = middle[after]
+    reached = np.nonzero(progress >= share)[0]
+    if reached.size == 0:
+        raise BenchError("lag: the frequency never made its share of the step")
+    index = int(reached[0])
+    if index == 0:
+        return float(times[0] - step_time), initial, final
+    low, high = progress[index - 1], progress[index]
+    moment = times[index - 1] + (share - low) / (high - low) * (times[index] - times[index - 1])
+    return float(moment - step_time), initial, final
+
+
+def _step_pwl(vctrl, step_time):
+    low, high = vctrl - LAG_STEP_V / 2, vctrl + LAG_STEP_V / 2
+    return (f"pwl(0 {low:.5f} {step_time - LAG_EDGE / 2:.6e} {low:.5f} "
+            f"{step_time + LAG_EDGE / 2:.6e} {high:.5f})")
+
+
+def ring_lag(corner, name, header, band, low_v, high_v):
+    """Lag of the ring's frequency behind a LAG_STEP_V step about low_v and about high_v on band.
+
+    Returns {"low_s", "high_s", "low_tail_s", "high_tail_s", "low_hz",
+    "high_hz", "seconds"}: at each end the lag (63 % time), the time
+    constant of the rest from 63 to 95 %, and the frequency after the step.
+    """
+    if not 0 <= band < BANDS or not 0 < low_v < high_v < corner.vdd:
+        raise BenchError(f"lag: band {band} and vctrl {low_v} to {high_v} V are not a band and a window")
+    step_time = LAG_BEFORE
+    stop = step_time + LAG_AFTER
+    bands = "\n".join(f"Vb{bit} b{bit}_src 0 {corner.vdd * ((band >> bit) & 1):g}" for bit in range(4))
+    text = render(DECKS / "ring_lag.sp", _fill(corner, header, {
+        "BAND_SOURCES": bands, "LOW_PWL": _step_pwl(low_v, step_time),
+        "HIGH_PWL": _step_pwl(high_v, step_time), "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
+    seconds = ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
+    result = {"seconds": seconds}
+    for end, prefix in (("low", "l"), ("high", "h")):
+        names = [f"v({prefix}{node})" for node in range(NODES)]
+        missing = [node for node in names if node not in data]
+        if missing:
+            raise BenchError(f"the lag waveform has no {missing[0]}")
+        periods = period_sequence(data["time"], {node: data[node] for node in names}, corner.vdd / 2,
+                                  step_time - LAG_BASELINE - 5e-9, stop)
+        lag, _, final = step_lag(periods, step_time, stop)
+        late, _, _ = step_lag(periods, step_time, stop, LAG_TAIL_SHARE)
+        result[f"{end}_s"], result[f"{end}_hz"] = lag, final
+        result[f"{end}_tail_s"] = (late - lag) / math.log((1 - LAG_SHARE) / (1 - LAG_TAIL_SHARE))
+    return result
 
 
 # =============================================================================

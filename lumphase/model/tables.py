@@ -163,6 +163,9 @@ class Tables:
         self.floor_share = float(ring.get("floor_share", FLOOR_SHARE))
         self.floor_tau = float(ring.get("floor_tau_s", FLOOR_TAU_S))
         self.floor_fast_tau = float(ring.get("floor_fast_tau_s", FLOOR_FAST_TAU_S))
+        self.has_lag = "lag_s" in ring
+        self.lag_s = np.asarray(ring.get("lag_s", [0.0, 0.0]), dtype=float)
+        self.lag_vctrl = np.asarray(ring.get("lag_vctrl_v", [0.0, 1.0]), dtype=float)
 
         pump = params["pump"]
         self.pump_vctrl = np.asarray(pump["vctrl"], dtype=float)
@@ -260,6 +263,13 @@ class Tables:
         inside = (v > grid[0]) & (v < grid[-1])
         gain = np.where(inside, (b + s * (2 * c + s * 3 * d)) / self._steps[index], 0.0)
         return value, gain
+
+    # -------------------------------------------------------------------------
+    # Lag of the ring's frequency behind vctrl, linear in v and clamped
+    # -------------------------------------------------------------------------
+    def lag(self, v):
+        """63 % time constant of the ring's frequency after a vctrl step at v (0 without a lag)."""
+        return np.interp(v, self.lag_vctrl, self.lag_s)
 
     # -------------------------------------------------------------------------
     # Pump, balance point and DTC

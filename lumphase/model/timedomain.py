@@ -24,6 +24,8 @@ from lumphase import modulator_ref as ref
 from lumphase.model.tables import Tables
 
 NEWTON_STEPS = 3
+LAG_FLOOR = 1e-15
+LAG_APART = 1e-3
 SPUR_LOW_HZ = 10e3
 SPUR_LEAST_SAMPLES = 256
 _PHASE_ONE = 1 << ref.PHASE_BITS
@@ -234,6 +236,11 @@ class Runs:
                                   / (2 * np.pi * reference_hz))
         self._rows_key = None
 
+        # ring frequency, settled at the start
+        self.lagged = tables.has_lag
+        self.ring_freq = self.ring(self.v)[0].copy()
+        self._ring_freq_work = self.ring_freq.copy()
+
     @classmethod
     def locked(cls, params, nint, frac_num, frac_den, band, vctrl, gain_word, error=0.0, **options):
         """Runs that start near lock: the modulator clocked twice ahead of cycle 1, and the
@@ -271,17 +278,61 @@ class Runs:
     def ring(self, v):
         return self.tables.ring_array(self._rows(), v)
 
+    # The ring's frequency lags its settled value f(v) with the time constant
+    # tau(v) of the parameter set. Over a segment the filter gives
+    # f(v(t)) = a + b t + c exp(-t / ts) with the ring linearised at its start,
+    # and the lagged frequency and its integral follow in closed form. The
+    # segments of one cycle run in order from the cycle's start, so the lagged
+    # frequency is carried in _ring_freq_work and committed with the cycle.
+    def _ring_terms(self, v, vz, current):
+        loop_filter = self.tables.filter
+        frequency, gain = self.ring(v)
+        total = loop_filter.c1 + loop_filter.c2
+        settled = (v - vz) - current * loop_filter.r * loop_filter.c1 / total
+        c = gain * loop_filter.c1 * settled / total
+        return frequency - c, gain * current / total, c
+
+    def _lagged(self, terms, span):
+        """Lagged ring frequency at the end of span and the cycles gained over it."""
+        a, b, c = terms
+        series = self._series()
+        tau = self._tau
+        start = self._ring_freq_work
+        rise = -np.expm1(-span / tau)
+        rise_series = -np.expm1(-span / series)
+        share = series / (series - tau)
+        frequency = (start * (1 - rise) + a * rise + b * (span - tau * rise)
+                     + c * share * (rise - rise_series))
+        gained = (start * tau * rise + a * (span - tau * rise) + b * (span * span / 2 - tau * span + tau * tau * rise)
+                  + c * share * (series * rise_series - tau * rise))
+        return frequency, gained
+
     def _segment(self, v, vz, current, span):
         """Filter state at the end of a segment and the ring cycles gained over it."""
-        frequency, gain = self.ring(v)
-        v1, vz1, integral = self.tables.filter.step_array(v, vz, current, span)
+        if self.lagged:
+            self._tau = self._lag_at(v)
+            frequency, gained = self._lagged(self._ring_terms(v, vz, current), span)
+            self._ring_freq_work = frequency
+            v1, vz1, _ = self.tables.filter.step_array(v, vz, current, span)
+        else:
+            frequency, gain = self.ring(v)
+            v1, vz1, integral = self.tables.filter.step_array(v, vz, current, span)
+            gained = frequency * span + gain * (integral - v * span)
         # the pump cannot drive the filter past its rails, as in the plant
         vdd = self.tables.vdd
         v1, vz1 = np.minimum(np.maximum(v1, 0.0), vdd), np.minimum(np.maximum(vz1, 0.0), vdd)
-        return v1, vz1, frequency * span + gain * (integral - v * span)
+        return v1, vz1, gained
 
     def _crossing(self, v, vz, current, remaining):
         """Span after which the ring has gained remaining cycles under a constant current."""
+        if self.lagged:
+            self._tau = self._lag_at(v)
+            terms = self._ring_terms(v, vz, current)
+            span = np.maximum(remaining, 0.0) / self._ring_freq_work
+            for _ in range(NEWTON_STEPS):
+                frequency, gained = self._lagged(terms, span)
+                span = np.maximum(span - (gained - remaining) / frequency, 0.0)
+            return span
         frequency, gain = self.ring(v)
         span = np.maximum(remaining, 0.0) / frequency
         for _ in range(NEWTON_STEPS):
@@ -289,6 +340,17 @@ class Runs:
             error = frequency * span + gain * (integral - v * span) - remaining
             span = np.maximum(span - error / (frequency + gain * (v1 - v)), 0.0)
         return span
+
+    def _series(self):
+        loop_filter = self.tables.filter
+        return loop_filter.r * loop_filter.c1 * loop_filter.c2 / (loop_filter.c1 + loop_filter.c2)
+
+    def _lag_at(self, v):
+        # a lag equal to the filter's series time constant would divide by zero
+        series = self._series()
+        tau = np.maximum(self.tables.lag(v), LAG_FLOOR)
+        near = np.abs(tau - series) < LAG_APART * series
+        return np.where(near, series * (1 - LAG_APART), tau)
 
     def _pump(self, v):
         if self._one_icp is not None:
@@ -303,6 +365,7 @@ class Runs:
         """Advance every run by one reference cycle and return what it saw."""
         tables = self.tables
         self.cycle += 1
+        self._ring_freq_work = self.ring_freq.copy()
         t_ref = self.cycle * self.period + self.shift + self._draw(self._reference_jitter)
         t_arrive = t_ref + tables.dtc_array(self.code, self.temperature) + self._draw(self._arrival_jitter)
         zero = np.zeros(self.runs)
@@ -367,6 +430,7 @@ class Runs:
         self.v = np.where(keep, v4, self.v)
         self.vz = np.where(keep, vz4, self.vz)
         self.ring_phase = np.where(keep, phase, self.ring_phase)
+        self.ring_freq = np.where(keep, self._ring_freq_work, self.ring_freq)
         return {"error": error, "sign": sign.astype(np.int64), "divider": t_divider, "reference": t_ref,
                 "vctrl": v_ref, "cycles": self.cycles_done.copy(), "alive": keep.copy(),
                 "gain_word": self.path.gain_word, "residue": served}

@@ -7,17 +7,18 @@ Phases are in radians at the PFD's reference input and at the ring. With
 the pump current Icp, filter impedance Z(s), ring gain Kvco in Hz/V and the
 divide ratio N, the open loop is
 
-    L(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / s * 1 / N * exp(-s Tref / 2)
+    L(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / (1 + s tau) * 1 / N * exp(-s Tref / 2)
 
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),   Cs = C1 C2 / (C1 + C2)
 
-in which the last factor is the sampling delay of the PFD, half a reference
-period. The closed-loop transfers to the ring's phase are
+in which tau is the lag of the ring's frequency behind vctrl and the last
+factor is the sampling delay of the PFD, half a reference period. The
+closed-loop transfers to the ring's phase are
 
     reference, DTC, divider and PFD (as time)  T(s) = L / (1 + L)
     ring and bias (as ring phase)              1 - T(s) = 1 / (1 + L)
     pump current noise                          2 pi N / Icp * T(s)
-    filter resistor noise voltage               Hr(s) * 2 pi Kvco / s / (1 + L)
+    filter resistor noise voltage               Hr(s) * 2 pi Kvco / s / (1 + s tau) / (1 + L)
 
 with Hr(s) = C1 / (C1 + C2) / (1 + s R Cs), the divider from the resistor's
 series voltage to vctrl.
@@ -35,18 +36,21 @@ class TransferError(ValueError):
 
 
 class Loop:
-    def __init__(self, icp_a, kvco_hz_v, ratio, r_ohm, c1_f, c2_f, reference_hz):
+    def __init__(self, icp_a, kvco_hz_v, ratio, r_ohm, c1_f, c2_f, reference_hz, lag_s=0.0):
         if not (icp_a > 0 and kvco_hz_v > 0 and ratio > 0):
             raise TransferError(f"pump current {icp_a}, Kvco {kvco_hz_v} and N {ratio} must be positive")
+        if not lag_s >= 0:
+            raise TransferError(f"the lag {lag_s} s must not be negative")
         self.icp, self.kvco, self.ratio = float(icp_a), float(kvco_hz_v), float(ratio)
         self.r, self.c1, self.c2 = float(r_ohm), float(c1_f), float(c2_f)
         self.reference_hz = float(reference_hz)
+        self.lag = float(lag_s)
 
         s = control.tf("s")
         total = self.c1 + self.c2
         series = self.c1 * self.c2 / total
         self.impedance = (1 + s * self.r * self.c1) / (s * total * (1 + s * self.r * series))
-        self.oscillator = 2 * math.pi * self.kvco / s
+        self.oscillator = 2 * math.pi * self.kvco / s / (1 + s * self.lag)
         self.detector = self.icp / (2 * math.pi)
         self.resistor_divider = (self.c1 / total) / (1 + s * self.r * series)
         self.forward = self.detector * self.impedance * self.oscillator / self.ratio
@@ -59,7 +63,7 @@ class Loop:
         up, down = tables.pump(icp, vctrl)
         loop_filter = tables.filter
         return cls((up + down) / 2, kvco, ratio, loop_filter.r, loop_filter.c1, loop_filter.c2,
-                   1 / tables.reference_period)
+                   1 / tables.reference_period, float(tables.lag(vctrl)))
 
     # -------------------------------------------------------------------------
     # Frequency responses
