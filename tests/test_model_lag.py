@@ -16,19 +16,23 @@ from lumphase.model.timedomain import Runs, step_response
 from lumphase.model.transfer import Loop, TransferError
 
 CASES = Path(__file__).parent / "cases"
-STEP = 45e-9
-END = 135e-9
+STEP = 35e-9
+END = 155e-9
 
 
 # -----------------------------------------------------------------------------
 # Synthetic ring after a vctrl step
 # -----------------------------------------------------------------------------
-def lagged_phase(time, before, after, tau, step=STEP, delay=0.0):
-    """Cycles of a ring whose frequency moves from before to after with a first-order lag."""
+def lagged_phase(time, before, after, tau, step=STEP, delay=0.0, drift=0.0):
+    """Cycles of a ring whose frequency moves from before to after with a first-order lag.
+
+    drift adds a start-up rise of that many Hz decaying with 30 ns.
+    """
     since = np.maximum(time - step - delay, 0.0)
+    start = -drift * (time - 30e-9 * -np.expm1(-time / 30e-9))
     if tau == math.inf:
-        return before * time + (after - before) * since ** 2 / 2 / 1e-6
-    return before * time + (after - before) * (since - tau * -np.expm1(-since / tau))
+        return start + before * time + (after - before) * since ** 2 / 2 / 1e-6
+    return start + before * time + (after - before) * (since - tau * -np.expm1(-since / tau))
 
 
 def edge_pairs(before, after, tau, nodes=8, step=STEP, end=END, **options):
@@ -43,6 +47,19 @@ def edge_pairs(before, after, tau, nodes=8, step=STEP, end=END, **options):
         pairs.append(np.column_stack([edges[:-1], edges[1:]]))
     pairs = np.concatenate(pairs)
     return pairs[np.argsort(pairs.sum(axis=1))]
+
+
+def test_step_lag_on_the_difference_from_a_held_twin():
+    stepped = edge_pairs(420e6, 422e6, 12e-9, drift=60e6)
+    held = edge_pairs(420e6, 420e6, 12e-9, drift=60e6)
+    lag, initial, change = runs.step_lag(stepped, STEP, END, reference=held)
+    assert lag == pytest.approx(12e-9, rel=0.05)
+    assert initial == pytest.approx(0, abs=2e4)
+    assert change == pytest.approx(2e6, rel=0.01)
+    with pytest.raises(BenchError, match="did not settle"):
+        runs.step_lag(stepped, STEP, END)
+    with pytest.raises(BenchError, match="span"):
+        runs.step_lag(stepped, STEP, END, reference=held[held[:, 0] > 100e-9])
 
 
 def node_waves(before, after, tau, points=300001):
@@ -300,22 +317,31 @@ def test_a_ten_ns_lag_changes_the_step_response(corner_set):
 # -----------------------------------------------------------------------------
 # The bench's sweep order and lag figures
 # -----------------------------------------------------------------------------
-def test_ring_points_ascend_and_repeat_each_level():
+def test_ring_points_ascend_and_repeat_the_chosen_levels():
     from lumphase.model import bench
 
-    points = bench.ring_points(bench.RING_GRID, bench.WINDOW_ENDS, bench.RING_EDGE_BANDS, bench.RING_CHECK)
+    points = bench.ring_points(bench.RING_GRID, bench.WINDOW_ENDS, bench.RING_EDGE_BANDS, bench.RING_CHECK,
+                               bench.RING_REPEAT)
     volts = [vctrl for _, vctrl in points]
     assert volts == sorted(volts)
     for vctrl in bench.RING_GRID:
         level = [band for band, value in points if value == vctrl]
-        assert level[0] == level[-1] and level.count(level[0]) == 2
         expected = set(range(16)) if vctrl in bench.WINDOW_ENDS else set(bench.RING_EDGE_BANDS)
         if vctrl == bench.RING_CHECK[1]:
             expected.add(bench.RING_CHECK[0])
         assert set(level) == expected
-    assert bench.RING_CHECK in points
+        assert (level[0] == level[-1] and len(level) == len(expected) + 1) == (vctrl in bench.RING_REPEAT)
+    for before, after in zip(points, points[1:]):
+        assert before[0] == after[0] or before[1] == after[1]
     lag = runs.lag_line([10e-9, 5e-9], [0.5, 1.2], [6e-9, 4e-9])
     runs.ring_plan(points, bench.period_guess("tt"), lag)
+
+
+def test_ring_points_of_the_temperature_ends():
+    from lumphase.model import bench
+
+    points = bench.ring_points((0.5, 0.85, 1.2), (), (0, 15), repeat=(1.2,))
+    assert points == [(0, 0.5), (15, 0.5), (15, 0.85), (0, 0.85), (0, 1.2), (15, 1.2), (0, 1.2)]
 
 
 def test_lag_figures_take_the_larger_end_or_say_there_is_none(corner_set):

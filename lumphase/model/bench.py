@@ -38,6 +38,7 @@ WINDOW_ENDS = (0.5, 1.2)
 RING_GRID = (0.35, 0.5, 0.7, 0.85, 1.2, 1.35)
 RING_CHECK = (8, 0.85)
 RING_EDGE_BANDS = (0, 15)
+RING_REPEAT = (0.35, 0.5, 1.2)   # levels whose first read is read again: the start and both window ends
 LAG_BAND = 8
 OTHER_TEMP_VOLTS = (0.5, 0.85, 1.2)
 OTHER_TEMP_BANDS = (0, 15)
@@ -75,14 +76,25 @@ def period_guess(process):
 # =============================================================================
 # Block runs
 # =============================================================================
-def ring_points(grid, ends, edge_bands, check=None):
-    """Sweep order: vctrl ascending, every band at the window ends, and each level's first point read again last."""
-    points = []
+def ring_points(grid, ends, edge_bands, check=None, repeat=()):
+    """Sweep order in vctrl ascending, every band at the window ends.
+
+    Each level starts on the band that the level below ended on, so that a
+    vctrl step never comes with a band change, and the first point of each
+    level in repeat is read again last.
+    """
+    points, last = [], None
     for vctrl in grid:
-        level = [(band, vctrl) for band in (range(16) if vctrl in ends else edge_bands)]
+        bands = list(range(16)) if vctrl in ends else list(edge_bands)
+        if last is not None and bands[-1] == last:
+            bands.reverse()
+        level = [(band, vctrl) for band in bands]
         if check is not None and math.isclose(check[1], vctrl):
-            level.append(check)
-        points += level + [level[0]]
+            level.insert(len(level) // 2, check)
+        if vctrl in repeat:
+            level.append(level[0])
+        points += level
+        last = level[-1][0]
     return points
 
 
@@ -95,12 +107,12 @@ def ring_runs(corner, process, temps, window):
     tail_s = [lag["low_tail_s"], lag["high_tail_s"]]
     report = {"lag_run_s": lag["seconds"], "lag_tail_low_ns": tail_s[0] * 1e9, "lag_tail_high_ns": tail_s[1] * 1e9}
 
-    points = ring_points(RING_GRID, WINDOW_ENDS, RING_EDGE_BANDS, RING_CHECK)
+    points = ring_points(RING_GRID, WINDOW_ENDS, RING_EDGE_BANDS, RING_CHECK, RING_REPEAT)
     tables = {}
     tables[temps[0]], sweep = runs.ring_sweep(corner, "ring_corner", header, points, guess,
                                               runs.lag_line(lag_s, lag_vctrl, tail_s))
     sweeps = [sweep]
-    others = ring_points(OTHER_TEMP_VOLTS, (), OTHER_TEMP_BANDS)
+    others = ring_points(OTHER_TEMP_VOLTS, (), OTHER_TEMP_BANDS, repeat=OTHER_TEMP_VOLTS[-1:])
     longer = runs.lag_line(lag_s, lag_vctrl, tail_s, scale=OTHER_TEMP_LAG)
     for temp in temps[1:]:
         header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)

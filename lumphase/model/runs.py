@@ -223,17 +223,19 @@ def repeated_points(reads, name="ring sweep"):
 # Ring: lag of the frequency behind a small vctrl step
 # =============================================================================
 # Both window ends run side by side in one transient, each ring on its own
-# bias and v2i. The ring starts at 1.5 ns, and its bias moves by about 3 %
-# of frequency between rest and run, so the step waits LAG_BEFORE.
+# bias and v2i beside a held twin. The ring's start moves its frequency by
+# 10 to 15 %, with a tail of about 30 ns at ss -40 C at the low end, so the
+# lag is read on the difference from the twin.
 LAG_STEP_V = 0.03
-LAG_BEFORE = 45e-9
-LAG_AFTER = 90e-9
+LAG_BEFORE = 35e-9
+LAG_AFTER = 120e-9
 LAG_EDGE = 0.1e-9
 LAG_BASELINE = 10e-9
 LAG_SHARE = 1 - math.exp(-1)
 LAG_TAIL_SHARE = 0.95
 LAG_SETTLED = 0.05
 LAG_LEAST_PERIODS = 8
+LAG_EDGE_GAP = 2e-9
 
 
 def period_sequence(time, nodes, level, start, end):
@@ -250,10 +252,12 @@ def period_sequence(time, nodes, level, start, end):
     return pairs[np.argsort(pairs.sum(axis=1))]
 
 
-def step_lag(periods, step_time, end, share=LAG_SHARE):
+def step_lag(periods, step_time, end, share=LAG_SHARE, reference=None):
     """Time from a vctrl step at step_time until the frequency has made share of its change.
 
-    The frequency before is the mean over LAG_BASELINE ahead of the step,
+    With reference, the periods of a held twin, the frequency is taken as
+    the difference from the twin's at the same moment. The frequency before
+    is the mean over LAG_BASELINE ahead of the step,
     the frequency after is the mean over the last quarter of the run, and
     the third quarter must lie within LAG_SETTLED of the change from it, or
     the step did not settle inside the run. The crossing is interpolated
@@ -264,6 +268,14 @@ def step_lag(periods, step_time, end, share=LAG_SHARE):
         raise BenchError("lag: the periods must be (start, end) pairs of rising edges")
     middle = periods.mean(axis=1)
     frequency = 1 / (periods[:, 1] - periods[:, 0])
+    if reference is not None:
+        reference = np.asarray(reference, dtype=float)
+        if reference.ndim != 2 or reference.shape[1] != 2 or reference.shape[0] < 2:
+            raise BenchError("lag: the twin's periods must be (start, end) pairs of rising edges")
+        if reference[0].mean() > middle[0] + LAG_EDGE_GAP or reference[-1].mean() < middle[-1] - LAG_EDGE_GAP:
+            raise BenchError("lag: the twin's periods do not span the stepped ring's")
+        frequency = frequency - np.interp(middle, reference.mean(axis=1),
+                                          1 / (reference[:, 1] - reference[:, 0]))
     span = end - step_time
     before = (periods[:, 1] <= step_time) & (periods[:, 0] >= step_time - LAG_BASELINE)
     after = periods[:, 0] >= step_time
@@ -297,6 +309,10 @@ def step_lag(periods, step_time, end, share=LAG_SHARE):
     return float(moment - step_time), initial, final
 
 
+def _held(vctrl):
+    return f"{vctrl - LAG_STEP_V / 2:.5f}"
+
+
 def _step_pwl(vctrl, step_time):
     low, high = vctrl - LAG_STEP_V / 2, vctrl + LAG_STEP_V / 2
     return (f"pwl(0 {low:.5f} {step_time - LAG_EDGE / 2:.6e} {low:.5f} "
@@ -317,20 +333,25 @@ def ring_lag(corner, name, header, band, low_v, high_v):
     bands = "\n".join(f"Vb{bit} b{bit}_src 0 {corner.vdd * ((band >> bit) & 1):g}" for bit in range(4))
     text = render(DECKS / "ring_lag.sp", _fill(corner, header, {
         "BAND_SOURCES": bands, "LOW_PWL": _step_pwl(low_v, step_time),
-        "HIGH_PWL": _step_pwl(high_v, step_time), "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
+        "HIGH_PWL": _step_pwl(high_v, step_time), "LOW_HELD": _held(low_v), "HIGH_HELD": _held(high_v),
+        "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
     seconds = ngspice(corner, name, text)
     data = wave(corner, f"{name}.txt")
     result = {"seconds": seconds}
-    for end, prefix in (("low", "l"), ("high", "h")):
-        names = [f"v({prefix}{node})" for node in range(NODES)]
-        missing = [node for node in names if node not in data]
-        if missing:
-            raise BenchError(f"the lag waveform has no {missing[0]}")
-        periods = period_sequence(data["time"], {node: data[node] for node in names}, corner.vdd / 2,
-                                  step_time - LAG_BASELINE - 5e-9, stop)
-        lag, _, final = step_lag(periods, step_time, stop)
-        late, _, _ = step_lag(periods, step_time, stop, LAG_TAIL_SHARE)
-        result[f"{end}_s"], result[f"{end}_hz"] = lag, final
+    for end, prefix, twin in (("low", "l", "m"), ("high", "h", "k")):
+        sequences = []
+        for letter in (prefix, twin):
+            names = [f"v({letter}{node})" for node in range(NODES)]
+            missing = [node for node in names if node not in data]
+            if missing:
+                raise BenchError(f"the lag waveform has no {missing[0]}")
+            sequences.append(period_sequence(data["time"], {node: data[node] for node in names},
+                                             corner.vdd / 2, step_time - LAG_BASELINE - 5e-9, stop))
+        periods, reference = sequences
+        lag, _, change = step_lag(periods, step_time, stop, reference=reference)
+        late, _, _ = step_lag(periods, step_time, stop, LAG_TAIL_SHARE, reference=reference)
+        final = 1 / np.mean(np.diff(reference[-NODES:], axis=1)) + change
+        result[f"{end}_s"], result[f"{end}_hz"] = lag, float(final)
         result[f"{end}_tail_s"] = (late - lag) / math.log((1 - LAG_SHARE) / (1 - LAG_TAIL_SHARE))
     return result
 
