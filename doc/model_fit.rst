@@ -28,16 +28,21 @@ stay those of the corner. A mismatch sample is a copy with
 =============
 
 The runs made at every corner are listed below, with their cost at
-tt_027C_1v80 at commit 56ecd05, run beside another corner.
+tt_027C_1v80 at commit 56ecd05, run beside another corner. The ring and lag
+rows give the cost at commit 4522d40, where the lag run had no twins
+(section 3.2).
 
 ================  ==============  =====================================================  ==========
 Run               Deck            Content                                                Seconds
 ================  ==============  =====================================================  ==========
-ring              ring.sp         one transient at the corner's temperature: all 16      174
-                                  bands at 0.5 and 1.2 V, bands 0 and 15 at 0.35, 0.7,
-                                  0.85, 1.0 and 1.35 V, band 8 at 0.85 V; one
-                                  transient at each other end of -40 and 125 °C: bands
-                                  0, 8 and 15 at 0.5, 0.85 and 1.2 V
+ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     153
+                                  window threshold, each beside a held twin, in one
+                                  transient (section 3.2)
+ring              ring.sp         one settled transient at the corner's temperature      410
+                                  in ascending vctrl: all 16 bands at 0.5 and 1.2 V,
+                                  bands 0 and 15 at 0.35, 0.7, 0.85 and 1.35 V, band
+                                  8 at 0.85 V; one at each other end of -40 and
+                                  125 °C: bands 0 and 15 at 0.5, 0.85 and 1.2 V
 dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      102
                                   255 at each other temperature, one reference edge
                                   a code
@@ -75,7 +80,49 @@ used by the fit and is printed as ``fit_ring_fit_miss_pct``. At another
 temperature the corner's rows are multiplied by the ratio measured there,
 quadratic in v through its three points and linear in the bank weight.
 
-3.2 DTC
+3.2 Settled ring sweep and the lag
+----------------------------------
+
+The ring's bias lines follow a vctrl step slowly, and a band change moves
+them too through the ring's load. The sweep therefore visits vctrl in
+ascending order only, since a falling step starves the bias lines and
+settles far slower than a rising one, and it starts each level on the band
+that the level below ended on. The lag run comes first and gives, at both
+window ends, the 63 % time of a 30 mV step (the lag) and the time constant
+of the rest of the step from 63 to 95 % (the tail). Both are taken linear in
+vctrl, extended below the low end and clamped above the high end. After a
+step of dv, or the ring's start (taken as a 15 % change), each level waits
+the lag plus the tail times ln(0.37 s / 0.002), where s is the expected
+change as a share of frequency (dv times 1 per volt). A band change waits
+the same way for a change of 0.5 % per unit of log frequency, which is what
+a change from band 15 to band 0 showed at tt. The other temperature ends
+take the corner's lag times 1.25, since the lag at -40 °C at tt was 13 %
+longer at the low end and 7 % shorter at the high end.
+
+The first read of the start level and of both window-end levels is read
+again at the end of its level. The bench fails (``BenchError``) where the
+two reads differ by more than 0.5 %, and where any band's reads or fitted
+rows fall with rising vctrl by more than 0.5 %. The largest repeat
+difference and the largest fall are printed as ``fit_ring_repeat_pct`` and
+``fit_ring_fall_pct``. The 1.0 V level was dropped, because at tt the
+settled sweep is straight there: the table without it misses the 1.0 V
+reads of bands 0 and 15 by 0.07 % or less.
+
+The lag run steps vctrl at 35 ns and follows it for 120 ns. Each stepped
+ring runs beside a twin held at the starting vctrl, and the lag is read on
+the difference of their frequencies, because at ss_n40C_1v71 the ring's
+start-up drift at the low end still ran at 0.2 MHz/ns when the step came
+and decayed with about 30 ns. The frequency is taken from every period of
+every node, each at its midpoint. The step must have settled within 5 % of
+its change between the third and the last quarter of the run, or the bench
+fails. The lag enters the set as ``ring.lag_s`` and ``ring.lag_vctrl_v``,
+the open loop as 1 / (1 + s τ) at the operating vctrl, and the sampled run
+as a first-order lag of the ring's frequency behind f(vctrl), solved in
+closed form over each pump segment. The bench prints ``vctrl_lag_low_ns``,
+``vctrl_lag_high_ns`` and ``vctrl_lag_ns``, and ``vctrl_lag_absent = 1`` for
+a set without the lag.
+
+3.3 DTC
 -------
 
 The five low bits load one stage in binary steps, bit 5 one stage, bit 6 two
@@ -98,7 +145,7 @@ point with the 20 ps step that 1 ps of edge accuracy needs, which puts 256
 edges near 19 minutes a corner. Longer steps with breakpoints only at the
 edges moved the delays by up to 10 ps.
 
-3.3 Pump, filter and divider
+3.4 Pump, filter and divider
 ----------------------------
 
 The pump's up and down currents at every code come straight from the DC
@@ -107,7 +154,7 @@ and C2 follow from the voltages at vctrl and vz for a unit AC current, since
 I / (jω) = C2 v + C1 vz and R = (v - vz) / (jω C1 vz). The divider's delay is
 the loop bench's own fit.
 
-3.4 Arbiter
+3.5 Arbiter
 -----------
 
 The arbiter's threshold is the phase error at the PFD pins midway between
@@ -127,7 +174,7 @@ difference of their falls, which is where equal currents balance. The spread
 in the set is the samples' standard deviation, raised where needed so that
 three of it reach the sample farthest from the nominal run of the same deck.
 
-3.5 Noise
+3.6 Noise
 ---------
 
 The bias lines' noise is referred to vctrl by ``.noise`` on vbn and on vbp
@@ -243,6 +290,57 @@ tt_027C_1v80 band search leaves 533.33 MHz on band 6 at 0.509 V, where the
 slope is low and the logic's pump code is the lowest, which gives the least
 bandwidth and phase margin of the run.
 
+4.2 Settled sweep and lag
+-------------------------
+
+The bench was run with ``signoff sim signoff/lumphase.toml model --corner
+NAME -j 1``, tt_027C_1v80 at commit 4522d40 (lag without twins, every level
+read again) and the two -40 °C corners at commit 163e90a, two corners at a
+time on a machine shared with other runs. ss_125C_1v71 and ff_125C_1v89
+were not run with the settled sweep. The figures are given below.
+
+==========================  ============  ============  ============
+Figure                      tt_027C_1v80  ss_n40C_1v71  ff_n40C_1v89
+==========================  ============  ============  ============
+Commit                      4522d40       163e90a       163e90a
+vctrl_lag_low_ns            9.56          20.88         7.42
+vctrl_lag_high_ns           5.25          5.87          3.97
+lag tail, low, high (ns)    6.3, 4.1      14.4, 6.2     4.9, 3.2
+fit_ring_repeat_pct         0.069         0.334         0.053
+fit_ring_fall_pct           0             0             0
+Ring fit miss (%)           0.0005        0.21          0.16
+jitter_ps                   68.3          96.2          51.4
+spur_533_dbc                -47.8         -45.1         -49.3
+spur_667_dbc                -45.1         -42.4         -42.4
+spur_701_dbc                -15.4         -12.6         -18.7
+bw_min_mhz                  1.36          0.84          1.21
+bw_max_mhz                  2.45          2.40          2.90
+pm_min_deg                  48.5          43.3          48.8
+ramp_lock_lost (of 112)     0             0             0
+ramp_gain_error_pct         1.75          1.57          1.51
+Lag run (s)                 153           589           683
+Ring runs (s)               410           467           417
+Model bench (min)           23.5          35.2          36.4
+==========================  ============  ============  ============
+
+With the settled table the slope at the bottom of the window is positive on
+every band, and the least bandwidth at tt_027C_1v80 rose from 0.224 to
+1.36 MHz. The phase margin is now set by the lag. At tt it is least on band
+7 at ratio 11 (0.636 V, icp 1), where the loop crosses at 2.45 MHz and the
+lag of about 8.7 ns there takes 7.6°. At ss_n40C_1v71 the lag at the low
+end is 20.9 ns, with a tail of 14 ns, and the margin falls to 43.3° on band
+5 at ratio 12 (0.760 V). A revised pump-code rule was studied on the three
+fitted sets: moving icp 0 down to a count difference of 30, unless the
+lower count is 315 or more, gives 1.07 to 1.98 MHz and 52.5° at tt, but
+0.60 MHz and 47.6° at ss_n40C_1v71 and 0.91 MHz and 44.0° at ff_n40C_1v89.
+No rule on the two counts holds both rows at every corner with these lags,
+so the rule was kept, and the lag of the v2i must come down to its budget
+of 2 ns.
+
+The settled runs cost more than the sweep they replace. The lag run with
+its twins is four rings for 155 ns, and each step waits several tail time
+constants, which at ss_n40C_1v71 are 14 ns at the low end.
+
 5. Reading of the figures
 =========================
 
@@ -284,11 +382,18 @@ doc/phase_noise.png``.
 6. What was not run
 ===================
 
+* ss_125C_1v71 and ff_125C_1v89 were not run with the settled sweep and the
+  lag, and tt_027C_1v80 was not run again after the twins were added to the
+  lag run.
+* The lag at the other temperature ends is not measured. Their sweeps take
+  the corner's lag times 1.25.
+* The event-driven plant (``lumphase/model/plant.py``) carries no lag.
+
 * The ring's impulse sensitivity function and its device noise at the
   cycle's bias points were not built, so the ring's noise is the nominal
   set's estimate.
 * The DTC ran 17 codes at the corner's temperature, not all 256 (section
-  3.2).
+  3.3).
 * The pump's balance point is the model's own, from DC currents, and its
   random part under mismatch is not measured apart from the PFD's reset path.
 * The loop bench's ``model_error_pct`` was not run on transistors. The
