@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNER ?= tt_027C_1v80
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps build test lock loop-channels loop-reltol bias tables slice logic clean
+.PHONY: all deps build test lock loop-channels loop-reltol bias tables slice logic arbiter-groups clean
 
 all: build
 
@@ -71,6 +71,12 @@ tables:
 
 logic: build
 	$(PYTHON) -m lumphase.logic_bench
+
+# arbiter offset with the mismatch of one device group at a time, typical
+arbiter-groups:
+	signoff sim $(CONFIG) pfd --corner tt_027C_1v80 -j 1 --out build/signoff/arbiter-groups
+	$(PYTHON) tools/arbiter_groups.py build/signoff/arbiter-groups/spec/pfd/tt_027C_1v80 --samples 4 \
+		--out build/arbiter_groups
 
 slice: build
 	$(PYTHON) -m lumphase.loop --slice doc/loop_slice.rst

@@ -1,4 +1,4 @@
-pfd bench: pulse width, sign polarity, arbiter offset and gain through zero
+pfd bench: pulse width, sign polarity, arbiter offset, gain through zero and trim steps
 * =============================================================================
 * pfd.sp : phase detector with sign arbiter, into the real pump
 * =============================================================================
@@ -33,8 +33,8 @@ Cwr   refpin 0 3f   $ wire estimate, dtc to pfd
 * -----------------------------------------------------------------------------
 * Cycles 0 and 1 settle and 2 to 6 step -20 -5 0 5 20 ps. Cycles 7 to 27
 * cover -10 to 10 ps by 1 ps out of order, so that a hysteretic arbiter would
-* show as a sign that is not monotonic. fbdelay cancels the skew of the two
-* input paths.
+* show as a sign that is not monotonic. Cycles 28 to 31 step +6 -6 -6 +6 ps
+* while the trim moves. fbdelay cancels the skew of the two input paths.
 Vfb   fbs   0 pwl(
 + 0 0  5000p 0 5050p {vdd}  15000p {vdd} 15050p 0
 + 25000p 0 25050p {vdd}  35000p {vdd} 35050p 0  44980p 0 45030p {vdd}
@@ -55,6 +55,9 @@ Vfb   fbs   0 pwl(
 + 474992p {vdd} 475042p 0  485000p 0 485050p {vdd}  495000p {vdd} 495050p 0
 + 505008p 0 505058p {vdd}  515008p {vdd} 515058p 0  524995p 0 525045p {vdd}
 + 534995p {vdd} 535045p 0  545003p 0 545053p {vdd}  555003p {vdd} 555053p 0
++ 565006p 0 565056p {vdd}  575006p {vdd} 575056p 0  584994p 0 585044p {vdd}
++ 594994p {vdd} 595044p 0  604994p 0 605044p {vdd}  614994p {vdd} 615044p 0
++ 625006p 0 625056p {vdd}  635006p {vdd} 635056p 0
 + ) td={1n + fbdelay}
 Rfb   fbs   fbr 50
 XFB1  fbr   0 0 vdd vdd fbc  sky130_fd_sc_hd__clkbuf_2
@@ -64,7 +67,7 @@ Cwf   fbpin 0 4f   $ wire estimate, mmd to pfd
 * -----------------------------------------------------------------------------
 * Detector, pump and filter
 * -----------------------------------------------------------------------------
-XPFD  vddp 0 refpin fbpin up upb dn dnb sign  pfd
+XPFD  vddp 0 refpin fbpin up upb dn dnb sign  trim0 trim1 trim2 trim3 trim4 trim5 trim6  pfd
 Cwu   up    0 2f   $ wire estimate, pfd to cp
 Cwd   dn    0 2f   $ wire estimate, pfd to cp
 
@@ -83,9 +86,28 @@ XLPF  vdd 0 vctrl preset  lpf
 Cwv   vctrl 0 10f  $ wire estimate, filter to v2i and vwin
 XDS   sign  0 0 vdd vdd signl  sky130_fd_sc_hd__buf_2
 
+* -----------------------------------------------------------------------------
+* Arbiter trim through kit buffers, mid-code 64 until the trim steps
+* -----------------------------------------------------------------------------
+* From cycle 28 the code steps 64 to 63, 63 to 64, 64 to 63 and 63 to 64,
+* every bit at once, while the arbiter decides that edge with 6 ps of lead.
+* The sources step 285 ps after fb's, because the trim pins' drivers load
+* their buffers, so the step reaches the trim pins about 0.5 ns after fb.
+Vtlo  tlos  0 pwl(0 0  565291p 0 565341p {vdd}  585279p {vdd} 585329p 0
++ 605279p 0 605329p {vdd}  625291p {vdd} 625341p 0) td={1n + fbdelay}
+Vthi  this  0 pwl(0 {vdd}  565291p {vdd} 565341p 0  585279p 0 585329p {vdd}
++ 605279p {vdd} 605329p 0  625291p 0 625341p {vdd}) td={1n + fbdelay}
+XBT0  tlos  0 0 vdd vdd trim0  sky130_fd_sc_hd__buf_2
+XBT1  tlos  0 0 vdd vdd trim1  sky130_fd_sc_hd__buf_2
+XBT2  tlos  0 0 vdd vdd trim2  sky130_fd_sc_hd__buf_2
+XBT3  tlos  0 0 vdd vdd trim3  sky130_fd_sc_hd__buf_2
+XBT4  tlos  0 0 vdd vdd trim4  sky130_fd_sc_hd__buf_2
+XBT5  tlos  0 0 vdd vdd trim5  sky130_fd_sc_hd__buf_2
+XBT6  this  0 0 vdd vdd trim6  sky130_fd_sc_hd__buf_2
+
 .ic v(vctrl)=0.85 v(xlpf.vz)=0.85
 
-.save v(vdd) i(vddp) i(vddc) v(refpin) v(fbpin) v(up) v(dn) v(sign) i(vq) v(vctrl)
+.save v(vdd) i(vddp) i(vddc) v(refpin) v(fbpin) v(up) v(dn) v(sign) i(vq) v(vctrl) v(trim6)
 
 * -----------------------------------------------------------------------------
 * Skew calibration, then the measured run
@@ -103,14 +125,14 @@ let skew_ps = skew * 1e12
 echo "input_skew_ps = $&skew_ps"
 alterparam fbdelay = $&skew
 reset
-tran 2p 565n 0 10p
+tran 2p 645n 0 10p
 meas tran pfd_supply avg i(vddp) from=40n to=560n
 meas tran cp_supply avg i(vddc) from=40n to=560n
 let pfd_power_uw = -1e6 * pfd_supply * @vdd[dc]
 let cp_power_uw = -1e6 * cp_supply * @vdd[dc]
 echo "pfd_power_uw = $&pfd_power_uw"
 echo "cp_power_uw = $&cp_power_uw"
-wrdata pfd.dat v(refpin) v(fbpin) v(up) v(dn) v(sign) i(vq) v(vctrl)
+wrdata pfd.dat v(refpin) v(fbpin) v(up) v(dn) v(sign) i(vq) v(vctrl) v(trim6)
 .endc
 
 .end

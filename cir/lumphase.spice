@@ -4,6 +4,7 @@
 .subckt lumphase vdd vss ref bias_en_n fast start preset cp_en icp0 icp1
 + band0 band1 band2 band3 ratio0 ratio1 ratio2 ratio3 ratio4
 + code0 code1 code2 code3 code4 code5 code6 code7
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + clk_ref clk_div sign vhi vlo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl
 
 * -----------------------------------------------------------------------------
@@ -51,6 +52,15 @@ XBC5   code5     vss vss vdd vdd code_a5   sky130_fd_sc_hd__buf_2
 XBC6   code6     vss vss vdd vdd code_a6   sky130_fd_sc_hd__buf_2
 XBC7   code7     vss vss vdd vdd code_a7   sky130_fd_sc_hd__buf_2
 
+* arbiter trim
+XBT0   trim0     vss vss vdd vdd trim_a0   sky130_fd_sc_hd__buf_2
+XBT1   trim1     vss vss vdd vdd trim_a1   sky130_fd_sc_hd__buf_2
+XBT2   trim2     vss vss vdd vdd trim_a2   sky130_fd_sc_hd__buf_2
+XBT3   trim3     vss vss vdd vdd trim_a3   sky130_fd_sc_hd__buf_2
+XBT4   trim4     vss vss vdd vdd trim_a4   sky130_fd_sc_hd__buf_2
+XBT5   trim5     vss vss vdd vdd trim_a5   sky130_fd_sc_hd__buf_2
+XBT6   trim6     vss vss vdd vdd trim_a6   sky130_fd_sc_hd__buf_2
+
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
@@ -61,7 +71,8 @@ XBIAS  vdd vss en_n_a ib_v2i ib_dtc ib_cp  bias
 * -----------------------------------------------------------------------------
 XDTC   vdd vss ib_dtc ref_buf code_a0 code_a1 code_a2 code_a3 code_a4 code_a5
 +      code_a6 code_a7 ref_dly  dtc
-XPFD   vdd vss ref_dly fb up upb dn dnb sign_a  pfd
+XPFD   vdd vss ref_dly fb up upb dn dnb sign_a
++      trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6  pfd
 Cw_dly ref_dly  vss 3f    $ wire estimate, dtc to pfd
 Cw_up  up       vss 2f    $ wire estimate, pfd to cp
 Cw_dn  dn       vss 2f    $ wire estimate, pfd to cp

@@ -2,6 +2,7 @@
 * pfd.spice : tristate PFD with phase-sign arbiter
 * =============================================================================
 .subckt pfd vdd vss ref fb up upb dn dnb sign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 
 * -----------------------------------------------------------------------------
 * Edge flip-flops and reset
@@ -88,11 +89,13 @@ Cw7   dnb  vss 5f   $ wire estimate, to the pump
 * Sign arbiter
 * -----------------------------------------------------------------------------
 * The arbiter takes nu and nd through its own matched inverters, so the
-* pump's unequal PMOS and NMOS switch loads do not skew its decision.
-XMN60 upa  nu  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ equal small load on nu and nd
-XMP60 upa  nu  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal small load on nu and nd
-XMN61 dna  nd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ equal small load on nu and nd
-XMP61 dna  nd  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal small load on nu and nd
+* pump's unequal PMOS and NMOS switch loads do not skew its decision. The
+* trim loads hang on their outputs, behind the inverters, so a trim code
+* never moves the pump's timing.
+XMN60 upa  nu  vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resets upa well within a 5 ns cycle
+XMP60 upa  nu  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sets the trim step, 1.5 ps at tt with w=3
+XMN61 dna  nd  vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resets dna well within a 5 ns cycle
+XMP61 dna  nd  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sets the trim step, 1.5 ps at tt with w=3
 
 * mutual exclusion: ma falls if up came first, mb if dn did
 XMN62 ma   upa xa  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ symmetric mutex, resolves within the pulse
@@ -120,6 +123,77 @@ XMN70 hqb  sa  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMN71 hqb  hq  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum hold latch
 XMP70 hqb  sa  hs2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum hold latch
 XMP71 hs2  hq  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum hold latch
+
+* -----------------------------------------------------------------------------
+* Arbiter trim
+* -----------------------------------------------------------------------------
+* Each unit is a PMOS gate on upa or dna. With its source and drain at vdd
+* the channel is inverted while the node rises through the mutex's
+* threshold, and with them at vss it is off, so a unit adds load only on the
+* rising edge that the arbiter decides on. Code c turns on c units on upa and
+* 127 - c on dna, and a fixed unit on dna (and an idle one on upa) makes the
+* two sides equal at code 64. Bit k is 2^k unit devices in parallel (m, and
+* mult for their mismatch), because the kit's models bin and shift a wide or
+* multi-finger device by its total width, so it would not equal its count of
+* units.
+
+* The loads' channel charge flows through these drivers on every rising
+* edge of upa and dna, so each bit gets one driver unit per load unit. A
+* shared driver would bounce with its bit's weight, and bit 6 would then
+* weigh less than bits 0 to 5 together.
+XTN0p tn0  trim0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1  mult=1   $ one driver unit per load unit
+XTN0n tn0  trim0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  mult=1   $ one driver unit per load unit
+XTN1p tn1  trim1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2  mult=2
+XTN1n tn1  trim1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2  mult=2
+XTN2p tn2  trim2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4  mult=4
+XTN2n tn2  trim2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4  mult=4
+XTN3p tn3  trim3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8  mult=8
+XTN3n tn3  trim3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8  mult=8
+XTN4p tn4  trim4  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16 mult=16
+XTN4n tn4  trim4  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16
+XTN5p tn5  trim5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=32 mult=32
+XTN5n tn5  trim5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32
+XTN6p tn6  trim6  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=64 mult=64
+XTN6n tn6  trim6  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=64 mult=64
+
+* the true levels come through a second stage, so both sides switch alike
+XTP0p tp0  tn0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1  mult=1   $ one driver unit per load unit
+XTP0n tp0  tn0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  mult=1   $ one driver unit per load unit
+XTP1p tp1  tn1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2  mult=2
+XTP1n tp1  tn1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2  mult=2
+XTP2p tp2  tn2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4  mult=4
+XTP2n tp2  tn2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4  mult=4
+XTP3p tp3  tn3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8  mult=8
+XTP3n tp3  tn3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8  mult=8
+XTP4p tp4  tn4  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16 mult=16
+XTP4n tp4  tn4  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16
+XTP5p tp5  tn5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=32 mult=32
+XTP5n tp5  tn5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32
+XTP6p tp6  tn6  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=64 mult=64
+XTP6n tp6  tn6  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=64 mult=64
+
+* up side, on for a 1
+XLU0  tp0  upa tp0  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  mult=1   $ unit load, about 0.5 fF
+XLU1  tp1  upa tp1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2  mult=2   $ 2 units
+XLU2  tp2  upa tp2  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4  mult=4   $ 4 units
+XLU3  tp3  upa tp3  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8  mult=8   $ 8 units
+XLU4  tp4  upa tp4  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16  $ 16 units
+XLU5  tp5  upa tp5  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32  $ 32 units
+XLU6  tp6  upa tp6  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=64 mult=64  $ 64 units
+XLUX  vss  upa vss  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  mult=1   $ idle unit, matches the fixed one on dna
+
+* dn side, on for a 0
+XLD0  tn0  dna tn0  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  mult=1   $ unit load, about 0.5 fF
+XLD1  tn1  dna tn1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2  mult=2   $ 2 units
+XLD2  tn2  dna tn2  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4  mult=4   $ 4 units
+XLD3  tn3  dna tn3  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8  mult=8   $ 8 units
+XLD4  tn4  dna tn4  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16  $ 16 units
+XLD5  tn5  dna tn5  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32  $ 32 units
+XLD6  tn6  dna tn6  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=64 mult=64  $ 64 units
+XLDX  vdd  dna vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  mult=1   $ fixed unit, evens the sides at code 64
+
+Cw14  upa  vss 3f   $ wire estimate, along the up-side loads
+Cw15  dna  vss 3f   $ wire estimate, along the dn-side loads
 
 * -----------------------------------------------------------------------------
 * Retiming on the falling edge of ref

@@ -34,6 +34,8 @@ fb        input      divider output
 up, upb   output     pump up command and its complement
 dn, dnb   output     pump down command and its complement
 sign      output     phase-error sign, 1 when up rises first (ref leads fb)
+trim0..6  input      arbiter trim code, unsigned, mid-code 64; a higher code
+                     raises the threshold
 ========  =========  ==========================================================
 
 2.2 Operation
@@ -63,6 +65,20 @@ ref, about 10 ns after the decision. The logic's update G -= mu · sign ·
 (r - rbar) needs sign = 1 when up rises first, and the pfd bench checks both
 edge orders at every corner.
 
+The arbiter's two input inverters carry complementary binary switched loads.
+Code c turns on c unit loads on the up side (upa) and 127 - c on the dn side
+(dna), so the total load stays constant and a higher code delays the up side
+and raises the threshold, the reference lead at the pins at which sign turns
+from 0 to 1. A unit is a minimum PMOS whose gate is the node. With its source
+and drain at vdd its channel is inverted while the node rises towards the
+mutex's threshold, and with them at vss it adds only its overlap. A fixed unit
+on dna and an idle one on upa make both sides equal at code 64. Bit k is 2^k
+units in parallel, each bit with its own two driver stages of one driver unit
+per load unit, and the complements are made inside the pfd. The logic
+registers trim on the falling edge of clk_div, so the loads do not switch
+while the arbiter decides, and the pfd bench checks the sign with the trim
+stepping 0.5 ns after fb (section 6.1).
+
 2.3 Sizes
 ---------
 
@@ -74,7 +90,9 @@ Stage                       NMOS / PMOS W    Reason
 nu, nd inverters            1 / 2 µm         drive one NOR input and the arbiter
 NOR pairs                   1 / 4 µm         series PMOS, about 8 fF of load
 final drivers               1.5 / 3.5 µm     30 fF of switch and dummy gates
-arbiter inverters           0.5 / 1 µm       equal loads on nu and nd
+arbiter inverters           2 / 4 µm         set the trim step with 128 units
+trim loads                  - / 0.42 µm      one unit, about 0.5 fF inverted
+trim drivers                0.42 / 0.84 µm   one per load unit, little bounce
 mutex NAND pair             1 / 1 µm         symmetric, resolves within the pulse
 ==========================  ===============  ==================================
 

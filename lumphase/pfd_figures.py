@@ -1,10 +1,9 @@
 # =============================================================================
 # pfd_figures.py : phase detector figures from the pfd bench
 # =============================================================================
-"""Pulse width, sign polarity, arbiter offset and pump charge per cycle.
+"""Pulse width, sign polarity, arbiter offset, pump charge per cycle and the sign through trim steps.
 
-Run as ``python3 -m lumphase.pfd_figures [DIRECTORY]`` after benches/pfd.sp, or
-with ``--mismatch`` first after benches/pfd_mismatch.sp.
+Run as ``python3 -m lumphase.pfd_figures [DIRECTORY]`` after benches/pfd.sp.
 The directory defaults to $SIGNOFF_DIR and the supply to $SIGNOFF_VDD.
 """
 
@@ -20,8 +19,8 @@ WAVE_FILE = "pfd.dat"
 LINEARITY = {2: -20, 3: -5, 4: 0, 5: 5, 6: 20}
 SWEEP = range(7, 28)
 ZERO_CYCLES = (1, 4)
-MISMATCH_SWEEP = {2 + k: -12 + 2 * ((5 * k) % 13) for k in range(13)}
-MISMATCH_ZERO_CYCLES = (1, 11)
+TRIM_STEPS = {28: 6, 29: -6, 30: -6, 31: 6}
+TRIM_STEP_LATE = 2e-9
 PAIRING_LIMIT = 2e-9
 PHASE_TOLERANCE = 2e-12
 CHARGE_BEFORE = 1e-9
@@ -159,10 +158,40 @@ def _cycles(wave, vdd, steps, zero_cycles, needed):
     return phase, up_width, dn_width, charge, sign
 
 
+def trim_step_figures(wave, vdd, phase, sign):
+    """Sign of the cycles whose decision a trim step crosses, and the step's delay after fb.
+
+    Every one of those cycles must see the trim pin switch within
+    TRIM_STEP_LATE after its divider edge.
+    """
+    time = wave["time"]
+    half = vdd / 2
+    fb_edges = crossings(time, _column(wave, "v(fbpin)"), half, "rise")
+    trim = _column(wave, "v(trim6)")
+    steps = np.sort(np.concatenate((crossings(time, trim, half, "rise"), crossings(time, trim, half, "fall"))))
+    starts = cycle_phases(time, _column(wave, "v(refpin)"), _column(wave, "v(fbpin)"), half)[0]
+    delays = []
+    for cycle in TRIM_STEPS:
+        edge = fb_edges[np.abs(fb_edges - starts[cycle]).argmin()]
+        after = steps[(steps > edge) & (steps < edge + TRIM_STEP_LATE)]
+        if after.size != 1:
+            raise PfdFiguresError(f"cycle {cycle}: {after.size} trim steps within "
+                                  f"{TRIM_STEP_LATE * 1e9:g} ns of the divider edge, where the bench drives one")
+        delays.append(after[0] - edge)
+    leads = [cycle for cycle, step in TRIM_STEPS.items() if step > 0]
+    lags = [cycle for cycle, step in TRIM_STEPS.items() if step < 0]
+    return {
+        "sign_trim_step_ref_leads": int(sign[leads].min()),
+        "sign_trim_step_fb_leads": int(sign[lags].max()),
+        "trim_step_delay_ps": 1e12 * float(np.mean(delays)),
+    }
+
+
 def figures(wave, vdd):
     """Every figure of the pfd bench from one waveform table."""
-    needed = max(max(LINEARITY), max(SWEEP)) + 1
-    phase, up_width, dn_width, charge, sign = _cycles(wave, vdd, LINEARITY, ZERO_CYCLES, needed)
+    needed = max(max(LINEARITY), max(SWEEP), max(TRIM_STEPS)) + 1
+    phase, up_width, dn_width, charge, sign = _cycles(wave, vdd, {**LINEARITY, **TRIM_STEPS}, ZERO_CYCLES,
+                                                      needed)
 
     sweep = np.array(SWEEP)
     flip = flip_point(phase[sweep], sign[sweep])
@@ -193,46 +222,12 @@ def figures(wave, vdd):
         "charge_p5_fc": 1e15 * steps[5],
         "charge_p20_fc": 1e15 * steps[20],
         "gain_ratio_5_20": narrow / wide,
+        **trim_step_figures(wave, vdd, phase, sign),
     }
-
-
-def mismatch_figures(wave, vdd):
-    """Figures of the pfd mismatch bench, whose 2 ps sweep follows two settling cycles."""
-    needed = max(MISMATCH_SWEEP) + 1
-    phase, up_width, dn_width, charge, sign = _cycles(wave, vdd, MISMATCH_SWEEP, MISMATCH_ZERO_CYCLES,
-                                                      needed)
-
-    sweep = np.array(list(MISMATCH_SWEEP))
-    balance, gain = zero_charge_point(phase[sweep], charge[sweep])
-    leads = sweep[phase[sweep] >= POLARITY_MARGIN]
-    lags = sweep[phase[sweep] <= -POLARITY_MARGIN]
-    if leads.size == 0 or lags.size == 0:
-        raise PfdFiguresError("no cycle with a clear lead or lag to check the sign polarity")
-    result = {
-        "pulse_min_ps": 1e12 * min(up_width.min(), dn_width.min()),
-        "sign_ref_leads": int(sign[leads].min()),
-        "sign_fb_leads": int(sign[lags].max()),
-        "balance_ps": 1e12 * balance,
-        "gain_fc_per_ps": 1e15 * 1e-12 * gain,
-    }
-
-    # A random offset can put the flip outside the sweep. The polarity figures
-    # then show the failure, and the offset is left out, so its row fails as
-    # unmeasured rather than taking a bound for a value.
-    if sign[sweep].min() == sign[sweep].max():
-        return result
-    flip = flip_point(phase[sweep], sign[sweep])
-    result["sign_flip_ps"] = 1e12 * flip
-    result["arbiter_offset_ps"] = 1e12 * (flip - balance)
-    return result
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    measure = figures
-    if argv and argv[0] == "--mismatch":
-        measure = mismatch_figures
-        argv = argv[1:]
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("pfd_figures: give a directory or set SIGNOFF_DIR", file=sys.stderr)
@@ -243,7 +238,7 @@ def main(argv=None):
         print("pfd_figures: SIGNOFF_VDD must give the supply in volts", file=sys.stderr)
         return 2
     try:
-        result = measure(read_wrdata(Path(directory) / WAVE_FILE), vdd)
+        result = figures(read_wrdata(Path(directory) / WAVE_FILE), vdd)
     except WaveError as error:
         print(f"pfd_figures: {error}", file=sys.stderr)
         return 1

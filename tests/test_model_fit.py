@@ -190,6 +190,105 @@ def test_internal_offset_cancels_an_input_skew():
     assert runs.internal_offset(signs, up, late)[0] == pytest.approx(offset - 10e-12)
 
 
+# -----------------------------------------------------------------------------
+# Arbiter trim
+# -----------------------------------------------------------------------------
+def trim_shifts(step=1.5e-12, bend=0.0):
+    """Shifts of the curve codes for a trim of the given step, bent at the ends by bend."""
+    def shift(code):
+        return step * (code - 64) + bend * ((code - 64) / 64) ** 3
+    return {code: shift(code) for code in (0, 32, 64, 96, 127)}
+
+
+def test_trim_fit_of_a_straight_curve():
+    step, low, high = fit.trim_fit(trim_shifts())
+    assert step == pytest.approx(1.5e-12)
+    assert low == pytest.approx(-96e-12)
+    assert high == pytest.approx(94.5e-12)
+
+
+def test_trim_fit_sees_a_doubled_step():
+    assert fit.trim_fit(trim_shifts(3e-12))[0] == pytest.approx(2 * fit.trim_fit(trim_shifts())[0])
+
+
+def test_trim_fit_refuses_a_reversed_or_incomplete_curve():
+    reversed_curve = {code: -value for code, value in trim_shifts().items()}
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.trim_fit(reversed_curve)
+    crossed = trim_shifts()
+    crossed[32], crossed[96] = crossed[96], crossed[32]
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.trim_fit(crossed)
+    missing = trim_shifts()
+    del missing[127]
+    with pytest.raises(fit.FitError, match="lacks codes"):
+        fit.trim_fit(missing)
+
+
+def test_centring_code_cancels_the_offset_either_way():
+    shifts = trim_shifts()
+    assert fit.centring_code(15e-12, shifts) == 54
+    assert fit.centring_code(-15e-12, shifts) == 74
+    assert fit.centring_code(0.0, shifts) == 64
+    assert fit.centring_code(500e-12, shifts) == 0
+    with pytest.raises(fit.FitError):
+        fit.centring_code(float("nan"), shifts)
+
+
+def test_trim_shift_follows_a_bent_curve():
+    shifts = trim_shifts(bend=-20e-12)
+    assert fit.trim_shift(shifts, 0) == pytest.approx(-96e-12 + 20e-12)
+    assert fit.trim_shift(shifts, 48) == pytest.approx(0.5 * shifts[32])
+
+
+def test_trim_margin_inside_outside_and_on_either_side():
+    assert fit.trim_margin(30e-12, -96e-12, 60e-12) == pytest.approx(66e-12)
+    assert fit.trim_margin(-30e-12, -96e-12, 60e-12) == pytest.approx(30e-12)
+    assert fit.trim_margin(-70e-12, -96e-12, 60e-12) == pytest.approx(-10e-12)
+    assert fit.trim_margin(100e-12, -96e-12, 60e-12) == pytest.approx(-4e-12)
+    with pytest.raises(fit.FitError):
+        fit.trim_margin(0.0, 10e-12, 60e-12)
+
+
+def test_sign_bracket_of_a_known_sweep():
+    errors = np.array([0, 6, -6, 15, -15, 30, -30]) * 1e-12
+    signs = (errors > 10e-12).astype(int)
+    threshold, half, wrong = runs.sign_bracket(errors, signs)
+    assert threshold == pytest.approx(10.5e-12)
+    assert half == pytest.approx(4.5e-12)
+    assert wrong == 0
+    with pytest.raises(BenchError, match="reversed"):
+        runs.sign_bracket(errors, 1 - signs)
+
+
+def test_lead_signs_of_a_centred_and_an_offset_arbiter():
+    errors = np.array([0, 3, -3, 6, -6, 12, -12]) * 1e-12
+    assert runs.lead_signs(errors, (errors > 0).astype(int)) == (1, 0)
+    assert runs.lead_signs(errors, (errors > 8e-12).astype(int)) == (0, 0)
+    assert runs.lead_signs(errors, (errors > -8e-12).astype(int)) == (1, 1)
+    with pytest.raises(BenchError):
+        runs.lead_signs(np.array([0, 3, -3]) * 1e-12, np.array([1, 1, 0]))
+
+
+def test_trim_pwl_drives_each_bit_of_each_cycle():
+    edges = np.array([10e-9, 15e-9, 20e-9])
+    codes = [64, 63, 64]
+    top = runs.trim_pwl(codes, edges, 1.8, 6).split()
+    low = runs.trim_pwl(codes, edges, 1.8, 0).split()
+    assert float(top[1]) == 1.8 and float(low[1]) == 0.0
+    moments = [float(word) for word in top[2::2]]
+    assert moments[0] == pytest.approx(15e-9 - runs.TRIM_LEAD)
+    assert [float(word) for word in top[3::2]] == [1.8, 0.0, 0.0, 1.8]
+    assert [float(word) for word in low[3::2]] == [0.0, 1.8, 1.8, 0.0]
+
+
+def test_fine_errors_span_the_bracket():
+    errors = runs.fine_errors(10e-12, 4e-12)
+    assert min(errors) == pytest.approx(6e-12)
+    assert max(errors) == pytest.approx(14e-12)
+    assert len(set(np.round(np.array(errors) * 1e15))) == len(errors)
+
+
 def test_pulse_edges_of_known_pulses():
     time = np.linspace(0, 40e-9, 40001)
     values = np.where(((time > 10.2e-9) & (time < 10.6e-9)) | ((time > 30.1e-9) & (time < 30.4e-9)), 1.8, 0.0)
@@ -289,3 +388,33 @@ def test_header_variant_changes_temperature_and_seed(tmp_path):
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(BenchError):
         runs.header_variant(corner, "hot", temp=125)
+
+
+def test_arbiter_sample_reads_raw_offset_centre_and_residual(monkeypatch):
+    from lumphase.model import bench
+
+    shifts = trim_shifts()
+    offset, reference, raw_true = 5e-12, {"offset": -150e-12, "threshold": 2e-12, "skew": 0.0}, 20e-12
+    errors = np.array([0, 6, -6, 15, -15, 30, -30, 50, -50]) * 1e-12
+
+    def internal(code):
+        return reference["offset"] + raw_true - offset + fit.trim_shift(shifts, code)
+
+    def coarse(*args, **kwargs):
+        # the coarse sweep reads the threshold 4 ps off, as its spacing allows
+        return {"offset": internal(64) + 4e-12, "threshold": 25e-12, "half": 7.5e-12, "skew": 0.0,
+                "errors": errors, "signs": (errors > 22e-12).astype(int), "wrong": 0, "seconds": 1.0}
+
+    def centred(corner, name, header, vctrl, icp, code, expected, half):
+        assert half > 7.5e-12
+        return {"offset": internal(code), "wrong": 0, "seconds": 1.0}
+
+    monkeypatch.setattr(runs, "header_variant", lambda *args, **kwargs: "header")
+    monkeypatch.setattr(runs, "arbiter_run", coarse)
+    monkeypatch.setattr(runs, "centred_run", centred)
+    sample = bench.arbiter_sample(None, 3, 0.85, 1, offset, reference, shifts, -96e-12, 94.5e-12)
+    assert sample["raw"] == pytest.approx(raw_true)
+    assert sample["code"] == 51
+    assert sample["residual"] == pytest.approx(0.5e-12)
+    assert sample["margin"] == pytest.approx(76e-12)
+    assert (sample["ref_leads"], sample["fb_leads"]) == (0, 0)

@@ -11,8 +11,9 @@ VDD = 1.8
 PERIOD = 20e-9
 FIRST = 6e-9
 SWEEP_STEPS = [(-10 + (8 * k) % 21) for k in range(21)]
-STEPS = [0, 0, -20, -5, 0, 5, 20] + SWEEP_STEPS
-MISMATCH_STEPS = [0, 0, -12, -2, 8, -8, 2, 12, -4, 6, -10, 0, 10, -6, 4]
+TRIM_STEPS = [6, -6, -6, 6]
+STEPS = [0, 0, -20, -5, 0, 5, 20] + SWEEP_STEPS + TRIM_STEPS
+TRIM_DELAY = 500e-12
 
 
 def pulse_train(time, starts, widths, edge=20e-12):
@@ -25,8 +26,17 @@ def pulse_train(time, starts, widths, edge=20e-12):
     return values
 
 
+def trim_wave(time, fb_edges, delay=TRIM_DELAY, edge=20e-12):
+    """trim6 at mid-code, toggled delay after the divider edge of each trim cycle."""
+    level = np.full_like(time, VDD)
+    for moment in fb_edges[-len(TRIM_STEPS):] + delay:
+        ramp = np.clip((time - moment) / edge, 0, 1)
+        level = np.where(time >= moment, np.abs(level - VDD * ramp), level)
+    return level
+
+
 def bench_waves(balance=-2e-12, flip=3e-12, gain=0.05e-15 / 1e-12, up_width=300e-12,
-                dn_width=310e-12, sign_levels=(0, 1), steps=STEPS):
+                dn_width=310e-12, sign_levels=(0, 1), steps=STEPS, trim_delay=TRIM_DELAY):
     """A pfd bench run: charge = gain * (phase - balance), sign flips at flip."""
     steps = np.array(steps) * 1e-12
     ref_edges = FIRST + PERIOD * np.arange(len(steps))
@@ -54,6 +64,7 @@ def bench_waves(balance=-2e-12, flip=3e-12, gain=0.05e-15 / 1e-12, up_width=300e
         "v(dn)": pulse_train(time, ref_edges + 200e-12, [dn_width] * len(steps)),
         "v(sign)": sign,
         "i(vq)": current,
+        "v(trim6)": trim_wave(time, fb_edges, trim_delay),
     }
 
 
@@ -167,60 +178,44 @@ def test_garbled_file_fails_in_main(tmp_path, monkeypatch, capsys):
 
 
 # -----------------------------------------------------------------------------
-# Mismatch bench
+# Trim steps during a decision
 # -----------------------------------------------------------------------------
-def test_mismatch_sweep_matches_the_deck():
-    assert [0, 0] + [pf.MISMATCH_SWEEP[cycle] for cycle in sorted(pf.MISMATCH_SWEEP)] == MISMATCH_STEPS
-    assert all(MISMATCH_STEPS[cycle] == 0 for cycle in pf.MISMATCH_ZERO_CYCLES)
+def test_trim_cycles_match_the_deck():
+    assert [pf.TRIM_STEPS[cycle] for cycle in sorted(pf.TRIM_STEPS)] == TRIM_STEPS
+    assert sorted(pf.TRIM_STEPS) == list(range(len(STEPS) - len(TRIM_STEPS), len(STEPS)))
 
 
-def test_mismatch_known_figures():
-    result = pf.mismatch_figures(bench_waves(steps=MISMATCH_STEPS), VDD)
-    assert result["sign_ref_leads"] == 1
-    assert result["sign_fb_leads"] == 0
-    assert result["sign_flip_ps"] == pytest.approx(3.0, abs=0.05)
-    assert result["balance_ps"] == pytest.approx(-2.0, abs=0.05)
-    assert result["arbiter_offset_ps"] == pytest.approx(5.0, abs=0.1)
-    assert result["gain_fc_per_ps"] == pytest.approx(0.05, rel=0.01)
-    assert result["pulse_min_ps"] == pytest.approx(300, abs=1)
+def test_trim_step_known_figures():
+    result = pf.figures(bench_waves(), VDD)
+    assert result["sign_trim_step_ref_leads"] == 1
+    assert result["sign_trim_step_fb_leads"] == 0
+    assert result["trim_step_delay_ps"] == pytest.approx(500, abs=2)
 
 
-def test_mismatch_balance_outside_the_sweep_and_both_signs():
-    far = pf.mismatch_figures(bench_waves(balance=40e-12, flip=-5e-12, steps=MISMATCH_STEPS), VDD)
-    assert far["balance_ps"] == pytest.approx(40.0, abs=0.1)
-    assert far["arbiter_offset_ps"] == pytest.approx(-45.0, abs=0.2)
-    near = pf.mismatch_figures(bench_waves(balance=-40e-12, flip=5e-12, steps=MISMATCH_STEPS), VDD)
-    assert near["arbiter_offset_ps"] == pytest.approx(45.0, abs=0.2)
+@pytest.mark.parametrize("cycle, name, value", [(-1, "sign_trim_step_ref_leads", 0),
+                                                 (-4, "sign_trim_step_ref_leads", 0),
+                                                 (-2, "sign_trim_step_fb_leads", 1),
+                                                 (-3, "sign_trim_step_fb_leads", 1)])
+def test_one_corrupted_sign_is_seen(cycle, name, value):
+    waves = bench_waves()
+    time = waves["time"]
+    edge = FIRST + PERIOD * (len(STEPS) + cycle)
+    window = (time >= edge + 10e-9) & (time < edge + PERIOD)
+    waves["v(sign)"][window] = VDD - waves["v(sign)"][window]
+    result = pf.figures(waves, VDD)
+    assert result[name] == value
 
 
-@pytest.mark.parametrize("flip, ref_leads, fb_leads", [(7e-12, 0, 0), (-7e-12, 1, 1)])
-def test_mismatch_polarity_fails_with_a_large_flip(flip, ref_leads, fb_leads):
-    result = pf.mismatch_figures(bench_waves(flip=flip, steps=MISMATCH_STEPS), VDD)
-    assert result["sign_ref_leads"] == ref_leads
-    assert result["sign_fb_leads"] == fb_leads
-
-
-@pytest.mark.parametrize("flip, ref_leads, fb_leads", [(-13e-12, 1, 1), (13e-12, 0, 0)])
-def test_mismatch_flip_outside_the_sweep_gives_polarity_but_no_offset(flip, ref_leads, fb_leads):
-    result = pf.mismatch_figures(bench_waves(flip=flip, steps=MISMATCH_STEPS), VDD)
-    assert result["sign_ref_leads"] == ref_leads
-    assert result["sign_fb_leads"] == fb_leads
-    assert result["balance_ps"] == pytest.approx(-2.0, abs=0.05)
-    assert "arbiter_offset_ps" not in result
-    assert "sign_flip_ps" not in result
-
-
-def test_mismatch_refuses_a_reversed_sign():
-    with pytest.raises(pf.PfdFiguresError, match="monotonic"):
-        pf.mismatch_figures(bench_waves(sign_levels=(1, 0), steps=MISMATCH_STEPS), VDD)
-
-
-def test_mismatch_refuses_the_nominal_sweep_and_a_missing_file(tmp_path, monkeypatch, capsys):
-    with pytest.raises(pf.PfdFiguresError, match="cycle 2"):
-        pf.mismatch_figures(bench_waves(), VDD)
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert pf.main(["--mismatch", str(tmp_path)]) == 1
-    assert "no such waveform file" in capsys.readouterr().err
+def test_trim_step_late_or_missing_is_refused():
+    with pytest.raises(pf.PfdFiguresError, match="trim steps"):
+        pf.figures(bench_waves(trim_delay=3e-9), VDD)
+    waves = bench_waves()
+    waves["v(trim6)"][:] = VDD
+    with pytest.raises(pf.PfdFiguresError, match="trim steps"):
+        pf.figures(waves, VDD)
+    del waves["v(trim6)"]
+    with pytest.raises(pf.PfdFiguresError, match="no column v\\(trim6\\)"):
+        pf.figures(waves, VDD)
 
 
 def test_flip_point_needs_both_levels():

@@ -2,7 +2,9 @@
 * standin_pfd.spice : stand-in tristate PFD with 150 ps reset delay
 * =============================================================================
 * Used only to bring the loop bench up. A run that takes it never reports lock.
+* The trim inputs are left open, because the stand-in has no offset to trim.
 .subckt pfd vdd vss ref fb up upb dn dnb sign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 AIN   [ref fb] [ref_d fb_d]  standin_pfd_in
 AHI   high  standin_pfd_high
 AUP   high ref_d NULL reset up_d upb_d  standin_pfd_ff

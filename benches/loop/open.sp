@@ -33,6 +33,7 @@ VST    start   0  pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
 
 XTOP   vdd 0 lo lo lo start lo lo @ICP@ @BAND@ @RATIO@
 +      lo lo lo lo lo lo lo lo
++      lo lo lo lo lo lo hi
 +      clk_ref clk_div sign vhi vlo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl  lumphase
 Cl_ref clk_ref 0 2f    $ logic input load
 Cl_div clk_div 0 2f    $ logic input load

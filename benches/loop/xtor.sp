@@ -65,6 +65,7 @@ AOUT   [ratio_d0 ratio_d1 ratio_d2 ratio_d3 ratio_d4
 XTOP   vdd 0 ref lo lo start lo cp_en @ICP@ @BAND@
 +      ratio0 ratio1 ratio2 ratio3 ratio4
 +      code0 code1 code2 code3 code4 code5 code6 code7
++      lo lo lo lo lo lo hi
 +      clk_ref clk_div sign vhi vlo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl  lumphase
 Cl_ref clk_ref 0 2f    $ logic input load
 Cl_div clk_div 0 2f    $ logic input load

@@ -1,6 +1,6 @@
-lumphase model bench, arbiter and pump balance
+lumphase model bench, arbiter, its trim and the pump balance
 * =============================================================================
-* arbiter.sp : PFD sign and pump charge per cycle over a phase error sweep
+* arbiter.sp : PFD sign per cycle over phase error and trim code
 * =============================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -42,7 +42,7 @@ XBDV   fb       0 0 vdd vdd clk_div   sky130_fd_sc_hd__buf_2
 * -----------------------------------------------------------------------------
 * PFD and pump at code @ICP_CODE@, output held at the control voltage
 * -----------------------------------------------------------------------------
-XPFD   vdd 0 ref_dly fb up upb dn dnb sign  pfd
+XPFD   vdd 0 ref_dly fb up upb dn dnb sign  trim0 trim1 trim2 trim3 trim4 trim5 trim6  pfd
 Cwu    up       0 2f    $ wire estimate, pfd to cp
 Cwd    dn       0 2f    $ wire estimate, pfd to cp
 XDS    sign     0 0 vdd vdd sign_l    sky130_fd_sc_hd__buf_2
@@ -51,6 +51,24 @@ XBI1   @ICP1@   0 0 vdd vdd icp1      sky130_fd_sc_hd__buf_2
 XBEC   hi_src   0 0 vdd vdd en        sky130_fd_sc_hd__buf_2
 XCP    vdd 0 up upb dn dnb ib_cp icp0 icp1 en out  cp
 VOUT   out      0  @VCTRL@
+
+* -----------------------------------------------------------------------------
+* Arbiter trim, one code a cycle, through kit buffers as from the logic
+* -----------------------------------------------------------------------------
+VT0    trim_s0  0  pwl(@TRIM0@)
+VT1    trim_s1  0  pwl(@TRIM1@)
+VT2    trim_s2  0  pwl(@TRIM2@)
+VT3    trim_s3  0  pwl(@TRIM3@)
+VT4    trim_s4  0  pwl(@TRIM4@)
+VT5    trim_s5  0  pwl(@TRIM5@)
+VT6    trim_s6  0  pwl(@TRIM6@)
+XBT0   trim_s0  0 0 vdd vdd trim0     sky130_fd_sc_hd__buf_2
+XBT1   trim_s1  0 0 vdd vdd trim1     sky130_fd_sc_hd__buf_2
+XBT2   trim_s2  0 0 vdd vdd trim2     sky130_fd_sc_hd__buf_2
+XBT3   trim_s3  0 0 vdd vdd trim3     sky130_fd_sc_hd__buf_2
+XBT4   trim_s4  0 0 vdd vdd trim4     sky130_fd_sc_hd__buf_2
+XBT5   trim_s5  0 0 vdd vdd trim5     sky130_fd_sc_hd__buf_2
+XBT6   trim_s6  0 0 vdd vdd trim6     sky130_fd_sc_hd__buf_2
 @BREAKPOINTS@
 
 .control

@@ -41,7 +41,16 @@ XBC7   c7       0 0 vdd vdd code_a7   sky130_fd_sc_hd__buf_2
 * -----------------------------------------------------------------------------
 XDTC   vdd 0 ib_dtc ref_buf code_a0 code_a1 code_a2 code_a3 code_a4 code_a5
 +      code_a6 code_a7 ref_dly  dtc
-XPFD   vdd 0 ref_dly lo up upb dn dnb sign  pfd
+XPFD   vdd 0 ref_dly lo up upb dn dnb sign  trim0 trim1 trim2 trim3 trim4 trim5 trim6  pfd
+* arbiter trim held at mid-code 64, through kit buffers as from the logic
+VTRH   trim_hi  0  {vdd}
+XBT0   lo       0 0 vdd vdd trim0     sky130_fd_sc_hd__buf_2
+XBT1   lo       0 0 vdd vdd trim1     sky130_fd_sc_hd__buf_2
+XBT2   lo       0 0 vdd vdd trim2     sky130_fd_sc_hd__buf_2
+XBT3   lo       0 0 vdd vdd trim3     sky130_fd_sc_hd__buf_2
+XBT4   lo       0 0 vdd vdd trim4     sky130_fd_sc_hd__buf_2
+XBT5   lo       0 0 vdd vdd trim5     sky130_fd_sc_hd__buf_2
+XBT6   trim_hi  0 0 vdd vdd trim6     sky130_fd_sc_hd__buf_2
 Cw_dly ref_dly  0 3f    $ wire estimate, dtc to pfd
 
 .control

@@ -35,6 +35,7 @@ RREF   ref_src ref 50
 XTOP   vdd 0 ref lo lo start lo cp_en @ICP@ @BAND@
 +      @RATIO@
 +      @CODE@
++      lo lo lo lo lo lo hi
 +      clk_ref clk_div sign vhi vlo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl  lumphase
 Cl_ref clk_ref 0 2f    $ logic input load
 Cl_div clk_div 0 2f    $ logic input load

@@ -120,20 +120,44 @@ def dtc_group(corner, temps):
     return {"temps": order, "delay_s": np.array([by_temp[t] for t in order])}, miss, seconds
 
 
-def arbiter_group(corner, vctrl, icp):
-    """Nominal run at the reference period, and the mismatch samples' offsets with their own nominal."""
+def arbiter_nominal(corner, vctrl, icp):
+    """Nominal run at the reference period, and the trim's curve at the samples' period."""
     header = runs.header_variant(corner, "corner_temp")
     result = runs.arbiter_run(corner, "arbiter", header, vctrl, icp)
-    short = dict(sweep=runs.SAMPLE_ERRORS_PS, period=runs.SAMPLE_PERIOD)
-    reference = runs.arbiter_run(corner, "arbiter_short", header, vctrl, icp, **short)
-    seconds = result["seconds"] + reference["seconds"]
-    samples = []
-    for seed in range(1, MISMATCH_SAMPLES + 1):
-        sample = runs.arbiter_run(corner, f"arbiter_s{seed:02d}",
-                                  runs.header_variant(corner, f"s{seed:02d}", seed=seed), vctrl, icp, **short)
-        samples.append(sample["offset"])
-        seconds += sample["seconds"]
-    return result, reference, samples, seconds
+    curve, seconds = runs.trim_curve(corner, "arbiter_trim", header, vctrl, icp)
+    reference = curve[runs.TRIM_MID]
+    shifts = {code: figures["offset"] - reference["offset"] for code, figures in curve.items()}
+    wrong = result["wrong"] + sum(figures["wrong"] for figures in curve.values())
+    return result, reference, shifts, wrong, result["seconds"] + seconds
+
+
+def arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high):
+    """Raw offset of one mismatch sample at mid-code, its centring code and what is left there.
+
+    A coarse run at mid-code, centred on the nominal threshold, places the
+    centring code on the nominal curve, and a fine run at that code measures
+    the residual. The raw offset is that residual less the curve's shift
+    there, which the coarse run's spacing would resolve only to several ps.
+    Where the raw offset then lies nearer another code's shift, the code and
+    its residual move along the curve to it.
+    """
+    header = runs.header_variant(corner, f"s{seed:02d}", seed=seed)
+    coarse = runs.arbiter_run(corner, f"arbiter_s{seed:02d}", header, vctrl, icp, sweep=runs.SAMPLE_ERRORS_PS,
+                              period=runs.SAMPLE_PERIOD, centre=reference["threshold"] - reference["skew"],
+                              step=runs.SAMPLE_STEP)
+    ref_leads, fb_leads = runs.lead_signs(coarse["errors"], coarse["signs"])
+    code = fit.centring_code(offset + coarse["offset"] - reference["offset"], shifts)
+    shift = fit.trim_shift(shifts, code)
+    half = coarse["half"] + runs.FINE_MARGIN + runs.STEP_SPREAD * abs(shift)
+    centred = runs.centred_run(corner, f"arbiter_s{seed:02d}_c{code:03d}", header, vctrl, icp, code,
+                               coarse["threshold"] - coarse["skew"] + shift, half)
+    residual = offset + centred["offset"] - reference["offset"]
+    raw = residual - shift
+    best = fit.centring_code(raw, shifts)
+    return {"raw": raw, "code": best, "residual": raw + fit.trim_shift(shifts, best),
+            "measured_code": code, "measured_residual": residual,
+            "margin": fit.trim_margin(raw, low, high), "ref_leads": ref_leads, "fb_leads": fb_leads,
+            "wrong": coarse["wrong"] + centred["wrong"], "seconds": coarse["seconds"] + centred["seconds"]}
 
 
 # =============================================================================
@@ -187,18 +211,28 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
         report["fit_s"] = time.monotonic() - started
         return model_params.check(params), report
 
-    arbiter, reference, samples, report["arbiter_run_s"] = arbiter_group(corner, vctrl, icp)
-    sigma, deviation, worst = fit.arbiter_spread(reference["offset"], samples)
+    arbiter, reference, shifts, wrong, seconds = arbiter_nominal(corner, vctrl, icp)
     params["pump"]["reset_s"] = arbiter["overlap"]
     tables = Tables(model_params.check(params))
     balance = tables.balance(*tables.pump(icp, vctrl))
-    params["arbiter"] = {"offset_s": arbiter["threshold"] - balance, "sigma_s": sigma}
+    offset = arbiter["threshold"] - balance
+    step, low, high = fit.trim_fit(shifts)
+    samples = [arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high)
+               for seed in range(1, MISMATCH_SAMPLES + 1)]
+    report["arbiter_run_s"] = seconds + sum(sample["seconds"] for sample in samples)
+    raw = np.array([sample["raw"] for sample in samples])
+    sigma, deviation, worst = fit.arbiter_spread(offset, raw)
+    params["arbiter"] = {"offset_s": offset, "sigma_s": sigma,
+                         "trim_step_s": step, "trim_low_s": low, "trim_high_s": high}
     report.update({"arbiter_threshold_ps": arbiter["threshold"] * 1e12, "arbiter_balance_ps": balance * 1e12,
                    "arbiter_output_offset_ps": arbiter["offset"] * 1e12,
                    "arbiter_short_offset_ps": reference["offset"] * 1e12,
-                   "arbiter_sample_mean_ps": float(np.mean(samples)) * 1e12,
+                   "arbiter_sample_mean_ps": float(np.mean(raw)) * 1e12,
                    "arbiter_sample_sigma_ps": deviation * 1e12, "arbiter_worst_sample_ps": worst * 1e12,
-                   "arbiter_nonmonotonic": arbiter["wrong"] + reference["wrong"]})
+                   "arbiter_nonmonotonic": wrong + sum(sample["wrong"] for sample in samples),
+                   "trim_step_ps": step * 1e12, "trim_low_ps": low * 1e12, "trim_high_ps": high * 1e12})
+    report.update({f"trim_shift_c{code:03d}_ps": shift * 1e12 for code, shift in sorted(shifts.items())})
+    report["arbiter_samples"] = samples
 
     frequency, vbn, vbp, report["bias_noise_run_s"] = runs.bias_noise(corner, header, vctrl)
     bias_f, bias_hz2 = fit.bias_frequency_noise(frequency, vbn, vbp, kvco)
@@ -237,7 +271,15 @@ def fit_for_loop(corner):
 def print_parameters(params, report):
     tables = Tables(params)
     for name, value in report.items():
-        figure(f"fit_{name}", value)
+        if name != "arbiter_samples":
+            figure(f"fit_{name}", value)
+    for sample in report.get("arbiter_samples", ()):
+        figure("arbiter_raw_offset_ps", sample["raw"] * 1e12)
+        figure("arbiter_centre_code", sample["code"])
+        figure("arbiter_residual_ps", sample["residual"] * 1e12)
+        figure("trim_margin_ps", sample["margin"] * 1e12)
+        figure("arbiter_sign_ref_leads", sample["ref_leads"])
+        figure("arbiter_sign_fb_leads", sample["fb_leads"])
     temps = tables.ring_temps
     band, vctrl = report["op_band"], report["op_vctrl_v"]
     cold, hot = max(-40.0, temps[0]), min(125.0, temps[-1])
@@ -249,6 +291,9 @@ def print_parameters(params, report):
     figure("fit_pump_reset_ps", tables.reset * 1e12)
     figure("fit_arbiter_offset_ps", tables.arbiter_offset * 1e12)
     figure("fit_arbiter_sigma_ps", tables.arbiter_sigma * 1e12)
+    for key in ("trim_step_s", "trim_low_s", "trim_high_s"):
+        if key in params["arbiter"]:
+            figure(f"fit_arbiter_{key[:-2]}_ps", params["arbiter"][key] * 1e12)
     row = np.asarray(params["dtc"]["delay_s"])[list(params["dtc"]["temps"]).index(params["corner"]["temp"])]
     lsb, inl = fit.dtc_linearity(row)
     figure("fit_dtc_offset_ps", row[0] * 1e12)

@@ -175,6 +175,48 @@ def arbiter_spread(nominal_offset, samples):
     return max(deviation, worst / 3), deviation, worst
 
 
+def trim_fit(shifts, mid=64, top=127, step_codes=(32, 96)):
+    """Step near mid-code and the shifts at both ends, from the threshold shift of each code.
+
+    shifts maps a code to its threshold less mid-code's. The curve must rise
+    with the code through every code measured.
+    """
+    needed = {0, mid, top, *step_codes}
+    missing = sorted(needed - set(shifts))
+    if missing:
+        raise FitError(f"the trim curve lacks codes {missing}")
+    codes = sorted(shifts)
+    values = np.array([shifts[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise FitError("the trim's threshold does not rise with the code: "
+                       + " ".join(f"{code}:{value * 1e12:+.1f}" for code, value in zip(codes, values)))
+    below, above = step_codes
+    step = (shifts[above] - shifts[below]) / (above - below)
+    return float(step), float(shifts[0] - shifts[mid]), float(shifts[top] - shifts[mid])
+
+
+def trim_shift(shifts, code):
+    """Threshold shift at a code, linear between the codes measured."""
+    codes = sorted(shifts)
+    return float(np.interp(code, codes, [shifts[key] for key in codes]))
+
+
+def centring_code(raw, shifts, top=127):
+    """Code whose shift brings a raw offset nearest zero, on the measured curve."""
+    if not np.isfinite(raw):
+        raise FitError("the raw offset is not finite")
+    grid = np.arange(top + 1)
+    residual = np.abs(raw + np.array([trim_shift(shifts, code) for code in grid]))
+    return int(grid[np.argmin(residual)])
+
+
+def trim_margin(raw, low, high):
+    """How far the shift that cancels a raw offset lies inside the trim's range (negative outside)."""
+    if not low < 0 < high:
+        raise FitError(f"the trim's range {low * 1e12:+.1f} to {high * 1e12:+.1f} ps does not hold zero")
+    return float(min(-low - raw, high + raw))
+
+
 # =============================================================================
 # Noise
 # =============================================================================

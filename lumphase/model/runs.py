@@ -204,24 +204,62 @@ ARBITER_STEP = 10e-12
 
 # Mismatch samples run at a 5 ns period, which the PFD's reset and the sign's
 # retiming on the falling edge allow, to keep 20 samples within the budget.
-# Their steps reach the wider spread of a sample's threshold.
+# Their steps reach the wider spread of a sample's threshold and hold 6 ps
+# each way for the sign figures.
 SAMPLE_PERIOD = 5e-9
-SAMPLE_ERRORS_PS = [0, 3, -3, 7, -7, 12, -12, 18, -18, 25, -25, 33, -33, 44, -44, 58, -58]
+SAMPLE_ERRORS_PS = [0, 6, -6, 15, -15, 30, -30, 50, -50, 80, -80]
+SAMPLE_STEP = 20e-12
+SIGN_LEAD = 6e-12
+
+# -----------------------------------------------------------------------------
+# Trim
+# -----------------------------------------------------------------------------
+# A code is driven 1 ns before the reference edge of its cycle, after the
+# previous sign has been read, so its loads are settled when the arbiter
+# decides. The nominal trim run sweeps the error coarsely at mid-code and at
+# both ends, then finely there and 32 codes either side of mid-code. A fine
+# sweep spans the bracket that the coarse one left, so it always holds the
+# threshold and resolves it to a sixth of that bracket or better.
+TRIM_BITS = 7
+TRIM_MID = 64
+TRIM_TOP = 127
+TRIM_LEAD = 1e-9
+TRIM_STEP_CODES = (32, 96)
+TRIM_ENDS = (TRIM_MID, 0, TRIM_TOP)
+TRIM_COARSE_PS = [0, 12, -12, 30, -30, 55, -55, 85, -85, 125, -125, 170, -170]
+FINE_SPAN = [0, 0.3, -0.3, 0.65, -0.65, 1.0, -1.0]
+FINE_MARGIN = 2e-12
+STEP_SPREAD = 0.03
 
 
-def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERIOD):
+def trim_pwl(codes, edges, vdd, bit, lead=TRIM_LEAD, transition=50e-12):
+    """PWL text of one trim bit that takes each cycle's code lead before its edge."""
+    levels = [(int(code) >> bit) & 1 for code in codes]
+    points = [(0.0, levels[0])]
+    for edge, before, after in zip(edges[1:], levels, levels[1:]):
+        if after != before:
+            points += [(edge - lead, before), (edge - lead + transition, after)]
+    return " ".join(f"{moment:.6e} {level * vdd:g}" for moment, level in points)
+
+
+def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERIOD, codes=None,
+                 step=ARBITER_STEP):
     from lumphase.corner import pwl_clock
 
+    codes = [TRIM_MID] * len(errors) if codes is None else list(codes)
+    if len(codes) != len(errors) or min(codes) < 0 or max(codes) > TRIM_TOP:
+        raise BenchError("arbiter: one trim code from 0 to 127 is needed for each cycle")
     edges = ARBITER_FIRST_EDGE + period * np.arange(len(errors))
     fb = edges + np.asarray(errors, dtype=float)
     stop = edges[-1] + period - 0.5e-9
-    text = render(DECKS / "arbiter.sp", _fill(corner, header, {
+    trims = {f"TRIM{bit}": trim_pwl(codes, edges, corner.vdd, bit) for bit in range(TRIM_BITS)}
+    text = render(DECKS / "arbiter.sp", _fill(corner, header, dict(trims, **{
         "REF_PWL": pwl_clock(edges, corner.vdd, width=period / 2),
         "FB_PWL": pwl_clock(fb, corner.vdd, width=period / 2),
         "ICP0": "hi_src" if icp & 1 else "lo", "ICP1": "hi_src" if icp & 2 else "lo",
         "ICP_CODE": icp, "VCTRL": f"{vctrl:.4f}", "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt",
         "BREAKPOINTS": breakpoints([(edge + ARBITER_WINDOW[0], edge + ARBITER_WINDOW[1]) for edge in edges],
-                                   ARBITER_STEP)}))
+                                   step)})))
     seconds = ngspice(corner, name, text)
     return wave(corner, f"{name}.txt"), seconds
 
@@ -284,6 +322,21 @@ def sign_threshold(errors, signs):
     return threshold, wrong
 
 
+def sign_bracket(errors, signs):
+    """Threshold and the half-width of the interval that the sweep leaves it in."""
+    threshold, wrong = sign_threshold(errors, signs)
+    errors = np.asarray(errors, dtype=float)
+    signs = np.asarray(signs, dtype=int)
+    if errors[signs == 1].mean() <= errors[signs == 0].mean():
+        raise BenchError("sign threshold: the sign is 1 mostly where the divider leads, so it is reversed")
+    return threshold, 0.5 * abs(errors[signs == 1].min() - errors[signs == 0].max()), wrong
+
+
+def fine_errors(centre, half):
+    """Errors of a fine sweep over centre +- half."""
+    return [centre + half * factor for factor in FINE_SPAN]
+
+
 def internal_offset(signs, up, down):
     """Arbiter threshold from the pump's balance, both taken on the PFD's own outputs.
 
@@ -300,19 +353,95 @@ def internal_offset(signs, up, down):
     return threshold - float(np.mean(down_fall - up_fall)), wrong
 
 
-def arbiter_run(corner, name, header, vctrl, icp, sweep=ARBITER_ERRORS_PS, period=REFERENCE_PERIOD):
-    """Sign threshold at the PFD pins, the offset on its outputs, and the reset overlap of one sample."""
-    errors = [0.0] * ARBITER_WARM_UP + [value * 1e-12 for value in sweep]
-    data, seconds = arbiter_deck(corner, name, header, vctrl, icp, errors, period)
+def arbiter_cycles(corner, name, header, vctrl, icp, errors, period, codes=None, step=SAMPLE_STEP):
+    """Pin error, sign and up and dn edges of every cycle after the warm-up, and the run time."""
+    errors = [0.0] * ARBITER_WARM_UP + list(errors)
+    if codes is not None:
+        codes = [codes[0]] * ARBITER_WARM_UP + list(codes)
+    data, seconds = arbiter_deck(corner, name, header, vctrl, icp, errors, period, codes, step)
     level = corner.vdd / 2
     reference, measured = pin_errors(data, level, len(errors), period)
     signs, up, down = cycle_figures(data, level, reference, period)
     swept = slice(ARBITER_WARM_UP, None)
-    threshold, wrong = sign_threshold(measured[swept], signs[swept])
-    offset, _ = internal_offset(signs[swept], [edge[swept] for edge in up], [edge[swept] for edge in down])
-    widths = np.minimum(up[1] - up[0], down[1] - down[0])[swept]
-    return {"threshold": threshold, "offset": offset, "wrong": wrong, "overlap": float(np.min(widths)),
-            "seconds": seconds}
+    skew = float(np.median(measured[swept] - np.asarray(errors[ARBITER_WARM_UP:])))
+    return {"errors": measured[swept], "signs": signs[swept], "up": [edge[swept] for edge in up],
+            "down": [edge[swept] for edge in down], "skew": skew, "seconds": seconds}
+
+
+def _pick(cycles, chosen):
+    return {"errors": cycles["errors"][chosen], "signs": cycles["signs"][chosen],
+            "up": [edge[chosen] for edge in cycles["up"]], "down": [edge[chosen] for edge in cycles["down"]],
+            "skew": cycles["skew"]}
+
+
+def sweep_figures(cycles):
+    """Threshold at the pins with its bracket, the offset on the PFD's outputs and the reset overlap."""
+    threshold, half, wrong = sign_bracket(cycles["errors"], cycles["signs"])
+    offset, _ = internal_offset(cycles["signs"], cycles["up"], cycles["down"])
+    widths = np.minimum(cycles["up"][1] - cycles["up"][0], cycles["down"][1] - cycles["down"][0])
+    return {"threshold": threshold, "half": half, "offset": offset, "wrong": wrong,
+            "overlap": float(np.min(widths)), "skew": cycles["skew"]}
+
+
+def lead_signs(errors, signs, lead=SIGN_LEAD):
+    """Lowest sign with the reference leading by lead or more, highest with the divider leading so."""
+    errors = np.asarray(errors, dtype=float)
+    signs = np.asarray(signs, dtype=int)
+    ahead, behind = signs[errors >= lead], signs[errors <= -lead]
+    if ahead.size == 0 or behind.size == 0:
+        raise BenchError(f"arbiter: no cycle with {lead * 1e12:g} ps of lead each way")
+    return int(ahead.min()), int(behind.max())
+
+
+def arbiter_run(corner, name, header, vctrl, icp, sweep=ARBITER_ERRORS_PS, period=REFERENCE_PERIOD,
+                code=TRIM_MID, centre=0.0, step=ARBITER_STEP):
+    """Sign threshold at the PFD pins, the offset on its outputs, and the reset overlap of one sample."""
+    errors = [centre + value * 1e-12 for value in sweep]
+    cycles = arbiter_cycles(corner, name, header, vctrl, icp, errors, period, [code] * len(errors), step)
+    result = sweep_figures(cycles)
+    result.update(seconds=cycles["seconds"], errors=cycles["errors"], signs=cycles["signs"])
+    return result
+
+
+def trim_curve(corner, name, header, vctrl, icp, period=SAMPLE_PERIOD):
+    """Figures of mid-code, both ends and the step codes, and the run time.
+
+    A coarse run sweeps mid-code and the ends. The fine run sweeps each of
+    them over its bracket, and each step code over the bracket that the
+    straight line from mid-code to the nearer end leaves it in.
+    """
+    plan = [(code, value * 1e-12) for code in TRIM_ENDS for value in TRIM_COARSE_PS]
+    coarse = arbiter_cycles(corner, f"{name}_coarse", header, vctrl, icp, [error for _, error in plan],
+                            period, [code for code, _ in plan])
+    labels = np.array([code for code, _ in plan])
+    found = {}
+    for code in TRIM_ENDS:
+        chosen = _pick(coarse, labels == code)
+        threshold, half, _ = sign_bracket(chosen["errors"], chosen["signs"])
+        found[code] = (threshold - coarse["skew"], half)
+    for code in TRIM_STEP_CODES:
+        end = 0 if code < TRIM_MID else TRIM_TOP
+        share = (code - TRIM_MID) / (end - TRIM_MID)
+        (middle, middle_half), (far, far_half) = found[TRIM_MID], found[end]
+        found[code] = (middle + share * (far - middle),
+                       middle_half + share * far_half + STEP_SPREAD * abs(far - middle) + FINE_MARGIN)
+
+    codes = list(TRIM_ENDS) + list(TRIM_STEP_CODES)
+    plan = [(code, error) for code in codes for error in fine_errors(found[code][0], found[code][1] + FINE_MARGIN)]
+    fine = arbiter_cycles(corner, f"{name}_fine", header, vctrl, icp, [error for _, error in plan],
+                          period, [code for code, _ in plan])
+    labels = np.array([code for code, _ in plan])
+    figures = {code: sweep_figures(_pick(fine, labels == code)) for code in codes}
+    return figures, coarse["seconds"] + fine["seconds"]
+
+
+def centred_run(corner, name, header, vctrl, icp, code, expected, half, period=SAMPLE_PERIOD):
+    """Figures of a fine sweep at one code over expected +- half, both as driven at the sources."""
+    errors = fine_errors(expected, half)
+    cycles = arbiter_cycles(corner, name, header, vctrl, icp, errors, period, [code] * len(errors))
+    result = sweep_figures(cycles)
+    result["seconds"] = cycles["seconds"]
+    return result
 
 
 # =============================================================================
