@@ -447,44 +447,11 @@ window end (6.9 ps) leaves it 5.8 dB inside the -35 dBc stretch goal.
 6.7 Random offsets
 ------------------
 
-Two short decks run the phase detector with its pump, and the window
-comparators, with the kit's mismatch models on. Each runs 20 samples at every
-corner with the seeds that signoff gives the samples. The pfd mismatch deck
-(``benches/pfd_mismatch.sp``) holds the circuit of the pfd bench on one
-supply, without the linearity cycles, and sweeps the phase error from -12 to
-12 ps by 2 ps in place of -10 to 10 ps by 1 ps. The vwin mismatch deck
-(``benches/vwin_mismatch.sp``) ramps vctrl at 4 mV a cycle in place of 2 mV.
-Both decks use KLU, which gave the same pfd figures as the default solver on
-one sample at tt. On two samples at tt the short pfd deck gives the offsets of
-the pfd bench within 0.8 ps.
-
-The pfd figures below are from ``signoff sim signoff/lumphase.toml
-pfd_mismatch --corner CORNER -j 1`` on the deck of commit 97a85af, with the
-figures taken from each sample's waveform by the post of commit a246cbf, which
-keeps the polarity figures of a sample whose sign does not flip inside the
-sweep. The runs at ss 125 °C and ff -40 °C hold samples 1 to 10 only. The
-offset range covers the samples whose sign flips inside the sweep.
-
-The pfd mismatch figures at each corner are given below.
-
-=============================  ===============  ================  ================  ================  ================
-Figure                         tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V
-=============================  ===============  ================  ================  ================  ================
-samples                        20               10                20                10                20
-sign flips inside the sweep    15               5                 8                 8                 20
-arbiter_offset_ps              -50.2 to 53.0    -60.2 to 42.9     -63.6 to 38.8     -39.8 to 22.3     -36.7 to 44.6
-offset within ±6 ps            5                1                 2                 2                 7
-balance_ps                     -60.2 to 45.1    -51.9 to 55.2     -80.6 to 56.0     -27.3 to 34.6     -47.5 to 35.8
-sign_flip_ps, inside           -10.8 to 9.0     -9.1 to 8.9       -11.3 to 11.2     -5.2 to 8.9       -9.3 to 11.4
-sign_ref_leads = 0             7                4                 9                 3                 5
-sign_fb_leads = 1              6                4                 9                 1                 4
-=============================  ===============  ================  ================  ================  ================
-
-The balance point spreads from -81 to 56 ps over the samples and the sign
-decision by more than the ±12 ps of the sweep, so the arbiter offset misses
-the 6 ps budget in most samples at every corner. The balance point moves more
-than the sign decision, so it is the larger part of the offset. Where the sign
-decision lies beyond ±6 ps, a polarity row fails.
+The window comparators' deck (``benches/vwin_mismatch.sp``) runs with the
+kit's mismatch models on, 20 samples at every corner with the seeds that
+signoff gives the samples. It ramps vctrl at 4 mV a cycle in place of 2 mV
+and uses KLU. The arbiter's random offset is measured by the model bench
+(section 6.8).
 
 The window comparators' trip points are given below, from ``signoff sim
 signoff/lumphase.toml vwin_mismatch -j 1`` at commit 97a85af. The tuning rows
@@ -513,12 +480,70 @@ The cost of these decks on one core is given below.
 =============  ==================  ===================================
 Deck           Minutes per sample  Minutes for 20 samples at 5 corners
 =============  ==================  ===================================
-pfd mismatch   1.6                 about 160
 vwin mismatch  0.33                33
 =============  ==================  ===================================
 
-The pfd bench itself takes about 3.7 minutes a sample, which would have been
-about 370 minutes.
+6.8 Arbiter trim and random offset
+----------------------------------
+
+The model bench (``signoff sim signoff/lumphase.toml model --corner CORNER
+-j 1``) measures the trim and the arbiter's random offset at the operating
+point of 666.67 MHz, in the deck ``benches/model/arbiter.sp`` with the trim
+bits driven through kit buffers and changed 1 ns before each reference edge.
+One nominal transient at a 5 ns period sweeps the phase error coarsely at
+codes 0, 64 and 127, and a second sweeps it finely there and at codes 32 and
+96. The threshold shift of a code is read on the PFD's outputs, so the bench's
+input paths do not enter it. The step is the shift from code 32 to code 96
+over 64 codes.
+
+Each of the 20 mismatch samples then gets a coarse sweep at mid-code (0 to
+±80 ps, which also gives the sign at 6 ps of lead each way) and a fine sweep
+at the code that the nominal curve predicts will centre it. The raw offset is
+the nominal threshold less the pump's balance point (from its DC currents and
+the reset overlap) plus the sample's own shift at mid-code, which is the
+residual measured at that code less the curve's shift there. The centring
+code is the code whose shift cancels the raw offset, and the residual is the
+threshold less the balance point at that code. The trim margin is how far the
+shift that cancels the raw offset lies inside the trim's range. The sample's
+own flip-flop skew shifts the arbiter and the pump alike and is not part of
+the raw offset, while the sign figures at 6 ps of lead are read at the pins
+and include it.
+
+@@TRIMTABLE@@
+
+The contributions to the arbiter's random offset were measured by giving the
+kit's mismatch to one device group of the pfd at a time (``make
+arbiter-groups``, ``tools/arbiter_groups.py``), 4 samples at tt on the pfd of
+commit f074c7c, before the trim. Every other device of the pfd takes mult =
+1e12, which the kit's models use only in their mismatch term, so each seed
+draws the same values as in the full sample. The table gives the rms, over
+the samples, of each group's move of the sign threshold at the pins and of
+the threshold less the equal-width point of up and dn on the PFD's outputs.
+The latter is read on the coarse sweep of that commit, which resolves it to
+about ±3 ps.
+
+======================================  =================  ======================
+Group (instances)                       Pin threshold, ps  From the pump's balance, ps
+======================================  =================  ======================
+edge flip-flops (XFU, XFD)              16.5               4.2
+nu and nd inverters (XMN1/2, XMP1/2)    6.1 (3 samples)    6.9 (3 samples)
+pump drivers (NOR pairs, inverters)     0.0                4.6
+reset path (XRST, XRD1, XRD2)           0.0 (3 samples)    1.1 (3 samples)
+arbiter inverters (XMN60/61, XMP60/61)  0.0                0.2
+mutex (XMN62 to XMP65)                  0.0                0.0
+hold latch and its buffers              0.0                0.0
+retiming (XRI, XFS)                     0.1 (2 samples)    0.2 (2 samples)
+all devices of the pfd                  19.9               3.4
+======================================  =================  ======================
+
+The arbiter's own devices add nothing measurable. The spread of the sign at
+the pins comes from the edge flip-flops' clock-to-output mismatch and the
+inverters that follow them, which delay the pump's pulse as much as the
+arbiter's input, so the flip-flops' share cancels against the pump's balance.
+What the trim must cover is the smaller offset from the balance point, set by
+the flip-flops' reset, the nu and nd inverters and the pump drivers. Sizing
+these up would cut it by the square root of their area at the cost of the
+PFD's speed, and the trim covers it, so they are kept.
 
 7. Open points
 ==============
@@ -533,10 +558,10 @@ The points below are measured and not met, or not yet covered.
   moved the net charge at zero phase error by corner in opposite directions
   (at W 9 µm, -0.005 fC at ss -40 °C but 0.45 fC at ff 125 °C, against 0.16
   and 0.26 fC at W 6 µm), so the width is kept.
-- Under mismatch the arbiter offset reaches about ±50 ps (section 6.7),
-  against the 6 ps budget. The pump's balance point is its largest part. The
-  replica's units, the buffer's pairs (1.4 ps per mV of offset at 50 µA) and
-  the servo are the candidates, and none of them is changed here.
+- Under mismatch the raw arbiter offset at mid-code leaves the 6 ps budget
+  in most samples (section 6.8). The trim and the logic's servo centre it,
+  and the rows on the raw offset and on the sign at mid-code stay open. The
+  pump's own current mismatch is not in the model bench's raw offset.
 - Under mismatch the window comparators' trips leave the 0.5 to 1.2 V window
   that the tuning rows assume in most samples (section 6.7).
 - At code 3 with the supply at 1.71 V the match falls to 1.39 % at

@@ -131,6 +131,12 @@ def arbiter_nominal(corner, vctrl, icp):
     return result, reference, shifts, wrong, result["seconds"] + seconds
 
 
+def centred_seconds(corner, name):
+    """Wall time that a refused fine run took, from its log's timestamps."""
+    log = corner.directory / f"{name}.log"
+    return log.stat().st_mtime - (corner.directory / f"{name}.sp").stat().st_mtime if log.is_file() else 0.0
+
+
 def arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high):
     """Raw offset of one mismatch sample at mid-code, its centring code and what is left there.
 
@@ -138,6 +144,7 @@ def arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, hig
     centring code on the nominal curve, and a fine run at that code measures
     the residual. The raw offset is that residual less the curve's shift
     there, which the coarse run's spacing would resolve only to several ps.
+    A fine sweep that misses the threshold is repeated three times as wide.
     Where the raw offset then lies nearer another code's shift, the code and
     its residual move along the curve to it.
     """
@@ -149,15 +156,23 @@ def arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, hig
     code = fit.centring_code(offset + coarse["offset"] - reference["offset"], shifts)
     shift = fit.trim_shift(shifts, code)
     half = coarse["half"] + runs.FINE_MARGIN + runs.STEP_SPREAD * abs(shift)
-    centred = runs.centred_run(corner, f"arbiter_s{seed:02d}_c{code:03d}", header, vctrl, icp, code,
-                               coarse["threshold"] - coarse["skew"] + shift, half)
+    seconds = coarse["seconds"]
+    for attempt, widen in enumerate(runs.FINE_WIDEN):
+        try:
+            centred = runs.centred_run(corner, f"arbiter_s{seed:02d}_c{code:03d}_{attempt}", header, vctrl, icp,
+                                       code, coarse["threshold"] - coarse["skew"] + shift, half * widen)
+            break
+        except BenchError as error:
+            if "never changed" not in str(error) or widen == runs.FINE_WIDEN[-1]:
+                raise
+            seconds += centred_seconds(corner, f"arbiter_s{seed:02d}_c{code:03d}_{attempt}")
     residual = offset + centred["offset"] - reference["offset"]
     raw = residual - shift
     best = fit.centring_code(raw, shifts)
     return {"raw": raw, "code": best, "residual": raw + fit.trim_shift(shifts, best),
             "measured_code": code, "measured_residual": residual,
             "margin": fit.trim_margin(raw, low, high), "ref_leads": ref_leads, "fb_leads": fb_leads,
-            "wrong": coarse["wrong"] + centred["wrong"], "seconds": coarse["seconds"] + centred["seconds"]}
+            "wrong": coarse["wrong"] + centred["wrong"], "seconds": seconds + centred["seconds"]}
 
 
 # =============================================================================
