@@ -329,6 +329,36 @@ charge_p20_fc      1.027            0.804             0.810             1.287   
 gain_ratio_5_20    0.995            1.000             1.082             1.051             1.068             1.045
 =================  ===============  ================  ================  ================  ================  ================
 
+With the trim, the pfd bench drives the trim at mid-code through kit
+buffers and ends with four cycles of 6 ps lead each way (+6, -6, -6, +6 ps)
+in which every trim bit steps 0.5 ns after fb at the pfd's pins, 64 to 63,
+63 to 64, 64 to 63 and 63 to 64. The figures below are from the pfd of
+commit b4b2a54 (``signoff sim signoff/lumphase.toml pfd --corner CORNER -j
+1``). Corners without a figure were not run with the trim.
+
+==========================  ===============  ================  ================
+Figure                      tt 27 °C 1.80 V  ss -40 °C 1.71 V  ff 125 °C 1.89 V
+==========================  ===============  ================  ================
+sign_ref_leads              1                1                 1
+sign_fb_leads               0                0                 0
+sign_flip_ps                2.8              4.6               1.4
+arbiter_offset_ps           3.8              3.6               6.9
+sign_trim_step_ref_leads    0                0                 0
+sign_trim_step_fb_leads     0                1                 0
+trim_step_delay_ps          498              550               502
+pulse_min_ps                374              502               303
+pfd_power_uw                70.7             59.7              122.4
+==========================  ===============  ================  ================
+
+At tt the step from 64 to 63 turns the decision of a 6.5 ps reference lead
+to 0, while the step back holds, and at ss -40 °C a step turns the decision
+both ways. The loads switch about 50 ps after the
+trim pins, while upa and dna are still rising under their loads, and the 63
+units that turn off and the 64 that turn on do not switch at the same
+instant. The logic registers trim on the falling edge of clk_div, half a
+reference period after the decision, so the loop never meets this case, and
+the rows on it stay open until the circuit itself holds the sign.
+
 6.2 Charge pump
 ---------------
 
@@ -509,7 +539,35 @@ own flip-flop skew shifts the arbiter and the pump alike and is not part of
 the raw offset, while the sign figures at 6 ps of lead are read at the pins
 and include it.
 
-@@TRIMTABLE@@
+The figures of the model bench at commit f9729e0 (the pfd of b4b2a54) are
+given below. The other three corners were not run with the trim. The
+required range is the magnitude of the samples' mean plus three sigma plus
+7 ps of drift, which every sample's trim margin must leave room for.
+
+==============================  ===============  ================
+Figure                          tt 27 °C 1.80 V  ss -40 °C 1.71 V
+==============================  ===============  ================
+trim step near mid-code, ps     1.18             @@SS_STEP@@
+shift at code 0, ps             -68.1            @@SS_LOW@@
+shift at code 127, ps           69.8             @@SS_HIGH@@
+raw offset, mean, ps            1.1              @@SS_MEAN@@
+raw offset, sigma, ps           13.3             @@SS_SIGMA@@
+raw offset, range, ps           -20.1 to 24.6    @@SS_RANGE@@
+required range, ps              ±47.9            @@SS_REQ@@
+trim margin, worst sample, ps   43.5             @@SS_MARGIN@@
+centring codes                  44 to 81         @@SS_CODES@@
+worst residual, ps              0.56             @@SS_RESID@@
+raw offset within ±6 ps         8 of 20          @@SS_WITHIN@@
+sign 0 at 6 ps ref lead         5 of 20          @@SS_REF@@
+sign 1 at 6 ps fb lead          4 of 20          @@SS_FB@@
+arbiter runs, core-minutes      14.1             @@SS_MIN@@
+==============================  ===============  ================
+
+The raw offset is printed per sample as ``arbiter_raw_offset_ps``, the code
+as ``arbiter_centre_code``, the residual as ``arbiter_residual_ps`` and the
+margin as ``trim_margin_ps``. The arbiter runs took 8.7 core-minutes a corner
+before the trim (Model bench and the fit by corner, section 2), so the trim adds about 5 at
+tt, run beside another corner.
 
 The contributions to the arbiter's random offset were measured by giving the
 kit's mismatch to one device group of the pfd at a time (``make
@@ -562,6 +620,9 @@ The points below are measured and not met, or not yet covered.
   in most samples (section 6.8). The trim and the logic's servo centre it,
   and the rows on the raw offset and on the sign at mid-code stay open. The
   pump's own current mismatch is not in the model bench's raw offset.
+- A trim step of every bit 0.5 ns after fb turns a 6 ps decision at tt
+  (section 6.1). The loads of the two sides would have to switch together,
+  or later than the decision, for the sign to hold.
 - Under mismatch the window comparators' trips leave the 0.5 to 1.2 V window
   that the tuning rows assume in most samples (section 6.7).
 - At code 3 with the supply at 1.71 V the match falls to 1.39 % at
