@@ -547,27 +547,27 @@ required range is the magnitude of the samples' mean plus three sigma plus
 ==============================  ===============  ================
 Figure                          tt 27 °C 1.80 V  ss -40 °C 1.71 V
 ==============================  ===============  ================
-trim step near mid-code, ps     1.18             @@SS_STEP@@
-shift at code 0, ps             -68.1            @@SS_LOW@@
-shift at code 127, ps           69.8             @@SS_HIGH@@
-raw offset, mean, ps            1.1              @@SS_MEAN@@
-raw offset, sigma, ps           13.3             @@SS_SIGMA@@
-raw offset, range, ps           -20.1 to 24.6    @@SS_RANGE@@
-required range, ps              ±47.9            @@SS_REQ@@
-trim margin, worst sample, ps   43.5             @@SS_MARGIN@@
-centring codes                  44 to 81         @@SS_CODES@@
-worst residual, ps              0.56             @@SS_RESID@@
-raw offset within ±6 ps         8 of 20          @@SS_WITHIN@@
-sign 0 at 6 ps ref lead         5 of 20          @@SS_REF@@
-sign 1 at 6 ps fb lead          4 of 20          @@SS_FB@@
-arbiter runs, core-minutes      14.1             @@SS_MIN@@
+trim step near mid-code, ps     1.18             1.36
+shift at code 0, ps             -68.1            -98.8
+shift at code 127, ps           69.8             90.7
+raw offset, mean, ps            1.1              7.4
+raw offset, sigma, ps           13.3             20.6
+raw offset, range, ps           -20.1 to 24.6    -28.0 to 49.4
+required range, ps              ±47.9            ±76.1
+trim margin, worst sample, ps   43.5             49.4
+centring codes                  44 to 81         36 to 94
+worst residual, ps              0.56             0.74
+raw offset within ±6 ps         8 of 20          6 of 20
+sign 0 at 6 ps ref lead         5 of 20          7 of 20
+sign 1 at 6 ps fb lead          4 of 20          6 of 20
+arbiter runs, core-minutes      14.1             16.2
 ==============================  ===============  ================
 
 The raw offset is printed per sample as ``arbiter_raw_offset_ps``, the code
 as ``arbiter_centre_code``, the residual as ``arbiter_residual_ps`` and the
 margin as ``trim_margin_ps``. The arbiter runs took 8.7 core-minutes a corner
 before the trim (Model bench and the fit by corner, section 2), so the trim adds about 5 at
-tt, run beside another corner.
+tt and 7 at ss -40 °C, each run beside another corner.
 
 The contributions to the arbiter's random offset were measured by giving the
 kit's mismatch to one device group of the pfd at a time (``make
