@@ -8,11 +8,14 @@ import sys
 
 import numpy as np
 
-from lumphase import loop
 from lumphase import loop_measure as measure
 from lumphase import modulator_ref
+from lumphase.channel import REFERENCE_PERIOD, Channel, fit_divider
 from lumphase.corner import (ROOT, BenchError, Corner, bit_nets, figure, ngspice, pwl_clock,
                              render, wave)
+from lumphase.loop.fits import fit_dtc, fit_ring
+from lumphase.loop.plan import CELLS
+from lumphase.loop.xtor import snapshot_run, top_levels
 from lumphase.waves import WaveError
 
 TEMPLATE = ROOT / "benches" / "power" / "power.sp"
@@ -21,10 +24,9 @@ TOP = ROOT / "cir" / "lumphase.spice"
 # -----------------------------------------------------------------------------
 # Channel
 # -----------------------------------------------------------------------------
-REFERENCE_PERIOD = loop.REFERENCE_PERIOD
 NINT = 16
 TARGET = NINT / REFERENCE_PERIOD
-CHANNEL = loop.Channel(NINT, 0, 1)
+CHANNEL = Channel(NINT, 0, 1)
 
 # -----------------------------------------------------------------------------
 # Run length, by reference cycles
@@ -191,7 +193,7 @@ def power_run(corner, ring, dtc, snapshot, code):
     initial += [f".ic v(vctrl)={ring['point']:.6f}", f".ic v(xtop.xlpf.vz)={ring['point']:.6f}"]
     currents = [f"i(v.xtop.{SENSE_PREFIX}{group})" for group in used]
     vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.clk", "vctrl", "i(vdd)"] + currents
-    text = render(TEMPLATE, dict(corner.common(), **loop.top_levels(corner, ring["band"]), **{
+    text = render(TEMPLATE, dict(corner.common(), **top_levels(corner, ring["band"]), **{
         "TOP": top, "RATIO": bit_nets(NINT, 5), "CODE": bit_nets(code, 8),
         "REF_PWL": pwl_clock(edges, corner.vdd), "INITIAL": "\n".join(initial),
         "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "50p",
@@ -235,7 +237,7 @@ def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m lumphase.power").parse_args(argv)
     try:
         corner = Corner.from_environment()
-        for block in loop.CELLS:
+        for block in CELLS:
             if not corner.has(block):
                 raise BenchError(f"block {block} is not in the netlist")
         return run(corner)
@@ -245,20 +247,20 @@ def main(argv=None):
 
 
 def run(corner):
-    dtc = loop.fit_dtc(corner, CHANNEL, set())
+    dtc = fit_dtc(corner, CHANNEL, set())
     word, code = integer_code(dtc)
     figure("fit_dtc_lsb_ps", dtc["lsb"] * 1e12)
     figure("fit_dtc_gain_word", word)
     figure("dtc_code", code)
 
-    divider = loop.fit_divider(corner, CHANNEL)
-    ring = loop.fit_ring(corner, CHANNEL, divider["state"])
+    divider = fit_divider(corner, CHANNEL)
+    ring = fit_ring(corner, CHANNEL, divider["state"])
     ring["point"] = measure.control_for(ring["vctrl"], ring["frequency"], TARGET)
     figure("fit_band", ring["band"])
     figure("fit_ring_runs", ring["runs"])
     figure("fit_vctrl_v", ring["point"])
 
-    snapshot = loop.snapshot_run(corner, ring["band"], ring["point"], CHANNEL, divider["state"])
+    snapshot = snapshot_run(corner, ring["band"], ring["point"], CHANNEL, divider["state"])
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
     figure("snap_run_s", snapshot["seconds"])
 

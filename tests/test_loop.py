@@ -4,12 +4,14 @@
 import numpy as np
 import pytest
 
-from lumphase import loop
+from lumphase import channel as channels
+from lumphase.corner import BenchError, Corner
+from lumphase.loop import bench, fits, plan, settle, xtor
 
 
 def test_channel_sequence_residues_follow_codes():
     word = 2000                                  # G = 125.0
-    ratios, codes, residues = loop.channel_sequence(word, 9)
+    ratios, codes, residues = channels.channel_sequence(word, 9)
     assert ratios == [13, 13, 14, 13, 13, 14, 13, 13, 14]
     assert codes[:3] == [125, 83, 42]
     # code G * (1 - r): the full code serves residue 0, two thirds serve 1/3
@@ -18,7 +20,7 @@ def test_channel_sequence_residues_follow_codes():
 
 def test_xtor_reference_edges_place_lead_step_and_first():
     divider = [19.5e-9, 39.0e-9, 58.5e-9]
-    edges = loop.xtor_reference_edges(divider, locked=4.0e-9, first=2.6e-9, lead=2,
+    edges = xtor.xtor_reference_edges(divider, locked=4.0e-9, first=2.6e-9, lead=2,
                                       cycles=3, step=200e-12, period=20e-9)
     assert edges.size == 5
     assert edges[2] == pytest.approx(54.7e-9)
@@ -31,33 +33,33 @@ def test_xtor_reference_edges_place_lead_step_and_first():
 
 def test_xtor_reference_edges_step_sign():
     divider = [19.5e-9, 39.0e-9, 58.5e-9]
-    late = loop.xtor_reference_edges(divider, 4.0e-9, 2.6e-9, 2, 2, 200e-12, 20e-9)
-    early = loop.xtor_reference_edges(divider, 4.0e-9, 2.6e-9, 2, 2, -200e-12, 20e-9)
+    late = xtor.xtor_reference_edges(divider, 4.0e-9, 2.6e-9, 2, 2, 200e-12, 20e-9)
+    early = xtor.xtor_reference_edges(divider, 4.0e-9, 2.6e-9, 2, 2, -200e-12, 20e-9)
     assert late[2] - early[2] == pytest.approx(400e-12)
     assert late[1] == pytest.approx(early[1])
 
 
 def test_xtor_reference_edges_refuse_bad_input():
-    with pytest.raises(loop.BenchError, match="cannot place a lead"):
-        loop.xtor_reference_edges([19.5e-9, 39.0e-9], 4.0e-9, 2.6e-9, 2, 3, 200e-12, 20e-9)
-    with pytest.raises(loop.BenchError, match="too near"):
-        loop.xtor_reference_edges([19.5e-9, 39.0e-9, 58.5e-9], 4.0e-9, -8e-9, 2, 3, 200e-12, 20e-9)
+    with pytest.raises(BenchError, match="cannot place a lead"):
+        xtor.xtor_reference_edges([19.5e-9, 39.0e-9], 4.0e-9, 2.6e-9, 2, 3, 200e-12, 20e-9)
+    with pytest.raises(BenchError, match="too near"):
+        xtor.xtor_reference_edges([19.5e-9, 39.0e-9, 58.5e-9], 4.0e-9, -8e-9, 2, 3, 200e-12, 20e-9)
 
 
 def test_code_zero_delay_from_lowest_code():
     settle = {"offsets": {0: 4.10e-9, 1: 3.60e-9, 2: 3.10e-9},
               "by_residue": {0: -3e-12, 1: -4e-12, 2: -10e-12}}
     codes, residues = [123, 82, 41, 123], [0, 1, 2, 0]
-    delay = loop.code_zero_delay(settle, codes, residues, 12e-12)
+    delay = xtor.code_zero_delay(settle, codes, residues, 12e-12)
     assert delay == pytest.approx(3.11e-9 - 41 * 12e-12)
-    with pytest.raises(loop.BenchError, match="code-0 delay"):
-        loop.code_zero_delay(settle, [], [], 12e-12)
+    with pytest.raises(BenchError, match="code-0 delay"):
+        xtor.code_zero_delay(settle, [], [], 12e-12)
 
 
 def test_fitted_table_follows_points():
     vctrl = np.array([0.65, 0.75, 0.85, 0.95, 1.05])
     frequency = 600e6 + 280e6 * (vctrl - 0.65)
-    grid, table = loop.fitted_table(vctrl, frequency)
+    grid, table = settle.fitted_table(vctrl, frequency)
     assert grid[0] < 0.5 and grid[-1] > 1.2
     assert np.interp(0.85, grid, table) == pytest.approx(656e6, rel=1e-6)
 
@@ -65,7 +67,7 @@ def test_fitted_table_follows_points():
 def test_main_outside_signoff_fails(monkeypatch, capsys):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(key, raising=False)
-    assert loop.main([]) == 1
+    assert bench.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
 
 
@@ -78,9 +80,9 @@ def test_main_refuses_missing_block(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert loop.main([]) == 1
+    assert bench.main([]) == 1
     assert "block v2i is not in the netlist" in capsys.readouterr().err
-    assert loop.main(["--stand-in", "ring", "--stand-in", "mmd"]) == 1
+    assert bench.main(["--stand-in", "ring", "--stand-in", "mmd"]) == 1
     assert "no stand-in for mmd" in capsys.readouterr().err
 
 
@@ -91,11 +93,11 @@ def test_main_refuses_missing_block(monkeypatch, tmp_path, capsys):
     ("12+0/1", 600e6, 30, 160),
 ])
 def test_channel_window_holds_whole_fraction_periods(text, target, window, cycles):
-    channel = loop.Channel.parse(text)
+    channel = channels.Channel.parse(text)
     assert channel.target == pytest.approx(target, rel=1e-6)
-    assert channel.window == window
-    assert channel.window % (2 * channel.frac_den) == 0
-    assert channel.settle_cycles == cycles
+    assert plan.settle_window(channel) == window
+    assert window % (2 * channel.frac_den) == 0
+    assert plan.settle_cycles(channel) == cycles
 
 
 @pytest.mark.parametrize("text, says", [
@@ -106,22 +108,22 @@ def test_channel_window_holds_whole_fraction_periods(text, target, window, cycle
     ("31+1/2", "outside"),
 ])
 def test_channel_refuses_garbled_or_unreachable(text, says):
-    with pytest.raises(loop.BenchError, match=says):
-        loop.Channel.parse(text)
+    with pytest.raises(BenchError, match=says):
+        channels.Channel.parse(text)
 
 
 def test_channel_sequence_of_another_channel():
-    channel = loop.Channel.parse("10+2/3")
-    ratios, _, residues = loop.channel_sequence(2448, 6, channel)   # G = 153.0
+    channel = channels.Channel.parse("10+2/3")
+    ratios, _, residues = channels.channel_sequence(2448, 6, channel)   # G = 153.0
     assert sorted(ratios[:3]) == [10, 11, 11]
     assert sum(ratios[:6]) == 64
     assert sorted(residues[:3]) == [0, 1, 2]
 
 
 def test_time_limit_gives_fifty_points_a_cycle():
-    channel = loop.Channel.parse("13+1/3")
-    assert loop.time_limit(channel) == pytest.approx(30e-12, rel=1e-6)
-    assert loop.time_limit(loop.Channel.parse("10+2/3")) > loop.time_limit(channel)
+    channel = channels.Channel.parse("13+1/3")
+    assert plan.time_limit(channel) == pytest.approx(30e-12, rel=1e-6)
+    assert plan.time_limit(channels.Channel.parse("10+2/3")) > plan.time_limit(channel)
 
 
 def test_mmd_state_taken_with_input_high():
@@ -134,26 +136,26 @@ def test_mmd_state_taken_with_input_high():
     data.update({f"xmmd.n{k}": np.zeros_like(time) for k in range(10)})
     edges = np.arange(0, 60e-9, period)
     out = np.arange(0, 60e-9, 13 * period)
-    state = loop.mmd_state(data, edges, out, period)
+    state = channels.mmd_state(data, edges, out, period)
     moment = edges[np.searchsorted(edges, out[-2]) + 2] + period / 4
     assert state["xtop.xmmd.xc0.tog1"] == pytest.approx(moment * 1e9, abs=0.02)
     assert state["xtop.xmmd.p0"] == 1.8
     assert not any("#" in name for name in state)
-    with pytest.raises(loop.BenchError, match="mmd nodes"):
-        loop.mmd_state({"time": time, "clk": clock, "fb": fb}, edges, out, period)
+    with pytest.raises(BenchError, match="mmd nodes"):
+        channels.mmd_state({"time": time, "clk": clock, "fb": fb}, edges, out, period)
 
 
 def test_loop_lsb_is_the_chord_over_the_codes_in_use():
     codes = [0, 64, 128, 192, 255]
     straight = [3.0e-9 + code * 12e-12 for code in codes]
-    assert loop.loop_lsb(codes, straight, 1.5e-9) == pytest.approx(12e-12)
+    assert fits.loop_lsb(codes, straight, 1.5e-9) == pytest.approx(12e-12)
     # a bow that slows the top codes leaves the chord to G = 125 nearly alone
     bowed = [3.0e-9, 3.768e-9, 4.536e-9, 5.504e-9, 6.58e-9]
-    lsb = loop.loop_lsb(codes, bowed, 1.5e-9)
+    lsb = fits.loop_lsb(codes, bowed, 1.5e-9)
     assert lsb == pytest.approx(12e-12, rel=0.01)
     assert (bowed[-1] - bowed[0]) / 255 > 1.1 * lsb
     # a longer period needs more codes, so a smaller share of the bow
-    assert loop.loop_lsb(codes, bowed, 2.0e-9) > lsb
+    assert fits.loop_lsb(codes, bowed, 2.0e-9) > lsb
 
 
 @pytest.mark.parametrize("codes, delays, says", [
@@ -162,48 +164,48 @@ def test_loop_lsb_is_the_chord_over_the_codes_in_use():
     ([0, 64, 128], [3e-9, 3.4e-9, 3.8e-9], "less than"),
 ])
 def test_loop_lsb_refuses_bad_tables(codes, delays, says):
-    with pytest.raises(loop.BenchError, match=says):
-        loop.loop_lsb(codes, delays, 1.5e-9)
+    with pytest.raises(BenchError, match=says):
+        fits.loop_lsb(codes, delays, 1.5e-9)
 
 
 def test_handover_round_trip(tmp_path, monkeypatch, capsys):
     (tmp_path / "header.spice").write_text("* nokit\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    corner = loop.Corner("nokit_027C_1v80", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+    corner = Corner("nokit_027C_1v80", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
     settle = {"word": 2000, "vctrl": 0.91, "vz": 0.909, "error": -3e-12,
               "by_residue": {0: -1e-12, 1: -4e-12, 2: -5e-12}, "offsets": {0: 4.1e-9, 1: 3.6e-9, 2: 3.1e-9},
               "settled": np.bool_(True), "gain": np.float64(125.0)}
     snapshot = {"state": {"xtop.n0": 1.8}, "first": 19.5e-9, "second": 39e-9, "frequency": 666.7e6}
     dtc = {"offset": 3e-9, "lsb": 12e-12, "codes": np.array([0, 32]), "delays": np.array([3e-9, 3.4e-9])}
-    loop.save_handover(corner, loop.Channel.parse("10+2/3"), 12, settle, snapshot, dtc, 2.4e8)
+    bench.save_handover(corner, channels.Channel.parse("10+2/3"), 12, settle, snapshot, dtc, 2.4e8)
     seen = {}
 
     def fake_xtor(corner_, channel, band, settle_, snapshot_, dtc_, kvco, stand_ins, reltol, name):
         seen.update(channel=channel.name, band=band, settle=settle_, reltol=reltol, name=name)
         return {"edges_ok": False, "count_ok": False, "count_mean": 10.67, "seconds": 1.0, "points": 10}
 
-    monkeypatch.setattr(loop, "xtor_run", fake_xtor)
-    assert loop.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-4"]) == 0
+    monkeypatch.setattr(bench, "xtor_run", fake_xtor)
+    assert bench.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-4"]) == 0
     assert seen["channel"] == "10+2/3" and seen["band"] == 12 and seen["reltol"] == 1e-4
     assert seen["settle"]["offsets"][2] == 3.1e-9
     assert "xtor_reltol = 0.0001" in capsys.readouterr().out
 
 
 def test_repeat_refuses_missing_or_garbled_handover(tmp_path, capsys):
-    assert loop.main(["--repeat-xtor", str(tmp_path)]) == 1
+    assert bench.main(["--repeat-xtor", str(tmp_path)]) == 1
     assert "no transistor run to repeat" in capsys.readouterr().err
     (tmp_path / "handover.json").write_text('{"corner": "x"}')
-    assert loop.main(["--repeat-xtor", str(tmp_path)]) == 1
+    assert bench.main(["--repeat-xtor", str(tmp_path)]) == 1
     assert "not a hand-over record" in capsys.readouterr().err
-    assert loop.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-2"]) == 1
+    assert bench.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-2"]) == 1
     assert "at most" in capsys.readouterr().err
 
 
 def test_steady_frequency_known_answer_and_no_edges():
     time = np.linspace(0, 100e-9, 100001)
     clock = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
-    assert abs(loop.steady_frequency({"time": time, "clk": clock}, "clk", 0.9, 50e-9, "ring") - 1e9) < 1e6
+    assert abs(xtor.steady_frequency({"time": time, "clk": clock}, "clk", 0.9, 50e-9, "ring") - 1e9) < 1e6
     doubled = 0.9 + 0.9 * np.sin(2 * np.pi * 2e9 * time)
-    assert abs(loop.steady_frequency({"time": time, "clk": doubled}, "clk", 0.9, 50e-9, "ring") - 2e9) < 2e6
-    with pytest.raises(loop.BenchError, match="0 edges"):
-        loop.steady_frequency({"time": time, "clk": 0 * clock}, "clk", 0.9, 50e-9, "ring")
+    assert abs(xtor.steady_frequency({"time": time, "clk": doubled}, "clk", 0.9, 50e-9, "ring") - 2e9) < 2e6
+    with pytest.raises(BenchError, match="0 edges"):
+        xtor.steady_frequency({"time": time, "clk": 0 * clock}, "clk", 0.9, 50e-9, "ring")

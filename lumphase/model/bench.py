@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lumphase import loop
+from lumphase import channel
 from lumphase.corner import BenchError, Corner, figure
 from lumphase.model import fit, noise, operating
 from lumphase.model import params as model_params
@@ -159,7 +159,7 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     grid, up, down, report["pump_run_s"] = runs.pump_currents(corner, header)
     r_ohm, c1_f, c2_f, report["filter_run_s"] = runs.filter_run(corner, header)
     started_divider = time.monotonic()
-    divider_delay = loop.fit_divider(corner, loop.DEFAULT_CHANNEL)["delay"]
+    divider_delay = channel.fit_divider(corner, channel.DEFAULT_CHANNEL)["delay"]
     report["divider_run_s"] = time.monotonic() - started_divider
 
     # operating point of 666.67 MHz for the arbiter and the noise runs

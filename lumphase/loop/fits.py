@@ -1,0 +1,127 @@
+# =============================================================================
+# fits.py : DTC and ring fits of the loop bench
+# =============================================================================
+
+import numpy as np
+
+from lumphase import loop_measure as measure
+from lumphase.channel import DEFAULT_CHANNEL, deck_values
+from lumphase.corner import BenchError, ngspice, pwl_clock, render, wave
+from lumphase.loop.plan import (BANDS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
+                                RING_RUN, TEMPLATES, WINDOW)
+from lumphase.loop.xtor import steady_frequency, top_frequency
+
+
+def fit_dtc(corner, channel, stand_ins):
+    """Reference-port-to-PFD delay across the codes, loaded and stepped as in the loop."""
+    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(len(DTC_FIT_CODES))]
+    feedback = [edge + REFERENCE_PERIOD / 2 for edge in edges]
+    changes = [edge + 0.6 * REFERENCE_PERIOD for edge in edges[:-1]]
+    bits = {}
+    for bit in range(8):
+        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in DTC_FIT_CODES]
+        points = [(0.0, levels[0])]
+        for moment, before, after in zip(changes, levels, levels[1:]):
+            points += [(moment, before), (moment + 100e-12, after)]
+        bits[f"CODE{bit}_PWL"] = " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+
+    # Nothing else switches while the DTC ramps, so ngspice takes long steps
+    # on the ramp. At ss 125 C a 50 ps limit put the code-0 delay 72 ps late
+    # and 30 ps still 29 ps late, against 10 ps and the settling run.
+    text = render(TEMPLATES / "dtc_fit.sp", dict(deck_values(corner, stand_ins), **bits, **{
+        "REF_PWL": pwl_clock(edges, corner.vdd), "FB_PWL": pwl_clock(feedback, corner.vdd, width=2e-9),
+        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_TMAX:.6e}"}))
+    ngspice(corner, "dtc_fit", text)
+    data = wave(corner, "dtc_fit.txt")
+    level = corner.vdd / 2
+    count = len(DTC_FIT_CODES)
+    source = measure.rising_edges(data, "ref", level)
+    delayed = measure.rising_edges(data, "ref_dly", level)
+    if source.size < count or delayed.size < count:
+        raise BenchError(f"dtc_fit: fewer than {count} reference edges came through the DTC")
+    delay = delayed[:count] - source[:count]
+    if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
+        raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
+    codes = np.array(DTC_FIT_CODES[1:])
+    delays = delay[1:]
+    span = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if span <= 0:
+        raise BenchError("dtc_fit: code 255 is not slower than code 0")
+    return {"offset": float(delays[0]), "span_lsb": float(span),
+            "lsb": loop_lsb(codes, delays, 1 / channel.target), "codes": codes, "delays": delays}
+
+
+def loop_lsb(codes, delays, period):
+    """LSB of the chord from code 0 to the code G that spans one VCO period.
+
+    The loop's codes lie between 0 and G, so the chord over them sets the
+    gain, rather than the span over all 255 codes, which the DTC's bow moves.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float) - delays[0]
+    if codes.size < 2 or codes[0] != 0 or np.any(np.diff(codes) <= 0) or np.any(np.diff(delays) <= 0):
+        raise BenchError("dtc_fit: the delays do not rise with the code from code 0")
+    if period > delays[-1] or period <= 0:
+        raise BenchError(f"dtc_fit: the DTC spans {delays[-1] * 1e12:.0f} ps, "
+                         f"less than the VCO period of {period * 1e12:.0f} ps")
+    gain = float(np.interp(period, delays, codes))
+    return period / gain
+
+
+def ring_point(corner, band, vctrl):
+    bits = {f"BANK{bit}": corner.vdd if (band >> bit) & 1 else 0 for bit in range(4)}
+    bits.update({f"BANK_N{bit}": 0 if (band >> bit) & 1 else corner.vdd for bit in range(4)})
+    name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
+    text = render(TEMPLATES / "ring_fit.sp", dict(deck_values(corner), **bits, **{
+        "VCTRL": f"{vctrl:.4f}", "STOP": f"{RING_RUN:.6e}", "OUTPUT": f"{name}.txt"}))
+    ngspice(corner, name, text)
+    return steady_frequency(wave(corner, f"{name}.txt"), "clk", corner.vdd / 2, RING_MEASURE_FROM,
+                            f"{name}: the ring")
+
+
+def fit_ring(corner, channel, mmd):
+    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs."""
+    cache = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in cache:
+            cache[key] = ring_point(corner, band, vctrl)
+        return cache[key]
+
+    # bank code falls or rises monotonically with frequency; search it at the preset
+    low, high = 0, BANDS - 1
+    rising = frequency(high, PRESET) > frequency(low, PRESET)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (frequency(middle, PRESET) > channel.target) == rising:
+            high = middle
+        else:
+            low = middle
+    crossings = {}
+    for band in (low, high):
+        points = [PRESET - 0.1, PRESET, PRESET + 0.1]
+        values = [frequency(band, point) for point in points]
+        try:
+            crossings[band] = measure.control_for(points, values, channel.target)
+        except measure.LoopError:
+            continue
+    band = measure.nearest_band(crossings, PRESET)
+    points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
+    values = np.array([frequency(band, point) for point in points])
+
+    # The fit points are taken before the ring has fully settled, and the ring
+    # alone does not run exactly as the ring inside the top. A difference of
+    # 0.25 % is a drift of 50 ps a reference cycle in the transistor run, so
+    # one settled point of the top at the crossing scales the curve.
+    crossing = measure.control_for(points, values, channel.target)
+    ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.interp(crossing, points, values))
+    return {"band": band, "vctrl": np.array(points), "frequency": values * ratio,
+            "crossing": crossing, "top_ratio": ratio, "runs": len(cache)}
+
+
+def stand_in_ring(channel=DEFAULT_CHANNEL):
+    """Nominal f(vctrl) for bring-up while the ring is not in the netlist."""
+    vctrl = np.linspace(WINDOW[0], WINDOW[1], 8)
+    return {"band": -1, "vctrl": vctrl, "frequency": channel.target * 0.97 * (1 + 0.43 * (vctrl - PRESET)),
+            "crossing": float("nan"), "top_ratio": 1.0, "runs": 0}

@@ -1,0 +1,73 @@
+# =============================================================================
+# plan.py : loop bench settings, run lengths and acceptance
+# =============================================================================
+
+from lumphase.channel import DECKS, NINT, FRAC_NUM, FRAC_DEN, REFERENCE_PERIOD
+from lumphase.corner import ROOT
+
+TEMPLATES = DECKS
+MODULATOR_SOURCES = [ROOT / "benches" / "cosim" / "modulator_cosim.sv", ROOT / "rtl" / "modulator.sv"]
+TARGET = (NINT + FRAC_NUM / FRAC_DEN) / REFERENCE_PERIOD
+
+# -----------------------------------------------------------------------------
+# Loop
+# -----------------------------------------------------------------------------
+PRESET = 0.85
+ICP_CODE = (1, 0)                       # icp0, icp1 for 50 uA
+WINDOW = (0.5, 1.2)
+BANDS = 16
+CHANNEL_VARIABLE = "LUMPHASE_LOOP_CHANNEL"
+XTOR_RELTOL_VARIABLE = "LUMPHASE_LOOP_XTOR_RELTOL"
+
+# -----------------------------------------------------------------------------
+# Run lengths, all bound by cycle counts
+# -----------------------------------------------------------------------------
+RING_RUN = 50e-9                        # per f(vctrl) point
+RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
+TOP_RUN = 90e-9                         # the point of the top that scales the fit
+TOP_MEASURE_FROM = 70e-9                # start's gates on n0 and n4 settle by 60 ns at ss -40 C
+DTC_FIT_CODES = [0, 0, 32, 64, 96, 128, 160, 192, 224, 255]   # one per reference edge
+DTC_FIT_TMAX = 10e-12                   # see fit_dtc
+PULL_IN_CYCLES = 130                    # settling run cycles ahead of the judged window
+SETTLE_WINDOW = 30                      # least number of final cycles judged for steadiness
+INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
+SNAPSHOT_FROM = 80e-9                   # as TOP_MEASURE_FROM
+RESET_RELEASE = 1.05e-9                 # divider edges before this are not counted
+PUMP_OFF_CYCLES = 2                     # settling run cycles before the pump
+LEAD_CYCLES = 2                         # locked edge pairs ahead of the step
+XTOR_CYCLES = 15                        # loop cycles from the step
+XTOR_POINTS = 50                        # least time points per VCO cycle
+STEP = 200e-12                          # reference made later by this much
+RESIDUE_FROM = 4                        # loop cycles skipped before residue levels
+HANDOVER = "handover.json"
+
+# -----------------------------------------------------------------------------
+# Acceptance
+# -----------------------------------------------------------------------------
+# Settled means that over the final window the mean phase error moves less
+# than half a DTC LSB, which the code's own dither hides, and vctrl less
+# than 1 mV, about 0.05 % of frequency.
+SETTLED_PHASE_DRIFT_LSB = 0.5
+SETTLED_VCTRL_DRIFT = 1e-3
+
+# -----------------------------------------------------------------------------
+# Blocks of the analog top
+# -----------------------------------------------------------------------------
+CELLS = ["bias", "v2i", "ring", "outbuf", "dtc", "pfd", "cp", "lpf", "vwin", "div23"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_2",
+             "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__mux4_1", "sky130_fd_sc_hd__dfrtp_1",
+             "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__or2b_1", "sky130_fd_sc_hd__o21a_1"]
+
+
+def settle_window(channel):
+    """Judged cycles: two halves of whole fraction periods, SETTLE_WINDOW or more."""
+    periods = -(-SETTLE_WINDOW // (2 * channel.frac_den))
+    return 2 * periods * channel.frac_den
+
+
+def settle_cycles(channel):
+    return PULL_IN_CYCLES + settle_window(channel)
+
+
+def time_limit(channel):
+    return 1 / (XTOR_POINTS * channel.target)

@@ -1,0 +1,115 @@
+# =============================================================================
+# settle.py : settling run with behavioural ring and divider
+# =============================================================================
+
+import numpy as np
+
+from lumphase import loop_measure as measure
+from lumphase import modulator_ref
+from lumphase.channel import channel_sequence, deck_values
+from lumphase.corner import BEHAVIOURAL, BenchError, compile_verilog, ngspice, pwl_clock, render, wave
+from lumphase.loop.plan import (ICP_CODE, INITIAL_ERROR, MODULATOR_SOURCES, PRESET, PUMP_OFF_CYCLES,
+                                REFERENCE_PERIOD, RESET_RELEASE, SETTLED_PHASE_DRIFT_LSB, SETTLED_VCTRL_DRIFT,
+                                TEMPLATES, WINDOW, settle_cycles, settle_window)
+
+
+def fitted_table(vctrl, frequency):
+    """Smooth f(vctrl) over the window and a little past it, for the behavioural ring."""
+    coefficients = np.polyfit(vctrl, frequency, min(3, len(vctrl) - 1))
+    grid = np.linspace(WINDOW[0] - 0.1, WINDOW[1] + 0.1, 19)
+    return grid, np.polyval(coefficients, grid)
+
+
+def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
+    grid, table = fitted_table(ring["vctrl"], ring["frequency"])
+    model = render(BEHAVIOURAL / "ring_model.spice", {
+        "CONTROL": " ".join(f"{value:.4f}" for value in grid),
+        "FREQUENCY": " ".join(f"{value:.6e}" for value in table)})
+    (corner.directory / "ring_model.spice").write_text(model)
+    compile_verilog(corner, "settle_logic.vvp",
+                    [BEHAVIOURAL / "settle_logic.v", BEHAVIOURAL / "divider_model.v"] + MODULATOR_SOURCES,
+                    {"settle_logic.divider.DELAY_PS": max(1, int(round(divider_delay * 1e12))),
+                     "settle_logic.divider.START": channel.nint})
+
+    gain = (1 / channel.target) / dtc["lsb"]
+    word = modulator_ref.gain_word(gain)
+    ratios, codes, _ = channel_sequence(word, PUMP_OFF_CYCLES, channel)
+
+    # The pump waits for edge PUMP_OFF_CYCLES + 1, which is placed with the
+    # divider INITIAL_ERROR late. The ring model's first rising edge comes
+    # half a period in.
+    f_start = float(np.interp(PRESET, grid, table))
+    lengths = [channel.nint, channel.nint] + ratios
+    first_pumped = (sum(lengths[:PUMP_OFF_CYCLES + 1]) - 0.5) / f_start + divider_delay
+    first_pumped -= dtc["offset"] + codes[PUMP_OFF_CYCLES - 1] * dtc["lsb"] + INITIAL_ERROR
+    cycles, window, den = settle_cycles(channel), settle_window(channel), channel.frac_den
+    edges = first_pumped + REFERENCE_PERIOD * (np.arange(cycles) - PUMP_OFF_CYCLES)
+    if edges[0] < 2e-9:
+        raise BenchError("settle: the first reference edge falls before the reset is released")
+    pump_on = first_pumped - 4e-9
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+    text = render(TEMPLATES / "settle.sp", dict(deck_values(corner, stand_ins), **{
+        "RING_MODEL": corner.directory / "ring_model.spice",
+        "PRESET_END": "2n", "PRESET_FALL": "2.1n",
+        "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
+        "REF_PWL": pwl_clock(edges, corner.vdd),
+        "ICP0": "vdd" if ICP_CODE[0] else "0", "ICP1": "vdd" if ICP_CODE[1] else "0",
+        "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": den, "GAIN_WORD": word,
+        "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "500p"}))
+    seconds = ngspice(corner, "settle", text)
+    data = wave(corner, "settle.txt")
+    level = corner.vdd / 2
+
+    reference = measure.rising_edges(data, "ref", level)[:cycles]
+    delayed = measure.rising_edges(data, "ref_dly", level)[:cycles]
+    divider = measure.rising_edges(data, "fb", level)
+    divider = divider[divider > RESET_RELEASE]
+    if delayed.size < cycles or reference.size < cycles:
+        raise BenchError(f"settle: {delayed.size} of {cycles} reference edges reached the PFD")
+    if np.any(delayed - reference <= 0) or np.any(delayed - reference > REFERENCE_PERIOD / 2):
+        raise BenchError("settle: the DTC output edges do not pair with the reference edges")
+
+    # The loop may slip cycles while it pulls in, so the modulator's state is
+    # followed by divider edges and pairing is judged in the final window only.
+    tail = np.arange(cycles - window, cycles)
+    counts = measure.divider_edges_per_reference(delayed, divider, REFERENCE_PERIOD)
+    if not np.all(counts[tail] == 1):
+        raise BenchError("settle: divider and reference edges do not pair over the final cycles")
+    paired = counts == 1
+    index = np.searchsorted(divider, delayed - REFERENCE_PERIOD / 2)
+    index = np.minimum(index, divider.size - 1)
+    error = np.where(paired, divider[index] - delayed, np.nan)
+
+    _, codes, residues = channel_sequence(word, divider.size + 1, channel)
+    served = np.searchsorted(divider, reference)
+    expected = np.array([0] + codes)[served]
+    bits = [data[f"code{bit}"] for bit in range(8)]
+    code = measure.codes_at(data["time"], bits, reference, level)
+    code_misses = int(np.count_nonzero(code[tail] != expected[tail]))
+    residue = np.array([-1] + residues)[served]
+
+    after = np.minimum(divider[index] + 1e-9, data["time"][-1])
+    vctrl = measure.samples_at(data["time"], data["vctrl"], after)
+    vz = measure.samples_at(data["time"], data["xlpf.vz"], after)
+
+    # residue pattern removed by a running mean over one period of the fraction
+    smooth = np.convolve(np.where(paired, error, 1.0), np.ones(den) / den, mode="valid")
+    phase_drift = measure.drift(error[tail], window)
+    vctrl_drift = measure.drift(vctrl[tail], window)
+    settle_cycle = measure.settling_cycle(smooth, window - den + 1, dtc["lsb"]) + den - 1
+    settled = (abs(phase_drift) < SETTLED_PHASE_DRIFT_LSB * dtc["lsb"]
+               and abs(vctrl_drift) < SETTLED_VCTRL_DRIFT and code_misses == 0
+               and settle_cycle < cycles - window)
+
+    by_residue, offsets = {}, {}
+    for value in range(den):
+        chosen = tail[residue[tail] == value]
+        if chosen.size == 0:
+            raise BenchError(f"settle: residue {value}/{den} never came in the final cycles")
+        by_residue[value] = float(np.mean(error[chosen]))
+        offsets[value] = float(np.mean(divider[index[chosen]] - reference[chosen]))
+    return {"seconds": seconds, "gain": gain, "word": word,
+            "vctrl": float(vctrl[-1]), "vz": float(vz[-1]), "error": float(np.mean(error[tail])),
+            "phase_drift": phase_drift, "vctrl_drift": vctrl_drift, "settle_cycle": settle_cycle,
+            "settled": settled, "code_misses": code_misses,
+            "by_residue": by_residue, "offsets": offsets}

@@ -1,0 +1,209 @@
+# =============================================================================
+# xtor.py : open-top snapshot and transistor run
+# =============================================================================
+
+import numpy as np
+
+from lumphase import loop_measure as measure
+from lumphase.channel import RELTOL, channel_sequence, deck_values
+from lumphase.corner import BenchError, bit_nets, compile_verilog, ngspice, pwl_clock, render, wave
+from lumphase.loop.plan import (ICP_CODE, LEAD_CYCLES, MODULATOR_SOURCES, REFERENCE_PERIOD, RESET_RELEASE,
+                                RESIDUE_FROM, SNAPSHOT_FROM, STEP, TEMPLATES, TOP_MEASURE_FROM, TOP_RUN,
+                                XTOR_CYCLES, time_limit)
+
+SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
+SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in range(8)] + [
+    "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
+
+
+def top_levels(corner, band):
+    icp = " ".join("hi" if level else "lo" for level in ICP_CODE)
+    return {"ICP": icp, "BAND": bit_nets(band, 4)}
+
+
+def open_top(corner, name, band, vctrl, channel, mmd, stop, begin, vectors, stand_ins=()):
+    """Analog top in open loop at vctrl with the reference held low."""
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(mmd.items()))
+    text = render(TEMPLATES / "open.sp", dict(deck_values(corner, stand_ins), **top_levels(corner, band), **{
+        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(channel.nint, 5), "INITIAL": initial,
+        "STEP": "10p", "STOP": f"{stop:.6e}", "BEGIN": f"{begin:.6e}", "TMAX": f"{time_limit(channel):.6e}",
+        "OUTPUT": f"{name}.txt", "VECTORS": vectors}))
+    seconds = ngspice(corner, name, text)
+    return seconds, wave(corner, f"{name}.txt")
+
+
+def steady_frequency(data, net, level, start, label):
+    """Mean frequency of net over its rising edges from start on, the ring having settled."""
+    edges = measure.rising_edges(data, net, level)
+    edges = edges[edges >= start]
+    if edges.size < 4:
+        raise BenchError(f"{label} gave {edges.size} edges after {start * 1e9:g} ns, so it did not oscillate")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def top_frequency(corner, band, vctrl, channel, mmd):
+    """Free-running frequency of the ring inside the analog top."""
+    name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
+    _, data = open_top(corner, name, band, vctrl, channel, mmd, TOP_RUN, TOP_MEASURE_FROM, "xtop.clk")
+    return steady_frequency(data, "xtop.clk", corner.vdd / 2, TOP_MEASURE_FROM, f"{name}: the ring of the top")
+
+
+def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=()):
+    """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
+    period = channel.nint / channel.target
+    stop = SNAPSHOT_FROM + 3 * period + 2e-9
+    seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd, stop, SNAPSHOT_FROM, "all",
+                             stand_ins)
+    level = corner.vdd / 2
+
+    # The saved data start at SNAPSHOT_FROM, so a divider edge ahead of the
+    # first saved VCO edge cannot be counted and is dropped.
+    oscillator = measure.rising_edges(data, "xtop.clk", level)
+    divider = measure.rising_edges(data, "xtop.fb", level)
+    divider = divider[divider > oscillator[0]] if oscillator.size else divider[:0]
+    if divider.size < 2:
+        raise BenchError(f"snapshot: {divider.size} divider edges after {SNAPSHOT_FROM * 1e9:g} ns")
+    counts = measure.cycle_counts(oscillator, divider[:2])
+    if not np.all(counts == channel.nint):
+        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {channel.nint}")
+
+    moment = divider[0] + 300e-12
+    row = int(np.searchsorted(data["time"], moment))
+    state = {}
+    for name, values in data.items():
+        lowered = name.lower()
+        if "#branch" in lowered or name == "time":
+            continue
+        if lowered.startswith(SNAPSHOT_PREFIXES) or lowered in SNAPSHOT_NETS:
+            state[lowered] = float(values[row])
+    start = float(data["time"][row])
+    cycle = oscillator[(oscillator > divider[0]) & (oscillator <= divider[1])]
+    frequency = (cycle.size - 1) / (cycle[-1] - cycle[0])
+
+    # the free-running cycle after the snapshot repeats the one that it ends
+    return {"seconds": seconds, "state": state, "first": divider[1] - start,
+            "second": 2 * divider[1] - divider[0] - start, "frequency": frequency,
+            "nodes": len(state)}
+
+
+def xtor_reference_edges(divider, locked, first, lead, cycles, step, period=REFERENCE_PERIOD):
+    """Reference edge times of the transistor run.
+
+    divider holds the predicted divider edges 0 to lead. Edge lead is placed
+    the locked divider-minus-reference time ahead of its divider edge, and the
+    edges around it keep the reference period. From edge lead on, every edge
+    is later by step. Edge 0 is placed on its own, the time first ahead of
+    divider edge 0, because it meets the modulator's reset code.
+    """
+    divider = np.asarray(divider, dtype=float)
+    if lead < 1 or divider.size < lead + 1 or cycles < 1:
+        raise BenchError(f"xtor: {divider.size} divider edges cannot place a lead of {lead}")
+    edges = divider[lead] - locked + period * (np.arange(lead + cycles) - lead)
+    edges[lead:] += step
+    edges[0] = divider[0] - first
+    if not np.all(np.diff(edges) > period / 2):
+        raise BenchError("xtor: the first reference edge would fall too near the second")
+    return edges
+
+
+def code_zero_delay(settle, codes, residues, lsb):
+    """DTC delay at code 0 in the loop, from the settling run's residue of lowest code.
+
+    The locked reference-to-divider time less the locked phase error is the
+    DTC delay at that residue's code, which is taken back to code 0 by the
+    fitted LSB.
+    """
+    by_code = {residue: code for code, residue in zip(codes, residues)}
+    if not by_code or lsb <= 0:
+        raise BenchError("xtor: no residue code or no DTC LSB to take the code-0 delay from")
+    residue = min(by_code, key=by_code.get)
+    return settle["offsets"][residue] - settle["by_residue"][residue] - by_code[residue] * lsb
+
+
+def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, reltol=RELTOL, name="xtor"):
+    word = settle["word"]
+    ratios, codes, residues = channel_sequence(word, LEAD_CYCLES + XTOR_CYCLES + 2, channel)
+    compile_verilog(corner, "modulator.vvp", MODULATOR_SOURCES)
+
+    # Reference edge k pairs with divider edge k, and edge k takes the code
+    # set after divider edge k - 1. The pump is on from the operating point
+    # and the PFD starts cleared, so the lead-in edges must already be locked
+    # pairs. Edge 0 meets the reset code 0 and is placed by the code-0 delay.
+    cycles = [channel.nint, channel.nint] + ratios
+    divider_edges = [snapshot["first"], snapshot["second"]]
+    for length in cycles[2:LEAD_CYCLES + 1]:
+        divider_edges.append(divider_edges[-1] + length / snapshot["frequency"])
+    locked = settle["offsets"][residues[LEAD_CYCLES - 1]]
+    first = settle["error"] + code_zero_delay(settle, codes, residues, dtc["lsb"])
+    edges = xtor_reference_edges(divider_edges, locked, first, LEAD_CYCLES, XTOR_CYCLES, STEP)
+    if edges[0] < 2e-9:
+        raise BenchError("xtor: the first reference edge falls before the reset is released")
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+
+    initial = [f".ic v({name})={value:.6f}" for name, value in sorted(snapshot["state"].items())]
+    initial += [f".ic v(vctrl)={settle['vctrl']:.6f}", f".ic v(xtop.xlpf.vz)={settle['vz']:.6f}"]
+    vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.up", "xtop.dn", "xtop.clk", "vctrl",
+               "xtop.xlpf.vz"] + [f"code{bit}" for bit in range(8)]
+    text = render(TEMPLATES / "xtor.sp", dict(deck_values(corner, stand_ins, reltol), **top_levels(corner, band), **{
+        "REF_PWL": pwl_clock(edges, corner.vdd),
+        "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": channel.frac_den,
+        "GAIN_WORD": word,
+        "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}",
+        "TMAX": f"{time_limit(channel):.6e}", "OUTPUT": f"{name}.txt", "VECTORS": " ".join(vectors)}))
+    seconds = ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
+    level = corner.vdd / 2
+
+    reference = measure.rising_edges(data, "ref", level)
+    delayed = measure.rising_edges(data, "xtop.ref_dly", level)
+    divider = measure.rising_edges(data, "xtop.fb", level)
+    divider = divider[divider > RESET_RELEASE]
+    oscillator = measure.rising_edges(data, "xtop.clk", level)
+    total = LEAD_CYCLES + XTOR_CYCLES
+    if delayed.size < total or reference.size < total:
+        raise BenchError(f"xtor: {delayed.size} of {total} reference edges reached the PFD")
+    loop = np.arange(LEAD_CYCLES, total)
+    per_reference = measure.divider_edges_per_reference(delayed[:total], divider, REFERENCE_PERIOD)
+    edges_ok = bool(np.all(per_reference == 1)) and divider.size >= total
+
+    # counts of cycles E1 to E2 onwards; the mmd latches at E(n) what the logic set after E(n-1)
+    cycles = min(divider.size, total) - 1
+    counts = measure.cycle_counts(oscillator, divider[:cycles + 1])
+    commanded = np.array([channel.nint] + ratios[:cycles - 1])
+    count_ok = (bool(np.all(counts == commanded))
+                and measure.fractional_count_ok(counts[1:], channel.nint, channel.frac_num, channel.frac_den)
+                and edges_ok)
+
+    result = {"seconds": seconds, "points": data["time"].size, "edges_ok": edges_ok,
+              "count_ok": count_ok, "counts": counts, "count_mean": float(np.mean(counts[1:]))}
+    if not edges_ok:
+        return result
+
+    error = measure.phase_errors(delayed[loop], divider, REFERENCE_PERIOD)
+    result["lead"] = measure.phase_errors(delayed[:LEAD_CYCLES], divider, REFERENCE_PERIOD)
+    served = slice(LEAD_CYCLES - 1, total - 1)
+    residue = np.array(residues[served])
+    bits = [data[f"code{bit}"] for bit in range(8)]
+    code = measure.codes_at(data["time"], bits, reference[loop], level)
+    result["code_misses"] = int(np.count_nonzero(code != np.array(codes[served])))
+    deviation = error - np.array([settle["by_residue"][value] for value in residue])
+
+    after = np.minimum(divider[loop] + 1e-9, data["time"][-1])
+    vctrl = measure.samples_at(data["time"], data["vctrl"], after)
+    before = delayed[LEAD_CYCLES] - 2e-9
+    vctrl_start = float(measure.samples_at(data["time"], data["vctrl"], [before])[0])
+    judged = measure.correction(deviation, vctrl, vctrl_start, STEP, kvco)
+
+    up = measure.pulse_widths(data["time"], data["xtop.up"], level, delayed[loop], REFERENCE_PERIOD)
+    down = measure.pulse_widths(data["time"], data["xtop.dn"], level, delayed[loop], REFERENCE_PERIOD)
+    width = up - down
+    result.update({"deviation": deviation, "vctrl": vctrl, "vctrl_start": vctrl_start,
+                   "correction": judged, "widths": {}, "spread": float("nan")})
+
+    # A long fraction period brings each residue once or never in the run,
+    # so its levels cannot be told from the trend and are not printed.
+    fitted = residue[RESIDUE_FROM:]
+    if min(np.count_nonzero(fitted == value) for value in range(channel.frac_den)) >= 2:
+        levels = measure.residue_levels(width[RESIDUE_FROM:], fitted, degree=3)
+        result.update({"widths": levels, "spread": max(levels.values()) - min(levels.values())})
+    return result
