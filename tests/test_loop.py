@@ -209,3 +209,56 @@ def test_steady_frequency_known_answer_and_no_edges():
     assert abs(xtor.steady_frequency({"time": time, "clk": doubled}, "clk", 0.9, 50e-9, "ring") - 2e9) < 2e6
     with pytest.raises(BenchError, match="0 edges"):
         xtor.steady_frequency({"time": time, "clk": 0 * clock}, "clk", 0.9, 50e-9, "ring")
+
+
+@pytest.mark.parametrize("name, environment, temp", [
+    ("ss_n40C_1v71", {}, -40.0), ("ff_125C_1v89", {}, 125.0), ("tt_027C_1v80", {}, 27.0),
+    ("ss_n40C_1v71", {"SIGNOFF_TEMP": "125"}, 125.0),
+])
+def test_corner_temperature_from_signoff_or_the_name(tmp_path, name, environment, temp):
+    (tmp_path / "header.spice").write_text("* nokit\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner(name, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+    assert bench.corner_temperature(corner, environment) == temp
+
+
+def test_corner_temperature_refuses_an_unknown_name(tmp_path):
+    (tmp_path / "header.spice").write_text("* nokit\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("unnamed", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+    with pytest.raises(BenchError, match="no temperature"):
+        bench.corner_temperature(corner, {})
+
+
+def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* nokit\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("nokit_027C_1v80", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+    channel = channels.Channel.parse("13+1/3")
+    frequency = 0.999 * channel.target
+    seen = {}
+
+    def fake_top(corner_, name, band, vctrl, channel_, mmd, stop, begin, vectors, stand_ins=()):
+        seen.update(stop=stop, begin=begin)
+        time = np.arange(begin, stop, 2e-12)
+        clock = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+        edge = 85.0e-9
+        fb = np.where((time > edge) & (time < edge + 5e-9), 1.8, 0.0)
+        return 1.0, {"time": time, "xtop.clk": clock, "xtop.fb": fb, "xtop.n0": clock}
+
+    monkeypatch.setattr(xtor, "open_top", fake_top)
+    snapshot = xtor.snapshot_run(corner, 6, 0.9, channel, {})
+    assert seen["begin"] < plan.SNAPSHOT_FROM < seen["stop"] < plan.SNAPSHOT_FROM + 1.1 * 13 / channel.target
+    assert snapshot["frequency"] == pytest.approx(frequency, rel=1e-5)
+    period = 13 / frequency
+    assert snapshot["first"] == pytest.approx(period - 300e-12, abs=3e-12)
+    assert snapshot["second"] - snapshot["first"] == pytest.approx(period, rel=1e-5)
+    assert snapshot["state"]["xtop.n0"] == pytest.approx(0.9 + 0.9 * np.sin(2 * np.pi * frequency * 85.3e-9),
+                                                         abs=0.05)
+    assert snapshot["state"]["xtop.fb"] == 1.8 and snapshot["nodes"] == 3
+
+    # no divider edge after SNAPSHOT_FROM
+    monkeypatch.setattr(xtor, "open_top", lambda *args, **options: (1.0, dict(
+        fake_top(*args, **options)[1], **{"xtop.fb": np.zeros_like(fake_top(*args, **options)[1]["time"])})))
+    with pytest.raises(BenchError, match="0 divider"):
+        xtor.snapshot_run(corner, 6, 0.9, channel, {})

@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -14,8 +15,10 @@ import numpy as np
 from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, RELTOL, Channel, fit_divider
 from lumphase.corner import STAND_INS, BenchError, Corner, figure
+from lumphase.model import compare
+from lumphase.model import params as model_params
 from lumphase.loop.fits import fit_dtc, fit_ring, stand_in_ring
-from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD, STEP,
+from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD, STEP,
                                 XTOR_CYCLES, XTOR_RELTOL_VARIABLE, settle_cycles, settle_window)
 from lumphase.loop.settle import settle_run
 from lumphase.loop.slice import slice_run
@@ -120,8 +123,6 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
 
     save_handover(corner, channel, ring["band"], settle, snapshot, dtc, kvco)
 
-    # The model comparison starts the transistor run from the model's
-    # converged LMS gain; until then it takes the fitted gain in settle.
     xtor = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins, xtor_reltol)
     figure("xtor_reltol", xtor_reltol)
     correction_ok = report_xtor("xtor", xtor, dtc)
@@ -131,17 +132,46 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
         print("loop bench: the transistor run took the stand-in of vwin, so it cannot show lock",
               file=sys.stderr)
     figure("locked", locked)
-    # model fitted at this corner, same step
     if xtor["edges_ok"]:
-        from lumphase.model import compare
-        try:
-            figure("model_error_pct", compare.loop_agreement(
-                corner, ring["band"], settle["vctrl"], settle["gain"], STEP, xtor["deviation"],
-                (channel.nint, channel.frac_num, channel.frac_den), ICP_CODE))
-        except (BenchError, WaveError, ValueError) as error:
-            print(f"loop bench: no model comparison: {error}", file=sys.stderr)
+        compare_model(corner, channel, ring, dtc, divider_delay, settle, snapshot, xtor)
     figure("bench_run_s", time.monotonic() - began)
     return 0
+
+
+def compare_model(corner, channel, ring, dtc, divider_delay, settle, snapshot, xtor):
+    """model_error_pct of the model built from this bench's fits, started from the measured state."""
+    began = time.monotonic()
+    fits = {"band": ring["band"], "vctrl": ring["vctrl"], "frequency": ring["frequency"],
+            "dtc_codes": dtc["codes"], "dtc_delays": dtc["delays"], "divider_delay": divider_delay}
+    fits.update(ring.get("lag", {}))
+    figure("model_lag", int("lag_s" in fits))
+    try:
+        params, _ = compare.comparison_set(corner, fits, corner_temperature(corner),
+                                           os.environ.get("SIGNOFF_PROCESS"))
+        params, scale = compare.run_at(params, ring["band"], settle["vctrl"], snapshot["frequency"])
+        model_params.save(params, corner.directory / COMPARISON)
+        figure("model_ring_scale_ppm", (scale - 1) * 1e6)
+        figure("model_vctrl_start_v", xtor["start"]["vctrl"])
+        figure("model_vz_start_v", xtor["start"]["vz"])
+        error, model = compare.loop_agreement(params, channel.ratio, ring["band"], settle["gain"], ICP_CODE,
+                                              xtor["start"], xtor["deviation"], STEP)
+    except (BenchError, WaveError, ValueError) as failure:
+        print(f"loop bench: no model comparison: {failure}", file=sys.stderr)
+        return
+    for cycle, value in enumerate(model, start=1):
+        figure(f"model_phase_err_ps_c{cycle:02d}", value * 1e12)
+    figure("model_run_s", time.monotonic() - began)
+    figure("model_error_pct", error)
+
+
+def corner_temperature(corner, environment=os.environ):
+    """Temperature of the corner from signoff, or from a name such as ss_n40C_1v71."""
+    if environment.get("SIGNOFF_TEMP"):
+        return float(environment["SIGNOFF_TEMP"])
+    found = re.search(r"_(n?)(\d+)C_", corner.name)
+    if not found:
+        raise BenchError(f"no temperature for corner {corner.name}")
+    return -float(found.group(2)) if found.group(1) else float(found.group(2))
 
 
 def save_handover(corner, channel, band, settle, snapshot, dtc, kvco):

@@ -7,7 +7,8 @@ import numpy as np
 from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, deck_values
 from lumphase.corner import BenchError, ngspice, pwl_clock, render, wave
-from lumphase.loop.plan import (BANDS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
+from lumphase.loop.plan import (BANDS, DTC_FIT_CODES, DTC_FIT_HOLD, DTC_FIT_HOLD_PER_CODE, DTC_FIT_LEAD,
+                                DTC_FIT_QUIET_TMAX, DTC_FIT_TAIL, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
                                 RING_RUN, TEMPLATES, WINDOW)
 from lumphase.loop.xtor import steady_frequency, top_frequency
 
@@ -27,10 +28,15 @@ def fit_dtc(corner, channel, stand_ins):
 
     # Nothing else switches while the DTC ramps, so ngspice takes long steps
     # on the ramp. At ss 125 C a 50 ps limit put the code-0 delay 72 ps late
-    # and 30 ps still 29 ps late, against 10 ps and the settling run.
+    # and 30 ps still 29 ps late, against 10 ps and the settling run. The
+    # limit is therefore held from each edge until its delayed edge is out,
+    # and the quiet rest of the cycle takes long steps.
+    windows = [(edge - DTC_FIT_LEAD, edge + DTC_FIT_HOLD + code * DTC_FIT_HOLD_PER_CODE)
+               for edge, code in zip(edges, DTC_FIT_CODES)]
     text = render(TEMPLATES / "dtc_fit.sp", dict(deck_values(corner, stand_ins), **bits, **{
         "REF_PWL": pwl_clock(edges, corner.vdd), "FB_PWL": pwl_clock(feedback, corner.vdd, width=2e-9),
-        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_TMAX:.6e}"}))
+        "BREAKPOINTS": breakpoint_comb(windows, DTC_FIT_TMAX),
+        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_QUIET_TMAX:.6e}"}))
     ngspice(corner, "dtc_fit", text)
     data = wave(corner, "dtc_fit.txt")
     level = corner.vdd / 2
@@ -42,6 +48,9 @@ def fit_dtc(corner, channel, stand_ins):
     delay = delayed[:count] - source[:count]
     if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
         raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
+    late = [code for code, edge, (_, end) in zip(DTC_FIT_CODES, delayed, windows) if edge > end - DTC_FIT_TAIL]
+    if late:
+        raise BenchError(f"dtc_fit: the delayed edge of code {late[0]} came after its fine-step window")
     codes = np.array(DTC_FIT_CODES[1:])
     delays = delay[1:]
     span = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
@@ -49,6 +58,16 @@ def fit_dtc(corner, channel, stand_ins):
         raise BenchError("dtc_fit: code 255 is not slower than code 0")
     return {"offset": float(delays[0]), "span_lsb": float(span),
             "lsb": loop_lsb(codes, delays, 1 / channel.target), "codes": codes, "delays": delays}
+
+
+def breakpoint_comb(windows, step):
+    """A dummy source whose PWL corners hold the time step to step inside each window."""
+    moments = np.unique(np.concatenate([np.arange(start, end, step) for start, end in windows]))
+    words = ["0", "0"] + [word for moment in moments[moments > 0] for word in (f"{moment:.6e}", "0")]
+    lines = ["Vbrk brk 0 pwl(" + " ".join(words[:12])]
+    lines += ["+ " + " ".join(words[index:index + 12]) for index in range(12, len(words), 12)]
+    lines[-1] += ")"
+    return "\n".join(lines) + "\nRbrk brk 0 1k"
 
 
 def loop_lsb(codes, delays, period):

@@ -28,10 +28,18 @@ TOP_RUN = 90e-9                         # the point of the top that scales the f
 TOP_MEASURE_FROM = 70e-9                # start's gates on n0 and n4 settle by 60 ns at ss -40 C
 DTC_FIT_CODES = [0, 0, 32, 64, 96, 128, 160, 192, 224, 255]   # one per reference edge
 DTC_FIT_TMAX = 10e-12                   # see fit_dtc
+DTC_FIT_QUIET_TMAX = 200e-12            # between the delayed edge and the next edge
+DTC_FIT_LEAD = 0.2e-9                   # fine steps from this far ahead of an edge
+DTC_FIT_HOLD = 5e-9                     # to this far after it at code 0
+DTC_FIT_HOLD_PER_CODE = 16e-12          # and this much longer a code
+DTC_FIT_TAIL = 0.5e-9                   # fine steps left after the delayed edge, at least
 PULL_IN_CYCLES = 130                    # settling run cycles ahead of the judged window
 SETTLE_WINDOW = 30                      # least number of final cycles judged for steadiness
 INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
 SNAPSHOT_FROM = 80e-9                   # as TOP_MEASURE_FROM
+SNAPSHOT_SLACK = 1.02                   # divider periods after it, for a ring off the channel
+SNAPSHOT_TAIL = 1e-9                    # saved ahead of it and run past the period
+SNAPSHOT_LEAST_EDGES = 10               # VCO edges that give the free-running frequency
 RESET_RELEASE = 1.05e-9                 # divider edges before this are not counted
 PUMP_OFF_CYCLES = 2                     # settling run cycles before the pump
 LEAD_CYCLES = 2                         # locked edge pairs ahead of the step
@@ -40,6 +48,7 @@ XTOR_POINTS = 50                        # least time points per VCO cycle
 STEP = 200e-12                          # reference made later by this much
 RESIDUE_FROM = 4                        # loop cycles skipped before residue levels
 HANDOVER = "handover.json"
+COMPARISON = "comparison_params.json"
 
 # -----------------------------------------------------------------------------
 # Acceptance

@@ -8,7 +8,8 @@ from lumphase import loop_measure as measure
 from lumphase.channel import RELTOL, channel_sequence, deck_values
 from lumphase.corner import BenchError, bit_nets, compile_verilog, ngspice, pwl_clock, render, wave
 from lumphase.loop.plan import (ICP_CODE, LEAD_CYCLES, MODULATOR_SOURCES, REFERENCE_PERIOD, RESET_RELEASE,
-                                RESIDUE_FROM, SNAPSHOT_FROM, STEP, TEMPLATES, TOP_MEASURE_FROM, TOP_RUN,
+                                RESIDUE_FROM, SNAPSHOT_FROM, SNAPSHOT_LEAST_EDGES, SNAPSHOT_SLACK,
+                                SNAPSHOT_TAIL, STEP, TEMPLATES, TOP_MEASURE_FROM, TOP_RUN,
                                 XTOR_CYCLES, time_limit)
 
 SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
@@ -49,23 +50,27 @@ def top_frequency(corner, band, vctrl, channel, mmd):
 
 
 def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=()):
-    """Free-running top at vctrl; state just after a divider edge, and when the next two come."""
+    """Free-running top at vctrl; state just after a divider edge, and when the next two come.
+
+    The open mmd divides by NINT, so its next edges follow the one that the
+    snapshot ends by NINT periods of the ring, which are measured from
+    SNAPSHOT_FROM to the end of the run.
+    """
     period = channel.nint / channel.target
-    stop = SNAPSHOT_FROM + 3 * period + 2e-9
-    seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd, stop, SNAPSHOT_FROM, "all",
-                             stand_ins)
+    stop = SNAPSHOT_FROM + SNAPSHOT_SLACK * period + SNAPSHOT_TAIL
+    seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd, stop,
+                             SNAPSHOT_FROM - SNAPSHOT_TAIL, "all", stand_ins)
     level = corner.vdd / 2
 
-    # The saved data start at SNAPSHOT_FROM, so a divider edge ahead of the
-    # first saved VCO edge cannot be counted and is dropped.
+    # saved from ahead of SNAPSHOT_FROM, so that an edge just after it is whole
     oscillator = measure.rising_edges(data, "xtop.clk", level)
+    oscillator = oscillator[oscillator >= SNAPSHOT_FROM]
     divider = measure.rising_edges(data, "xtop.fb", level)
-    divider = divider[divider > oscillator[0]] if oscillator.size else divider[:0]
-    if divider.size < 2:
-        raise BenchError(f"snapshot: {divider.size} divider edges after {SNAPSHOT_FROM * 1e9:g} ns")
-    counts = measure.cycle_counts(oscillator, divider[:2])
-    if not np.all(counts == channel.nint):
-        raise BenchError(f"snapshot: the free-running mmd divided by {counts.tolist()}, not {channel.nint}")
+    divider = divider[divider >= SNAPSHOT_FROM]
+    if divider.size < 1 or oscillator.size < SNAPSHOT_LEAST_EDGES:
+        raise BenchError(f"snapshot: {divider.size} divider and {oscillator.size} VCO edges "
+                         f"from {SNAPSHOT_FROM * 1e9:g} to {stop * 1e9:g} ns")
+    frequency = (oscillator.size - 1) / (oscillator[-1] - oscillator[0])
 
     moment = divider[0] + 300e-12
     row = int(np.searchsorted(data["time"], moment))
@@ -77,13 +82,9 @@ def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=()):
         if lowered.startswith(SNAPSHOT_PREFIXES) or lowered in SNAPSHOT_NETS:
             state[lowered] = float(values[row])
     start = float(data["time"][row])
-    cycle = oscillator[(oscillator > divider[0]) & (oscillator <= divider[1])]
-    frequency = (cycle.size - 1) / (cycle[-1] - cycle[0])
-
-    # the free-running cycle after the snapshot repeats the one that it ends
-    return {"seconds": seconds, "state": state, "first": divider[1] - start,
-            "second": 2 * divider[1] - divider[0] - start, "frequency": frequency,
-            "nodes": len(state)}
+    first = divider[0] + channel.nint / frequency - start
+    return {"seconds": seconds, "state": state, "first": first, "second": first + channel.nint / frequency,
+            "frequency": frequency, "nodes": len(state)}
 
 
 def xtor_reference_edges(divider, locked, first, lead, cycles, step, period=REFERENCE_PERIOD):
@@ -194,10 +195,15 @@ def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, relt
     vctrl_start = float(measure.samples_at(data["time"], data["vctrl"], [before])[0])
     judged = measure.correction(deviation, vctrl, vctrl_start, STEP, kvco)
 
+    # filter state after the last lead-in pair, where the model's run starts
+    opening = max(divider[LEAD_CYCLES - 1], delayed[LEAD_CYCLES - 1]) + 1e-9
+    start = {"vctrl": float(measure.samples_at(data["time"], data["vctrl"], [opening])[0]),
+             "vz": float(measure.samples_at(data["time"], data["xtop.xlpf.vz"], [opening])[0])}
+
     up = measure.pulse_widths(data["time"], data["xtop.up"], level, delayed[loop], REFERENCE_PERIOD)
     down = measure.pulse_widths(data["time"], data["xtop.dn"], level, delayed[loop], REFERENCE_PERIOD)
     width = up - down
-    result.update({"deviation": deviation, "vctrl": vctrl, "vctrl_start": vctrl_start,
+    result.update({"deviation": deviation, "vctrl": vctrl, "vctrl_start": vctrl_start, "start": start,
                    "correction": judged, "widths": {}, "spread": float("nan")})
 
     # A long fraction period brings each residue once or never in the run,

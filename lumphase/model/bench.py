@@ -220,17 +220,6 @@ def corner_of(environment=os.environ):
     return corner, name, process, temp
 
 
-def fit_for_loop(corner):
-    """The set that the loop bench's comparison steps, fitted in its own run folder."""
-    _, name, process, temp = corner_of()
-    from lumphase.corner import Corner as Folder
-
-    folder = Folder(corner.name, corner.header, corner.netlist, corner.directory / "model", corner.vdd)
-    params, _ = fit_corner(folder, name, process, temp, corner.vdd, whole=False)
-    model_params.save(params, folder.directory / OUTPUT)
-    return params
-
-
 # =============================================================================
 # Figures
 # =============================================================================
