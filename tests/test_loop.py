@@ -262,3 +262,53 @@ def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
         fake_top(*args, **options)[1], **{"xtop.fb": np.zeros_like(fake_top(*args, **options)[1]["time"])})))
     with pytest.raises(BenchError, match="0 divider"):
         xtor.snapshot_run(corner, 6, 0.9, channel, {})
+
+
+def first_order_edges(tau, moment=38e-9, before=650e6, after=665e6, stop=88e-9):
+    """Rising edges of a ring whose frequency moves from before to after with time constant tau."""
+    time = np.arange(0, stop, 1e-12)
+    frequency = np.where(time < moment, before, after - (after - before) * np.exp(-(time - moment) / tau))
+    phase = np.cumsum(frequency) * 1e-12
+    index = np.nonzero(np.diff(np.floor(phase)) > 0)[0]
+    return time[index]
+
+
+@pytest.mark.parametrize("tau", [2e-9, 7.5e-9, 12.2e-9])
+def test_step_lag_known_answer(tau):
+    lag, before, after = fits.step_lag(first_order_edges(tau), 38e-9)
+    assert lag == pytest.approx(tau, abs=0.6e-9)
+    assert before == pytest.approx(650e6, rel=1e-3)
+    assert after == pytest.approx(665e6, rel=2e-3)
+    # a falling step has the same lag
+    lag, before, after = fits.step_lag(first_order_edges(tau, before=665e6, after=650e6), 38e-9)
+    assert lag == pytest.approx(tau, abs=0.6e-9) and after < before
+
+
+def test_step_lag_refuses_no_step_or_too_few_edges():
+    with pytest.raises(BenchError, match="did not follow"):
+        fits.step_lag(first_order_edges(5e-9, after=650e6), 38e-9)
+    with pytest.raises(BenchError, match="do not span"):
+        fits.step_lag(first_order_edges(5e-9)[:10], 38e-9)
+
+
+def test_lag_run_steps_about_the_crossing(monkeypatch):
+    seen = {}
+
+    def fake_deck(corner, name, band, control, stop):
+        seen.update(control=control, stop=stop)
+        time = np.arange(0, stop, 5e-12)
+        clock = np.zeros_like(time)
+        for edge in first_order_edges(8e-9, moment=plan.LAG_AT, stop=stop):
+            clock[(time >= edge) & (time < edge + 0.7e-9)] = 1.8
+        return {"time": time, "clk": clock}, 2.0
+
+    class Ring:
+        vdd = 1.8
+
+    monkeypatch.setattr(fits, "ring_deck", fake_deck)
+    lag = fits.lag_run(Ring(), 4, 0.79)
+    assert lag["lag"] == pytest.approx(8e-9, abs=0.5e-9)
+    assert lag["kvco"] == pytest.approx(15e6 / plan.LAG_STEP, rel=0.02)
+    assert lag["vctrl"] == pytest.approx((0.775, 0.805))
+    assert seen["control"].startswith("pwl(0 0.7750 ") and seen["control"].endswith(" 0.8050)")
+    assert seen["stop"] == pytest.approx(plan.LAG_AT + plan.LAG_AFTER)

@@ -17,7 +17,7 @@ from lumphase.channel import DEFAULT_CHANNEL, RELTOL, Channel, fit_divider
 from lumphase.corner import STAND_INS, BenchError, Corner, figure
 from lumphase.model import compare
 from lumphase.model import params as model_params
-from lumphase.loop.fits import fit_dtc, fit_ring, stand_in_ring
+from lumphase.loop.fits import fit_dtc, fit_ring, lag_run, stand_in_ring
 from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD, STEP,
                                 XTOR_CYCLES, XTOR_RELTOL_VARIABLE, settle_cycles, settle_window)
 from lumphase.loop.settle import settle_run
@@ -82,6 +82,11 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     else:
         divider = fit_divider(corner, channel)
         ring = fit_ring(corner, channel, divider["state"])
+        lag = lag_run(corner, ring["band"], measure.control_for(ring["vctrl"], ring["frequency"], channel.target))
+        ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
+        figure("fit_lag_ns", lag["lag"] * 1e9)
+        figure("fit_lag_kvco_mhz_per_v", lag["kvco"] / 1e6)
+        figure("fit_lag_run_s", lag["seconds"])
     divider_delay = divider["delay"]
     point = measure.control_for(ring["vctrl"], ring["frequency"], channel.target)
     kvco = measure.gain_at(ring["vctrl"], ring["frequency"], point)
@@ -144,7 +149,7 @@ def compare_model(corner, channel, ring, dtc, divider_delay, settle, snapshot, x
     fits = {"band": ring["band"], "vctrl": ring["vctrl"], "frequency": ring["frequency"],
             "dtc_codes": dtc["codes"], "dtc_delays": dtc["delays"], "divider_delay": divider_delay}
     fits.update(ring.get("lag", {}))
-    figure("model_lag", int("lag_s" in fits))
+    figure("model_lag_in_set", int("lag_s" in fits))
     try:
         params, _ = compare.comparison_set(corner, fits, corner_temperature(corner),
                                            os.environ.get("SIGNOFF_PROCESS"))

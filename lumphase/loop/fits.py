@@ -3,11 +3,13 @@
 # =============================================================================
 
 import numpy as np
+from scipy import optimize
 
 from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, deck_values
 from lumphase.corner import BenchError, ngspice, pwl_clock, render, wave
-from lumphase.loop.plan import (BANDS, DTC_FIT_CODES, DTC_FIT_HOLD, DTC_FIT_HOLD_PER_CODE, DTC_FIT_LEAD,
+from lumphase.loop.plan import (LAG_AFTER, LAG_AT, LAG_EDGE, LAG_SETTLED_CYCLES, LAG_SHARE, LAG_STEP,
+                                BANDS, DTC_FIT_CODES, DTC_FIT_HOLD, DTC_FIT_HOLD_PER_CODE, DTC_FIT_LEAD,
                                 DTC_FIT_QUIET_TMAX, DTC_FIT_TAIL, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
                                 RING_RUN, TEMPLATES, WINDOW)
 from lumphase.loop.xtor import steady_frequency, top_frequency
@@ -87,15 +89,75 @@ def loop_lsb(codes, delays, period):
     return period / gain
 
 
-def ring_point(corner, band, vctrl):
+def ring_deck(corner, name, band, control, stop):
     bits = {f"BANK{bit}": corner.vdd if (band >> bit) & 1 else 0 for bit in range(4)}
     bits.update({f"BANK_N{bit}": 0 if (band >> bit) & 1 else corner.vdd for bit in range(4)})
-    name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
     text = render(TEMPLATES / "ring_fit.sp", dict(deck_values(corner), **bits, **{
-        "VCTRL": f"{vctrl:.4f}", "STOP": f"{RING_RUN:.6e}", "OUTPUT": f"{name}.txt"}))
-    ngspice(corner, name, text)
-    return steady_frequency(wave(corner, f"{name}.txt"), "clk", corner.vdd / 2, RING_MEASURE_FROM,
-                            f"{name}: the ring")
+        "VCTRL": control, "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
+    seconds = ngspice(corner, name, text)
+    return wave(corner, f"{name}.txt"), seconds
+
+
+def ring_point(corner, band, vctrl):
+    name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
+    data, _ = ring_deck(corner, name, band, f"{vctrl:.4f}", RING_RUN)
+    return steady_frequency(data, "clk", corner.vdd / 2, RING_MEASURE_FROM, f"{name}: the ring")
+
+
+# -----------------------------------------------------------------------------
+# Lag of the ring's frequency behind vctrl
+# -----------------------------------------------------------------------------
+def lag_run(corner, band, vctrl):
+    """Small vctrl step with the ring running at vctrl: the lag of its frequency and the step's Kvco."""
+    low, high = vctrl - LAG_STEP / 2, vctrl + LAG_STEP / 2
+    control = (f"pwl(0 {low:.4f} {LAG_AT - LAG_EDGE / 2:.6e} {low:.4f} "
+               f"{LAG_AT + LAG_EDGE / 2:.6e} {high:.4f})")
+    data, seconds = ring_deck(corner, f"lag_b{band:02d}", band, control, LAG_AT + LAG_AFTER)
+    edges = measure.rising_edges(data, "clk", corner.vdd / 2)
+    lag, before, after = step_lag(edges[edges >= RING_MEASURE_FROM], LAG_AT)
+    return {"lag": lag, "kvco": (after - before) / LAG_STEP, "vctrl": (low, high), "seconds": seconds}
+
+
+def step_lag(edges, moment, settled=LAG_SETTLED_CYCLES):
+    """Time from moment until the cycle frequency has made 63 % of its change.
+
+    Each cycle's frequency stands at the middle of its period. Before the
+    step it is the mean of the cycles that end by moment, after it the mean
+    of the last settled cycles.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 * settled + 2 or edges[0] >= moment or edges[-1] <= moment:
+        raise BenchError(f"lag: {edges.size} ring edges do not span the step with {settled} cycles each side")
+    frequency = 1 / np.diff(edges)
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    ahead = edges[1:] <= moment
+    if np.count_nonzero(ahead) < settled:
+        raise BenchError("lag: too few ring cycles ahead of the step")
+    before, after = float(np.mean(frequency[ahead])), float(np.mean(frequency[-settled:]))
+    if not abs(after - before) > 1e-4 * before:
+        raise BenchError("lag: the ring's frequency did not follow the step")
+    when = share_crossing(frequency, middle, ahead, before, after)
+
+    # The run ends a few lags after the step, so its last cycles fall short
+    # of the final frequency, which is taken from an exponential through them.
+    later = middle > moment
+    try:
+        (after, _, _), _ = optimize.curve_fit(
+            lambda t, final, change, lag: final + change * np.exp(-(t - moment) / lag),
+            middle[later], frequency[later], p0=(after, before - after, max(when - moment, 1e-10)))
+    except (RuntimeError, ValueError):
+        raise BenchError("lag: no exponential fits the ring's frequency after the step") from None
+    when = share_crossing(frequency, middle, ahead, before, after)
+    return float(max(when - moment, 0.0)), before, float(after)
+
+
+def share_crossing(frequency, middle, ahead, before, after):
+    share = (frequency - before) / (after - before)
+    crossed = np.nonzero(~ahead & (share >= LAG_SHARE))[0]
+    if not crossed.size:
+        raise BenchError("lag: the ring's frequency did not follow the step")
+    index = crossed[0]
+    return np.interp(LAG_SHARE, share[index - 1:index + 1], middle[index - 1:index + 1])
 
 
 def fit_ring(corner, channel, mmd):

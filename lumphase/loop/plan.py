@@ -2,6 +2,8 @@
 # plan.py : loop bench settings, run lengths and acceptance
 # =============================================================================
 
+import math
+
 from lumphase.channel import DECKS, NINT, FRAC_NUM, FRAC_DEN, REFERENCE_PERIOD
 from lumphase.corner import ROOT
 
@@ -24,6 +26,12 @@ XTOR_RELTOL_VARIABLE = "LUMPHASE_LOOP_XTOR_RELTOL"
 # -----------------------------------------------------------------------------
 RING_RUN = 50e-9                        # per f(vctrl) point
 RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
+LAG_AT = 54e-9                          # vctrl step, 16 ns after RING_MEASURE_FROM
+LAG_AFTER = 50e-9                       # five lags of 10 ns
+LAG_EDGE = 0.1e-9
+LAG_STEP = 30e-3                        # centred on the crossing
+LAG_SHARE = 1 - 1 / math.e              # 63 % of the change
+LAG_SETTLED_CYCLES = 8                  # averaged at either end
 TOP_RUN = 90e-9                         # the point of the top that scales the fit
 TOP_MEASURE_FROM = 70e-9                # start's gates on n0 and n4 settle by 60 ns at ss -40 C
 DTC_FIT_CODES = [0, 0, 32, 64, 96, 128, 160, 192, 224, 255]   # one per reference edge
