@@ -264,13 +264,16 @@ def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
         xtor.snapshot_run(corner, 6, 0.9, channel, {})
 
 
-def first_order_edges(tau, moment=38e-9, before=650e6, after=665e6, stop=88e-9):
-    """Rising edges of a ring whose frequency moves from before to after with time constant tau."""
+def first_order_phase(tau, moment=38e-9, before=650e6, after=665e6, stop=88e-9):
+    """Time and cycle count of a ring whose frequency moves from before to after with time constant tau."""
     time = np.arange(0, stop, 1e-12)
     frequency = np.where(time < moment, before, after - (after - before) * np.exp(-(time - moment) / tau))
-    phase = np.cumsum(frequency) * 1e-12
-    index = np.nonzero(np.diff(np.floor(phase)) > 0)[0]
-    return time[index]
+    return time, np.cumsum(frequency) * 1e-12
+
+
+def first_order_edges(tau, **options):
+    time, phase = first_order_phase(tau, **options)
+    return time[np.nonzero(np.diff(np.floor(phase)) > 0)[0]]
 
 
 @pytest.mark.parametrize("tau", [2e-9, 7.5e-9, 12.2e-9])
@@ -296,11 +299,8 @@ def test_lag_run_steps_about_the_crossing(monkeypatch):
 
     def fake_deck(corner, name, band, control, stop):
         seen.update(control=control, stop=stop)
-        time = np.arange(0, stop, 5e-12)
-        clock = np.zeros_like(time)
-        for edge in first_order_edges(8e-9, moment=plan.LAG_AT, stop=stop):
-            clock[(time >= edge) & (time < edge + 0.7e-9)] = 1.8
-        return {"time": time, "clk": clock}, 2.0
+        time, phase = first_order_phase(8e-9, moment=plan.LAG_AT, stop=stop)
+        return {"time": time, "clk": 0.9 - 0.9 * np.cos(2 * np.pi * phase)}, 2.0
 
     class Ring:
         vdd = 1.8
