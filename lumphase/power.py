@@ -255,7 +255,6 @@ def run(corner):
 
     divider = fit_divider(corner, CHANNEL)
     ring = fit_ring(corner, CHANNEL, divider["state"])
-    ring["point"] = measure.control_for(ring["vctrl"], ring["frequency"], TARGET)
     figure("fit_band", ring["band"])
     figure("fit_ring_runs", ring["runs"])
     figure("fit_vctrl_v", ring["point"])

@@ -59,9 +59,24 @@ def test_code_zero_delay_from_lowest_code():
 def test_fitted_table_follows_points():
     vctrl = np.array([0.65, 0.75, 0.85, 0.95, 1.05])
     frequency = 600e6 + 280e6 * (vctrl - 0.65)
-    grid, table = settle.fitted_table(vctrl, frequency)
+    grid, table = settle.fitted_table(np.polyfit(vctrl, frequency, 3))
     assert grid[0] < 0.5 and grid[-1] > 1.2
+    assert np.diff(grid) == pytest.approx(0.01)
     assert np.interp(0.85, grid, table) == pytest.approx(656e6, rel=1e-6)
+    bowed = np.polyfit(vctrl, 600e6 + 280e6 * (vctrl - 0.65) - 300e6 * (vctrl - 0.85) ** 2, 3)
+    grid, table = settle.fitted_table(bowed)
+    assert np.interp(0.853, grid, table) == pytest.approx(np.polyval(bowed, 0.853), rel=2e-5)
+
+
+def test_ring_result_crossing_and_gain_of_the_curve():
+    channel = channels.Channel.parse("13+1/3")
+    curve = np.array([0.0, -300e6, 580e6, 400e6])     # f = 400 MHz + 580 v - 300 v^2
+    ring = fits.ring_result(6, [0.65, 1.05], [1, 2], curve, channel, 0.85, 1.0, 5)
+    assert np.polyval(curve, ring["point"]) == pytest.approx(channel.target, rel=1e-9)
+    assert ring["kvco"] == pytest.approx(580e6 - 600e6 * ring["point"], rel=1e-9)
+    assert ring["kvco"] > 0 and 0.5 < ring["point"] < 0.9
+    with pytest.raises(BenchError, match="does not reach"):
+        fits.ring_result(6, [0.65, 1.05], [1, 2], curve, channels.Channel.parse("20+1/3"), 0.85, 1.0, 5)
 
 
 def test_main_outside_signoff_fails(monkeypatch, capsys):

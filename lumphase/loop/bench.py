@@ -12,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, RELTOL, Channel, fit_divider
 from lumphase.corner import STAND_INS, BenchError, Corner, figure
 from lumphase.model import compare
@@ -20,7 +19,7 @@ from lumphase.model import params as model_params
 from lumphase.loop.fits import fit_dtc, fit_ring, lag_run, stand_in_ring
 from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD, STEP,
                                 XTOR_CYCLES, XTOR_RELTOL_VARIABLE, settle_cycles, settle_window)
-from lumphase.loop.settle import settle_run
+from lumphase.loop.settle import fitted_table, settle_run
 from lumphase.loop.slice import slice_run
 from lumphase.loop.xtor import snapshot_run, xtor_run
 from lumphase.waves import WaveError
@@ -82,18 +81,17 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     else:
         divider = fit_divider(corner, channel)
         ring = fit_ring(corner, channel, divider["state"])
-        lag = lag_run(corner, ring["band"], measure.control_for(ring["vctrl"], ring["frequency"], channel.target))
+        lag = lag_run(corner, ring["band"], ring["point"])
         ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
         figure("fit_lag_ns", lag["lag"] * 1e9)
         figure("fit_lag_kvco_mhz_per_v", lag["kvco"] / 1e6)
         figure("fit_lag_run_s", lag["seconds"])
     divider_delay = divider["delay"]
-    point = measure.control_for(ring["vctrl"], ring["frequency"], channel.target)
-    kvco = measure.gain_at(ring["vctrl"], ring["frequency"], point)
+    point, kvco = ring["point"], ring["kvco"]
     figure("fit_band", ring["band"])
     figure("fit_ring_runs", ring["runs"])
     figure("fit_top_ratio", ring["top_ratio"])
-    figure("fit_f_preset_mhz", float(np.interp(PRESET, ring["vctrl"], ring["frequency"])) / 1e6)
+    figure("fit_f_preset_mhz", float(np.polyval(ring["curve"], PRESET)) / 1e6)
     figure("fit_vctrl_at_target_v", point)
     figure("fit_kvco_mhz_per_v", kvco / 1e6)
     figure("fit_div_delay_ps", divider_delay * 1e12)
@@ -146,7 +144,8 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
 def compare_model(corner, channel, ring, dtc, divider_delay, settle, snapshot, xtor):
     """model_error_pct of the model built from this bench's fits, started from the measured state."""
     began = time.monotonic()
-    fits = {"band": ring["band"], "vctrl": ring["vctrl"], "frequency": ring["frequency"],
+    grid, table = fitted_table(ring["curve"])
+    fits = {"band": ring["band"], "vctrl": grid, "frequency": table,
             "dtc_codes": dtc["codes"], "dtc_delays": dtc["delays"], "divider_delay": divider_delay}
     fits.update(ring.get("lag", {}))
     figure("model_lag_in_set", int("lag_s" in fits))

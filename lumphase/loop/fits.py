@@ -194,15 +194,35 @@ def fit_ring(corner, channel, mmd):
     # The fit points are taken before the ring has fully settled, and the ring
     # alone does not run exactly as the ring inside the top. A difference of
     # 0.25 % is a drift of 50 ps a reference cycle in the transistor run, so
-    # one settled point of the top at the crossing scales the curve.
-    crossing = measure.control_for(points, values, channel.target)
-    ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.interp(crossing, points, values))
-    return {"band": band, "vctrl": np.array(points), "frequency": values * ratio,
-            "crossing": crossing, "top_ratio": ratio, "runs": len(cache)}
+    # one settled point of the top at the crossing scales the curve. The
+    # crossing, the settling run's ring and the model all read one cubic
+    # through the points, because a linear or quadratic reading of the same
+    # points differed from it by up to 1500 ppm at the lock point.
+    curve = np.polyfit(points, values, 3)
+    crossing = curve_crossing(curve, channel.target, PRESET)
+    ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.polyval(curve, crossing))
+    return ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, len(cache))
+
+
+def ring_result(band, vctrl, frequency, curve, channel, crossing, ratio, runs):
+    point = curve_crossing(curve, channel.target, crossing)
+    return {"band": band, "vctrl": np.asarray(vctrl), "frequency": np.asarray(frequency), "curve": curve,
+            "point": point, "kvco": float(np.polyval(np.polyder(curve), point)), "crossing": crossing,
+            "top_ratio": ratio, "runs": runs}
+
+
+def curve_crossing(curve, target, centre):
+    """Control voltage nearest centre at which the polynomial curve reaches target."""
+    roots = np.roots(np.asarray(curve, dtype=float) - np.r_[np.zeros(len(curve) - 1), target])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[np.abs(roots - centre) < 0.5]
+    if not roots.size:
+        raise BenchError(f"the ring's curve does not reach {target / 1e6:.3f} MHz within 0.5 V of {centre:.3f} V")
+    return float(roots[np.argmin(np.abs(roots - centre))])
 
 
 def stand_in_ring(channel=DEFAULT_CHANNEL):
     """Nominal f(vctrl) for bring-up while the ring is not in the netlist."""
     vctrl = np.linspace(WINDOW[0], WINDOW[1], 8)
-    return {"band": -1, "vctrl": vctrl, "frequency": channel.target * 0.97 * (1 + 0.43 * (vctrl - PRESET)),
-            "crossing": float("nan"), "top_ratio": 1.0, "runs": 0}
+    frequency = channel.target * 0.97 * (1 + 0.43 * (vctrl - PRESET))
+    return ring_result(-1, vctrl, frequency, np.polyfit(vctrl, frequency, 3), channel, PRESET, 1.0, 0)

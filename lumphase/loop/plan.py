@@ -25,6 +25,7 @@ XTOR_RELTOL_VARIABLE = "LUMPHASE_LOOP_XTOR_RELTOL"
 # Run lengths, all bound by cycle counts
 # -----------------------------------------------------------------------------
 RING_RUN = 50e-9                        # per f(vctrl) point
+TABLE_STEP = 10e-3                      # of the behavioural ring's f(vctrl)
 RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
 LAG_AT = 54e-9                          # vctrl step, 16 ns after RING_MEASURE_FROM
 LAG_AFTER = 50e-9                       # five lags of 10 ns

@@ -10,18 +10,22 @@ from lumphase.channel import channel_sequence, deck_values
 from lumphase.corner import BEHAVIOURAL, BenchError, compile_verilog, ngspice, pwl_clock, render, wave
 from lumphase.loop.plan import (ICP_CODE, INITIAL_ERROR, MODULATOR_SOURCES, PRESET, PUMP_OFF_CYCLES,
                                 REFERENCE_PERIOD, RESET_RELEASE, SETTLED_PHASE_DRIFT_LSB, SETTLED_VCTRL_DRIFT,
+                                TABLE_STEP,
                                 TEMPLATES, WINDOW, settle_cycles, settle_window)
 
 
-def fitted_table(vctrl, frequency):
-    """Smooth f(vctrl) over the window and a little past it, for the behavioural ring."""
-    coefficients = np.polyfit(vctrl, frequency, min(3, len(vctrl) - 1))
-    grid = np.linspace(WINDOW[0] - 0.1, WINDOW[1] + 0.1, 19)
-    return grid, np.polyval(coefficients, grid)
+def fitted_table(curve):
+    """The ring's curve over the window and a little past it, for the behavioural ring.
+
+    The behavioural ring interpolates its table linearly, so the points lie
+    10 mV apart, where the cubic's bow between them stays near 10 ppm.
+    """
+    grid = np.round(np.arange(WINDOW[0] - 0.1, WINDOW[1] + 0.1 + TABLE_STEP / 2, TABLE_STEP), 4)
+    return grid, np.polyval(curve, grid)
 
 
 def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
-    grid, table = fitted_table(ring["vctrl"], ring["frequency"])
+    grid, table = fitted_table(ring["curve"])
     model = render(BEHAVIOURAL / "ring_model.spice", {
         "CONTROL": " ".join(f"{value:.4f}" for value in grid),
         "FREQUENCY": " ".join(f"{value:.6e}" for value in table)})
