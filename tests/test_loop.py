@@ -279,10 +279,12 @@ def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
         xtor.snapshot_run(corner, 6, 0.9, channel, {})
 
 
-def first_order_phase(tau, moment=38e-9, before=650e6, after=665e6, stop=88e-9):
-    """Time and cycle count of a ring whose frequency moves from before to after with time constant tau."""
+def first_order_phase(tau, moment=38e-9, before=650e6, after=665e6, stop=88e-9, drift=0.0):
+    """Time and cycle count of a ring whose frequency moves from before to after with time constant tau,
+    on a straight drift of drift Hz/s."""
     time = np.arange(0, stop, 1e-12)
     frequency = np.where(time < moment, before, after - (after - before) * np.exp(-(time - moment) / tau))
+    frequency = frequency + drift * (time - moment)
     return time, np.cumsum(frequency) * 1e-12
 
 
@@ -297,6 +299,10 @@ def test_step_lag_known_answer(tau):
     assert lag == pytest.approx(tau, abs=0.6e-9)
     assert before == pytest.approx(650e6, rel=1e-3)
     assert after == pytest.approx(665e6, rel=2e-3)
+    # the ring alone still drifts by about 0.1 MHz/ns when it is stepped
+    lag, before, after = fits.step_lag(first_order_edges(tau, drift=0.15e6 / 1e-9), 38e-9)
+    assert lag == pytest.approx(tau, abs=0.6e-9)
+    assert after - before == pytest.approx(15e6, rel=0.02)
     # a falling step has the same lag
     lag, before, after = fits.step_lag(first_order_edges(tau, before=665e6, after=650e6), 38e-9)
     assert lag == pytest.approx(tau, abs=0.6e-9) and after < before

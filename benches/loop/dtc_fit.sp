@@ -55,9 +55,6 @@ XBC7   code7    0 0 vdd vdd code_a7   sky130_fd_sc_hd__buf_2
 VFB    fb_src  0  pwl(@FB_PWL@)
 XBFB   fb_src   0 0 vdd vdd fb        sky130_fd_sc_hd__buf_2
 VVC    vctrl   0  0.85
-
-* a PWL whose corners hold the step to 10 ps from each edge until its delayed edge is out
-@BREAKPOINTS@
 XBIAS  vdd 0 en_n_a ib_v2i ib_dtc ib_cp  bias
 XDTC   vdd 0 ib_dtc ref_buf code_a0 code_a1 code_a2 code_a3 code_a4 code_a5
 +      code_a6 code_a7 ref_dly  dtc

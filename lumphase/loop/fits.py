@@ -2,6 +2,8 @@
 # fits.py : DTC and ring fits of the loop bench
 # =============================================================================
 
+import warnings
+
 import numpy as np
 from scipy import optimize
 
@@ -9,8 +11,7 @@ from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, deck_values
 from lumphase.corner import BenchError, ngspice, pwl_clock, render, wave
 from lumphase.loop.plan import (LAG_AFTER, LAG_AT, LAG_EDGE, LAG_SETTLED_CYCLES, LAG_SHARE, LAG_STEP,
-                                BANDS, DTC_FIT_CODES, DTC_FIT_HOLD, DTC_FIT_HOLD_PER_CODE, DTC_FIT_LEAD,
-                                DTC_FIT_QUIET_TMAX, DTC_FIT_TAIL, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
+                                BANDS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
                                 RING_RUN, TEMPLATES, WINDOW)
 from lumphase.loop.xtor import steady_frequency, top_frequency
 
@@ -30,15 +31,10 @@ def fit_dtc(corner, channel, stand_ins):
 
     # Nothing else switches while the DTC ramps, so ngspice takes long steps
     # on the ramp. At ss 125 C a 50 ps limit put the code-0 delay 72 ps late
-    # and 30 ps still 29 ps late, against 10 ps and the settling run. The
-    # limit is therefore held from each edge until its delayed edge is out,
-    # and the quiet rest of the cycle takes long steps.
-    windows = [(edge - DTC_FIT_LEAD, edge + DTC_FIT_HOLD + code * DTC_FIT_HOLD_PER_CODE)
-               for edge, code in zip(edges, DTC_FIT_CODES)]
+    # and 30 ps still 29 ps late, against 10 ps and the settling run.
     text = render(TEMPLATES / "dtc_fit.sp", dict(deck_values(corner, stand_ins), **bits, **{
         "REF_PWL": pwl_clock(edges, corner.vdd), "FB_PWL": pwl_clock(feedback, corner.vdd, width=2e-9),
-        "BREAKPOINTS": breakpoint_comb(windows, DTC_FIT_TMAX),
-        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_QUIET_TMAX:.6e}"}))
+        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_TMAX:.6e}"}))
     ngspice(corner, "dtc_fit", text)
     data = wave(corner, "dtc_fit.txt")
     level = corner.vdd / 2
@@ -50,9 +46,6 @@ def fit_dtc(corner, channel, stand_ins):
     delay = delayed[:count] - source[:count]
     if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
         raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
-    late = [code for code, edge, (_, end) in zip(DTC_FIT_CODES, delayed, windows) if edge > end - DTC_FIT_TAIL]
-    if late:
-        raise BenchError(f"dtc_fit: the delayed edge of code {late[0]} came after its fine-step window")
     codes = np.array(DTC_FIT_CODES[1:])
     delays = delay[1:]
     span = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
@@ -60,16 +53,6 @@ def fit_dtc(corner, channel, stand_ins):
         raise BenchError("dtc_fit: code 255 is not slower than code 0")
     return {"offset": float(delays[0]), "span_lsb": float(span),
             "lsb": loop_lsb(codes, delays, 1 / channel.target), "codes": codes, "delays": delays}
-
-
-def breakpoint_comb(windows, step):
-    """A dummy source whose PWL corners hold the time step to step inside each window."""
-    moments = np.unique(np.concatenate([np.arange(start, end, step) for start, end in windows]))
-    words = ["0", "0"] + [word for moment in moments[moments > 0] for word in (f"{moment:.6e}", "0")]
-    lines = ["Vbrk brk 0 pwl(" + " ".join(words[:12])]
-    lines += ["+ " + " ".join(words[index:index + 12]) for index in range(12, len(words), 12)]
-    lines[-1] += ")"
-    return "\n".join(lines) + "\nRbrk brk 0 1k"
 
 
 def loop_lsb(codes, delays, period):
@@ -119,11 +102,13 @@ def lag_run(corner, band, vctrl):
 
 
 def step_lag(edges, moment, settled=LAG_SETTLED_CYCLES):
-    """Time from moment until the cycle frequency has made 63 % of its change.
+    """Time from moment until the cycle frequency has made 63 % of its change, and the change.
 
-    Each cycle's frequency stands at the middle of its period. Before the
-    step it is the mean of the cycles that end by moment, after it the mean
-    of the last settled cycles.
+    Each cycle's frequency stands at the middle of its period. The ring
+    alone is still speeding up slowly when it is stepped (its floor current
+    settles over microseconds), so a straight drift common to both sides is
+    fitted with the step, f = a + b (t - moment) + c (1 - exp(-(t - moment) / lag))
+    after the step, and the drift is taken out before the 63 % point is read.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2 * settled + 2 or edges[0] >= moment or edges[-1] <= moment:
@@ -133,22 +118,27 @@ def step_lag(edges, moment, settled=LAG_SETTLED_CYCLES):
     ahead = edges[1:] <= moment
     if np.count_nonzero(ahead) < settled:
         raise BenchError("lag: too few ring cycles ahead of the step")
-    before, after = float(np.mean(frequency[ahead])), float(np.mean(frequency[-settled:]))
-    if not abs(after - before) > 1e-4 * before:
+    drift, level = np.polyfit(middle[ahead] - moment, frequency[ahead], 1)
+    change = float(np.mean(frequency[-settled:]) - level - drift * (middle[-1] - moment))
+    if not abs(change) > 1e-3 * level:
         raise BenchError("lag: the ring's frequency did not follow the step")
-    when = share_crossing(frequency, middle, ahead, before, after)
+    guess = share_crossing(frequency - drift * (middle - moment), middle, ahead, level, level + change)
 
-    # The run ends a few lags after the step, so its last cycles fall short
-    # of the final frequency, which is taken from an exponential through them.
-    later = middle > moment
+    def response(t, a, b, c, lag):
+        since = np.maximum(t - moment, 0.0)
+        return a + b * (t - moment) + c * -np.expm1(-since / lag)
+
     try:
-        (after, _, _), _ = optimize.curve_fit(
-            lambda t, final, change, lag: final + change * np.exp(-(t - moment) / lag),
-            middle[later], frequency[later], p0=(after, before - after, max(when - moment, 1e-10)))
-    except (RuntimeError, ValueError):
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", optimize.OptimizeWarning)
+            (level, drift, change, _), _ = optimize.curve_fit(
+                response, middle, frequency, p0=(level, drift, change, max(guess - moment, 1e-10)))
+    except (RuntimeError, ValueError, optimize.OptimizeWarning):
         raise BenchError("lag: no exponential fits the ring's frequency after the step") from None
-    when = share_crossing(frequency, middle, ahead, before, after)
-    return float(max(when - moment, 0.0)), before, float(after)
+    if not abs(change) > 1e-3 * level:
+        raise BenchError("lag: the ring's frequency did not follow the step")
+    when = share_crossing(frequency - drift * (middle - moment), middle, ahead, level, level + change)
+    return float(max(when - moment, 0.0)), float(level), float(level + change)
 
 
 def share_crossing(frequency, middle, ahead, before, after):
