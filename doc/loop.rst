@@ -64,6 +64,23 @@ name of its run as a prefix: ``fit_`` for the block fits, ``settle_`` for the
 settling run, ``snap_`` for the free-running snapshot and ``xtor_`` for the
 transistor run.
 
+The bench is a package with one module for each run, listed below. The
+channel, the modulator's code sequence and the divider fit are shared with
+the model and power benches, which depend on them and on nothing else of the
+loop bench.
+
+========================  =========================================================
+Module                    Content
+========================  =========================================================
+lumphase/channel.py       channel, code sequence of the modulator, divider fit
+lumphase/loop/plan.py     run lengths, acceptance limits, cells of the top
+lumphase/loop/fits.py     DTC fit, ring fit with its crossing, lag run
+lumphase/loop/settle.py   settling run with the behavioural ring and divider
+lumphase/loop/xtor.py     open top, snapshot and transistor run
+lumphase/loop/slice.py    timed slice of the whole transistor deck
+lumphase/loop/bench.py    order of the runs, figures, hand-over record, comparison
+========================  =========================================================
+
 2.1 Block fits
 ~~~~~~~~~~~~~~
 
@@ -90,15 +107,29 @@ The fits are short transient runs through the corner's header and netlist.
   three points on each give the control voltage at which it reaches the
   channel. The band whose crossing lies nearest 0.85 V is kept, and five
   points from 0.65 to 1.05 V give f(vctrl) and Kvco on it.
+* A cubic through the five points is the ring's curve. The crossing, the
+  behavioural ring of the settling run and the model of the comparison all
+  read this one curve. Before, the crossing was read on a quadratic, the
+  scale on a straight line between points and the settling run on the
+  cubic, and at ss_n40C_1v71 these differed by about 1500 ppm at the lock
+  point, which the snapshot then showed as its offset.
 * The analog top is then run open at the crossing voltage on that band, and
-  the five points are scaled by the ratio of its frequency to the ring's
-  own. It runs 90 ns and is measured from 70 ns, because the start gates of
-  n0 and n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not
-  run exactly as it does in the top, and the settling run must settle at the
+  the curve is scaled by the ratio of its frequency to the ring's own. It
+  runs 90 ns and is measured from 70 ns, because the start gates of n0 and
+  n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not run
+  exactly as it does in the top, and the settling run must settle at the
   vctrl at which the top runs at the channel.
+* The lag run steps vctrl of the ring alone by 30 mV about the scaled
+  crossing, 54 ns after start, and runs 50 ns more. The ring alone is still
+  speeding up slowly then (about 0.1 MHz/ns at ss_n40C_1v71, because its
+  floor current settles over microseconds), so a straight drift is fitted
+  together with a first-order step, and the lag is the time to 63 % of the
+  step once the drift is taken out. The step also gives the ring's gain over
+  tens of nanoseconds (``fit_lag_kvco_mhz_per_v``).
 
-The behavioural ring is an event-driven oscillator whose frequency table is a
-cubic fit of those five points over the window. The behavioural divider
+The behavioural ring is an event-driven oscillator whose frequency table is
+the scaled cubic over the window, in steps of 10 mV, between which it
+interpolates linearly to within about 10 ppm. The behavioural divider
 counts its edges, takes the ratio on the edge that opens a cycle as the mmd
 does, and delays its output by the fitted mmd delay. The divider and the
 modulator share one Icarus simulation, because ngspice loads only one a run.
@@ -147,11 +178,14 @@ With the ring at rest the mmd input is held high, so its dynamic and keeper
 nodes have no unique operating point, and at 125 C gmin and source stepping
 fail on the whole top. Every mmd node is therefore held at the state taken
 from the mmd fit through the operating point and released at time 0. The ring
-is released by start at 0.1 ns. The first divider edge after 80 ns that
-follows a saved VCO edge opens a cycle, and the voltage of every node of the ring, mmd, v2i, phase buffers,
-muxes and the ``clk_div`` buffer is taken 300 ps after it. The next divider
-edge of the free-running top gives the time of the transistor run's first
-divider edge, and the second follows one such cycle later.
+is released by start at 0.1 ns. The first divider edge after 80 ns opens a
+cycle, and the voltage of every node of the ring, mmd, v2i, phase buffers,
+muxes and the ``clk_div`` buffer is taken 300 ps after it. The run ends
+1.02 divider periods and 1 ns after 80 ns. The free-running frequency is
+measured over the VCO edges from 80 ns to the end, and the open mmd divides
+by NINT, so the transistor run's first two divider edges are placed NINT and
+2 NINT periods of that frequency after the opening edge. The run used to
+last three divider periods to measure the next two edges.
 
 The transistor run is the analog top with every block, the RTL modulator and
 the kit buffers, started from those node voltages with vctrl and vz at their
@@ -202,7 +236,42 @@ to ``handover.json`` in the corner's folder, and
 ``python3 -m lumphase.loop --repeat-xtor FOLDER --xtor-reltol 1e-4`` repeats
 the transistor run alone from them at another reltol.
 
-2.4 Lock
+2.4 Model comparison
+~~~~~~~~~~~~~~~~~~~~
+
+``model_error_pct`` is the rms difference, over the 15 loop cycles, between
+the transistor run's phase errors and the model's, as a share of the 200 ps
+step. Both lists are taken relative to their own locked error of each
+residue.
+
+The model's parameter set is built from the bench's own runs, so nothing is
+fitted twice: the ring's scaled curve on its 10 mV grid (every band carries
+the fitted band's curve, since only that band is read), the DTC fit
+interpolated linearly over all 256 codes, the divider fit's delay, and the
+lag with the two vctrl values of its step. Only the pump's DC currents and
+the filter's R, C1 and C2 are run for it, by the model's own decks, which
+take a few seconds. The arbiter, the reset overlap and the noise keep the
+nominal set's values. The set is written to ``comparison_params.json`` in
+the corner's folder.
+
+The model starts from the transistor run's measured state rather than from
+its own lock:
+
+* the ring is scaled so that, at the settled vctrl, it runs at the
+  snapshot's frequency, so that both loops answer the same frequency step
+  (``model_ring_scale_ppm``),
+* vctrl and vz are those of the transistor run 1 ns after the last lead-in
+  pair (``model_vctrl_start_v``, ``model_vz_start_v``),
+* the first loop cycle is placed so that its error less the model's locked
+  level equals the transistor run's first error less its own.
+
+The model's locked level of each residue comes from a 600-cycle run of the
+same set. The model's phase errors are printed as
+``model_phase_err_ps_c01`` to ``c15``. The time-domain model of this commit
+does not read the lag, so the comparison runs without it
+(``model_lag_in_set`` says only that the set holds it).
+
+2.5 Lock
 ~~~~~~~~
 
 ``locked`` is 1 only when the settling run has settled, the transistor run
@@ -230,6 +299,8 @@ fit_f_preset_mhz                 ring frequency on that band at 0.85 V, scaled t
 fit_vctrl_at_target_v            control voltage for the channel from the fit
 fit_kvco_mhz_per_v               Kvco at that voltage
 fit_div_delay_ps                 mmd input edge to output rise
+fit_lag_ns                       lag of the ring's frequency after the 30 mV step
+fit_lag_kvco_mhz_per_v           the step's change of frequency over its 30 mV
 fit_run_s                        wall time of the fits
 settle_cycles, settle_window     length of the settling run and of its judged window
 settle_vctrl_v, settle_vz_v      filter state handed to the transistor run
@@ -256,7 +327,12 @@ xtor_correction_ok               1 when the correction has the right sign
 xtor_pfd_width_ps_r0 to r2       PFD pulse width of each residue
 xtor_pfd_width_spread_lsb        their spread in DTC LSB
 locked                           1 when the loop is shown to lock
-settle_run_s, snap_run_s         wall time of each run, with xtor_run_s and bench_run_s
+model_ring_scale_ppm             scale that puts the model's ring at the snapshot's frequency
+model_vctrl_start_v              vctrl that the model starts from, with model_vz_start_v
+model_phase_err_ps_c01 to c15    the model's phase error of each loop cycle
+model_error_pct                  rms difference of the two lists, in % of the step
+model_lag_in_set                 1 when the comparison set holds the lag
+settle_run_s, snap_run_s         wall time of each run, as fit_lag_, xtor_, model_ and bench_run_s
 ===============================  ==================================================================
 
 4. Results at the corners
@@ -424,9 +500,7 @@ The transistor run covers 15 loop cycles, so it shows the proportional kick
 and the first part of the integration, not the whole settling on
 transistors. The lead-in edges of the transistor run show errors of a few
 tens of ps before the step (section 4), so the prediction of the first
-divider edges from the snapshot is not exact. The figure ``model_error_pct``,
-which compares the phase errors of the transistor run with those of the
-model cycle by cycle, is not printed yet. The behavioural ring carries no
+divider edges from the snapshot is not exact. The behavioural ring carries no
 noise and no temperature drift. The settling run leaves out the ring and the
 mmd, so its supply current and the ring's pull on vctrl are not those of the
 whole top. The shim between ngspice and Icarus reports a time reversal
