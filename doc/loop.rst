@@ -332,7 +332,7 @@ model_vctrl_start_v              vctrl that the model starts from, with model_vz
 model_phase_err_ps_c01 to c15    the model's phase error of each loop cycle
 model_error_pct                  rms difference of the two lists, in % of the step
 model_lag_in_set                 1 when the comparison set holds the lag
-settle_run_s, snap_run_s         wall time of each run, as fit_lag_, xtor_, model_ and bench_run_s
+settle_run_s, snap_run_s         wall time of each run, as are the other names ending in run_s
 ===============================  ==================================================================
 
 4. Results at the corners
