@@ -402,8 +402,68 @@ At ss_n40C_1v71 the top still ran 1492 ppm off the fitted ring in the
 snapshot, about 30 ps of drift a reference cycle, which the model does not
 carry, and the comparison there is the worst. The model agreement row is open.
 
+4.2 Runs of the package bench
+-----------------------------
+
+The bench of commit a26ef74 (the package, one ring curve, the lag run, the
+one-period snapshot and the comparison from its own fits) was run at
+tt_027C_1v80 and ss_n40C_1v71 with ``signoff sim`` on one core each, on a
+machine shared with other runs. The fits and the settling run gave the
+figures below. The transistor runs had not finished when this section was
+written, so their figures and model_error_pct are not given here.
+
+==============  ====  ==========  ========  ========  =========  =========  ========
+Corner          Band  Settled     Settled   Lag (ns)  Kvco of    Kvco of    Snapshot
+                      vctrl (V)   after               the curve  the step   offset
+                                  (ns)                (MHz/V)    (MHz/V)    (ppm)
+==============  ====  ==========  ========  ========  =========  =========  ========
+tt_027C_1v80    6     0.8292      1580      7.53      441.7      504.6      69
+ss_n40C_1v71    4     0.7937      1960      6.32      504.9      495.3      1110
+==============  ====  ==========  ========  ========  =========  =========  ========
+
+At ss_n40C_1v71 the snapshot still runs 1110 ppm off the channel (1492 ppm on
+f074c7c). The one curve removed the part that came from reading the points
+three ways, and the rest is the top still speeding up between the top point
+(measured from 70 to 90 ns) and the snapshot (80 to 101 ns), as the ring
+alone does at about 0.1 MHz/ns in the lag run. The comparison starts the
+model from that offset, so it no longer counts against model_error_pct.
+
+The comparison was also applied to the transistor run of the ss_n40C_1v71
+run on f074c7c (before this change), from its folder: with the model built
+from that run's own fits and started from its measured state it gives
+42.4 %, against 67.0 % for the model fitted by the model bench and started
+in lock. The transistor run's error grows for two cycles after the step
+(-249, -279, -274 ps), at the 30 ps a cycle of its frequency offset, while
+the model's falls from the first cycle (-246, -234, -183 ps). The loop on
+transistors corrects more slowly than the model without the lag, which is
+what the lag of section 2.1 is expected to carry.
+
 5. Run time
 -----------
+
+The parts of the two runs of section 4.2 took the wall times below, in
+minutes, on a machine loaded by other runs (the settling run of
+ss_n40C_1v71 took 17.0 minutes on f074c7c and 22.5 on a26ef74, with no change
+to it). The model comparison no longer fits the model bench's block runs,
+which cost about 15 minutes of a corner on 585c615.
+
+==============  =======  ====  ========  ========
+Corner          Commit   Fits  Settling  Snapshot
+==============  =======  ====  ========  ========
+tt_027C_1v80    a26ef74  8.6   20.1      3.4
+ss_n40C_1v71    a26ef74  8.9   22.5      3.3
+ss_n40C_1v71    f074c7c  7.2   17.0      3.2
+==============  =======  ====  ========  ========
+
+The target of about 25 minutes of one core per corner is not reached. The
+settling run is the largest part after the transistor run. A run of its
+deck to 800 ns at ss_n40C_1v71 took 20191 accepted and 9045 rejected time
+points, about 450 a reference cycle, gathered around the DTC's edge and
+around the divider edge, the pump pulse and the code change, and a
+reference high time of 5 ns instead of 10 ns did not change that. Holding
+the DTC fit's 10 ps steps to windows around its edges, with longer steps
+between, ran slower than the plain 10 ps limit and was left out.
+
 
 The whole transistor deck costs close to an hour of one core per simulated
 microsecond at typical, as the timed slice of the transistor loop records.
