@@ -1,75 +1,94 @@
-startup : ring oscillation mode from equal voltages on nodes i and i-4
+startup : ring oscillation mode from equal voltages on nodes i and i-4, and phase spacing at 800 MHz
 * =============================================================================
-* startup.sp : ring start-up mode from symmetric initial states
+* startup.sp : ring start-up mode and output phase spacing
 * =============================================================================
 .param vdd=1.8
 
-* The mode is judged to 20 degrees, so ngspice's default reltol of 1e-3 is
-* enough here. It shortens each of the 20 mismatch runs by about a fifth.
-.option reltol=1e-3
+* The mode is judged to 20 degrees and the spacing to a tenth of a degree,
+* and ngspice's default reltol of 1e-3 holds both. KLU runs each step about a
+* seventh faster than the default solver. rshunt gives the mmd's dynamic
+* nodes a path to ground, as in the tuning bench.
+.option reltol=1e-3 klu rshunt=1e10
 
 * -----------------------------------------------------------------------------
 * Case parameters, stepped by the control loop
 * -----------------------------------------------------------------------------
-* state 0: all nodes at mid-rail, 1: 11001100, 2: 10101010 (n0 first)
-* current 0: vctrl 0.5 V on band 15, 1: vctrl 1.2 V on band 0
-.param state=0 current=0 release=1
-.param ic0={state==0 ? 0.5 : 1}
-.param ic1={state==0 ? 0.5 : (state==1 ? 1 : 0)}
-.param ic2={state==0 ? 0.5 : (state==1 ? 0 : 1)}
-.param ic3={state==0 ? 0.5 : 0}
-.param ic4={state==0 ? 0.5 : 1}
-.param ic5={state==0 ? 0.5 : (state==1 ? 1 : 0)}
-.param ic6={state==0 ? 0.5 : (state==1 ? 0 : 1)}
-.param ic7={state==0 ? 0.5 : 0}
+* state 0: all nodes at mid-rail, 1: 11001100, 2: 10101010 (n0 first),
+* 3: a Mode-3 snapshot, node i at 0.5 + 0.5 sin(135 i + 22.5) of vdd
+.param state=0 release=1 band=15 vctl=0.5
+.param ic0={state==3 ? 0.6913 : (state==0 ? 0.5 : 1)}
+.param ic1={state==3 ? 0.6913 : (state==0 ? 0.5 : (state==1 ? 1 : 0))}
+.param ic2={state==3 ? 0.0381 : (state==0 ? 0.5 : (state==1 ? 0 : 1))}
+.param ic3={state==3 ? 0.9619 : (state==0 ? 0.5 : 0)}
+.param ic4={state==3 ? 0.3087 : (state==0 ? 0.5 : 1)}
+.param ic5={state==3 ? 0.3087 : (state==0 ? 0.5 : (state==1 ? 1 : 0))}
+.param ic6={state==3 ? 0.9619 : (state==0 ? 0.5 : (state==1 ? 0 : 1))}
+.param ic7={state==3 ? 0.0381 : (state==0 ? 0.5 : 0)}
+.param bit0={band - 2*floor(band/2)}
+.param bit1={floor(band/2) - 2*floor(band/4)}
+.param bit2={floor(band/4) - 2*floor(band/8)}
+.param bit3={floor(band/8)}
 
 * -----------------------------------------------------------------------------
 * Supply, bias and control voltage
 * -----------------------------------------------------------------------------
-Vdd    vdd     0  {vdd}
-Ven    en_src  0  0
-Xen    en_src  0 0 vdd vdd en_n  sky130_fd_sc_hd__buf_2
+Vdd    vdd      0  {vdd}
+Ven    en_src   0  0
+Xen    en_src   0 0 vdd vdd en_n  sky130_fd_sc_hd__buf_2
 XBIAS  vdd 0 en_n ib_v2i ib_dtc ib_cp  bias
-Cw_ib  ib_v2i  0  20f   $ wire estimate, bias to v2i
-XLD    ib_dtc  ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dtc input diode
-XLC    ib_cp   ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cp input diode
+Cw_ib  ib_v2i   0  20f   $ wire estimate, bias to v2i
+XLD    ib_dtc   ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dtc input diode
+XLC    ib_cp    ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cp input diode
 
 * filter resistor as the source impedance of vctrl
-Vctl   vc_src  0  {0.5 + 0.7*current}
-Rctl   vc_src  vctrl 8.8k
+Vctl   vc_src   0  {vctl}
+Rctl   vc_src   vctrl 8.8k
 
-Vfast  fast_src 0 0
+Vfast  fast_src 0  0
 Xfast  fast_src 0 0 vdd vdd fast  sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
-* Band code and start through kit buffers
+* Band code, start and divide ratio through kit cells
 * -----------------------------------------------------------------------------
-Vband  band_src 0 {vdd*(1-current)}
-XB0    band_src 0 0 vdd vdd bank0   sky130_fd_sc_hd__buf_2
-XB1    band_src 0 0 vdd vdd bank1   sky130_fd_sc_hd__buf_2
-XB2    band_src 0 0 vdd vdd bank2   sky130_fd_sc_hd__buf_2
-XB3    band_src 0 0 vdd vdd bank3   sky130_fd_sc_hd__buf_2
-XI0    band_src 0 0 vdd vdd bank_n0 sky130_fd_sc_hd__inv_2
-XI1    band_src 0 0 vdd vdd bank_n1 sky130_fd_sc_hd__inv_2
-XI2    band_src 0 0 vdd vdd bank_n2 sky130_fd_sc_hd__inv_2
-XI3    band_src 0 0 vdd vdd bank_n3 sky130_fd_sc_hd__inv_2
+Vb0    b0_src   0  {vdd*bit0}
+Vb1    b1_src   0  {vdd*bit1}
+Vb2    b2_src   0  {vdd*bit2}
+Vb3    b3_src   0  {vdd*bit3}
+XB0    b0_src   0 0 vdd vdd bank0    sky130_fd_sc_hd__buf_2
+XB1    b1_src   0 0 vdd vdd bank1    sky130_fd_sc_hd__buf_2
+XB2    b2_src   0 0 vdd vdd bank2    sky130_fd_sc_hd__buf_2
+XB3    b3_src   0 0 vdd vdd bank3    sky130_fd_sc_hd__buf_2
+XI0    b0_src   0 0 vdd vdd bank_n0  sky130_fd_sc_hd__inv_2
+XI1    b1_src   0 0 vdd vdd bank_n1  sky130_fd_sc_hd__inv_2
+XI2    b2_src   0 0 vdd vdd bank_n2  sky130_fd_sc_hd__inv_2
+XI3    b3_src   0 0 vdd vdd bank_n3  sky130_fd_sc_hd__inv_2
 
 * start rises after the operating point and falls at 2 ns when release = 1.
 * With start high through the operating point the cut virtual rails of n0 and
 * n4 float, and ngspice falls back to a transient operating point.
-Vst    st_src  0  pwl(0 0 0.05n 0 0.1n {vdd*release} 2n {vdd*release} 2.05n 0)
-Xst    st_src  0 0 vdd vdd start  sky130_fd_sc_hd__buf_2
+Vst    st_src   0  pwl(0 0 0.05n 0 0.1n {vdd*release} 2n {vdd*release} 2.05n 0)
+Xst    st_src   0 0 vdd vdd start    sky130_fd_sc_hd__buf_2
+
+* divide-by-two setting of the first two cells
+Vlo    lo_src   0  0
+XRL    lo_src   0 0 vdd vdd ratio_lo sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
-* Oscillator and loads
+* Oscillator, divider and loads
 * -----------------------------------------------------------------------------
 XV2I   vdd 0 ib_v2i vctrl fast vbp vbn  v2i
 XRING  vdd 0 vbp vbn start bank0 bank1 bank2 bank3 bank_n0 bank_n1 bank_n2 bank_n3
 +      n0 n1 n2 n3 n4 n5 n6 n7 clk  ring
 
-* a kit inverter stands in for the mmd input
-Xmmd   clk 0 0 vdd vdd clk_n  sky130_fd_sc_hd__inv_2
-Cw_clk clk     0  4f    $ wire estimate, ring tap to mmd
+* The tap buffer drives the mmd's first two 2/3 cells, dividing by two as
+* they do at ratio 16, so clk carries the divider's own input cell and that
+* cell its own load. The rest of the mmd runs at a sixteenth of the ring's
+* rate, loads nothing on the ring and made every step 40 % dearer.
+Cw_clk clk      0  4f    $ wire estimate, ring tap to mmd
+XD0    vdd 0 clk  ratio_lo ratio_lo clk1 mod0  div23
+Cw_c1  clk1     0  2f    $ wire estimate, as in the mmd
+XD1    vdd 0 clk1 ratio_lo ratio_lo clk2 mod1  div23
+Cw_c2  clk2     0  17f   $ third cell's clock input and its wire estimate
 
 XOB0   vdd 0 n0 ph0  outbuf
 XOB1   vdd 0 n5 ph1  outbuf
@@ -79,44 +98,67 @@ XOB4   vdd 0 n4 ph4  outbuf
 XOB5   vdd 0 n1 ph5  outbuf
 XOB6   vdd 0 n6 ph6  outbuf
 XOB7   vdd 0 n3 ph7  outbuf
-Cw_p0  ph0     0  6f    $ wire estimate, buffer to phase mux
-Cw_p1  ph1     0  6f    $ wire estimate, buffer to phase mux
-Cw_p2  ph2     0  6f    $ wire estimate, buffer to phase mux
-Cw_p3  ph3     0  6f    $ wire estimate, buffer to phase mux
-Cw_p4  ph4     0  6f    $ wire estimate, buffer to phase mux
-Cw_p5  ph5     0  6f    $ wire estimate, buffer to phase mux
-Cw_p6  ph6     0  6f    $ wire estimate, buffer to phase mux
-Cw_p7  ph7     0  6f    $ wire estimate, buffer to phase mux
+Cw_p0  ph0      0  6f    $ wire estimate, buffer to phase mux
+Cw_p1  ph1      0  6f    $ wire estimate, buffer to phase mux
+Cw_p2  ph2      0  6f    $ wire estimate, buffer to phase mux
+Cw_p3  ph3      0  6f    $ wire estimate, buffer to phase mux
+Cw_p4  ph4      0  6f    $ wire estimate, buffer to phase mux
+Cw_p5  ph5      0  6f    $ wire estimate, buffer to phase mux
+Cw_p6  ph6      0  6f    $ wire estimate, buffer to phase mux
+Cw_p7  ph7      0  6f    $ wire estimate, buffer to phase mux
 XMXA   ph0 ph1 ph2 ph3 0 0 0 0 vdd vdd mux_a  sky130_fd_sc_hd__mux4_1
 XMXB   ph4 ph5 ph6 ph7 0 0 0 0 vdd vdd mux_b  sky130_fd_sc_hd__mux4_1
+Cw_ma  mux_a    0  2f    $ wire estimate, mux output stub
+Cw_mb  mux_b    0  2f    $ wire estimate, mux output stub
 
 * -----------------------------------------------------------------------------
-* Initial state and run
+* Initial state
 * -----------------------------------------------------------------------------
 .ic v(n0)={ic0*vdd} v(n1)={ic1*vdd} v(n2)={ic2*vdd} v(n3)={ic3*vdd}
 +   v(n4)={ic4*vdd} v(n5)={ic5*vdd} v(n6)={ic6*vdd} v(n7)={ic7*vdd}
 
-* Two periods of n0 must follow the 28 ns settling time. The slowest band at
-* ss 125 C runs near 250 MHz in the worst mismatch sample, so 40 ns.
-.tran 20p 40n
-
 .control
-* At ss -40 C the ring needs about 25 ns after start falls to settle into
-* clean Mode-3 steps, so each case is judged from the rising edges of every
-* node after 28 ns. The
-* mode is the mean phase advance from node i-1 to node i in steps of 45
+set wr_singlescale
+set wr_vecnames
+
+* -----------------------------------------------------------------------------
+* Start-up cases
+* -----------------------------------------------------------------------------
+* Band 15 at vctrl 0.5 V is the lowest starving current and band 0 at 1.2 V
+* the highest. Without mismatch every node steps within 7 degrees of Mode-3
+* 9 ns after start falls at every corner, so the mode is judged from the
+* rising edges after 15 ns on band 15 and after 11 ns on band 0, against a
+* limit of 20 degrees. Each run ends after room for two periods of n0 at
+* 167 MHz (band 15) or 667 MHz (band 0), below the slowest sample of either.
+* Band 15 needs no step under 40 ps, which is still 58 points a cycle at its
+* fastest corner.
+* The mode is the mean phase advance from node i-1 to node i in steps of 45
 * degrees, and 0 where a node does not toggle or the steps disagree. Without
 * start only 10101010 at the highest current is run, and it gates nothing.
+* Vectors live in the plot of their run, so figures carried from one run to
+* the next are kept in variables.
+set f_high = 0
+set slow_spread = 0
 foreach release 1 0
   foreach current 0 1
     foreach state 0 1 2
       let wanted = ($release eq 1) + ($state eq 2)*($current eq 1)
       if wanted gt 0
         alterparam release=$release
-        alterparam current=$current
         alterparam state=$state
-        reset
-        run
+        if $current eq 0
+          alterparam band=15
+          alterparam vctl=0.5
+          reset
+          tran 20p 27n 0 40p
+          let td = 15n
+        else
+          alterparam band=0
+          alterparam vctl=1.2
+          reset
+          tran 20p 14n
+          let td = 11n
+        end
         let vh = v(vdd)[0]/2
 
         * node edges
@@ -129,15 +171,15 @@ foreach release 1 0
         let t_n6 = -1
         let t_n7 = -1
         let t_n0b = -1
-        meas tran t_n0  when v(n0)=$&vh rise=1 td=28n
-        meas tran t_n0b when v(n0)=$&vh rise=2 td=28n
-        meas tran t_n1  when v(n1)=$&vh rise=1 td=28n
-        meas tran t_n2  when v(n2)=$&vh rise=1 td=28n
-        meas tran t_n3  when v(n3)=$&vh rise=1 td=28n
-        meas tran t_n4  when v(n4)=$&vh rise=1 td=28n
-        meas tran t_n5  when v(n5)=$&vh rise=1 td=28n
-        meas tran t_n6  when v(n6)=$&vh rise=1 td=28n
-        meas tran t_n7  when v(n7)=$&vh rise=1 td=28n
+        meas tran t_n0  when v(n0)=$&vh rise=1 td=$&td
+        meas tran t_n0b when v(n0)=$&vh rise=2 td=$&td
+        meas tran t_n1  when v(n1)=$&vh rise=1 td=$&td
+        meas tran t_n2  when v(n2)=$&vh rise=1 td=$&td
+        meas tran t_n3  when v(n3)=$&vh rise=1 td=$&td
+        meas tran t_n4  when v(n4)=$&vh rise=1 td=$&td
+        meas tran t_n5  when v(n5)=$&vh rise=1 td=$&td
+        meas tran t_n6  when v(n6)=$&vh rise=1 td=$&td
+        meas tran t_n7  when v(n7)=$&vh rise=1 td=$&td
 
         * phase advance per node
         let edges = vector(9)
@@ -168,54 +210,135 @@ foreach release 1 0
         if $release eq 1
           echo mode = $&n
           echo mode_case_s{$state}_c{$current} = $&n
+          if $current eq 1
+            let f_case = found/period
+            set f_high = "$&f_case"
+            let slow_spread = $slow_spread
+            let slow_spread = slow_spread + (spread - slow_spread)*(spread gt slow_spread)
+            set slow_spread = "$&slow_spread"
+          end
         else
           echo free_mode_s{$state}_c{$current} = $&n
         end
-
-        * phase order at the buffer outputs, on one case only
-        let first = ($release eq 1) * ($current eq 1) * ($state eq 0)
-        if first gt 0
-          let t_p = vector(9)
-          let t_p0 = -1
-          let t_p1 = -1
-          let t_p2 = -1
-          let t_p3 = -1
-          let t_p4 = -1
-          let t_p5 = -1
-          let t_p6 = -1
-          let t_p7 = -1
-          meas tran t_p0 when v(ph0)=$&vh rise=1 td=28n
-          meas tran t_p1 when v(ph1)=$&vh rise=1 td=28n
-          meas tran t_p2 when v(ph2)=$&vh rise=1 td=28n
-          meas tran t_p3 when v(ph3)=$&vh rise=1 td=28n
-          meas tran t_p4 when v(ph4)=$&vh rise=1 td=28n
-          meas tran t_p5 when v(ph5)=$&vh rise=1 td=28n
-          meas tran t_p6 when v(ph6)=$&vh rise=1 td=28n
-          meas tran t_p7 when v(ph7)=$&vh rise=1 td=28n
-          let t_p[0] = t_p0
-          let t_p[1] = t_p1
-          let t_p[2] = t_p2
-          let t_p[3] = t_p3
-          let t_p[4] = t_p4
-          let t_p[5] = t_p5
-          let t_p[6] = t_p6
-          let t_p[7] = t_p7
-          let t_p[8] = t_p0
-          let spacing = vector(8)
-          let k = 0
-          while k lt 8
-            let step = t_p[k+1] - t_p[k]
-            let step = step + period*(step lt 0)
-            let spacing[k] = 360*step/period
-            let k = k + 1
-          end
-          let worst = vecmax(abs(spacing - 45))
-          let order_ok = (vecmin(t_p) gt 0) * (worst lt 10)
-          echo order_ok = $&order_ok
-          echo order_worst_deg = $&worst
-        end
       end
     end
+  end
+end
+
+* -----------------------------------------------------------------------------
+* Band and control voltage for 800 MHz
+* -----------------------------------------------------------------------------
+* Band search leaves vctrl near the 17/36 ladder tap of vdd (0.85 V at
+* 1.8 V), so the ring is set up as the loop would find it. A first band is
+* taken from band 0 at 1.2 V, assuming that the tap runs 0.82 times as fast
+* and that each band adds 9.5 % of the node capacitance. An 8 ns run on that
+* band then sets the band nearest 800 MHz at the tap, and vctrl is trimmed
+* toward 800 MHz on the slope between the tap and 1.2 V.
+* Both runs start from the Mode-3 snapshot without start. After a start pulse
+* the phases take over 60 ns to settle at ss -40 C, while from the snapshot
+* the run reads the frequency within 1 % after 3 ns.
+let kband = 0.095
+let vdd_run = v(vdd)[0]
+let vtap = vdd_run*17/36
+let f_high = $f_high
+if f_high gt 0
+  let guess = floor((0.82*f_high/800e6 - 1)/kband + 0.5)
+  let guess = guess*(guess gt 0)
+  let guess = guess - (guess - 15)*(guess gt 15)
+  set guess = "$&guess"
+  set vtap = "$&vtap"
+  alterparam band=$guess
+  alterparam vctl=$vtap
+  alterparam state=3
+  alterparam release=0
+  reset
+  tran 20p 8n
+  let vh = v(vdd)[0]/2
+  let t_m0 = -1
+  let t_m4 = -1
+  meas tran t_m0 when v(n0)=$&vh rise=1 td=3n
+  meas tran t_m4 when v(n0)=$&vh rise=4 td=3n
+  let f_tap = (t_m4 gt 0)*3/(t_m4 - t_m0 + (t_m4 le 0))
+  if f_tap gt 0
+    let kband = 0.095
+    let guess = $guess
+    let vtap = $vtap
+    let f_high = $f_high
+    let scale = f_tap*(1 + kband*guess)
+    let best = floor((scale/800e6 - 1)/kband + 0.5)
+    let best = best*(best gt 0)
+    let best = best - (best - 15)*(best gt 15)
+    let f_best = scale/(1 + kband*best)
+    let slope = (f_high/scale - 1)/(1.2 - vtap)
+    let slope = slope*(slope gt 0.1) + 0.1*(slope le 0.1)
+    let vset = vtap + (800e6/f_best - 1)/slope
+    let vlow = v(vdd)[0]*5/18
+    let vtop = v(vdd)[0]*12/18
+    let vset = vset + (vlow - vset)*(vset lt vlow) + (vtop - vset)*(vset gt vtop)
+    echo spacing_band = $&best
+    echo spacing_vctrl_v = $&vset
+
+* -----------------------------------------------------------------------------
+* Phase spacing
+* -----------------------------------------------------------------------------
+* The run is written for the post script, which reads the spacing over its
+* last 12 ns, 15 periods, and checks that they are steady. 20 ps steps give
+* 62 points a cycle at 800 MHz. Where the phases relax slowly, as at ss -40 C
+* with a time constant near 20 ns, the band 0 cases above still step over
+* 3 degrees apart 9 ns after start, and the run then lasts 99.5 ns instead of
+* 30 ns. The edges after 17 and 26 ns give the phase order and how far any
+* output still moves against ph0 (spacing_move_deg).
+    alterparam band=$&best
+    alterparam vctl=$&vset
+    reset
+    let slow_spread = $slow_spread
+    if slow_spread gt 3
+      tran 20p 99.51n 0 20p
+    else
+      tran 20p 30n 0 20p
+    end
+    let vh = v(vdd)[0]/2
+    let ta = vector(8)
+    let tb = vector(8)
+    let t_a0b = -1
+    meas tran t_a0b when v(ph0)=$&vh rise=2 td=17n
+    foreach phase 0 1 2 3 4 5 6 7
+      let t_a = -1
+      let t_b = -1
+      meas tran t_a when v(ph$phase)=$&vh rise=1 td=17n
+      meas tran t_b when v(ph$phase)=$&vh rise=1 td=26n
+      let ta[$phase] = t_a
+      let tb[$phase] = t_b
+    end
+    let period = t_a0b - ta[0]
+    let found = (vecmin(ta) gt 0)*(vecmin(tb) gt 0)*(period gt 0)
+    let period = period*found + (1 - found)
+    let rel_a = (ta - ta[0])/period
+    let rel_b = (tb - tb[0])/period
+    let move = (rel_b - floor(rel_b)) - (rel_a - floor(rel_a))
+    let move = 360*abs(move - floor(move + 0.5))
+    let drift = vecmax(move)*found
+    echo spacing_move_deg = $&drift
+
+    * phase order at the buffer outputs, from the edges after 26 ns
+    let t_p = vector(9)
+    foreach phase 0 1 2 3 4 5 6 7
+      let t_p[$phase] = tb[$phase]
+    end
+    let t_p[8] = tb[0]
+    let spacing = vector(8)
+    let k = 0
+    while k lt 8
+      let step = t_p[k+1] - t_p[k]
+      let step = step + period*(step lt 0)
+      let spacing[k] = 360*step/period
+      let k = k + 1
+    end
+    let worst = vecmax(abs(spacing - 45))
+    let order_ok = found * (worst lt 10)
+    echo order_ok = $&order_ok
+    echo order_worst_deg = $&worst
+    wrdata spacing.dat v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
   end
 end
 .endc
