@@ -125,13 +125,13 @@ set wr_vecnames
 * Start-up cases
 * -----------------------------------------------------------------------------
 * Band 15 at vctrl 0.5 V is the lowest starving current and band 0 at 1.2 V
-* the highest. Without mismatch every node steps within 7 degrees of Mode-3
-* 9 ns after start falls at every corner, so the mode is judged from the
-* rising edges after 15 ns on band 15 and after 11 ns on band 0, against a
-* limit of 20 degrees. Each run ends after room for two periods of n0 at
-* 167 MHz (band 15) or 667 MHz (band 0), below the slowest sample of either.
-* Band 15 needs no step under 40 ps, which is still 58 points a cycle at its
-* fastest corner.
+* the highest. The mode is judged from the rising edges after 28 ns on
+* band 15 and after 18 ns on band 0. Under mismatch at ss -40 C the steps of
+* one sample stayed 20 degrees or more apart until 22 ns on band 15 and until
+* 12 ns on band 0, so the earlier judging times of 15 and 11 ns were given up.
+* Each run ends after room for two periods of n0 at 167 MHz (band 15) or
+* 500 MHz (band 0), below the slowest sample of either. Band 15 needs no
+* step under 40 ps, which is still 58 points a cycle at its fastest corner.
 * The mode is the mean phase advance from node i-1 to node i in steps of 45
 * degrees, and 0 where a node does not toggle or the steps disagree. Without
 * start only 10101010 at the highest current is run, and it gates nothing.
@@ -150,14 +150,14 @@ foreach release 1 0
           alterparam band=15
           alterparam vctl=0.5
           reset
-          tran 20p 27n 0 40p
-          let td = 15n
+          tran 20p 40n 0 40p
+          let td = 28n
         else
           alterparam band=0
           alterparam vctl=1.2
           reset
-          tran 20p 14n
-          let td = 11n
+          tran 20p 22n
+          let td = 18n
         end
         let vh = v(vdd)[0]/2
 
@@ -231,8 +231,8 @@ end
 * Band search leaves vctrl near the 17/36 ladder tap of vdd (0.85 V at
 * 1.8 V), so the ring is set up as the loop would find it. A first band is
 * taken from band 0 at 1.2 V, assuming that the tap runs 0.82 times as fast
-* and that each band adds 9.5 % of the node capacitance. An 8 ns run on that
-* band then sets the band nearest 800 MHz at the tap, and vctrl is trimmed
+* and that each band adds 9.5 % of the node capacitance. A 10 ns run on that
+* band, long enough for three periods at 430 MHz after 3 ns, then sets the band nearest 800 MHz at the tap, and vctrl is trimmed
 * toward 800 MHz on the slope between the tap and 1.2 V.
 * Both runs start from the Mode-3 snapshot without start. After a start pulse
 * the phases take over 60 ns to settle at ss -40 C, while from the snapshot
@@ -252,7 +252,7 @@ if f_high gt 0
   alterparam state=3
   alterparam release=0
   reset
-  tran 20p 8n
+  tran 20p 10n
   let vh = v(vdd)[0]/2
   let t_m0 = -1
   let t_m4 = -1
@@ -285,14 +285,14 @@ if f_high gt 0
 * last 12 ns, 15 periods, and checks that they are steady. 20 ps steps give
 * 62 points a cycle at 800 MHz. Where the phases relax slowly, as at ss -40 C
 * with a time constant near 20 ns, the band 0 cases above still step over
-* 3 degrees apart 9 ns after start, and the run then lasts 99.5 ns instead of
-* 30 ns. The edges after 17 and 26 ns give the phase order and how far any
+* 1 degree apart 16 ns after start, and the run then lasts 99.51 ns instead
+* of 30 ns. The edges after 17 and 26 ns give the phase order and how far any
 * output still moves against ph0 (spacing_move_deg).
     alterparam band=$&best
     alterparam vctl=$&vset
     reset
     let slow_spread = $slow_spread
-    if slow_spread gt 3
+    if slow_spread gt 1
       tran 20p 99.51n 0 20p
     else
       tran 20p 30n 0 20p

@@ -540,13 +540,74 @@ of n5 behind n0, which is 45 degrees in Mode-3. The v2i, bias, output buffers
 and mmd are included by the deck, so the ring is the configuration's only
 cell, and its extracted netlist replaces the schematic once it is drawn.
 
-The startup bench (``benches/startup.sp``) starts the ring from all nodes at
-mid-rail, from 11001100 and from 10101010, at vctrl = 0.5 V on band 15 and at
-vctrl = 1.2 V on band 0. start is asserted after the operating point and
-released at 2 ns, and the mode is taken from the rising edges of every node
-after 28 ns. With the previous v2i, at ss -40 °C on band 15 the steps were
-still uneven at 7 to 12 ns and settled to Mode-3 by 32 ns. Each case prints
-``mode``, which the mode3_start row judges. The
-bench also runs 10101010 at the highest current without start and prints it as
-free_mode_s2_c1, which gates nothing, and checks the phase order at the buffer
-outputs (order_ok, order_worst_deg).
+The startup bench (``benches/startup.sp``, with the post script ``python3 -m
+lumphase.phase_spacing --last 12e-9``) holds the ring with v2i, the bias block,
+the eight output buffers with their mux loads and, on clk, the mmd's first two
+2/3 cells dividing by two as they do at ratio 16. The rest of the mmd runs at a
+sixteenth of the ring's rate and loads nothing on the ring, and it made every
+step about 40 % dearer. One ngspice run per corner and sample (20 samples at
+five corners) holds the transients listed below, with reltol 1e-3 and KLU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 40
+
+   * - Transient
+     - Band, vctrl
+     - Length, step limit
+     - Read
+   * - start-up, three initial states
+     - 15, 0.5 V
+     - 40 ns, 40 ps
+     - mode from the node edges after 28 ns
+   * - start-up, three initial states
+     - 0, 1.2 V
+     - 22 ns, 20 ps
+     - mode from the node edges after 18 ns, frequency
+   * - 10101010 without start
+     - 0, 1.2 V
+     - 22 ns, 20 ps
+     - free_mode_s2_c1, gates nothing
+   * - band measure, Mode-3 snapshot
+     - first guess, 17/36 of vdd
+     - 10 ns, 20 ps
+     - frequency over three periods after 3 ns
+   * - spacing, Mode-3 snapshot
+     - nearest 800 MHz
+     - 30 or 99.51 ns, 20 ps
+     - order_ok, spacing over the last 12 ns
+
+The three initial states are all nodes at mid-rail, 11001100 and 10101010.
+start is asserted after the operating point and released at 2 ns. Each case
+prints ``mode``, which the mode3_start row judges, as the mean phase advance
+from node i-1 to node i in steps of 45 degrees, or 0 where a node does not
+toggle or the steps differ by 20 degrees or more. Each start-up run leaves room
+for two periods of n0 after its judging time at 167 MHz on band 15 and
+500 MHz on band 0, below the slowest sample of either (about 250 MHz and
+900 MHz).
+
+The spacing is read where the loop would hold 800 MHz. A first band is taken
+from the frequency of band 0 at 1.2 V. A 10 ns run on that band with vctrl at
+the 17/36 ladder tap of vdd (0.85 V at 1.8 V, the preset of band search) then
+gives the band nearest 800 MHz at the tap, and vctrl is moved toward 800 MHz
+on the slope between the tap and 1.2 V, inside the window. Both runs start from
+a Mode-3 snapshot (node i at 0.5 + 0.5·sin(135·i + 22.5°) of vdd) without a
+start pulse, which reads the frequency within 1 % after 3 ns. After a start
+pulse the frequency creeps by 10 % over the first 30 ns.
+
+The spacing run lasts 30 ns, or 99.51 ns where the band 0 cases above still
+step more than 1 degree apart 16 ns after start, as at ss -40 °C (section
+4.2). It ended on "timestep too small" at its last point when it ran to 99.5 or
+100 ns inside the bench, hence the odd length. The post script reads the last
+12 ns, 15 periods, of the buffered outputs in phase order and prints
+spacing_error_deg, the largest distance of a mean adjacent spacing from 45
+degrees (ph7 to ph0 included), spacing_freq_mhz, spacing_worst_pair (k for
+ph[k] to ph[k+1]), spacing_spread_deg and spacing_drift_deg. It fails, and prints
+no figure, where a phase is missing, stuck, glitched or runs at another period
+than the rest by more than 1 %, where fewer than five edges are read, where a
+pair moves by more than 5 degrees from cycle to cycle, or where a pair's mean
+differs by more than 0.25 degrees between the halves of the reading. A set in
+reverse order reads 315 degrees a pair. The bench also prints spacing_band,
+spacing_vctrl_v, spacing_move_deg (how far an output moved against ph0
+between 17 and 26 ns) and, from the edges after 26 ns, the phase order check
+order_ok and order_worst_deg, which phase_order judges at tt.
