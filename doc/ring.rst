@@ -312,26 +312,74 @@ At ff -40 °C the top of every band is the same as with the previous v2i
 (band 0 at 1639.2 MHz, band 15 at 751.9 MHz), because there the ring is no
 longer limited by its starving current at 1.26 V.
 
-4.2 Start-up
-------------
+4.2 Start-up and phase spacing
+------------------------------
 
 The startup bench was run with ``signoff sim signoff/lumphase.toml startup
---corner CORNER`` on commit 99f1380 at tt 27 °C 1.80 V and ff -40 °C 1.89 V
-only, with 20 mismatch samples each, because the bench is long.
+--corner tt_027C_1v80 -j 1`` on commit 6a181ac (20 mismatch samples and the
+nominal run). That commit judged the mode after 15 ns on band 15 and after
+11 ns on band 0. The spacing part of the deck was the same as now, except
+that its band measure ran for 8 ns. The results are given below.
 
-The mode3_start row held at both, with mode 3 in all six cases of every
-sample, and phase_order held at both (order_worst_deg at most 9.1 degrees
-over the samples at tt). The wall times were 539 s at tt and 756 s at
-ff -40 °C on two cores.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
 
-The ss corners were not run with mismatch after the change. There the slowest
-case runs slower than before, because band 15 gets less current at the low
-end of the window. In the tuning bench it runs at 264 MHz at ss 125 °C and
-293 MHz at ss -40 °C at the low trip point (311 and 363 MHz before), while the
-startup bench judges the mode from 28 to 36 ns.
-One nominal run of the bench at each (``--samples 0``, same commit) gave
-mode 3 in all six cases. The CI run at 5ff83e0, with the previous v2i, gave 3
-in every case of 20 samples at all five corners.
+   * - Figure
+     - Nominal
+     - 20 samples
+   * - mode, every case
+     - 3
+     - 3
+   * - order_ok
+     - 1
+     - 1
+   * - spacing_error_deg (at most 3)
+     - 0.04
+     - 1.71 to 8.28, 16 samples above 3
+   * - spacing_freq_mhz
+     - 805.1
+     - 777.9 to 809.0
+   * - spacing_band, spacing_vctrl_v
+     - 4, 0.933 V
+     - 3 or 4, 0.764 to 0.936 V
+
+The phase_spacing row is therefore missed at tt by the untrimmed ring. The
+same holds at ss -40 °C, where the first three samples read 4.4 to 6.3
+degrees (``--samples 5`` on 6a181ac and ``--samples 3`` on be2fba6) and the
+nominal run 0.06 degrees at 810.8 MHz (be2fba6). Every reading was steady,
+with its pair means moving by 0.25 degrees or less between the halves of the
+reading window. The other three corners were not run with the present deck.
+
+On 6a181ac two of the five samples at ss -40 °C printed mode 0, in the three
+band 15 cases of sample 1 and the three band 0 cases of sample 3. Rerun to
+40 ns, sample 1 on band 15 stepped 20 degrees or more apart until 22 ns and
+sample 3 on band 0 until 12 ns, after which both were in Mode-3. The judging
+times went back to 28 and 18 ns, and sample 1 then printed mode 3 in every
+case (be2fba6).
+
+At ss -40 °C the ring's phases settle slowly. In design runs of this deck's
+circuit without mismatch, on band 2 near 0.8 V (805 MHz), the worst pair
+still read 10.3 degrees 19 ns after start, 2.8 degrees at 42 ns and 0.24
+degrees at 98 ns, a time constant near 19 ns. From the Mode-3 snapshot the
+worst pair started at 5 degrees and decayed at the same rate. At the other
+four corners the same runs settled below 0.15 degrees within 20 ns. The
+average of every node's NMOS starving gate moved by up to 40 mV over 60 ns
+against vbn, while the PMOS gates settled within 5 ns. With vbn near 0.98 V
+at 1.71 V both devices of the NMOS gate's pass gate are below threshold at
+ss -40 °C (pfet_01v8 near 1.05 V, nfet_01v8 with 0.98 V of body bias), so
+that gate is held only by leakage and by its own node through Cgd. This is
+open, and it is the likely source of both the slow settling and part of the
+spacing spread.
+
+The core time of one nominal run at tt, measured with the machine equally
+loaded, was 74.6 s for the deck of commit f074c7c and 69.7 s for be2fba6, and
+the nominal run at ss -40 °C took 87.5 s on be2fba6. The spacing adds the band
+measure and a 30 ns run, or a 99.51 ns run at ss -40 °C, while the start-up
+cases are shorter (40 ns on band 15 with a 40 ps step limit, 22 ns on band 0)
+and the mmd is reduced to its first two cells. The bench therefore costs
+about as much as before with the spacing in, and not the 50 core-minutes
+aimed at.
 
 4.3 Ring bench
 --------------
@@ -504,9 +552,9 @@ The following points are measured and not closed.
 * Without start, 11001100 stays in Mode-2 and 10101010 stays latched, so
   start must be asserted after every power-up and every loss of lock that
   restarts band search.
-* One run of the startup bench took 25 to 50 s with a 15 ns transient and
-  53 s with 40 ns (ss -40 °C, run directly in ngspice). The mode3_start row
-  therefore costs about 90 min of one core over its 100 runs.
+* The untrimmed phase spacing misses its 3 degree row at tt and ss -40 °C
+  (section 4.2), and the NMOS starving gates of the ring float at
+  ss -40 °C.
 
 5. Benches
 ==========
