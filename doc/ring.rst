@@ -345,18 +345,20 @@ that its band measure ran for 8 ns. The results are given below.
      - 3 or 4, 0.764 to 0.936 V
 
 The phase_spacing row is therefore missed at tt by the untrimmed ring. The
-same holds at ss -40 °C, where the first three samples read 4.4 to 6.3
-degrees (``--samples 5`` on 6a181ac and ``--samples 3`` on be2fba6) and the
-nominal run 0.06 degrees at 810.8 MHz (be2fba6). Every reading was steady,
-with its pair means moving by 0.25 degrees or less between the halves of the
-reading window. The other three corners were not run with the present deck.
+same holds at ss -40 °C. There ``--samples 3`` on be2fba6 read 6.18, 4.44 and
+5.49 degrees at 808.8 to 811.4 MHz with mode 3 in every case, and the nominal
+run 0.06 degrees at 810.8 MHz, every spacing run lasting 99.51 ns. On
+6a181ac the first five samples there read 4.33 to 6.59 degrees. Every reading
+was steady, with its pair means moving by 0.25 degrees or less between the
+halves of the reading window. The other three corners were not run with the
+present deck.
 
 On 6a181ac two of the five samples at ss -40 °C printed mode 0, in the three
 band 15 cases of sample 1 and the three band 0 cases of sample 3. Rerun to
 40 ns, sample 1 on band 15 stepped 20 degrees or more apart until 22 ns and
 sample 3 on band 0 until 12 ns, after which both were in Mode-3. The judging
 times went back to 28 and 18 ns, and sample 1 then printed mode 3 in every
-case (be2fba6).
+case, and sample 3 as well (be2fba6).
 
 At ss -40 °C the ring's phases settle slowly. In design runs of this deck's
 circuit without mismatch, on band 2 near 0.8 V (805 MHz), the worst pair
