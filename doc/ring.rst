@@ -312,26 +312,76 @@ At ff -40 °C the top of every band is the same as with the previous v2i
 (band 0 at 1639.2 MHz, band 15 at 751.9 MHz), because there the ring is no
 longer limited by its starving current at 1.26 V.
 
-4.2 Start-up
-------------
+4.2 Start-up and phase spacing
+------------------------------
 
 The startup bench was run with ``signoff sim signoff/lumphase.toml startup
---corner CORNER`` on commit 99f1380 at tt 27 °C 1.80 V and ff -40 °C 1.89 V
-only, with 20 mismatch samples each, because the bench is long.
+--corner tt_027C_1v80 -j 1`` on commit 6a181ac (20 mismatch samples and the
+nominal run). That commit judged the mode after 15 ns on band 15 and after
+11 ns on band 0. The spacing part of the deck was the same as now, except
+that its band measure ran for 8 ns. The results are given below.
 
-The mode3_start row held at both, with mode 3 in all six cases of every
-sample, and phase_order held at both (order_worst_deg at most 9.1 degrees
-over the samples at tt). The wall times were 539 s at tt and 756 s at
-ff -40 °C on two cores.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
 
-The ss corners were not run with mismatch after the change. There the slowest
-case runs slower than before, because band 15 gets less current at the low
-end of the window. In the tuning bench it runs at 264 MHz at ss 125 °C and
-293 MHz at ss -40 °C at the low trip point (311 and 363 MHz before), while the
-startup bench judges the mode from 28 to 36 ns.
-One nominal run of the bench at each (``--samples 0``, same commit) gave
-mode 3 in all six cases. The CI run at 5ff83e0, with the previous v2i, gave 3
-in every case of 20 samples at all five corners.
+   * - Figure
+     - Nominal
+     - 20 samples
+   * - mode, every case
+     - 3
+     - 3
+   * - order_ok
+     - 1
+     - 1
+   * - spacing_error_deg (at most 3)
+     - 0.04
+     - 1.71 to 8.28, 16 samples above 3
+   * - spacing_freq_mhz
+     - 805.1
+     - 777.9 to 809.0
+   * - spacing_band, spacing_vctrl_v
+     - 4, 0.933 V
+     - 3 or 4, 0.764 to 0.936 V
+
+The phase_spacing row is therefore missed at tt by the untrimmed ring. The
+same holds at ss -40 °C. There ``--samples 3`` on be2fba6 read 6.18, 4.44 and
+5.49 degrees at 808.8 to 811.4 MHz with mode 3 in every case, and the nominal
+run 0.06 degrees at 810.8 MHz, every spacing run lasting 99.51 ns. On
+6a181ac the first five samples there read 4.33 to 6.59 degrees. Every reading
+was steady, with its pair means moving by 0.25 degrees or less between the
+halves of the reading window. The other three corners were not run with the
+present deck.
+
+On 6a181ac two of the five samples at ss -40 °C printed mode 0, in the three
+band 15 cases of sample 1 and the three band 0 cases of sample 3. Rerun to
+40 ns, sample 1 on band 15 stepped 20 degrees or more apart until 22 ns and
+sample 3 on band 0 until 12 ns, after which both were in Mode-3. The judging
+times went back to 28 and 18 ns, and sample 1 then printed mode 3 in every
+case, and sample 3 as well (be2fba6).
+
+At ss -40 °C the ring's phases settle slowly. In design runs of this deck's
+circuit without mismatch, on band 2 near 0.8 V (805 MHz), the worst pair
+still read 10.3 degrees 19 ns after start, 2.8 degrees at 42 ns and 0.24
+degrees at 98 ns, a time constant near 19 ns. From the Mode-3 snapshot the
+worst pair started at 5 degrees and decayed at the same rate. At the other
+four corners the same runs settled below 0.15 degrees within 20 ns. The
+average of every node's NMOS starving gate moved by up to 40 mV over 60 ns
+against vbn, while the PMOS gates settled within 5 ns. With vbn near 0.98 V
+at 1.71 V both devices of the NMOS gate's pass gate are below threshold at
+ss -40 °C (pfet_01v8 near 1.05 V, nfet_01v8 with 0.98 V of body bias), so
+that gate is held only by leakage and by its own node through Cgd. This is
+open, and it is the likely source of both the slow settling and part of the
+spacing spread.
+
+The core time of one nominal run at tt, measured with the machine equally
+loaded, was 74.6 s for the deck of commit f074c7c and 69.7 s for be2fba6, and
+the nominal run at ss -40 °C took 87.5 s on be2fba6. The spacing adds the band
+measure and a 30 ns run, or a 99.51 ns run at ss -40 °C, while the start-up
+cases are shorter (40 ns on band 15 with a 40 ps step limit, 22 ns on band 0)
+and the mmd is reduced to its first two cells. The bench therefore costs
+about as much as before with the spacing in, and not the 50 core-minutes
+aimed at.
 
 4.3 Ring bench
 --------------
@@ -504,9 +554,9 @@ The following points are measured and not closed.
 * Without start, 11001100 stays in Mode-2 and 10101010 stays latched, so
   start must be asserted after every power-up and every loss of lock that
   restarts band search.
-* One run of the startup bench took 25 to 50 s with a 15 ns transient and
-  53 s with 40 ns (ss -40 °C, run directly in ngspice). The mode3_start row
-  therefore costs about 90 min of one core over its 100 runs.
+* The untrimmed phase spacing misses its 3 degree row at tt and ss -40 °C
+  (section 4.2), and the NMOS starving gates of the ring float at
+  ss -40 °C.
 
 5. Benches
 ==========
@@ -540,13 +590,74 @@ of n5 behind n0, which is 45 degrees in Mode-3. The v2i, bias, output buffers
 and mmd are included by the deck, so the ring is the configuration's only
 cell, and its extracted netlist replaces the schematic once it is drawn.
 
-The startup bench (``benches/startup.sp``) starts the ring from all nodes at
-mid-rail, from 11001100 and from 10101010, at vctrl = 0.5 V on band 15 and at
-vctrl = 1.2 V on band 0. start is asserted after the operating point and
-released at 2 ns, and the mode is taken from the rising edges of every node
-after 28 ns. With the previous v2i, at ss -40 °C on band 15 the steps were
-still uneven at 7 to 12 ns and settled to Mode-3 by 32 ns. Each case prints
-``mode``, which the mode3_start row judges. The
-bench also runs 10101010 at the highest current without start and prints it as
-free_mode_s2_c1, which gates nothing, and checks the phase order at the buffer
-outputs (order_ok, order_worst_deg).
+The startup bench (``benches/startup.sp``, with the post script ``python3 -m
+lumphase.phase_spacing --last 12e-9``) holds the ring with v2i, the bias block,
+the eight output buffers with their mux loads and, on clk, the mmd's first two
+2/3 cells dividing by two as they do at ratio 16. The rest of the mmd runs at a
+sixteenth of the ring's rate and loads nothing on the ring, and it made every
+step about 40 % dearer. One ngspice run per corner and sample (20 samples at
+five corners) holds the transients listed below, with reltol 1e-3 and KLU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 40
+
+   * - Transient
+     - Band, vctrl
+     - Length, step limit
+     - Read
+   * - start-up, three initial states
+     - 15, 0.5 V
+     - 40 ns, 40 ps
+     - mode from the node edges after 28 ns
+   * - start-up, three initial states
+     - 0, 1.2 V
+     - 22 ns, 20 ps
+     - mode from the node edges after 18 ns, frequency
+   * - 10101010 without start
+     - 0, 1.2 V
+     - 22 ns, 20 ps
+     - free_mode_s2_c1, gates nothing
+   * - band measure, Mode-3 snapshot
+     - first guess, 17/36 of vdd
+     - 10 ns, 20 ps
+     - frequency over three periods after 3 ns
+   * - spacing, Mode-3 snapshot
+     - nearest 800 MHz
+     - 30 or 99.51 ns, 20 ps
+     - order_ok, spacing over the last 12 ns
+
+The three initial states are all nodes at mid-rail, 11001100 and 10101010.
+start is asserted after the operating point and released at 2 ns. Each case
+prints ``mode``, which the mode3_start row judges, as the mean phase advance
+from node i-1 to node i in steps of 45 degrees, or 0 where a node does not
+toggle or the steps differ by 20 degrees or more. Each start-up run leaves room
+for two periods of n0 after its judging time at 167 MHz on band 15 and
+500 MHz on band 0, below the slowest sample of either (about 250 MHz and
+900 MHz).
+
+The spacing is read where the loop would hold 800 MHz. A first band is taken
+from the frequency of band 0 at 1.2 V. A 10 ns run on that band with vctrl at
+the 17/36 ladder tap of vdd (0.85 V at 1.8 V, the preset of band search) then
+gives the band nearest 800 MHz at the tap, and vctrl is moved toward 800 MHz
+on the slope between the tap and 1.2 V, inside the window. Both runs start from
+a Mode-3 snapshot (node i at 0.5 + 0.5·sin(135·i + 22.5°) of vdd) without a
+start pulse, which reads the frequency within 1 % after 3 ns. After a start
+pulse the frequency creeps by 10 % over the first 30 ns.
+
+The spacing run lasts 30 ns, or 99.51 ns where the band 0 cases above still
+step more than 1 degree apart 16 ns after start, as at ss -40 °C (section
+4.2). It ended on "timestep too small" at its last point when it ran to 99.5 or
+100 ns inside the bench, hence the odd length. The post script reads the last
+12 ns, 15 periods, of the buffered outputs in phase order and prints
+spacing_error_deg, the largest distance of a mean adjacent spacing from 45
+degrees (ph7 to ph0 included), spacing_freq_mhz, spacing_worst_pair (k for
+ph[k] to ph[k+1]), spacing_spread_deg and spacing_drift_deg. It fails, and prints
+no figure, where a phase is missing, stuck, glitched or runs at another period
+than the rest by more than 1 %, where fewer than five edges are read, where a
+pair moves by more than 5 degrees from cycle to cycle, or where a pair's mean
+differs by more than 0.25 degrees between the halves of the reading. A set in
+reverse order reads 315 degrees a pair. The bench also prints spacing_band,
+spacing_vctrl_v, spacing_move_deg (how far an output moved against ph0
+between 17 and 26 ns) and, from the edges after 26 ns, the phase order check
+order_ok and order_worst_deg, which phase_order judges at tt.
