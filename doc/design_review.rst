@@ -300,3 +300,112 @@ run.
        miss where the v2i of 99f1380 leaves a low tuning slope at the bottom
        of the window (0.224 MHz and 24.2 degrees on band 6 at 533.33 MHz at
        tt in the CI run of 585c615), so the pump-code rule is open.
+
+4. Findings of the review of the logic, model and corners
+=========================================================
+
+The logic, the model and the five-corner loop were reviewed in the same way.
+Findings W1 to W9 are listed below with the run or test that covers each.
+Design runs are named by their commit, and the CI figures are those of the
+whole run of ``.ci/run`` given in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - The model bench read band 6 at 0.35 V 6 ns after 1.2 V, before the
+       v2i had settled (570 MHz against 518.8 MHz settled at tt), so the
+       fitted slope at the window's bottom was negative and gave
+       bandwidth_low 0.224 MHz and phase_margin 24.2 degrees at tt.
+     - The ring sweep ascends in vctrl and waits after each step for the
+       measured lag and tail. The bench fails where a band's table falls by
+       more than 0.5 % with rising vctrl or a repeated point differs by more
+       than 0.5 %.
+     - Model bench figures ``fit_ring_fall_pct`` and ``fit_ring_repeat_pct``
+       at five corners (design runs at 4522d40 and 163e90a: 0 % fall, 0.05
+       to 0.33 % repeat at tt, ss_n40C_1v71 and ff_n40C_1v89). bw_min at tt
+       rose from 0.224 to 1.36 MHz. Known-answer tests in
+       ``tests/test_model_lag.py`` and ``tests/test_model_fit.py``.
+   * - W2
+     - The ring's frequency follows a vctrl step with a 7 to 12 ns time
+       constant at tt, which the plan's phase margin and the model left out.
+     - The lag is measured at each corner by 30 mV steps at both window ends,
+       each stepped ring beside a held twin, and enters the model's L(s) as a
+       pole and its time-domain run as a first-order lag. The loop bench's
+       comparison model carries its own lag run.
+     - ``vctrl_lag_low_ns``, ``vctrl_lag_high_ns`` and ``vctrl_lag_ns`` in
+       the model bench at five corners (design runs: 9.6, 20.9 and 7.4 ns at
+       the low end at tt, ss_n40C_1v71 and ff_n40C_1v89), and
+       ``fit_lag_ns`` in the loop bench. The lag misses its 2 ns budget and
+       takes up to 13 degrees of phase margin, so phase_margin is open until
+       the bias path is redesigned.
+   * - W3
+     - With a 2 ps residual offset the spurs fall to -53 to -62 dBc, and the
+       jitter is then set by the bias path (20.8 to 30.2 ps).
+     - The offset servo of W5 and W6. The bias path is the next piece of
+       work and its own review item.
+     - spur rows and ``jitter_ps`` with its sources at five corners. On the
+       committed fitted sets the model with the servo gives -45.3 to -71.7
+       dBc on every grade and 3.0 ps of residue jitter or less (servo design
+       run at 8bea65a). The jitter row stays open on the bias path.
+   * - W4
+     - The CI took 503 core-minutes, which no order of runs fits into 60
+       minutes on 8 cores.
+     - The locked rows stand longest bench first. The arbiter's 20-sample
+       sweep runs once, in the model bench, and the pfd mismatch bench was
+       removed. The loop bench builds its comparison model from its own fits
+       and no longer runs the model's full fit. The phase spacing is read on
+       the start-up bench's runs.
+     - ``doc/bench_times.rst`` gives core-minutes per bench and corner with
+       the total against the 400 core-minute budget. The budget is not met
+       yet (README, section 2.2).
+   * - W5
+     - Seven bits could not hold a 2 ps step and ±120 ps at every corner,
+       and no row checked that every sample's raw offset lies inside the
+       trim's range.
+     - Complementary binary switched loads on the arbiter's input inverters,
+       one driver unit per load unit. Step 1.18 ps at tt and 1.36 ps at
+       ss_n40C_1v71, range -68.1 to +69.8 ps and -98.8 to +90.7 ps (model
+       bench at b4b2a54 and f9729e0).
+     - Row pfd_trim_range (``model.trim_margin_ps`` ≥ 0 for every sample at
+       five corners), with the centring code and residual of each sample.
+   * - W6
+     - The trim moved on the divider edge that the arbiter was deciding, so
+       each step could corrupt one sign.
+     - trim is registered on the falling edge of clk_div.
+     - ``tests/test_logic_rtl.py`` checks that trim never changes at a rising
+       edge of clk_div. The pfd bench case with a trim step 0.5 ns after fb
+       (rows pfd_sign_trim_step_ref_leads and pfd_sign_trim_step_fb_leads)
+       fails at four corners, because the loads switch while the arbiter's
+       inputs rise, and is a listed miss.
+   * - W7
+     - Integer channels carried the DTC's largest delay, code G.
+     - The DTC code is 0 when FRAC_NUM = 0.
+     - Logic bench cases integer_500 and integer_800 (every code 0), and
+       unit tests of the reference.
+   * - W8
+     - 7 of 20 samples gave the wrong sign with 6 ps of lead, about 15 ps
+       one sigma.
+     - Mismatch applied to one device group at a time (``make
+       arbiter-groups``, 4 samples at tt before the trim): the edge
+       flip-flops move the pin threshold by 16.5 ps rms but the pump's
+       balance with it, the nu and nd inverters give 6.9 ps and the pump
+       drivers 4.6 ps of offset from the balance, and the arbiter's own
+       inverters, mutex and retiming 0.2 ps or less. Nothing was resized,
+       since the trim covers the remainder.
+     - The pfd datasheet's device-group table, and the raw-offset rows, which
+       stay listed misses.
+   * - W9
+     - The logic bench's LMS cases took the arbiter offset at its mean only,
+       which hides the stall that the model shows at ±3 sigma.
+     - Servo cases at mean ±3 sigma of the ss_n40C_1v71 and ff_125C_1v89
+       sets, at 533.33, 666.67 and 701 MHz, with LMS beside the servo, and a
+       case with the offset beyond the trim's range.
+     - 12 servo cases pass (threshold left -1.40 to +0.75 ps, gain -0.26 to
+       +0.36 %), and the trim_fail case flags with lock held (logic bench at
+       8bea65a).

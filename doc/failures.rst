@@ -131,6 +131,18 @@ measures Iup - Idn with both switches on. The comparator at ff -40 °C read its
 latch's power-up state, so the first 100 ns are skipped. ``v(vdd)`` was not
 saved in ``.control``, so the decks read ``@vdd[dc]``.
 
+**Trim bits of unequal weight.** The first trim made each bit from wide or
+multi-finger devices and drove the bits from shared kit inverters. The kit
+bins a device by its total width, and the shared drivers bounced, so bit 6
+weighed less than bits 0 to 5 and the threshold stepped back by 12 ps from
+code 63 to 64 at tt. Each bit is now built from parallel unit devices with one
+driver unit per load unit.
+
+**Trim step during a decision.** A trim step 0.5 ns after fb switches the
+loads while the arbiter's inputs rise, and turns a 6 ps decision at four
+corners. The logic registers trim on the falling edge of clk_div, so the loop
+never steps it there, but the circuit case is open.
+
 1.5 DTC
 -------
 
@@ -222,6 +234,21 @@ corner's vdd, which moved the fastest band at ss_125C_1v71 from 924.7 to
 half-supply level of its measures was undefined and none of them found an
 edge. The deck saves v(vdd).
 
+**Floating starving gates at ss -40 °C.** After a start pulse the phases of
+the ring settle with a time constant near 19 ns at ss_n40C_1v71, against under
+20 ns to 0.15 degree at the other corners. Each node's NMOS starving gate is
+fed through a pass gate whose two devices are both below threshold there, so
+the gate drifts by up to 40 mV over 60 ns. The start-up bench reads the phase
+spacing over a longer run where this shows. The fix belongs to the bias path
+and is open.
+
+**Start-up mode judged too early.** Judging the mode at 15 and 11 ns to save
+run time gave mode 0 in mismatch samples at ss -40 °C that settled into Mode 3
+by 22 ns. The judging times are back at 28 and 18 ns.
+
+**Band measure too short.** An 8 ns measuring run missed a slow first band at
+ss -40 °C, so no band near 800 MHz was chosen for the spacing. It is 10 ns.
+
 1.7 Loop bench
 --------------
 
@@ -292,6 +319,12 @@ settling run. The fit runs at a 10 ps step.
 header's 1e-4, and ngspice keeps the last value, so they run at 1e-3. This is
 recorded in the loop datasheet section.
 
+**Three interpolations of one ring.** The crossing, the settling run's
+behavioural ring and the model each interpolated the same ring points in their
+own way, and disagreed by up to 1500 ppm, which the open top then showed as a
+frequency offset. One cubic now serves all three. At ss_n40C_1v71 1110 ppm
+remains, from the ring's slow speed-up after start.
+
 1.8 Control logic
 -----------------
 
@@ -304,6 +337,12 @@ cycles within one code of either end.
 change the divider count of a window, so the lock detector held.
 In lock the detector now also requires one divider edge between every pair of
 reference edges, and the jump is flagged after 6 cycles.
+
+**Arbiter offset blinded LMS.** The raw threshold lies up to ±85 ps (3 sigma at
+ss_n40C_1v71) from the pump's balance point, so one sign came at every residue
+and LMS stalled (spur_701 -12.9 to -19.8 dBc). A 7-bit trim on the arbiter is
+now servoed by the counted sign, and the model gives -45 to -72 dBc at every
+grade on the fitted sets.
 
 1.9 Loop model
 --------------
@@ -350,6 +389,17 @@ to come down, and this is open.
 
 **Arbiter sweep too narrow.** One ss_125C_1v71 sample of the model bench never
 changed sign over -25.3 to 40.7 ps. The sweep spans ±58 ps.
+
+**Ring table read before the v2i settled.** The sweep read 0.35 V 6 ns after
+1.2 V, and a switch from band 15 back to band 0 read 0.3 % low, which gave a
+falling slope at the bottom of the window and 0.224 MHz and 24.2 degrees at tt.
+The sweep now ascends in vctrl, waits for the measured lag and tail, and fails
+on a fall or a repeat difference over 0.5 %.
+
+**Lag run upset by start-up drift.** The first lag run failed its settling
+check at ss_n40C_1v71, where the ring's frequency still drifted by 0.2 MHz/ns
+with a 30 ns tail after start. Each stepped ring now runs beside a held twin,
+and the lag is read from the difference.
 
 1.10 Power and mismatch benches
 -------------------------------
