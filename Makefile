@@ -3,7 +3,6 @@
 # =============================================================================
 PYTHON ?= python3
 CONFIG := signoff/lumphase.toml
-CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNER ?= tt_027C_1v80
 JOBS   ?= $(shell nproc)
 
@@ -36,10 +35,17 @@ build/logic_reset.vvp: $(LOGIC_RTL) benches/logic/reset_tb.sv
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
+# The ring's short configuration and the tests run on one core beside the
+# clock generator's sign-off, whose last runs leave cores idle.
 test: deps build
-	$(PYTHON) -m pytest -q
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
-	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	status=0; \
+	signoff run signoff/ring.toml -j 1 > build/signoff-ring.log 2>&1 & ring=$$!; \
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	wait $$tests || status=1; cat build/pytest.log; \
+	wait $$ring || status=1; cat build/signoff-ring.log; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Benches run by hand
