@@ -120,7 +120,7 @@ The table below gives the CI run's figures at 666.67 MHz (13 + 1/3).
 
 ### 2.2 Run time
 
-The whole CI of d263abe was still running when this commit was made: its clock-generator configuration had run for 106 minutes on 8 cores, with the window-comparator mismatch runs, the pfd bench and the ring's configuration still to go. That is far above the 60 minutes and 400 core-minutes aimed at, and close to the 120 minutes at which CI is stopped. The loop bench costs 57 to 76 core-minutes a corner (settling run 28 and transistor run 21 at tt) and the model bench 35 to 60 (settled ring sweep, lag run, and the trim sweep of 20 arbiter samples). The core-minutes of every bench that had finished are in `doc/bench_times.rst`.
+The whole CI of d263abe was still running 119 minutes after it started on 8 cores, with the last window-comparator mismatch samples, the planted fault and the ring's configuration still to go. That is far above the 60 minutes and 400 core-minutes aimed at, and past the 120 minutes at which CI is stopped, so the run time must be cut before this state can land. `make test` now runs the ring's configuration and the tests beside the clock generator's sign-off, which saves a few minutes only. The loop bench costs 57 to 76 core-minutes a corner (settling run 28 and transistor run 21 at tt) and the model bench 35 to 60 (settled ring sweep, lag run, and the trim sweep of 20 arbiter samples). The core-minutes of every bench that had finished are in `doc/bench_times.rst`.
 
 ## 3. Use
 
