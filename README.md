@@ -44,7 +44,7 @@ the model, not a simulation of the transistors.
 | range_low | ≤ 500 MHz | 425.4 MHz (ff_n40C_1v89) | tuning | transistors | met |
 | range_high | ≥ 800 MHz | 900.1 MHz (ss_125C_1v71) | tuning | transistors | met |
 | band_overlap | ≥ 25 % | 70.4 % (ss_125C_1v71) | tuning | transistors | met |
-| mode3_start | Mode 3 | 3 in every case printed, 20 samples at five corners; the runs of ss_125C_1v71 sample 6 and ff_125C_1v89 samples 3, 13 and 14 were voided by their phase-spacing readings (not steady), so the row has no figure there | startup | transistors | open |
+| mode3_start | Mode 3 | 3 in every case printed, 20 samples at five corners; 6 of the 100 sample runs were voided, among them ss_125C_1v71 sample 6 and ff_125C_1v89 samples 3, 13 and 14 by their phase-spacing readings (not steady), so the row has no figure there | startup | transistors | open |
 | phase_spacing | ≤ 3 deg | 6.7 deg (ss_n40C_1v71); 5.1 (tt), 6.2 (ss_125C_1v71), 6.5 (ff_n40C_1v89), 5.5 (ff_125C_1v89) | startup | transistors | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners, and N, N+1 alternating 7 of 7 | divider | transistors | met |
