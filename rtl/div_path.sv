@@ -161,22 +161,12 @@ module div_path (
   // ---------------------------------------------------------------------------
   // Gain shown to clk_ref
   // ---------------------------------------------------------------------------
-  // gain_shown changes once in 16 cycles, together with gain_flag, and is
-  // taken on clk_ref after gain_flag has passed a synchroniser.
-  logic [3:0] show_count;
-
-  always_ff @(posedge clk_div or negedge rst_n) begin
-    if (!rst_n) begin
-      show_count <= '0;
-      gain_shown <= '0;
-      gain_flag  <= 1'b0;
-    end else begin
-      show_count <= show_count + 1'b1;
-      if (show_count == 4'd15) begin
-        gain_shown <= gain_used;
-        gain_flag  <= !gain_flag;
-      end
-    end
-  end
+  shown_value #(.WIDTH(12)) show (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .value (gain_used),
+    .shown (gain_shown),
+    .flag  (gain_flag)
+  );
 
 endmodule

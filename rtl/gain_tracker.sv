@@ -26,7 +26,6 @@ module gain_tracker (
   // period) shifted left by 7 - mu moves G by x * 2^-(mu + 2) codes.
   logic        [32:0] acc;
   logic        [2:0]  mu;
-  logic        [12:0] end_count;
   logic signed [25:0] step;
   logic signed [34:0] sum;
   logic        [32:0] acc_next;
@@ -46,25 +45,24 @@ module gain_tracker (
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      acc       <= '0;
-      mu        <= '0;
-      end_count <= '0;
-      cal_fail  <= 1'b0;
+      acc <= '0;
+      mu  <= '0;
     end else if (load) begin
-      acc       <= {load_gain, 21'd0};
-      mu        <= load_mu;
-      end_count <= '0;
+      acc <= {load_gain, 21'd0};
+      mu  <= load_mu;
     end else if (run) begin
       acc <= acc_next;
-      if (at_end) begin
-        if (end_count != 13'(END_CYCLES)) end_count <= end_count + 1'b1;
-        if (end_count == 13'(END_CYCLES - 1)) cal_fail <= 1'b1;
-      end else begin
-        end_count <= '0;
-      end
-    end else begin
-      end_count <= '0;
     end
   end
+
+  end_hold #(.CYCLES(END_CYCLES)) hold (
+    .clk     (clk_div),
+    .rst_n   (rst_n),
+    .clear   (1'b0),
+    .restart (load),
+    .run     (run),
+    .at_end  (at_end),
+    .fail    (cal_fail)
+  );
 
 endmodule

@@ -47,7 +47,6 @@ module offset_servo (
   logic        [6:0]  target;
   logic        [2:0]  shift;
   logic signed [7:0]  count;
-  logic        [12:0] end_count;
   logic signed [8:0]  limit;
   logic signed [8:0]  count_next;
   logic               step_up;
@@ -69,8 +68,6 @@ module offset_servo (
       target     <= TRIM_RESET;
       shift      <= SHIFT_RESET;
       count      <= '0;
-      end_count  <= '0;
-      trim_fail  <= 1'b0;
       write_done <= 1'b0;
     end else begin
       if (request_sync) begin
@@ -82,27 +79,26 @@ module offset_servo (
       if (load) shift <= load_shift;
 
       if (written) begin
-        target    <= write_value;
-        count     <= '0;
-        end_count <= '0;
-        trim_fail <= 1'b0;
+        target <= write_value;
+        count  <= '0;
       end else if (load) begin
-        count     <= '0;
-        end_count <= '0;
+        count  <= '0;
       end else if (run) begin
         target <= target_next;
         count  <= (step_up || step_down) ? 8'sd0 : count_next[7:0];
-        if (at_end) begin
-          if (end_count != 13'(END_CYCLES)) end_count <= end_count + 1'b1;
-          if (end_count == 13'(END_CYCLES - 1)) trim_fail <= 1'b1;
-        end else begin
-          end_count <= '0;
-        end
-      end else begin
-        end_count <= '0;
       end
     end
   end
+
+  end_hold #(.CYCLES(END_CYCLES)) hold (
+    .clk     (clk_div),
+    .rst_n   (rst_n),
+    .clear   (written),
+    .restart (load),
+    .run     (run),
+    .at_end  (at_end),
+    .fail    (trim_fail)
+  );
 
   // ---------------------------------------------------------------------------
   // Trim output
@@ -117,20 +113,12 @@ module offset_servo (
   // ---------------------------------------------------------------------------
   // Trim shown to clk_ref
   // ---------------------------------------------------------------------------
-  logic [3:0] show_count;
-
-  always_ff @(posedge clk_div or negedge rst_n) begin
-    if (!rst_n) begin
-      show_count <= '0;
-      trim_shown <= TRIM_RESET;
-      trim_flag  <= 1'b0;
-    end else begin
-      show_count <= show_count + 1'b1;
-      if (show_count == 4'd15) begin
-        trim_shown <= trim;
-        trim_flag  <= !trim_flag;
-      end
-    end
-  end
+  shown_value #(.WIDTH(7), .RESET(TRIM_RESET)) show (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .value (trim),
+    .shown (trim_shown),
+    .flag  (trim_flag)
+  );
 
 endmodule
