@@ -10,11 +10,11 @@ import numpy as np
 
 from lumphase import loop_measure as measure
 from lumphase import modulator_ref
-from lumphase.channel import REFERENCE_PERIOD, Channel, fit_divider
+from lumphase.channel import REFERENCE_PERIOD, Channel, deck_values, fit_divider
 from lumphase.corner import (ROOT, BenchError, Corner, bit_nets, figure, ngspice, pwl_clock,
                              render, wave)
-from lumphase.loop.fits import fit_dtc, fit_ring
-from lumphase.loop.plan import CELLS
+from lumphase.loop.fits import curve_crossing, loop_lsb, ring_point, ring_result
+from lumphase.loop.plan import (BANDS, CELLS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, TEMPLATES)
 from lumphase.loop.xtor import snapshot_run, top_levels
 from lumphase.waves import WaveError
 
@@ -29,10 +29,17 @@ TARGET = NINT / REFERENCE_PERIOD
 CHANNEL = Channel(NINT, 0, 1)
 
 # -----------------------------------------------------------------------------
-# Run length, by reference cycles
+# Run lengths
 # -----------------------------------------------------------------------------
-LEAD_CYCLES = 2
-MEASURED_CYCLES = 4
+# The first cycle from the snapshot draws about 0.15 % more than the ones after
+# it, which agree within 0.01 %, so one lead cycle is run ahead of them.
+LEAD_CYCLES = 1
+MEASURED_CYCLES = 3
+
+# The loop's DTC fit runs on to code 255 for the span, which this bench does
+# not read. The integer-mode code at 800 MHz lies near 100, so the run stops
+# at code 128 and the codes before it are stepped as in the loop's fit.
+DTC_CODES = DTC_FIT_CODES[:DTC_FIT_CODES.index(128) + 1]
 
 # -----------------------------------------------------------------------------
 # Supply groups of the top, by the subcircuit of each instance
@@ -165,6 +172,84 @@ def lock_held(oscillator, divider, delayed, nint, period):
 
 
 # =============================================================================
+# Fits
+# =============================================================================
+def fit_dtc(corner, codes=DTC_CODES):
+    """Reference-port-to-PFD delay at codes, on the loop bench's DTC fit deck."""
+    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(len(codes))]
+    feedback = [edge + REFERENCE_PERIOD / 2 for edge in edges]
+    changes = [edge + 0.6 * REFERENCE_PERIOD for edge in edges[:-1]]
+    bits = {}
+    for bit in range(8):
+        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        points = [(0.0, levels[0])]
+        for moment, before, after in zip(changes, levels, levels[1:]):
+            points += [(moment, before), (moment + 100e-12, after)]
+        bits[f"CODE{bit}_PWL"] = " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+    text = render(TEMPLATES / "dtc_fit.sp", dict(deck_values(corner), **bits, **{
+        "REF_PWL": pwl_clock(edges, corner.vdd), "FB_PWL": pwl_clock(feedback, corner.vdd, width=2e-9),
+        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_TMAX:.6e}"}))
+    ngspice(corner, "dtc_fit", text)
+    data = wave(corner, "dtc_fit.txt")
+
+    level = corner.vdd / 2
+    source = measure.rising_edges(data, "ref", level)
+    delayed = measure.rising_edges(data, "ref_dly", level)
+    if source.size < len(codes) or delayed.size < len(codes):
+        raise BenchError(f"dtc_fit: fewer than {len(codes)} reference edges came through the DTC")
+    delay = delayed[:len(codes)] - source[:len(codes)]
+    if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
+        raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
+
+    # the first edge only settles the DTC, as in the loop's fit
+    return {"offset": float(delay[1]), "lsb": loop_lsb(np.array(codes[1:]), delay[1:], 1 / TARGET)}
+
+
+def fit_ring(corner, mmd):
+    """Band and 800 MHz point of the loop bench's ring fit, and the snapshot.
+
+    The loop scales its cubic by an open-top run at the crossing and then takes
+    the snapshot in a second one at the scaled point. Here the snapshot run at
+    the crossing does both, which saves one run of the whole top.
+    """
+    cache = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in cache:
+            cache[key] = ring_point(corner, band, vctrl)
+        return cache[key]
+
+    # band code falls or rises monotonically with frequency
+    low, high = 0, BANDS - 1
+    rising = frequency(high, PRESET) > frequency(low, PRESET)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (frequency(middle, PRESET) > TARGET) == rising:
+            high = middle
+        else:
+            low = middle
+    crossings = {}
+    for band in (low, high):
+        points = [PRESET - 0.1, PRESET, PRESET + 0.1]
+        try:
+            crossings[band] = measure.control_for(points, [frequency(band, point) for point in points],
+                                                  TARGET)
+        except measure.LoopError:
+            continue
+    band = measure.nearest_band(crossings, PRESET)
+    points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
+    values = np.array([frequency(band, point) for point in points])
+
+    curve = np.polyfit(points, values, 3)
+    crossing = curve_crossing(curve, TARGET, PRESET)
+    snapshot = snapshot_run(corner, band, crossing, CHANNEL, mmd)
+    ratio = snapshot["frequency"] / float(np.polyval(curve, crossing))
+    ring = ring_result(band, points, values * ratio, curve * ratio, CHANNEL, crossing, ratio, len(cache))
+    return ring, snapshot
+
+
+# =============================================================================
 # Runs
 # =============================================================================
 def integer_code(dtc):
@@ -189,6 +274,8 @@ def power_run(corner, ring, dtc, snapshot, code):
     edges = reference_edges(snapshot["first"], dtc_delay, total)
     stop = edges[-1] + dtc_delay + 1e-9
 
+    # The snapshot holds the state at the crossing, a fraction of a millivolt
+    # from the point, which the ring follows well inside the lead cycle.
     initial = [f".ic v({name})={value:.6f}" for name, value in sorted(snapshot["state"].items())]
     initial += [f".ic v(vctrl)={ring['point']:.6f}", f".ic v(xtop.xlpf.vz)={ring['point']:.6f}"]
     currents = [f"i(v.xtop.{SENSE_PREFIX}{group})" for group in used]
@@ -247,19 +334,18 @@ def main(argv=None):
 
 
 def run(corner):
-    dtc = fit_dtc(corner, CHANNEL, set())
+    dtc = fit_dtc(corner)
     word, code = integer_code(dtc)
     figure("fit_dtc_lsb_ps", dtc["lsb"] * 1e12)
     figure("fit_dtc_gain_word", word)
     figure("dtc_code", code)
 
     divider = fit_divider(corner, CHANNEL)
-    ring = fit_ring(corner, CHANNEL, divider["state"])
+    ring, snapshot = fit_ring(corner, divider["state"])
     figure("fit_band", ring["band"])
     figure("fit_ring_runs", ring["runs"])
     figure("fit_vctrl_v", ring["point"])
-
-    snapshot = snapshot_run(corner, ring["band"], ring["point"], CHANNEL, divider["state"])
+    figure("snap_vctrl_v", ring["crossing"])
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
     figure("snap_run_s", snapshot["seconds"])
 

@@ -145,3 +145,111 @@ def test_integer_code_refuses_a_gain_out_of_range():
         power.integer_code({"lsb": 4e-12})
     with pytest.raises(power.BenchError, match="positive"):
         power.integer_code({"lsb": 0.0})
+
+
+# -----------------------------------------------------------------------------
+# DTC fit
+# -----------------------------------------------------------------------------
+class FittedCorner:
+    vdd = 1.8
+
+    def common(self, stand_ins=()):
+        return {"HEADER": "header.spice", "NETLIST": "netlist.spice", "ROOT": "root", "STANDINS": ""}
+
+
+def clock_wave(time, edges, vdd=1.8):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd),
+                   (edge + 2e-9 - 50e-12, vdd), (edge + 2e-9 + 50e-12, 0.0)]
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+def dtc_wave(delays):
+    edges = 10e-9 + 20e-9 * np.arange(len(delays))
+    time = np.linspace(0, edges[-1] + 10e-9, 200001)
+    return {"time": time, "ref": clock_wave(time, edges),
+            "ref_dly": clock_wave(time, edges + np.asarray(delays))}
+
+
+def fake_dtc_run(monkeypatch, delays):
+    decks = []
+    monkeypatch.setattr(power, "ngspice", lambda corner, name, text: decks.append(text) or 1.0)
+    monkeypatch.setattr(power, "wave", lambda corner, name: dtc_wave(delays))
+    return decks
+
+
+def test_dtc_codes_follow_the_loop_fit_to_code_128():
+    assert power.DTC_CODES == [0, 0, 32, 64, 96, 128]
+
+
+def test_fit_dtc_reads_offset_and_chord(monkeypatch):
+    codes = power.DTC_CODES
+    delays = [0.5e-9] + [0.3e-9 + 12e-12 * code for code in codes[1:]]
+    decks = fake_dtc_run(monkeypatch, delays)
+    dtc = power.fit_dtc(FittedCorner())
+
+    # the settling edge is dropped, and the run stops half a period after the last edge
+    assert dtc["offset"] == pytest.approx(0.3e-9, abs=1e-13)
+    assert dtc["lsb"] == pytest.approx(12e-12, rel=1e-3)
+    assert "tran 10p 1.200000e-07 0 1.000000e-11" in decks[0]
+
+
+def test_fit_dtc_takes_the_chord_of_the_bracketing_codes(monkeypatch):
+    # 10 ps codes up to 96 and 20 ps codes above it put 1.25 ns at code 113
+    delays = [0.3e-9 + 10e-12 * min(code, 96) + 20e-12 * max(code - 96, 0) for code in power.DTC_CODES]
+    fake_dtc_run(monkeypatch, delays)
+    assert power.fit_dtc(FittedCorner())["lsb"] == pytest.approx(1.25e-9 / 113, rel=1e-3)
+
+
+def test_fit_dtc_refuses_missing_and_unpaired_edges(monkeypatch):
+    delays = [0.3e-9 + 12e-12 * code for code in power.DTC_CODES]
+    fake_dtc_run(monkeypatch, delays[:-1])
+    with pytest.raises(power.BenchError, match="fewer than 6 reference edges"):
+        power.fit_dtc(FittedCorner())
+    fake_dtc_run(monkeypatch, [0.3e-9] * 3 + [-1e-9] * 3)
+    with pytest.raises(power.BenchError, match="do not pair"):
+        power.fit_dtc(FittedCorner())
+
+
+def test_fit_dtc_needs_a_span_past_one_vco_period(monkeypatch):
+    fake_dtc_run(monkeypatch, [0.3e-9 + 8e-12 * code for code in power.DTC_CODES])
+    with pytest.raises(power.BenchError, match="less than the VCO period"):
+        power.fit_dtc(FittedCorner())
+
+
+# -----------------------------------------------------------------------------
+# Ring fit and snapshot
+# -----------------------------------------------------------------------------
+def ring_alone(band, vctrl):
+    return 1.2e9 * (1 - 0.06 * band) * (1 + 0.5 * (vctrl - 0.85))
+
+
+def test_fit_ring_scales_by_the_snapshot_at_the_crossing(monkeypatch):
+    snapshots = []
+
+    def snapshot(corner, band, vctrl, channel, mmd):
+        snapshots.append((band, vctrl, mmd))
+        return {"frequency": 1.003 * ring_alone(band, vctrl)}
+
+    monkeypatch.setattr(power, "ring_point", lambda corner, band, vctrl: ring_alone(band, vctrl))
+    monkeypatch.setattr(power, "snapshot_run", snapshot)
+    ring, found = power.fit_ring(FittedCorner(), {"xtop.fb": 1.8})
+
+    # band 6 crosses 800 MHz 83 mV above the preset, band 5 95 mV below it
+    crossing = 0.85 + (0.8 / 0.768 - 1) / 0.5
+    assert ring["band"] == 6
+    assert ring["crossing"] == pytest.approx(crossing, abs=1e-6)
+    assert snapshots == [(6, pytest.approx(crossing, abs=1e-6), {"xtop.fb": 1.8})]
+    assert found["frequency"] == pytest.approx(1.003 * 800e6)
+    assert ring["point"] == pytest.approx(0.85 + (0.8 / (0.768 * 1.003) - 1) / 0.5, abs=1e-6)
+    assert ring["top_ratio"] == pytest.approx(1.003)
+    assert ring["runs"] == 12
+
+
+def test_fit_ring_fails_when_no_band_reaches_the_target(monkeypatch):
+    monkeypatch.setattr(power, "ring_point", lambda corner, band, vctrl: 0.3 * ring_alone(band, vctrl))
+    monkeypatch.setattr(power, "snapshot_run", lambda *arguments: pytest.fail("no snapshot expected"))
+    with pytest.raises(power.BenchError, match="does not reach 800.000 MHz"):
+        power.fit_ring(FittedCorner(), {})
