@@ -43,14 +43,18 @@ XLL   lo    0 0 vdd vdd lol  sky130_fd_sc_hd__buf_2
 Cwh   hi    0 5f   $ wire estimate, vwin to logic
 Cwl   lo    0 5f   $ wire estimate, vwin to logic
 
-.save v(vctrl) v(hi) v(lo) v(clk)
+.save v(vctrl) v(hi) v(lo)
 
 * A trip outside its own ramp would be read on the 0.6 to 1.1 V step, so it
 * gives no figure at all and the row cannot pass on it. The margins are taken
 * outward from the ladder taps at which the tuning bench reads every band.
+*
+* A sample whose trip lies within a fraction of a mV of a ramp step can trip
+* a cycle early or late with the step limit. At 200 ps such samples trip on
+* the cycle of a 25 ps run, which the earlier 100 ps limit did not always do.
 .control
 set num_threads=1
-tran 20p 2.4u 0 100p
+tran 20p 2.4u 0 200p
 let half = @vdd[dc] / 2
 meas tran lo_t when v(lo)=$&half fall=1 td=0.1u
 meas tran hi_t when v(hi)=$&half rise=1 td=0.1u
