@@ -505,13 +505,33 @@ commit 3e7e75f gives no figure for a trip outside its own ramp, which gives
 sample 8 no low trip. Its comparator trips at 1.21 µs, after the ramp, in a
 run of that sample's deck by hand with the new measures.
 
-The cost of these decks on one core is given below.
+The transient's step limit is 200 ps, 100 points a clock cycle. A sample
+whose trip lies within a fraction of a millivolt of a ramp step trips one
+cycle early or late with the step limit, which moves its figure by the 4 mV
+of one step. Two such samples at tt (8 for the low and 9 for the high
+comparator) were run with a 25 ps limit. At 200 ps both tripped on the cycle
+of the 25 ps run. At the earlier 100 ps limit the high comparator of sample 9
+tripped one cycle late (28.0 mV in place of 23.9 mV), and at 400 ps the low
+comparator of sample 8 tripped one cycle early.
 
-=============  ==================  ===================================
-Deck           Minutes per sample  Minutes for 20 samples at 5 corners
-=============  ==================  ===================================
-vwin mismatch  0.33                33
-=============  ==================  ===================================
+Against the CI run of d263abe (100 ps limit), ``signoff sim
+signoff/lumphase.toml vwin_mismatch --corner CORNER -j 1`` at commit
+4cf68ae gave every figure of the 20 samples within 0.012 mV at
+tt_027C_1v80 and ff_125C_1v89, except the high trip of sample 9 at tt above.
+The samples without a figure are the same. The worst figure of each row is
+unchanged.
+
+The cost of the deck on one core is given below. The figures before the
+change are single samples run alone (tt sample 1, ff 125 °C sample 8), and
+the full corners were run alone after it.
+
+=====================  ==================  ==================
+Deck, step limit       tt 27 °C 1.80 V     ff 125 °C 1.89 V
+=====================  ==================  ==================
+100 ps, per sample     0.33 min            0.31 min
+200 ps, per sample     0.23 min            0.22 min
+200 ps, 20 samples     4.7 min             4.5 min
+=====================  ==================  ==================
 
 6.8 Arbiter trim and random offset
 ----------------------------------
