@@ -11,8 +11,8 @@ tuning : ring frequency at every band and both window ends
 * integration is used because trap stopped on a band step at ss 125 C with
 * "timestep too small". rshunt gives the mmd's dynamic nodes a path to
 * ground, without which the operating point fell back to a transient at
-* ss -40 C.
-.option reltol=1e-3 method=gear rshunt=1e10
+* ss -40 C. KLU solves the same matrix faster than the default solver.
+.option reltol=1e-3 method=gear rshunt=1e10 klu
 
 * -----------------------------------------------------------------------------
 * Supplies, with ammeters on the ring and on the buffers

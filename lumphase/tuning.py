@@ -206,9 +206,9 @@ def write_deck(directory, header, netlist, vdd, process):
     if "@" in text:
         raise BenchError(f"{DECK}: a placeholder is left unfilled")
     plan = segments(process, vdd)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {plan[-1][4]:.6g}",
-               "wrdata sweep.dat " + " ".join(f"v(n{node})" for node in range(NODES))
-               + " i(vmring) i(vmbuf)", ".endc", ".end"]
+    vectors = " ".join(f"v(n{node})" for node in range(NODES)) + " i(vmring) i(vmbuf)"
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+               f"tran 20p {plan[-1][4]:.6g}", f"wrdata sweep.dat {vectors}", ".endc", ".end"]
     deck = Path(directory) / "tuning_run.sp"
     deck.write_text(text.rstrip() + "\n\n" + "\n".join(stimulus(plan, vdd) + control) + "\n")
     return deck, plan

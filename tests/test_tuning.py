@@ -137,6 +137,17 @@ def test_incomplete_table_fails():
 # -----------------------------------------------------------------------------
 # Files
 # -----------------------------------------------------------------------------
+def test_deck_saves_only_what_it_writes(tmp_path):
+    deck, plan = tuning.write_deck(tmp_path, "header.spice", "netlist.spice", 1.8, "tt")
+    lines = deck.read_text().splitlines()
+    saves = [line.split()[1:] for line in lines if line.startswith("save ")]
+    writes = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert saves == writes == [[f"v(n{node})" for node in range(8)] + ["i(vmring)", "i(vmbuf)"]]
+    assert lines.index(next(line for line in lines if line.startswith("save "))) < \
+        lines.index(next(line for line in lines if line.startswith("tran ")))
+    assert f"tran 20p {plan[-1][4]:.6g}" in lines
+
+
 # -----------------------------------------------------------------------------
 # Sweep plan
 # -----------------------------------------------------------------------------
