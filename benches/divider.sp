@@ -7,7 +7,7 @@ divider bench: mmd at 1.2 GHz over ratios 10 to 17, held and alternating
 * Counting needs edges to a few ps, and reltol 1e-3 moves the delay by under
 * 1 ps against 1e-4 while running 2.6 times faster. The runs start from zero
 * (uic) as at power-up, and the first two cycles are not counted.
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 * -----------------------------------------------------------------------------
 * Supplies
