@@ -140,3 +140,23 @@ The same deck was also run outside the sign-off tool at ss -40 °C and 1.71 V
 with a faster input. At 1.6 GHz every cycle of the sequence was exact. At
 2.0 GHz every odd ratio came out one period long, so the margin over 1.2 GHz
 at the slow corner is at least 33 %.
+
+7. Run time
+===========
+
+The bench is one ngspice run a corner. The ratio sequence at 1.2 GHz (675 ns
+at a 15 ps step limit, 56540 points at tt) takes about nine tenths of it, and
+the power run at 800 MHz the rest. Both run on KLU. The table below gives the
+minutes of one core, each corner run alone, before KLU (commit d562815) and
+with it (commit 87fef66). Every figure and every cycle count was the same
+in both.
+
+=====================  ===============  ===============
+Corner                 d562815 (min)    87fef66 (min)
+=====================  ===============  ===============
+tt, 27 °C, 1.80 V      2.97             2.77
+ff, -40 °C, 1.89 V     2.98             2.95
+=====================  ===============  ===============
+
+A step limit of 16.6 ps (50 points a cycle) in place of 15 ps took 6 % fewer
+points at tt but no less time, so the limit was kept.
