@@ -102,7 +102,7 @@ Cw_mb  mux_b    0  2f    $ wire estimate, mux output stub
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.save v(vdd) v(n0) v(n5) v(vbn) v(vctrl)
+.save v(vdd) v(n0) v(n5) v(vctrl)
 .tran 20p 40n
 
 .control
