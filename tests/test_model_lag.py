@@ -133,6 +133,58 @@ def test_period_sequence_needs_a_running_ring():
 
 
 # -----------------------------------------------------------------------------
+# Lag run lengths
+# -----------------------------------------------------------------------------
+def test_lag_length_leaves_six_tails_before_the_last_quarter():
+    assert runs.lag_length(10e-9, 5e-9) == pytest.approx(55e-9)
+    assert runs.lag_length(9e-9, 6e-9) == pytest.approx(60e-9)
+    assert runs.lag_length(5e-9, 10e-9) == pytest.approx(90e-9)
+    assert runs.lag_length(20e-9, 15e-9) == pytest.approx(runs.LAG_AFTER)
+
+
+def fake_lag_runs(monkeypatch, taus):
+    """ring_lag on synthetic rings, taus[end](after) giving each end's time constant; returns the runs made."""
+    made = []
+
+    def periods(corner, name, header, band, vctrl, after):
+        end = "high" if "_high_" in name else "low"
+        made.append((end, "held" if name.endswith("_held") else "step", round(after * 1e9)))
+        stop = runs.LAG_BEFORE + after
+        tau = taus[end](after)
+        target = 720e6 if name.endswith("_step") else 700e6
+        return edge_pairs(700e6, target, tau, step=runs.LAG_BEFORE, end=stop), 1.0
+
+    monkeypatch.setattr(runs, "lag_periods", periods)
+    return made
+
+
+def test_ring_lag_runs_the_high_end_first_and_the_low_end_twice_as_long(monkeypatch):
+    made = fake_lag_runs(monkeypatch, {"high": lambda after: 4e-9, "low": lambda after: 10e-9})
+    result = runs.ring_lag(type("Corner", (), {"vdd": 1.8})(), "lag", "header", 8, 0.5, 1.2)
+    # the high end asks for 40 ns, the low end for 95 ns against its first 80
+    assert made == [("high", "step", 60), ("high", "held", 60), ("low", "step", 80), ("low", "held", 80),
+                    ("low", "step", 100), ("low", "held", 100)]
+    assert result["high_s"] == pytest.approx(4e-9, rel=0.02)
+    assert result["low_s"] == pytest.approx(10e-9, rel=0.02)
+    assert result["low_tail_s"] == pytest.approx(10e-9, rel=0.05)
+    assert (result["high_after_s"], result["low_after_s"]) == pytest.approx((60e-9, 100e-9))
+    assert result["seconds"] == pytest.approx(6.0)
+
+
+def test_ring_lag_goes_to_the_longest_run_where_the_first_did_not_settle(monkeypatch):
+    made = fake_lag_runs(monkeypatch, {"high": lambda after: 20e-9, "low": lambda after: 20e-9})
+    result = runs.ring_lag(type("Corner", (), {"vdd": 1.8})(), "lag", "header", 8, 0.5, 1.2)
+    assert [after for _, part, after in made if part == "step"] == [60, 120, 120]
+    assert result["high_s"] == pytest.approx(20e-9, rel=0.03)
+
+
+def test_ring_lag_fails_where_the_longest_run_does_not_settle(monkeypatch):
+    fake_lag_runs(monkeypatch, {"high": lambda after: 40e-9, "low": lambda after: 40e-9})
+    with pytest.raises(BenchError, match="did not settle"):
+        runs.ring_lag(type("Corner", (), {"vdd": 1.8})(), "lag", "header", 8, 0.5, 1.2)
+
+
+# -----------------------------------------------------------------------------
 # Settled sweep plan and its checks
 # -----------------------------------------------------------------------------
 def guess(band, vctrl):

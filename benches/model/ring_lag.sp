@@ -1,6 +1,6 @@
 lumphase model bench, lag of the ring's frequency behind vctrl
 * =============================================================================
-* ring_lag.sp : small vctrl steps at both window ends in one transient
+* ring_lag.sp : one ring after a small vctrl step, or held
 * =============================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -67,29 +67,21 @@ Vdd    vdd      0  {vdd}
 Vst    st_src   0  pwl(0 0 0.05n 0 0.1n {vdd} 1.5n {vdd} 1.55n 0)
 
 * -----------------------------------------------------------------------------
-* Low and high ends, each stepped on its own vctrl beside a held twin
+* One ring, stepped or held
 * -----------------------------------------------------------------------------
-* The twin starts exactly as the stepped ring does, so the difference of
-* their frequencies holds the step alone, free of the start-up drift.
-Vlow   vlow     0  @LOW_PWL@
-Vhigh  vhigh    0  @HIGH_PWL@
-Vlowr  vlowr    0  @LOW_HELD@
-Vhighr vhighr   0  @HIGH_HELD@
-XLOW   vdd vlow   st_src b0_src b1_src b2_src b3_src l0 l1 l2 l3 l4 l5 l6 l7  lag_channel
-XHIGH  vdd vhigh  st_src b0_src b1_src b2_src b3_src h0 h1 h2 h3 h4 h5 h6 h7  lag_channel
-XLOWR  vdd vlowr  st_src b0_src b1_src b2_src b3_src m0 m1 m2 m3 m4 m5 m6 m7  lag_channel
-XHIGHR vdd vhighr st_src b0_src b1_src b2_src b3_src k0 k1 k2 k3 k4 k5 k6 k7  lag_channel
+* The held twin runs as a deck of its own and starts exactly as the stepped
+* ring does, so the difference of their frequencies holds the step alone,
+* free of the start-up drift. Four rings in one transient ran 8.5 times as
+* long as one ring alone, so every ring runs alone.
+Vctl   vctl     0  @VCTRL@
+XLAG   vdd vctl   st_src b0_src b1_src b2_src b3_src n0 n1 n2 n3 n4 n5 n6 n7  lag_channel
 
-.ic v(l0)={vdd} v(l1)=0 v(l2)={vdd} v(l3)=0 v(l4)={vdd} v(l5)=0 v(l6)={vdd} v(l7)=0
-.ic v(h0)={vdd} v(h1)=0 v(h2)={vdd} v(h3)=0 v(h4)={vdd} v(h5)=0 v(h6)={vdd} v(h7)=0
-.ic v(m0)={vdd} v(m1)=0 v(m2)={vdd} v(m3)=0 v(m4)={vdd} v(m5)=0 v(m6)={vdd} v(m7)=0
-.ic v(k0)={vdd} v(k1)=0 v(k2)={vdd} v(k3)=0 v(k4)={vdd} v(k5)=0 v(k6)={vdd} v(k7)=0
+.ic v(n0)={vdd} v(n1)=0 v(n2)={vdd} v(n3)=0 v(n4)={vdd} v(n5)=0 v(n6)={vdd} v(n7)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10p @STOP@
-wrdata @OUTPUT@ v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(h0) v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(h7)
-+ v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7)
+wrdata @OUTPUT@ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .endc
 .end

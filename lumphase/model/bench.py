@@ -105,7 +105,8 @@ def ring_runs(corner, process, temps, window):
     lag = runs.ring_lag(corner, "ring_lag", header, LAG_BAND, *window)
     lag_s, lag_vctrl = [lag["low_s"], lag["high_s"]], list(window)
     tail_s = [lag["low_tail_s"], lag["high_tail_s"]]
-    report = {"lag_run_s": lag["seconds"], "lag_tail_low_ns": tail_s[0] * 1e9, "lag_tail_high_ns": tail_s[1] * 1e9}
+    report = {"lag_run_s": lag["seconds"], "lag_tail_low_ns": tail_s[0] * 1e9, "lag_tail_high_ns": tail_s[1] * 1e9,
+              "lag_after_low_ns": lag["low_after_s"] * 1e9, "lag_after_high_ns": lag["high_after_s"] * 1e9}
 
     points = ring_points(RING_GRID, WINDOW_ENDS, RING_EDGE_BANDS, RING_CHECK, RING_REPEAT)
     tables = {}

@@ -222,13 +222,25 @@ def repeated_points(reads, name="ring sweep"):
 # =============================================================================
 # Ring: lag of the frequency behind a small vctrl step
 # =============================================================================
-# Both window ends run side by side in one transient, each ring on its own
-# bias and v2i beside a held twin. The ring's start moves its frequency by
-# 10 to 15 %, with a tail of about 30 ns at ss -40 C at the low end, so the
-# lag is read on the difference from the twin.
+# Each window end is stepped on a ring of its own, and a held twin starts
+# exactly as that ring does. The ring's start moves its frequency by 10 to
+# 15 %, with a tail of about 30 ns at ss -40 C at the low end, so the lag is
+# read on the difference from the twin.
+#
+# A run after the step lasts until its last quarter begins LAG_TAIL_COUNT
+# tail time constants after the 63 % point, so less than 0.1 % of the step
+# is left where the final frequency is read. The high end runs first, for
+# LAG_FIRST_HIGH, and the low end, where the bias current is lower, first
+# for LAG_LOW_COUNT times the length that the high end asked for. A longer
+# run follows only where the lag measured asks for more, up to LAG_AFTER.
 LAG_STEP_V = 0.03
 LAG_BEFORE = 35e-9
 LAG_AFTER = 120e-9
+LAG_FIRST_HIGH = 60e-9
+LAG_LOW_COUNT = 2
+LAG_TAIL_COUNT = 6
+LAG_ROUND = 5e-9
+LAG_RUNS = 3
 LAG_EDGE = 0.1e-9
 LAG_BASELINE = 10e-9
 LAG_SHARE = 1 - math.exp(-1)
@@ -319,40 +331,73 @@ def _step_pwl(vctrl, step_time):
             f"{step_time + LAG_EDGE / 2:.6e} {high:.5f})")
 
 
+def lag_length(lag, tail):
+    """Run length after the step that leaves LAG_TAIL_COUNT tails between the 63 % point and the last quarter."""
+    needed = (lag + LAG_TAIL_COUNT * tail) * 4 / 3
+    return min(LAG_AFTER, LAG_ROUND * math.ceil(needed / LAG_ROUND - 1e-6))
+
+
+def lag_periods(corner, name, header, band, vctrl, after):
+    """Periods of every node of one ring, stepped at LAG_BEFORE or held, and the run time."""
+    stop = LAG_BEFORE + after
+    bands = "\n".join(f"Vb{bit} b{bit}_src 0 {corner.vdd * ((band >> bit) & 1):g}" for bit in range(4))
+    text = render(DECKS / "ring_lag.sp", _fill(corner, header, {
+        "BAND_SOURCES": bands, "VCTRL": vctrl, "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
+    seconds = ngspice(corner, name, text)
+    data = wave(corner, f"{name}.txt")
+    names = [f"v(n{node})" for node in range(NODES)]
+    missing = [node for node in names if node not in data]
+    if missing:
+        raise BenchError(f"the lag waveform {name}.txt has no {missing[0]}")
+    periods = period_sequence(data["time"], {node: data[node] for node in names},
+                              corner.vdd / 2, LAG_BEFORE - LAG_BASELINE - 5e-9, stop)
+    return periods, seconds
+
+
+def end_lag(periods, reference, after):
+    """Lag, tail time constant and final frequency of a step, with after of run past it."""
+    stop = LAG_BEFORE + after
+    lag, _, change = step_lag(periods, LAG_BEFORE, stop, reference=reference)
+    late, _, _ = step_lag(periods, LAG_BEFORE, stop, LAG_TAIL_SHARE, reference=reference)
+    final = 1 / np.mean(np.diff(reference[-NODES:], axis=1)) + change
+    return lag, (late - lag) / math.log((1 - LAG_SHARE) / (1 - LAG_TAIL_SHARE)), float(final)
+
+
 def ring_lag(corner, name, header, band, low_v, high_v):
     """Lag of the ring's frequency behind a LAG_STEP_V step about low_v and about high_v on band.
 
     Returns {"low_s", "high_s", "low_tail_s", "high_tail_s", "low_hz",
-    "high_hz", "seconds"}: at each end the lag (63 % time), the time
-    constant of the rest from 63 to 95 %, and the frequency after the step.
+    "high_hz", "low_after_s", "high_after_s", "seconds"}: at each end the
+    lag (63 % time), the time constant of the rest from 63 to 95 %, the
+    frequency after the step and the run length after the step that gave them.
     """
     if not 0 <= band < BANDS or not 0 < low_v < high_v < corner.vdd:
         raise BenchError(f"lag: band {band} and vctrl {low_v} to {high_v} V are not a band and a window")
-    step_time = LAG_BEFORE
-    stop = step_time + LAG_AFTER
-    bands = "\n".join(f"Vb{bit} b{bit}_src 0 {corner.vdd * ((band >> bit) & 1):g}" for bit in range(4))
-    text = render(DECKS / "ring_lag.sp", _fill(corner, header, {
-        "BAND_SOURCES": bands, "LOW_PWL": _step_pwl(low_v, step_time),
-        "HIGH_PWL": _step_pwl(high_v, step_time), "LOW_HELD": _held(low_v), "HIGH_HELD": _held(high_v),
-        "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt"}))
-    seconds = ngspice(corner, name, text)
-    data = wave(corner, f"{name}.txt")
-    result = {"seconds": seconds}
-    for end, prefix, twin in (("low", "l", "m"), ("high", "h", "k")):
-        sequences = []
-        for letter in (prefix, twin):
-            names = [f"v({letter}{node})" for node in range(NODES)]
-            missing = [node for node in names if node not in data]
-            if missing:
-                raise BenchError(f"the lag waveform has no {missing[0]}")
-            sequences.append(period_sequence(data["time"], {node: data[node] for node in names},
-                                             corner.vdd / 2, step_time - LAG_BASELINE - 5e-9, stop))
-        periods, reference = sequences
-        lag, _, change = step_lag(periods, step_time, stop, reference=reference)
-        late, _, _ = step_lag(periods, step_time, stop, LAG_TAIL_SHARE, reference=reference)
-        final = 1 / np.mean(np.diff(reference[-NODES:], axis=1)) + change
-        result[f"{end}_s"], result[f"{end}_hz"] = lag, float(final)
-        result[f"{end}_tail_s"] = (late - lag) / math.log((1 - LAG_SHARE) / (1 - LAG_TAIL_SHARE))
+    result = {"seconds": 0.0}
+    after = LAG_FIRST_HIGH
+    for end, vctrl in (("high", high_v), ("low", low_v)):
+        for attempt in range(LAG_RUNS):
+            label = f"{name}_{end}_{after * 1e9:.0f}ns"
+            periods, stepped = lag_periods(corner, f"{label}_step", header, band,
+                                           _step_pwl(vctrl, LAG_BEFORE), after)
+            reference, held = lag_periods(corner, f"{label}_held", header, band, _held(vctrl), after)
+            result["seconds"] += stepped + held
+            try:
+                found = end_lag(periods, reference, after)
+                wanted = lag_length(*found[:2])
+            except BenchError as error:
+                if "did not settle" not in str(error) or after >= LAG_AFTER:
+                    raise
+                found, wanted = None, LAG_AFTER
+            if found is not None and wanted <= after * (1 + 1e-6):
+                break
+            if attempt == LAG_RUNS - 1:
+                raise BenchError(f"lag: the {end} end still asks for {wanted * 1e9:.0f} ns after the step "
+                                 f"after {LAG_RUNS} runs, the last {after * 1e9:.0f} ns long")
+            after = min(LAG_AFTER, wanted + LAG_ROUND)
+        result[f"{end}_s"], result[f"{end}_tail_s"], result[f"{end}_hz"] = found
+        result[f"{end}_after_s"] = after
+        after = min(LAG_AFTER, LAG_LOW_COUNT * wanted)
     return result
 
 
