@@ -27,36 +27,45 @@ stay those of the corner. A mismatch sample is a copy with
 2. Block runs
 =============
 
-The runs made at every corner are listed below, with their cost at
-tt_027C_1v80 at commit 56ecd05, run beside another corner. The ring and lag
-rows give the cost at commit 4522d40, where the lag run had no twins
-(section 3.2).
+The runs made at every corner are listed below, with their wall time at
+tt_027C_1v80 and ss_n40C_1v71 at commit cbe327f. The two corners ran at the
+same time, one core each, on a machine shared with other runs.
 
-================  ==============  =====================================================  ==========
-Run               Deck            Content                                                Seconds
-================  ==============  =====================================================  ==========
-ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     153
-                                  window threshold, each beside a held twin, in one
-                                  transient (section 3.2)
-ring              ring.sp         one settled transient at the corner's temperature      410
+================  ==============  =====================================================  ======  ======
+Run               Deck            Content                                                tt (s)  ss (s)
+================  ==============  =====================================================  ======  ======
+ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     202     223
+                                  window threshold, each ring and its held twin in a
+                                  deck of its own (section 3.2)
+ring              ring.sp         one settled transient at the corner's temperature      329     356
                                   in ascending vctrl: all 16 bands at 0.5 and 1.2 V,
                                   bands 0 and 15 at 0.35, 0.7, 0.85 and 1.35 V, band
                                   8 at 0.85 V; one at each other end of -40 and
                                   125 °C: bands 0 and 15 at 0.5, 0.85 and 1.2 V
-dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      102
+dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      143     121
                                   255 at each other temperature, one reference edge
                                   a code
-pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          35
+pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          35      51
                                   0.35 to 1.35 V by 0.1 V
-filter            filter.sp       one AC point at 1 MHz                                  0.2
-divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 6
-arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns, one nominal and     522
-                                  20 mismatch runs of 17 steps of ±3 to ±58 ps at 5 ns
-bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      1.0
+filter            filter.sp       one AC point at 1 MHz                                  0.2     0.2
+divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 8       8
+arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns; at 5 ns the trim    576     667
+                                  curve (codes 0, 64 and 127 coarse, then those and
+                                  32 and 96 fine) and, for each of 20 mismatch
+                                  samples, 11 steps of ±6 to ±80 ps at mid-code and
+                                  7 at the centring code
+bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      0.8     1.2
                                   100 MHz
-pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.0
-figures           none            ``figures.figures`` on the fitted set                  71
-================  ==============  =====================================================  ==========
+pump noise        pump_noise.sp   .noise of the output current with up and dn on         0.8     0.9
+figures           none            ``figures.figures`` on the fitted set                  106     107
+================  ==============  =====================================================  ======  ======
+
+The whole bench took 23.4 minutes at tt_027C_1v80 and 25.6 minutes at
+ss_n40C_1v71. In the CI run of d263abe, eight runs at a time, it took 39.5
+to 46.9 minutes a corner, of which the lag run, then four rings in one
+transient, took 753 to 886 s. The arbiter decks of that run and of cbe327f
+at tt_027C_1v80 are the same, and took 1001 s there against 576 s here, so
+the CI run was about 1.7 times slower than a run beside one other.
 
 The ring and the DTC carry the loads of the analog top (output buffers and
 phase muxes, the kit clock buffers and the PFD), and the bias block's other
@@ -108,14 +117,24 @@ difference and the largest fall are printed as ``fit_ring_repeat_pct`` and
 settled sweep is straight there: the table without it misses the 1.0 V
 reads of bands 0 and 15 by 0.07 % or less.
 
-The lag run steps vctrl at 35 ns and follows it for 120 ns. Each stepped
-ring runs beside a twin held at the starting vctrl, and the lag is read on
-the difference of their frequencies, because at ss_n40C_1v71 the ring's
-start-up drift at the low end still ran at 0.2 MHz/ns when the step came
-and decayed with about 30 ns. The frequency is taken from every period of
+The lag run steps vctrl at 35 ns. Each stepped ring has a twin held at the
+starting vctrl, and the lag is read on the difference of their frequencies,
+because at ss_n40C_1v71 the ring's start-up drift at the low end still ran
+at 0.2 MHz/ns when the step came and decayed with about 30 ns. Every ring
+runs in a deck of its own, since four rings in one transient ran 8.5 times
+as long as one ring alone. The frequency is taken from every period of
 every node, each at its midpoint. The step must have settled within 5 % of
 its change between the third and the last quarter of the run, or the bench
-fails. The lag enters the set as ``ring.lag_s`` and ``ring.lag_vctrl_v``,
+fails.
+
+A run lasts until its last quarter begins six tails after the lag, so less
+than 0.1 % of the step is left where the final frequency is read, rounded
+up to 5 ns and held to at most 120 ns after the step. The high end runs
+first for 60 ns. The low end, where the bias current is lower, runs first
+for twice the length that the high end asked for. A longer run of a pair
+follows only where its measured lag asks for more, and the bench fails
+where the third run of one end still asks for more. The lengths used are printed as
+``fit_lag_after_low_ns`` and ``fit_lag_after_high_ns``. The lag enters the set as ``ring.lag_s`` and ``ring.lag_vctrl_v``,
 the open loop as 1 / (1 + s τ) at the operating vctrl, and the sampled run
 as a first-order lag of the ring's frequency behind f(vctrl), solved in
 closed form over each pump segment. The bench prints ``vctrl_lag_low_ns``,
@@ -173,6 +192,18 @@ the difference of the dn and up rises at which the sign turns, less the
 difference of their falls, which is where equal currents balance. The spread
 in the set is the samples' standard deviation, raised where needed so that
 three of it reach the sample farthest from the nominal run of the same deck.
+
+The falls of up and dn come 1.1 to 1.6 ns after the source edge, past the
+breakpoint window that ends at 0.7 ns, and the time steps there are 50 to
+88 ps. The difference of the falls therefore scatters from cycle to cycle
+by 5.2 ps at tt_027C_1v80 and 10.4 ps at ss_n40C_1v71 (median standard
+deviation over the samples' fine runs of d263abe), and its mean over the 7
+cycles of a fine run by 1.9 and 3.9 ps. Every change of a sample's deck
+moves its raw offset by about that much. At ss_n40C_1v71 the pump's held
+output rounded to 0.7960 V at commit cbe327f instead of 0.7959 V at d263abe,
+and nine of the 20 raw offsets moved by 0.6 to 4.9 ps (their centring codes
+by 1 to 5), while the trim curve, the nominal threshold and every sign
+stayed the same.
 
 3.6 Noise
 ---------
@@ -337,9 +368,9 @@ No rule on the two counts holds both rows at every corner with these lags,
 so the rule was kept, and the lag of the v2i must come down to its budget
 of 2 ns.
 
-The settled runs cost more than the sweep they replace. The lag run with
-its twins is four rings for 155 ns, and each step waits several tail time
-constants, which at ss_n40C_1v71 are 14 ns at the low end.
+The settled runs cost more than the sweep they replace, because each step
+waits several tail time constants, which at ss_n40C_1v71 are 14 ns at the
+low end.
 
 5. Reading of the figures
 =========================
@@ -399,6 +430,12 @@ doc/phase_noise.png``.
 * The loop bench's ``model_error_pct`` was not run on transistors. The
   comparison was tested on a deviation list saved from the model's own step
   response (``tests/cases/loop_deviation_model.json``).
-* The bench took 14 to 17 minutes of wall time a corner, two corners at a
-  time, against the 10 minutes of one core aimed at. The 20 arbiter samples
-  are about half of it.
+* The bench takes 23.4 to 25.6 minutes of one core a corner (section 2),
+  against the 15 aimed at. The arbiter runs are 41 to 43 % of it and the
+  ring sweeps 23 %. A load and operating point cost 1.6 s of a sample's
+  12 to 19 s coarse run, and the rest is time points, most of them forced
+  by the breakpoint windows. One run per mismatch sample, with the fine
+  sweep found by bisection while ngspice waited in pipe mode, took 24 s for
+  sample 1 at tt_027C_1v80, no less than its two runs (12 and 9 s at
+  cbe327f), and moved its raw offset by 1.2 ps, so it was not kept
+  (section 3.5).
