@@ -4,6 +4,7 @@ lumphase model bench, pump currents
 * =============================================================================
 .include @HEADER@
 .include @NETLIST@
+.option klu
 
 * -----------------------------------------------------------------------------
 * Supply and bias

@@ -8,7 +8,7 @@ lumphase model bench, ring sweep
 * Frequency needs no more than the default reltol of 1e-3. Gear integration
 * is kept from the tuning bench, where trap stopped on a band step at ss
 * 125 C with "timestep too small".
-.option reltol=1e-3 method=gear rshunt=1e10
+.option reltol=1e-3 method=gear rshunt=1e10 klu
 
 * -----------------------------------------------------------------------------
 * Supply and bias

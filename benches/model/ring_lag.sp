@@ -6,7 +6,7 @@ lumphase model bench, lag of the ring's frequency behind vctrl
 .include @NETLIST@
 
 * Edges are read to a fraction of a ps, so the step is held to 10 ps.
-.option reltol=1e-3 method=gear rshunt=1e10
+.option reltol=1e-3 method=gear rshunt=1e10 klu
 
 * -----------------------------------------------------------------------------
 * One ring with its bias, v2i and the loads of the analog top
