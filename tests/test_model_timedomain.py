@@ -45,6 +45,37 @@ def test_ring_array_form_equals_scalar_form(nominal):
         assert (value[index], gain[index]) == pytest.approx(expected, rel=1e-12)
 
 
+def test_pump_array_with_groups_equals_without(nominal):
+    tables = Tables(nominal)
+    icp = np.array([0, 3, 1, 3, 2, 0])
+    v = np.array([0.3, 0.6, 0.85, 1.1, 1.3, 1.5])
+    groups = [(code, icp == code) for code in np.unique(icp)]
+    plain, grouped = tables.pump_array(icp, v), tables.pump_array(icp, v, groups)
+    assert all(np.array_equal(a, b) for a, b in zip(plain, grouped))
+    assert plain[0][1] != plain[0][0]
+
+
+def test_kept_segment_terms_change_no_bit(nominal, monkeypatch):
+    lagged = copy.deepcopy(nominal)
+    lagged["ring"]["lag_s"], lagged["ring"]["lag_vctrl_v"] = [9e-9, 5e-9], [0.5, 1.2]
+    arguments = (lagged, [13, 13, 14], [1, 1, 1], [3, 3, 50], [8, 8, 8], [0.95, 0.97, 0.99], [200, 210, 205])
+    options = {"icp": [1, 2, 1], "calibrating": True, "servo": True}
+    kept = Runs.locked(*arguments, **options)
+    records = [kept.step() for _ in range(60)]
+
+    def always_new(self, v, vz, current):
+        self._tau = self._lag_at(v)
+        return self._ring_terms(v, vz, current)
+
+    monkeypatch.setattr(Runs, "_terms", always_new)
+    fresh = Runs.locked(*arguments, **options)
+    for record in records:
+        again = fresh.step()
+        for name in ("error", "divider", "vctrl", "gain_word", "trim"):
+            assert np.array_equal(record[name], again[name]), name
+    assert np.ptp([record["error"][0] for record in records]) > 0
+
+
 def _plant_run(params, word, shift, step_at, step, cycles):
     plant = Plant(params, seed=1, noise=False)
     plant.band, plant.bias_en_n, plant.cp_en = 8, False, True

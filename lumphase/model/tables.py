@@ -286,11 +286,11 @@ class Tables:
         return (float(np.interp(v, self.pump_vctrl, self.pump_up[icp])),
                 float(np.interp(v, self.pump_vctrl, self.pump_down[icp])))
 
-    def pump_array(self, icp, v):
+    def pump_array(self, icp, v, groups=None):
+        """Array form of pump(); groups, the (code, mask) pairs of icp, may be given to save finding them."""
         up = np.empty(np.shape(v))
         down = np.empty(np.shape(v))
-        for code in np.unique(icp):
-            chosen = icp == code
+        for code, chosen in groups if groups is not None else ((code, icp == code) for code in np.unique(icp)):
             up[chosen] = np.interp(v[chosen], self.pump_vctrl, self.pump_up[code])
             down[chosen] = np.interp(v[chosen], self.pump_vctrl, self.pump_down[code])
         return up, down

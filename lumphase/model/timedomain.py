@@ -273,6 +273,8 @@ class Runs:
         self._reference_jitter = (np.sqrt(10 ** (float(params["reference"]["noise_dbc_hz"]) / 10) * reference_hz)
                                   / (2 * np.pi * reference_hz))
         self._rows_key = None
+        self._kept = None
+        self._icp_groups = None
 
         # ring frequency, settled at the start
         self.lagged = tables.has_lag
@@ -342,17 +344,29 @@ class Runs:
         rise = -np.expm1(-span / tau)
         rise_series = -np.expm1(-span / series)
         share = series / (series - tau)
-        frequency = (start * (1 - rise) + a * rise + b * (span - tau * rise)
-                     + c * share * (rise - rise_series))
-        gained = (start * tau * rise + a * (span - tau * rise) + b * (span * span / 2 - tau * span + tau * tau * rise)
-                  + c * share * (series * rise_series - tau * rise))
+        tau_rise = tau * rise
+        rest = span - tau_rise
+        weight = c * share
+        frequency = start * (1 - rise) + a * rise + b * rest + weight * (rise - rise_series)
+        gained = (start * tau * rise + a * rest + b * (span * span / 2 - tau * span + tau * tau * rise)
+                  + weight * (series * rise_series - tau_rise))
         return frequency, gained
+
+    def _terms(self, v, vz, current):
+        """Lag and ring terms at the start of a segment, kept for a segment that starts from the same arrays."""
+        kept = self._kept
+        if kept is not None and kept[0] is v and kept[1] is vz and kept[2] is current:
+            self._tau = kept[3]
+            return kept[4]
+        self._tau = self._lag_at(v)
+        terms = self._ring_terms(v, vz, current)
+        self._kept = (v, vz, current, self._tau, terms)
+        return terms
 
     def _segment(self, v, vz, current, span):
         """Filter state at the end of a segment and the ring cycles gained over it."""
         if self.lagged:
-            self._tau = self._lag_at(v)
-            frequency, gained = self._lagged(self._ring_terms(v, vz, current), span)
+            frequency, gained = self._lagged(self._terms(v, vz, current), span)
             self._ring_freq_work = frequency
             v1, vz1, _ = self.tables.filter.step_array(v, vz, current, span)
         else:
@@ -367,8 +381,7 @@ class Runs:
     def _crossing(self, v, vz, current, remaining):
         """Span after which the ring has gained remaining cycles under a constant current."""
         if self.lagged:
-            self._tau = self._lag_at(v)
-            terms = self._ring_terms(v, vz, current)
+            terms = self._terms(v, vz, current)
             span = np.maximum(remaining, 0.0) / self._ring_freq_work
             for _ in range(NEWTON_STEPS):
                 frequency, gained = self._lagged(terms, span)
@@ -397,7 +410,9 @@ class Runs:
         if self._one_icp is not None:
             return (np.interp(v, self.tables.pump_vctrl, self.tables.pump_up[self._one_icp]),
                     np.interp(v, self.tables.pump_vctrl, self.tables.pump_down[self._one_icp]))
-        return self.tables.pump_array(self.icp, v)
+        if self._icp_groups is None or self._icp_groups[0] is not self.icp:
+            self._icp_groups = (self.icp, [(code, self.icp == code) for code in np.unique(self.icp)])
+        return self.tables.pump_array(self.icp, v, self._icp_groups[1])
 
     # -------------------------------------------------------------------------
     # One reference cycle
@@ -406,6 +421,7 @@ class Runs:
         """Advance every run by one reference cycle and return what it saw."""
         tables = self.tables
         self.cycle += 1
+        self._kept = None
         self._ring_freq_work = self.ring_freq.copy()
         t_ref = self.cycle * self.period + self.shift + self._draw(self._reference_jitter)
         t_arrive = t_ref + tables.dtc_array(self.code, self.temperature) + self._draw(self._arrival_jitter)
