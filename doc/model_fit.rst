@@ -70,7 +70,7 @@ corner, of which the lag run, then four rings in one transient, took 753 to
 886 s and the arbiter 787 to 1091 s.
 
 The ring, lag and pump decks solve with KLU, which gave the same lags as
-Sparse to 1e-8 and a ring table within 0.03 %, and ran 9 to 17 % faster in
+Sparse to 1e-8 and a ring table within 0.025 %, and ran 9 to 17 % faster in
 a side-by-side test.
 
 The ring and the DTC carry the loads of the analog top (output buffers and
@@ -142,7 +142,7 @@ follows only where its measured lag asks for more, and the bench fails
 where the third run of one end still asks for more. The lengths used are
 printed as ``fit_lag_after_low_ns`` and ``fit_lag_after_high_ns``. At
 tt_027C_1v80 and ss_n40C_1v71 the lags moved by 0.05 % or less from those
-of the single 155 ns run of d263abe, and the ring table by 0.03 % or less.
+of the single 155 ns run of d263abe, and the ring table by 0.032 % or less.
 
 The lag enters the set as ``ring.lag_s`` and ``ring.lag_vctrl_v``,
 the open loop as 1 / (1 + s τ) at the operating vctrl, and the sampled run
