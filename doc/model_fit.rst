@@ -28,46 +28,44 @@ stay those of the corner. A mismatch sample is a copy with
 =============
 
 The runs made at every corner are listed below, with their wall time at
-tt_027C_1v80 and ss_n40C_1v71 at commit 8209e1c and the figures' time at
-e16c3a5. The two corners ran at the same time, one core each, on a machine
-shared with other runs.
+tt_027C_1v80 and ss_n40C_1v71 at commit e16c3a5. The two corners ran at the
+same time, one core each, on a machine shared with other runs.
 
 ================  ==============  =====================================================  ======  ======
 Run               Deck            Content                                                tt (s)  ss (s)
 ================  ==============  =====================================================  ======  ======
-ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     159     179
+ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     148     180
                                   window threshold, each ring and its held twin in a
                                   deck of its own (section 3.2)
-ring              ring.sp         one settled transient at the corner's temperature      313     333
+ring              ring.sp         one settled transient at the corner's temperature      275     289
                                   in ascending vctrl: all 16 bands at 0.5 and 1.2 V,
                                   bands 0 and 15 at 0.35, 0.7, 0.85 and 1.35 V, band
                                   8 at 0.85 V; one at each other end of -40 and
                                   125 °C: bands 0 and 15 at 0.5, 0.85 and 1.2 V
-dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      153     138
+dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      124     111
                                   255 at each other temperature, one reference edge
                                   a code
-pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          32      42
+pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          32      40
                                   0.35 to 1.35 V by 0.1 V
-filter            filter.sp       one AC point at 1 MHz                                  0.2     0.4
-divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 8       10
-arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns; at 5 ns the trim    679     771
+filter            filter.sp       one AC point at 1 MHz                                  0.2     0.2
+divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 8       7
+arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns; at 5 ns the trim    648     759
                                   curve (codes 0, 64 and 127 coarse, then those and
                                   32 and 96 fine) and, for each of 20 mismatch
                                   samples, 11 steps of ±6 to ±80 ps at mid-code and
                                   7 at the centring code
-bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      0.9     1.0
+bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      0.9     1.1
                                   100 MHz
-pump noise        pump_noise.sp   .noise of the output current with up and dn on         0.9     0.9
-figures           none            ``figures.figures`` on the fitted set                  90      88
+pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.3     0.9
+figures           none            ``figures.figures`` on the fitted set                  99      91
 ================  ==============  =====================================================  ======  ======
 
-The whole bench took 24.2 minutes at tt_027C_1v80 and 26.4 minutes at
-ss_n40C_1v71 at 8209e1c, with figures that took 103 and 107 s there. The
-same arbiter decks took 576 and 667 s in the run of cbe327f an hour
-earlier, so the machine's load moves these times by about 15 %. In the CI
-run of d263abe, eight runs at a time, the bench took 39.5 to 46.9 minutes a
-corner, of which the lag run, then four rings in one transient, took 753 to
-886 s and the arbiter 787 to 1091 s.
+The whole bench took 22.3 minutes at tt_027C_1v80 and 24.7 minutes at
+ss_n40C_1v71. The same arbiter decks took 576 and 667 s in the run of
+cbe327f an hour earlier, so the machine's load moves these times by about
+15 %. In the CI run of d263abe, eight runs at a time, the bench took 39.5 to
+46.9 minutes a corner, of which the lag run, then four rings in one
+transient, took 753 to 886 s and the arbiter 787 to 1091 s.
 
 The ring, lag and pump decks solve with KLU, which gave the same lags as
 Sparse to 1e-8 and a ring table within 0.025 %, and ran 9 to 17 % faster in
@@ -440,9 +438,9 @@ doc/phase_noise.png``.
 * The loop bench's ``model_error_pct`` was not run on transistors. The
   comparison was tested on a deviation list saved from the model's own step
   response (``tests/cases/loop_deviation_model.json``).
-* The bench takes 24 to 26 minutes of one core a corner (section 2),
-  against the 15 aimed at. The arbiter runs are 41 to 49 % of it and the
-  ring sweeps 21 to 23 %. A load and operating point cost 1.6 s of a sample's
+* The bench takes 22 to 25 minutes of one core a corner (section 2),
+  against the 15 aimed at. The arbiter runs are 41 to 51 % of it and the
+  ring sweeps 20 to 23 %. A load and operating point cost 1.6 s of a sample's
   12 to 19 s coarse run, and the rest is time points, most of them forced
   by the breakpoint windows. One run per mismatch sample, with the fine
   sweep found by bisection while ngspice waited in pipe mode, took 24 s for
