@@ -125,20 +125,25 @@ set wr_vecnames
 * Start-up cases
 * -----------------------------------------------------------------------------
 * Band 15 at vctrl 0.5 V is the lowest starving current and band 0 at 1.2 V
-* the highest. The mode is judged from the rising edges after 28 ns on
-* band 15 and after 18 ns on band 0. Under mismatch at ss -40 C the steps of
-* one sample stayed 20 degrees or more apart until 22 ns on band 15 and until
-* 12 ns on band 0, so the earlier judging times of 15 and 11 ns were given up.
-* Each run ends after room for two periods of n0 at 167 MHz (band 15) or
-* 500 MHz (band 0), below the slowest sample of either. Band 15 needs no
-* step under 40 ps, which is still 58 points a cycle at its fastest corner.
-* The mode is the mean phase advance from node i-1 to node i in steps of 45
-* degrees, and 0 where a node does not toggle or the steps disagree. Without
-* start only 10101010 at the highest current is run, and it gates nothing.
+* the highest. The mode is the mean phase advance from node i-1 to node i in
+* steps of 45 degrees, read from the first rising edge of every node after a
+* judging time and the second of n0, and 0 where a node does not toggle or
+* the steps disagree by 20 degrees or more. Without start only 10101010 at
+* the highest current is run, and it gates nothing. Band 15 needs no step
+* under 40 ps, which is still 58 points a cycle at its fastest corner.
+*
+* The transient is paused at checkpoints and the mode read from a window of
+* about two periods before each. A case is judged once every reading over
+* three periods gives the same mode with its steps within 20 degrees, and
+* the run then ends. Otherwise it is judged after 28 ns on band 15 and 18 ns
+* on band 0, the settling of the slowest sample at ss -40 C with 6 ns to
+* spare, on a run of 40 or 22 ns as before. 10101010 on band 0 is always
+* judged at 18 ns, because band search takes its frequency and the frequency
+* still creeps by a few percent after the mode has settled.
+*
 * Vectors live in the plot of their run, so figures carried from one run to
 * the next are kept in variables.
 set f_high = 0
-set slow_spread = 0
 foreach release 1 0
   foreach current 0 1
     foreach state 0 1 2
@@ -146,76 +151,146 @@ foreach release 1 0
       if wanted gt 0
         alterparam release=$release
         alterparam state=$state
+        let fixed = ($release eq 1)*($state eq 2)*($current eq 1)
+        delete all
         if $current eq 0
           alterparam band=15
           alterparam vctl=0.5
           reset
-          tran 20p 40n 0 40p
-          let td = 28n
+          let t_end = 40n
+          let t_late = 28n
+          let t_check = 1n
+          let window = 7.3n
+          let window_cap = 8.8n
         else
           alterparam band=0
           alterparam vctl=1.2
           reset
+          let t_end = 22n
+          let t_late = 18n
+          let t_check = 0.4n
+          let window = 2.2n
+          let window_cap = 2.5n
+        end
+        let t_next = 2n + window + (t_late + 0.5n - 2n - window)*fixed
+        stop when time > $&t_next
+        if $current eq 0
+          tran 20p 40n 0 40p
+        else
           tran 20p 22n
-          let td = 18n
         end
         let vh = v(vdd)[0]/2
 
-        * node edges
-        let t_n0 = -1
-        let t_n1 = -1
-        let t_n2 = -1
-        let t_n3 = -1
-        let t_n4 = -1
-        let t_n5 = -1
-        let t_n6 = -1
-        let t_n7 = -1
-        let t_n0b = -1
-        meas tran t_n0  when v(n0)=$&vh rise=1 td=$&td
-        meas tran t_n0b when v(n0)=$&vh rise=2 td=$&td
-        meas tran t_n1  when v(n1)=$&vh rise=1 td=$&td
-        meas tran t_n2  when v(n2)=$&vh rise=1 td=$&td
-        meas tran t_n3  when v(n3)=$&vh rise=1 td=$&td
-        meas tran t_n4  when v(n4)=$&vh rise=1 td=$&td
-        meas tran t_n5  when v(n5)=$&vh rise=1 td=$&td
-        meas tran t_n6  when v(n6)=$&vh rise=1 td=$&td
-        meas tran t_n7  when v(n7)=$&vh rise=1 td=$&td
+        * checkpoints
+        let judged = 0
+        let chain_from = -1
+        let chain_mode = 0
+        let checks = 0
+        while judged eq 0
+          let t_now = time[length(time) - 1]
+          let finished = t_now gt (t_end - 1p)
+          let late = finished + fixed + ((t_now - window) ge t_late)
+          let td = t_now - window + (t_late - t_now + window)*(late gt 0)
 
-        * phase advance per node
-        let edges = vector(9)
-        let edges[0] = t_n0
-        let edges[1] = t_n1
-        let edges[2] = t_n2
-        let edges[3] = t_n3
-        let edges[4] = t_n4
-        let edges[5] = t_n5
-        let edges[6] = t_n6
-        let edges[7] = t_n7
-        let edges[8] = t_n0
-        let found = (vecmin(edges) gt 0) * (t_n0b gt 0)
-        let period = (t_n0b - t_n0)*found + (1 - found)
-        let advance = vector(8)
-        let k = 0
-        while k lt 8
-          let step = edges[k+1] - edges[k]
-          let step = step + period*(step lt 0)
-          let advance[k] = 360 - 360*step/period
-          let k = k + 1
+          * node edges
+          let t_n0 = -1
+          let t_n1 = -1
+          let t_n2 = -1
+          let t_n3 = -1
+          let t_n4 = -1
+          let t_n5 = -1
+          let t_n6 = -1
+          let t_n7 = -1
+          let t_n0b = -1
+          meas tran t_n0  when v(n0)=$&vh rise=1 td=$&td
+          meas tran t_n0b when v(n0)=$&vh rise=2 td=$&td
+          meas tran t_n1  when v(n1)=$&vh rise=1 td=$&td
+          meas tran t_n2  when v(n2)=$&vh rise=1 td=$&td
+          meas tran t_n3  when v(n3)=$&vh rise=1 td=$&td
+          meas tran t_n4  when v(n4)=$&vh rise=1 td=$&td
+          meas tran t_n5  when v(n5)=$&vh rise=1 td=$&td
+          meas tran t_n6  when v(n6)=$&vh rise=1 td=$&td
+          meas tran t_n7  when v(n7)=$&vh rise=1 td=$&td
+
+          * phase advance per node
+          let edges = vector(9)
+          let edges[0] = t_n0
+          let edges[1] = t_n1
+          let edges[2] = t_n2
+          let edges[3] = t_n3
+          let edges[4] = t_n4
+          let edges[5] = t_n5
+          let edges[6] = t_n6
+          let edges[7] = t_n7
+          let edges[8] = t_n0
+          let found = (vecmin(edges) gt 0) * (t_n0b gt 0)
+          let period = (t_n0b - t_n0)*found + (1 - found)
+          let advance = vector(8)
+          let k = 0
+          while k lt 8
+            let step = edges[k+1] - edges[k]
+            let step = step + period*(step lt 0)
+            let advance[k] = 360 - 360*step/period
+            let k = k + 1
+          end
+          let mean_advance = mean(advance)
+          let spread = vecmax(abs(advance - mean_advance))
+          let n = floor(mean_advance/45 + 0.5)
+          let n = (n - 8*(n gt 7)) * found * (spread lt 20)
+
+          * judge late, or early on three periods of one steady mode
+          if late gt 0
+            let judged = found + finished
+          else
+            if n eq 0
+              let chain_from = -1
+            else
+              let restart = (chain_from lt 0) + (n ne chain_mode)
+              if restart gt 0
+                let chain_from = td
+                let chain_mode = n
+              end
+              let judged = (td - chain_from) ge 3*period
+            end
+            if found gt 0
+              let window = 2.2*period + 0.1n
+            else
+              let window = window*1.25
+              let window = window - (window - window_cap)*(window gt window_cap)
+            end
+          end
+
+          let checks = checks + 1
+          if checks gt 200
+            echo startup: no judgement after 200 checkpoints
+            let judged = 1
+          end
+          * A ring with no edge of n0 in its window skips to the late
+          * reading and past it runs to the end. Checkpoints gain nothing on
+          * a latched ring and more than doubled the cost of its run.
+          if judged eq 0
+            let t_next = t_now + t_check
+            let idle = t_n0 lt 0
+            let t_skip = t_late + window_cap
+            let t_next = t_next + (t_skip - t_next)*idle*(t_next lt t_skip)
+            let t_next = t_next + (t_end - t_next)*idle*(late gt 0)
+            delete all
+            if t_next lt t_end
+              stop when time > $&t_next
+            end
+            resume
+          end
         end
-        let mean_advance = mean(advance)
-        let spread = vecmax(abs(advance - mean_advance))
-        let n = floor(mean_advance/45 + 0.5)
-        let n = (n - 8*(n gt 7)) * found * (spread lt 20)
+        delete all
+        let judged_ns = td*1e9
 
         if $release eq 1
           echo mode = $&n
           echo mode_case_s{$state}_c{$current} = $&n
-          if $current eq 1
+          echo mode_judged_ns_s{$state}_c{$current} = $&judged_ns
+          if fixed gt 0
             let f_case = found/period
             set f_high = "$&f_case"
-            let slow_spread = $slow_spread
-            let slow_spread = slow_spread + (spread - slow_spread)*(spread gt slow_spread)
-            set slow_spread = "$&slow_spread"
           end
         else
           echo free_mode_s{$state}_c{$current} = $&n
@@ -231,9 +306,11 @@ end
 * Band search leaves vctrl near the 17/36 ladder tap of vdd (0.85 V at
 * 1.8 V), so the ring is set up as the loop would find it. A first band is
 * taken from band 0 at 1.2 V, assuming that the tap runs 0.82 times as fast
-* and that each band adds 9.5 % of the node capacitance. A 10 ns run on that
-* band, long enough for three periods at 430 MHz after 3 ns, then sets the band nearest 800 MHz at the tap, and vctrl is trimmed
-* toward 800 MHz on the slope between the tap and 1.2 V.
+* and that each band adds 9.5 % of the node capacitance. A run on that band,
+* paused every 0.5 ns from 5 ns until it holds three periods after 3 ns (10 ns
+* at most, three periods at 430 MHz), then sets the band nearest 800 MHz at
+* the tap, and vctrl is trimmed toward 800 MHz on the slope between the tap
+* and 1.2 V.
 * Both runs start from the Mode-3 snapshot without start. After a start pulse
 * the phases take over 60 ns to settle at ss -40 C, while from the snapshot
 * the run reads the frequency within 1 % after 3 ns.
@@ -252,12 +329,33 @@ if f_high gt 0
   alterparam state=3
   alterparam release=0
   reset
+  let t_next = 5n
+  stop when time > $&t_next
   tran 20p 10n
   let vh = v(vdd)[0]/2
-  let t_m0 = -1
-  let t_m4 = -1
-  meas tran t_m0 when v(n0)=$&vh rise=1 td=3n
-  meas tran t_m4 when v(n0)=$&vh rise=4 td=3n
+  let measured = 0
+  let checks = 0
+  while measured eq 0
+    let t_m0 = -1
+    let t_m4 = -1
+    meas tran t_m0 when v(n0)=$&vh rise=1 td=3n
+    meas tran t_m4 when v(n0)=$&vh rise=4 td=3n
+    let t_now = time[length(time) - 1]
+    let measured = (t_m4 gt 0) + (t_now gt 9.999n)
+    let checks = checks + 1
+    if measured eq 0
+      let t_next = t_now + 0.5n
+      delete all
+      if t_next lt 10n
+        stop when time > $&t_next
+      end
+      resume
+    end
+    if checks gt 20
+      let measured = 1
+    end
+  end
+  delete all
   let f_tap = (t_m4 gt 0)*3/(t_m4 - t_m0 + (t_m4 le 0))
   if f_tap gt 0
     let kband = 0.095
@@ -281,22 +379,25 @@ if f_high gt 0
 * -----------------------------------------------------------------------------
 * Phase spacing
 * -----------------------------------------------------------------------------
-* The run is written for the post script, which reads the spacing over its
-* last 12 ns, 15 periods, and checks that they are steady. 20 ps steps give
-* 62 points a cycle at 800 MHz. Where the phases relax slowly, as at ss -40 C
-* with a time constant near 20 ns, the band 0 cases above still step over
-* 1 degree apart 16 ns after start, and the run then lasts 99.51 ns instead
-* of 30 ns. The edges after 17 and 26 ns give the phase order and how far any
-* output still moves against ph0 (spacing_move_deg).
+* The post script reads the spacing over the last 12 ns, 15 periods, and
+* fails where a pair's mean moves by more than 0.25 degrees between the two
+* halves. The run is paused at 28 ns and after every further 4 ns, up to
+* 92 ns, and judged each time by that same script, and it ends on the first
+* steady reading. From the snapshot the phases settle within 15 ns at four
+* corners, and with a time constant near 20 ns at ss -40 C, where the check
+* passes between 45 and 60 ns.
+* The step is 10 ps. With 20 ps steps the buffered edges at ff 125 C hold one
+* or two points each, and the error of their crossing times beats against the
+* period every 8 to 25 cycles by up to 0.4 degrees, which is enough to fail
+* the check on phases that are steady. The edges after 17 and 26 ns give the
+* phase order and how far any output still moves against ph0
+* (spacing_move_deg).
     alterparam band=$&best
     alterparam vctl=$&vset
     reset
-    let slow_spread = $slow_spread
-    if slow_spread gt 1
-      tran 20p 99.51n 0 20p
-    else
-      tran 20p 30n 0 20p
-    end
+    let t_next = 28n
+    stop when time > $&t_next
+    tran 10p 92n 0 10p
     let vh = v(vdd)[0]/2
     let ta = vector(8)
     let tb = vector(8)
@@ -338,7 +439,35 @@ if f_high gt 0
     let order_ok = found * (worst lt 10)
     echo order_ok = $&order_ok
     echo order_worst_deg = $&worst
-    wrdata spacing.dat v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+
+    * stretches until the reading is steady
+    * A missing verdict removes the waveform, so the post fails plainly.
+    let stretches = 1
+    let reading_done = 0
+    while reading_done eq 0
+      wrdata spacing.dat v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+      shell rm -f steady.cmd
+      shell PYTHONPATH=$ROOT python3 -m lumphase.phase_spacing --last 12e-9 --verdict steady.cmd spacing.dat
+      let spacing_steady = -1
+      source steady.cmd
+      let t_now = time[length(time) - 1]
+      let reading_done = (spacing_steady ne 0) + (t_now gt 91.999n)
+      if reading_done eq 0
+        let stretches = stretches + 1
+        let t_next = t_now + 4n
+        delete all
+        if t_next lt 91.999n
+          stop when time > $&t_next
+        end
+        resume
+      end
+    end
+    delete all
+    if spacing_steady lt 0
+      echo startup: the phase spacing script gave no verdict
+      shell rm -f spacing.dat
+    end
+    echo spacing_stretches = $&stretches
   end
 end
 .endc

@@ -9,6 +9,10 @@ $SIGNOFF_DIR), over its last SECONDS if given,
 prints ``spacing_error_deg``, the worst distance of an adjacent pair from
 45 degrees, and ``spacing_freq_mhz``, and exits non-zero without a figure
 when the phases cannot be read.
+
+With ``--verdict SCRIPT`` nothing is printed. The same reading is written to
+SCRIPT as an ngspice script that sets ``spacing_steady`` to 1 or 0, so a deck
+can run on until its phases pass the post's own steadiness check.
 """
 
 import os
@@ -151,21 +155,49 @@ def read(path, vdd=None, last=None):
     return spacing_figures(phase_edges(wave, vdd / 2))
 
 
+# -----------------------------------------------------------------------------
+# Verdict for a deck
+# -----------------------------------------------------------------------------
+def verdict_script(path, vdd=None, last=None):
+    """ngspice script lines that set spacing_steady from a reading of path."""
+    try:
+        read(path, vdd, last)
+    except (SpacingError, ValueError) as error:
+        reason = "".join(c if c.isalnum() or c in " .,-" else " " for c in str(error))
+        return ["*ng_script", "let spacing_steady = 0", f"echo not steady yet, {reason}"]
+    return ["*ng_script", "let spacing_steady = 1"]
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    last = None
-    try:
-        if "--last" in argv:
-            at = argv.index("--last")
-            last = float(argv[at + 1])
+    options = {}
+    for name in ("--last", "--verdict"):
+        if name in argv:
+            at = argv.index(name)
+            if at + 1 >= len(argv):
+                print(f"phase_spacing: {name} needs a value", file=sys.stderr)
+                return 2
+            options[name] = argv[at + 1]
             del argv[at:at + 2]
-    except (IndexError, ValueError):
+    try:
+        last = float(options["--last"]) if "--last" in options else None
+    except ValueError:
         print("phase_spacing: --last needs a time in seconds", file=sys.stderr)
         return 2
     path = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / WAVE_FILE
     supply = os.environ.get("SIGNOFF_VDD")
+    vdd = float(supply) if supply else None
+
+    if "--verdict" in options:
+        lines = verdict_script(path, vdd, last)
+        Path(options["--verdict"]).write_text("\n".join(lines) + "\n")
+        return 0
+
     try:
-        figures = read(path, float(supply) if supply else None, last)
+        figures = read(path, vdd, last)
     except (SpacingError, ValueError) as error:
         print(f"phase_spacing: {error}", file=sys.stderr)
         return 1

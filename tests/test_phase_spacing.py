@@ -244,3 +244,77 @@ def test_main_refuses_a_bad_window(tmp_path, capsys):
     assert phase_spacing.main(["--last", "soon", str(tmp_path / "spacing.dat")]) == 2
     assert phase_spacing.main(["--last", "-1", str(tmp_path / "spacing.dat")]) == 1
     assert capsys.readouterr().out == ""
+
+
+# -----------------------------------------------------------------------------
+# Verdict for the deck's stretches
+# -----------------------------------------------------------------------------
+def ramped_wave(total_drift_deg, cycles=16):
+    """Pair 3 to 4 widening linearly by total_drift_deg over the wave."""
+    wave = phase_wave([0.0, 0.3, -0.5, 2.1, 0.0, 0.4, -0.2, 0.1], cycles=cycles)
+    time = wave["time"]
+    for phase in range(4, 8):
+        lag = np.radians(45.0 * phase + [0.0, 0.4, -0.2, 0.1][phase - 4]
+                         + total_drift_deg * time / time[-1])
+        wave[f"v(ph{phase})"] = VDD / 2 * (1 + np.sin(2 * np.pi * time / PERIOD - lag))
+    wave["v(vdd)"] = np.full_like(time, VDD)
+    return wave
+
+
+def verdict_of(tmp_path, wave, capsys):
+    write_wave(tmp_path / "spacing.dat", wave)
+    script = tmp_path / "steady.cmd"
+    assert phase_spacing.main(["--verdict", str(script), str(tmp_path / "spacing.dat")]) == 0
+    assert capsys.readouterr().out == ""
+    lines = script.read_text().splitlines()
+    assert lines[0] == "*ng_script"
+    assert all("=" not in line and "'" not in line for line in lines[2:])
+    return lines[1]
+
+
+def test_verdict_of_steady_phases_is_one(tmp_path, capsys):
+    assert verdict_of(tmp_path, ramped_wave(0.0), capsys) == "let spacing_steady = 1"
+
+
+@pytest.mark.parametrize("total, steady", [(0.4, True), (0.6, False)])
+def test_verdict_and_post_agree_on_either_side_of_the_limit(tmp_path, capsys, total, steady):
+    # the halves' means lie half the total ramp apart: 0.2 and 0.3 degrees
+    line = verdict_of(tmp_path, ramped_wave(total), capsys)
+    assert line == f"let spacing_steady = {int(steady)}"
+    assert (phase_spacing.main([str(tmp_path / "spacing.dat")]) == 0) == steady
+    printed = capsys.readouterr().out
+    if steady:
+        drift = dict(row.split(" = ") for row in printed.splitlines())["spacing_drift_deg"]
+        assert float(drift) == pytest.approx(total / 2, abs=0.02)
+
+
+def test_verdict_reads_the_last_window_only(tmp_path, capsys):
+    wave = ramped_wave(0.0, cycles=24)
+    time = wave["time"]
+    early = time < 8 * PERIOD
+    wave["v(ph3)"] = np.where(early, VDD / 2 * (1 + np.sin(2 * np.pi * time / PERIOD
+                              - np.radians(135.0 + 12.0 * (1 - time / (8 * PERIOD)) + 2.1))),
+                              wave["v(ph3)"])
+    write_wave(tmp_path / "spacing.dat", wave)
+    script = tmp_path / "steady.cmd"
+    for last, steady in ((None, 0), (12 * PERIOD, 1)):
+        argv = ["--verdict", str(script), str(tmp_path / "spacing.dat")]
+        if last is not None:
+            argv = ["--last", str(last)] + argv
+        assert phase_spacing.main(argv) == 0
+        assert script.read_text().splitlines()[1] == f"let spacing_steady = {steady}"
+
+
+def test_verdict_on_a_missing_file_is_zero(tmp_path, capsys):
+    script = tmp_path / "steady.cmd"
+    assert phase_spacing.main(["--verdict", str(script), str(tmp_path / "nothing.dat")]) == 0
+    assert capsys.readouterr().out == ""
+    lines = script.read_text().splitlines()
+    assert lines[1] == "let spacing_steady = 0"
+    assert lines[2].startswith("echo not steady yet")
+
+
+def test_verdict_needs_a_script_name(tmp_path, capsys):
+    write_wave(tmp_path / "spacing.dat", ramped_wave(0.0))
+    assert phase_spacing.main([str(tmp_path / "spacing.dat"), "--verdict"]) == 2
+    assert capsys.readouterr().out == ""
