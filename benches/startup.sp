@@ -139,7 +139,9 @@ set wr_vecnames
 * on band 0, the settling of the slowest sample at ss -40 C with 6 ns to
 * spare, on a run of 40 or 22 ns as before. 10101010 on band 0 is always
 * judged at 18 ns, because band search takes its frequency and the frequency
-* still creeps by a few percent after the mode has settled.
+* still creeps by a few percent after the mode has settled. Its first pause
+* comes after the edges that give that frequency, because a pause moves later
+* edges by up to 0.2 ps and the first band guess can turn on that.
 *
 * Vectors live in the plot of their run, so figures carried from one run to
 * the next are kept in variables.
@@ -172,7 +174,7 @@ foreach release 1 0
           let window = 2.2n
           let window_cap = 2.5n
         end
-        let t_next = 2n + window + (t_late + 0.5n - 2n - window)*fixed
+        let t_next = 2n + window + (t_late + window_cap - 2n - window)*fixed
         stop when time > $&t_next
         if $current eq 0
           tran 20p 40n 0 40p
@@ -306,11 +308,11 @@ end
 * Band search leaves vctrl near the 17/36 ladder tap of vdd (0.85 V at
 * 1.8 V), so the ring is set up as the loop would find it. A first band is
 * taken from band 0 at 1.2 V, assuming that the tap runs 0.82 times as fast
-* and that each band adds 9.5 % of the node capacitance. A run on that band,
-* paused every 0.5 ns from 5 ns until it holds three periods after 3 ns (10 ns
-* at most, three periods at 430 MHz), then sets the band nearest 800 MHz at
-* the tap, and vctrl is trimmed toward 800 MHz on the slope between the tap
-* and 1.2 V.
+* and that each band adds 9.5 % of the node capacitance. A 10 ns run on that
+* band, long enough for three periods at 430 MHz after 3 ns, then sets the
+* band nearest 800 MHz at the tap, and vctrl is trimmed toward 800 MHz on the
+* slope between the tap and 1.2 V. That run is not paused, for the same
+* reason as the run that gives the frequency of band 0.
 * Both runs start from the Mode-3 snapshot without start. After a start pulse
 * the phases take over 60 ns to settle at ss -40 C, while from the snapshot
 * the run reads the frequency within 1 % after 3 ns.
@@ -329,33 +331,12 @@ if f_high gt 0
   alterparam state=3
   alterparam release=0
   reset
-  let t_next = 5n
-  stop when time > $&t_next
   tran 20p 10n
   let vh = v(vdd)[0]/2
-  let measured = 0
-  let checks = 0
-  while measured eq 0
-    let t_m0 = -1
-    let t_m4 = -1
-    meas tran t_m0 when v(n0)=$&vh rise=1 td=3n
-    meas tran t_m4 when v(n0)=$&vh rise=4 td=3n
-    let t_now = time[length(time) - 1]
-    let measured = (t_m4 gt 0) + (t_now gt 9.999n)
-    let checks = checks + 1
-    if measured eq 0
-      let t_next = t_now + 0.5n
-      delete all
-      if t_next lt 10n
-        stop when time > $&t_next
-      end
-      resume
-    end
-    if checks gt 20
-      let measured = 1
-    end
-  end
-  delete all
+  let t_m0 = -1
+  let t_m4 = -1
+  meas tran t_m0 when v(n0)=$&vh rise=1 td=3n
+  meas tran t_m4 when v(n0)=$&vh rise=4 td=3n
   let f_tap = (t_m4 gt 0)*3/(t_m4 - t_m0 + (t_m4 le 0))
   if f_tap gt 0
     let kband = 0.095

@@ -608,12 +608,16 @@ five corners) holds the transients listed below, with reltol 1e-3 and KLU.
      - Read
    * - start-up, three initial states
      - 15, 0.5 V
-     - 40 ns, 40 ps
-     - mode from the node edges after 28 ns
-   * - start-up, three initial states
+     - at most 40 ns, 40 ps
+     - mode once steady, at the latest from the node edges after 28 ns
+   * - start-up, 11001100 and mid-rail
      - 0, 1.2 V
-     - 22 ns, 20 ps
-     - mode from the node edges after 18 ns, frequency
+     - at most 22 ns, 20 ps
+     - mode once steady, at the latest from the node edges after 18 ns
+   * - start-up, 10101010
+     - 0, 1.2 V
+     - at most 22 ns, 20 ps
+     - mode and frequency from the node edges after 18 ns
    * - 10101010 without start
      - 0, 1.2 V
      - 22 ns, 20 ps
@@ -624,32 +628,51 @@ five corners) holds the transients listed below, with reltol 1e-3 and KLU.
      - frequency over three periods after 3 ns
    * - spacing, Mode-3 snapshot
      - nearest 800 MHz
-     - 30 or 99.51 ns, 20 ps
+     - 28 ns and 4 ns stretches up to 92 ns, 10 ps
      - order_ok, spacing over the last 12 ns
 
 The three initial states are all nodes at mid-rail, 11001100 and 10101010.
 start is asserted after the operating point and released at 2 ns. Each case
 prints ``mode``, which the mode3_start row judges, as the mean phase advance
 from node i-1 to node i in steps of 45 degrees, or 0 where a node does not
-toggle or the steps differ by 20 degrees or more. Each start-up run leaves room
-for two periods of n0 after its judging time at 167 MHz on band 15 and
-500 MHz on band 0, below the slowest sample of either (about 250 MHz and
-900 MHz).
+toggle or the steps differ by 20 degrees or more. The mode is read from the
+first rising edge of every node after a judging time and the second of n0.
+
+Each start-up transient is paused at checkpoints, every 1 ns on band 15 and
+every 0.4 ns on band 0, and the mode is read from a window of 2.2 periods
+before the checkpoint. A case is judged, and its run ends, once every reading
+over three periods gives the same mode with its steps within 20 degrees. A
+case that does not settle so is judged after 28 ns on band 15 or 18 ns on
+band 0, on the same run of 40 or 22 ns as before, which leaves room for two
+periods of n0 at 167 MHz and 500 MHz, below the slowest sample of either
+(about 250 MHz and 900 MHz). ``mode_judged_ns_sS_cC`` gives the judging time
+of each case. 10101010 on band 0 is always judged after 18 ns, because band
+search takes its frequency and the frequency still rises by 2 to 5 % after
+the mode has settled (1204 MHz at 9 ns and 1231 MHz at 18 ns at tt). A ring
+with no edge of n0 goes straight to that late reading. Pausing and resuming
+a transient moves later edge times by up to 0.2 ps, and at ss -40 °C sample 7
+that was enough to turn the first band guess from 3 to 2, which sits at a
+rounding boundary there. The run that gives the frequency of band 0 is
+therefore first paused after its last edge, and the band measure is not
+paused.
 
 The spacing is read where the loop would hold 800 MHz. A first band is taken
-from the frequency of band 0 at 1.2 V. A 10 ns run on that band with vctrl at
-the 17/36 ladder tap of vdd (0.85 V at 1.8 V, the preset of band search) then
+from the frequency of band 0 at 1.2 V. A run on that band with vctrl at the
+17/36 ladder tap of vdd (0.85 V at 1.8 V, the preset of band search) then
 gives the band nearest 800 MHz at the tap, and vctrl is moved toward 800 MHz
-on the slope between the tap and 1.2 V, inside the window. Both runs start from
-a Mode-3 snapshot (node i at 0.5 + 0.5·sin(135·i + 22.5°) of vdd) without a
-start pulse, which reads the frequency within 1 % after 3 ns. After a start
-pulse the frequency creeps by 10 % over the first 30 ns.
+on the slope between the tap and 1.2 V, inside the window. That run lasts
+10 ns, long enough for three periods at 430 MHz after 3 ns. Both runs start from a Mode-3 snapshot (node i at 0.5 + 0.5·sin(135·i + 22.5°) of
+vdd) without a start pulse, which reads the frequency within 1 % after 3 ns.
+After a start pulse the frequency creeps by 10 % over the first 30 ns.
 
-The spacing run lasts 30 ns, or 99.51 ns where the band 0 cases above still
-step more than 1 degree apart 16 ns after start, as at ss -40 °C (section
-4.2). It ended on "timestep too small" at its last point when it ran to 99.5 or
-100 ns inside the bench, hence the odd length. The post script reads the last
-12 ns, 15 periods, of the buffered outputs in phase order and prints
+The spacing run is paused at 28 ns and every 4 ns after, up to 16 more
+stretches (92 ns). At each pause the deck writes the buffered outputs and
+runs the post script on them with ``--verdict``, which applies the same
+reading and steadiness check as the post and returns only whether it passed.
+The run ends on the first steady reading and prints ``spacing_stretches``. A
+run that is still not steady at 92 ns leaves that reading, and the post then
+fails on it. The step limit is 10 ps (section 4.2). The post script reads the
+last 12 ns, 15 periods, of the buffered outputs in phase order and prints
 spacing_error_deg, the largest distance of a mean adjacent spacing from 45
 degrees (ph7 to ph0 included), spacing_freq_mhz, spacing_worst_pair (k for
 ph[k] to ph[k+1]), spacing_spread_deg and spacing_drift_deg. It fails, and prints
