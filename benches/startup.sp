@@ -363,10 +363,15 @@ if f_high gt 0
 * The post script reads the spacing over the last 12 ns, 15 periods, and
 * fails where a pair's mean moves by more than 0.25 degrees between the two
 * halves. The run is paused at 28 ns and after every further 4 ns, up to
-* 92 ns, and judged each time by that same script, and it ends on the first
-* steady reading. From the snapshot the phases settle within 15 ns at four
-* corners, and with a time constant near 20 ns at ss -40 C, where the check
-* passes between 45 and 60 ns.
+* 95.51 ns, and judged each time by that same script, and it ends on the first
+* reading that passes with a drift of at most 0.05 degrees. The phases settle
+* within 15 ns from the snapshot at four corners, but with a time constant
+* of 20 to 25 ns at ss -40 C, where a reading passes the 0.25 degree check
+* while its pairs are still up to 0.9 degrees from where they settle. A
+* drift of 0.05 degrees leaves about 0.25 degrees to go at 25 ns, and is
+* reached near 90 ns there. A run that reaches its end is left to the post,
+* and it ends short of 96 ns because runs to 99.5 and 100 ns ended on
+* "timestep too small" at their last point.
 * The step is 10 ps. With 20 ps steps the buffered edges at ff 125 C hold one
 * or two points each, and the error of their crossing times beats against the
 * period every 8 to 25 cycles by up to 0.4 degrees, which is enough to fail
@@ -378,7 +383,7 @@ if f_high gt 0
     reset
     let t_next = 28n
     stop when time > $&t_next
-    tran 10p 92n 0 10p
+    tran 10p 95.51n 0 10p
     let vh = v(vdd)[0]/2
     let ta = vector(8)
     let tb = vector(8)
@@ -428,16 +433,16 @@ if f_high gt 0
     while reading_done eq 0
       wrdata spacing.dat v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
       shell rm -f steady.cmd
-      shell PYTHONPATH=$ROOT python3 -m lumphase.phase_spacing --last 12e-9 --verdict steady.cmd spacing.dat
+      shell PYTHONPATH=$ROOT python3 -m lumphase.phase_spacing --last 12e-9 --settled 0.05 --verdict steady.cmd spacing.dat
       let spacing_steady = -1
       source steady.cmd
       let t_now = time[length(time) - 1]
-      let reading_done = (spacing_steady ne 0) + (t_now gt 91.999n)
+      let reading_done = (spacing_steady ne 0) + (t_now gt 95.5n)
       if reading_done eq 0
         let stretches = stretches + 1
         let t_next = t_now + 4n
         delete all
-        if t_next lt 91.999n
+        if t_next lt 95.5n
           stop when time > $&t_next
         end
         resume

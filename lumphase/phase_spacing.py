@@ -12,7 +12,9 @@ when the phases cannot be read.
 
 With ``--verdict SCRIPT`` nothing is printed. The same reading is written to
 SCRIPT as an ngspice script that sets ``spacing_steady`` to 1 or 0, so a deck
-can run on until its phases pass the post's own steadiness check.
+can run on until its phases pass the post's own steadiness check. With
+``--settled DEGREES`` as well, the verdict is 1 only where that check passes
+and spacing_drift_deg is at most DEGREES.
 """
 
 import os
@@ -158,13 +160,17 @@ def read(path, vdd=None, last=None):
 # -----------------------------------------------------------------------------
 # Verdict for a deck
 # -----------------------------------------------------------------------------
-def verdict_script(path, vdd=None, last=None):
+def verdict_script(path, vdd=None, last=None, settled=None):
     """ngspice script lines that set spacing_steady from a reading of path."""
     try:
-        read(path, vdd, last)
+        figures = read(path, vdd, last)
     except (SpacingError, ValueError) as error:
         reason = "".join(c if c.isalnum() or c in " .,-" else " " for c in str(error))
         return ["*ng_script", "let spacing_steady = 0", f"echo not steady yet, {reason}"]
+    drift = figures["spacing_drift_deg"]
+    if settled is not None and drift > settled:
+        return ["*ng_script", "let spacing_steady = 0",
+                f"echo not settled yet, drift {drift:.3f} degrees against {settled:g}"]
     return ["*ng_script", "let spacing_steady = 1"]
 
 
@@ -174,7 +180,7 @@ def verdict_script(path, vdd=None, last=None):
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     options = {}
-    for name in ("--last", "--verdict"):
+    for name in ("--last", "--verdict", "--settled"):
         if name in argv:
             at = argv.index(name)
             if at + 1 >= len(argv):
@@ -187,12 +193,19 @@ def main(argv=None):
     except ValueError:
         print("phase_spacing: --last needs a time in seconds", file=sys.stderr)
         return 2
+    try:
+        settled = float(options["--settled"]) if "--settled" in options else None
+    except ValueError:
+        settled = -1.0
+    if settled is not None and not (settled > 0 and "--verdict" in options):
+        print("phase_spacing: --settled needs --verdict and a drift in degrees", file=sys.stderr)
+        return 2
     path = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / WAVE_FILE
     supply = os.environ.get("SIGNOFF_VDD")
     vdd = float(supply) if supply else None
 
     if "--verdict" in options:
-        lines = verdict_script(path, vdd, last)
+        lines = verdict_script(path, vdd, last, settled)
         Path(options["--verdict"]).write_text("\n".join(lines) + "\n")
         return 0
 

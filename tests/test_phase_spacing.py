@@ -318,3 +318,25 @@ def test_verdict_needs_a_script_name(tmp_path, capsys):
     write_wave(tmp_path / "spacing.dat", ramped_wave(0.0))
     assert phase_spacing.main([str(tmp_path / "spacing.dat"), "--verdict"]) == 2
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("settled, steady", [(None, 1), (0.05, 0), (0.1, 1)])
+def test_verdict_runs_on_until_the_drift_is_settled(tmp_path, capsys, settled, steady):
+    # halves 0.08 degrees apart: steady for the post, not settled to 0.05
+    write_wave(tmp_path / "spacing.dat", ramped_wave(0.16))
+    script = tmp_path / "steady.cmd"
+    argv = ["--verdict", str(script), str(tmp_path / "spacing.dat")]
+    if settled is not None:
+        argv = ["--settled", str(settled)] + argv
+    assert phase_spacing.main(argv) == 0
+    assert capsys.readouterr().out == ""
+    assert script.read_text().splitlines()[1] == f"let spacing_steady = {steady}"
+    assert phase_spacing.main([str(tmp_path / "spacing.dat")]) == 0
+
+
+@pytest.mark.parametrize("argv", [["--settled", "0.05"], ["--settled", "none", "--verdict", "x"],
+                                  ["--settled", "-0.05", "--verdict", "x"]])
+def test_settled_needs_a_verdict_and_a_drift(tmp_path, capsys, argv):
+    write_wave(tmp_path / "spacing.dat", ramped_wave(0.0))
+    assert phase_spacing.main(argv + [str(tmp_path / "spacing.dat")]) == 2
+    assert capsys.readouterr().out == ""
