@@ -267,12 +267,15 @@ foreach release 1 0
             echo startup: no judgement after 200 checkpoints
             let judged = 1
           end
-          * A ring with no edge of n0 in its window skips to the late
-          * reading and past it runs to the end. Checkpoints gain nothing on
-          * a latched ring and more than doubled the cost of its run.
+          * A ring with no edge of n0 in its window well after release skips
+          * to the late reading, and past it runs to the end. Checkpoints gain
+          * nothing on a latched ring and more than doubled the cost of its
+          * run. Right after release a ring at ss -40 C can show no edge of
+          * n0 in its first windows, and skipping it then lost the early
+          * judgement in most band 0 cases there.
           if judged eq 0
             let t_next = t_now + t_check
-            let idle = t_n0 lt 0
+            let idle = (t_n0 lt 0)*(((t_now gt (2n + 2*window_cap)) + late) gt 0)
             let t_skip = t_late + window_cap
             let t_next = t_next + (t_skip - t_next)*idle*(t_next lt t_skip)
             let t_next = t_next + (t_end - t_next)*idle*(late gt 0)

@@ -316,49 +316,95 @@ longer limited by its starving current at 1.26 V.
 ------------------------------
 
 The startup bench was run with ``signoff sim signoff/lumphase.toml startup
---corner tt_027C_1v80 -j 1`` on commit 6a181ac (20 mismatch samples and the
-nominal run). That commit judged the mode after 15 ns on band 15 and after
-11 ns on band 0. The spacing part of the deck was the same as now, except
-that its band measure ran for 8 ns. The results are given below.
+--corner CORNER -j 2`` on commit ef23ed8 at ff_125C_1v89, ss_n40C_1v71 and
+tt_027C_1v80, each with the nominal run and 20 mismatch samples, with the
+machine fully loaded. The CI run of d263abe ran the same samples on the
+previous deck. Every case of every run printed mode 3 in both, and order_ok
+was 1 in every run except ss_n40C_1v71 sample 10 (0 in both, at 9.3 degrees).
+The spacing figures are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 22 26 26 12 14
 
-   * - Figure
+   * - Corner
+     - spacing_error_deg, samples, ef23ed8
+     - spacing_error_deg, samples, d263abe
      - Nominal
-     - 20 samples
-   * - mode, every case
-     - 3
-     - 3
-   * - order_ok
-     - 1
-     - 1
-   * - spacing_error_deg (at most 3)
+     - Runs without figures (ef23ed8, d263abe)
+   * - ff_125C_1v89
+     - 1.31 to 6.55
+     - 1.31 to 5.46 (17 read)
      - 0.04
-     - 1.71 to 8.28, 16 samples above 3
-   * - spacing_freq_mhz
-     - 805.1
-     - 777.9 to 809.0
-   * - spacing_band, spacing_vctrl_v
-     - 4, 0.933 V
-     - 3 or 4, 0.764 to 0.936 V
+     - 0, 3
+   * - ss_n40C_1v71
+     - 1.81 to 9.81
+     - 1.84 to 9.79
+     - 0.12
+     - 0, 0
+   * - tt_027C_1v80
+     - 1.72 to 8.34
+     - 1.70 to 8.33
+     - 0.03
+     - 0, 0
 
-The phase_spacing row is therefore missed at tt by the untrimmed ring. The
-same holds at ss -40 °C. There ``--samples 3`` on be2fba6 read 6.18, 4.44 and
-5.49 degrees at 808.8 to 811.4 MHz with mode 3 in every case, and the nominal
-run 0.06 degrees at 810.8 MHz, every spacing run lasting 99.51 ns. On
-6a181ac the first five samples there read 4.33 to 6.59 degrees. Every reading
-was steady, with its pair means moving by 0.25 degrees or less between the
-halves of the reading window. The other three corners were not run with the
-present deck.
+The phase_spacing row is therefore missed at every corner by the untrimmed
+ring. Sample by sample the readings of ef23ed8 lie within 0.17 degrees of
+those of d263abe, spacing_band and spacing_vctrl_v are the same in every
+sample, and spacing_freq_mhz is within 0.8 MHz (the 10 ps step reads about
+0.5 MHz higher).
 
-On 6a181ac two of the five samples at ss -40 °C printed mode 0, in the three
-band 15 cases of sample 1 and the three band 0 cases of sample 3. Rerun to
-40 ns, sample 1 on band 15 stepped 20 degrees or more apart until 22 ns and
-sample 3 on band 0 until 12 ns, after which both were in Mode-3. The judging
-times went back to 28 and 18 ns, and sample 1 then printed mode 3 in every
-case, and sample 3 as well (be2fba6).
+4.2.1 Drift of the reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four runs of d263abe gave no figures because their reading drifted by 0.28
+to 0.49 degrees against the 0.25 degree check (ss_125C_1v71 sample 6 and
+ff_125C_1v89 samples 3, 13 and 14), which also lost their mode figures. At
+ff 125 °C this was not settling. The spacing run of sample 13 was repeated
+alone for 40 ns at several step limits, with the results below (worst pair's
+cycle-to-cycle spread about its trend over the last 20 ns, and the check's
+drift for the run ending at 30 to 40 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Step limit
+     - Spread, degrees
+     - Drift, degrees
+     - Core time
+   * - 20 ps
+     - 0.27
+     - 0.34 to 0.51
+     - 15.9 s
+   * - 20 ps, trtol 1
+     - 0.034
+     - 0.02 to 0.04
+     - 26.2 s
+   * - 10 ps
+     - 0.019
+     - 0.02 to 0.04
+     - 18.2 s
+   * - 5 ps
+     - 0.005
+     - 0.00 to 0.01
+     - 33.3 s
+
+The pair means of the four runs agree within 0.06 degrees. With 20 ps steps
+each buffered edge at ff 125 °C holds one or two points, and the error of its
+crossing time beats between the period and the step grid every 8 to 25
+cycles. The spacing run therefore uses 10 ps. The same beat, smaller, is
+seen at the other corners of d263abe (0.1 to 0.18 degrees at ss 125 °C, tt
+and ss -40 °C).
+
+The two other runs of d263abe without figures, ff_n40C_1v89 samples 5 and 14,
+printed nothing. In both the operating point of the first case (all nodes at
+mid-rail, band 15) failed through gmin and source stepping, and ngspice
+ended during the transient operating point after 8 to 10 s. That corner was
+not run on ef23ed8, and the cause is open.
+
+4.2.2 Settling at ss -40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss -40 °C the ring's phases settle slowly. In design runs of this deck's
 circuit without mismatch, on band 2 near 0.8 V (805 MHz), the worst pair
@@ -374,14 +420,92 @@ that gate is held only by leakage and by its own node through Cgd. This is
 open, and it is the likely source of both the slow settling and part of the
 spacing spread.
 
-The core time of one nominal run at tt, measured with the machine equally
-loaded, was 74.6 s for the deck of commit f074c7c and 69.7 s for be2fba6, and
-the nominal run at ss -40 °C took 87.5 s on be2fba6. The spacing adds the band
-measure and a 30 ns run, or a 99.51 ns run at ss -40 °C, while the start-up
-cases are shorter (40 ns on band 15 with a 40 ps step limit, 22 ns on band 0)
-and the mmd is reduced to its first two cells. The bench therefore costs
-about as much as before with the spacing in, and not the 50 core-minutes
-aimed at.
+The 0.25 degree check passes well before the pairs have settled there. On
+commit 58e43ed, which ended the spacing run on the first reading that passed,
+the runs at ss -40 °C ended at 44 to 64 ns with the drift falling by about a
+sixth every 4 ns (a time constant near 23 ns), and the readings differed
+from the 99.51 ns readings of d263abe by -0.73 to +0.87 degrees, the nominal
+run reading 0.66 degrees. On ef23ed8 the run goes on to a drift of 0.05
+degrees. The runs there took 11 to 18 stretches (68 to 95.51 ns), and the
+eight that reached the end read a drift of 0.03 to 0.08 degrees. At tt 19
+runs were settled on the first stretch and two on the second, and at
+ff 125 °C every run was settled on the first.
+
+4.2.3 Core time
+~~~~~~~~~~~~~~~
+
+The core time of one run was measured by pausing ngspice after each part of
+the deck, with one thread and the machine loaded by other work. The results
+are given below for the nominal run at tt and sample 1 at ss -40 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part of the run, core seconds
+     - tt, d263abe
+     - tt, ef23ed8
+     - ss -40 °C, d263abe
+     - ss -40 °C, ef23ed8
+   * - three band 15 cases
+     - 27.9
+     - 14.9
+     - 24.1
+     - 24.5
+   * - three band 0 cases
+     - 22.2
+     - 13.0
+     - 24.7
+     - 17.7
+   * - 10101010 without start
+     - 3.3
+     - 3.7
+     - 4.1
+     - 3.3
+   * - band measure
+     - 3.5
+     - 3.1
+     - 3.9
+     - 3.2
+   * - spacing run
+     - 9.9 (30 ns)
+     - 11.8 (28 ns)
+     - 29.8 (99.51 ns)
+     - 46.3 (92 ns)
+   * - whole run, with loading the deck
+     - 68.8
+     - 47.4
+     - 88.3
+     - 95.8
+
+The core time of each corner's 21 runs is given below. d263abe ran 20 runs
+outside tt, eight at a time on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - ef23ed8, core-minutes
+     - d263abe, core-minutes
+   * - ff_125C_1v89
+     - 18.8
+     - 28.2
+   * - ss_n40C_1v71
+     - 31.4
+     - 35.3
+   * - tt_027C_1v80
+     - 20.0
+     - 28.1
+
+The start-up cases end as soon as their mode is steady (about 15 ns on band
+15 and 6 ns on band 0 at tt, against runs of 40 and 22 ns), while at
+ss -40 °C band 15 mostly settles too late and is judged at 28 ns as before.
+The spacing run costs about 1.5 times as much for each nanosecond at 10 ps,
+and at ss -40 °C it must run about as long as before to read settled phases.
+Its 17 checks there, each writing the waveform and starting the post script,
+cost about 7 s of the 46 s. That corner therefore gains about a tenth over
+its 21 runs, and its sample 1 alone took longer than before.
 
 4.3 Ring bench
 --------------
@@ -554,9 +678,11 @@ The following points are measured and not closed.
 * Without start, 11001100 stays in Mode-2 and 10101010 stays latched, so
   start must be asserted after every power-up and every loss of lock that
   restarts band search.
-* The untrimmed phase spacing misses its 3 degree row at tt and ss -40 °C
+* The untrimmed phase spacing misses its 3 degree row at every corner run
   (section 4.2), and the NMOS starving gates of the ring float at
-  ss -40 °C.
+  ss -40 °C, where the spacing run needs about 90 ns to settle.
+* Two start-up runs of d263abe at ff -40 °C ended in the operating point of
+  their first case (section 4.2.1).
 
 5. Benches
 ==========
@@ -628,7 +754,7 @@ five corners) holds the transients listed below, with reltol 1e-3 and KLU.
      - frequency over three periods after 3 ns
    * - spacing, Mode-3 snapshot
      - nearest 800 MHz
-     - 28 ns and 4 ns stretches up to 92 ns, 10 ps
+     - 28 ns and 4 ns stretches up to 95.51 ns, 10 ps
      - order_ok, spacing over the last 12 ns
 
 The three initial states are all nodes at mid-rail, 11001100 and 10101010.
@@ -665,15 +791,20 @@ on the slope between the tap and 1.2 V, inside the window. That run lasts
 vdd) without a start pulse, which reads the frequency within 1 % after 3 ns.
 After a start pulse the frequency creeps by 10 % over the first 30 ns.
 
-The spacing run is paused at 28 ns and every 4 ns after, up to 16 more
-stretches (92 ns). At each pause the deck writes the buffered outputs and
-runs the post script on them with ``--verdict``, which applies the same
-reading and steadiness check as the post and returns only whether it passed.
-The run ends on the first steady reading and prints ``spacing_stretches``. A
-run that is still not steady at 92 ns leaves that reading, and the post then
-fails on it. The step limit is 10 ps (section 4.2). The post script reads the
-last 12 ns, 15 periods, of the buffered outputs in phase order and prints
-spacing_error_deg, the largest distance of a mean adjacent spacing from 45
+The spacing run is paused at 28 ns and every 4 ns after, up to 17 more
+stretches (95.51 ns, short of the 99.5 and 100 ns at which runs once ended on
+"timestep too small"). At each pause the deck writes the buffered outputs and
+runs the post script on them with ``--verdict`` and ``--settled 0.05``, which
+applies the same reading and steadiness check as the post and returns only
+whether it passed with a drift of 0.05 degrees or less. The run ends on the
+first such reading and prints ``spacing_stretches``. The tighter drift is
+needed at ss -40 °C, where the 0.25 degree check passes while pairs are still
+moving (section 4.2.2). A run that reaches 95.51 ns leaves its last reading
+to the post, which fails on it if it is not steady. The step limit is 10 ps
+(section 4.2.1).
+
+The post script reads the last 12 ns, 15 periods, of the buffered outputs in
+phase order and prints spacing_error_deg, the largest distance of a mean adjacent spacing from 45
 degrees (ph7 to ph0 included), spacing_freq_mhz, spacing_worst_pair (k for
 ph[k] to ph[k+1]), spacing_spread_deg and spacing_drift_deg. It fails, and prints
 no figure, where a phase is missing, stuck, glitched or runs at another period
