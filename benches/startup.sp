@@ -154,6 +154,9 @@ foreach release 1 0
         alterparam release=$release
         alterparam state=$state
         let fixed = ($release eq 1)*($state eq 2)*($current eq 1)
+
+        * first windows of 2.2 periods at 300 MHz and 1 GHz, at most 2.2
+        * periods of the slowest samples (250 and 900 MHz)
         delete all
         if $current eq 0
           alterparam band=15

@@ -316,9 +316,11 @@ longer limited by its starving current at 1.26 V.
 ------------------------------
 
 The startup bench was run with ``signoff sim signoff/lumphase.toml startup
---corner CORNER -j 2`` on commit ef23ed8 at ff_125C_1v89, ss_n40C_1v71 and
-tt_027C_1v80, each with the nominal run and 20 mismatch samples, with the
-machine fully loaded. The CI run of d263abe ran the same samples on the
+--corner CORNER -j 2`` on commit ef23ed8 at ff_125C_1v89 and tt_027C_1v80
+and on b891c75 at ss_n40C_1v71, each with the nominal run and 20 mismatch
+samples, with the machine fully loaded. The two commits differ only where a
+ring shows no edge early after release, which at those two corners happened
+only in the case without start. The CI run of d263abe ran the same samples on the
 previous deck. Every case of every run printed mode 3 in both, and order_ok
 was 1 in every run except ss_n40C_1v71 sample 10 (0 in both, at 9.3 degrees).
 The spacing figures are given below.
@@ -328,10 +330,10 @@ The spacing figures are given below.
    :widths: 22 26 26 12 14
 
    * - Corner
-     - spacing_error_deg, samples, ef23ed8
+     - spacing_error_deg, samples
      - spacing_error_deg, samples, d263abe
      - Nominal
-     - Runs without figures (ef23ed8, d263abe)
+     - Runs without figures (now, d263abe)
    * - ff_125C_1v89
      - 1.31 to 6.55
      - 1.31 to 5.46 (17 read)
@@ -349,7 +351,7 @@ The spacing figures are given below.
      - 0, 0
 
 The phase_spacing row is therefore missed at every corner by the untrimmed
-ring. Sample by sample the readings of ef23ed8 lie within 0.17 degrees of
+ring. Sample by sample the readings lie within 0.17 degrees of
 those of d263abe, spacing_band and spacing_vctrl_v are the same in every
 sample, and spacing_freq_mhz is within 0.8 MHz (the 10 ps step reads about
 0.5 MHz higher).
@@ -400,8 +402,11 @@ and ss -40 °C).
 The two other runs of d263abe without figures, ff_n40C_1v89 samples 5 and 14,
 printed nothing. In both the operating point of the first case (all nodes at
 mid-rail, band 15) failed through gmin and source stepping, and ngspice
-ended during the transient operating point after 8 to 10 s. That corner was
-not run on ef23ed8, and the cause is open.
+ended during the transient operating point after 8 to 10 s. A partial run of
+that corner on the present deck (samples 1 to 14) ended the
+same two samples in the same way, while the other 12 samples printed mode 3
+and read 1.78 to 6.49 degrees, within 0.16 degrees of d263abe, each on its
+first stretch. The cause is open.
 
 4.2.2 Settling at ss -40 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -425,7 +430,7 @@ commit 58e43ed, which ended the spacing run on the first reading that passed,
 the runs at ss -40 °C ended at 44 to 64 ns with the drift falling by about a
 sixth every 4 ns (a time constant near 23 ns), and the readings differed
 from the 99.51 ns readings of d263abe by -0.73 to +0.87 degrees, the nominal
-run reading 0.66 degrees. On ef23ed8 the run goes on to a drift of 0.05
+run reading 0.66 degrees. On b891c75 the run goes on to a drift of 0.05
 degrees. The runs there took 11 to 18 stretches (68 to 95.51 ns), and the
 eight that reached the end read a drift of 0.03 to 0.08 degrees. At tt 19
 runs were settled on the first stretch and two on the second, and at
@@ -486,21 +491,22 @@ outside tt, eight at a time on eight cores.
    :widths: 30 35 35
 
    * - Corner
-     - ef23ed8, core-minutes
+     - Present deck, core-minutes
      - d263abe, core-minutes
    * - ff_125C_1v89
      - 18.8
      - 28.2
    * - ss_n40C_1v71
-     - 31.4
+     - 33.9 (31.4 on ef23ed8)
      - 35.3
    * - tt_027C_1v80
      - 20.0
      - 28.1
 
 The start-up cases end as soon as their mode is steady (about 15 ns on band
-15 and 6 ns on band 0 at tt, against runs of 40 and 22 ns), while at
-ss -40 °C band 15 mostly settles too late and is judged at 28 ns as before.
+15 and 6 ns on band 0 at tt, against runs of 40 and 22 ns). At ss -40 °C
+band 15 was judged at 18.7 to 28 ns (10 of 63 cases at 28 ns) and band 0 at
+9.9 ns or later (4 of 42 cases at 18 ns).
 The spacing run costs about 1.5 times as much for each nanosecond at 10 ps,
 and at ss -40 °C it must run about as long as before to read settled phases.
 Its 17 checks there, each writing the waveform and starting the post script,
@@ -804,9 +810,10 @@ to the post, which fails on it if it is not steady. The step limit is 10 ps
 (section 4.2.1).
 
 The post script reads the last 12 ns, 15 periods, of the buffered outputs in
-phase order and prints spacing_error_deg, the largest distance of a mean adjacent spacing from 45
-degrees (ph7 to ph0 included), spacing_freq_mhz, spacing_worst_pair (k for
-ph[k] to ph[k+1]), spacing_spread_deg and spacing_drift_deg. It fails, and prints
+phase order and prints spacing_error_deg, the largest distance of a mean
+adjacent spacing from 45 degrees (ph7 to ph0 included), spacing_freq_mhz,
+spacing_worst_pair (k for ph[k] to ph[k+1]), spacing_spread_deg and
+spacing_drift_deg. It fails, and prints
 no figure, where a phase is missing, stuck, glitched or runs at another period
 than the rest by more than 1 %, where fewer than five edges are read, where a
 pair moves by more than 5 degrees from cycle to cycle, or where a pair's mean
