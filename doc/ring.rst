@@ -401,8 +401,9 @@ and ss -40 °C).
 
 The two other runs of d263abe without figures, ff_n40C_1v89 samples 5 and 14,
 printed nothing. In both the operating point of the first case (all nodes at
-mid-rail, band 15) failed through gmin and source stepping, and ngspice
-ended during the transient operating point after 8 to 10 s. A partial run of
+mid-rail, band 15) failed through gmin and source stepping, and the run
+ended during the transient operating point after 8 to 10 s. Run alone, the
+deck of sample 5 was still in that transient operating point after 60 s. A partial run of
 that corner on the present deck (samples 1 to 14) ended the
 same two samples in the same way, while the other 12 samples printed mode 3
 and read 1.78 to 6.49 degrees, within 0.16 degrees of d263abe, each on its
