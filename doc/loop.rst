@@ -103,9 +103,12 @@ The fits are short transient runs through the corner's header and netlist.
 * The ring is run with the bias, v2i, phase buffers and mux loads of the top,
   and the mmd input as a 15 fF load. Each point runs 50 ns and is measured
   after 38 ns, because the starving bias settles with a time constant near
-  8 ns. A binary search at 0.85 V finds the two bands around the channel, and
+  8 ns. A search at 0.85 V finds the two bands around the channel, and
   three points on each give the control voltage at which it reaches the
-  channel. The band whose crossing lies nearest 0.85 V is kept, and five
+  channel. The ring's period rises almost linearly with the band, so each
+  step of the search tries the band read off the line between the two bands
+  that bracket the channel, which ends on the same pair as a bisection in
+  two runs instead of four at tt_027C_1v80 and ss_n40C_1v71. The band whose crossing lies nearest 0.85 V is kept, and five
   points from 0.65 to 1.05 V give f(vctrl) and Kvco on it.
 * A cubic through the five points is the ring's curve. The crossing, the
   behavioural ring of the settling run and the model of the comparison all
@@ -118,7 +121,8 @@ The fits are short transient runs through the corner's header and netlist.
   runs 90 ns and is measured from 70 ns, because the start gates of n0 and
   n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not run
   exactly as it does in the top, and the settling run must settle at the
-  vctrl at which the top runs at the channel.
+  vctrl at which the top runs at the channel. The node voltages of its last
+  time point start the snapshot.
 * The lag run steps vctrl of the ring alone by 30 mV about the scaled
   crossing, 54 ns after start, and runs 50 ns more. The ring alone is still
   speeding up slowly then (about 0.1 MHz/ns at ss_n40C_1v71, because its
@@ -144,7 +148,7 @@ first reference cycle carries the modulator's reset code, and the state that
 the PFD takes in the operating point is arbitrary, so that a false divider
 edge in it would turn the next cycle into one long down pulse. Two edge
 pairs bring the PFD into step. The third edge is placed so that the divider
-is 0.5 ns late, and the run lasts 130 reference cycles plus its judged window. The control voltage
+is 0.5 ns late, and the run lasts 120 reference cycles plus its judged window. The control voltage
 for 666.67 MHz can lie well away from the preset (0.92 V at tt_027C_1v80),
 and the pull-in from 0.85 V then takes more than 100 cycles.
 Every reference edge of the loop bench is a 100 ps ramp centred on its edge
@@ -174,18 +178,27 @@ time from the reference port edge to its divider edge.
 
 The snapshot is the analog top in open loop with vctrl held at the settled
 value, the band from the fit, the integer ratio and the reference held low.
-With the ring at rest the mmd input is held high, so its dynamic and keeper
-nodes have no unique operating point, and at 125 C gmin and source stepping
-fail on the whole top. Every mmd node is therefore held at the state taken
-from the mmd fit through the operating point and released at time 0. The ring
-is released by start at 0.1 ns. The first divider edge after 80 ns opens a
-cycle, and the voltage of every node of the ring, mmd, v2i, phase buffers,
-muxes and the ``clk_div`` buffer is taken 300 ps after it. The run ends
-1.02 divider periods and 1 ns after 80 ns. The free-running frequency is
-measured over the VCO edges from 80 ns to the end, and the open mmd divides
-by NINT, so the transistor run's first two divider edges are placed NINT and
-2 NINT periods of that frequency after the opening edge. The run used to
-last three divider periods to measure the next two edges.
+It starts from the last time point of the top run of section 2.1, whose
+ring already runs within 1 mV of the settled vctrl, with start held low.
+Every node of the ring, mmd, v2i, phase buffers, muxes and the ``clk_div``
+buffer is held at that state through the operating point and released at
+time 0. The ring then follows the small change of vctrl with the lag of
+section 2.1 (6 to 8 ns), so the run is taken as settled after 40 ns, which
+is five lags or more. The run ends 1.02 divider periods and 1 ns after that.
+The free-running frequency is measured over the VCO edges from 40 ns to the
+end. The state of the same nodes is taken 7 ns ahead of the first divider
+edge that comes 7 ns or more after 40 ns, or ahead of the edge NINT periods
+after it, since the open mmd divides by NINT. The transistor run's first two
+divider edges are placed 7 ns and 7 ns plus NINT periods after its start, so
+that its first reference edge comes about 4 ns after time 0.
+
+Before, the snapshot started from the operating point, where the ring is at
+rest and the mmd nodes have no unique operating point. Every mmd node was
+then held at the state taken from the mmd fit, the ring was released by
+start at 0.1 ns, the run was taken as settled after 80 ns, and the state was
+taken 300 ps after a divider edge, so the transistor run spent 16 ns ahead
+of its first reference edge. The power bench still takes its snapshot that
+way.
 
 The transistor run is the analog top with every block, the RTL modulator and
 the kit buffers, started from those node voltages with vctrl and vz at their
@@ -206,7 +219,9 @@ error. That delay is taken from the settling run rather than from the fit,
 as the locked reference-to-divider time of the residue with the lowest code,
 less its phase error, less that code times the fitted LSB. From edge 2 on,
 every reference edge is 200 ps later, which is the phase step. The run covers
-15 loop cycles from the step, 17 reference cycles in all, and stops half a
+15 loop cycles from the step, 17 reference cycles in all, and stops 2 ns
+after the slowest DTC output edge that the run's codes allow (the code-0
+delay of the fit plus the largest code times the LSB), at most half a
 reference period after the last edge.
 
 The count is right when each divider cycle holds exactly the ratio that the

@@ -17,8 +17,8 @@ from lumphase.corner import STAND_INS, BenchError, Corner, figure
 from lumphase.model import compare
 from lumphase.model import params as model_params
 from lumphase.loop.fits import fit_dtc, fit_ring, lag_run, stand_in_ring
-from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD, STEP,
-                                XTOR_CYCLES, XTOR_RELTOL_VARIABLE, settle_cycles, settle_window)
+from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD,
+                                SNAPSHOT_LEAD, STEP, XTOR_CYCLES, XTOR_RELTOL_VARIABLE, settle_cycles, settle_window)
 from lumphase.loop.settle import fitted_table, settle_run
 from lumphase.loop.slice import slice_run
 from lumphase.loop.xtor import snapshot_run, xtor_run
@@ -80,7 +80,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
         ring, divider = stand_in_ring(channel), {"delay": 250e-12, "state": {}}
     else:
         divider = fit_divider(corner, channel)
-        ring = fit_ring(corner, channel, divider["state"])
+        ring = fit_ring(corner, channel, divider["state"], keep_state=True)
         lag = lag_run(corner, ring["band"], ring["point"])
         ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
         figure("fit_lag_ns", lag["lag"] * 1e9)
@@ -118,7 +118,8 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
               " were used, so no transistor run and no lock figure", file=sys.stderr)
         return 0
 
-    snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], channel, divider["state"], stand_ins)
+    snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], channel, divider["state"], stand_ins,
+                            running=ring["top_state"], lead=SNAPSHOT_LEAD)
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
     figure("snap_f_error_ppm", (snapshot["frequency"] / channel.target - 1) * 1e6)
     figure("snap_nodes", snapshot["nodes"])

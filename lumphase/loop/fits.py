@@ -150,8 +150,24 @@ def share_crossing(frequency, middle, ahead, before, after):
     return np.interp(LAG_SHARE, share[index - 1:index + 1], middle[index - 1:index + 1])
 
 
-def fit_ring(corner, channel, mmd):
-    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs."""
+def band_guess(low, high, f_low, f_high, target):
+    """Band strictly between low and high where the period of the ring reaches 1 / target.
+
+    The bank adds load in equal steps, so the period rises nearly in a
+    straight line with the band, and a guess read off that line usually
+    lands on one side of the crossing or the other.
+    """
+    if f_high == f_low:
+        return (low + high) // 2
+    share = (1 / target - 1 / f_low) / (1 / f_high - 1 / f_low)
+    return int(min(max(round(low + share * (high - low)), low + 1), high - 1))
+
+
+def fit_ring(corner, channel, mmd, keep_state=False):
+    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs.
+
+    With keep_state the top's final node voltages are returned as well.
+    """
     cache = {}
 
     def frequency(band, vctrl):
@@ -164,7 +180,7 @@ def fit_ring(corner, channel, mmd):
     low, high = 0, BANDS - 1
     rising = frequency(high, PRESET) > frequency(low, PRESET)
     while high - low > 1:
-        middle = (low + high) // 2
+        middle = band_guess(low, high, frequency(low, PRESET), frequency(high, PRESET), channel.target)
         if (frequency(middle, PRESET) > channel.target) == rising:
             high = middle
         else:
@@ -190,8 +206,12 @@ def fit_ring(corner, channel, mmd):
     # points differed from it by up to 1500 ppm at the lock point.
     curve = np.polyfit(points, values, 3)
     crossing = curve_crossing(curve, channel.target, PRESET)
-    ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.polyval(curve, crossing))
-    return ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, len(cache))
+    top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state)
+    ratio = (top[0] if keep_state else top) / float(np.polyval(curve, crossing))
+    result = ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, len(cache))
+    if keep_state:
+        result["top_state"] = top[1]
+    return result
 
 
 def ring_result(band, vctrl, frequency, curve, channel, crossing, ratio, runs):
