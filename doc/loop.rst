@@ -121,8 +121,7 @@ The fits are short transient runs through the corner's header and netlist.
   runs 90 ns and is measured from 70 ns, because the start gates of n0 and
   n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not run
   exactly as it does in the top, and the settling run must settle at the
-  vctrl at which the top runs at the channel. The node voltages of its last
-  time point start the snapshot.
+  vctrl at which the top runs at the channel.
 * The lag run steps vctrl of the ring alone by 30 mV about the scaled
   crossing, 54 ns after start, and runs 50 ns more. The ring alone is still
   speeding up slowly then (about 0.1 MHz/ns at ss_n40C_1v71, because its
@@ -178,27 +177,21 @@ time from the reference port edge to its divider edge.
 
 The snapshot is the analog top in open loop with vctrl held at the settled
 value, the band from the fit, the integer ratio and the reference held low.
-It starts from the last time point of the top run of section 2.1, whose
-ring already runs within 1 mV of the settled vctrl, with start held low.
-Every node of the ring, mmd, v2i, phase buffers, muxes and the ``clk_div``
-buffer is held at that state through the operating point and released at
-time 0. The ring then follows the small change of vctrl with the lag of
-section 2.1 (6 to 8 ns), so the run is taken as settled after 40 ns, which
-is five lags or more. The run ends 1.02 divider periods and 1 ns after that.
-The free-running frequency is measured over the VCO edges from 40 ns to the
-end. The state of the same nodes is taken 7 ns ahead of the first divider
-edge that comes 7 ns or more after 40 ns, or ahead of the edge NINT periods
-after it, since the open mmd divides by NINT. The transistor run's first two
-divider edges are placed 7 ns and 7 ns plus NINT periods after its start, so
-that its first reference edge comes about 4 ns after time 0.
-
-Before, the snapshot started from the operating point, where the ring is at
-rest and the mmd nodes have no unique operating point. Every mmd node was
-then held at the state taken from the mmd fit, the ring was released by
-start at 0.1 ns, the run was taken as settled after 80 ns, and the state was
-taken 300 ps after a divider edge, so the transistor run spent 16 ns ahead
-of its first reference edge. The power bench still takes its snapshot that
-way.
+With the ring at rest the mmd input is held high, so its dynamic and keeper
+nodes have no unique operating point, and at 125 C gmin and source stepping
+fail on the whole top. Every mmd node is therefore held at the state taken
+from the mmd fit through the operating point and released at time 0. The ring
+is released by start at 0.1 ns. The run ends 1.02 divider periods and 1 ns
+after 80 ns. The free-running frequency is measured over the VCO edges from
+80 ns to the end. The voltage of every node of the ring, mmd, v2i, phase
+buffers, muxes and the ``clk_div`` buffer is taken 7 ns ahead of the first
+divider edge that comes 7 ns or more after 80 ns, or ahead of the edge NINT
+periods after it, since the open mmd divides by NINT. The transistor run's
+first two divider edges are therefore placed 7 ns and 7 ns plus NINT periods
+after its start, and its first reference edge comes about 4 ns after time 0.
+The state used to be taken 300 ps after a divider edge, which left 16 ns of
+the transistor run ahead of its first reference edge. The power bench still
+takes it there.
 
 The transistor run is the analog top with every block, the RTL modulator and
 the kit buffers, started from those node voltages with vctrl and vz at their
