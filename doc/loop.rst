@@ -107,9 +107,10 @@ The fits are short transient runs through the corner's header and netlist.
   three points on each give the control voltage at which it reaches the
   channel. The ring's period rises almost linearly with the band, so each
   step of the search tries the band read off the line between the two bands
-  that bracket the channel, which ends on the same pair as a bisection in
-  two runs instead of four at tt_027C_1v80 and ss_n40C_1v71. The band whose crossing lies nearest 0.85 V is kept, and five
-  points from 0.65 to 1.05 V give f(vctrl) and Kvco on it.
+  that bracket the channel. It ends on the same pair as a bisection, in two
+  runs instead of four at tt_027C_1v80 and ss_n40C_1v71. The band whose
+  crossing lies nearest 0.85 V is kept, and five points from 0.65 to 1.05 V
+  give f(vctrl) and Kvco on it.
 * A cubic through the five points is the ring's curve. The crossing, the
   behavioural ring of the settling run and the model of the comparison all
   read this one curve. Before, the crossing was read on a quadratic, the
@@ -147,9 +148,10 @@ first reference cycle carries the modulator's reset code, and the state that
 the PFD takes in the operating point is arbitrary, so that a false divider
 edge in it would turn the next cycle into one long down pulse. Two edge
 pairs bring the PFD into step. The third edge is placed so that the divider
-is 0.5 ns late, and the run lasts 120 reference cycles plus its judged window. The control voltage
-for 666.67 MHz can lie well away from the preset (0.92 V at tt_027C_1v80),
-and the pull-in from 0.85 V then takes more than 100 cycles.
+is 0.5 ns late, and the run lasts 120 reference cycles plus its judged
+window. The control voltage for 666.67 MHz can lie well away from the preset
+(0.92 V at tt_027C_1v80), and the pull-in from 0.85 V then takes more than
+100 cycles (103 at ss_n40C_1v71, the slowest, on d263abe).
 Every reference edge of the loop bench is a 100 ps ramp centred on its edge
 time, since edges are measured at their half-supply crossing.
 
@@ -449,6 +451,77 @@ what the lag of section 2.1 is expected to carry.
 5. Run time
 -----------
 
+The runs below give the wall time of each part in minutes, one core a run.
+The CI run of d263abe ran eight benches at once. The other runs shared the
+machine with other benches at a load of 6 to 8 on 8 cores. The run of
+d562815 at ss_n40C_1v71 was stopped in its transistor run.
+
+==============  =======  ======  ========  ========  ==========  ======
+Corner          Commit   Fits    Settling  Snapshot  Transistor  Whole
+==============  =======  ======  ========  ========  ==========  ======
+tt_027C_1v80    d263abe  10.5    28.2      4.0       24.2        67.7
+ss_n40C_1v71    d263abe  10.3    31.6      3.7       25.9        72.5
+tt_027C_1v80    d562815  7.1     17.4      2.8       19.1        47.0
+ss_n40C_1v71    d562815  7.2     18.1      2.4       none        none
+tt_027C_1v80    1bf6f83  6.6     15.4      2.1       17.4        42.2
+ss_n40C_1v71    1bf6f83  6.6     17.2      2.4       19.2        46.4
+tt_027C_1v80    a7fe8b4  6.9     16.6      2.6       18.1        44.7
+ss_n40C_1v71    a7fe8b4  6.6     20.7      2.5       19.6        50.2
+==============  =======  ======  ========  ========  ==========  ======
+
+The cuts of 1bf6f83 and a7fe8b4 leave every judged figure of the bench in
+place. The band search takes two ring runs fewer, the settling run 10
+reference cycles fewer, and the transistor run starts 12 ns nearer its
+first reference edge and ends about 6 ns after its last reference edge
+instead of 10 ns, which removes about 5 % of its time points. The settling
+run follows the trajectory of d263abe cycle for cycle and is read 10 cycles
+earlier. Its vctrl is sampled after the last divider edge and carries the
+ripple of that cycle's residue, so at ss_n40C_1v71 it is handed on 0.25 mV
+higher (793.99 mV, which d263abe also reached at cycle 150), and the
+snapshot runs 190 ppm faster with it. On 1bf6f83 the snapshot
+started from the final state of the top run of section 2.1. That took as
+long as a snapshot from the operating point, and at ss_n40C_1v71 its ring
+ran 1240 ppm faster (668.25 against 667.42 MHz at the same vctrl), because
+the ring of the top still speeds up by about 25 ppm/ns between 80 and
+150 ns after start. The transistor run then began on a ring 90 ns older,
+and ``model_error_pct`` fell from 43.6 to 18.7 % at that corner (19.4 to
+19.8 % at tt_027C_1v80). The snapshot of a7fe8b4 starts from the operating
+point again, so the figures stay those of the ring 80 ns after start.
+
+The 25 minutes of one core aimed at for a corner are not reached, because
+the time goes to the switching of the transistor blocks. A 100 ns copy of
+the settling deck at tt_027C_1v80 (five reference cycles) took 2417
+accepted and 990 rejected time points. They gather in three windows of
+each reference cycle, after the rising and after the falling reference edge
+while the DTC passes them (about 170 and 155 points) and after the divider
+edge, where the PFD, the pump and the code change (about 150). Steps there
+are 10 to 20 ps, while the time between the windows runs at the 500 ps
+limit, two points a nanosecond. Steps below 3 ps, from the 1 ps bridges,
+are 1.5 % of all. The copy was run with the changes below.
+
+==================================  ======  =======  ==============================
+Change to the copy                  Points  Seconds  Effect
+==================================  ======  =======  ==============================
+none                                2417    44       none
+divider fed from a constant         1703    32       no divider-edge window, the
+                                                     rest as before
+stand-in pump                       2398    23       same points, so the pump holds
+                                                     half of the device evaluation
+``set xtrtol=3``                    1524    24       DTC edges up to 26 ps off
+``set xtrtol=7``                    1022    16       DTC edges 61 to 85 ps late
+``.option bypass=1``                2192    18       DTC edges 0.5 ns off
+==================================  ======  =======  ==============================
+
+The VCO edges that reach Icarus cost nothing measurable, since the time
+between the windows and the cost of a point did not change without them.
+Every deck with an XSPICE device runs at trtol 1, which ngspice sets in place
+of 7 unless ``xtrtol`` is given, and at 7 the DTC ramp is stepped too coarsely
+at the 500 ps limit, as in the DTC fit at a 50 ps limit. The settling and
+transistor runs therefore keep trtol 1, and their time follows the number of
+reference cycles, which the pull-in and the judged window set. The
+transistor run takes about 91 accepted points a nanosecond throughout, for
+the ring's eight phases.
+
 The parts of the two runs of section 4.2 took the wall times below, in
 minutes, on a machine loaded by other runs (the settling run of
 ss_n40C_1v71 took 17.0 minutes on f074c7c and 22.5 on a26ef74, with no change
@@ -495,9 +568,9 @@ ss_n40C_1v71    dce8b47  6.0     22.0      none      none        none
 
 The transistor run is the largest part, because its step is limited to
 1/50 of a VCO period. The settling run follows, because the pull-in from the
-preset and the judged window need 160 cycles. The transistor run covers 15
+preset and the judged window need 150 cycles. The transistor run covers 15
 loop cycles, the fewest that show the count and the correction. The bench
-entry allows 60 minutes.
+entry allows 90 minutes.
 
 Three simulator options are set in every loop deck:
 
