@@ -453,7 +453,8 @@ what the lag of section 2.1 is expected to carry.
 
 The runs below give the wall time of each part in minutes, one core a run.
 The CI run of d263abe ran eight benches at once. The other runs shared the
-machine with other benches at a load of 6 to 8 on 8 cores. The run of
+machine with other benches at a load of 6 to 8 on 8 cores, under which the
+same settling deck at ss_n40C_1v71 took 17.2 and 20.7 minutes. The run of
 d562815 at ss_n40C_1v71 was stopped in its transistor run.
 
 ==============  =======  ======  ========  ========  ==========  ======
