@@ -179,21 +179,26 @@ time from the reference port edge to its divider edge.
 
 The snapshot is the analog top in open loop with vctrl held at the settled
 value, the band from the fit, the integer ratio and the reference held low.
-With the ring at rest the mmd input is held high, so its dynamic and keeper
-nodes have no unique operating point, and at 125 C gmin and source stepping
-fail on the whole top. Every mmd node is therefore held at the state taken
-from the mmd fit through the operating point and released at time 0. The ring
-is released by start at 0.1 ns. The run ends 1.02 divider periods and 1 ns
-after 80 ns. The free-running frequency is measured over the VCO edges from
-80 ns to the end. The voltage of every node of the ring, mmd, v2i, phase
-buffers, muxes and the ``clk_div`` buffer is taken 7 ns ahead of the first
-divider edge that comes 7 ns or more after 80 ns, or ahead of the edge NINT
-periods after it, since the open mmd divides by NINT. The transistor run's
-first two divider edges are therefore placed 7 ns and 7 ns plus NINT periods
-after its start, and its first reference edge comes about 4 ns after time 0.
-The state used to be taken 300 ps after a divider edge, which left 16 ns of
-the transistor run ahead of its first reference edge. The power bench still
-takes it there.
+It starts from the final node voltages of the top run of section 2.1, whose
+ring has run for 90 ns near the settled vctrl, holds start low from time 0
+and lets the ring follow the small change of vctrl for 40 ns, five lags.
+The ring inside the top still speeds up by about 25 ppm/ns between 80 and
+150 ns after start at ss_n40C_1v71, so a snapshot taken 80 ns after a start
+from the operating point hands the transistor run a ring that is still
+drifting, and the model, which has a settled ring, then disagrees with it
+(``model_error_pct`` 43.6 % at ss_n40C_1v71 on d263abe against 18.7 % on
+1bf6f83). The run ends 1.02 divider periods and 1 ns after the 40 ns. The
+free-running frequency is measured over the VCO edges from 40 ns to the
+end. The voltage of every node of the ring, mmd, v2i, phase buffers, muxes
+and the ``clk_div`` buffer is taken 7 ns ahead of the first divider edge
+that comes 7 ns or more after 40 ns, or ahead of the edge NINT periods after
+it, since the open mmd divides by NINT. The transistor run's first two
+divider edges are therefore placed 7 ns and 7 ns plus NINT periods after its
+start, and its first reference edge comes about 4 ns after time 0. The
+top run of section 2.1 itself starts from the operating point, with every
+mmd node held at the state taken from the mmd fit through the operating
+point and released at time 0, because with the ring at rest the mmd input
+is held high and at 125 C gmin and source stepping fail on the whole top.
 
 The transistor run is the analog top with every block, the RTL modulator and
 the kit buffers, started from those node voltages with vctrl and vz at their
@@ -486,8 +491,10 @@ ran 1240 ppm faster (668.25 against 667.42 MHz at the same vctrl), because
 the ring of the top still speeds up by about 25 ppm/ns between 80 and
 150 ns after start. The transistor run then began on a ring 90 ns older,
 and ``model_error_pct`` fell from 43.6 to 18.7 % at that corner (19.4 to
-19.8 % at tt_027C_1v80). The snapshot of a7fe8b4 starts from the operating
-point again, so the figures stay those of the ring 80 ns after start.
+19.8 % at tt_027C_1v80). The snapshot of a7fe8b4 started from the operating
+point again. The bench keeps the snapshot of 1bf6f83, because the loop that
+the transistor run stands for has run for microseconds and its ring has
+settled.
 
 The 25 minutes of one core aimed at for a corner are not reached, because
 the time goes to the switching of the transistor blocks. A 100 ns copy of

@@ -255,8 +255,8 @@ def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
     frequency = 0.999 * channel.target
     seen = {}
 
-    def fake_top(corner_, name, band, vctrl, channel_, mmd, stop, begin, vectors, stand_ins=()):
-        seen.update(stop=stop, begin=begin)
+    def fake_top(corner_, name, band, vctrl, channel_, mmd, stop, begin, vectors, stand_ins=(), **options):
+        seen.update(stop=stop, begin=begin, running=options.get("running", False))
         time = np.arange(begin, stop, 2e-12)
         clock = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
         edge = 85.0e-9
@@ -273,6 +273,7 @@ def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
     assert snapshot["state"]["xtop.n0"] == pytest.approx(0.9 + 0.9 * np.sin(2 * np.pi * frequency * 85.3e-9),
                                                          abs=0.05)
     assert snapshot["state"]["xtop.fb"] == 1.8 and snapshot["nodes"] == 3
+    assert not seen["running"]
 
     # no divider edge after SNAPSHOT_FROM
     monkeypatch.setattr(xtor, "open_top", lambda *args, **options: (1.0, dict(
@@ -281,9 +282,9 @@ def test_snapshot_predicts_the_next_divider_edges(monkeypatch, tmp_path):
         xtor.snapshot_run(corner, 6, 0.9, channel, {})
 
 
-def edge_top(frequency, edge, seen):
-    def fake_top(corner_, name, band, vctrl, channel_, mmd, stop, begin, vectors, stand_ins=()):
-        seen.update(stop=stop, begin=begin)
+def running_top(frequency, edge, seen):
+    def fake_top(corner_, name, band, vctrl, channel_, initial, stop, begin, vectors, stand_ins=(), **options):
+        seen.update(stop=stop, begin=begin, initial=initial, running=options.get("running", False))
         time = np.arange(begin, stop, 2e-12)
         clock = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
         fb = np.where((time > edge) & (time < edge + 5e-9), 1.8, 0.0)
@@ -297,25 +298,53 @@ def snapshot_corner(tmp_path):
     return Corner("nokit_027C_1v80", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
 
 
-def test_snapshot_lead_takes_the_state_ahead_of_a_measured_edge(monkeypatch, tmp_path):
+def test_snapshot_from_a_running_top_takes_the_state_ahead_of_a_measured_edge(monkeypatch, tmp_path):
     corner, channel = snapshot_corner(tmp_path), channels.Channel.parse("13+1/3")
     frequency, seen = 0.999 * channel.target, {}
-    monkeypatch.setattr(xtor, "open_top", edge_top(frequency, 92.0e-9, seen))
-    snapshot = xtor.snapshot_run(corner, 6, 0.9, channel, {}, lead=7e-9)
+    monkeypatch.setattr(xtor, "open_top", running_top(frequency, 52.0e-9, seen))
+    snapshot = xtor.snapshot_run(corner, 6, 0.9, channel, {"xtop.xmmd.a": 0.1}, running={"xtop.n0": 1.2},
+                                 lead=7e-9)
+    assert seen["running"] and seen["initial"] == {"xtop.n0": 1.2}
+    assert seen["begin"] < plan.SNAPSHOT_RELAX < seen["stop"] < plan.SNAPSHOT_RELAX + 1.1 * 13 / channel.target
     assert snapshot["first"] == pytest.approx(7e-9, abs=3e-12)
     assert snapshot["second"] - snapshot["first"] == pytest.approx(13 / frequency, rel=1e-5)
-    assert snapshot["state"]["xtop.n0"] == pytest.approx(85.0, abs=0.003)
+    assert snapshot["state"]["xtop.n0"] == pytest.approx(45.0, abs=0.003)
 
 
 def test_snapshot_lead_falls_back_to_the_next_edge(monkeypatch, tmp_path):
-    # the measured edge lies less than the lead after SNAPSHOT_FROM
+    # the measured edge lies less than the lead after the settled time
     corner, channel = snapshot_corner(tmp_path), channels.Channel.parse("13+1/3")
     frequency, seen = 0.999 * channel.target, {}
-    edge = plan.SNAPSHOT_FROM + 3e-9
-    monkeypatch.setattr(xtor, "open_top", edge_top(frequency, edge, seen))
-    snapshot = xtor.snapshot_run(corner, 6, 0.9, channel, {}, lead=7e-9)
+    edge = plan.SNAPSHOT_RELAX + 3e-9
+    monkeypatch.setattr(xtor, "open_top", running_top(frequency, edge, seen))
+    snapshot = xtor.snapshot_run(corner, 6, 0.9, channel, {}, running={"xtop.n0": 1.2}, lead=7e-9)
     assert snapshot["first"] == pytest.approx(7e-9, abs=3e-12)
     assert snapshot["state"]["xtop.n0"] == pytest.approx((edge + 13 / frequency - 7e-9) * 1e9, abs=0.003)
+
+
+def test_final_state_reads_the_last_row(tmp_path):
+    path = tmp_path / "top_state.txt"
+    path.write_text(" time xtop.n0 xtop.xmmd.q vdd#branch vctrl\n"
+                    " 1e-9 0.1 0.2 -1e-3 0.8\n 2e-9 1.7 0.3 -2e-3 0.8\n")
+    assert xtor.final_state(path) == {"xtop.n0": 1.7, "xtop.xmmd.q": 0.3}
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time xtop.n0\n 1e-9 0.1\n 2e-9\n", "columns"),
+    (" time xtop.n0\n 1e-9 0.1\n 2e-9 nan0\n", "not a number"),
+    (" time vctrl\n 1e-9 0.1\n 2e-9 0.2\n", "no node"),
+    (" xtop.n0\n 0.1\n 0.2\n", "named columns"),
+])
+def test_final_state_refuses_a_garbled_file(tmp_path, text, message):
+    path = tmp_path / "top_state.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        xtor.final_state(path)
+
+
+def test_final_state_refuses_a_missing_file(tmp_path):
+    with pytest.raises(BenchError):
+        xtor.final_state(tmp_path / "none.txt")
 
 
 def test_band_guess_reads_the_period_line():
@@ -336,15 +365,18 @@ def test_ring_band_search_finds_the_bisection_bracket(monkeypatch, tmp_path, tar
 
     calls = []
     monkeypatch.setattr(fits, "ring_point", lambda corner_, band, vctrl: calls.append(band) or ring(band, vctrl))
-    monkeypatch.setattr(fits, "top_frequency", lambda corner_, band, vctrl, channel_, mmd: ring(band, vctrl))
+    monkeypatch.setattr(fits, "top_frequency", lambda corner_, band, vctrl, channel_, mmd, state=False:
+                        (ring(band, vctrl), {"xtop.n0": 0.5}) if state else ring(band, vctrl))
     channel = SimpleNamespace(target=target)
-    result = fits.fit_ring(None, channel, {})
+    result = fits.fit_ring(None, channel, {}, keep_state=True)
+    assert result["top_state"] == {"xtop.n0": 0.5}
 
     above = [band for band in range(16) if ring(band, plan.PRESET) > target]
     low, high = max(above), max(above) + 1
     assert result["band"] in (low, high)
     searched = len(set(calls) & set(range(16)))
     assert searched <= 4
+    assert fits.fit_ring(None, channel, {})["band"] == result["band"]
 
 
 def first_order_phase(tau, moment=38e-9, before=650e6, after=665e6, stop=88e-9, drift=0.0):

@@ -23,13 +23,14 @@ lumphase loop bench, open-loop top
 * -----------------------------------------------------------------------------
 * Supply, control voltage and logic levels
 * -----------------------------------------------------------------------------
-* start is released at 0.1 ns, so the ring leaves its 10100101 rest state in
-* Mode-3 straight from the operating point.
+* From rest, start is released at 0.1 ns, so the ring leaves its 10100101
+* rest state in Mode-3 straight from the operating point. A snapshot that
+* starts from the state of a running ring holds start low from time 0.
 VDD    vdd     0  {vdd}
 VVC    vctrl   0  @VCTRL@
 VLO    lo      0  0
 VHI    hi      0  {vdd}
-VST    start   0  pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
+VST    start   0  @START@
 
 XTOP   vdd 0 lo lo lo start lo lo @ICP@ @BAND@ @RATIO@
 +      lo lo lo lo lo lo lo lo
@@ -42,12 +43,13 @@ Cl_hi  vhi     0 2f    $ logic input load
 Cl_lo  vlo     0 2f    $ logic input load
 
 * -----------------------------------------------------------------------------
-* mmd state from the divider fit
+* Initial state
 * -----------------------------------------------------------------------------
 * With the ring at rest the mmd input is held high, and its dynamic and
 * keeper nodes have no unique operating point. At 125 C gmin and source
 * stepping then fail on the whole top, so the mmd is held at a state of its
-* own fit through the operating point and released at time 0.
+* own fit through the operating point and released at time 0. A snapshot
+* holds the ring, mmd and v2i at the final state of the top run instead.
 @INITIAL@
 
 .control
@@ -55,5 +57,6 @@ set wr_singlescale
 set wr_vecnames
 tran @STEP@ @STOP@ @BEGIN@ @TMAX@
 wrdata @OUTPUT@ @VECTORS@
+@STATE@
 .endc
 .end

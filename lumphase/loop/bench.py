@@ -80,7 +80,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
         ring, divider = stand_in_ring(channel), {"delay": 250e-12, "state": {}}
     else:
         divider = fit_divider(corner, channel)
-        ring = fit_ring(corner, channel, divider["state"])
+        ring = fit_ring(corner, channel, divider["state"], keep_state=True)
         lag = lag_run(corner, ring["band"], ring["point"])
         ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
         figure("fit_lag_ns", lag["lag"] * 1e9)
@@ -119,7 +119,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
         return 0
 
     snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], channel, divider["state"], stand_ins,
-                            lead=SNAPSHOT_LEAD)
+                            running=ring["top_state"], lead=SNAPSHOT_LEAD)
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
     figure("snap_f_error_ppm", (snapshot["frequency"] / channel.target - 1) * 1e6)
     figure("snap_nodes", snapshot["nodes"])

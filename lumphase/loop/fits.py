@@ -163,8 +163,11 @@ def band_guess(low, high, f_low, f_high, target):
     return int(min(max(round(low + share * (high - low)), low + 1), high - 1))
 
 
-def fit_ring(corner, channel, mmd):
-    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs."""
+def fit_ring(corner, channel, mmd, keep_state=False):
+    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs.
+
+    With keep_state the top's final node voltages are returned as well.
+    """
     cache = {}
 
     def frequency(band, vctrl):
@@ -203,8 +206,12 @@ def fit_ring(corner, channel, mmd):
     # points differed from it by up to 1500 ppm at the lock point.
     curve = np.polyfit(points, values, 3)
     crossing = curve_crossing(curve, channel.target, PRESET)
-    ratio = top_frequency(corner, band, crossing, channel, mmd) / float(np.polyval(curve, crossing))
-    return ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, len(cache))
+    top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state)
+    ratio = (top[0] if keep_state else top) / float(np.polyval(curve, crossing))
+    result = ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, len(cache))
+    if keep_state:
+        result["top_state"] = top[1]
+    return result
 
 
 def ring_result(band, vctrl, frequency, curve, channel, crossing, ratio, runs):

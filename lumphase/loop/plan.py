@@ -41,6 +41,7 @@ PULL_IN_CYCLES = 120                    # settling run cycles ahead of the judge
 SETTLE_WINDOW = 30                      # least number of final cycles judged for steadiness
 INITIAL_ERROR = 0.5e-9                  # divider late by this much at the first pumped edge
 SNAPSHOT_FROM = 80e-9                   # as TOP_MEASURE_FROM
+SNAPSHOT_RELAX = 40e-9                  # from the top's state, five lags after the vctrl change
 SNAPSHOT_LEAD = 7e-9                    # state taken this far ahead of a divider edge
 SNAPSHOT_SLACK = 1.02                   # divider periods after it, for a ring off the channel
 SNAPSHOT_TAIL = 1e-9                    # saved ahead of it and run past the period

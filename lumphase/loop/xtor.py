@@ -8,11 +8,12 @@ from lumphase import loop_measure as measure
 from lumphase.channel import RELTOL, channel_sequence, deck_values
 from lumphase.corner import BenchError, bit_nets, compile_verilog, ngspice, pwl_clock, render, wave
 from lumphase.loop.plan import (ICP_CODE, LEAD_CYCLES, MODULATOR_SOURCES, REFERENCE_PERIOD, RESET_RELEASE,
-                                RESIDUE_FROM, SNAPSHOT_FROM, SNAPSHOT_LEAST_EDGES, SNAPSHOT_SLACK,
-                                SNAPSHOT_TAIL, STEP, TEMPLATES, TOP_MEASURE_FROM, TOP_RUN,
+                                RESIDUE_FROM, SNAPSHOT_FROM, SNAPSHOT_LEAST_EDGES, SNAPSHOT_RELAX,
+                                SNAPSHOT_SLACK, SNAPSHOT_TAIL, STEP, TEMPLATES, TOP_MEASURE_FROM, TOP_RUN,
                                 XTOR_CYCLES, XTOR_TAIL, time_limit)
 
 SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
+START_PULSE = "pwl(0 {vdd} 0.1n {vdd} 0.12n 0)"
 SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in range(8)] + [
     "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
 
@@ -22,13 +23,21 @@ def top_levels(corner, band):
     return {"ICP": icp, "BAND": bit_nets(band, 4)}
 
 
-def open_top(corner, name, band, vctrl, channel, mmd, stop, begin, vectors, stand_ins=()):
-    """Analog top in open loop at vctrl with the reference held low."""
-    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(mmd.items()))
+def open_top(corner, name, band, vctrl, channel, initial, stop, begin, vectors, stand_ins=(), running=False,
+             state=False):
+    """Analog top in open loop at vctrl with the reference held low.
+
+    initial holds node voltages for the operating point. A running start
+    keeps start low from time 0, because the nodes then hold a ring that
+    already oscillates. With state, every vector is also written to
+    NAME_state.txt, whose last row final_state reads.
+    """
+    lines = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(initial.items()))
     text = render(TEMPLATES / "open.sp", dict(deck_values(corner, stand_ins), **top_levels(corner, band), **{
-        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(channel.nint, 5), "INITIAL": initial,
+        "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(channel.nint, 5), "INITIAL": lines,
+        "START": "0" if running else START_PULSE,
         "STEP": "10p", "STOP": f"{stop:.6e}", "BEGIN": f"{begin:.6e}", "TMAX": f"{time_limit(channel):.6e}",
-        "OUTPUT": f"{name}.txt", "VECTORS": vectors}))
+        "OUTPUT": f"{name}.txt", "VECTORS": vectors, "STATE": f"wrdata {name}_state.txt all" if state else ""}))
     seconds = ngspice(corner, name, text)
     return seconds, wave(corner, f"{name}.txt")
 
@@ -45,6 +54,37 @@ def state_nodes(names, values):
     return state
 
 
+def final_state(path):
+    """state_nodes of the last row of a wrdata file, read without loading the whole file."""
+    try:
+        with open(path, "rb") as handle:
+            names = handle.readline().decode(errors="replace").split()
+            handle.seek(0, 2)
+            size = handle.tell()
+
+            # a row of every vector of the top runs near 100 kB
+            for attempt in range(12):
+                handle.seek(max(0, size - (1 << (20 + attempt))))
+                rows = [line for line in handle.read().decode(errors="replace").splitlines() if line.strip()]
+                if len(rows) >= 3 or handle.tell() <= 1 << (20 + attempt):
+                    break
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if not names or names[0] != "time" or len(rows) < 2:
+        raise BenchError(f"{path}: no named columns and rows to take the final state from")
+    words = rows[-1].split()
+    if len(words) != len(names):
+        raise BenchError(f"{path}: the last row has {len(words)} columns where the header names {len(names)}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"{path}: not a number in the last row") from None
+    state = state_nodes(names, values)
+    if not state:
+        raise BenchError(f"{path}: no node of the ring or mmd in the final state")
+    return state
+
+
 def steady_frequency(data, net, level, start, label):
     """Mean frequency of net over its rising edges from start on, the ring having settled."""
     edges = measure.rising_edges(data, net, level)
@@ -54,43 +94,51 @@ def steady_frequency(data, net, level, start, label):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def top_frequency(corner, band, vctrl, channel, mmd):
-    """Free-running frequency of the ring inside the analog top."""
+def top_frequency(corner, band, vctrl, channel, mmd, state=False):
+    """Free-running frequency of the ring inside the analog top, and with state its final node voltages."""
     name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
-    _, data = open_top(corner, name, band, vctrl, channel, mmd, TOP_RUN, TOP_MEASURE_FROM, "xtop.clk")
-    return steady_frequency(data, "xtop.clk", corner.vdd / 2, TOP_MEASURE_FROM, f"{name}: the ring of the top")
+    _, data = open_top(corner, name, band, vctrl, channel, mmd, TOP_RUN, TOP_MEASURE_FROM, "xtop.clk",
+                       state=state)
+    frequency = steady_frequency(data, "xtop.clk", corner.vdd / 2, TOP_MEASURE_FROM,
+                                 f"{name}: the ring of the top")
+    if not state:
+        return frequency
+    return frequency, final_state(corner.directory / f"{name}_state.txt")
 
 
-def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), lead=None):
+def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, lead=None):
     """Free-running top at vctrl; state near a divider edge, and when the next two come.
 
-    The state is taken 300 ps after the first divider edge from
-    SNAPSHOT_FROM on, or with lead that long ahead of a divider edge. The
-    open mmd divides by NINT, so the edges that follow are NINT periods of
-    the ring apart, which are measured from SNAPSHOT_FROM to the end of the
-    run.
+    From the operating point the ring settles until SNAPSHOT_FROM. Given
+    running, the final state of a top run near vctrl, the ring only follows
+    the small change of vctrl until SNAPSHOT_RELAX. The state is taken
+    300 ps after the first divider edge, or with lead that long ahead of a
+    divider edge. The open mmd divides by NINT, so the edges that follow
+    are NINT periods of the ring apart, measured from the settled time to
+    the end of the run.
     """
+    settled = SNAPSHOT_FROM if running is None else SNAPSHOT_RELAX
     period = channel.nint / channel.target
-    stop = SNAPSHOT_FROM + SNAPSHOT_SLACK * period + SNAPSHOT_TAIL
-    seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd, stop,
-                             SNAPSHOT_FROM - SNAPSHOT_TAIL, "all", stand_ins)
+    stop = settled + SNAPSHOT_SLACK * period + SNAPSHOT_TAIL
+    seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd if running is None else running,
+                             stop, settled - SNAPSHOT_TAIL, "all", stand_ins, running=running is not None)
     level = corner.vdd / 2
 
-    # saved from ahead of SNAPSHOT_FROM, so that an edge just after it is whole
+    # saved from ahead of the settled time, so that an edge just after it is whole
     oscillator = measure.rising_edges(data, "xtop.clk", level)
-    oscillator = oscillator[oscillator >= SNAPSHOT_FROM]
+    oscillator = oscillator[oscillator >= settled]
     divider = measure.rising_edges(data, "xtop.fb", level)
-    divider = divider[divider >= SNAPSHOT_FROM]
+    divider = divider[divider >= settled]
     if divider.size < 1 or oscillator.size < SNAPSHOT_LEAST_EDGES:
         raise BenchError(f"snapshot: {divider.size} divider and {oscillator.size} VCO edges "
-                         f"from {SNAPSHOT_FROM * 1e9:g} to {stop * 1e9:g} ns")
+                         f"from {settled * 1e9:g} to {stop * 1e9:g} ns")
     frequency = (oscillator.size - 1) / (oscillator[-1] - oscillator[0])
 
     if lead is None:
         moment = divider[0] + 300e-12
         following = divider[0] + channel.nint / frequency
     else:
-        following = divider[0] if divider[0] - lead >= SNAPSHOT_FROM else divider[0] + channel.nint / frequency
+        following = divider[0] if divider[0] - lead >= settled else divider[0] + channel.nint / frequency
         moment = following - lead
     row = int(np.searchsorted(data["time"], moment))
     if row >= data["time"].size:
