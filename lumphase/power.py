@@ -13,7 +13,7 @@ from lumphase import modulator_ref
 from lumphase.channel import REFERENCE_PERIOD, Channel, deck_values, fit_divider
 from lumphase.corner import (ROOT, BenchError, Corner, bit_nets, figure, ngspice, pwl_clock,
                              render, wave)
-from lumphase.loop.fits import curve_crossing, loop_lsb, ring_point, ring_result
+from lumphase.loop.fits import band_points, curve_crossing, loop_lsb, ring_result
 from lumphase.loop.plan import (BANDS, CELLS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, TEMPLATES)
 from lumphase.loop.xtor import snapshot_run, top_levels
 from lumphase.waves import WaveError
@@ -212,40 +212,12 @@ def fit_ring(corner, mmd):
     the snapshot in a second one at the scaled point. Here the snapshot run at
     the crossing does both, which saves one run of the whole top.
     """
-    cache = {}
-
-    def frequency(band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in cache:
-            cache[key] = ring_point(corner, band, vctrl)
-        return cache[key]
-
-    # band code falls or rises monotonically with frequency
-    low, high = 0, BANDS - 1
-    rising = frequency(high, PRESET) > frequency(low, PRESET)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (frequency(middle, PRESET) > TARGET) == rising:
-            high = middle
-        else:
-            low = middle
-    crossings = {}
-    for band in (low, high):
-        points = [PRESET - 0.1, PRESET, PRESET + 0.1]
-        try:
-            crossings[band] = measure.control_for(points, [frequency(band, point) for point in points],
-                                                  TARGET)
-        except measure.LoopError:
-            continue
-    band = measure.nearest_band(crossings, PRESET)
-    points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
-    values = np.array([frequency(band, point) for point in points])
-
+    band, points, values, runs = band_points(corner, TARGET)
     curve = np.polyfit(points, values, 3)
     crossing = curve_crossing(curve, TARGET, PRESET)
     snapshot = snapshot_run(corner, band, crossing, CHANNEL, mmd)
     ratio = snapshot["frequency"] / float(np.polyval(curve, crossing))
-    ring = ring_result(band, points, values * ratio, curve * ratio, CHANNEL, crossing, ratio, len(cache))
+    ring = ring_result(band, points, values * ratio, curve * ratio, CHANNEL, crossing, ratio, runs)
     return ring, snapshot
 
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from lumphase import power
+from lumphase.loop import fits
 
 CASES = Path(__file__).parent / "cases"
 
@@ -233,7 +234,7 @@ def test_fit_ring_scales_by_the_snapshot_at_the_crossing(monkeypatch):
         snapshots.append((band, vctrl, mmd))
         return {"frequency": 1.003 * ring_alone(band, vctrl)}
 
-    monkeypatch.setattr(power, "ring_point", lambda corner, band, vctrl: ring_alone(band, vctrl))
+    monkeypatch.setattr(fits, "ring_point", lambda corner, band, vctrl: ring_alone(band, vctrl))
     monkeypatch.setattr(power, "snapshot_run", snapshot)
     ring, found = power.fit_ring(FittedCorner(), {"xtop.fb": 1.8})
 
@@ -245,11 +246,11 @@ def test_fit_ring_scales_by_the_snapshot_at_the_crossing(monkeypatch):
     assert found["frequency"] == pytest.approx(1.003 * 800e6)
     assert ring["point"] == pytest.approx(0.85 + (0.8 / (0.768 * 1.003) - 1) / 0.5, abs=1e-6)
     assert ring["top_ratio"] == pytest.approx(1.003)
-    assert ring["runs"] == 12
+    assert ring["runs"] == 14
 
 
 def test_fit_ring_fails_when_no_band_reaches_the_target(monkeypatch):
-    monkeypatch.setattr(power, "ring_point", lambda corner, band, vctrl: 0.3 * ring_alone(band, vctrl))
+    monkeypatch.setattr(fits, "ring_point", lambda corner, band, vctrl: 0.3 * ring_alone(band, vctrl))
     monkeypatch.setattr(power, "snapshot_run", lambda *arguments: pytest.fail("no snapshot expected"))
     with pytest.raises(power.BenchError, match="does not reach 800.000 MHz"):
         power.fit_ring(FittedCorner(), {})

@@ -163,11 +163,8 @@ def band_guess(low, high, f_low, f_high, target):
     return int(min(max(round(low + share * (high - low)), low + 1), high - 1))
 
 
-def fit_ring(corner, channel, mmd, keep_state=False):
-    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs.
-
-    With keep_state the top's final node voltages are returned as well.
-    """
+def band_points(corner, target):
+    """Band that puts target nearest the preset, five points of f(vctrl) on it, and the runs made."""
     cache = {}
 
     def frequency(band, vctrl):
@@ -180,8 +177,8 @@ def fit_ring(corner, channel, mmd, keep_state=False):
     low, high = 0, BANDS - 1
     rising = frequency(high, PRESET) > frequency(low, PRESET)
     while high - low > 1:
-        middle = band_guess(low, high, frequency(low, PRESET), frequency(high, PRESET), channel.target)
-        if (frequency(middle, PRESET) > channel.target) == rising:
+        middle = band_guess(low, high, frequency(low, PRESET), frequency(high, PRESET), target)
+        if (frequency(middle, PRESET) > target) == rising:
             high = middle
         else:
             low = middle
@@ -190,12 +187,21 @@ def fit_ring(corner, channel, mmd, keep_state=False):
         points = [PRESET - 0.1, PRESET, PRESET + 0.1]
         values = [frequency(band, point) for point in points]
         try:
-            crossings[band] = measure.control_for(points, values, channel.target)
+            crossings[band] = measure.control_for(points, values, target)
         except measure.LoopError:
             continue
     band = measure.nearest_band(crossings, PRESET)
     points = [PRESET - 0.2, PRESET - 0.1, PRESET, PRESET + 0.1, PRESET + 0.2]
     values = np.array([frequency(band, point) for point in points])
+    return band, points, values, len(cache)
+
+
+def fit_ring(corner, channel, mmd, keep_state=False):
+    """Band that puts the target nearest the preset, and f(vctrl) on it as the top runs.
+
+    With keep_state the top's final node voltages are returned as well.
+    """
+    band, points, values, runs = band_points(corner, channel.target)
 
     # The fit points are taken before the ring has fully settled, and the ring
     # alone does not run exactly as the ring inside the top. A difference of
@@ -208,7 +214,7 @@ def fit_ring(corner, channel, mmd, keep_state=False):
     crossing = curve_crossing(curve, channel.target, PRESET)
     top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state)
     ratio = (top[0] if keep_state else top) / float(np.polyval(curve, crossing))
-    result = ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, len(cache))
+    result = ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, runs)
     if keep_state:
         result["top_state"] = top[1]
     return result
