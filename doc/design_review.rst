@@ -362,8 +362,14 @@ whole run of ``.ci/run`` given in the README's results table.
        and no longer runs the model's full fit. The phase spacing is read on
        the start-up bench's runs.
      - ``doc/bench_times.rst`` gives core-minutes per bench and corner with
-       the total against the 400 core-minute budget. The budget is not met
-       yet (README, section 2.2).
+       the total against the 400 core-minute budget. The CI run of cf4cd2e
+       took 89 minutes and about 520 core-minutes after the model bench's lag
+       rings were run one to a deck with lengths from the measured lag, the
+       start-up cases were judged once their mode was steady, the loop
+       bench's band search, pull-in and transistor run were shortened and the
+       power, window-comparator and tuning benches were cut. The budget is
+       still not met, because the loop bench's transistor blocks cost 40 to
+       51 core-minutes a corner (README, section 2.2).
    * - W5
      - Seven bits could not hold a 2 ps step and ±120 ps at every corner,
        and no row checked that every sample's raw offset lies inside the

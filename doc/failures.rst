@@ -249,6 +249,28 @@ by 22 ns. The judging times are back at 28 and 18 ns.
 **Band measure too short.** An 8 ns measuring run missed a slow first band at
 ss -40 °C, so no band near 800 MHz was chosen for the spacing. It is 10 ns.
 
+**Spacing check beating with the step grid.** At 125 °C the steady phases failed
+the spacing run's 0.25 degree steadiness check, because the buffered edges got
+one or two time points each at a 20 ps step and the edge-time error beat with
+the grid (0.2 to 0.4 degrees of periodic error, ff_125C_1v89 sample 13). The
+spacing run steps at 10 ps, where the same sample spreads 0.02 degrees.
+
+**Spacing read before the phases settled.** With the 0.25 degree check as the
+stop rule, ss -40 °C readings stopped up to 0.9 degrees short of their settled
+value, since the starving gates settle with about 23 ns there. The spacing run
+goes on in 4 ns stretches until the reading moves by 0.05 degrees or less, and
+the 0.25 degree check still voids a run that drifts at its last stretch.
+
+**Pauses that turned a band guess.** Pausing the start-up cases to judge them
+early shifted later edges by up to 0.2 ps, which turned the first band guess of
+ss -40 °C sample 7 from 3 to 2. The case that gives the band 0 frequency and
+the band measure run without pauses.
+
+**Operating point of two ff -40 °C samples.** Samples 5 and 14 at
+ff_n40C_1v89 fail gmin and source stepping on the first start-up case and then
+hang in the transient operating point, so those runs give no figures. The
+cause is open.
+
 1.7 Loop bench
 --------------
 
@@ -325,6 +347,13 @@ own way, and disagreed by up to 1500 ppm, which the open top then showed as a
 frequency offset. One cubic now serves all three. At ss_n40C_1v71 1110 ppm
 remains, from the ring's slow speed-up after start.
 
+**Transistor run on a drifting ring.** The snapshot took the top's state 80 ns
+after a start from the operating point, while the ring inside the top still
+sped up by about 25 ppm/ns at ss_n40C_1v71, so the transistor run drifted away
+from the model's settled ring and model_error_pct read 43.6 % there (CI run of
+d263abe). The snapshot now starts from the final state of the top run, 90 ns
+into a running ring, and gave 18.7 % at that corner in a design run (1bf6f83).
+
 1.8 Control logic
 -----------------
 
@@ -400,6 +429,14 @@ on a fall or a repeat difference over 0.5 %.
 check at ss_n40C_1v71, where the ring's frequency still drifted by 0.2 MHz/ns
 with a 30 ns tail after start. Each stepped ring now runs beside a held twin,
 and the lag is read from the difference.
+
+**Arbiter offsets with numerical scatter.** The up and dn falls of the arbiter
+deck come 1.1 to 1.6 ns after the source edge, past the window of short steps,
+where ngspice steps 50 to 88 ps. The fall term of each sample then scatters
+cycle to cycle (5.2 ps median standard deviation at tt, 10.4 ps at ss -40 °C),
+and any change to a sample's deck moves its raw offset by 2 to 5 ps. The window
+of short steps must be widened over the falls, which will move the arbiter
+figures, so it is open.
 
 1.10 Power and mismatch benches
 -------------------------------

@@ -275,7 +275,11 @@ def test_ring_fall_of_rows_and_of_sweep_reads():
 # -----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def corner_set():
-    return model_params.load(CASES / "model_tt_027C_1v80.json")
+    """The typical fitted set with its measured lag taken out, so that each test sets its own."""
+    params = model_params.load(CASES / "model_tt_027C_1v80.json")
+    params["ring"].pop("lag_s", None)
+    params["ring"].pop("lag_vctrl_v", None)
+    return params
 
 
 def with_lag(params, low, high, volts=(0.5, 1.2)):

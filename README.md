@@ -33,7 +33,7 @@ blocks.
 
 The table gives the state of every row of the specification. Unless a row says
 otherwise, each figure was printed by the whole `signoff run` of `.ci/run` on
-a clean clone of commit d263abe (the CI run). Transistor figures are from the
+a clean clone of commit cf4cd2e (the CI run). Transistor figures are from the
 schematic, with junction areas and estimated wire loads, because nothing is
 drawn or extracted yet. Model figures come from the model fitted at each corner
 by the model bench's own block runs, and every one of them is an estimate of
@@ -44,22 +44,22 @@ the model, not a simulation of the transistors.
 | range_low | ≤ 500 MHz | 425.4 MHz (ff_n40C_1v89) | tuning | transistors | met |
 | range_high | ≥ 800 MHz | 900.1 MHz (ss_125C_1v71) | tuning | transistors | met |
 | band_overlap | ≥ 25 % | 70.4 % (ss_125C_1v71) | tuning | transistors | met |
-| mode3_start | Mode 3 | 3 in every case printed, 20 samples at five corners; 6 of the 100 sample runs were voided, among them ss_125C_1v71 sample 6 and ff_125C_1v89 samples 3, 13 and 14 by their phase-spacing readings (not steady), so the row has no figure there | startup | transistors | open |
-| phase_spacing | ≤ 3 deg | 6.7 deg (ss_n40C_1v71); 5.1 (tt), 6.2 (ss_125C_1v71), 6.5 (ff_n40C_1v89), 5.5 (ff_125C_1v89) | startup | transistors | open |
+| mode3_start | Mode 3 | 3 in every case printed, 20 samples at five corners; ff_n40C_1v89 samples 5 and 14 hang in the transient operating point and give no figure | startup | transistors | open |
+| phase_spacing | ≤ 3 deg | 9.81 deg (ss_n40C_1v71); 8.34 (tt), 8.47 (ss_125C_1v71), 6.49 (ff_n40C_1v89, 18 samples), 6.55 (ff_125C_1v89), read once steady | startup | transistors | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners, and N, N+1 alternating 7 of 7 | divider | transistors | met |
-| jitter | ≤ 15 ps | 36.8 ps (ss_n40C_1v71); 21.3 to 36.8 ps | model | model | open |
-| spur_533 | ≤ -30 dBc | -60.4 dBc (ss_n40C_1v71) | model | model | met |
+| jitter | ≤ 15 ps | 36.7 ps (ss_n40C_1v71); 21.3 to 36.7 ps | model | model | open |
+| spur_533 | ≤ -30 dBc | -59.4 dBc (ff_125C_1v89) | model | model | met |
 | spur_667 | ≤ -30 dBc | -54.3 dBc (ff_n40C_1v89) | model | model | met |
-| spur_701 | ≤ -30 dBc | -45.6 dBc (ff_n40C_1v89); -51.2 to -55.8 dBc elsewhere | model | model | met |
-| bandwidth_low | ≥ 1 MHz | 0.842 MHz (ss_n40C_1v71); 1.21 to 1.37 MHz elsewhere | model | model | open |
+| spur_701 | ≤ -30 dBc | -45.6 dBc (ff_n40C_1v89); -51.2 to -56.6 dBc elsewhere | model | model | met |
+| bandwidth_low | ≥ 1 MHz | 0.843 MHz (ss_n40C_1v71); 1.21 to 1.37 MHz elsewhere | model | model | open |
 | bandwidth_high | ≤ 4 MHz | 2.90 MHz (ff_n40C_1v89) | model | model | met |
 | phase_margin | ≥ 50 deg | 43.3 deg (ss_n40C_1v71); 45.6 to 48.8 deg elsewhere | model | model | open |
 | ramp_lock | 0 | 0 at five corners | model | model | met |
 | ramp_dtc_gain | ≤ 5 % | 1.78 % (ss_125C_1v71) | model | model | met |
 | lock_typical | 1 | 1 (tt_027C_1v80) | loop | transistors, two runs | met |
 | lock_corners | 1 | 1 at five corners | loop | transistors, two runs | met |
-| model_agreement | ≤ 20 % | 43.6 % (ss_n40C_1v71); 35.4 (ss_125C_1v71), 21.8 (ff_125C_1v89), 19.4 (tt), 7.7 (ff_n40C_1v89) | loop | model against transistors | open |
+| model_agreement | ≤ 20 % | 34.6 % (ss_125C_1v71); 19.8 (tt), 18.7 (ss_n40C_1v71), 18.3 (ff_125C_1v89), 7.8 (ff_n40C_1v89) | loop | model against transistors | open |
 | power | ≤ 22 mW | 5.02 mW (tt_027C_1v80) | power | transistors | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 9, 0 | 0 failures of 40 cases, 0 unknown outputs | logic | RTL against the model | met |
 | flow rows | | flow not built | | | open |
@@ -93,10 +93,12 @@ trim and servo are what centre the arbiter. The trim-step rows miss at four
 corners and are open.
 
 Each block's datasheet section in `doc/` holds the full tables of its own
-benches, with the runs that made them. The plots `doc/tuning_curves.png`,
-`doc/lock_transient.png` and `doc/phase_noise.png` were written from the run of
-585c615 and the model set fitted at typical then, by `python3 -m lumphase.plots`
-and `python3 -m lumphase.model.noise_plot`, and were not renewed in this run.
+benches, with the runs that made them. The plots `doc/tuning_curves.png` and
+`doc/lock_transient.png` were written from the CI run's tuning and typical loop
+folders by `python3 -m lumphase.plots`, and `doc/phase_noise.png` from the
+typical set fitted in that run by `python3 -m lumphase.model.noise_plot`. The
+fitted sets in `tests/cases/` were copied from the same run by
+`python3 -m lumphase.model.cases`.
 
 ### 2.1 Closed loop
 
@@ -112,15 +114,21 @@ The table below gives the CI run's figures at 666.67 MHz (13 + 1/3).
 
 | Corner | Band | Settled vctrl (V) | Error after the step, first and last (ps) | PFD width spread (LSB) | locked | model_error_pct |
 |---|---|---|---|---|---|---|
-| tt_027C_1v80 | 6 | 0.829 | -212.9, -1.3 | 0.72 | 1 | 19.4 |
-| ss_125C_1v71 | 2 | 0.808 | -251.9, -43.0 | 0.64 | 1 | 35.4 |
-| ss_n40C_1v71 | 4 | 0.794 | -262.6, -72.7 | 0.31 | 1 | 43.6 |
-| ff_n40C_1v89 | 11 | 0.825 | -163.4, 10.3 | 0.25 | 1 | 7.7 |
-| ff_125C_1v89 | 7 | 0.795 | -219.3, -2.0 | 0.48 | 1 | 21.8 |
+| tt_027C_1v80 | 6 | 0.830 | -211.5, -1.5 | 0.74 | 1 | 19.8 |
+| ss_125C_1v71 | 2 | 0.808 | -244.1, -43.2 | 0.64 | 1 | 34.6 |
+| ss_n40C_1v71 | 4 | 0.794 | -246.6, -78.2 | 0.29 | 1 | 18.7 |
+| ff_n40C_1v89 | 11 | 0.825 | -167.0, 10.6 | 0.26 | 1 | 7.8 |
+| ff_125C_1v89 | 7 | 0.794 | -213.1, -3.8 | 0.47 | 1 | 18.3 |
+
+The transistor run starts from the state of the open top 130 ns after the
+ring's start, because the ring inside the top still speeds up by about
+25 ppm/ns at 80 to 150 ns after start, and a transistor run on that drifting
+ring disagreed with the model's settled ring (43.6 % at ss_n40C_1v71 in the CI
+run of d263abe).
 
 ### 2.2 Run time
 
-The whole CI of d263abe was still running 119 minutes after it started on 8 cores, with the last window-comparator mismatch samples, the planted fault and the ring's configuration still to go. That is far above the 60 minutes and 400 core-minutes aimed at, and past the 120 minutes at which CI is stopped, so the run time must be cut before this state can land. `make test` now runs the ring's configuration and the tests beside the clock generator's sign-off, which saves a few minutes only. The loop bench costs 57 to 76 core-minutes a corner (settling run 28 and transistor run 21 at tt) and the model bench 35 to 60 (settled ring sweep, lag run, and the trim sweep of 20 arbiter samples). The core-minutes of every bench that had finished are in `doc/bench_times.rst`.
+The whole CI of cf4cd2e took 89 minutes on 8 cores and about 520 core-minutes, under the 120 minutes at which CI is stopped but above the 60 minutes and 400 core-minutes aimed at. Two start-up runs at ff_n40C_1v89 hung in their operating point for 30 minutes each, and the start-up bench now stops such a run after 4 minutes. The loop bench costs 40 to 51 core-minutes a corner, nearly all in the switching of the transistor blocks, the model bench 20 to 25 and the start-up bench 16 to 29. The core-minutes of every bench are in `doc/bench_times.rst`.
 
 ## 3. Use
 
