@@ -10,11 +10,11 @@ import numpy as np
 
 from lumphase import loop_measure as measure
 from lumphase import modulator_ref
-from lumphase.channel import REFERENCE_PERIOD, Channel, deck_values, fit_divider
+from lumphase.channel import REFERENCE_PERIOD, Channel, fit_divider
 from lumphase.corner import (ROOT, BenchError, Corner, bit_nets, figure, ngspice, pwl_clock,
                              render, wave)
-from lumphase.loop.fits import band_points, curve_crossing, loop_lsb, ring_result
-from lumphase.loop.plan import (BANDS, CELLS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, TEMPLATES)
+from lumphase.loop.fits import band_points, curve_crossing, dtc_delays, loop_lsb, ring_result
+from lumphase.loop.plan import CELLS, DTC_FIT_CODES, PRESET
 from lumphase.loop.xtor import snapshot_run, top_levels
 from lumphase.waves import WaveError
 
@@ -176,30 +176,7 @@ def lock_held(oscillator, divider, delayed, nint, period):
 # =============================================================================
 def fit_dtc(corner, codes=DTC_CODES):
     """Reference-port-to-PFD delay at codes, on the loop bench's DTC fit deck."""
-    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(len(codes))]
-    feedback = [edge + REFERENCE_PERIOD / 2 for edge in edges]
-    changes = [edge + 0.6 * REFERENCE_PERIOD for edge in edges[:-1]]
-    bits = {}
-    for bit in range(8):
-        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        points = [(0.0, levels[0])]
-        for moment, before, after in zip(changes, levels, levels[1:]):
-            points += [(moment, before), (moment + 100e-12, after)]
-        bits[f"CODE{bit}_PWL"] = " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
-    text = render(TEMPLATES / "dtc_fit.sp", dict(deck_values(corner), **bits, **{
-        "REF_PWL": pwl_clock(edges, corner.vdd), "FB_PWL": pwl_clock(feedback, corner.vdd, width=2e-9),
-        "STOP": f"{edges[-1] + REFERENCE_PERIOD / 2:.6e}", "TMAX": f"{DTC_FIT_TMAX:.6e}"}))
-    ngspice(corner, "dtc_fit", text)
-    data = wave(corner, "dtc_fit.txt")
-
-    level = corner.vdd / 2
-    source = measure.rising_edges(data, "ref", level)
-    delayed = measure.rising_edges(data, "ref_dly", level)
-    if source.size < len(codes) or delayed.size < len(codes):
-        raise BenchError(f"dtc_fit: fewer than {len(codes)} reference edges came through the DTC")
-    delay = delayed[:len(codes)] - source[:len(codes)]
-    if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
-        raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
+    delay = dtc_delays(corner, codes)
 
     # the first edge only settles the DTC, as in the loop's fit
     return {"offset": float(delay[1]), "lsb": loop_lsb(np.array(codes[1:]), delay[1:], 1 / TARGET)}

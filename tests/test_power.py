@@ -176,8 +176,8 @@ def dtc_wave(delays):
 
 def fake_dtc_run(monkeypatch, delays):
     decks = []
-    monkeypatch.setattr(power, "ngspice", lambda corner, name, text: decks.append(text) or 1.0)
-    monkeypatch.setattr(power, "wave", lambda corner, name: dtc_wave(delays))
+    monkeypatch.setattr(fits, "ngspice", lambda corner, name, text: decks.append(text) or 1.0)
+    monkeypatch.setattr(fits, "wave", lambda corner, name: dtc_wave(delays))
     return decks
 
 

@@ -16,14 +16,14 @@ from lumphase.loop.plan import (LAG_AFTER, LAG_AT, LAG_EDGE, LAG_SETTLED_CYCLES,
 from lumphase.loop.xtor import steady_frequency, top_frequency
 
 
-def fit_dtc(corner, channel, stand_ins):
-    """Reference-port-to-PFD delay across the codes, loaded and stepped as in the loop."""
-    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(len(DTC_FIT_CODES))]
+def dtc_delays(corner, codes, stand_ins=()):
+    """Reference-port-to-PFD delay at each code, one reference edge a code, loaded as in the loop."""
+    edges = [10e-9 + k * REFERENCE_PERIOD for k in range(len(codes))]
     feedback = [edge + REFERENCE_PERIOD / 2 for edge in edges]
     changes = [edge + 0.6 * REFERENCE_PERIOD for edge in edges[:-1]]
     bits = {}
     for bit in range(8):
-        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in DTC_FIT_CODES]
+        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in codes]
         points = [(0.0, levels[0])]
         for moment, before, after in zip(changes, levels, levels[1:]):
             points += [(moment, before), (moment + 100e-12, after)]
@@ -38,7 +38,7 @@ def fit_dtc(corner, channel, stand_ins):
     ngspice(corner, "dtc_fit", text)
     data = wave(corner, "dtc_fit.txt")
     level = corner.vdd / 2
-    count = len(DTC_FIT_CODES)
+    count = len(codes)
     source = measure.rising_edges(data, "ref", level)
     delayed = measure.rising_edges(data, "ref_dly", level)
     if source.size < count or delayed.size < count:
@@ -46,6 +46,12 @@ def fit_dtc(corner, channel, stand_ins):
     delay = delayed[:count] - source[:count]
     if np.any(delay <= 0) or np.any(delay > REFERENCE_PERIOD / 2):
         raise BenchError(f"dtc_fit: delays {delay * 1e12} ps do not pair the edges")
+    return delay
+
+
+def fit_dtc(corner, channel, stand_ins):
+    """Reference-port-to-PFD delay across the codes, loaded and stepped as in the loop."""
+    delay = dtc_delays(corner, DTC_FIT_CODES, stand_ins)
     codes = np.array(DTC_FIT_CODES[1:])
     delays = delay[1:]
     span = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
