@@ -114,6 +114,12 @@ Cw_mb  mux_b    0  2f    $ wire estimate, mux output stub
 * -----------------------------------------------------------------------------
 * Initial state
 * -----------------------------------------------------------------------------
+* clk starts high, where the tap buffer holds it whenever n0 is above its trip.
+* With n0 at mid-rail (state 0) the buffer's first inverter sits at its trip in
+* some samples, clk rests between the rails, and the first mmd cell's toggle
+* loop has no operating point that gmin or source stepping finds (ff -40 C
+* samples 5 and 14 hung in the transient operating point).
+.ic v(clk)={vdd}
 .ic v(n0)={ic0*vdd} v(n1)={ic1*vdd} v(n2)={ic2*vdd} v(n3)={ic3*vdd}
 +   v(n4)={ic4*vdd} v(n5)={ic5*vdd} v(n6)={ic6*vdd} v(n7)={ic7*vdd}
 
