@@ -402,12 +402,50 @@ and ss -40 °C).
 The two other runs of d263abe without figures, ff_n40C_1v89 samples 5 and 14,
 printed nothing. In both the operating point of the first case (all nodes at
 mid-rail, band 15) failed through gmin and source stepping, and the run
-ended during the transient operating point after 8 to 10 s. Run alone, the
-deck of sample 5 was still in that transient operating point after 60 s. A partial run of
-that corner on the present deck (samples 1 to 14) ended the
-same two samples in the same way, while the other 12 samples printed mode 3
-and read 1.78 to 6.49 degrees, within 0.16 degrees of d263abe, each on its
-first stretch. The cause is open.
+ended in the transient operating point, after 8 to 10 s there and at the
+bench's 4-minute limit in the CI run of cf4cd2e. Run alone on b1954f1, the deck
+of sample 5 was still in it after 300 s. The cause was
+clk. With n0 held at mid-rail, the first inverter of the tap buffer sits near
+its trip point, and in those two samples its mismatch left clk at 1.40 and
+1.66 V in place of vdd, which the 18 other samples reach. The first mmd cell
+clocked at that level has its toggle loop (an odd number of inversions) and
+its dynamic nodes in their high-gain region, and the second cell's dynamic
+nodes are held only by leakage and rshunt, so Newton's method finds no
+solution from any start. With the mmd removed the same operating point
+converges in 3 s. The deck therefore sets clk to vdd with its own initial
+condition. The ring's nodes keep the initial conditions of every case, and
+clk is the level that the tap buffer gives whenever n0 is above its trip.
+Both samples then converge by dynamic gmin stepping in 2 to 3 s.
+
+The bench was run with the initial condition on clk (commit e6577c0) by
+``signoff sim signoff/lumphase.toml startup --corner CORNER -j 1``, each with
+the nominal run and 20 samples, at the two corners below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Corner
+     - spacing_error_deg, samples
+     - Before (run and samples)
+     - Core-minutes
+   * - ff_n40C_1v89
+     - 1.39 to 7.85
+     - 1.78 to 6.49 (b891c75, 1 to 14 without 5 and 14)
+     - 29.4
+   * - tt_027C_1v80
+     - 1.72 to 8.34
+     - 1.72 to 8.34 (ef23ed8)
+     - 25.6
+
+Every case of every run printed mode 3, and order_ok was 1 in every run.
+Samples 5 and 14 at ff -40 °C read 3.81 and 7.85 degrees, so sample 14 is now
+the worst there. At tt every figure that a row reads is the same as on
+ef23ed8, sample by sample, and the judging time of the first case moved by
+0.5 ps at most. At ff -40 °C the twelve samples of the earlier run read the
+same, except sample 6, whose spacing reading moved by 0.002 degrees with
+spacing_vctrl_v 0.34 mV higher. Its operating point differs from before by
+0.4 µV on clk, and the changed time steps account for that difference.
 
 4.2.2 Settling at ss -40 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
