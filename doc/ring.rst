@@ -442,10 +442,14 @@ Every case of every run printed mode 3, and order_ok was 1 in every run.
 Samples 5 and 14 at ff -40 °C read 3.81 and 7.85 degrees, so sample 14 is now
 the worst there. At tt every figure that a row reads is the same as on
 ef23ed8, sample by sample, and the judging time of the first case moved by
-0.5 ps at most. At ff -40 °C the twelve samples of the earlier run read the
+0.5 ps at most. That holds for the seven samples at tt whose clk sat at 0 to
+1.35 V at the first operating point before (samples 3 to 6, 14, 18 and 20,
+read with the mmd removed), so the mmd's start state does not reach the
+figures. At ff -40 °C the twelve samples of the earlier run read the
 same, except sample 6, whose spacing reading moved by 0.002 degrees with
-spacing_vctrl_v 0.34 mV higher. Its operating point differs from before by
-0.4 µV on clk, and the changed time steps account for that difference.
+spacing_vctrl_v 0.34 mV higher. In its spacing runs clk was already
+within 1 µV of vdd at the operating point, so that change is numerical and
+not a different start.
 
 4.2.2 Settling at ss -40 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
