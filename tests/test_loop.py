@@ -433,3 +433,35 @@ def test_lag_run_steps_about_the_crossing(monkeypatch):
     assert lag["vctrl"] == pytest.approx((0.775, 0.805))
     assert seen["control"].startswith("pwl(0 0.7750 ") and seen["control"].endswith(" 0.8050)")
     assert seen["stop"] == pytest.approx(plan.LAG_AT + plan.LAG_AFTER)
+
+
+def test_lag_moment_keeps_the_default_and_moves_later_for_slow_channels():
+    assert plan.lag_moment(channels.DEFAULT_CHANNEL.target) == pytest.approx(plan.LAG_AT)
+    assert plan.lag_moment(701e6) == pytest.approx(plan.LAG_AT)
+    assert plan.lag_moment(533.33e6) == pytest.approx(plan.RING_MEASURE_FROM + 10 / 533.33e6)
+    assert plan.lag_moment(500e6) > plan.lag_moment(533.33e6) > plan.LAG_AT
+
+
+def test_lag_run_of_a_slow_ring_has_whole_cycles_ahead_of_the_step(monkeypatch):
+    # the lag run of 533.33 MHz at typical: a ring at 528 MHz, drifting by
+    # 0.1 MHz/ns, whose first edge after 38 ns comes at 39 ns, so seven whole
+    # periods end by 54 ns
+    seen = {}
+
+    def fake_deck(corner, name, band, control, stop):
+        seen.update(control=control, stop=stop)
+        step = float(control.split()[2]) + plan.LAG_EDGE / 2
+        time, phase = first_order_phase(8e-9, moment=step, before=528e6, after=542e6, stop=stop,
+                                         drift=0.1e6 / 1e-9)
+        phase = phase + 0.66
+        return {"time": time, "clk": 0.9 - 0.9 * np.cos(2 * np.pi * phase)}, 2.0
+
+    class Ring:
+        vdd = 1.8
+
+    monkeypatch.setattr(fits, "ring_deck", fake_deck)
+    lag = fits.lag_run(Ring(), 10, 0.82, 533.33e6)
+    assert lag["lag"] == pytest.approx(8e-9, abs=0.5e-9)
+    assert seen["stop"] == pytest.approx(plan.lag_moment(533.33e6) + plan.LAG_AFTER)
+    with pytest.raises(BenchError, match="too few ring cycles"):
+        fits.lag_run(Ring(), 10, 0.82, 666.67e6)

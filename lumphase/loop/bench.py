@@ -81,7 +81,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     else:
         divider = fit_divider(corner, channel)
         ring = fit_ring(corner, channel, divider["state"], keep_state=True)
-        lag = lag_run(corner, ring["band"], ring["point"])
+        lag = lag_run(corner, ring["band"], ring["point"], channel.target)
         ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
         figure("fit_lag_ns", lag["lag"] * 1e9)
         figure("fit_lag_kvco_mhz_per_v", lag["kvco"] / 1e6)

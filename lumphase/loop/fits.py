@@ -10,9 +10,9 @@ from scipy import optimize
 from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, deck_values
 from lumphase.corner import BenchError, ngspice, pwl_clock, render, wave
-from lumphase.loop.plan import (LAG_AFTER, LAG_AT, LAG_EDGE, LAG_SETTLED_CYCLES, LAG_SHARE, LAG_STEP,
+from lumphase.loop.plan import (LAG_AFTER, LAG_EDGE, LAG_SETTLED_CYCLES, LAG_SHARE, LAG_STEP,
                                 BANDS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
-                                RING_RUN, TEMPLATES, WINDOW)
+                                RING_RUN, TEMPLATES, WINDOW, lag_moment)
 from lumphase.loop.xtor import steady_frequency, top_frequency
 
 
@@ -96,14 +96,15 @@ def ring_point(corner, band, vctrl):
 # -----------------------------------------------------------------------------
 # Lag of the ring's frequency behind vctrl
 # -----------------------------------------------------------------------------
-def lag_run(corner, band, vctrl):
-    """Small vctrl step with the ring running at vctrl: the lag of its frequency and the step's Kvco."""
+def lag_run(corner, band, vctrl, target=DEFAULT_CHANNEL.target):
+    """Small vctrl step with the ring running at vctrl near target: the lag of its frequency and the step's Kvco."""
     low, high = vctrl - LAG_STEP / 2, vctrl + LAG_STEP / 2
-    control = (f"pwl(0 {low:.4f} {LAG_AT - LAG_EDGE / 2:.6e} {low:.4f} "
-               f"{LAG_AT + LAG_EDGE / 2:.6e} {high:.4f})")
-    data, seconds = ring_deck(corner, f"lag_b{band:02d}", band, control, LAG_AT + LAG_AFTER)
+    moment = lag_moment(target)
+    control = (f"pwl(0 {low:.4f} {moment - LAG_EDGE / 2:.6e} {low:.4f} "
+               f"{moment + LAG_EDGE / 2:.6e} {high:.4f})")
+    data, seconds = ring_deck(corner, f"lag_b{band:02d}", band, control, moment + LAG_AFTER)
     edges = measure.rising_edges(data, "clk", corner.vdd / 2)
-    lag, before, after = step_lag(edges[edges >= RING_MEASURE_FROM], LAG_AT)
+    lag, before, after = step_lag(edges[edges >= RING_MEASURE_FROM], moment)
     return {"lag": lag, "kvco": (after - before) / LAG_STEP, "vctrl": (low, high), "seconds": seconds}
 
 

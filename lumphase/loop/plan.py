@@ -28,6 +28,7 @@ RING_RUN = 50e-9                        # per f(vctrl) point
 TABLE_STEP = 10e-3                      # of the behavioural ring's f(vctrl)
 RING_MEASURE_FROM = 38e-9               # the starving bias settles with about 8 ns
 LAG_AT = 54e-9                          # vctrl step, 16 ns after RING_MEASURE_FROM
+LAG_LEAD_CYCLES = 10                    # ring periods ahead of the step, at the least
 LAG_AFTER = 50e-9                       # five lags of 10 ns
 LAG_EDGE = 0.1e-9
 LAG_STEP = 30e-3                        # centred on the crossing
@@ -83,6 +84,14 @@ def settle_window(channel):
 
 def settle_cycles(channel):
     return PULL_IN_CYCLES + settle_window(channel)
+
+
+def lag_moment(target):
+    """Time of the lag run's vctrl step for a ring running near target."""
+    # Below 625 MHz the 16 ns ahead of LAG_AT hold fewer than ten periods,
+    # and at 533 MHz fewer than the LAG_SETTLED_CYCLES that step_lag needs,
+    # so the step moves later there.
+    return max(LAG_AT, RING_MEASURE_FROM + LAG_LEAD_CYCLES / target)
 
 
 def time_limit(channel):
