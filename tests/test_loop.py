@@ -198,7 +198,7 @@ def test_handover_round_trip(tmp_path, monkeypatch, capsys):
     seen = {}
 
     def fake_xtor(corner_, channel, band, settle_, snapshot_, dtc_, kvco, stand_ins, reltol, name):
-        seen.update(channel=channel.name, band=band, settle=settle_, reltol=reltol, name=name)
+        seen.update(corner=corner_, channel=channel.name, band=band, settle=settle_, reltol=reltol, name=name)
         return {"edges_ok": False, "count_ok": False, "count_mean": 10.67, "seconds": 1.0, "points": 10}
 
     monkeypatch.setattr(bench, "xtor_run", fake_xtor)
@@ -206,6 +206,11 @@ def test_handover_round_trip(tmp_path, monkeypatch, capsys):
     assert seen["channel"] == "10+2/3" and seen["band"] == 12 and seen["reltol"] == 1e-4
     assert seen["settle"]["offsets"][2] == 3.1e-9
     assert "xtor_reltol = 0.0001" in capsys.readouterr().out
+
+    # a relative folder, as make loop-reltol gives it, must reach the header from inside the folder
+    monkeypatch.chdir(tmp_path.parent)
+    assert bench.main(["--repeat-xtor", tmp_path.name]) == 0
+    assert seen["corner"].header.is_absolute() and seen["corner"].directory == tmp_path
 
 
 def test_repeat_refuses_missing_or_garbled_handover(tmp_path, capsys):

@@ -197,7 +197,8 @@ def save_handover(corner, channel, band, settle, snapshot, dtc, kvco):
 
 def repeat_xtor(directory, reltol):
     """Repeat the transistor run of a finished bench folder at another reltol."""
-    directory = Path(directory)
+    # the decks run inside the folder, so a relative path would not reach its header
+    directory = Path(directory).resolve()
     path = directory / HANDOVER
     if not path.is_file():
         raise BenchError(f"{path}: no such file, so no transistor run to repeat")
