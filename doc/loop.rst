@@ -624,9 +624,18 @@ the settling run, which was read as a difference of loading. The LSB moved
 by only 0.7 %, and reltol did not matter at a 30 ps limit.
 
 The transistor run at the project's reltol of 1e-4 beside the bench's 1e-3
-is made by ``make loop-reltol`` after ``make lock``, which repeats the
-transistor run of the typical corner from its hand-over record. It has not
-been run yet, so the numerical floor of the model comparison is not known
+is made by ``make loop-reltol``, which repeats the transistor run of the
+typical corner from the hand-over record of a finished loop folder
+(``python3 -m lumphase.loop --repeat-xtor FOLDER --xtor-reltol 1e-4``). Before
+6bede34 the repeat failed at once when FOLDER was a relative path, as the
+target gives it, because the decks run inside the folder and could not reach
+its header. The repeat now resolves the folder first.
+
+The repeat was started on 6bede34 from a copy of the tt_027C_1v80 folder of
+the CI run of cf4cd2e, whose transistor deck text is the same apart from
+reltol and the output name. At 1e-3 that transistor run took 949 s on a
+loaded machine. The repeat at 1e-4 had not finished when this section was
+written, so the numerical floor of the model comparison is still not known
 from it. The earlier estimate stands, in which reltol 1e-3 moved phase errors
 near 1 ns by at most 13 ps over ten pull-in cycles at typical.
 
@@ -635,12 +644,67 @@ near 1 ns by at most 13 ps over ten pull-in cycles at typical.
 
 The bench takes the channel as a parameter, and ``make loop-channels`` runs
 533.33 MHz (10 + 2/3) and 701 MHz (14 + 1/50) at tt_027C_1v80, one core
-each. For 14 + 1/50 the settling run lasts 230 cycles and its window 100, and
+each. For 14 + 1/50 the settling run lasts 220 cycles and its window 100, and
 the transistor run prints no residue levels, because its 15 cycles hold each
-residue once at most. Neither channel has been run on the present bench yet,
-so no figures are given for them. A corner of the default channel took about
-40 minutes of one core with these run lengths (section 5), and the settling
-run of 14 + 1/50 is 70 cycles longer.
+residue once at most. Below 625 MHz the lag run steps vctrl later than
+54 ns, so that at least ten ring periods come ahead of the step (56.75 ns at
+533.33 MHz). On b1954f1 the run of 533.33 MHz stopped in the lag run, which
+found seven whole ring periods ahead of the step where the fit needs eight.
+
+Both channels were run with ``signoff sim`` on one core each, on a machine
+shared with other runs at a load near 8 on 8 cores. The run of 701 MHz is of
+b1954f1 and the run of 533.33 MHz of f3be7a6, which differs from it only in
+the lag run's step time below 625 MHz. The default channel is taken from the
+CI run of cf4cd2e, whose loop deck text is the same. The figures of the three
+runs are given in the table below.
+
+=============================  ==============  ==============  ==============
+Figure                         666.67 MHz      533.33 MHz      701 MHz
+=============================  ==============  ==============  ==============
+Commit                         cf4cd2e         f3be7a6         b1954f1
+fit_band                       6               10              5
+fit_vctrl_at_target_v          0.8291          0.8235          0.8104
+fit_kvco_mhz_per_v             441.7           360.9           470.0
+fit_lag_kvco_mhz_per_v         504.6           409.5           543.7
+fit_lag_ns                     7.53            7.27            7.52
+fit_dtc_gain                   122.74          153.40          116.73
+settle_cycles                  150             150             220
+settle_vctrl_v                 0.8295          0.8239          0.8108
+settle_time_ns                 1560            1780            2180
+settle_phase_err_ps            -5.41           -5.83           -5.57
+settle_phase_drift_ps          -0.74           0.44            0.11
+settle_vctrl_drift_mv          -0.018          0.005           0.001
+snap_f_error_ppm               270             283             386
+xtor_lead_phase_err_ps_e1      -20.5           -22.8           -17.7
+xtor_count_mean                13.333          10.667          14.000
+xtor_code_errors               0               0               0
+xtor_error_first_ps            -211.5          -203.6          -218.5
+xtor_error_last_ps             -1.5            5.9             -4.2
+xtor_vctrl_move_mv             -6.65           -6.21           -6.79
+xtor_pfd_width_spread_lsb      0.74            0.63            none
+locked                         1               1               1
+model_ring_scale_ppm           -2              -3              133
+model_error_pct                19.8            15.4            18.8
+settle_run_s                   1038            1633            2351
+xtor_run_s                     949             1286            1480
+bench_run_s                    2664            3626            4566
+=============================  ==============  ==============  ==============
+
+Both channels lock, with the right count (no code error) and a correction
+of the right sign, and model_error_pct stays below 20 % on both. The step
+response is nearly the same on the three channels. The mean error of the
+first three cycles after the 200 ps step agrees within 15 ps between them,
+and that of the last three lies within 6 ps of zero. At 533.33 MHz the DTC gain is 153.4 codes for the
+longer VCO period, the PFD widths of the three residues agree within
+0.63 LSB, and the error crosses zero at cycle 10 and ends at -5.6 ps. At
+701 MHz each residue of the fraction comes twice in the judged window, so
+the locked level that each transistor cycle is taken against carries the
+scatter of two samples. That is the likely source of the ripple of about
+10 ps in its later cycles. The snapshot of 701 MHz ran 386 ppm off the
+channel, and the comparison scaled its ring by 133 ppm to start from it,
+against 2 to 3 ppm on the other two channels. The wall times are 1.4 to 1.7
+times those of the CI run, because the machine was loaded and 14 + 1/50
+settles over 70 more cycles.
 
 8. Limits of the bench
 ----------------------
