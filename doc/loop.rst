@@ -634,8 +634,9 @@ its header. The repeat now resolves the folder first.
 The repeat was started on 6bede34 from a copy of the tt_027C_1v80 folder of
 the CI run of cf4cd2e, whose transistor deck text is the same apart from
 reltol and the output name. At 1e-3 that transistor run took 949 s on a
-loaded machine. The repeat at 1e-4 had not finished when this section was
-written, so the numerical floor of the model comparison is still not known
+loaded machine. The repeat at 1e-4 was stopped unfinished after 23 minutes
+of one core on a similarly loaded machine, so it takes more than 1.4 times
+as long, and the numerical floor of the model comparison is still not known
 from it. The earlier estimate stands, in which reltol 1e-3 moved phase errors
 near 1 ns by at most 13 ps over ten pull-in cycles at typical.
 
