@@ -81,7 +81,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     else:
         divider = fit_divider(corner, channel)
         ring = fit_ring(corner, channel, divider["state"], keep_state=True)
-        lag = lag_run(corner, ring["band"], ring["point"])
+        lag = lag_run(corner, ring["band"], ring["point"], channel.target)
         ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
         figure("fit_lag_ns", lag["lag"] * 1e9)
         figure("fit_lag_kvco_mhz_per_v", lag["kvco"] / 1e6)
@@ -197,7 +197,8 @@ def save_handover(corner, channel, band, settle, snapshot, dtc, kvco):
 
 def repeat_xtor(directory, reltol):
     """Repeat the transistor run of a finished bench folder at another reltol."""
-    directory = Path(directory)
+    # the decks run inside the folder, so a relative path would not reach its header
+    directory = Path(directory).resolve()
     path = directory / HANDOVER
     if not path.is_file():
         raise BenchError(f"{path}: no such file, so no transistor run to repeat")
