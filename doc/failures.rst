@@ -266,10 +266,16 @@ early shifted later edges by up to 0.2 ps, which turned the first band guess of
 ss -40 °C sample 7 from 3 to 2. The case that gives the band 0 frequency and
 the band measure run without pauses.
 
-**Operating point of two ff -40 °C samples.** Samples 5 and 14 at
-ff_n40C_1v89 fail gmin and source stepping on the first start-up case and then
-hang in the transient operating point, so those runs give no figures. The
-cause is open.
+**Operating point of two ff -40 °C samples.** In the first start-up case every
+ring node is held at mid-rail, so the first inverter of the tap buffer on n0
+sits near its trip point. Mismatch left clk at 1.40 and 1.66 V in samples 5 and
+14 at ff_n40C_1v89, against vdd in the other 18. Clocked at that level, the
+first mmd cell's toggle loop, with its odd number of inversions, sits in its
+high-gain region, and the second cell's dynamic nodes are held only by leakage
+and rshunt. Gmin and source stepping found no solution, and the transient
+operating point did not end. The deck now starts clk at vdd, the tap buffer's
+own level whenever n0 is above its trip. Both samples then converge in 2 to
+3 s and print mode 3 in every case (startup bench, ff_n40C_1v89, e6577c0).
 
 1.7 Loop bench
 --------------

@@ -124,7 +124,8 @@ The fits are short transient runs through the corner's header and netlist.
   exactly as it does in the top, and the settling run must settle at the
   vctrl at which the top runs at the channel.
 * The lag run steps vctrl of the ring alone by 30 mV about the scaled
-  crossing, 54 ns after start, and runs 50 ns more. The ring alone is still
+  crossing, 54 ns after start (later below 625 MHz, so that ten ring periods
+  come ahead of the step), and runs 50 ns more. The ring alone is still
   speeding up slowly then (about 0.1 MHz/ns at ss_n40C_1v71, because its
   floor current settles over microseconds), so a straight drift is fitted
   together with a first-order step, and the lag is the time to 63 % of the
