@@ -80,7 +80,13 @@ def sweep_points(levels, bands):
 
 
 def gains(table, levels, band):
+    """(lower vctrl, df/dv) of each pair of levels on band."""
+    if len(levels) % 2:
+        raise BenchError("gains: the levels do not come in pairs")
     pairs = list(zip(levels[0::2], levels[1::2]))
+    missing = [(band, v) for pair in pairs for v in pair if (band, v) not in table]
+    if missing:
+        raise BenchError(f"gains: the sweep has no point {missing[0]}")
     return [(low, (table[(band, high)] - table[(band, low)]) / (high - low)) for low, high in pairs]
 
 
@@ -96,12 +102,38 @@ def power_run(corner, header, band, vctrl):
     ngspice(corner, "power", text)
     data = wave(corner, "power.txt")
     hz = runs.node_frequency(data, corner.vdd / 2, POWER_FROM, POWER_STOP)
-    time_s = data["time"]
-    chosen = time_s >= POWER_FROM
-    current = -np.trapezoid(data["i(Vdda)"][chosen], time_s[chosen]) / (time_s[chosen][-1] - time_s[chosen][0])
+    return hz, supply_power(data, "i(Vdda)", corner.vdd, POWER_FROM)
+
+
+def supply_power(data, name, vdd, start):
+    """Mean power delivered by a source from start to the end of the run."""
+    if name not in data:
+        raise BenchError(f"power: the waveform has no {name}")
+    time_s = np.asarray(data["time"], dtype=float)
+    chosen = time_s >= start
+    if np.count_nonzero(chosen) < 2:
+        raise BenchError(f"power: the run ends before {start * 1e9:.1f} ns")
+    span = time_s[chosen][-1] - time_s[chosen][0]
+    # ngspice gives a source's current into its positive node, so delivery is negative
+    current = -np.trapezoid(np.asarray(data[name], dtype=float)[chosen], time_s[chosen]) / span
     if not current > 0:
-        raise BenchError(f"power: vdda delivers {current:.3g} A")
-    return hz, current * corner.vdd
+        raise BenchError(f"power: the supply delivers {current:.3g} A")
+    return current * vdd
+
+
+def gain_ratio(slopes):
+    """Greatest over least slope; every slope must be positive."""
+    values = [slope for _, slope in slopes]
+    if len(values) < 2 or min(values) <= 0:
+        raise BenchError(f"slopes {values} are not two or more positive values")
+    return max(values) / min(values)
+
+
+def drift_pct(cold_hz, hot_hz, cold_c, hot_c, span_c=DRIFT_SPAN_C):
+    """Frequency change from cold to hot in % per span_c."""
+    if not (cold_hz > 0 and hot_hz > 0 and hot_c > cold_c):
+        raise BenchError("drift: frequencies must be positive and hot above cold")
+    return (hot_hz / cold_hz - 1) * span_c / (hot_c - cold_c) * 100
 
 
 def bias_jitter(params, referred_hz2, frequency):
@@ -169,10 +201,7 @@ def main():
             slopes = gains(table, gain_levels(low, high), band)
             for vctrl, slope in slopes:
                 figure(f"gain_b{band:02d}_{vctrl:.3f}_mhz_per_v", slope / 1e6)
-            values = [slope for _, slope in slopes]
-            if min(values) <= 0:
-                raise BenchError(f"band {band}: a slope is not positive")
-            ratios.append(max(values) / min(values))
+            ratios.append(gain_ratio(slopes))
             result[f"gain_ratio_b{band:02d}"] = ratios[-1]
             result[f"f_b{band:02d}_low_mhz"] = table[(band, levels[0])] / 1e6
             result[f"f_b{band:02d}_high_mhz"] = table[(band, levels[-1])] / 1e6
@@ -190,7 +219,7 @@ def main():
         worst = 0.0
         for band, vctrl in points:
             cold, hot = temps[DRIFT_TEMPS[0]][(band, vctrl)], temps[DRIFT_TEMPS[1]][(band, vctrl)]
-            drift = (hot / cold - 1) * DRIFT_SPAN_C / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0]) * 100
+            drift = drift_pct(cold, hot, *DRIFT_TEMPS)
             figure(f"drift_b{band:02d}_{vctrl:.3f}_pct_per_60c", drift)
             figure(f"f_b{band:02d}_{vctrl:.3f}_cold_mhz", cold / 1e6)
             figure(f"f_b{band:02d}_{vctrl:.3f}_hot_mhz", hot / 1e6)
