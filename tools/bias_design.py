@@ -10,13 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from lumphase.corner import ROOT, BenchError, Corner, figure, kit_cells, ngspice, render, wave
-from lumphase.model import fit, noise, operating, runs
-from lumphase.model import params as model_params
-from lumphase.model.bench import WINDOW_SHARE, period_guess
-from lumphase.model.figures import GRADES, INTEGER
-from lumphase.model.tables import Tables
-from lumphase.model.transfer import Loop
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lumphase.corner import ROOT, BenchError, Corner, figure, kit_cells, ngspice, render, wave  # noqa: E402
+from lumphase.model import fit, noise, operating, runs  # noqa: E402
+from lumphase.model import params as model_params  # noqa: E402
+from lumphase.model.bench import WINDOW_SHARE, period_guess  # noqa: E402
+from lumphase.model.figures import GRADES, INTEGER  # noqa: E402
+from lumphase.model.tables import Tables  # noqa: E402
+from lumphase.model.transfer import Loop  # noqa: E402
 
 CELLS = ("outbuf.spice",)
 KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__mux4_1"]
