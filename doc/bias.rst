@@ -248,7 +248,227 @@ full current at every corner. The floor
 settling at ss and -40 °C is set by the v2i bypass, whose switches conduct
 weakly at mid-supply there.
 
-2. Sizing tables
+2. Ring bias path
+=================
+
+The ring's starving biases vbp and vbn are made in the v2i
+(``cir/v2i.spice``) from vctrl and from the ib_v2i floor current. In the
+drawn design the filtered floor (XMFL) and the control current (XMV with XRV)
+are summed in an NMOS diode chain behind two PMOS mirrors, and each line
+diode is an eighth of one ring node's starving device. The path sets four
+figures that are not met, and the redesign below has been measured on the
+design bench but is not yet in the top.
+
+2.1 Figures
+-----------
+
+The targets apply at every corner and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Figure
+     - Target
+   * - Bias path's share of the jitter, worst channel
+     - ≤ 2 ps
+   * - Lag of the frequency behind a 30 mV vctrl step, at both window ends
+     - ≤ 2 ns
+   * - Greatest over least df/dvctrl across the window, on each band
+     - ≤ 1.8
+   * - Drift at a fixed band and vctrl
+     - ≤ 4 % per 60 °C
+   * - Power of every analog block at 800 MHz at typical
+     - ≤ 22 mW
+
+2.2 Design bench
+----------------
+
+``tools/bias_design.py`` measures one design at one corner. It fills the
+model bench's own ring sweep, lag and bias noise decks with the bias, v2i and
+ring netlists given on its command line, so that a design can be measured
+without entering the top.
+
+* Lag: ``runs.ring_lag`` on band 8, a 30 mV step about each window end, with
+  every run at least 20 ns long.
+* Slopes: one settled sweep in ascending vctrl on bands 0, 8 and 15, with
+  30 mV pairs at five places from the window's low end to its high end. The
+  ratio is the greatest over the least slope of a band.
+* Drift: bands 0 and 15 at the window ends and at 0.47 vdd, at -40 and
+  125 °C, scaled to 60 °C.
+* Bias noise: ``.noise`` of vbn and vbp referred to vctrl at 0.47 vdd, turned
+  into frequency noise with band 8's measured slope there, scaled to the
+  fitted set's 666.67 MHz operating point with Kvco in proportion to f, and
+  integrated through the loop of the corner's fitted set (tests/cases) on
+  every channel of the model. The largest share is printed.
+* Power: bias, v2i and ring on a supply of their own (``benches/bias/power.sp``)
+  with the ring running.
+
+::
+
+    python3 tools/bias_design.py --corner tt_027C_1v80 --vdd 1.8 \
+        --header build/headers/tt_027C_1v80.spice --out build/bias/NAME \
+        --params tests/cases/model_tt_027C_1v80.json \
+        [--v2i FILE] [--ring FILE] [--bias FILE] [--skip lag,sweep,drift,noise,power]
+
+The header is the one that signoff writes for the corner (any command bench's
+run folder holds it). A full run takes 6.5 minutes at tt and 10 minutes at
+ss_n40C_1v71 on one core. The lag of the drawn design at tt reads 9.81 and
+5.26 ns and its bias jitter 27.3 ps, as in the fitted set, which checks the
+bench against the model bench.
+
+Note that the power run picks the fastest of bands 0, 8 and 15 that reaches
+800 MHz at 0.47 vdd, which is band 0 near 1 GHz. The figures below are
+therefore taken above 800 MHz and overstate the ring's share.
+
+2.3 Redesign
+------------
+
+The netlists of each step are kept under ``benches/bias/steps``.
+
+* The floor device XMFL and the control device XMV sink straight from the
+  vbp diode XMPD, and one PMOS copy XMPQ feeds the vbn diode XMND. The
+  unfiltered floor mirror pair (XMPF, XMPG) and the control mirror (XMPX,
+  XMPY, with its own slow node) are gone, so the path has one mirror stage
+  fewer and no pole ahead of the bias lines (``v2i_direct``).
+* Each line diode is drawn as four ring nodes' starving devices (XMPD
+  128/0.5, XMND 64/0.5), so the lines carry half of the ring's current. The
+  diodes' flicker noise relative to their current falls with their area, and
+  their gm rises against the fixed ring gate load (``v2i_direct4``). XMFL and
+  XMV with XRV grow by the same factor, to 1.3 mA of floor at tt.
+* XMV is 64/0.5 rather than 128/1. At L = 1 its gate put about 1 pF on vctrl,
+  which with the benches' 8.8 kΩ source resistance made a 5 to 9 ns pole that
+  the sweeps read as slopes up to 1871 MHz/V (``v2i_d4s``).
+* The ring's starving-gate pass gates are 4 µm wide (``ring_wide``). At 1 µm
+  their resistance with the starving gate added about 0.5 ns to the lag.
+* ib_v2i takes 1.94 PTAT and 0.74 CTAT units (6.5 and 3.5 µA), about
+  +0.08 %/K, and ib_dtc is unchanged (``bias_ptat``).
+
+2.4 Results
+-----------
+
+The runs below were made with ``tools/bias_design.py`` of commit 7ba08c0 on
+the step netlists of commit 10276a1, one corner a run. The first three rows
+were run just before that commit with the same decks and computations, and
+the power of the second and third was computed afterwards from their power
+run's waveform. Each row names the step files it used, with the drawn files
+for the rest. Power is that of bias, v2i and ring at the frequency given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 11 11 10 10 10 12
+
+   * - Design, corner
+     - Lag low, high (ns)
+     - Slope ratio
+     - Drift (%/60 °C)
+     - FM at 1 MHz (Hz/√Hz)
+     - Bias jitter (ps)
+     - Power (mW)
+     - at (MHz)
+   * - drawn, tt_027C_1v80
+     - 9.81, 5.26
+     - 1.77
+     - -9.6
+     - 118
+     - 27.3
+     - n/a
+     -
+   * - drawn, ss_n40C_1v71
+     - 20.9, 5.87
+     - 5.51
+     - not run
+     - 127
+     - 35.0
+     - not run
+     -
+   * - v2i_direct, tt_027C_1v80
+     - 2.48, 1.44
+     - 1.82
+     - -9.2
+     - 26.9
+     - 6.19
+     - 5.46
+     - 1024
+   * - v2i_direct4, tt_027C_1v80
+     - 2.04, 1.09
+     - 3.16
+     - -9.0
+     - 13.6
+     - 3.14
+     - 10.8
+     - 1024
+   * - v2i_d4s, bias_ptat, tt_027C_1v80
+     - 1.87, 1.06
+     - 2.41
+     - -8.2
+     - 13.9
+     - 3.28
+     - 10.5
+     - 1010
+   * - v2i_direct4, ring_wide, bias_ptat, tt_027C_1v80
+     - 1.30, 0.75
+     - 4.63
+     - -8.0
+     - 14.5
+     - 3.50
+     - 10.8
+     - 1020
+   * - same, ss_n40C_1v71
+     - 1.75, 1.01
+     - 8.44
+     - -7.3
+     - 13.7
+     - 3.78
+     - 8.08
+     - 928
+   * - v2i_d4s, ring_wide, bias_ptat, tt_027C_1v80
+     - 1.36, 0.84
+     - 2.65
+     - -8.1
+     - 15.0
+     - 3.69
+     - 10.5
+     - 1003
+   * - same, ss_n40C_1v71
+     - 1.61, 1.00
+     - 16.5
+     - -7.1
+     - 14.3
+     - 4.04
+     - 7.82
+     - 908
+
+The slope ratios of the rows with XMV at L = 1 and ring_wide are not
+settled reads (see 2.3). With the last design the tuning bench at
+tt_027C_1v80 gave range_low 334.3 MHz, range_high 1213.2 MHz and
+band_overlap 81.5 % (v2i_direct4, drawn ring and bias), and at
+ss_n40C_1v71 272.3 MHz, 1120.5 MHz and 75.7 % (v2i_d4s with bias_ptat).
+At ss_125C_1v71 the tuning bench stopped with v2i_direct4, ring_wide and
+bias_ptat, because band 12 at the low trip point gave only one rising edge
+inside the bench's period estimate. With v2i_d4s, ring_wide and bias_ptat it
+did not finish within its 30 minutes there.
+
+2.5 Open points
+---------------
+
+* Slope ratio. The control device is in weak inversion at the window's low
+  end, so the slope there is 0.4 of the mid-window slope at tt and 0.1 at
+  ss -40 °C. A control path that stays biased at the low end (a standing
+  current in XMV that the vbp diode does not see, or a level shift of vctrl)
+  is needed.
+* Bias noise. What is left at 1 MHz is mostly flicker of XMND, then XMFL,
+  XMPQ and XMPD, with the floor filter resistors' thermal noise next. A
+  further factor of 3 to 4 in noise power needs either more line current or
+  floor devices in each ring node behind the filter, which changes the ports
+  of the ring and the v2i.
+* Drift. The PTAT floor brings the window's low end to -0.5 to -4 % per
+  60 °C, but the control current slows the ring by 7 to 8 % per 60 °C at the
+  high end. The control path needs its own temperature slope.
+* The start-up bench, the tuning bench at ff corners and ss_125C_1v71, and the
+  model bench were not run on the redesign.
+
+3. Sizing tables
 ================
 
 ``tools/sweep_tables.py`` sweeps gm/ID and inverter-delay tables from the
@@ -291,7 +511,7 @@ The options are listed below.
      - both
      - gmid or inverter
 
-2.1 gm/ID tables
+3.1 gm/ID tables
 ----------------
 
 One file is written for each of nfet_01v8, pfet_01v8, nfet_01v8_lvt and
@@ -319,7 +539,7 @@ vss (PMOS values are magnitudes). The columns are listed below.
    * - ft_ghz
      - gm/(2π·Cgg) (GHz)
 
-2.2 Inverter-delay table
+3.2 Inverter-delay table
 ------------------------
 
 ``inverter_delay.csv`` holds plain nfet_01v8/pfet_01v8 inverters at L = 0.15
