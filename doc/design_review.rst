@@ -343,7 +343,10 @@ whole run of ``.ci/run`` given in the README's results table.
        the low end at tt, ss_n40C_1v71 and ff_n40C_1v89), and
        ``fit_lag_ns`` in the loop bench. The lag misses its 2 ns budget and
        takes up to 13 degrees of phase margin, so phase_margin is open until
-       the bias path is redesigned.
+       the bias path is redesigned. On the bias design bench (not in the
+       top yet) a v2i that sinks floor and control straight into the vbp
+       diode, with wider pass gates in the ring, gives 1.36 and 0.84 ns at
+       tt and 1.61 and 1.00 ns at ss_n40C_1v71 (doc/bias.rst section 2).
    * - W3
      - With a 2 ps residual offset the spurs fall to -53 to -62 dBc, and the
        jitter is then set by the bias path (20.8 to 30.2 ps).
@@ -352,7 +355,12 @@ whole run of ``.ci/run`` given in the README's results table.
      - spur rows and ``jitter_ps`` with its sources at five corners. On the
        committed fitted sets the model with the servo gives -45.3 to -71.7
        dBc on every grade and 3.0 ps of residue jitter or less (servo design
-       run at 8bea65a). The jitter row stays open on the bias path.
+       run at 8bea65a). The jitter row stays open on the bias path. The
+       ring's own noise is now measured by charge kicks and .noise (1.8 ps
+       at tt), and 91 % of the bias noise comes from the v2i output mirror.
+       The redesigned path on the bias design bench gives 3.1 to 3.7 ps of
+       bias jitter at tt and 3.8 to 4.0 ps at ss_n40C_1v71, against 27.3
+       and 35.0 ps for the drawn path (not in the top yet).
    * - W4
      - The CI took 503 core-minutes, which no order of runs fits into 60
        minutes on 8 cores.

@@ -277,6 +277,28 @@ operating point did not end. The deck now starts clk at vdd, the tap buffer's
 own level whenever n0 is above its trip. Both samples then converge in 2 to
 3 s and print mode 3 in every case (startup bench, ff_n40C_1v89, e6577c0).
 
+**Lag behind two mirror stages.** The drawn v2i sums the floor and control
+currents in the vbn diode behind PMOS mirrors with 1:8 line diodes, which gave
+a lag of 9.8 ns at the low window end and 5.3 ns at the high end at tt. Sinking
+both currents straight into the vbp diode gave 2.48 and 1.44 ns, 1:2 line
+diodes 2.04 and 1.09 ns, and 4 µm pass gates in the ring 1.30 and 0.75 ns
+(bias design bench, tools/bias_design.py, step netlists of 10276a1). These
+steps are not in the top yet.
+
+**Slow vctrl gate.** A 128/1 control device put about 1 pF on vctrl, and with
+the 8.8 kΩ source of the sweep the ring table read slopes up to 1871 MHz/V
+that were not settled. A 64/0.5 device removes the error but lowers the slope
+at the bottom of the window, so the gain ratio across the window became 2.65
+at tt against 1.8. This is open.
+
+**Low-end slope at ss -40 °C.** The control device is in weak inversion at the
+0.476 V low trip, and the gain ratio of the redesigned path reaches 16.5 at
+ss_n40C_1v71. This is open.
+
+**Redesigned path at ss 125 °C.** With the redesign the tuning bench stopped on
+band 12 at the low trip, where the ring gave one rising edge, or did not end
+in 30 minutes. This is open.
+
 1.7 Loop bench
 --------------
 
