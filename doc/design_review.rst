@@ -355,9 +355,10 @@ whole run of ``.ci/run`` given in the README's results table.
      - spur rows and ``jitter_ps`` with its sources at five corners. On the
        committed fitted sets the model with the servo gives -45.3 to -71.7
        dBc on every grade and 3.0 ps of residue jitter or less (servo design
-       run at 8bea65a). The jitter row stays open on the bias path. The
-       ring's own noise is now measured by charge kicks and .noise (1.8 ps
-       at tt), and 91 % of the bias noise comes from the v2i output mirror.
+       run at 8bea65a). The jitter row stays open on the bias path. Design
+       runs of the ring's charge kicks and .noise, not yet in the model
+       bench, give 1.8 ps for the ring's own noise at tt and put 91 % of the
+       bias noise in the v2i output mirror (model bench at 84036cb).
        The redesigned path on the bias design bench gives 3.1 to 3.7 ps of
        bias jitter at tt and 3.8 to 4.0 ps at ss_n40C_1v71, against 27.3
        and 35.0 ps for the drawn path (not in the top yet).
