@@ -632,14 +632,30 @@ typical corner from the hand-over record of a finished loop folder
 target gives it, because the decks run inside the folder and could not reach
 its header. The repeat now resolves the folder first.
 
-The repeat was started on 6bede34 from a copy of the tt_027C_1v80 folder of
-the CI run of cf4cd2e, whose transistor deck text is the same apart from
-reltol and the output name. At 1e-3 that transistor run took 949 s on a
-loaded machine. The repeat at 1e-4 was stopped unfinished after 23 minutes
-of one core on a similarly loaded machine, so it takes more than 1.4 times
-as long, and the numerical floor of the model comparison is still not known
-from it. The earlier estimate stands, in which reltol 1e-3 moved phase errors
-near 1 ns by at most 13 ps over ten pull-in cycles at typical.
+The repeat was run on 6bede34 (from main at 7b78a09) from a copy of the
+tt_027C_1v80 folder of the CI run of cf4cd2e, whose transistor deck text is
+the same apart from reltol and the output name. The table compares the two
+runs, both on a loaded machine.
+
+=============================  ==========  ==========
+Figure                         1e-3        1e-4
+=============================  ==========  ==========
+error_first (ps)               -211.5      -219.2
+error_last (ps)                -1.5        -7.1
+vctrl move (mV)                -6.65       -6.90
+PFD width spread (LSB)         0.736       0.702
+count mean                     13.333      13.333
+accepted time points           30033       70872
+run time (s)                   949         3346
+=============================  ==========  ==========
+
+At 1e-4 every cycle's phase error after the step lies 5.0 to 9.9 ps below the
+one at 1e-3, 7.7 ps on average with a spread of 1.5 ps, which is 3.9 % of the
+200 ps step as an rms difference. That is the numerical floor of
+``model_error_pct`` at typical. The lead-in cycles before the step differ by
+2.8 and -1.5 ps, the difference reaches -5.8 ps in the first cycle after the
+step and -9.9 ps in the third, and then holds between -5.0 and -9.7 ps. The
+1e-4 run takes 3.5 times as long, which is why the bench keeps 1e-3.
 
 7. Other channels
 -----------------
