@@ -24,11 +24,6 @@ CELLS = ("outbuf.spice",)
 KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__mux4_1"]
 POWER_DECK = ROOT / "benches" / "bias" / "power.sp"
 
-# The model bench's lag run shortens its next run to the lag it measured, and
-# with a lag near 1 ns the low end's run leaves fewer periods than it reads.
-# Runs are therefore rounded up to 20 ns here.
-runs.LAG_ROUND = 20e-9
-
 # -----------------------------------------------------------------------------
 # Sweep plan
 # -----------------------------------------------------------------------------
@@ -172,6 +167,11 @@ def main():
     parser.add_argument("--skip", default="", help="comma list of lag, sweep, drift, noise, power")
     arguments = parser.parse_args()
     skip = set(filter(None, arguments.skip.split(",")))
+
+    # The model bench's lag run shortens its next run to the lag it measured,
+    # and with a lag near 1 ns the low end's run leaves fewer periods than it
+    # reads. Runs are therefore rounded up to 20 ns for this tool's own runs.
+    runs.LAG_ROUND = 20e-9
     started = time.monotonic()
 
     out = Path(arguments.out).resolve()

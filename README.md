@@ -33,7 +33,7 @@ blocks.
 
 The table gives the state of every row of the specification. Unless a row says
 otherwise, each figure was printed by the whole `signoff run` of `.ci/run` on
-a clean clone of commit cf4cd2e (the CI run). Transistor figures are from the
+a clean clone of commit 91dd453 (the CI run). Transistor figures are from the
 schematic, with junction areas and estimated wire loads, because nothing is
 drawn or extracted yet. Model figures come from the model fitted at each corner
 by the model bench's own block runs, and every one of them is an estimate of
@@ -44,8 +44,8 @@ the model, not a simulation of the transistors.
 | range_low | ≤ 500 MHz | 425.4 MHz (ff_n40C_1v89) | tuning | transistors | met |
 | range_high | ≥ 800 MHz | 900.1 MHz (ss_125C_1v71) | tuning | transistors | met |
 | band_overlap | ≥ 25 % | 70.4 % (ss_125C_1v71) | tuning | transistors | met |
-| mode3_start | Mode 3 | 3 in every case printed, 20 samples at five corners; ff_n40C_1v89 samples 5 and 14 hang in the transient operating point and give no figure | startup | transistors | open |
-| phase_spacing | ≤ 3 deg | 9.81 deg (ss_n40C_1v71); 8.34 (tt), 8.47 (ss_125C_1v71), 6.49 (ff_n40C_1v89, 18 samples), 6.55 (ff_125C_1v89), read once steady | startup | transistors | open |
+| mode3_start | Mode 3 | 3 in every case, 20 samples at five corners | startup | transistors | met |
+| phase_spacing | ≤ 3 deg | 9.81 deg (ss_n40C_1v71); 8.34 (tt), 8.47 (ss_125C_1v71), 7.85 (ff_n40C_1v89), 6.55 (ff_125C_1v89), read once steady | startup | transistors | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners, and N, N+1 alternating 7 of 7 | divider | transistors | met |
 | jitter | ≤ 15 ps | 36.7 ps (ss_n40C_1v71); 21.3 to 36.7 ps | model | model | open |
@@ -94,11 +94,13 @@ corners and are open.
 
 Each block's datasheet section in `doc/` holds the full tables of its own
 benches, with the runs that made them. The plots `doc/tuning_curves.png` and
-`doc/lock_transient.png` were written from the CI run's tuning and typical loop
-folders by `python3 -m lumphase.plots`, and `doc/phase_noise.png` from the
-typical set fitted in that run by `python3 -m lumphase.model.noise_plot`. The
-fitted sets in `tests/cases/` were copied from the same run by
-`python3 -m lumphase.model.cases`.
+`doc/lock_transient.png` were written from the tuning and typical loop folders
+of the CI run of cf4cd2e by `python3 -m lumphase.plots`, and
+`doc/phase_noise.png` from the typical set fitted in that run by
+`python3 -m lumphase.model.noise_plot`. The fitted sets in `tests/cases/` were
+copied from the same run by `python3 -m lumphase.model.cases`. The circuits
+have not changed since, and the CI run of 91dd453 printed the same figures in
+its tuning, loop, model and power benches.
 
 ### 2.1 Closed loop
 
@@ -119,6 +121,12 @@ The table below gives the CI run's figures at 666.67 MHz (13 + 1/3).
 | ss_n40C_1v71 | 4 | 0.794 | -246.6, -78.2 | 0.29 | 1 | 18.7 |
 | ff_n40C_1v89 | 11 | 0.825 | -167.0, 10.6 | 0.26 | 1 | 7.8 |
 | ff_125C_1v89 | 7 | 0.794 | -213.1, -3.8 | 0.47 | 1 | 18.3 |
+
+At 533.33 MHz (10 + 2/3) and 701 MHz (14 + 1/50) the loop bench at
+tt_027C_1v80 locks with model_error_pct 15.4 and 18.8 % (`make loop-channels`,
+`doc/loop.rst` section 7). The transistor run at reltol 1e-4 differs from the
+bench's 1e-3 by 3.9 % of the step as an rms difference at typical, which is the
+numerical floor of the comparison (`make loop-reltol`, section 6).
 
 The transistor run starts from the state of the open top 130 ns after the
 ring's start, because the ring inside the top still speeds up by about
