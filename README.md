@@ -136,7 +136,7 @@ run of d263abe).
 
 ### 2.2 Run time
 
-The whole CI of cf4cd2e took 89 minutes on 8 cores and about 520 core-minutes, under the 120 minutes at which CI is stopped but above the 60 minutes and 400 core-minutes aimed at. Two start-up runs at ff_n40C_1v89 hung in their operating point for 30 minutes each, and the start-up bench now stops such a run after 4 minutes. The loop bench costs 40 to 51 core-minutes a corner, nearly all in the switching of the transistor blocks, the model bench 20 to 25 and the start-up bench 16 to 29. The core-minutes of every bench are in `doc/bench_times.rst`.
+The whole CI of cf4cd2e took 89 minutes on 8 cores and about 520 core-minutes, under the 120 minutes at which CI is stopped but above the 60 minutes and 400 core-minutes aimed at. The loop bench costs 40 to 51 core-minutes a corner, nearly all in the switching of the transistor blocks, the model bench 20 to 25 and the start-up bench 16 to 29. The CI run of 91dd453, with the same benches and figures, took 97 minutes and about 730 core-minutes on a machine that one further simulation shared for its first 33 minutes, and the rest of that rise was not traced. Its pytest step failed two lag tests of the model, because the bias design tool changed the model's lag plan when the suite imported it. The tool now changes it only when it runs, and the whole suite passes on a clean clone of ab5514e (642 tests). The core-minutes of every bench are in `doc/bench_times.rst`.
 
 ## 3. Use
 
