@@ -243,15 +243,17 @@ run.
        period a step (30 ps). The loop decks run at reltol 1e-3, which is
        recorded.
      - Loop datasheet section 6 (step-size table). The repeat of the
-       transistor run at reltol 1e-4 (``make loop-reltol``) has not been
-       run, so the numerical floor is open.
+       transistor run at reltol 1e-4 (``make loop-reltol``, tt_027C_1v80 of
+       the CI run of cf4cd2e) differs from 1e-3 by 3.9 % of the step as an
+       rms difference, which is the numerical floor of the comparison.
    * - V6
      - The loop bench had ratio 13 wired into its divider fit and a settling
        window that needed every residue in 30 cycles.
      - The channel is a parameter of the loop bench, and the settling window
        spans whole fraction periods.
      - ``--channel`` of the loop bench and ``make loop-channels`` for 533.33
-       and 701 MHz at typical, which has not been run yet. The logic bench
+       and 701 MHz at typical, which lock with model_error_pct 15.4 and
+       18.8 % (loop datasheet section 7, f3be7a6 and b1954f1). The logic bench
        locks all three grades against the model (lock_533, lock_667,
        lock_701).
    * - V7
