@@ -19,6 +19,7 @@ from lumphase.model.bench import WINDOW_SHARE, period_guess  # noqa: E402
 from lumphase.model.figures import GRADES, INTEGER  # noqa: E402
 from lumphase.model.tables import Tables  # noqa: E402
 from lumphase.model.transfer import Loop  # noqa: E402
+from lumphase.power import cycle_average  # noqa: E402
 
 CELLS = ("outbuf.spice",)
 KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__mux4_1"]
@@ -87,11 +88,6 @@ def gains(table, levels, band):
     return [(low, (table[(band, high)] - table[(band, low)]) / (high - low)) for low, high in pairs]
 
 
-def lag_figures(corner, header, low, high):
-    lag = runs.ring_lag(corner, "lag", header, NOISE_BAND, low, high)
-    return lag
-
-
 def power_run(corner, header, band, vctrl):
     bands = "\n".join(f"Vb{bit} b{bit}_src 0 {corner.vdd * ((band >> bit) & 1):g}" for bit in range(4))
     text = render(POWER_DECK, {"HEADER": header, "NETLIST": corner.netlist, "VCTRL": f"{vctrl:.4f}",
@@ -107,12 +103,8 @@ def supply_power(data, name, vdd, start):
     if name not in data:
         raise BenchError(f"power: the waveform has no {name}")
     time_s = np.asarray(data["time"], dtype=float)
-    chosen = time_s >= start
-    if np.count_nonzero(chosen) < 2:
-        raise BenchError(f"power: the run ends before {start * 1e9:.1f} ns")
-    span = time_s[chosen][-1] - time_s[chosen][0]
     # ngspice gives a source's current into its positive node, so delivery is negative
-    current = -np.trapezoid(np.asarray(data[name], dtype=float)[chosen], time_s[chosen]) / span
+    current = -cycle_average(time_s, data[name], start, time_s[-1])
     if not current > 0:
         raise BenchError(f"power: the supply delivers {current:.3g} A")
     return current * vdd
@@ -183,7 +175,7 @@ def main():
 
     # lag at both window ends
     if "lag" not in skip:
-        lag = lag_figures(corner, header, low, high)
+        lag = runs.ring_lag(corner, "lag", header, NOISE_BAND, low, high)
         result.update({"lag_low_ns": lag["low_s"] * 1e9, "lag_high_ns": lag["high_s"] * 1e9,
                        "lag_tail_low_ns": lag["low_tail_s"] * 1e9, "lag_tail_high_ns": lag["high_tail_s"] * 1e9})
         lag_s, tail_s = [lag["low_s"], lag["high_s"]], [lag["low_tail_s"], lag["high_tail_s"]]
