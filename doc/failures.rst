@@ -55,6 +55,11 @@ for them. pfet_01v8_lvt has no model below L = 0.35 µm, so it is swept from
 there. A 50 fF load did not settle between edges at 500 MHz, so delays are
 taken at 100 MHz and power is energy per cycle times the given frequency.
 
+**Test suite changed by a design tool.** The bias design tool set the model's
+lag-run rounding when it was imported, so the test suite's import of it changed
+the model's lag plan, and two lag tests failed in the CI run of 91dd453. The
+tool now sets it only when it runs (ab5514e).
+
 1.3 Divider
 -----------
 
@@ -301,6 +306,16 @@ in 30 minutes. This is open.
 
 1.7 Loop bench
 --------------
+
+**Lag run of a slow channel.** At 533.33 MHz on b1954f1 the lag run stopped
+with too few ring cycles ahead of the step, because the 16 ns between the
+start of the reading and the step held seven whole periods where the fit needs
+eight. Below 625 MHz the step now comes ten ring periods after the reading
+starts (f3be7a6).
+
+**Relative folder of the reltol repeat.** ``make loop-reltol`` passes a
+relative folder, and the repeated decks, which run inside it, could not reach
+its header. The folder is resolved first (6bede34).
 
 **One Icarus simulation per ngspice run.** A second d_cosim instance stopped the
 run, so the behavioural divider of the settling run and the modulator share
