@@ -142,7 +142,7 @@ def test_lag_length_leaves_six_tails_before_the_last_quarter():
     assert runs.lag_length(20e-9, 15e-9) == pytest.approx(runs.LAG_AFTER)
 
 
-def fake_lag_runs(monkeypatch, taus):
+def fake_lag_runs(monkeypatch, taus, hz=700e6):
     """ring_lag on synthetic rings, taus[end](after) giving each end's time constant; returns the runs made."""
     made = []
 
@@ -151,8 +151,8 @@ def fake_lag_runs(monkeypatch, taus):
         made.append((end, "held" if name.endswith("_held") else "step", round(after * 1e9)))
         stop = runs.LAG_BEFORE + after
         tau = taus[end](after)
-        target = 720e6 if name.endswith("_step") else 700e6
-        return edge_pairs(700e6, target, tau, step=runs.LAG_BEFORE, end=stop), 1.0
+        target = hz * 36 / 35 if name.endswith("_step") else hz
+        return edge_pairs(hz, target, tau, step=runs.LAG_BEFORE, end=stop), 1.0
 
     monkeypatch.setattr(runs, "lag_periods", periods)
     return made
@@ -169,6 +169,22 @@ def test_ring_lag_runs_the_high_end_first_and_the_low_end_twice_as_long(monkeypa
     assert result["low_tail_s"] == pytest.approx(10e-9, rel=0.05)
     assert (result["high_after_s"], result["low_after_s"]) == pytest.approx((60e-9, 100e-9))
     assert result["seconds"] == pytest.approx(6.0)
+
+
+def test_ring_lag_runs_the_low_end_at_least_20_ns_after_a_short_high_end(monkeypatch):
+    made = fake_lag_runs(monkeypatch, {"high": lambda after: 0.4e-9, "low": lambda after: 0.8e-9}, hz=400e6)
+    result = runs.ring_lag(type("Corner", (), {"vdd": 1.8})(), "lag", "header", 8, 0.5, 1.2)
+    # the high end asks for 5 ns, and twice that would leave the slow low end too few periods
+    assert [(end, after) for end, part, after in made if part == "step"] == [("high", 60), ("low", 20)]
+    assert result["low_after_s"] == pytest.approx(runs.LAG_LOW_LEAST)
+    assert 0.8e-9 < result["low_s"] < 2e-9
+
+
+def test_ring_lag_without_the_floor_runs_the_slow_low_end_short_and_fails(monkeypatch):
+    fake_lag_runs(monkeypatch, {"high": lambda after: 0.4e-9, "low": lambda after: 0.8e-9}, hz=400e6)
+    monkeypatch.setattr(runs, "LAG_LOW_LEAST", 0.0)
+    with pytest.raises(BenchError, match="fewer than"):
+        runs.ring_lag(type("Corner", (), {"vdd": 1.8})(), "lag", "header", 8, 0.5, 1.2)
 
 
 def test_ring_lag_goes_to_the_longest_run_where_the_first_did_not_settle(monkeypatch):

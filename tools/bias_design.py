@@ -160,9 +160,8 @@ def main():
     arguments = parser.parse_args()
     skip = set(filter(None, arguments.skip.split(",")))
 
-    # The model bench's lag run shortens its next run to the lag it measured,
-    # and with a lag near 1 ns the low end's run leaves fewer periods than it
-    # reads. Runs are therefore rounded up to 20 ns for this tool's own runs.
+    # Runs are rounded up to 20 ns, as they were for the first attempt, so that
+    # every design of the record reads its lag from runs of the same length.
     runs.LAG_ROUND = 20e-9
     started = time.monotonic()
 

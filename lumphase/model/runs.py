@@ -231,13 +231,18 @@ def repeated_points(reads, name="ring sweep"):
 # tail time constants after the 63 % point, so less than 0.1 % of the step
 # is left where the final frequency is read. The high end runs first, for
 # LAG_FIRST_HIGH, and the low end, where the bias current is lower, first
-# for LAG_LOW_COUNT times the length that the high end asked for. A longer
-# run follows only where the lag measured asks for more, up to LAG_AFTER.
+# for LAG_LOW_COUNT times the length that the high end asked for, but never
+# less than LAG_LOW_LEAST. A longer run follows only where the lag measured
+# asks for more, up to LAG_AFTER.
 LAG_STEP_V = 0.03
 LAG_BEFORE = 35e-9
 LAG_AFTER = 120e-9
 LAG_FIRST_HIGH = 60e-9
 LAG_LOW_COUNT = 2
+# With lags near 1 ns the high end asks for 5 to 10 ns, and a quarter of twice
+# that holds fewer than LAG_LEAST_PERIODS periods of a slow band. A quarter of
+# 20 ns holds about 1.5 periods of each of the eight nodes at 300 MHz.
+LAG_LOW_LEAST = 20e-9
 LAG_TAIL_COUNT = 6
 LAG_ROUND = 5e-9
 LAG_RUNS = 3
@@ -397,7 +402,7 @@ def ring_lag(corner, name, header, band, low_v, high_v):
             after = min(LAG_AFTER, wanted + LAG_ROUND)
         result[f"{end}_s"], result[f"{end}_tail_s"], result[f"{end}_hz"] = found
         result[f"{end}_after_s"] = after
-        after = min(LAG_AFTER, LAG_LOW_COUNT * wanted)
+        after = min(LAG_AFTER, max(LAG_LOW_COUNT * wanted, LAG_LOW_LEAST))
     return result
 
 
