@@ -157,6 +157,8 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("--params", help="fitted set whose loop carries the bias noise")
     parser.add_argument("--skip", default="", help="comma list of lag, sweep, drift, noise, power")
+    parser.add_argument("--period-scale", type=float, default=1.0,
+                        help="factor on the model bench's period guess, for rings slower than the drawn one")
     arguments = parser.parse_args()
     skip = set(filter(None, arguments.skip.split(",")))
 
@@ -183,7 +185,10 @@ def main():
     line = runs.lag_line(lag_s, [low, high], tail_s)
 
     # slopes over the window
-    guess = period_guess(process)
+    drawn_guess = period_guess(process)
+
+    def guess(band, vctrl):
+        return drawn_guess(band, vctrl) * arguments.period_scale
     noise_v = round(NOISE_VCTRL_SHARE * corner.vdd, 4)
     levels = sorted(set(gain_levels(low, high)) | {noise_v, round(noise_v + GAIN_STEP_V, 4)})
     table = {}
