@@ -256,8 +256,8 @@ The ring's starving biases vbp and vbn are made in the v2i
 drawn design the filtered floor (XMFL) and the control current (XMV with XRV)
 are summed in an NMOS diode chain behind two PMOS mirrors, and each line
 diode is an eighth of one ring node's starving device. The path sets four
-figures that are not met, and the redesign below has been measured on the
-design bench but is not yet in the top.
+figures that are not met, and the two redesigns below have been measured on
+the design bench but are not in the top.
 
 2.1 Figures
 -----------
@@ -449,24 +449,163 @@ bias_ptat, because band 12 at the low trip point gave only one rising edge
 inside the bench's period estimate. With v2i_d4s, ring_wide and bias_ptat it
 did not finish within its 30 minutes there.
 
-2.5 Open points
+2.5 Second attempt
+------------------
+
+The control device of the first attempt is cut off at the window's low end at
+ss -40 °C, because its threshold there is above the 0.476 V low trip. The
+second attempt replaces it with a native NMOS (sky130_fd_pr__nfet_03v3_nvt,
+two devices of 64/0.5), which needs about 0.25 V of Vgs over the window, so
+the control current (vctrl - Vgs)/R stays nearly linear down to the low trip
+at every corner. Its step netlists are kept under ``benches/bias/steps`` with the
+first attempt's.
+
+* A native device that sinks straight from the vbp diode fails at the
+  window's top. Its source follows vctrl to about 0.9 V, so its drain needs
+  about 1.0 V, while the vbp diode's gate sits at 0.56 to 0.61 V at ss
+  -40 °C. In DC sweeps of the v2i alone (a deck of the design runs, not a
+  committed bench) the line current's slope at the top fell to 0.07 of the
+  slope at the bottom at tt and to 0.05 at ss_n40C_1v71.
+* The native device and the floor device XMFL therefore sink from a wide PMOS
+  diode of their own (nvc, three devices of 768/0.5), whose Vsg stays near
+  0.7 V at ss -40 °C. A 1:1 copy feeds the vbn diode, and XMNQ copies vbn into
+  the vbp diode. The floor falls to 0.23 mA at tt (XMFL 40/2), since the
+  native device now holds the low end. The line diodes are those of the first
+  attempt (``v2i_native``).
+* The ring's own df/dI falls by about 2 from the window's low end to its top
+  at tt, so a linear control current still gives a slope ratio above 2. A
+  regular-Vt device (XML, 64/0.5 with 450 Ω) beside the native one adds
+  slope from mid-window up. The line diodes are drawn at the W/L of all eight
+  ring nodes' starving devices, with XMND and XMNQ at L = 1 (256/1) for four
+  times the gate area, and a 2:1 copy from nvc feeds them, so the lines carry
+  the ring's current and their flicker noise falls. Half of the control
+  resistor is xhigh_po, whose negative slope raises the control current with
+  temperature (``v2i_assist``).
+
+The runs below were made with ``tools/bias_design.py`` on the step netlists
+of da0780a, with ``ring_wide`` and ``bias_ptat``, one corner a run. The runs
+at tt and v2i_native's run at ss_n40C_1v71 used the tool of 54f01fe. The other
+runs of v2i_assist used the tool of 07f5730 with ``--period-scale 1.5``,
+because the sweep's read windows, sized for the drawn ring, held a single
+period of the slowest band at ss_n40C_1v71. Power is that of
+bias, v2i and ring at the frequency given, and the drift is the worst of the
+six points with its sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 11 10 10 10 10
+
+   * - Design, corner
+     - Lag low, high (ns)
+     - Slope ratio, bands 0, 8, 15
+     - Drift (%/60 °C)
+     - FM at 1 MHz (Hz/√Hz)
+     - Bias jitter (ps)
+     - Power (mW)
+     - at (MHz)
+   * - v2i_native, tt_027C_1v80
+     - 1.26, 0.93
+     - 2.22, 2.44, 2.43
+     - -6.7
+     - 17.4
+     - 3.84
+     - 15.2
+     - 1081
+   * - v2i_native, ss_n40C_1v71
+     - 1.60, 1.29
+     - 2.37, 2.49, 2.68
+     - -4.9
+     - 18.9
+     - 5.26
+     - 10.4
+     - 906
+   * - v2i_assist, tt_027C_1v80
+     - 1.45, 0.99
+     - 2.08, 2.14, 2.12
+     - -7.1
+     - 9.31
+     - 2.14
+     - 25.1
+     - 1092
+   * - v2i_assist, ss_n40C_1v71
+     - 1.88, 1.76
+     - 1.58, 1.68, 1.81
+     - -5.2
+     - 9.85
+     - 2.92
+     - 16.3
+     - 889
+   * - v2i_assist, ss_125C_1v71
+     - 1.84, 1.30
+     - 1.89, 1.97, 1.92
+     - -4.2
+     - 5.22
+     - 1.74
+     - 20.1
+     - 835
+   * - v2i_assist, ff_n40C_1v89
+     - 1.07, 0.72
+     - 2.37, 1.91, 1.84
+     - -8.2
+     - 16.41
+     - 3.13
+     - 33.1
+     - 1381
+   * - v2i_assist, ff_125C_1v89
+     - 1.27, 0.97
+     - 2.25, 2.14, 2.03
+     - -8.3
+     - 6.08
+     - 1.27
+     - 38.0
+     - 1184
+
+Scaled to 800 MHz in proportion to frequency, bias, v2i and ring take
+18.4 mW at tt with v2i_assist, which leaves 3.6 mW of the power row's 22 mW
+for the other analog blocks (the power bench was not run). On the ``.noise``
+run of v2i_native at tt, 92 % of the vbp line's noise at 1 MHz comes from
+XMND and XMNQ, almost all of it flicker. Twice the line current with four
+times their gate area halved the noise referred to vctrl on that deck alone,
+and the bias jitter at tt fell from 3.84 to 2.14 ps. A third variant with
+half the control current (900 Ω) read a lag of 2.05 and 1.26 ns at tt, and
+its sweep stopped on the read windows, so it was left.
+
+v2i_assist meets the lag at all five corners (1.07 to 1.88 ns) and the bias
+jitter at ss_125C_1v71 and ff_125C_1v89. Its slope ratio (1.81 to 2.37) and
+drift (4.2 to 8.3 % per 60 °C) are missed at every corner, and its bias jitter
+at the other three (2.14 to 3.13 ps). At ff the power run's band runs at 1.2
+to 1.4 GHz, so its figures overstate the power at 800 MHz. ``cir/`` therefore
+keeps the drawn v2i and ring. The tuning and start-up benches were not run on
+either step.
+
+2.6 Open points
 ---------------
 
-* Slope ratio. The control device is in weak inversion at the window's low
-  end, so the slope there is 0.4 of the mid-window slope at tt and 0.1 at
-  ss -40 °C. A control path that stays biased at the low end (a standing
-  current in XMV that the vbp diode does not see, or a level shift of vctrl)
-  is needed.
-* Bias noise. What is left at 1 MHz is mostly flicker of XMND, then XMFL,
-  XMPQ and XMPD, with the floor filter resistors' thermal noise next. A
-  further factor of 3 to 4 in noise power needs either more line current or
-  floor devices in each ring node behind the filter, which changes the ports
-  of the ring and the v2i.
-* Drift. The PTAT floor brings the window's low end to -0.5 to -4 % per
-  60 °C, but the control current slows the ring by 7 to 8 % per 60 °C at the
-  high end. The control path needs its own temperature slope.
-* The start-up bench, the tuning bench at ff corners and ss_125C_1v71, and the
-  model bench were not run on the redesign.
+* Slope ratio. The native device holds the low end at every corner run, and
+  the ratio is now set by the ring's own df/dI, which falls about twofold
+  across the window at tt, and by the native device's headroom in the last
+  30 mV pair at ss -40 °C. The ring's starving devices leave the linear
+  region at the window's top, so the next step is either a ring that stays
+  starved there (a lower current density in its inverters) or a control
+  current that rises faster with vctrl over the whole window.
+* Drift. At tt the window's top slows by 4.8 to 7.1 % per 60 °C with both
+  steps. The bottom stays within 2.1 % with v2i_native, but rises by 6.6 % on
+  band 15 with v2i_assist, whose xhigh_po raises the current at both ends.
+  The control current needs a steeper temperature slope at the top than at
+  the bottom, which a resistor slope alone does not give.
+* Lag. The reads near 1 ns on band 8 are close to the resolution of
+  ``runs.step_lag``, which reads a 0.5 ns first-order lag as 0.88 ns at
+  700 MHz on synthetic rings, so they are upper bounds.
+* Lag tail. At ss_n40C_1v71 the high end's step settles from 63 to 95 % with
+  a time constant of 6.9 ns (v2i_native) and 8.1 ns (v2i_assist), against
+  0.4 to 0.9 ns at tt and ss_125C_1v71. Its source is not yet found.
+* Drift reads. The ss_n40C_1v71 and ss_125C_1v71 runs of v2i_assist sweep
+  the same decks at -40 and 125 °C but wait after each step for their own
+  measured lag, and they differ by up to 1.0 point per 60 °C at the window's
+  top, so the drift figures carry about that much.
+* Bias noise. v2i_assist reaches 1.74 to 2.92 ps at the corners run. XMND
+  and XMNQ still give most of it.
+* The tuning, start-up and model benches were not run on the second attempt.
 
 3. Sizing tables
 ================

@@ -349,6 +349,12 @@ whole run of ``.ci/run`` given in the README's results table.
        top yet) a v2i that sinks floor and control straight into the vbp
        diode, with wider pass gates in the ring, gives 1.36 and 0.84 ns at
        tt and 1.61 and 1.00 ns at ss_n40C_1v71 (doc/bias.rst section 2).
+       The second attempt, a native control device behind a PMOS diode of
+       its own, gives 1.26 and 0.93 ns at tt and 1.60 and 1.29 ns at
+       ss_n40C_1v71 (v2i_native), and 1.07 to 1.88 ns at the five corners
+       with 1:1 lines (v2i_assist), on the design bench with the step
+       netlists of da0780a. Its slope ratio (1.81 to 2.68) and drift (4.2 to
+       8.3 % per 60 °C) are not met, so it is not in the top either.
    * - W3
      - With a 2 ps residual offset the spurs fall to -53 to -62 dBc, and the
        jitter is then set by the bias path (20.8 to 30.2 ps).
@@ -363,7 +369,12 @@ whole run of ``.ci/run`` given in the README's results table.
        bias noise in the v2i output mirror (model bench at 84036cb).
        The redesigned path on the bias design bench gives 3.1 to 3.7 ps of
        bias jitter at tt and 3.8 to 4.0 ps at ss_n40C_1v71, against 27.3
-       and 35.0 ps for the drawn path (not in the top yet).
+       and 35.0 ps for the drawn path (not in the top yet). The second
+       attempt gives 3.84 ps at tt and 5.26 ps at ss_n40C_1v71 with the
+       first attempt's line diodes (v2i_native), and 1.27 to 3.13 ps at the
+       five corners (2.14 ps at tt) with lines that carry the ring's current
+       through diodes of four times the gate area (v2i_assist, step netlists
+       of da0780a), against 2 ps.
    * - W4
      - The CI took 503 core-minutes, which no order of runs fits into 60
        minutes on 8 cores.

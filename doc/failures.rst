@@ -304,6 +304,41 @@ ss_n40C_1v71. This is open.
 band 12 at the low trip, where the ring gave one rising edge, or did not end
 in 30 minutes. This is open.
 
+**Native control device under the line diode.** A native control device
+(nfet_03v3_nvt) needs only about 0.25 V of Vgs, so its source follows vctrl to
+about 0.9 V at the window's top and its drain needs about 1.0 V. Sinking
+straight from the vbp diode, whose gate sits at 0.56 to 0.61 V at ss -40 °C,
+it left saturation in the upper half of the window, and DC sweeps of the v2i
+alone (design decks, not a committed bench) gave a line-current slope at the top of 0.07 of that at the bottom at tt and
+0.05 at ss_n40C_1v71. The native device now sinks from a wide PMOS diode of its
+own, whose copy feeds the vbn diode (second attempt in doc/bias.rst).
+
+**Ring slope falling with its current.** With the control current linear in
+vctrl over the window, the ring's own df/dI falls by about 2 from the window's
+low end to its top at tt, so the slope ratio moved from 2.65 to 2.44 at tt and
+from 16.5 to 2.68 at ss_n40C_1v71 but stayed above 1.8. A second control
+device of regular Vt, which adds slope from mid-window up, brought it to 2.14
+at tt and to 1.81 to 2.37 over the five corners. This is open.
+
+**Sweep windows of a slower ring.** The design bench sizes its read windows
+from the model bench's period guess for the drawn ring. With v2i_assist at
+ss_n40C_1v71 band 15 ran near 270 MHz, a window held one period, and the run
+stopped. The bench now takes a factor on the guess (``--period-scale``), and
+the second attempt's runs away from tt use 1.5.
+
+**Lag read near one ring period.** On synthetic rings, ``runs.step_lag`` reads
+a first-order lag of 0.5 ns as 0.62 ns at 1 GHz, 0.88 ns at 700 MHz and
+1.53 ns at 400 MHz, because its first period after the step begins after the
+step and is read at its midpoint. Lags near 1 ns on band 8 are therefore upper
+bounds. This is open.
+
+**Short low-end lag run.** With a lag near 1 ns the high end asks for 5 to
+10 ns, and the low end's first run of twice that held fewer than eight periods
+in a quarter at a slow band, so ``runs.ring_lag`` stopped. The low end's first
+run is now at least 20 ns. The drawn design's high end lags 5.26 ns at tt and
+5.87 ns at ss_n40C_1v71 and asks for 10 ns or more, so its runs there are as
+they were.
+
 1.7 Loop bench
 --------------
 
