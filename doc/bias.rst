@@ -575,7 +575,17 @@ jitter at ss_125C_1v71 and ff_125C_1v89. Its slope ratio (1.81 to 2.37) and
 drift (4.2 to 8.3 % per 60 °C) are missed at every corner, and its bias jitter
 at the other three (2.14 to 3.13 ps). At ff the power run's band runs at 1.2
 to 1.4 GHz, so its figures overstate the power at 800 MHz. ``cir/`` therefore
-keeps the drawn v2i and ring. The tuning and start-up benches were not run on
+keeps the drawn v2i and ring.
+
+The tuning bench was run at 51121b9 with v2i_assist, ring_wide and bias_ptat
+in place of the ``cir/`` files, which were then restored. At tt_027C_1v80 it
+gave range_low 309.8 MHz, range_high 1255.0 MHz and band_overlap 79.5 %. At
+ss_125C_1v71 it stopped, as with the first attempt, because band 11 at the low
+trip gave only one rising edge inside the bench's read window, and at
+ss_n40C_1v71 it stopped on band 4 in the same way. The bench sizes that
+window from a period estimate for the drawn ring that must hold within 15 %,
+while the design bench reads band 8 at the low trip at 328 MHz at
+ss_n40C_1v71, 21 % below the estimate. The start-up bench was not run on
 either step.
 
 2.6 Open points
@@ -605,7 +615,9 @@ either step.
   top, so the drift figures carry about that much.
 * Bias noise. v2i_assist reaches 1.74 to 2.92 ps at the corners run. XMND
   and XMNQ still give most of it.
-* The tuning, start-up and model benches were not run on the second attempt.
+* The tuning bench's period estimate does not cover the second attempt's
+  low-trip frequencies at the ss corners. The start-up and model benches were
+  not run on the second attempt.
 
 3. Sizing tables
 ================

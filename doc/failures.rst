@@ -326,6 +326,13 @@ ss_n40C_1v71 band 15 ran near 270 MHz, a window held one period, and the run
 stopped. The bench now takes a factor on the guess (``--period-scale``), and
 the second attempt's runs away from tt use 1.5.
 
+**Tuning bench on the second attempt.** With v2i_assist in place of the drawn
+v2i the tuning bench passed its three rows at tt but stopped at ss_n40C_1v71 on
+band 4 and at ss_125C_1v71 on band 11, each with one rising edge at the low
+trip. Its read window holds two edges only within 15 % of a period estimate
+made for the drawn ring, and the redesign runs up to 21 % slower there. This
+is open.
+
 **Lag read near one ring period.** On synthetic rings, ``runs.step_lag`` reads
 a first-order lag of 0.5 ns as 0.62 ns at 1 GHz, 0.88 ns at 700 MHz and
 1.53 ns at 400 MHz, because its first period after the step begins after the
@@ -335,9 +342,10 @@ bounds. This is open.
 **Short low-end lag run.** With a lag near 1 ns the high end asks for 5 to
 10 ns, and the low end's first run of twice that held fewer than eight periods
 in a quarter at a slow band, so ``runs.ring_lag`` stopped. The low end's first
-run is now at least 20 ns. The drawn design's high end lags 5.26 ns at tt and
-5.87 ns at ss_n40C_1v71 and asks for 10 ns or more, so its runs there are as
-they were.
+run is now at least 20 ns. At tt and ss_n40C_1v71 the drawn design's high end
+asks for 10 ns or more, so its runs there are as they were, and
+``runs.ring_lag`` of da0780a on the drawn design at tt read 9.81 and 5.26 ns
+with a low-end run of 80 ns, as the fitted set has them.
 
 1.7 Loop bench
 --------------
