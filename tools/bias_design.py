@@ -157,12 +157,13 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("--params", help="fitted set whose loop carries the bias noise")
     parser.add_argument("--skip", default="", help="comma list of lag, sweep, drift, noise, power")
+    parser.add_argument("--period-scale", type=float, default=1.0,
+                        help="factor on the model bench's period guess, for rings slower than the drawn one")
     arguments = parser.parse_args()
     skip = set(filter(None, arguments.skip.split(",")))
 
-    # The model bench's lag run shortens its next run to the lag it measured,
-    # and with a lag near 1 ns the low end's run leaves fewer periods than it
-    # reads. Runs are therefore rounded up to 20 ns for this tool's own runs.
+    # Runs are rounded up to 20 ns, as they were for the first attempt, so that
+    # every design of the record reads its lag from runs of the same length.
     runs.LAG_ROUND = 20e-9
     started = time.monotonic()
 
@@ -184,7 +185,10 @@ def main():
     line = runs.lag_line(lag_s, [low, high], tail_s)
 
     # slopes over the window
-    guess = period_guess(process)
+    drawn_guess = period_guess(process)
+
+    def guess(band, vctrl):
+        return drawn_guess(band, vctrl) * arguments.period_scale
     noise_v = round(NOISE_VCTRL_SHARE * corner.vdd, 4)
     levels = sorted(set(gain_levels(low, high)) | {noise_v, round(noise_v + GAIN_STEP_V, 4)})
     table = {}
