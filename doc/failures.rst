@@ -481,6 +481,31 @@ and any change to a sample's deck moves its raw offset by 2 to 5 ps. The window
 of short steps must be widened over the falls, which will move the arbiter
 figures, so it is open.
 
+**ISF linearity read across a phase slide.** The first kicked run at tt put
+the 2q groups after every q group. The ring ran 0.15 % faster than the
+table's guess, so by then its phase had slid by 0.07 cycle, and the odd h at
+2q was compared with h at q interpolated between phases 0.12 apart on the
+ISF's steepest part. The check read 13.5 % against its 10 % gate, with the
+2q and q points agreeing within 3 % where the phases matched. Each 2q group
+then followed its q group at once, and the same waveforms read 4.7 %. At
+ss_n40C_1v71 the check still read 15.7 %, because the ring's period was
+settling through the whole run (1331 ps at 13 ns, 1247 ps at 104 ns), so
+the phases bunched and slid 0.02 to 0.03 cycle between a q group and its 2q
+group. The kick-free copy now runs first, and every kick is placed on its
+intended phase of n0's cycle there.
+
+**Device totals read from a component line.** The first fold of the ring's
+noise matched every ``onoise`` line of a device, its components included, so
+each device's total was overwritten by its last component (rs) and the white
+noise came out about 300 times low. The reader now takes the device's own
+line and its ``1overf`` line only.
+
+**Pass-gate noise counted at every harmonic.** With the white densities at
+1 MHz, the pass gates that feed the starving gates gave 81 % of the ring's
+white noise at tt (346 Hz²/Hz). Their channel noise is filtered by the
+starving gates, so the fold takes the white density at the carrier for all
+but the mean of the ISF, which gave 102 Hz²/Hz at tt.
+
 1.10 Power and mismatch benches
 -------------------------------
 

@@ -27,6 +27,9 @@ timedomain.py      sampled run of many locked loops at once, spurs, entry
 operating.py       band, pump code and vctrl that the logic settles on
 transfer.py        loop transfer functions, bandwidth and phase margin
 noise.py           phase noise by source and the jitter integrator
+isf.py             ring ISF from charge kicks against a kick-free copy
+ring_noise.py      ring device noise at the cycle's bias points, folded
+                   with the ISF
 figures.py         every figure of the model rows
 study.py           the same figures on a set changed in one respect
 noise_plot.py      phase noise by source as a PNG
@@ -238,15 +241,22 @@ density at the output frequency f_out.
 =============  ==========================================================
 Source         Density at the ring
 =============  ==========================================================
-ring           (white + flicker / f) (f_out / f0)² / f² · |1 - T|²
+ring           (white + flicker / f) at f_out / f² · |1 - T|²
 bias           floor-path frequency noise of the set / f² · |1 - T|²
 pump           S_i · (rho fref) · (2 pi N / Icp)² · |T|²
 resistor       4kTR · |Hr 2 pi Kvco / s|² · |1 - T|², Hr = C1 / (C1 + C2) / (1 + s R Cs)
 dtc            (2 pi f_out)² · 2 sigma_dtc² / fref · |T|²
-divider        (2 pi f_out)² · 2 (sigma_div² + sigma_pfd²) / fref · |T|²
+divider        (2 pi f_out)² · 2 sigma_div² / fref · |T|²
+pfd            (2 pi f_out)² · 2 sigma_pfd² / fref · |T|²
 reference      N² · 2 · 10^(-150 / 10) · |T|²
 residue        rms of the ring's time error in the sampled run after LMS
 =============  ==========================================================
+
+The ring's white and flicker levels at f_out are its levels at f0 scaled by
+(f_out / f0)². A set with ``noise.ring_points``, the model bench's measured
+rows of f0, white and flicker (section 3.7 of the model bench's datasheet),
+takes instead each level over f0² interpolated in log frequency between the
+rows and held flat beyond them.
 
 The jitter of a density is
 
@@ -387,6 +397,26 @@ spur reader                                a -30 dBc tone at 16.67 MHz, 1 MHz an
                                            reads -30 dB, twice its amplitude -24 dB, the
                                            larger of two tones in either order
 ramps                                      no drift loses no ramp, a 25 % drift loses some
+ISF read back                              synthetic sine ring with h = A cos(2 pi x) and a
+                                           second-order part: the odd h within 3 % of A at
+                                           every phase, the swing charge within 2 %
+textbook white noise                       the fold of that ISF with a white current gives
+                                           Gamma_rms² S_i / (2 q_swing² (2 pi f)²) within 10 %
+flicker fold                               a flicker density folds with the mean of h
+kick charge doubled                        the read h is twice the true one
+doubled kick wrong                         the 2q kicks delivered at q fail the 10 %
+                                           linearity gate
+sign swapped                               every kick of the other sign, or the -q kicks
+                                           delivered as +q, fail the slope or flatness check
+noise past the carrier                     a device noise that is gone at the carrier folds
+                                           through the mean of h only
+kick placement                             on a ring whose period settles by 5 %, every kick
+                                           lands within 0.01 cycle of its phase and no two
+                                           come closer than 0.8 period
+measured ring points                       the ring's levels interpolate over f0² between
+                                           the points and hold flat beyond them
+bench wiring                               the bench stores both points, prints their
+                                           figures and no fit_carried_ring_*
 =========================================  =================================================
 
 9. Results

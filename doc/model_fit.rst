@@ -57,8 +57,16 @@ arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns; at 5 ns t
 bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      0.9     1.1
                                   100 MHz
 pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.3     0.9
+ring ISF          ring_isf.sp     a kick-free and a kicked transient of 48 kicks at      513     547
+                                  800 MHz and at band 15 at the low threshold
+                                  (section 3.7)
+ring noise        ring_noise.sp   .noise into n0 and n2 held at eight moments of the     30      25
+                                  cycle, at 1 MHz and at the carrier, at both points
 figures           none            ``figures.figures`` on the fitted set                  99      91
 ================  ==============  =====================================================  ======  ======
+
+The ring ISF and noise rows were timed in the runs of section 4.3, not at
+e16c3a5.
 
 The whole bench took 22.3 minutes at tt_027C_1v80 and 24.7 minutes at
 ss_n40C_1v71. The same arbiter decks took 576 and 667 s in the run of
@@ -225,10 +233,78 @@ counted twice, on the safe side). The pump's noise is its output current
 noise with up and dn on, referred through a 1 kΩ source resistance and read
 at 1 MHz.
 
-The ring's own device noise, from its impulse sensitivity function and
-``.noise`` at its bias points, was not built. The ring's white and flicker
-levels and the DTC, divider and PFD edge jitters keep the nominal set's
-estimates, and the bench prints ``fit_carried_NAME = 1`` for each.
+The bias noise run also lists every device's share of the noise on vbn at
+1 MHz, which the bench prints as ``fit_bias_share_GROUP`` for the control
+path, the floor mirror, the starving references (the v2i's vbn and vbp
+diodes and their mirror) and the bias block.
+
+3.7 Ring noise
+--------------
+
+The ring's own noise is measured at two points at the corner: the band and
+vctrl at which the fitted table reaches 800 MHz, and band 15 at the low window
+threshold (the slowest point in the window). Each point takes one kicked
+transient, one kick-free copy of it and one ``.noise`` run
+(``lumphase/model/isf.py`` and ``ring_noise.py``).
+
+The ring runs for 10 periods of the table's frequency after its start and
+then takes 48 kicks, about 1.5 periods apart. A kick is a 4 ps current
+pulse with 1 ps edges into one node. The kicks come in groups of four at one
+offset, +q at phases p and p + 1/2 of n0's cycle and then -q at the same two
+phases. n0 and n2 take five groups each (10 phases, q = 2 fC), and two of
+the n0 groups are followed at once by a group at 2q. The kick-free copy runs
+first, and each kick is then moved onto its intended phase of n0's cycle in
+that copy, because the ring's frequency is still settling (at ss_n40C_1v71
+its period falls by another 0.5 % after 60 ns). Both copies run with the
+header's reltol and a step limit of 1/80 of a period. A reltol of 1e-5 ran
+more than ten times as long.
+
+Every crossing of every node at vdd / 2 in the kick-free copy is paired with
+the nearest one in the kicked copy. A kick's shift is the mean time error
+over the crossings from 0.6 period after it to the next kick, less the same
+mean after the kick before, and its phase is read on the node's own rising
+crossings in the kick-free copy. The odd part of each +q and -q pair gives
+h(x), the phase shift per coulomb, and the even (second-order) part is
+printed as a share of it. The swing charge is the node's capacitance (the
+median of kick charge over the step that it leaves on its node) times vdd,
+and Γ = h q_swing. The bench fails where any of these checks fails:
+
+* The odd h at 2q and at q, at the same phases, must agree within 10 % of
+  the rms of h (``fit_ring_LABEL_isf_linearity_pct``).
+* h must follow the node's slope, with a correlation of 0.3 or more, which
+  a swapped kick makes negative.
+* Every kick must be read on at least four crossings.
+
+For the noise, every node is held by a voltage source at its voltage at one
+of eight moments of an n0 cycle of the kick-free copy, and the current
+through the holds of n0 and n2 is copied to a voltage, so ``.noise`` gives
+each device's short-circuit noise current into the node, at 1 MHz and at
+the carrier. The white part is the device's total less its 1/f part. The
+fold over the cycle is
+
+::
+
+    white   = sum over devices ( mean(h a_lo)^2 + mean(h^2 S_hi) - mean(h a_hi)^2 ) / (4 pi^2)
+    flicker = sum over devices mean(h sqrt(K))^2 / (4 pi^2)
+
+with S_lo and S_hi the white densities at 1 MHz and at the carrier, a their
+square roots, and K / f the flicker density. A device whose noise is flat
+gives mean(h² S), the Hajimiri and Lee form with the noise's own modulation
+inside the average, and one whose noise falls before the carrier (a pass
+gate's channel noise on a starving gate) is counted at its low-frequency
+level only through the mean of h. n0 counts once and n2 for each of the
+other seven nodes. The bias lines, the v2i and the filter resistor are left
+out, because their noise reaches every node at once and is the bias source.
+
+The bench stores both points as ``ring_points``, from which the model
+interpolates the ring's noise at each output frequency, and their
+interpolation at ``ring_f0_hz`` as ``ring_white_hz2`` and
+``ring_flicker_hz2``. ``ring_f0_hz`` stays the frequency of the 666.67 MHz
+operating point, because the bias noise is referred there. It prints each point's white and flicker levels, L(f) at
+1 MHz, Γ_rms and Γ_dc of n0 and n2, the swing charge, the linearity, and
+each device group's share of the frequency noise at 1 MHz. The ring's noise
+is no longer carried, and ``fit_carried_NAME`` is printed for the DTC,
+divider and PFD edge jitter only.
 
 4. Figures by corner
 ====================
@@ -380,6 +456,86 @@ The settled runs cost more than the sweep they replace, because each step
 waits several tail time constants, which at ss_n40C_1v71 are 14 ns at the
 low end.
 
+4.3 Ring noise
+--------------
+
+The ring noise runs of section 3.7 were made at every corner by
+``python3 tools/ring_noise_run.py``, which runs the same functions as the
+bench on the header and netlist that signoff wrote for the corner's model
+bench (run folders ``hdr-CORNER`` and ``base-tt``), at the operating points
+of the corner's fitted set in ``tests/cases``. They ran on the branch noise
+over 54f01fe with the code of this commit, two corners at a time on a
+machine shared with other runs, into run folders ``rn-CORNER``. Each also
+wrote a copy of the fitted set with the measured ring noise (written again
+from the run's figures after ``ring_f0_hz`` was kept at the set's own), and
+the jitter rows are ``figures.jitter`` on that copy and on the fitted set
+itself (nominal ring), with the residue at zero as in those sets' runs. The
+share rows are each device group's share of the ring's frequency noise at
+1 MHz at the 800 MHz point, in which "pass gates" is every device outside
+the listed groups. Those were the pass gates alone where the files of the
+tt_027C_1v80 and ss_n40C_1v71 runs were folded again with the pass gates as
+a group of their own. The figures are given below.
+
+==========================  ==============  ==============  ==============  ==============  ==============
+Figure                      tt_027C_1v80    ss_125C_1v71    ss_n40C_1v71    ff_n40C_1v89    ff_125C_1v89
+==========================  ==============  ==============  ==============  ==============  ==============
+800 MHz point: band         3               0               2               8               4
+vctrl (V)                   0.801           0.809           0.803           0.889           0.855
+frequency (MHz)             801.2           802.2           799.1           800.8           801.1
+white (Hz²/Hz)              106.5           96.2            632.0           67.3            67.5
+flicker (10⁶ Hz²)           42.9            26.8            62.0            44.9            33.6
+flicker corner (kHz)        403             279             98              666             497
+L at 1 MHz (dBc/Hz)         -101.3          -102.1          -94.6           -102.5          -103.0
+Γ_rms n0, n2                0.418, 0.421    0.472, 0.470    0.456, 0.432    0.408, 0.414    0.446, 0.441
+Γ_dc n0, n2                 0.056, 0.054    0.047, 0.048    0.020, 0.057    0.063, 0.056    0.027, 0.030
+swing charge (fC)           170             152             151             225             186
+ISF linearity (%)           0.7             0.4             1.7             0.7             1.2
+even share                  0.013           0.018           0.043           0.014           0.013
+band 15 at low end (MHz)    343.3           264.4           293.0           425.9           382.3
+white (Hz²/Hz)              46.4            28.3            151.4           64.0            52.3
+flicker (10⁶ Hz²)           11.5            5.1             8.9             24.5            23.8
+L at 1 MHz (dBc/Hz)         -105.4          -107.8          -101.0          -103.5          -104.2
+Γ_rms n0, n2                0.310, 0.315    0.256, 0.256    0.282, 0.283    0.413, 0.423    0.390, 0.390
+ISF linearity (%)           1.5             0.5             1.2             1.6             0.6
+share: starving pair        0.40            0.38            0.12            0.48            0.50
+share: pass gates, other    0.48            0.39            0.86            0.41            0.00
+share: feedforward          0.06            0.11            0.01            0.06            0.12
+share: direct               0.03            0.08            0.01            0.03            0.09
+share: auxiliary            0.02            0.03            0.00            0.03            0.03
+jitter_ps                   28.12           22.18           36.76           34.06           20.57
+jitter_ring_ps              3.14            2.41            6.21            3.38            2.39
+jitter_ps, nominal ring     28.52           22.84           36.72           34.43           21.28
+jitter_ring_ps, nominal     5.73            5.94            5.97            6.07            5.97
+jitter_bias_ps              27.76           21.74           35.98           33.56           20.15
+jitter channel (MHz)        500.00          800.00          701.00          500.00          701.00
+kick runs (s)               185, 328        138, 262        186, 361        224, 246        187, 207
+noise runs (s)              12, 18          11, 10          12, 13          15, 21          9, 7
+==========================  ==============  ==============  ==============  ==============  ==============
+
+The ring's noise at 800 MHz is -101.3 dBc/Hz at 1 MHz at tt, against the
+nominal set's -95.4 dBc/Hz there (-97 dBc/Hz at 666.67 MHz scaled), and its
+flicker corner is 0.4 MHz. The ISF is that of a ring whose nodes switch
+smoothly, with Γ_rms 0.42 and Γ_dc 0.06 at tt, the same on n0 and n2 within
+a few per cent, so the tap's buffer and the start devices do not change it.
+The odd ISF at q and 2q agrees within 1.8 % at every corner, and the even
+part is 1 to 6 % of it.
+
+Most of the ring's frequency noise at 1 MHz comes from the pass gates that
+feed the starving gates (XMGPN, XMGPP, XMGNN, XMGNP in every node) and from
+the starving pair itself. The pass gates' channel noise reaches the starving
+gates unfiltered up to the gates' own corner, and it grows where the gates
+are weakly on: at ss_n40C_1v71, where the pending phase spacing row already
+names these gates as below threshold, they give 86 % of the noise at 800 MHz
+and the white level is six times that at tt. Wider pass gates, or a
+capacitor from each starving gate to its rail, would remove most of it, and
+that belongs to the bias path's redesign. The ring's jitter stays small
+against the bias source at every corner.
+
+The kick and noise runs cost 410 to 572 s of one core a corner (both points),
+against the 5 minutes aimed at. The slowest band takes two thirds of it,
+because its 48 kicks need the same number of periods at a third of the
+frequency.
+
 5. Reading of the figures
 =========================
 
@@ -412,10 +568,14 @@ tuning rows already show, so that spur is printed as unreached (0 dBc).
 Without the residue the jitter would still be 18 to 30 ps, mostly the bias
 source. Its noise referred to vctrl at tt_027C_1v80 is 160 to 450 nV/√Hz
 between 1 and 30 MHz, far above what the floor filter leaves of the bias
-block, so it comes from the floor mirror's own devices after the filter and
-from the control path. The phase noise by source of the tt_027C_1v80 set at
-666.67 MHz is shown in ``doc/phase_noise.png``, made by ``python3 -m
-lumphase.model.noise_plot tests/cases/model_tt_027C_1v80.json
+block. The bias noise run's device list (the v2i of 99f1380 at tt_027C_1v80,
+vctrl 0.85 V, run folder ``dev-tt`` of section 4.3) gives the noise on vbn at
+1 MHz as 86 % from the starving references (the vbn and vbp diodes and the
+mirror between them), 11 % from the floor mirror after its filter, 2 % from
+the control path and less than 0.1 % from the bias block. The phase noise by
+source of the tt_027C_1v80 set at 666.67 MHz, with the ring noise measured
+in section 4.3, is shown in ``doc/phase_noise.png``, made by ``python3 -m
+lumphase.model.noise_plot tests/cases/model_tt_027C_1v80_ring.json
 doc/phase_noise.png``.
 
 6. What was not run
@@ -428,9 +588,15 @@ doc/phase_noise.png``.
   the corner's lag times 1.25.
 * The event-driven plant (``lumphase/model/plant.py``) carries no lag.
 
-* The ring's impulse sensitivity function and its device noise at the
-  cycle's bias points were not built, so the ring's noise is the nominal
-  set's estimate.
+* The edge jitter of the DTC, the divider and the PFD was not measured, and
+  the bench still carries the nominal set's 0.5, 0.2 and 0.2 ps.
+* The ring noise runs add 7 to 9.5 minutes of one core a corner (section
+  4.3), against the 5 aimed at.
+* The whole model bench was not run with the ring noise runs in it. Their
+  figures (section 4.3) come from the same functions run on their own by
+  ``tools/ring_noise_run.py`` on headers and netlists written by signoff,
+  and the jitter figures there are the CI run's fitted sets with the
+  measured ring noise put in.
 * The DTC ran 17 codes at the corner's temperature, not all 256 (section
   3.3).
 * The pump's balance point is the model's own, from DC currents, and its

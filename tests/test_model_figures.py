@@ -129,7 +129,7 @@ def test_jitter_takes_the_worst_channel(nominal):
     figures = model_figures.jitter(nominal, Tables(nominal), {"701": 5e-12})
     assert figures["jitter_residue_ps"] in (0.0, pytest.approx(5.0))
     total = np.sqrt(sum(figures[f"jitter_{name}_ps"] ** 2
-                        for name in ("ring", "bias", "pump", "resistor", "dtc", "divider", "reference", "residue")))
+                        for name in ("ring", "bias", "pump", "resistor", "dtc", "divider", "pfd", "reference", "residue")))
     assert figures["jitter_ps"] == pytest.approx(total, rel=1e-9)
 
 

@@ -38,5 +38,7 @@ wrdata bias_noise_vbn.txt inoise_spectrum
 noise v(vbp) Vctl dec 4 1k 100Meg
 setplot noise3
 wrdata bias_noise_vbp.txt inoise_spectrum
+noise v(vbn) Vctl lin 1 1Meg 1Meg 1
+print all > bias_noise_devices.txt
 .endc
 .end

@@ -19,7 +19,7 @@ import numpy as np
 
 from lumphase import channel
 from lumphase.corner import BenchError, Corner, figure
-from lumphase.model import fit, noise, operating
+from lumphase.model import fit, noise, operating, ring_noise
 from lumphase.model import params as model_params
 from lumphase.model import runs
 from lumphase.model.figures import figures
@@ -59,10 +59,12 @@ PRESET_SHARE = (8 / 17, 1.05 / 1.8)
 # -----------------------------------------------------------------------------
 # Carried over from the hand-written set
 # -----------------------------------------------------------------------------
-# No block run of the model bench gives the ring's own device noise or the
-# edge jitter of the DTC, divider and PFD. They keep the nominal set's
-# estimates, and the bench prints a 1 beside each to say so.
-CARRIED = ("ring_white_hz2", "ring_flicker_hz2", "dtc_jitter_s", "divider_jitter_s", "pfd_jitter_s")
+# No block run of the model bench gives the edge jitter of the DTC, divider
+# and PFD. They keep the nominal set's estimates, and the bench prints a 1
+# beside each to say so. The ring's own noise is carried only by a set that
+# was fitted without the whole run.
+CARRIED = ("dtc_jitter_s", "divider_jitter_s", "pfd_jitter_s")
+RING_CARRIED = ("ring_white_hz2", "ring_flicker_hz2")
 
 
 def period_guess(process):
@@ -292,10 +294,23 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     frequency, vbn, vbp, report["bias_noise_run_s"] = runs.bias_noise(corner, header, vctrl)
     bias_f, bias_hz2 = fit.bias_frequency_noise(frequency, vbn, vbp, kvco)
     pump_f, pump_a2, report["pump_noise_run_s"] = runs.pump_noise(corner, header, vctrl, icp)
+    report["bias_shares"] = runs.bias_shares(corner)
     params["noise"].update({"ring_f0_hz": frequency_at, "bias_f_hz": bias_f, "bias_hz2": bias_hz2,
                             "pump_a2_hz": float(np.interp(1e6, pump_f, pump_a2))})
+    params["noise"].update(ring_noise_group(corner, header, tables, report, frequency_at))
     report["fit_s"] = time.monotonic() - started
     return model_params.check(params), report
+
+
+def ring_noise_group(corner, header, tables, report, f0_hz):
+    """The ring's measured noise at 800 MHz and at the slowest band, as noise keys at f0_hz."""
+    measured = {}
+    for label, band, vctrl in ring_noise.operating_points(tables):
+        frequency = tables.ring(band, tables.corner_temp, vctrl)[0]
+        result = ring_noise.measure(corner, f"ring_{label}", header, band, vctrl, 1 / frequency)
+        measured[label] = dict(band=band, vctrl=vctrl, **result)
+    report.update(ring_noise.report(measured))
+    return ring_noise.noise_keys(measured, f0_hz)
 
 
 def corner_of(environment=os.environ):
@@ -315,7 +330,10 @@ def corner_of(environment=os.environ):
 def print_parameters(params, report):
     tables = Tables(params)
     for name, value in report.items():
-        if name != "arbiter_samples":
+        if name == "bias_shares":
+            for group, share in value.items():
+                figure(f"fit_bias_share_{group.replace(' ', '_')}", share)
+        elif name != "arbiter_samples":
             figure(f"fit_{name}", value)
     for sample in report.get("arbiter_samples", ()):
         figure("arbiter_raw_offset_ps", sample["raw"] * 1e12)
@@ -347,7 +365,8 @@ def print_parameters(params, report):
     figure("fit_filter_r_kohm", tables.filter.r / 1e3)
     figure("fit_filter_c1_pf", tables.filter.c1 * 1e12)
     figure("fit_filter_c2_pf", tables.filter.c2 * 1e12)
-    for key in CARRIED:
+    carried = CARRIED if "ring_points" in params["noise"] else RING_CARRIED + CARRIED
+    for key in carried:
         figure(f"fit_carried_{key}", 1)
 
 

@@ -21,7 +21,7 @@ from lumphase.model import params as model_params
 BOLTZMANN = 1.380649e-23
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 25e6
-SOURCES = ("ring", "bias", "pump", "resistor", "dtc", "divider", "reference")
+SOURCES = ("ring", "bias", "pump", "resistor", "dtc", "divider", "pfd", "reference")
 
 
 class NoiseError(ValueError):
@@ -99,6 +99,25 @@ def grid(points=400):
     return np.logspace(math.log10(BAND_LOW_HZ), math.log10(BAND_HIGH_HZ), points)
 
 
+def ring_levels(noise, output_hz):
+    """The ring's white (Hz^2/Hz) and flicker (Hz^2) frequency noise at output_hz.
+
+    With ring_points, the measured points' noise over f0 squared is
+    interpolated in log frequency and held flat beyond them. Otherwise the
+    one point at ring_f0_hz is scaled by the frequency squared.
+    """
+    points = noise.get("ring_points")
+    if points is None:
+        scale = (output_hz / float(noise["ring_f0_hz"])) ** 2
+        return scale * float(noise["ring_white_hz2"]), scale * float(noise["ring_flicker_hz2"])
+    points = np.asarray(points, dtype=float)
+    at = math.log(output_hz)
+    logs = np.log(points[:, 0])
+    white = math.exp(np.interp(at, logs, np.log(points[:, 1] / points[:, 0] ** 2)))
+    flicker = math.exp(np.interp(at, logs, np.log(points[:, 2] / points[:, 0] ** 2)))
+    return white * output_hz ** 2, flicker * output_hz ** 2
+
+
 def phase_noise(params, loop, output_hz, frequency=None):
     """One-sided phase density at the ring from each source, in rad^2/Hz.
 
@@ -113,8 +132,8 @@ def phase_noise(params, loop, output_hz, frequency=None):
     reference = np.abs(loop.reference_transfer(frequency)) ** 2
 
     # frequency noise of the ring and of its floor current, as phase
-    white, flicker = float(noise["ring_white_hz2"]), float(noise["ring_flicker_hz2"])
-    ring_hz2 = scale * (white + flicker / frequency)
+    white, flicker = ring_levels(noise, output_hz)
+    ring_hz2 = white + flicker / frequency
     bias_f = np.asarray(noise["bias_f_hz"], dtype=float)
     bias_hz2 = np.asarray(noise["bias_hz2"], dtype=float)
     if np.any(bias_hz2 <= 0):
@@ -140,7 +159,8 @@ def phase_noise(params, loop, output_hz, frequency=None):
         "pump": pump,
         "resistor": resistor,
         "dtc": edges(noise["dtc_jitter_s"]),
-        "divider": edges(noise["divider_jitter_s"], noise["pfd_jitter_s"]),
+        "divider": edges(noise["divider_jitter_s"]),
+        "pfd": edges(noise["pfd_jitter_s"]),
         "reference": ratio ** 2 * reference_phase * reference,
     }
 
@@ -170,4 +190,10 @@ def check_noise_group(params):
             raise NoiseError(f"noise.{key} = {value!r} is not a non-negative number")
     if not float(params["noise"]["ring_f0_hz"]) > 0:
         raise NoiseError("noise.ring_f0_hz must be positive")
+    if "ring_points" in params["noise"]:
+        points = np.asarray(params["noise"]["ring_points"], dtype=float)
+        if (points.ndim != 2 or points.shape[1] != 3 or points.shape[0] < 1 or not np.all(np.isfinite(points))
+                or np.any(points <= 0) or np.any(np.diff(points[:, 0]) <= 0)):
+            raise NoiseError("noise.ring_points must be rows of positive (f0, white, flicker) "
+                             "in rising frequency")
     return params

@@ -64,7 +64,9 @@ def main():
     params = model_params.load(arguments.params)
     note = str(params.get("note", ""))
     kind = "hand-written set, not fitted" if "not fitted" in note else "fitted set"
-    draw(params, f"from {arguments.params.name} ({kind}); 10 kHz to 25 MHz jitter in the legend", arguments.output)
+    if "ring_points" in params["noise"]:
+        kind += ", ring noise measured"
+    draw(params, f"{arguments.params.name} ({kind}), jitter over 10 kHz to 25 MHz", arguments.output)
     return 0
 
 

@@ -33,7 +33,9 @@ window      low_v, high_v: window comparator thresholds; preset_v and
             preset_hi_v: the two ladder taps that preset connects
 noise       ring_white_hz2, ring_flicker_hz2, ring_f0_hz: frequency-noise
             density of the free-running ring, S_f = white + flicker / f,
-            at the output frequency ring_f0_hz;
+            at the output frequency ring_f0_hz; optionally ring_points
+            [P][3]: measured (f0, white, flicker) rows in rising f0, which
+            the model interpolates in place of scaling the one point;
             bias_f_hz [F], bias_hz2 [F]: frequency noise that the floor
             current puts on the ring, after its filter;
             pump_a2_hz: output current noise density of the pump while on;

@@ -830,3 +830,41 @@ def pump_noise(corner, header, vctrl, icp):
     seconds = ngspice(corner, "pump_noise", text)
     frequency, referred = read_sweep(corner.directory / "pump_noise.txt")
     return frequency, (referred / PUMP_NOISE_R) ** 2, seconds
+
+
+# -----------------------------------------------------------------------------
+# Bias noise by device group
+# -----------------------------------------------------------------------------
+BIAS_GROUPS = (
+    ("control path", ("xv2i.xmv", "xv2i.xrv", "xv2i.xmpx", "xv2i.xmpy")),
+    ("floor mirror", ("xv2i.xmib", "xv2i.xrf", "xv2i.xmfl", "xv2i.xmpf", "xv2i.xmpg", "xv2i.xmb")),
+    ("starving references", ("xv2i.xmnd", "xv2i.xmnq", "xv2i.xmpd")),
+    ("bias block", ("xbias.",)),
+)
+_PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_thermal|_1overf)$")
+
+
+def bias_shares(corner, name="bias_noise_devices.txt"):
+    """Share of each device group in the noise of vbn at 1 MHz, from the bias noise run's device list."""
+    path = corner.directory / name
+    if not path.is_file():
+        raise BenchError(f"{path}: no such noise file")
+    groups, total = {}, 0.0
+    for line in path.read_text().splitlines():
+        words = line.split("=")
+        if len(words) != 2 or not words[0].strip().startswith("onoise"):
+            continue
+        device = words[0].strip()
+        if device == "onoise_spectrum" or _PART.search(device):
+            continue
+        try:
+            power = float(words[1]) ** 2
+        except ValueError:
+            raise BenchError(f"{path}: not a number in {line.strip()!r}") from None
+        group = next((label for label, prefixes in BIAS_GROUPS
+                      if any(prefix in device for prefix in prefixes)), "other")
+        groups[group] = groups.get(group, 0.0) + power
+        total += power
+    if not total > 0:
+        raise BenchError(f"{path}: no device noise")
+    return {group: value / total for group, value in sorted(groups.items())}

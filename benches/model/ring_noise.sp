@@ -1,0 +1,84 @@
+lumphase model bench, ring noise at the cycle's bias points
+* =============================================================================
+* ring_noise.sp : device noise into held ring nodes, one cycle snapshot a run
+* =============================================================================
+.include @HEADER@
+.include @NETLIST@
+
+* The noise analyses run without KLU, which breaks .noise.
+.option rshunt=1e10
+
+* -----------------------------------------------------------------------------
+* Supply and bias
+* -----------------------------------------------------------------------------
+Vdd    vdd      0  dc {vdd} ac 1
+Ven    en_src   0  0
+Xen    en_src   0 0 vdd vdd en_n  sky130_fd_sc_hd__buf_2
+XBIAS  vdd 0 en_n ib_v2i ib_dtc ib_cp  bias
+Cw_ib  ib_v2i   0  20f   $ wire estimate, bias to v2i
+XLD    ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dtc input diode
+XLC    ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cp input diode
+
+* filter resistor as the source impedance of vctrl
+Vctl   vc_src   0  dc @VCTRL@
+Rctl   vc_src   vctrl 8.8k
+Vfast  fast_src 0  0
+Xfast  fast_src 0 0 vdd vdd fast  sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Band code and start through kit cells
+* -----------------------------------------------------------------------------
+Vb0    b0_src   0  @B0@
+Vb1    b1_src   0  @B1@
+Vb2    b2_src   0  @B2@
+Vb3    b3_src   0  @B3@
+XB0    b0_src   0 0 vdd vdd bank0    sky130_fd_sc_hd__buf_2
+XB1    b1_src   0 0 vdd vdd bank1    sky130_fd_sc_hd__buf_2
+XB2    b2_src   0 0 vdd vdd bank2    sky130_fd_sc_hd__buf_2
+XB3    b3_src   0 0 vdd vdd bank3    sky130_fd_sc_hd__buf_2
+XI0    b0_src   0 0 vdd vdd bank_n0  sky130_fd_sc_hd__inv_2
+XI1    b1_src   0 0 vdd vdd bank_n1  sky130_fd_sc_hd__inv_2
+XI2    b2_src   0 0 vdd vdd bank_n2  sky130_fd_sc_hd__inv_2
+XI3    b3_src   0 0 vdd vdd bank_n3  sky130_fd_sc_hd__inv_2
+Vst    st_src   0  0
+Xst    st_src   0 0 vdd vdd start    sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Oscillator with the loads of the analog top
+* -----------------------------------------------------------------------------
+XV2I   vdd 0 ib_v2i vctrl fast vbp vbn  v2i
+XRING  vdd 0 vbp vbn start bank0 bank1 bank2 bank3 bank_n0 bank_n1 bank_n2 bank_n3
++      n0 n1 n2 n3 n4 n5 n6 n7 clk  ring
+Cw_clk clk      0  4f    $ wire estimate, ring tap to mmd
+Cl_clk clk      0  15f   $ mmd input
+
+XOB0   vdd 0 n0 ph0  outbuf
+XOB1   vdd 0 n5 ph1  outbuf
+XOB2   vdd 0 n2 ph2  outbuf
+XOB3   vdd 0 n7 ph3  outbuf
+XOB4   vdd 0 n4 ph4  outbuf
+XOB5   vdd 0 n1 ph5  outbuf
+XOB6   vdd 0 n6 ph6  outbuf
+XOB7   vdd 0 n3 ph7  outbuf
+Cw_p0  ph0      0  6f    $ wire estimate, buffer to phase mux
+Cw_p1  ph1      0  6f    $ wire estimate, buffer to phase mux
+Cw_p2  ph2      0  6f    $ wire estimate, buffer to phase mux
+Cw_p3  ph3      0  6f    $ wire estimate, buffer to phase mux
+Cw_p4  ph4      0  6f    $ wire estimate, buffer to phase mux
+Cw_p5  ph5      0  6f    $ wire estimate, buffer to phase mux
+Cw_p6  ph6      0  6f    $ wire estimate, buffer to phase mux
+Cw_p7  ph7      0  6f    $ wire estimate, buffer to phase mux
+XMXA   ph0 ph1 ph2 ph3 0 0 0 0 vdd vdd mux_a  sky130_fd_sc_hd__mux4_1
+XMXB   ph4 ph5 ph6 ph7 0 0 0 0 vdd vdd mux_b  sky130_fd_sc_hd__mux4_1
+
+* -----------------------------------------------------------------------------
+* Every node held at its voltage at a moment of the running cycle
+* -----------------------------------------------------------------------------
+* The current through each hold is copied to a voltage at 1 V/A, so the
+* noise at i0 and i2 is the short-circuit noise current into n0 and n2.
+@HOLDS@
+
+.control
+@ANALYSES@
+.endc
+.end
