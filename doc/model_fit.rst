@@ -471,10 +471,11 @@ from the run's figures after ``ring_f0_hz`` was kept at the set's own), and
 the jitter rows are ``figures.jitter`` on that copy and on the fitted set
 itself (nominal ring), with the residue at zero as in those sets' runs. The
 share rows are each device group's share of the ring's frequency noise at
-1 MHz at the 800 MHz point, in which "pass gates" is every device outside
-the listed groups. Those were the pass gates alone where the files of the
-tt_027C_1v80 and ss_n40C_1v71 runs were folded again with the pass gates as
-a group of their own. The figures are given below.
+1 MHz at the 800 MHz point. The ff_125C_1v89 run had the pass gates as a
+group of their own. In the four others they were counted as the devices
+outside the listed groups, and the files of the tt_027C_1v80 and
+ss_n40C_1v71 runs, folded again with the pass gates apart, gave the same
+shares with nothing left outside. The figures are given below.
 
 ==========================  ==============  ==============  ==============  ==============  ==============
 Figure                      tt_027C_1v80    ss_125C_1v71    ss_n40C_1v71    ff_n40C_1v89    ff_125C_1v89
@@ -498,7 +499,7 @@ L at 1 MHz (dBc/Hz)         -105.4          -107.8          -101.0          -103
 Γ_rms n0, n2                0.310, 0.315    0.256, 0.256    0.282, 0.283    0.413, 0.423    0.390, 0.390
 ISF linearity (%)           1.5             0.5             1.2             1.6             0.6
 share: starving pair        0.40            0.38            0.12            0.48            0.50
-share: pass gates, other    0.48            0.39            0.86            0.41            0.00
+share: pass gates          0.48            0.39            0.86            0.41            0.26
 share: feedforward          0.06            0.11            0.01            0.06            0.12
 share: direct               0.03            0.08            0.01            0.03            0.09
 share: auxiliary            0.02            0.03            0.00            0.03            0.03
