@@ -459,6 +459,20 @@ code. The model gave 0.224 MHz and 24.2 degrees there (model run at f6d252e,
 tt). The pump code has to follow the local slope, or the v2i's curvature has
 to come down, and this is open.
 
+**Pump code blind to the slope away from the taps.** The rule of one row of
+limits on the count difference D chose icp 0 on band 5 at 533.33 MHz at
+ss_n40C_1v71, where vctrl locks at 0.576 V and the slope is lower than
+between the taps, which gave 0.843 MHz. It chose icp 1 at 0.76 V on the same
+band at ratio 12, with the slope near its peak and an 18 ns lag, which gave
+43.3 degrees. At the same D, points near the taps need less current than
+points far from them, so no single row fits every corner. The rule now takes
+its row of limits from the lower count's offset from 256, which tells on
+which side of the taps and how far the loop will lock (doc/logic.rst,
+section 1.6). On the fitted sets, ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v89
+then hold both rows. At ss_n40C_1v71 the 18 to 21 ns lag at the bottom of the
+window leaves no pump code that gives both 1 MHz and 50 degrees, which stays
+open with the bias path.
+
 **Arbiter sweep too narrow.** One ss_125C_1v71 sample of the model bench never
 changed sign over -25.3 to 40.7 ps. The sweep spans ±58 ps.
 

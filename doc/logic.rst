@@ -29,7 +29,8 @@ File                Contents
 ==================  ==========================================================
 lumphase_ctrl.sv    top, resets and crossings into clk_ref
 registers.sv        bus registers, commit, refusal and status
-sequencer.sv        states, band search and pump code
+sequencer.sv        states, band search and the pump counts
+pump_rule.sv        pump code from the two ladder-tap counts
 lock_detector.sv    divider cycles against reference cycles
 window_monitor.sv   vctrl outside the window for 64 cycles
 cycle_count.sv      Gray count of divider cycles, synchronised to clk_ref
@@ -224,43 +225,48 @@ fast needs no fifth count. The residual is therefore at most half a band step.
 
 On the chosen band, the divider is counted once with vctrl at the upper tap
 and once at the lower tap, in that order so that acquisition starts from the
-lower tap. The difference D of the two counts is proportional to Kvco/N over
-the taps' 0.2 V, and the unity-gain frequency is close to (icp + 1)·D·34.2 kHz
-with the nominal filter (Icp·R·Kvco/(2πN), Icp·R being a share of vdd like
-the taps). The rule aims at 2 MHz, that is (icp + 1)·D near 58.5, with the
-limits at the geometric means of adjacent codes rounded to the nearest count.
+lower tap. The difference D of the two counts is proportional to Kvco/N
+between the taps, and the unity-gain frequency to (icp + 1)·D. The ring's
+slope is not the same everywhere in the window, however. It is greatest
+near the taps and falls towards both thresholds (doc/model.rst, section
+9.7), by up to 4.4 times on one band at ss_n40C_1v71. The lower count's
+offset from 256 tells how far the locked vctrl will lie from the taps,
+because a count above 256 means the ring at the lower tap is faster than the
+channel. The rule therefore takes one row of limits on D for each range of
+that offset.
 
-=============  =========
-Difference D   icp[1:0]
-=============  =========
-below 17       3 (100 µA)
-17 to 23       2 (75 µA)
-24 to 40       1 (50 µA)
-41 and more    0 (25 µA)
-=============  =========
+The limits are given below. A difference below the first limit of its row
+selects icp 3, below the second icp 2, below the third icp 1, and anything
+else icp 0.
 
-The rule was sized with the model's transfer function over every band and
-ratio of the model's bandwidth rows, by ``python3 tools/pump_rule.py`` at
-commit 06fcd06. The nominal set was changed in one respect at a time to
-cover the spread of Kvco and of the filter. The figures are the model's.
+===============================  =========  =========  =========
+Lower count less 256             icp 3      icp 2      icp 1
+===============================  =========  =========  =========
+below -20 (vctrl above the taps)  D < 14     D < 24     D < 42
+-20 to 19 (near the lower tap)   D < 13     D < 18     D < 31
+20 and more (vctrl below it)     D < 11     D < 15     D < 26
+===============================  =========  =========  =========
 
-==================  ==========  ==========  ==========  =====
-Parameter set       bw_min_mhz  bw_max_mhz  pm_min_deg  icp
-==================  ==========  ==========  ==========  =====
-nominal             1.44        2.29        57.0        2-3
-slope × 0.5         0.99        1.25        55.9        3
-slope × 0.7         1.32        1.69        58.4        3
-slope × 1.4         1.41        2.30        57.0        1-2
-slope × 2.5         1.35        2.57        55.6        0-1
-ring × 0.743        1.39        2.26        57.2        2-3
-capacitors × 0.74   1.49        2.34        55.7        2-3
-capacitors × 1.35   1.40        2.22        55.9        2-3
-==================  ==========  ==========  ==========  =====
+The pump currents are 25, 50, 75 and 100 µA for icp 0 to 3. The limits were
+chosen with ``python3 tools/pump_window.py`` on the five fitted sets, so that
+as many operating points as possible keep fc within 1 to 4 MHz and the phase
+margin at 50° or more (doc/model.rst, section 9.7). No fitted set gives D
+below 18, so the limits for icp 3 are not set by any case and keep roughly
+the ratio of the code steps. ``rtl/pump_rule.sv`` and
+``lumphase.logic_ref.pump_code`` hold the same table, and a pytest test
+compares them over every lower count with D from -8 to 95.
 
-The rule holds the bandwidth inside 1 to 4 MHz and the phase margin above
-50 degrees for a tuning slope from 0.5 to 2.5 times the nominal set's. Below
-half the nominal slope 100 µA is not enough, and the bandwidth falls under
-1 MHz. The fitted sets of each corner will replace these variants.
+Two counts at fixed taps cannot choose well everywhere. Near the bottom of
+the window the ring's slope at the locked vctrl depends on the corner in a
+way that the taps do not see. At tt_027C_1v80 band 3 at 666.67 MHz locks at
+0.534 V with D = 38 and needs icp 1, while at ff_125C_1v89 points with the
+same offset and D = 28 to 31 need icp 0. A lower D calls for less current
+there, which no limit on D can give. The next step is a count pair about the
+settled vctrl. After ACQUIRE the pump would be held off, the divider counted,
+vctrl stepped by a known charge from the pump and the divider counted again,
+so that the difference measures Kvco/N where the loop runs. That needs a
+timed pump pulse in the sequencer and the filter's capacitance in the charge,
+whose spread (0.74 to 1.35) would enter the estimate. It is not built.
 
 1.7 Gain calibration
 --------------------

@@ -39,7 +39,7 @@ BAND_TARGET = COUNT_CYCLES
 #                   lower count less 256     icp 3 if D <   icp 2   icp 1
 PUMP_OFFSETS = (-20, 20)
 PUMP_LIMITS = ((14, 24, 42),      # below -20
-               (13, 18, 31),      # -20 to 19
+               (13, 20, 32),      # -20 to 19
                (11, 15, 26))      # 20 and more
 
 # -----------------------------------------------------------------------------

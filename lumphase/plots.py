@@ -5,6 +5,7 @@
 
     python3 -m lumphase.plots lock RUN_FOLDER OUTPUT.png
     python3 -m lumphase.plots tuning BENCH_FOLDER OUTPUT.png
+    python3 -m lumphase.plots curves SETS_FOLDER OUTPUT.png
 """
 
 import argparse
@@ -12,7 +13,13 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lumphase.waves import WaveError, read_wrdata
+
+TYPICAL = "tt_027C_1v80"
+CURVE_POINTS = 121
+RUN_NOTE = re.compile(r"run at commit (\w+)")
 
 
 def lock_figure(folder, output):
@@ -94,14 +101,100 @@ def tuning_figure(folder, output):
     plt.close(figure)
 
 
+# =============================================================================
+# Tuning curves of the fitted sets
+# =============================================================================
+def fitted_sets(folder):
+    """{corner: Tables} of every fitted set model_<corner>.json in folder, the nominal set left out."""
+    from lumphase.model import params as model_params
+    from lumphase.model.tables import Tables
+
+    sets = {}
+    for path in sorted(Path(folder).glob("model_*.json")):
+        corner = path.stem[len("model_"):]
+        if corner == "nominal":
+            continue
+        try:
+            sets[corner] = Tables(model_params.load(path))
+        except (OSError, ValueError) as error:
+            raise WaveError(f"{path}: {error}") from None
+    if TYPICAL not in sets:
+        raise WaveError(f"{folder}: no fitted set model_{TYPICAL}.json")
+    if len(sets) < 3:
+        raise WaveError(f"{folder}: {len(sets)} fitted sets, three or more are needed")
+    return sets
+
+
+def window_mean_hz(tables):
+    """Mean frequency of every band inside the window, at the set's corner."""
+    grid = np.linspace(tables.low_v, tables.high_v, 11)
+    return float(np.mean([[tables.ring(band, tables.corner_temp, float(v))[0] for v in grid]
+                          for band in range(tables.ring_freq.shape[1])]))
+
+
+def curve_corners(sets):
+    """Typical, then the fastest and the slowest set by the mean frequency inside the window."""
+    others = sorted((window_mean_hz(tables), corner) for corner, tables in sets.items() if corner != TYPICAL)
+    return [(TYPICAL, "typical"), (others[-1][1], "fastest"), (others[0][1], "slowest")]
+
+
+def set_run(tables):
+    match = RUN_NOTE.search(str(tables.params.get("note", "")))
+    if not match:
+        raise WaveError("a fitted set names no run (note without 'run at commit')")
+    return match[1]
+
+
+def curves_figure(folder, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sets = fitted_sets(folder)
+    chosen = curve_corners(sets)
+    runs = sorted({set_run(sets[corner]) for corner, _ in chosen})
+
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.6), dpi=80, sharey=True)
+    colours = plt.get_cmap("viridis")
+    for axis, (corner, role) in zip(axes, chosen):
+        tables = sets[corner]
+        vctrl = tables.ring_vctrl
+        fine = np.linspace(vctrl[0], vctrl[-1], CURVE_POINTS)
+        bands = tables.ring_freq.shape[1]
+        for band in range(bands):
+            row = tables.ring_row(band, tables.corner_temp)[0]
+            curve = [tables.ring(band, tables.corner_temp, float(v))[0] for v in fine]
+            colour = colours(band / (bands - 1))
+            axis.plot(fine, np.array(curve) / 1e6, color=colour, linewidth=0.8,
+                      label=f"band {band}" if band in (0, bands - 1) else None)
+            axis.plot(vctrl, row / 1e6, ".", color=colour, markersize=2.5)
+        for threshold in (tables.low_v, tables.high_v):
+            axis.axvline(threshold, color="black", linestyle="--", linewidth=0.7)
+        for limit in (500, 800):
+            axis.axhline(limit, color="grey", linewidth=0.5)
+        axis.set_title(f"{corner} ({role})", fontsize=9)
+        axis.set_xlabel("vctrl (V)", fontsize=8)
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("ring frequency (MHz)", fontsize=8)
+    axes[0].legend(fontsize=6, loc="upper left")
+    figure.suptitle(f"settled ring table of the model bench at {', '.join(runs)} at each corner's temperature, "
+                    "window thresholds dashed", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lumphase.plots")
-    parser.add_argument("kind", choices=["lock", "tuning"])
-    parser.add_argument("folder", type=Path, help="loop run folder of one corner, or the tuning bench folder")
+    parser.add_argument("kind", choices=["lock", "tuning", "curves"])
+    parser.add_argument("folder", type=Path,
+                        help="loop run folder of one corner, the tuning bench folder, or the folder of fitted sets")
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
+    makers = {"lock": lock_figure, "tuning": tuning_figure, "curves": curves_figure}
     try:
-        (lock_figure if args.kind == "lock" else tuning_figure)(args.folder, args.output)
+        makers[args.kind](args.folder, args.output)
     except WaveError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

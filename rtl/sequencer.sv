@@ -68,11 +68,6 @@ module sequencer (
 
   localparam logic [9:0]  TARGET = 10'd256;
 
-  // count difference between the ladder taps below which icp 3, 2 or 1 is chosen
-  localparam logic signed [10:0] PUMP_LIMIT_3 = 11'sd17;
-  localparam logic signed [10:0] PUMP_LIMIT_2 = 11'sd24;
-  localparam logic signed [10:0] PUMP_LIMIT_1 = 11'sd41;
-
   // ---------------------------------------------------------------------------
   // Measurement slot: settle, then count divider cycles for COUNT_CYCLES
   // ---------------------------------------------------------------------------
@@ -122,19 +117,15 @@ module sequencer (
   // ---------------------------------------------------------------------------
   // Pump code from the two ladder taps
   // ---------------------------------------------------------------------------
-  logic [9:0]         count_high;
-  logic signed [10:0] difference;
-  logic [1:0]         icp_found;
-  logic [1:0]         icp_rule;
+  logic [9:0] count_high;
+  logic [1:0] icp_found;
+  logic [1:0] icp_rule;
 
-  assign difference = $signed({1'b0, count_high}) - $signed({1'b0, result});
-
-  always_comb begin
-    if (difference < PUMP_LIMIT_3)      icp_rule = 2'd3;
-    else if (difference < PUMP_LIMIT_2) icp_rule = 2'd2;
-    else if (difference < PUMP_LIMIT_1) icp_rule = 2'd1;
-    else                                icp_rule = 2'd0;
-  end
+  pump_rule u_pump_rule (
+    .count_low  (result),
+    .count_high (count_high),
+    .icp        (icp_rule)
+  );
 
   // ---------------------------------------------------------------------------
   // State machine

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from lumphase.logic_ref import END_CYCLES, TRIM_MAX, TRIM_RESET, FractionalPath
+from lumphase.logic_ref import END_CYCLES, TRIM_MAX, TRIM_RESET, FractionalPath, pump_code
 from lumphase.modulator_ref import Modulator, gain_word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -204,3 +204,25 @@ def test_servo_off_moves_nothing(div_path_image, tmp_path):
     stimulus = [(0, 1, int(rng.random() < 0.9), 0, 0) for _ in range(2000)]
     rtl = run_div_path(div_path_image, tmp_path, CHANNELS["533"], gain_word(140.0), 1, stimulus, shift=0)
     assert {row[5:8] for row in rtl} == {(TRIM_RESET, TRIM_RESET, 0)}
+
+
+# -----------------------------------------------------------------------------
+# Pump code
+# -----------------------------------------------------------------------------
+PUMP = re.compile(r"^pump (\d+) (\d+) (\d)$")
+
+
+def test_pump_rule_matches_reference(tmp_path):
+    iverilog, vvp = tools()
+    image = tmp_path / "pump_rule_tb.vvp"
+    build = subprocess.run([iverilog, "-g2012", "-Wall", "-s", "pump_rule_tb", "-o", str(image),
+                            str(ROOT / "rtl" / "pump_rule.sv"), str(ROOT / "benches" / "logic" / "pump_rule_tb.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    rows = [tuple(map(int, match.groups())) for match in map(PUMP.match, run.stdout.splitlines()) if match]
+    assert len(rows) == sum(1 for low in range(1024) for step in range(-8, 96) if 0 <= low + step < 1024)
+    wrong = [(low, high, icp, pump_code(low, high)) for low, high, icp in rows if icp != pump_code(low, high)]
+    assert not wrong, wrong[:10]
+    assert {icp for _, _, icp in rows} == {0, 1, 2, 3}

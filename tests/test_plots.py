@@ -1,6 +1,10 @@
 # =============================================================================
-# test_plots.py : lock transient plot
+# test_plots.py : lock transient and tuning plots
 # =============================================================================
+import json
+import shutil
+from pathlib import Path
+
 import pytest
 
 from lumphase import plots
@@ -56,3 +60,47 @@ def test_tuning_figure_writes_png(tmp_path):
     output = tmp_path / "tuning.png"
     plots.tuning_figure(tmp_path, output)
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# -----------------------------------------------------------------------------
+# Tuning curves of the fitted sets
+# -----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def copy_sets(folder, corners):
+    for corner in corners:
+        shutil.copy(CASES / f"model_{corner}.json", folder / f"model_{corner}.json")
+
+
+def test_curve_corners_are_typical_fastest_slowest():
+    chosen = plots.curve_corners(plots.fitted_sets(CASES))
+    assert chosen == [("tt_027C_1v80", "typical"), ("ff_n40C_1v89", "fastest"), ("ss_125C_1v71", "slowest")]
+
+
+def test_curves_figure_writes_png(tmp_path):
+    copy_sets(tmp_path, ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"])
+    output = tmp_path / "curves.png"
+    plots.curves_figure(tmp_path, output)
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_curves_figure_needs_typical_and_three_sets(tmp_path):
+    copy_sets(tmp_path, ["ss_125C_1v71", "ff_n40C_1v89", "ff_125C_1v89"])
+    with pytest.raises(WaveError, match="tt_027C_1v80"):
+        plots.curves_figure(tmp_path, tmp_path / "curves.png")
+    (tmp_path / "model_ff_125C_1v89.json").unlink()
+    copy_sets(tmp_path, ["tt_027C_1v80"])
+    (tmp_path / "model_ss_125C_1v71.json").unlink()
+    with pytest.raises(WaveError, match="three or more"):
+        plots.curves_figure(tmp_path, tmp_path / "curves.png")
+
+
+def test_curves_figure_needs_the_run(tmp_path):
+    copy_sets(tmp_path, ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"])
+    path = tmp_path / "model_ff_n40C_1v89.json"
+    data = json.loads(path.read_text())
+    data["note"] = "copied by hand"
+    path.write_text(json.dumps(data))
+    with pytest.raises(WaveError, match="names no run"):
+        plots.curves_figure(tmp_path, tmp_path / "curves.png")

@@ -93,9 +93,11 @@ trim and servo are what centre the arbiter. The trim-step rows miss at four
 corners and are open.
 
 Each block's datasheet section in `doc/` holds the full tables of its own
-benches, with the runs that made them. The plots `doc/tuning_curves.png` and
-`doc/lock_transient.png` were written from the tuning and typical loop folders
-of the CI run of cf4cd2e by `python3 -m lumphase.plots`, and
+benches, with the runs that made them. The plot `doc/lock_transient.png` was
+written from the typical loop folder of the CI run of cf4cd2e by
+`python3 -m lumphase.plots lock`, `doc/tuning_curves.png` from the ring tables
+of the fitted sets in `tests/cases/` by `python3 -m lumphase.plots curves
+tests/cases doc/tuning_curves.png`, and
 `doc/phase_noise.png` from the typical set fitted in that run by
 `python3 -m lumphase.model.noise_plot`. The fitted sets in `tests/cases/` were
 copied from the same run by `python3 -m lumphase.model.cases`. The circuits
