@@ -590,6 +590,101 @@ ss_n40C_1v71 and ff_125C_1v89, set by the bias path's 27.2, 30.2 and 20.8 ps.
 The servo adds 4096 cycles to the 18432 of each spur run. The whole
 figures took about 110 s of one core per set at this commit.
 
+9.7 Pump code over the window
+-----------------------------
+
+The bandwidth and phase margin were computed with the lag that each fitted
+set carries, over every band and channel of the bandwidth rows and over a
+sweep of every band at 20 mV steps of vctrl between the window thresholds
+wherever the band runs at 500 to 800 MHz. ``python3 tools/pump_window.py``
+prints them for the rule of ``lumphase.logic_ref``, and with ``--limits
+17,24,41`` for the earlier rule of one row. The fitted sets are those of
+``tests/cases/``, from the model bench of the CI run of cf4cd2e.
+
+The rows' cases under both rules are given below (fc in MHz, PM in degrees).
+
+==============  =====  ======================  ======================  ==============
+Set             Cases  One row (17, 24, 41)    Rows by offset          Slope spread,
+                       fc range, PM least      fc range, PM least      worst band
+==============  =====  ======================  ======================  ==============
+tt_027C_1v80    68     1.36 to 2.45, 48.4      0.99 to 2.30, 50.5      2.12 (band 0)
+ss_125C_1v71    33     1.29 to 2.37, 45.6      1.24 to 1.70, 52.9      2.10 (band 0)
+ss_n40C_1v71    52     0.84 to 2.40, 43.3      0.60 to 2.00, 47.6      6.96 (band 0)
+ff_n40C_1v89    88     1.21 to 2.90, 48.8      1.21 to 2.44, 50.2      1.95 (band 0)
+ff_125C_1v89    75     1.37 to 2.83, 47.6      1.17 to 2.44, 50.2      2.22 (band 11)
+==============  =====  ======================  ======================  ==============
+
+The slope spread is the greatest df/dvctrl over the least inside the window
+on one band, against the target of 1.8. The ring's slope peaks near the
+ladder taps and falls towards both thresholds. The one-row rule sees only
+the slope between the taps, so it gave the same current wherever the band
+locks, and the phase margin fell short at every corner. With the row chosen by the
+lower count's offset, three corners hold both rows on every case of the
+rows.
+
+At tt_027C_1v80 one case stays out. Band 3 at 666.67 MHz locks at 0.534 V
+(offset +60, D = 37) and gets 0.99 MHz at icp 0, while icp 1 would give
+1.83 MHz and 52.3°. Points of the same offset at ff_125C_1v89 with D = 27 to
+31 need icp 0, so no limit on D serves both.
+
+At ss_n40C_1v71 the lag is 18 to 21 ns below 0.65 V, and at five of the
+rows' cases no code gives both 1 MHz and 50°. On band 2 at ratio 14
+(0.606 V), 24.6 µA gives 1 MHz and 39.5 µA already brings the margin down
+to 50°, a window of 1.6 times that falls between the codes of 22 and 44 µA.
+The lag would have to come down to 12.9 to 17.5 ns for one code to place
+every such case. At the bottom threshold (0.476 V) the slope falls to about
+100 MHz/V, and no code places the sweep's points there even without a lag.
+The sixth case outside is band 1 at ratio 15 (0.523 V, offset +46, D = 40),
+at 0.60 MHz with icp 0, which icp 1 would place (1.06 MHz, 51.7°) but which
+shares its offset and D with points that need icp 0. Both causes lie in the
+bias path, the lag and the slope's fall at the window's ends, and are left
+to its redesign.
+
+The model bench was rerun at tt_027C_1v80 and ss_n40C_1v71 with the rows by
+offset (``signoff sim signoff/lumphase.toml model --corner C -j 1`` at commit
+7ca2780, whose middle row was 13, 18, 31). The final middle row (13, 20, 32)
+was then applied to the sets that those runs fitted by ``python3 -m
+lumphase.model.figures`` at commit df50fc8, and the one-row rule to the same
+sets through ``lumphase.model.figures.bandwidth`` and the noise model. The
+figures are given below. The ramp figures of the one-row rule are those of
+the CI run of cf4cd2e.
+
+===================  ==================  ==================  ==================  ==================
+Figure               tt_027C_1v80        tt_027C_1v80        ss_n40C_1v71        ss_n40C_1v71
+                     one row             rows by offset      one row             rows by offset
+===================  ==================  ==================  ==================  ==================
+bw_min_mhz           1.356               0.993               0.843               0.597
+bw_max_mhz           2.452               2.297               2.399               2.003
+pm_min_deg           48.4                50.5                43.3                47.6
+jitter_ps            28.4                28.4                36.6 (no residue)   54.2
+ramp_lock_lost       0                   0                   0                   0
+ramp_gain_error_pct  at most 1.78        1.76                at most 1.78        1.50
+===================  ==================  ==================  ==================  ==================
+
+The pump code also sets how much of the bias noise the loop removes. At
+ss_n40C_1v71 the channels lock near the taps with D = 34 to 36, where icp 1
+gives 2.3 to 2.4 MHz but only 43.5 to 44.7° with the 12 ns lag there. The
+rule now gives icp 0 (1.25 to 1.29 MHz, 53.3 to 53.9°), so the bias noise
+falls inside a loop of half the bandwidth and the jitter rises from 36.7 to
+54.2 ps. On the committed sets the same change moves the jitter of
+ss_125C_1v71 from 22.8 to 28.6 ps and of ff_n40C_1v89 from 34.4 to 38.9 ps,
+leaving tt_027C_1v80 and ff_125C_1v89 within 0.5 ps (no residue included).
+The phase margin is kept first, and the jitter row is left to the bias
+path's 2 ps budget.
+
+9.8 Tuning curves of the fitted sets
+------------------------------------
+
+The figure ``doc/tuning_curves.png`` shows the settled ring table of the
+fitted sets at typical and at the fastest and slowest corners by the mean
+frequency inside the window (ff_n40C_1v89 and ss_125C_1v71), each at its own
+temperature, with the window thresholds dashed. It was made by ``python3 -m
+lumphase.plots curves tests/cases doc/tuning_curves.png`` from the sets of
+the model bench of the CI run of cf4cd2e. The dots are the table's points and
+the lines the model's Hermite interpolation between them.
+
+.. image:: tuning_curves.png
+
 10. Limits of the model
 =======================
 

@@ -113,7 +113,7 @@ def worst(cases, rule):
 # Cases that no code places
 # =============================================================================
 def current_window(tables, case):
-    """Pump currents that give fc = 1 MHz and the upper PM = 50 deg, or None where PM never reaches it."""
+    """Pump currents that give fc = 1 MHz and, above it, PM = 50 deg, or None where PM is short at 1 MHz."""
     def loop(current):
         return loop_with(tables, case["band"], case["vctrl"], case["ratio"], current=current)
 
@@ -123,14 +123,16 @@ def current_window(tables, case):
     def pm_excess(log_current):
         return loop(math.exp(log_current)).phase_margin_deg() - PM_LOW_DEG
 
-    bounds = math.log(2e-6), math.log(1e-3)
-    at_1mhz = math.exp(brentq(fc_excess, *bounds, xtol=1e-6))
-    if pm_excess(math.log(at_1mhz)) < 0:
-        return at_1mhz, None
-    top = pm_excess(bounds[1])
-    if top >= 0:
-        return at_1mhz, math.exp(bounds[1])
-    return at_1mhz, math.exp(brentq(pm_excess, math.log(at_1mhz), bounds[1], xtol=1e-6))
+    at_1mhz = brentq(fc_excess, math.log(2e-6), math.log(1e-3), xtol=1e-6)
+    if pm_excess(at_1mhz) < 0:
+        return math.exp(at_1mhz), None
+
+    # PM rises again far above the bandwidth of interest, so the first fall through 50 deg is taken
+    step = math.log(1.02)
+    upper = at_1mhz
+    while pm_excess(upper + step) >= 0 and loop(math.exp(upper + step)).unity_gain_hz() < BW_HIGH_HZ:
+        upper += step
+    return math.exp(at_1mhz), math.exp(upper)
 
 
 def lag_needed(tables, case):
@@ -216,11 +218,11 @@ def main():
         for case in nowhere:
             at_1mhz, at_pm = current_window(tables, case)
             lag = lag_needed(tables, case)
-            window = "PM < 50 deg at 1 MHz" if at_pm is None else f"window x{at_pm / at_1mhz:.2f}"
-            step = [current for current in case["icp_a"]]
+            window = ("PM under 50 deg already" if at_pm is None
+                      else f"to {at_pm * 1e6:5.1f} uA for PM 50 deg (x{at_pm / at_1mhz:.2f})")
             print(f"  {case['kind']:5s} {describe(case)}")
-            print(f"        Icp for 1 MHz {at_1mhz * 1e6:5.1f} uA, {window}, codes give "
-                  f"{' '.join(f'{current * 1e6:.0f}' for current in step)} uA, "
+            print(f"        Icp {at_1mhz * 1e6:5.1f} uA for 1 MHz {window}, codes give "
+                  f"{' '.join(f'{current * 1e6:.0f}' for current in case['icp_a'])} uA, "
                   f"placed with a lag up to {'none' if lag is None else f'{lag * 1e9:.1f} ns'}")
 
 
