@@ -669,6 +669,10 @@ falls inside a loop of half the bandwidth and the jitter rises from 36.7 to
 54.2 ps. On the committed sets the same change moves the jitter of
 ss_125C_1v71 from 22.8 to 28.6 ps and of ff_n40C_1v89 from 34.4 to 38.9 ps,
 leaving tt_027C_1v80 and ff_125C_1v89 within 0.5 ps (no residue included).
+``python3 -m lumphase.model.figures`` on the committed sets of
+ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v89 with the final rows printed
+jitter_ps of 28.6, 38.9 and 21.8, no lost ramp, and ramp_gain_error_pct of
+1.78, 1.65 and 1.37. These three corners were not rerun on the model bench.
 The phase margin is kept first, and the jitter row is left to the bias
 path's 2 ps budget.
 
