@@ -465,13 +465,13 @@ ss_n40C_1v71, where vctrl locks at 0.576 V and the slope is lower than
 between the taps, which gave 0.843 MHz. It chose icp 1 at 0.76 V on the same
 band at ratio 12, with the slope near its peak and an 18 ns lag, which gave
 43.3 degrees. At the same D, points near the taps need less current than
-points far from them, so no single row fits every corner. The rule now takes
-its row of limits from the lower count's offset from 256, which tells on
-which side of the taps and how far the loop will lock (doc/logic.rst,
-section 1.6). On the fitted sets, ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v89
-then hold both rows. At ss_n40C_1v71 the 18 to 21 ns lag at the bottom of the
-window leaves no pump code that gives both 1 MHz and 50 degrees, which stays
-open with the bias path.
+points far from them, so no single row fits every corner. Rows of limits
+chosen by the lower count's offset from 256 held both rows at three corners
+of the fitted sets, but at ss_n40C_1v71 they halved the bandwidth and raised
+the jitter from 36.7 to 54.2 ps, so the logic keeps the one-row rule
+(doc/logic.rst, section 1.6). At ss_n40C_1v71 the 18 to 21 ns lag at the
+bottom of the window leaves no pump code that gives both 1 MHz and 50
+degrees, which stays open with the bias path.
 
 **Arbiter sweep too narrow.** One ss_125C_1v71 sample of the model bench never
 changed sign over -25.3 to 40.7 ps. The sweep spans ±58 ps.

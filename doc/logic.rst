@@ -225,48 +225,53 @@ fast needs no fifth count. The residual is therefore at most half a band step.
 
 On the chosen band, the divider is counted once with vctrl at the upper tap
 and once at the lower tap, in that order so that acquisition starts from the
-lower tap. The difference D of the two counts is proportional to Kvco/N
-between the taps, and the unity-gain frequency to (icp + 1)·D. The ring's
-slope is not the same everywhere in the window, however. It is greatest
-near the taps and falls towards both thresholds (doc/model.rst, section
-9.7), by up to 7 times on one band at ss_n40C_1v71. The lower count's
-offset from 256 tells how far the locked vctrl will lie from the taps,
-because a count above 256 means the ring at the lower tap is faster than the
-channel. The rule therefore takes one row of limits on D for each range of
-that offset.
+lower tap. The difference D of the two counts is proportional to Kvco/N over
+the taps' 0.2 V, and the unity-gain frequency is close to (icp + 1)·D·34.2 kHz
+with the nominal filter (Icp·R·Kvco/(2πN), Icp·R being a share of vdd like
+the taps). The rule aims at 2 MHz, that is (icp + 1)·D near 58.5, with the
+limits at the geometric means of adjacent codes rounded to the nearest count.
 
-The limits are given below. A difference below the first limit of its row
-selects icp 3, below the second icp 2, below the third icp 1, and anything
-else icp 0.
+=============  =========
+Difference D   icp[1:0]
+=============  =========
+below 17       3 (100 µA)
+17 to 23       2 (75 µA)
+24 to 40       1 (50 µA)
+41 and more    0 (25 µA)
+=============  =========
 
-================================  =========  =========  =========
-Lower count less 256              icp 3      icp 2      icp 1
-================================  =========  =========  =========
-below -20 (vctrl above the taps)  D < 14     D < 24     D < 42
--20 to 19 (near the lower tap)    D < 13     D < 20     D < 32
-20 and more (vctrl below it)      D < 11     D < 15     D < 26
-================================  =========  =========  =========
+``rtl/pump_rule.sv`` and ``lumphase.logic_ref.pump_code`` hold the same
+table, and a pytest test compares them over every lower count with D from
+-8 to 95.
 
-The pump currents are 25, 50, 75 and 100 µA for icp 0 to 3. The limits were
-chosen with ``python3 tools/pump_window.py`` on the five fitted sets, so that
-as many operating points as possible keep fc within 1 to 4 MHz and the phase
-margin at 50° or more (doc/model.rst, section 9.7). No fitted set gives D
-below 18, so the limits for icp 3 are not set by any case and keep roughly
-the ratio of the code steps. ``rtl/pump_rule.sv`` and
-``lumphase.logic_ref.pump_code`` hold the same table, and a pytest test
-compares them over every lower count with D from -8 to 95.
+The ring's slope is not the same everywhere in the window. It is greatest
+near the taps and falls towards both thresholds, by up to 7 times on one
+band at ss_n40C_1v71, so D does not give the slope where the loop locks.
+``python3 tools/pump_window.py`` computes the bandwidth and phase margin of
+the rule over the five fitted sets with the lag that each carries
+(doc/model.rst, section 9.7). With this rule the bandwidth row misses at
+ss_n40C_1v71 (0.843 MHz) and the phase margin at every corner (43.3 to
+48.8°).
+
+A rule with one row of limits for each range of the lower count's offset
+from 256 was tried as the third recorded attempt (``--rows-by-offset``).
+It holds 50° at four corners, but it gives icp 0 near the taps at
+ss_n40C_1v71 and halves the bandwidth there. The jitter at that corner rises
+from 36.7 to 54.2 ps, the worst figure of the jitter row, and tt_027C_1v80
+gets a 0.993 MHz case. That rule is therefore not in the logic. Both rows
+stay open until the bias path's lag and slope spread come down.
 
 Two counts at fixed taps cannot choose well everywhere. Near the bottom of
 the window the ring's slope at the locked vctrl depends on the corner in a
 way that the taps do not see. At tt_027C_1v80 band 3 at 666.67 MHz locks at
 0.534 V with D = 37 and needs icp 1, while at ff_125C_1v89 points with the
-same offset and D = 27 to 31 need icp 0. A lower D calls for less current
-there, which no limit on D can give. The next step is a count pair about the
-settled vctrl. After ACQUIRE the pump would be held off, the divider counted,
-vctrl stepped by a known charge from the pump and the divider counted again,
-so that the difference measures Kvco/N where the loop runs. That needs a
-timed pump pulse in the sequencer and the filter's capacitance in the charge,
-whose spread (0.74 to 1.35) would enter the estimate. It is not built.
+same offset and D = 27 to 31 need icp 0. The next step is a count pair about
+the settled vctrl. After ACQUIRE the pump would be held off, the divider
+counted, vctrl stepped by a known charge from the pump and the divider
+counted again, so that the difference measures Kvco/N where the loop runs.
+That needs a timed pump pulse in the sequencer and the filter's capacitance
+in the charge, whose spread (0.74 to 1.35) would enter the estimate. It is
+not built.
 
 1.7 Gain calibration
 --------------------
@@ -479,13 +484,6 @@ the RTL against the model's plant. The run printed ``required_cases = 40``,
 ``required_failures = 0`` and ``reset_unknown_outputs = 0``, and took 4 min
 35 s of one core. Calibration now begins with 4096 cycles of the offset
 servo alone, so lock comes about 4100 cycles later than before the servo.
-``python3 -m lumphase.logic_bench`` was rerun at commit df50fc8 with the
-pump rule of section 1.6 and printed ``required_cases = 40``,
-``required_failures = 0`` and ``reset_unknown_outputs = 0``. Every lock case
-kept the band, pump code and counts of the table below. The servo cases now
-read the fitted sets of the CI run of cf4cd2e, so their offsets and trims
-differ from the table (at ss_n40C_1v71 +73.0 and −72.3 ps, trims 16 to 17 and
-114 to 115, threshold left −0.34 to +0.43 ps over the four cases at 701 MHz).
 
 Every lock case also checks that the RTL's band and pump code equal
 logic_ref's on the RTL's own counts, that those counts lie within one of the

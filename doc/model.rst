@@ -597,8 +597,9 @@ The bandwidth and phase margin were computed with the lag that each fitted
 set carries, over every band and channel of the bandwidth rows and over a
 sweep of every band at 20 mV steps of vctrl between the window thresholds
 wherever the band runs at 500 to 800 MHz. ``python3 tools/pump_window.py``
-prints them for the rule of ``lumphase.logic_ref``, and with ``--limits
-17,24,41`` for the earlier rule of one row. The fitted sets are those of
+prints them for the rule of ``lumphase.logic_ref`` (one row of limits), and
+with ``--rows-by-offset`` for the rule of rows chosen by the lower count's
+offset, the third recorded attempt. The fitted sets are those of
 ``tests/cases/``, from the model bench of the CI run of cf4cd2e.
 
 The rows' cases under both rules are given below (fc in MHz, PM in degrees).
@@ -620,7 +621,7 @@ ladder taps and falls towards both thresholds. The one-row rule sees only
 the slope between the taps, so it gave the same current wherever the band
 locks, and the phase margin fell short at every corner. With the row chosen by the
 lower count's offset, three corners hold both rows on every case of the
-rows.
+rows, but that rule is not adopted (see the end of this section).
 
 At tt_027C_1v80 one case stays out. Band 3 at 666.67 MHz locks at 0.534 V
 (offset +60, D = 37) and gets 0.99 MHz at icp 0, while icp 1 would give
@@ -664,7 +665,7 @@ ramp_gain_error_pct  at most 1.78        1.76                at most 1.78       
 The pump code also sets how much of the bias noise the loop removes. At
 ss_n40C_1v71 the channels lock near the taps with D = 34 to 36, where icp 1
 gives 2.3 to 2.4 MHz but only 43.5 to 44.7° with the 12 ns lag there. The
-rule now gives icp 0 (1.25 to 1.29 MHz, 53.3 to 53.9°), so the bias noise
+rows by offset give icp 0 (1.25 to 1.29 MHz, 53.3 to 53.9°), so the bias noise
 falls inside a loop of half the bandwidth and the jitter rises from 36.7 to
 54.2 ps. On the committed sets the same change moves the jitter of
 ss_125C_1v71 from 22.8 to 28.6 ps and of ff_n40C_1v89 from 34.4 to 38.9 ps,
@@ -673,8 +674,12 @@ leaving tt_027C_1v80 and ff_125C_1v89 within 0.5 ps (no residue included).
 ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v89 with the final rows printed
 jitter_ps of 28.6, 38.9 and 21.8, no lost ramp, and ramp_gain_error_pct of
 1.78, 1.65 and 1.37. These three corners were not rerun on the model bench.
-The phase margin is kept first, and the jitter row is left to the bias
-path's 2 ps budget.
+
+The logic therefore keeps the rule of one row. The rows by offset would
+trade the phase margin at four corners for the worst jitter of the jitter
+row and a bandwidth case under 1 MHz at typical, and neither rule meets both
+rows at ss_n40C_1v71. The lag and slope spread of the bias path are the
+cause, and both rows are left to its redesign.
 
 9.8 Tuning curves of the fitted sets
 ------------------------------------

@@ -31,16 +31,10 @@ BANDS = 16
 COUNT_CYCLES = 256
 BAND_TARGET = COUNT_CYCLES
 
-# Pump code from the count difference D between the two ladder taps, with
-# the row chosen by the lower tap's offset from the target. The ring's slope
-# falls away from the taps, so a lower count (ring slow at the tap, loop
-# above it) or a higher one (loop below it) each take their own limits.
-#
-#                   lower count less 256     icp 3 if D <   icp 2   icp 1
-PUMP_OFFSETS = (-20, 20)
-PUMP_LIMITS = ((14, 24, 42),      # below -20
-               (13, 20, 32),      # -20 to 19
-               (11, 15, 26))      # 20 and more
+# Pump code from the count difference between the two ladder taps. A
+# difference below PUMP_LIMITS[0] selects icp 3, below PUMP_LIMITS[1] icp 2,
+# below PUMP_LIMITS[2] icp 1, and anything else icp 0.
+PUMP_LIMITS = (17, 24, 41)
 
 # -----------------------------------------------------------------------------
 # Regressor and gain tracker
@@ -134,17 +128,13 @@ def band_search(count):
 def pump_code(count_low, count_high):
     """icp[1:0] from the counts at the lower and upper ladder taps on one band.
 
-    The difference is proportional to Kvco/N between the taps, and the loop
-    bandwidth to (icp + 1) times it, so a smaller difference selects more
-    current. The lower count's offset from the target says how far the
-    locked vctrl lies from the taps, and picks the row of limits.
+    The difference is proportional to Kvco/N, and the loop bandwidth to
+    (icp + 1) times it, so a smaller difference selects more current.
     """
     low = _integer("count_low", count_low, 0, 1023)
     high = _integer("count_high", count_high, 0, 1023)
     difference = high - low
-    offset = low - BAND_TARGET
-    row = sum(offset >= edge for edge in PUMP_OFFSETS)
-    for code, limit in zip((3, 2, 1), PUMP_LIMITS[row]):
+    for code, limit in zip((3, 2, 1), PUMP_LIMITS):
         if difference < limit:
             return code
     return 0

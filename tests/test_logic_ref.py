@@ -5,8 +5,7 @@ import pytest
 
 from lumphase import logic_ref
 from lumphase.logic_ref import (END_CYCLES, GAIN_ACC_MAX, TRIM_MAX, TRIM_RESET, FractionalPath, GainTracker,
-                                OffsetServo, PUMP_LIMITS, PUMP_OFFSETS, Regressor, band_search, band_search_trials,
-                                pump_code)
+                                OffsetServo, PUMP_LIMITS, Regressor, band_search, band_search_trials, pump_code)
 from lumphase.modulator_ref import Modulator, gain_word
 
 
@@ -64,36 +63,18 @@ def test_band_search_refuses_bad_count(bad):
 # Pump code
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("low, high, code", [
-    # lower count below 236
-    (235, 235 + 13, 3), (235, 235 + 14, 2), (235, 235 + 23, 2), (235, 235 + 24, 1),
-    (235, 235 + 41, 1), (235, 235 + 42, 0), (100, 100 + 41, 1),
-    # 236 to 275
-    (236, 236 + 12, 3), (236, 236 + 13, 2), (256, 256 + 19, 2), (256, 256 + 20, 1),
-    (275, 275 + 31, 1), (275, 275 + 32, 0), (250, 400, 0),
-    # 276 and more
-    (276, 276 + 10, 3), (276, 276 + 11, 2), (276, 276 + 14, 2), (276, 276 + 15, 1),
-    (276, 276 + 25, 1), (276, 276 + 26, 0), (900, 900 + 25, 1)])
+    (256, 256 + 12, 3), (256, 256 + 16, 3), (256, 256 + 17, 2), (256, 256 + 23, 2),
+    (256, 256 + 24, 1), (256, 256 + 40, 1), (256, 256 + 41, 0), (250, 400, 0), (100, 100 + 40, 1)])
 def test_pump_code_limits(low, high, code):
     assert pump_code(low, high) == code
 
 
-@pytest.mark.parametrize("low", [235, 236, 275, 276])
-def test_pump_code_row_edges(low):
-    """The row changes exactly where the lower count crosses 236 and 276."""
-    row = sum(low - 256 >= edge for edge in PUMP_OFFSETS)
-    for difference in range(-8, 96):
-        expected = next((code for code, limit in zip((3, 2, 1), PUMP_LIMITS[row]) if difference < limit), 0)
-        assert pump_code(low, low + difference) == expected
-
-
 def test_pump_code_limits_ordered():
-    for limits in PUMP_LIMITS:
-        assert list(limits) == sorted(limits)
-    assert list(PUMP_OFFSETS) == sorted(PUMP_OFFSETS)
+    assert list(PUMP_LIMITS) == sorted(PUMP_LIMITS)
 
 
 def test_pump_code_order_matters():
-    assert pump_code(256, 290) == 0
+    assert pump_code(256, 290) == 1
     assert pump_code(290, 256) == 3
 
 

@@ -47,6 +47,13 @@ def test_single_row_rule(low, high, code):
     assert pump_window.single_row((17, 24, 41))(low, high) == code
 
 
+@pytest.mark.parametrize("low, high, code", [(235, 235 + 13, 3), (235, 235 + 14, 2), (235, 235 + 42, 0),
+                                             (236, 236 + 12, 3), (256, 256 + 20, 1), (275, 275 + 32, 0),
+                                             (276, 276 + 10, 3), (276, 276 + 15, 1), (276, 276 + 26, 0)])
+def test_rows_by_offset_rule(low, high, code):
+    assert pump_window.rows_by_offset(pump_window.OFFSET_EDGES, pump_window.OFFSET_ROWS)(low, high) == code
+
+
 def test_inside_limits():
     assert pump_window.inside(1.0e6, 50.0)
     assert pump_window.inside(4.0e6, 60.0)

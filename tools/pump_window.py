@@ -5,7 +5,7 @@
 """Bandwidth and phase margin of the pump-code rule over the fitted sets.
 
 Example:  python3 tools/pump_window.py
-          python3 tools/pump_window.py --limits 17,24,41
+          python3 tools/pump_window.py --rows-by-offset
 """
 
 import argparse
@@ -101,6 +101,20 @@ def single_row(limits):
     return rule
 
 
+# rows of limits chosen by the lower count's offset from the target, the rule
+# of the third recorded attempt (doc/model.rst 9.7), kept out of the logic
+OFFSET_EDGES = (-20, 20)
+OFFSET_ROWS = ((14, 24, 42), (13, 20, 32), (11, 15, 26))
+
+
+def rows_by_offset(edges, rows):
+    """A rule whose row of limits follows the lower count's offset from the target."""
+    def rule(low, high):
+        row = sum(low - logic_ref.BAND_TARGET >= edge for edge in edges)
+        return single_row(rows[row])(low, high)
+    return rule
+
+
 def worst(cases, rule):
     chosen = [(case, rule(case["low"], case["high"])) for case in cases]
     fcs = [case["fc"][code] for case, code in chosen]
@@ -180,6 +194,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--limits", help="one row of limits on the count difference, in place of logic_ref's rule")
+    parser.add_argument("--rows-by-offset", action="store_true",
+                        help="the rows of limits chosen by the lower count's offset (third recorded attempt)")
     parser.add_argument("--step", type=float, default=VCTRL_STEP_V, help="vctrl step of the sweep (V)")
     parser.add_argument("--list", action="store_true", help="list every row case outside the limits")
     arguments = parser.parse_args()
@@ -187,8 +203,10 @@ def main():
     if arguments.limits:
         limits = tuple(int(value) for value in arguments.limits.split(","))
         rule, name = single_row(limits), f"one row {limits}"
+    elif arguments.rows_by_offset:
+        rule, name = rows_by_offset(OFFSET_EDGES, OFFSET_ROWS), f"offsets {OFFSET_EDGES} rows {OFFSET_ROWS}"
     else:
-        rule, name = logic_ref.pump_code, f"logic_ref offsets {logic_ref.PUMP_OFFSETS} limits {logic_ref.PUMP_LIMITS}"
+        rule, name = logic_ref.pump_code, f"logic_ref limits {logic_ref.PUMP_LIMITS}"
     print(f"rule: {name}")
 
     print(f"{'corner':14s} {'cases':>7s} {'bw_min':>7s} {'bw_max':>7s} {'pm_min':>7s} {'out':>4s}"
