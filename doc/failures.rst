@@ -502,6 +502,20 @@ code. The model gave 0.224 MHz and 24.2 degrees there (model run at f6d252e,
 tt). The pump code has to follow the local slope, or the v2i's curvature has
 to come down, and this is open.
 
+**Pump code blind to the slope away from the taps.** The rule of one row of
+limits on the count difference D chose icp 0 on band 5 at 533.33 MHz at
+ss_n40C_1v71, where vctrl locks at 0.576 V and the slope is lower than
+between the taps, which gave 0.843 MHz. It chose icp 1 at 0.76 V on the same
+band at ratio 12, with the slope near its peak and an 18 ns lag, which gave
+43.3 degrees. At the same D, points near the taps need less current than
+points far from them, so no single row fits every corner. Rows of limits
+chosen by the lower count's offset from 256 held both rows at three corners
+of the fitted sets, but at ss_n40C_1v71 they halved the bandwidth and raised
+the jitter from 36.7 to 54.2 ps, so the logic keeps the one-row rule
+(doc/logic.rst, section 1.6). At ss_n40C_1v71 the 18 to 21 ns lag at the
+bottom of the window leaves no pump code that gives both 1 MHz and 50
+degrees, which stays open with the bias path.
+
 **Arbiter sweep too narrow.** One ss_125C_1v71 sample of the model bench never
 changed sign over -25.3 to 40.7 ps. The sweep spans ±58 ps.
 

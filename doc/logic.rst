@@ -29,7 +29,8 @@ File                Contents
 ==================  ==========================================================
 lumphase_ctrl.sv    top, resets and crossings into clk_ref
 registers.sv        bus registers, commit, refusal and status
-sequencer.sv        states, band search and pump code
+sequencer.sv        states, band search and the pump counts
+pump_rule.sv        pump code from the two ladder-tap counts
 lock_detector.sv    divider cycles against reference cycles
 window_monitor.sv   vctrl outside the window for 64 cycles
 cycle_count.sv      Gray count of divider cycles, synchronised to clk_ref
@@ -239,28 +240,38 @@ below 17       3 (100 µA)
 41 and more    0 (25 µA)
 =============  =========
 
-The rule was sized with the model's transfer function over every band and
-ratio of the model's bandwidth rows, by ``python3 tools/pump_rule.py`` at
-commit 06fcd06. The nominal set was changed in one respect at a time to
-cover the spread of Kvco and of the filter. The figures are the model's.
+``rtl/pump_rule.sv`` and ``lumphase.logic_ref.pump_code`` hold the same
+table, and a pytest test compares them over every lower count with D from
+-8 to 95.
 
-==================  ==========  ==========  ==========  =====
-Parameter set       bw_min_mhz  bw_max_mhz  pm_min_deg  icp
-==================  ==========  ==========  ==========  =====
-nominal             1.44        2.29        57.0        2-3
-slope × 0.5         0.99        1.25        55.9        3
-slope × 0.7         1.32        1.69        58.4        3
-slope × 1.4         1.41        2.30        57.0        1-2
-slope × 2.5         1.35        2.57        55.6        0-1
-ring × 0.743        1.39        2.26        57.2        2-3
-capacitors × 0.74   1.49        2.34        55.7        2-3
-capacitors × 1.35   1.40        2.22        55.9        2-3
-==================  ==========  ==========  ==========  =====
+The ring's slope is not the same everywhere in the window. It is greatest
+near the taps and falls towards both thresholds, by up to 7 times on one
+band at ss_n40C_1v71, so D does not give the slope where the loop locks.
+``python3 tools/pump_window.py`` computes the bandwidth and phase margin of
+the rule over the five fitted sets with the lag that each carries
+(doc/model.rst, section 9.7). With this rule the bandwidth row misses at
+ss_n40C_1v71 (0.843 MHz) and the phase margin at every corner (43.3 to
+48.8°).
 
-The rule holds the bandwidth inside 1 to 4 MHz and the phase margin above
-50 degrees for a tuning slope from 0.5 to 2.5 times the nominal set's. Below
-half the nominal slope 100 µA is not enough, and the bandwidth falls under
-1 MHz. The fitted sets of each corner will replace these variants.
+A rule with one row of limits for each range of the lower count's offset
+from 256 was tried as the third recorded attempt (``--rows-by-offset``).
+It holds 50° at four corners, but it gives icp 0 near the taps at
+ss_n40C_1v71 and halves the bandwidth there. The jitter at that corner rises
+from 36.7 to 54.2 ps, the worst figure of the jitter row, and tt_027C_1v80
+gets a 0.993 MHz case. That rule is therefore not in the logic. Both rows
+stay open until the bias path's lag and slope spread come down.
+
+Two counts at fixed taps cannot choose well everywhere. Near the bottom of
+the window the ring's slope at the locked vctrl depends on the corner in a
+way that the taps do not see. At tt_027C_1v80 band 3 at 666.67 MHz locks at
+0.534 V with D = 37 and needs icp 1, while at ff_125C_1v89 points with the
+same offset and D = 27 to 31 need icp 0. The next step is a count pair about
+the settled vctrl. After ACQUIRE the pump would be held off, the divider
+counted, vctrl stepped by a known charge from the pump and the divider
+counted again, so that the difference measures Kvco/N where the loop runs.
+That needs a timed pump pulse in the sequencer and the filter's capacitance
+in the charge, whose spread (0.74 to 1.35) would enter the estimate. It is
+not built.
 
 1.7 Gain calibration
 --------------------

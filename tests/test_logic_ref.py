@@ -5,7 +5,7 @@ import pytest
 
 from lumphase import logic_ref
 from lumphase.logic_ref import (END_CYCLES, GAIN_ACC_MAX, TRIM_MAX, TRIM_RESET, FractionalPath, GainTracker,
-                                OffsetServo, Regressor, band_search, band_search_trials, pump_code)
+                                OffsetServo, PUMP_LIMITS, Regressor, band_search, band_search_trials, pump_code)
 from lumphase.modulator_ref import Modulator, gain_word
 
 
@@ -64,9 +64,13 @@ def test_band_search_refuses_bad_count(bad):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("low, high, code", [
     (256, 256 + 12, 3), (256, 256 + 16, 3), (256, 256 + 17, 2), (256, 256 + 23, 2),
-    (256, 256 + 24, 1), (256, 256 + 40, 1), (256, 256 + 41, 0), (250, 400, 0)])
+    (256, 256 + 24, 1), (256, 256 + 40, 1), (256, 256 + 41, 0), (250, 400, 0), (100, 100 + 40, 1)])
 def test_pump_code_limits(low, high, code):
     assert pump_code(low, high) == code
+
+
+def test_pump_code_limits_ordered():
+    assert list(PUMP_LIMITS) == sorted(PUMP_LIMITS)
 
 
 def test_pump_code_order_matters():
