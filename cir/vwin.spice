@@ -38,14 +38,17 @@ XCLO   tlo   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, holds the r
 XCHI   thi   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
 
 * -----------------------------------------------------------------------------
-* Sampled control voltage
+* Sampled control voltage, one node for each comparator
 * -----------------------------------------------------------------------------
 * The input pairs take a different gate charge when deciding and when reset,
 * which would put a square wave at the reference rate on the filter's 2 pF.
 * One ladder unit and 4 pF, like the references, take that charge locally.
-* The sampled node lags vctrl by 40 ns, which the 64-cycle alarm never sees.
-XRS    vsam  vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ 10 k
-XCS    vsam  vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
+* A shared node would carry the other comparator's kickback as an offset.
+* Each node lags vctrl by 40 ns, which the 64-cycle alarm never sees.
+XRSL   vsl   vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ 10 k
+XCSL   vsl   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
+XRSH   vsh   vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.08
+XCSH   vsh   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * -----------------------------------------------------------------------------
 * Clock
@@ -59,7 +62,7 @@ XMP2   clkc  clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 * High comparator, NMOS StrongARM, decides on the rising edge of clk
 * -----------------------------------------------------------------------------
 XMN10  ht    clkc  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail
-XMN11  hx1   vsam  ht    vss sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ input pair, sized for offset
+XMN11  hx1   vsh   ht    vss sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ input pair, sized for offset
 XMN12  hx2   thi   ht    vss sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN13  hn    hp    hx1   vss sky130_fd_pr__nfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN14  hp    hn    hx2   vss sky130_fd_pr__nfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -95,7 +98,7 @@ XMP25  hi    hib   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 * Low comparator, PMOS StrongARM, decides on the rising edge of clk
 * -----------------------------------------------------------------------------
 XMP30  lt    clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail
-XMP31  lx1   vsam  lt    vdd sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58   $ input pair, sized for offset
+XMP31  lx1   vsl   lt    vdd sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58   $ input pair, sized for offset
 XMP32  lx2   tlo   lt    vdd sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP33  ln    lp    lx1   vdd sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP34  lp    ln    lx2   vdd sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
