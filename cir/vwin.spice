@@ -43,7 +43,7 @@ XCHI   thi   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
 * The input pairs take a different gate charge when deciding and when reset,
 * which would put a square wave at the reference rate on the filter's 2 pF.
 * One ladder unit and 4 pF, like the references, take that charge locally.
-* A shared node would carry the other comparator's kickback as an offset.
+* Each input pair then sees only its own kickback, as its reference does.
 * Each node lags vctrl by 40 ns, which the 64-cycle alarm never sees.
 XRSL   vsl   vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ 10 k
 XCSL   vsl   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
