@@ -514,11 +514,12 @@ In the first cut at ff 125 °C, 19 of the 20 samples gave each figure (one low
 trip and one high trip fell outside their ramps). With the netlist of 9054e7d
 the high trip lies at 1.3125 V at 1.89 V, beyond the end of the bench's high
 ramp (1.30 V), so no ff sample gives a figure and both rows are open there.
-With both ramps of the deck moved down and up by 50 mV (0.35 to 0.55 V and
-1.15 to 1.35 V, a copy in the run folder that is not committed), the netlist
-of 2ca4f8d, which reads vctrl directly, met both rows at ff -40 °C and ff
-125 °C, with worst margins of 41.6 and 39.2 mV low and 42.7 and 42.1 mV
-high.
+With both ramps of the deck moved by 50 mV (0.35 to 0.55 V and 1.15 to
+1.35 V, a copy of the deck at 0332979 in the run folder, not committed), the
+same netlist met both rows at ff -40 °C and ff 125 °C. The worst margins were
+36.8 and 32.8 mV low and 57.4 and 53.0 mV high, with sigmas of 4.0 and 5.7 mV
+low and 3.1 and 3.9 mV high. At 1.89 V the half unit is 52.5 mV, so 4.5 sigma
+of 5.7 mV (25.7 mV) still leaves more than 25 mV.
 
 6.4 Power
 ---------
