@@ -269,11 +269,10 @@ run.
        typical, and are open. The window comparators were resized for offset
        and their references moved half a ladder unit beyond the taps (pump
        datasheet, sections 5.3 to 5.4 and 6.3, netlist of 9054e7d). The two vwin rows
-       are met at tt_027C_1v80, ss_125C_1v71 and ss_n40C_1v71 (worst
-       margins 29.5 mV low and 56.8 mV high). At the two ff corners the high
-       trip (1.3125 V at 1.89 V) lies beyond the mismatch bench's high ramp,
-       so neither row is measured there, and both stay open until its ramps
-       are moved.
+       are met at five corners (worst margins 26.3 mV low and 53.0 mV high,
+       vwin_mismatch bench with its ramps moved out by 50 mV at 910723d for
+       the ss_125C_1v71 and ff corners, and before that move at tt and
+       ss_n40C_1v71).
    * - V8
      - At ff_n40C_1v89 the PFD widths of the three residues were 2.1 LSB
        apart in the transistor run.

@@ -531,5 +531,5 @@ did not move, because the shift is the lag on the bench's rising ramps, about
 **High reference beyond the mismatch deck's ramp.** With the reference at 12.5
 of 18 units, the high trip lies at 1.3125 V at 1.89 V, past the end of the
 mismatch deck's 1.10 to 1.30 V ramp, so the ff samples give no high figure. The
-plain vwin bench's ramps were centred on the references. The mismatch deck's
-ramps need the same shift, which is open.
+plain vwin bench's ramps were centred on the references, and the mismatch
+deck's ramps were moved out by 50 mV (0.35 to 0.55 V and 1.15 to 1.35 V).

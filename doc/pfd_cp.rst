@@ -319,8 +319,9 @@ is given below. The pair terms are the kit's Pelgrom coefficients of
 threshold voltage (sky130 mismatch models, 5.856 mV·µm for pfet_01v8 and
 3.356 mV·µm for nfet_01v8 per device), and the ladder term is the body
 mismatch of res_high_po at the tap. The measured sigma is the largest of the
-20-sample runs of section 6.3 at the three corners that the bench reads, and
-it includes every term. The mean trip is read with the bench's ramp lag of
+20-sample runs of section 6.3 at tt_027C_1v80, ss_125C_1v71 and
+ss_n40C_1v71, where the half unit is smallest, and it includes every term. The
+ff corners at 1.89 V are given in section 6.3. The mean trip is read with the bench's ramp lag of
 section 5.4 taken out.
 
 ==================================================  ==============  ===============
@@ -338,8 +339,8 @@ Spare                                               21.9            36.3
 ==================================================  ==============  ===============
 
 The margin covers 4.5 sigma of the measured spread with at least 21.9 mV to
-spare at the lowest supply. Over the 20 samples at three corners the bench
-reads the trips 29.5 to 69.3 mV outside the taps, so the alarm still catches a
+spare at the lowest supply. Over the 20 samples at five corners the bench
+reads the trips 26.3 to 69.8 mV outside the taps, so the alarm still catches a
 vctrl that leaves the tuning range, because settled vctrl lies about 0.14 V
 inside the taps.
 
@@ -504,22 +505,23 @@ lo_margin_mv worst, first cut  -39.8            -45.1             -33.0         
 lo sigma, first cut            19.7             21.1              19.3              18.2              21.6
 hi_margin_mv worst, first cut  -23.9            -21.4             -21.8             -24.9             -20.8
 hi sigma, first cut            15.5             15.8              14.7              16.0              15.9
-lo_margin_mv worst, 9054e7d    32.2             29.7              29.5              none              none
-lo sigma, 9054e7d              4.8              4.4               4.0               none              none
-hi_margin_mv worst, 9054e7d    56.8             58.1              58.4              none              none
-hi sigma, 9054e7d              3.2              3.0               2.8               none              none
+lo_margin_mv worst, 9054e7d    32.2             29.7              29.5              36.8              32.8
+lo sigma, 9054e7d              4.8              4.4               4.0               4.0               5.7
+hi_margin_mv worst, 9054e7d    56.8             58.1              58.4              57.4              53.0
+hi sigma, 9054e7d              3.2              3.0               2.8               3.1               3.9
 =============================  ===============  ================  ================  ================  ================
 
 In the first cut at ff 125 °C, 19 of the 20 samples gave each figure (one low
 trip and one high trip fell outside their ramps). With the netlist of 9054e7d
-the high trip lies at 1.3125 V at 1.89 V, beyond the end of the bench's high
-ramp (1.30 V), so no ff sample gives a figure and both rows are open there.
-With both ramps of the deck moved by 50 mV (0.35 to 0.55 V and 1.15 to
-1.35 V, a copy of the deck at 0332979 in the run folder, not committed), the
-same netlist met both rows at ff -40 °C and ff 125 °C. The worst margins were
-36.8 and 32.8 mV low and 57.4 and 53.0 mV high, with sigmas of 4.0 and 5.7 mV
-low and 3.1 and 3.9 mV high. At 1.89 V the half unit is 52.5 mV, so 4.5 sigma
-of 5.7 mV (25.7 mV) still leaves more than 25 mV.
+the high trip lies at 1.3125 V at 1.89 V, beyond the end of the bench's first
+high ramp (1.30 V), so both ramps of the deck were moved out by 50 mV (0.35 to
+0.55 V and 1.15 to 1.35 V, commit 910723d). The tt and ss_n40C_1v71 columns
+are from the deck before that change, and the ff columns from the deck after
+it (``signoff sim`` of the vwin_mismatch bench at each ff corner). At
+ss_125C_1v71 the deck after the change gives a worst low margin of 26.3 mV
+(sigma 4.7 mV) and a worst high margin of 56.2 mV (sigma 3.5 mV). At 1.89 V
+the half unit is 52.5 mV, so 4.5 sigma of 5.7 mV (25.7 mV) still leaves more
+than 25 mV.
 
 6.4 Power
 ---------
