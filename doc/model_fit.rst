@@ -513,6 +513,15 @@ kick runs (s)               185, 328        138, 262        186, 361        224,
 noise runs (s)              12, 18          11, 10          12, 13          15, 21          9, 7
 ==========================  ==============  ==============  ==============  ==============  ==============
 
+The whole model bench was then run with the ring noise runs in it, one
+corner at a time on one core each (``signoff sim signoff/lumphase.toml model
+--corner C -j 1`` at commit a1bd8a4, five corners at once on a machine shared
+with two other runs). Its white and flicker levels, L at 1 MHz and ISF
+linearity at the 800 MHz point equal those of the table to the digits given,
+and it printed jitter_ps of 28.12, 22.18, 36.78, 34.06 and 20.60 ps in
+the order of the table's columns. Each run took 2009 to 2280 s of one core in
+all.
+
 The ring's noise at 800 MHz is -101.3 dBc/Hz at 1 MHz at tt, against the
 nominal set's -95.4 dBc/Hz there (-97 dBc/Hz at 666.67 MHz scaled), and its
 flicker corner is 0.4 MHz. The ISF is that of a ring whose nodes switch
@@ -593,11 +602,6 @@ doc/phase_noise.png``.
   the bench still carries the nominal set's 0.5, 0.2 and 0.2 ps.
 * The ring noise runs add 7 to 9.5 minutes of one core a corner (section
   4.3), against the 5 aimed at.
-* The whole model bench was not run with the ring noise runs in it. Their
-  figures (section 4.3) come from the same functions run on their own by
-  ``tools/ring_noise_run.py`` on headers and netlists written by signoff,
-  and the jitter figures there are the CI run's fitted sets with the
-  measured ring noise put in.
 * The DTC ran 17 codes at the corner's temperature, not all 256 (section
   3.3).
 * The pump's balance point is the model's own, from DC currents, and its

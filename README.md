@@ -187,7 +187,7 @@ The layout of the repository is given below.
 | `rtl/` | SystemVerilog of the logic |
 | `benches/` | ngspice benches, the loop bench's decks and the behavioural blocks of the settling run |
 | `lumphase/` | Measurement code, bench commands and the loop model (`lumphase/model/`) |
-| `tools/` | The gm/ID and delay table sweep, the pump-code rule study and the bench time table |
+| `tools/` | The gm/ID and delay table sweep, the pump-code window over the fitted sets, the bias path's design bench, the ring noise runs outside the model bench, and the bench time table |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests, with inputs in `tests/cases/` |
 | `doc/` | Datasheet sections, the design review table and the design failures |
