@@ -369,10 +369,12 @@ whole run of ``.ci/run`` given in the README's results table.
      - spur rows and ``jitter_ps`` with its sources at five corners. On the
        committed fitted sets the model with the servo gives -45.3 to -71.7
        dBc on every grade and 3.0 ps of residue jitter or less (servo design
-       run at 8bea65a). The jitter row stays open on the bias path. Design
-       runs of the ring's charge kicks and .noise, not yet in the model
-       bench, give 1.8 ps for the ring's own noise at tt and put 91 % of the
-       bias noise in the v2i output mirror (model bench at 84036cb).
+       run at 8bea65a). The jitter row stays open on the bias path. The
+       model bench now measures the ring's own noise from charge kicks and
+       .noise, which gives 2.4 to 6.2 ps of ring jitter, and puts 83 to 87 %
+       of the bias noise at 1 MHz in the starving references XMND, XMNQ and
+       XMPD (model bench at a1bd8a4, five corners, doc/model_fit.rst
+       section 4.3).
        The redesigned path on the bias design bench gives 3.1 to 3.7 ps of
        bias jitter at tt and 3.8 to 4.0 ps at ss_n40C_1v71, against 27.3
        and 35.0 ps for the drawn path (not in the top yet). The second
