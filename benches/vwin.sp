@@ -20,12 +20,11 @@ Cwc   clk   0 8f   $ wire estimate, clock buffer to dtc and vwin
 * -----------------------------------------------------------------------------
 * Control voltage, two slow ramps through the filter
 * -----------------------------------------------------------------------------
-* 0.35 to 0.55 V, then 1.15 to 1.35 V, each over 100 clock cycles (2 mV a
-* cycle). Each ramp spans its reference at both supply ends (0.4275 to 0.4725
-* V and 1.1875 to 1.3125 V). The filter is driven through 1 k, so vctrl lags
-* by its RC and is read at the node itself. The first 100 ns are skipped
-* because the output latches start from an unknown state.
-Vvc   vcs   0 pwl(0 0.35 0.2u 0.35 2.2u 0.55 2.4u 1.15 2.6u 1.15 4.6u 1.35)
+* 0.40 to 0.60 V, then 1.10 to 1.30 V, each over 100 clock cycles (2 mV a
+* cycle). The filter is driven through 1 k, so vctrl lags by its RC and is
+* read at the node itself. The first 100 ns are skipped because the output
+* latches start from an unknown state.
+Vvc   vcs   0 pwl(0 0.40 0.2u 0.40 2.2u 0.60 2.4u 1.10 2.6u 1.10 4.6u 1.30)
 Rvc   vcs   vctrl 1k
 Vpr   prs   0 0
 XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2

@@ -24,11 +24,11 @@ Cwc   clk   0 8f   $ wire estimate, clock buffer to dtc and vwin
 * -----------------------------------------------------------------------------
 * Control voltage, two ramps through the filter
 * -----------------------------------------------------------------------------
-* 0.35 to 0.55 V, then 1.15 to 1.35 V, each over 50 clock cycles (4 mV a
+* 0.40 to 0.60 V, then 1.10 to 1.30 V, each over 50 clock cycles (4 mV a
 * cycle), twice the rate of the vwin bench. The filter is driven through 1 k,
 * so vctrl lags by its RC and is read at the node itself. The first 100 ns
 * are skipped because the output latches start from an unknown state.
-Vvc   vcs   0 pwl(0 0.35 0.2u 0.35 1.2u 0.55 1.25u 1.15 1.4u 1.15 2.4u 1.35)
+Vvc   vcs   0 pwl(0 0.40 0.2u 0.40 1.2u 0.60 1.25u 1.10 1.4u 1.10 2.4u 1.30)
 Rvc   vcs   vctrl 1k
 Vpr   prs   0 0
 XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
@@ -45,7 +45,7 @@ Cwl   lo    0 5f   $ wire estimate, vwin to logic
 
 .save v(vctrl) v(hi) v(lo)
 
-* A trip outside its own ramp would be read on the 0.55 to 1.15 V step, so it
+* A trip outside its own ramp would be read on the 0.6 to 1.1 V step, so it
 * gives no figure at all and the row cannot pass on it. The margins are taken
 * outward from the ladder taps at which the tuning bench reads every band.
 *

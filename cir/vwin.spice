@@ -4,51 +4,29 @@
 .subckt vwin vdd vss clk vctrl hi lo
 
 * -----------------------------------------------------------------------------
-* Threshold ladder, 4.5 and 12.5 of 18 units (0.45 and 1.25 V at 1.80 V)
+* Threshold ladder, 5 and 12 of 18 units (0.50 and 1.20 V at 1.80 V)
 * -----------------------------------------------------------------------------
-* The tuning rows read every band at units 5 and 12 (r5 and r12). Each
-* comparator's reference sits half a unit beyond, so that its random offset
-* cannot pull the trip inside the range that those rows certify.
 XRL1   r1    vss   vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ 10 k unit, 10 uA at 1.8 V
 XRL2   r2    r1    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL3   r3    r2    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL4   r4    r3    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL5A  tlo   r4    vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ half unit, two units in parallel
-XRL5B  tlo   r4    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL5C  r5    tlo   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL5D  r5    tlo   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL6   r6    r5    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
+XRL5   tlo   r4    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
+XRL6   r6    tlo   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL7   r7    r6    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL8   r8    r7    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL9   r9    r8    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL10  r10   r9    vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL11  r11   r10   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL12  r12   r11   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL13A thi   r12   vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ half unit, two units in parallel
-XRL13B thi   r12   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL13C r13   thi   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XRL13D r13   thi   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
+XRL12  thi   r11   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
+XRL13  r13   thi   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL14  r14   r13   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL15  r15   r14   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL16  r16   r15   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL17  r17   r16   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 XRL18  vdd   r17   vss sky130_fd_pr__res_high_po w=0.69 l=20.08
 
-XCLO   tlo   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, holds the reference through kickback
+XCLO   tlo   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, holds the tap through kickback
 XCHI   thi   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
-
-* -----------------------------------------------------------------------------
-* Sampled control voltage, one node for each comparator
-* -----------------------------------------------------------------------------
-* The input pairs take a different gate charge when deciding and when reset,
-* which would put a square wave at the reference rate on the filter's 2 pF.
-* One ladder unit and 4 pF, like the references, take that charge locally.
-* Each input pair then sees only its own kickback, as its reference does.
-* Each node lags vctrl by 40 ns, which the 64-cycle alarm never sees.
-XRSL   vsl   vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.08   $ 10 k
-XCSL   vsl   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
-XRSH   vsh   vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.08
-XCSH   vsh   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * -----------------------------------------------------------------------------
 * Clock
@@ -61,13 +39,13 @@ XMP2   clkc  clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 * -----------------------------------------------------------------------------
 * High comparator, NMOS StrongARM, decides on the rising edge of clk
 * -----------------------------------------------------------------------------
-XMN10  ht    clkc  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail
-XMN11  hx1   vsh   ht    vss sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ input pair, sized for offset
-XMN12  hx2   thi   ht    vss sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN13  hn    hp    hx1   vss sky130_fd_pr__nfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN14  hp    hn    hx2   vss sky130_fd_pr__nfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP13  hn    hp    vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP14  hp    hn    vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN10  ht    clkc  vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ tail
+XMN11  hx1   vctrl ht    vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small pair, less kickback into the tap
+XMN12  hx2   thi   ht    vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN13  hn    hp    hx1   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN14  hp    hn    hx2   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP13  hn    hp    vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP14  hp    hn    vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP15  hn    clkc  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ precharge
 XMP16  hp    clkc  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP17  hx1   clkc  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -97,13 +75,14 @@ XMP25  hi    hib   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 * -----------------------------------------------------------------------------
 * Low comparator, PMOS StrongARM, decides on the rising edge of clk
 * -----------------------------------------------------------------------------
-XMP30  lt    clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail
-XMP31  lx1   vsl   lt    vdd sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58   $ input pair, sized for offset
-XMP32  lx2   tlo   lt    vdd sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP33  ln    lp    lx1   vdd sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP34  lp    ln    lx2   vdd sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN33  ln    lp    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN34  lp    ln    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT inputs keep the tail in saturation with 0.48 V inputs at ss cold.
+XMP30  lt    clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail
+XMP31  lx1   vctrl lt    vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small pair, less kickback into the tap
+XMP32  lx2   tlo   lt    vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP33  ln    lp    lx1   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP34  lp    ln    lx2   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN33  ln    lp    vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN34  lp    ln    vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN35  ln    clkb  vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ reset
 XMN36  lp    clkb  vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN37  lx1   clkb  vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -264,15 +264,9 @@ run.
      - Rows pfd_arbiter_offset_mismatch, pfd_sign_ref_leads_mismatch and
        pfd_sign_fb_leads_mismatch (20 samples at typical in CI, the other
        corners once outside CI), and vwin_low_trip_mismatch and
-       vwin_high_trip_mismatch (20 samples at five corners). The three pfd
-       rows miss, with the arbiter offset spanning -50.2 to 53.0 ps at
-       typical, and are open. The window comparators were resized for offset
-       and their references moved half a ladder unit beyond the taps (pump
-       datasheet, sections 5.3 to 5.4 and 6.3, netlist of 9054e7d). The two vwin rows
-       are met at five corners (worst margins 26.3 mV low and 53.0 mV high,
-       vwin_mismatch bench with its ramps moved out by 50 mV at 910723d for
-       the ss_125C_1v71 and ff corners, and before that move at tt and
-       ss_n40C_1v71).
+       vwin_high_trip_mismatch (20 samples at five corners). All five miss,
+       with the arbiter offset spanning -50.2 to 53.0 ps at typical, and are
+       open.
    * - V8
      - At ff_n40C_1v89 the PFD widths of the three residues were 2.1 LSB
        apart in the transistor run.

@@ -588,30 +588,3 @@ at 1.71 V by design, because its ladder tap is 1.140 V there. The rows now
 hold each trip outward from the ladder tap at which the tuning bench reads the
 bands.
 
-
-**Window trips inside the taps under mismatch.** The first-cut comparators
-compared vctrl with the very taps at which the tuning rows read the bands, and
-their small input and latch pairs (an LVT PMOS pair of 1/0.5 µm in the low
-comparator, 1/0.15 µm latch devices) spread the trips by 15 to 21 mV at one
-sigma, so 4 to 11 of 20 samples tripped inside the taps at every corner (down
-to -45.1 mV at ss 125 °C). The pairs were resized for offset, with the low
-pair moved to regular-threshold devices, and each reference was moved half a
-ladder unit beyond its tap (section 5.3 of the pump datasheet).
-
-**Kickback of the resized pairs.** With the larger input pairs wired to vctrl,
-a design run at tt with vctrl held by the loop filter alone showed a square
-wave of 4.1 to 7.9 mV peak to peak at the reference rate, against 0.8 to
-1.4 mV for the first cut, because the pairs hold more gate charge while
-deciding than while reset. The comparators now read vctrl through one ladder
-unit with 4 pF, at the cost of a 40 ns lag. With one node shared by both
-comparators (92e7cc9, 0.35 to 0.75 mV), the low trip read 7 mV farther inside
-at tt. That was taken at first for the high comparator's kickback, and each
-comparator was given a node of its own (9054e7d, 0.32 to 0.69 mV). The trips
-did not move, because the shift is the lag on the bench's rising ramps, about
-8 mV inward for the low trip and outward for the high one.
-
-**High reference beyond the mismatch deck's ramp.** With the reference at 12.5
-of 18 units, the high trip lies at 1.3125 V at 1.89 V, past the end of the
-mismatch deck's 1.10 to 1.30 V ramp, so the ff samples give no high figure. The
-plain vwin bench's ramps were centred on the references, and the mismatch
-deck's ramps were moved out by 50 mV (0.35 to 0.55 V and 1.15 to 1.35 V).

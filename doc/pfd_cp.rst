@@ -275,106 +275,22 @@ Port      Direction  Function
 vdd, vss  supply     1.8 V supply and ground
 clk       input      reference clock (ref_buf of the top)
 vctrl     input      control voltage
-hi        output     1 when vctrl is above the high reference (1.25 V at
-                     1.8 V)
-lo        output     1 when vctrl is below the low reference (0.45 V at 1.8 V)
+hi        output     1 when vctrl is above 1.2 V
+lo        output     1 when vctrl is below 0.5 V
 ========  =========  ==========================================================
 
 5.2 Operation
 -------------
 
-An 18-unit ladder of 10 kΩ res_high_po units draws 10 µA. The tuning rows read
-every band at units 5 and 12 (0.50 and 1.20 V at 1.8 V). The comparators'
-references are taken half a unit beyond them, at 4.5 and 12.5 units (0.45 and
-1.25 V at 1.8 V, 0.4275 and 1.1875 V at 1.71 V), from split units that are
-each two whole units in parallel, so that every resistor of the ladder is the
-same unit. Each reference has 4 pF of MIM to hold it through the comparators'
-kickback. Each comparator reads vctrl through a ladder unit of its own with
-4 pF of MIM (nodes vsl and vsh), so that both of its inputs see the same
-capacitance and the kickback stays off the loop filter (section 5.4). Both
-comparators decide on the rising edge of clk. The high comparator is an NMOS
-StrongARM latch and the low one a PMOS StrongARM latch, so that each input
-pair works near its own reference at every corner. Each
-decision is buffered into a hold latch that keeps it for the rest of the
-cycle, and the buffering keeps the latch from feeding its state back into the
-comparator. The references follow vdd, because the ladder is a ratio of vdd.
-
-5.3 Offset budget
------------------
-
-The window alarm needs one decision per reference period and reacts after 64
-cycles, so the comparators are sized for offset alone. The input pairs are
-regular-threshold devices of large area (pfet_01v8 5/1 µm in the low
-comparator, nfet_01v8 3/1 µm in the high one), and the latch pairs that follow
-them use 0.5 µm lengths. Their larger gate charge is kept off vctrl by the
-sampled nodes of section 5.4. The LVT PMOS pair of the first cut was dropped,
-because the kit gives pfet_01v8_lvt more than twice the Pelgrom coefficient
-of pfet_01v8. A preamplifier would draw static current, and auto-zero would
-switch a sampling capacitor onto vctrl every cycle, so neither is used.
-
-Each reference lies half a ladder unit (50 mV at 1.8 V, 47.5 mV at 1.71 V)
-beyond the tap that the tuning rows read. This margin is taken from the ladder
-rather than from a trim, so it tracks vdd and needs no calibration. The budget
-is given below. The pair terms are the kit's Pelgrom coefficients of
-threshold voltage (sky130 mismatch models, 5.856 mV·µm for pfet_01v8 and
-3.356 mV·µm for nfet_01v8 per device), and the ladder term is the body
-mismatch of res_high_po at the tap. The measured sigma is the largest of the
-20-sample runs of section 6.3 at tt_027C_1v80, ss_125C_1v71 and
-ss_n40C_1v71, where the half unit is smallest, and it includes every term. The
-ff corners at 1.89 V are given in section 6.3. The mean trip is read with the bench's ramp lag of
-section 5.4 taken out.
-
-==================================================  ==============  ===============
-Term (mV)                                           Low comparator  High comparator
-==================================================  ==============  ===============
-Input pair, Pelgrom, one sigma                      3.7             2.7
-Ladder reference, one sigma                         1.0             1.1
-Latch pairs and switches, rest of the measured      2.9             1.3
-Measured sigma, worst of three corners              4.8             3.2
-4.5 sigma                                           21.6            14.4
-Mean trip inside its reference, lag removed, worst  4.0             -3.2
-Needed                                              25.6            11.2
-Half-unit margin at 1.71 V                          47.5            47.5
-Spare                                               21.9            36.3
-==================================================  ==============  ===============
-
-The margin covers 4.5 sigma of the measured spread with at least 21.9 mV to
-spare at the lowest supply. Over the 20 samples at five corners the bench
-reads the trips 26.3 to 69.8 mV outside the taps, so the alarm still catches a
-vctrl that leaves the tuning range, because settled vctrl lies about 0.14 V
-inside the taps.
-
-5.4 Kickback
-------------
-
-The input pairs hold more gate charge while deciding than while reset, so each
-comparator draws charge from its inputs on every clock edge and returns it on
-the next. On vctrl this is a square wave at the reference rate, which
-modulates the ring and adds a reference spur. Each sampled node (vsl, vsh)
-takes that charge on its own 4 pF, and its 10 kΩ unit passes only a filtered
-part to the filter. Each input pair sees only its own kickback, as its
-reference does. A node shared by both comparators (92e7cc9) gave the same
-trips within 1 mV at tt. The nodes lag vctrl by about 40 ns, which is two
-reference cycles against the alarm's 64. Both ramps of the vwin_mismatch bench
-rise by 4 mV a cycle, so the lag makes it read the low trip about 8 mV farther
-inside (its margin smaller) and the high trip about 8 mV farther out (its
-margin larger) than a still vctrl would. The plain vwin bench (2 mV a cycle)
-reads both about 4 mV higher.
-
-The peak-to-peak ripple on vctrl is given below, from design runs at tt
-(netlists of 54f01fe, 2ca4f8d, 92e7cc9 and 9054e7d) with vctrl held by the
-loop filter alone (no pump, the 2 pF and the 40 pF through 8.8 kΩ) for
-0.5 µs. These decks are kept in the run folder and are not CI
-benches.
-
-===============================  ======  =======  ======
-vctrl (V)                        0.50    0.85     1.20
-===============================  ======  =======  ======
-First cut, 1/0.5 µm pairs (mV)   1.36    0.77     1.22
-Resized pairs, direct (mV)       4.42    4.13     7.92
-One shared node (mV)             0.45    0.35     0.75
-A node for each comparator (mV)  0.42    0.32     0.69
-===============================  ======  =======  ======
+An 18-unit ladder of 10 kΩ res_high_po units draws 10 µA and gives taps at 5
+and 12 units (0.50 and 1.20 V at 1.8 V). Each tap has 4 pF of MIM to hold it
+through the comparators' kickback. Both comparators decide on the rising edge
+of clk. The high comparator is an NMOS StrongARM latch and the low one a PMOS
+StrongARM latch with LVT inputs, so that each input pair works near its own
+threshold at every corner. Each decision is buffered into a hold latch that
+keeps it for the rest of the cycle, and the buffering keeps the latch from
+feeding its state back into the comparator. The thresholds follow vdd, because
+the ladder is a ratio of vdd.
 
 6. Results
 ==========
@@ -384,8 +300,8 @@ Every figure below is from the schematic with kit models, run by
 column is ff 125 °C with the supply at 1.71 V (``--at vdd=1.71``). The benches
 feed logic through kit buffers and use the bias block for ib. The pfd and cp
 figures are from commit 5b27f93 (the netlists of 704b5f2 differ only in
-comments). The window comparators' figures are from the netlist of 9054e7d
-(section 6.3).
+comments). The window comparators were not rerun with this pump, and their
+block is unchanged.
 
 6.1 Phase detector
 ------------------
@@ -477,51 +393,15 @@ ff -40 °C gives a worst match of 0.05 and 0.03 % at code 1 and 0.50 and
 6.3 Window comparators
 ----------------------
 
-The figures of the vwin bench (benches/vwin.sp, ramps of dcab68e) are given
-below for the netlist of 9054e7d. Each trip reads 4 to 7 mV above its
-reference (4.5 or 12.5 of 18 units of vdd), mostly the lag of section 5.4 on
-the bench's rising ramps of 2 mV a cycle.
+The figures of the vwin bench (benches/vwin.sp) are given below.
 
 ==========  ===============  ================  ================  ================  ================  ================
 Figure      tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V  ff 125 °C 1.71 V
 ==========  ===============  ================  ================  ================  ================  ================
-lo_v        0.455            0.435             0.435             0.477             0.477             0.431
-hi_v        1.255            1.195             1.195             1.317             1.317             1.192
-power_uw    35.7             31.1              28.8              42.4              48.5              38.2
+lo_v        0.502            0.476             0.476             0.526             0.527             0.477
+hi_v        1.201            1.140             1.140             1.260             1.260             1.141
+power_uw    26.5             21.9              21.9              32.6              35.6              28.5
 ==========  ===============  ================  ================  ================  ================  ================
-
-The first cut (1/0.5 µm pairs, references at the taps) took 26.5 µW at
-typical. The larger pairs add about 9 µW of switching power, and the ladder's
-18 µW is unchanged.
-
-The margins of the vwin_mismatch bench (20 samples, distance of the trip
-outward from the tap that the tuning rows read) are given below, for the first
-cut (netlist of 54f01fe) and for the netlist of 9054e7d.
-
-=============================  ===============  ================  ================  ================  ================
-Figure (mV)                    tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V
-=============================  ===============  ================  ================  ================  ================
-lo_margin_mv worst, first cut  -39.8            -45.1             -33.0             -39.0             -31.4
-lo sigma, first cut            19.7             21.1              19.3              18.2              21.6
-hi_margin_mv worst, first cut  -23.9            -21.4             -21.8             -24.9             -20.8
-hi sigma, first cut            15.5             15.8              14.7              16.0              15.9
-lo_margin_mv worst, 9054e7d    32.2             29.7              29.5              36.8              32.8
-lo sigma, 9054e7d              4.8              4.4               4.0               4.0               5.7
-hi_margin_mv worst, 9054e7d    56.8             58.1              58.4              57.4              53.0
-hi sigma, 9054e7d              3.2              3.0               2.8               3.1               3.9
-=============================  ===============  ================  ================  ================  ================
-
-In the first cut at ff 125 °C, 19 of the 20 samples gave each figure (one low
-trip and one high trip fell outside their ramps). With the netlist of 9054e7d
-the high trip lies at 1.3125 V at 1.89 V, beyond the end of the bench's first
-high ramp (1.30 V), so both ramps of the deck were moved out by 50 mV (0.35 to
-0.55 V and 1.15 to 1.35 V, commit 910723d). The tt and ss_n40C_1v71 columns
-are from the deck before that change, and the ff columns from the deck after
-it (``signoff sim`` of the vwin_mismatch bench at each ff corner). At
-ss_125C_1v71 the deck after the change gives a worst low margin of 26.3 mV
-(sigma 4.7 mV) and a worst high margin of 56.2 mV (sigma 3.5 mV). At 1.89 V
-the half unit is 52.5 mV, so 4.5 sigma of 5.7 mV (25.7 mV) still leaves more
-than 25 mV.
 
 6.4 Power
 ---------
