@@ -588,3 +588,23 @@ at 1.71 V by design, because its ladder tap is 1.140 V there. The rows now
 hold each trip outward from the ladder tap at which the tuning bench reads the
 bands.
 
+
+**Window comparators that loaded the loop filter.** A second cut of the
+window comparators (branch vwin, netlist of 9054e7d) sized the input and
+latch pairs for offset, placed each reference half a ladder unit beyond the
+tap that the tuning rows read, and had each comparator sample vctrl through
+one 10 kΩ ladder unit and 4 pF, to keep the larger pairs' kickback off the
+filter. Its 20-sample runs met both window rows at five corners (worst
+26.3 mV low and 53.0 mV high, sigma 2.8 to 5.7 mV). The two sampling nodes
+put 8 pF through 10 kΩ beside the filter's 2 pF C2, which at the loop's 1 to
+2 MHz crossover admits about three times the current of C2 and reshapes the
+filter that the model fits from the lpf alone. In the CI run of 6d2e9d6,
+with that cut in the top and no other circuit changed since the CI run of
+91dd453, the loop bench's transistor run at ss_n40C_1v71 corrected with the
+wrong sign (vctrl moved -7.2 mV, locked 0), and model_error_pct rose from
+7.8 to 34.6 % to 23.1 to 65.0 % at the five corners. The cut was withdrawn
+and the first cut is back in the top. A comparator that meets the offset
+budget must keep its input charge off vctrl without a capacitive branch on
+the filter node, for example a small input pair behind a buffer, or a
+sampling node whose series resistance puts its pole well below the loop's
+crossover and whose charge is counted in the filter.

@@ -292,6 +292,23 @@ keeps it for the rest of the cycle, and the buffering keeps the latch from
 feeding its state back into the comparator. The thresholds follow vdd, because
 the ladder is a ratio of vdd.
 
+5.3 Offset budget
+-----------------
+
+The first cut compares vctrl with the very taps at which the tuning rows
+read the bands, with input pairs of 1/0.5 µm, so its trips spread by 15 to
+21 mV at one sigma and samples trip up to 45.1 mV inside the taps. The rows
+vwin_low_trip_mismatch and vwin_high_trip_mismatch are therefore open. A
+second cut with pairs sized for offset (sigma 2.8 to 5.7 mV), references
+half a ladder unit (47.5 mV at 1.71 V) beyond the taps, and a 10 kΩ and 4 pF
+sampling node for each comparator met both rows at five corners, but its
+sampling nodes loaded the loop filter and the loop bench lost lock at
+ss_n40C_1v71, so it was withdrawn (doc/failures.rst). Its netlist and
+figures are kept on the branch vwin (netlist of 9054e7d, mismatch deck of
+910723d). The offset budget that the design takes is still the one of that
+cut, 4.5 sigma of the measured spread inside half a ladder unit, with an
+input network that leaves the filter node as it is.
+
 6. Results
 ==========
 
