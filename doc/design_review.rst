@@ -266,7 +266,10 @@ run.
        corners once outside CI), and vwin_low_trip_mismatch and
        vwin_high_trip_mismatch (20 samples at five corners). All five miss,
        with the arbiter offset spanning -50.2 to 53.0 ps at typical, and are
-       open.
+       open. A second cut of the window comparators met both vwin rows at
+       five corners but loaded the loop filter, and the loop bench lost lock
+       at ss_n40C_1v71 in the CI run of 6d2e9d6, so it was withdrawn (pump
+       datasheet section 5.3).
    * - V8
      - At ff_n40C_1v89 the PFD widths of the three residues were 2.1 LSB
        apart in the transistor run.

@@ -304,8 +304,8 @@ half a ladder unit (47.5 mV at 1.71 V) beyond the taps, and a 10 kΩ and 4 pF
 sampling node for each comparator met both rows at five corners, but its
 sampling nodes loaded the loop filter and the loop bench lost lock at
 ss_n40C_1v71, so it was withdrawn (doc/failures.rst). Its netlist and
-figures are kept on the branch vwin (netlist of 9054e7d, mismatch deck of
-910723d). The offset budget that the design takes is still the one of that
+datasheet text stay in the history of the project (netlist of 9054e7d,
+mismatch deck of 910723d). The offset budget that the design takes is still the one of that
 cut, 4.5 sigma of the measured spread inside half a ladder unit, with an
 input network that leaves the filter node as it is.
 
