@@ -33,7 +33,11 @@ blocks.
 
 The table gives the state of every row of the specification. Unless a row says
 otherwise, each figure was printed by the whole `signoff run` of `.ci/run` on
-a clean clone of commit 91dd453 (the CI run). Transistor figures are from the
+a clean clone of commit 6d2e9d6 (the CI run). That run had a second cut of the
+window comparators in the top, which loaded the loop filter and was then
+withdrawn (`doc/failures.rst`), so the rows of the loop and power benches are
+given from the CI run of 91dd453, whose top is the one on main. The circuits
+of every other bench are unchanged between the two runs. Transistor figures are from the
 schematic, with junction areas and estimated wire loads, because nothing is
 drawn or extracted yet. Model figures come from the model fitted at each corner
 by the model bench's own block runs, and every one of them is an estimate of
@@ -48,7 +52,7 @@ the model, not a simulation of the transistors.
 | phase_spacing | ≤ 3 deg | 9.81 deg (ss_n40C_1v71); 8.34 (tt), 8.47 (ss_125C_1v71), 7.85 (ff_n40C_1v89), 6.55 (ff_125C_1v89), read once steady | startup | transistors | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners, and N, N+1 alternating 7 of 7 | divider | transistors | met |
-| jitter | ≤ 15 ps | 36.7 ps (ss_n40C_1v71); 21.3 to 36.7 ps | model | model | open |
+| jitter | ≤ 15 ps | 36.8 ps (ss_n40C_1v71); 20.6 to 36.8 ps, with the ring's own noise measured | model | model | open |
 | spur_533 | ≤ -30 dBc | -59.4 dBc (ff_125C_1v89) | model | model | met |
 | spur_667 | ≤ -30 dBc | -54.3 dBc (ff_n40C_1v89) | model | model | met |
 | spur_701 | ≤ -30 dBc | -45.6 dBc (ff_n40C_1v89); -51.2 to -56.6 dBc elsewhere | model | model | met |
@@ -74,8 +78,12 @@ removes the arbiter's random offset. The model bench sweeps the trim for each
 of its 20 mismatch samples at every corner and finds a centring code for each,
 with a residual of under 1 ps, so the spur rows are met with margin. The
 jitter is now set by the bias path through the ring's floor current and
-control path (20.1 to 36.0 ps), with the ring next (5.7 to 6.1 ps, still the nominal set's
-estimate). The lag of the ring's frequency behind vctrl, now measured at each
+control path (20.1 to 36.0 ps), with the ring next (2.4 to 6.2 ps). The model
+bench measures the ring's own noise at every corner from 48 charge kicks into
+the running ring, which give its impulse sensitivity function, and from
+.noise at eight moments of its cycle. Most of the bias noise (83 to 87 % at
+1 MHz) comes from the starving references of the v2i, and most of the ring's
+from the pass gates on its starving gates and from the starving pair. The lag of the ring's frequency behind vctrl, now measured at each
 corner (7.4 to 20.9 ns at the window's low end, against a budget of 2 ns), takes up to
 13 degrees of phase margin and is what holds phase_margin below 50 degrees. The
 same bias path sets both, and its redesign is the next piece of work. Each open
@@ -89,7 +97,9 @@ inside ngspice, the trim's range against every sample's raw offset, the sign
 with the trim stepped 0.5 ns after the divider edge, and 20-sample rows of the
 arbiter's raw offset and sign polarity at trim mid-code and of the window
 comparators' trip points. The raw-offset rows are listed misses, because the
-trim and servo are what centre the arbiter. The trim-step rows miss at four
+trim and servo are what centre the arbiter. The window rows are open. A second
+cut of the comparators met them at five corners but loaded the loop filter
+through its sampling nodes, and it was withdrawn. The trim-step rows miss at four
 corners and are open.
 
 Each block's datasheet section in `doc/` holds the full tables of its own
@@ -98,11 +108,13 @@ written from the typical loop folder of the CI run of cf4cd2e by
 `python3 -m lumphase.plots lock`, `doc/tuning_curves.png` from the ring tables
 of the fitted sets in `tests/cases/` by `python3 -m lumphase.plots curves
 tests/cases doc/tuning_curves.png`, and
-`doc/phase_noise.png` from the typical set fitted in that run by
-`python3 -m lumphase.model.noise_plot`. The fitted sets in `tests/cases/` were
-copied from the same run by `python3 -m lumphase.model.cases`. The circuits
-have not changed since, and the CI run of 91dd453 printed the same figures in
-its tuning, loop, model and power benches.
+`doc/phase_noise.png` by `python3 -m lumphase.model.noise_plot` from the
+typical set with the ring's noise measured (`tests/cases/model_tt_027C_1v80_ring.json`).
+The fitted sets in `tests/cases/` were copied from the CI run of cf4cd2e by
+`python3 -m lumphase.model.cases`, and the ring set was written from them by
+`tools/ring_noise_run.py`. The circuits of the fitted sets have not changed
+since, and the CI run of 6d2e9d6 printed the same tuning and model figures
+apart from the jitter, which now carries the measured ring noise.
 
 ### 2.1 Closed loop
 
@@ -138,7 +150,7 @@ run of d263abe).
 
 ### 2.2 Run time
 
-The whole CI of cf4cd2e took 89 minutes on 8 cores and about 520 core-minutes, under the 120 minutes at which CI is stopped but above the 60 minutes and 400 core-minutes aimed at. The loop bench costs 40 to 51 core-minutes a corner, nearly all in the switching of the transistor blocks, the model bench 20 to 25 and the start-up bench 16 to 29. The CI run of 91dd453, with the same benches and figures, took 97 minutes and about 730 core-minutes on a machine that one further simulation shared for its first 33 minutes, and the rest of that rise was not traced. Its pytest step failed two lag tests of the model, because the bias design tool changed the model's lag plan when the suite imported it. The tool now changes it only when it runs, and the whole suite passes on a clean clone of ab5514e (642 tests). The core-minutes of every bench are in `doc/bench_times.rst`.
+The CI run of 6d2e9d6 took 102 minutes on 8 cores and about 768 core-minutes, under the 120 minutes at which CI is stopped but above the 60 minutes and 400 core-minutes aimed at. The loop bench costs 51 to 67 core-minutes a corner, nearly all in the switching of the transistor blocks, the model bench 33 to 41 with the ring's noise runs, and the start-up bench 23 to 46. The earlier runs of cf4cd2e and 91dd453 took 89 and 97 minutes. The core-minutes of every bench are in `doc/bench_times.rst`.
 
 ## 3. Use
 
