@@ -83,3 +83,22 @@ def frequency(time, values, level, settle=0.0):
     if edges.size < 3:
         raise WaveError(f"only {edges.size} rising edges after {settle:g} s, so no frequency")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def first_period(time, values, level, start, end, least=3, name="the signal"):
+    """Mean period of the rising edges of values between start and end.
+
+    Benches read this on a first stretch of the ring and size every later
+    read window from it, so a slower or faster ring than expected is read
+    in full. A stretch with fewer than least edges is an error.
+    """
+    edges = crossings(time, values, level, "rise")
+    edges = edges[(edges >= start) & (edges <= end)]
+    stretch = f"between {start * 1e9:.2f} and {end * 1e9:.2f} ns"
+    if edges.size == 0:
+        raise WaveError(f"{name} has no rising edge through {level:.3g} V {stretch}, "
+                        "so no period can be read there")
+    if edges.size < least:
+        raise WaveError(f"{name} has {edges.size} rising edges {stretch}, fewer than the {least} "
+                        "that its period is read from")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
