@@ -7,6 +7,12 @@ divider bench: mmd at 1.2 GHz over ratios 10 to 17, held and alternating
 * Counting needs edges to a few ps, and reltol 1e-3 moves the delay by under
 * 1 ps against 1e-4 while running 2.6 times faster. The runs start from zero
 * (uic) as at power-up, and the first two cycles are not counted.
+*
+* The stimulus's XSPICE parts would make ngspice cut trtol to 1, which holds
+* every step to the kit edges' finest detail. xtrtol keeps the analog default
+* of 7, and the step limit is 40 ps, 21 points an input cycle. Against trtol 1
+* and 15 ps this takes 40 % fewer iterations at tt, gives the same counts and
+* supply power, and puts the output delay 3 ps later.
 .option reltol=1e-3 klu
 
 * -----------------------------------------------------------------------------
@@ -86,6 +92,7 @@ XR4  s4 0 0 vdd vdd r4 sky130_fd_sc_hd__buf_2
 .tran 15p 10n
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 let vs = @vdd[dc]
@@ -93,7 +100,7 @@ let vs = @vdd[dc]
 * -----------------------------------------------------------------------------
 * Ratio sequence at 1.2 GHz
 * -----------------------------------------------------------------------------
-tran 15p 675n uic
+tran 15p 675n 0 40p uic
 let ratio = (v(r0) + 2*v(r1) + 4*v(r2) + 8*v(r3) + 16*v(r4))/vs
 wrdata divider-sequence.txt v(in) v(out) v(xdut.clk1) ratio
 destroy all
@@ -102,7 +109,7 @@ destroy all
 * Supply power at 800 MHz, ratio 16
 * -----------------------------------------------------------------------------
 alter @vclk[pulse] = [ 0 $&vs 0 50p 50p 0.575n 1.25n ]
-tran 15p 80n uic
+tran 15p 80n 0 40p uic
 wrdata divider-power.txt v(out) v(vddm) i(vmmd)
 .endc
 .end

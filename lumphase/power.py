@@ -13,8 +13,9 @@ from lumphase import modulator_ref
 from lumphase.channel import REFERENCE_PERIOD, Channel, fit_divider
 from lumphase.corner import (ROOT, BenchError, Corner, bit_nets, figure, ngspice, pwl_clock,
                              render, wave)
-from lumphase.loop.fits import band_points, curve_crossing, dtc_delays, loop_lsb, ring_result
-from lumphase.loop.plan import CELLS, DTC_FIT_CODES, PRESET
+from lumphase.loop import fits
+from lumphase.loop.fits import curve_crossing, dtc_delays, loop_lsb, ring_result
+from lumphase.loop.plan import BANDS, CELLS, PRESET
 from lumphase.loop.xtor import snapshot_run, top_levels
 from lumphase.waves import WaveError
 
@@ -32,14 +33,16 @@ CHANNEL = Channel(NINT, 0, 1)
 # Run lengths
 # -----------------------------------------------------------------------------
 # The first cycle from the snapshot draws about 0.15 % more than the ones after
-# it, which agree within 0.01 %, so one lead cycle is run ahead of them.
-LEAD_CYCLES = 1
-MEASURED_CYCLES = 3
+# it, which agree within 0.01 %. Cycles run until two in a row agree within
+# STEADY_BAND, and those two are measured.
+STEADY_BAND = 2e-4
+STEADY_CYCLES = 2
+CYCLE_CAP = 4
 
-# The loop's DTC fit runs on to code 255 for the span, which this bench does
-# not read. The integer-mode code at 800 MHz lies near 100, so the run stops
-# at code 128 and the codes before it are stepped as in the loop's fit.
-DTC_CODES = DTC_FIT_CODES[:DTC_FIT_CODES.index(128) + 1]
+# The gain chord reads only the two codes around G, which lies near 100 at
+# 800 MHz, so the fit runs code 0 twice (the first edge settles the DTC), then
+# 96 and 128. The bench stops if G falls outside them.
+DTC_CODES = [0, 0, 96, 128]
 
 # -----------------------------------------------------------------------------
 # Supply groups of the top, by the subcircuit of each instance
@@ -161,6 +164,21 @@ def reference_edges(first_divider, dtc_delay, cycles, period=REFERENCE_PERIOD):
     return edges
 
 
+def steady_window(supplies, band=STEADY_BAND, count=STEADY_CYCLES):
+    """First run of count cycles whose supply powers agree within band, as (first, stop) indices."""
+    supplies = np.asarray(supplies, dtype=float)
+    if count < 2:
+        raise BenchError("power: at least two cycles must agree")
+    if not np.all(np.isfinite(supplies)):
+        raise BenchError("power: a cycle's supply power is not a number")
+    for stop in range(count, supplies.size + 1):
+        window = supplies[stop - count:stop]
+        if np.ptp(window) <= band * np.abs(window).max():
+            return stop - count, stop
+    shown = ", ".join(f"{value * 1e3:.5f}" for value in supplies)
+    raise BenchError(f"power: no {count} cycles in a row agree within {band * 100:g} % ({shown} mW)")
+
+
 def lock_held(oscillator, divider, delayed, nint, period):
     """Divider counts of the measured cycles and whether every one is exact and paired."""
     per_reference = measure.divider_edges_per_reference(delayed, divider, period)
@@ -179,7 +197,49 @@ def fit_dtc(corner, codes=DTC_CODES):
     delay = dtc_delays(corner, codes)
 
     # the first edge only settles the DTC, as in the loop's fit
-    return {"offset": float(delay[1]), "lsb": loop_lsb(np.array(codes[1:]), delay[1:], 1 / TARGET)}
+    offset = float(delay[1])
+    above = delay[2:] - offset
+    if not above[0] < 1 / TARGET <= above[-1]:
+        raise BenchError(f"dtc_fit: one VCO period lies outside codes {codes[2]} to {codes[-1]} "
+                         f"({above[0] * 1e12:.0f} to {above[-1] * 1e12:.0f} ps)")
+    return {"offset": offset, "lsb": loop_lsb(np.array(codes[1:]), delay[1:], 1 / TARGET)}
+
+
+def band_points(corner, target):
+    """Band that puts target nearest the preset, three points of f(vctrl) on it, and the runs made.
+
+    The band is searched as in the loop's ring fit. The loop then adds two
+    outer points for its cubic, which this bench does not run, because the
+    snapshot's own frequency scales the curve at the crossing.
+    """
+    found = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in found:
+            found[key] = fits.ring_point(corner, band, vctrl)
+        return found[key]
+
+    # bank code falls or rises monotonically with frequency
+    low, high = 0, BANDS - 1
+    rising = frequency(high, PRESET) > frequency(low, PRESET)
+    while high - low > 1:
+        middle = fits.band_guess(low, high, frequency(low, PRESET), frequency(high, PRESET), target)
+        if (frequency(middle, PRESET) > target) == rising:
+            high = middle
+        else:
+            low = middle
+
+    points = [PRESET - 0.1, PRESET, PRESET + 0.1]
+    crossings = {}
+    for band in (low, high):
+        try:
+            crossings[band] = measure.control_for(points, [frequency(band, point) for point in points], target)
+        except measure.LoopError:
+            continue
+    band = measure.nearest_band(crossings, PRESET)
+    values = np.array([frequency(band, point) for point in points])
+    return band, points, values, len(found)
 
 
 def fit_ring(corner, mmd):
@@ -190,7 +250,7 @@ def fit_ring(corner, mmd):
     the crossing does both, which saves one run of the whole top.
     """
     band, points, values, runs = band_points(corner, TARGET)
-    curve = np.polyfit(points, values, 3)
+    curve = np.polyfit(points, values, 2)
     crossing = curve_crossing(curve, TARGET, PRESET)
     snapshot = snapshot_run(corner, band, crossing, CHANNEL, mmd)
     ratio = snapshot["frequency"] / float(np.polyval(curve, crossing))
@@ -219,9 +279,9 @@ def power_run(corner, ring, dtc, snapshot, code):
     top.write_text("* generated by lumphase.power from cir/lumphase.spice\n" + text)
 
     dtc_delay = dtc["offset"] + code * dtc["lsb"]
-    total = LEAD_CYCLES + MEASURED_CYCLES + 1
-    edges = reference_edges(snapshot["first"], dtc_delay, total)
-    stop = edges[-1] + dtc_delay + 1e-9
+    edges = reference_edges(snapshot["first"], dtc_delay, CYCLE_CAP + 1)
+    tail = dtc_delay + 1e-9
+    stop = edges[-1] + tail
 
     # The snapshot holds the state at the crossing, a fraction of a millivolt
     # from the point, which the ring follows well inside the lead cycle.
@@ -233,23 +293,32 @@ def power_run(corner, ring, dtc, snapshot, code):
         "TOP": top, "RATIO": bit_nets(NINT, 5), "CODE": bit_nets(code, 8),
         "REF_PWL": pwl_clock(edges, corner.vdd), "INITIAL": "\n".join(initial),
         "STEP": "10p", "STOP": f"{stop:.6e}", "TMAX": "50p",
-        "OUTPUT": "power.txt", "VECTORS": " ".join(vectors)}))
+        "BOUNDS": " ".join(f"{edge:.6e}" for edge in edges), "TAIL": f"{tail:.6e}",
+        "STEADY": f"{STEADY_BAND:g}", "OUTPUT": "power.txt", "VECTORS": " ".join(vectors)}))
     seconds = ngspice(corner, "power", text)
     data = wave(corner, "power.txt")
     level = corner.vdd / 2
 
+    # cycles whose closing edge reached the PFD, judged on the bounds that the run used
     reference = measure.rising_edges(data, "ref", level)
     delayed = measure.rising_edges(data, "xtop.ref_dly", level)
     divider = measure.rising_edges(data, "xtop.fb", level)
     oscillator = measure.rising_edges(data, "xtop.clk", level)
-    if reference.size < total or delayed.size < total:
-        raise BenchError(f"power: {delayed.size} of {total} reference edges reached the PFD")
-    window = slice(LEAD_CYCLES, total)
+    closed = min(reference.size, delayed.size, edges.size) - 1
+    if closed < STEADY_CYCLES:
+        raise BenchError(f"power: {delayed.size} reference edges reached the PFD, "
+                         f"fewer than {STEADY_CYCLES + 1}")
+    supplies = [-corner.vdd * cycle_average(data["time"], data["i(vdd)"], edges[cycle], edges[cycle + 1])
+                for cycle in range(closed)]
+    first, last = steady_window(supplies)
+    if last != closed:
+        raise BenchError(f"power: cycles {first} to {last - 1} agree, but the run went on to cycle {closed - 1}")
+    window = slice(first, last + 1)
     counts, locked = lock_held(oscillator, divider, delayed[window], NINT, REFERENCE_PERIOD)
-    start, end = reference[LEAD_CYCLES], reference[total - 1]
+    start, end = reference[first], reference[last]
 
     result = {"seconds": seconds, "points": data["time"].size, "counts": counts, "locked": locked,
-              "groups": {}}
+              "groups": {}, "cycles": last - first, "run_cycles": closed}
     for group, name in zip(used, currents):
         if name not in data:
             raise BenchError(f"power: the waveform file has no vector {name}")
@@ -299,7 +368,8 @@ def run(corner):
     figure("snap_run_s", snapshot["seconds"])
 
     result = power_run(corner, ring, dtc, snapshot, code)
-    figure("cycles", MEASURED_CYCLES)
+    figure("cycles", result["cycles"])
+    figure("run_cycles", result["run_cycles"])
     figure("count_min", int(result["counts"].min()) if result["counts"].size else 0)
     figure("count_max", int(result["counts"].max()) if result["counts"].size else 0)
     figure("locked", result["locked"])

@@ -89,6 +89,24 @@ def test_cycle_average_refuses_bad_input():
 
 
 # -----------------------------------------------------------------------------
+# Steady cycles
+# -----------------------------------------------------------------------------
+def test_steady_window_skips_the_lead_cycle():
+    # the lead cycle draws 0.15 % more, the next two agree within 0.01 %
+    assert power.steady_window([5.0255e-3, 5.0180e-3, 5.0183e-3, 5.0182e-3]) == (1, 3)
+    assert power.steady_window([5.0180e-3, 5.0181e-3]) == (0, 2)
+
+
+def test_steady_window_fails_when_no_cycles_agree():
+    with pytest.raises(power.BenchError, match="no 2 cycles in a row agree within 0.02 %"):
+        power.steady_window([5.03e-3, 5.02e-3, 5.01e-3, 5.00e-3])
+    with pytest.raises(power.BenchError, match="no 2 cycles"):
+        power.steady_window([5.0e-3])
+    with pytest.raises(power.BenchError, match="not a number"):
+        power.steady_window([5.0e-3, float("nan")])
+
+
+# -----------------------------------------------------------------------------
 # Edges and lock
 # -----------------------------------------------------------------------------
 def test_reference_edges_lead_the_divider_by_the_dtc_delay():
@@ -181,8 +199,8 @@ def fake_dtc_run(monkeypatch, delays):
     return decks
 
 
-def test_dtc_codes_follow_the_loop_fit_to_code_128():
-    assert power.DTC_CODES == [0, 0, 32, 64, 96, 128]
+def test_dtc_codes_settle_then_bracket_the_gain():
+    assert power.DTC_CODES == [0, 0, 96, 128]
 
 
 def test_fit_dtc_reads_offset_and_chord(monkeypatch):
@@ -194,7 +212,7 @@ def test_fit_dtc_reads_offset_and_chord(monkeypatch):
     # the settling edge is dropped, and the run stops half a period after the last edge
     assert dtc["offset"] == pytest.approx(0.3e-9, abs=1e-13)
     assert dtc["lsb"] == pytest.approx(12e-12, rel=1e-3)
-    assert "tran 10p 1.200000e-07 0 1.000000e-11" in decks[0]
+    assert "tran 10p 8.000000e-08 0 1.000000e-11" in decks[0]
 
 
 def test_fit_dtc_takes_the_chord_of_the_bracketing_codes(monkeypatch):
@@ -204,19 +222,26 @@ def test_fit_dtc_takes_the_chord_of_the_bracketing_codes(monkeypatch):
     assert power.fit_dtc(FittedCorner())["lsb"] == pytest.approx(1.25e-9 / 113, rel=1e-3)
 
 
+def test_fit_dtc_refuses_a_gain_outside_the_run_codes(monkeypatch):
+    # 14 ps codes put one VCO period at code 89, below the 96 that the run starts from
+    fake_dtc_run(monkeypatch, [0.3e-9 + 14e-12 * code for code in power.DTC_CODES])
+    with pytest.raises(power.BenchError, match="outside codes 96 to 128"):
+        power.fit_dtc(FittedCorner())
+
+
 def test_fit_dtc_refuses_missing_and_unpaired_edges(monkeypatch):
     delays = [0.3e-9 + 12e-12 * code for code in power.DTC_CODES]
     fake_dtc_run(monkeypatch, delays[:-1])
-    with pytest.raises(power.BenchError, match="fewer than 6 reference edges"):
+    with pytest.raises(power.BenchError, match="fewer than 4 reference edges"):
         power.fit_dtc(FittedCorner())
-    fake_dtc_run(monkeypatch, [0.3e-9] * 3 + [-1e-9] * 3)
+    fake_dtc_run(monkeypatch, [0.3e-9] * 2 + [-1e-9] * 2)
     with pytest.raises(power.BenchError, match="do not pair"):
         power.fit_dtc(FittedCorner())
 
 
 def test_fit_dtc_needs_a_span_past_one_vco_period(monkeypatch):
     fake_dtc_run(monkeypatch, [0.3e-9 + 8e-12 * code for code in power.DTC_CODES])
-    with pytest.raises(power.BenchError, match="less than the VCO period"):
+    with pytest.raises(power.BenchError, match="outside codes 96 to 128"):
         power.fit_dtc(FittedCorner())
 
 
@@ -246,7 +271,7 @@ def test_fit_ring_scales_by_the_snapshot_at_the_crossing(monkeypatch):
     assert found["frequency"] == pytest.approx(1.003 * 800e6)
     assert ring["point"] == pytest.approx(0.85 + (0.8 / (0.768 * 1.003) - 1) / 0.5, abs=1e-6)
     assert ring["top_ratio"] == pytest.approx(1.003)
-    assert ring["runs"] == 14
+    assert ring["runs"] == 12
 
 
 def test_fit_ring_fails_when_no_band_reaches_the_target(monkeypatch):

@@ -4,6 +4,7 @@
 import copy
 import json
 import os
+import time
 import traceback
 from pathlib import Path
 
@@ -772,12 +773,14 @@ async def logic_cases(dut):
         if only and name not in only:
             continue
         now = round(get_sim_time("ps"))
+        began = time.monotonic()
         try:
             passed, text = await function(dut, now)
         except Exception as error:
             passed, text = False, f"error: {error}"
             traceback.print_exc()
         results.append({"name": name, "passed": bool(passed), "text": text})
-        dut._log.info(f"{name}: {'pass' if passed else 'FAIL'} {text}")
+        seconds = time.monotonic() - began
+        dut._log.info(f"{name}: {'pass' if passed else 'FAIL'} in {seconds:.1f} s, {text}")
     with open(os.environ["LOGIC_RESULTS"], "w") as handle:
         json.dump(results, handle, indent=1)

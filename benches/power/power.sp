@@ -52,11 +52,45 @@ Cl_lo  vlo     0 2f    $ logic input load
 * reset line is held low through it and both start cleared.
 .ic v(xtop.xpfd.rstb)=0
 
+* -----------------------------------------------------------------------------
+* Run until two cycles in a row agree
+* -----------------------------------------------------------------------------
+* The run pauses once each cycle's closing reference edge has passed the DTC,
+* and ends when that cycle's supply current lies within @STEADY@ of the one
+* before, or at the last bound.
 .control
 set wr_singlescale
 set wr_vecnames
 save @VECTORS@
+compose bounds values @BOUNDS@
+let last = length(bounds) - 1
+let cycle = 1
+let previous = 0
+let pause = bounds[1] + @TAIL@
+stop when time > $&pause
 tran @STEP@ @STOP@ 0 @TMAX@
+
+while cycle <= last
+  let opening = bounds[cycle - 1]
+  let closing = bounds[cycle]
+  meas tran cycle_supply avg i(vdd) from=$&opening to=$&closing
+  let change = abs(cycle_supply - previous)
+  let previous = cycle_supply
+  if cycle > 1
+    if change <= @STEADY@ * abs(cycle_supply)
+      break
+    end
+  end
+  let cycle = cycle + 1
+  if cycle > last
+    break
+  end
+  let pause = bounds[cycle] + @TAIL@
+  delete all
+  stop when time > $&pause
+  resume
+end
+
 rusage all
 wrdata @OUTPUT@ @VECTORS@
 .endc
