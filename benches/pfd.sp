@@ -108,35 +108,32 @@ XBT6  this  0 0 vdd vdd trim6  sky130_fd_sc_hd__buf_2
 * -----------------------------------------------------------------------------
 * Time step
 * -----------------------------------------------------------------------------
-* The PWL corners of this idle source are breakpoints 10 ps apart from 0.2 ns
-* before the pins' rising edges to 1.35 ns after them, where the decision, the
-* pulses, the trim step and the pump's settling fall at every corner. ngspice
-* restarts at a tenth of the gap after each breakpoint, so steps there are 1
-* to 4 ps. The rest of each cycle goes by in steps of up to 200 ps.
+* The PWL corners of this idle source are breakpoints 20 ps apart from 0.2 ns
+* before the pins' rising edges to 2.3 ns after them. ngspice restarts at a
+* tenth of the gap after each breakpoint, so steps there are 2 to 8 ps. The
+* rest of each cycle goes by in steps of up to 200 ps.
 *
-* The window must not end sooner. Ending it 0.9 ns after the edges at tt left
-* the pump's recovery to steps of 100 ps and more, which moved the net charge
-* at zero phase error by 0.18 fC and the balance point by 2.2 ps.
-Vbrk  brk   0 pwl(0 0  5.95n 0  5.96n 0  5.97n 0  5.98n 0  5.99n 0  6n 0  6.01n 0
-+ 6.02n 0  6.03n 0  6.04n 0  6.05n 0  6.06n 0  6.07n 0  6.08n 0  6.09n 0
-+ 6.1n 0  6.11n 0  6.12n 0  6.13n 0  6.14n 0  6.15n 0  6.16n 0  6.17n 0
-+ 6.18n 0  6.19n 0  6.2n 0  6.21n 0  6.22n 0  6.23n 0  6.24n 0  6.25n 0
-+ 6.26n 0  6.27n 0  6.28n 0  6.29n 0  6.3n 0  6.31n 0  6.32n 0  6.33n 0
-+ 6.34n 0  6.35n 0  6.36n 0  6.37n 0  6.38n 0  6.39n 0  6.4n 0  6.41n 0
-+ 6.42n 0  6.43n 0  6.44n 0  6.45n 0  6.46n 0  6.47n 0  6.48n 0  6.49n 0
-+ 6.5n 0  6.51n 0  6.52n 0  6.53n 0  6.54n 0  6.55n 0  6.56n 0  6.57n 0
-+ 6.58n 0  6.59n 0  6.6n 0  6.61n 0  6.62n 0  6.63n 0  6.64n 0  6.65n 0
-+ 6.66n 0  6.67n 0  6.68n 0  6.69n 0  6.7n 0  6.71n 0  6.72n 0  6.73n 0
-+ 6.74n 0  6.75n 0  6.76n 0  6.77n 0  6.78n 0  6.79n 0  6.8n 0  6.81n 0
-+ 6.82n 0  6.83n 0  6.84n 0  6.85n 0  6.86n 0  6.87n 0  6.88n 0  6.89n 0
-+ 6.9n 0  6.91n 0  6.92n 0  6.93n 0  6.94n 0  6.95n 0  6.96n 0  6.97n 0
-+ 6.98n 0  6.99n 0  7n 0  7.01n 0  7.02n 0  7.03n 0  7.04n 0  7.05n 0
-+ 7.06n 0  7.07n 0  7.08n 0  7.09n 0  7.1n 0  7.11n 0  7.12n 0  7.13n 0
-+ 7.14n 0  7.15n 0  7.16n 0  7.17n 0  7.18n 0  7.19n 0  7.2n 0  7.21n 0
-+ 7.22n 0  7.23n 0  7.24n 0  7.25n 0  7.26n 0  7.27n 0  7.28n 0  7.29n 0
-+ 7.3n 0  7.31n 0  7.32n 0  7.33n 0  7.34n 0  7.35n 0  7.36n 0  7.37n 0
-+ 7.38n 0  7.39n 0  7.4n 0  7.41n 0  7.42n 0  7.43n 0  7.44n 0  7.45n 0
-+ 7.46n 0  7.47n 0  7.48n 0  7.49n 0  7.5n 0  20n 0) r=0
+* The window holds the decision, the pulses, the trim step and the pump's
+* recovery at every corner. At ss -40 C up rises 0.7 ns after the pins and dn
+* falls 1.4 ns after them. Where the window ended before the pump had
+* recovered, its output current rang from step to step, and the net charge
+* at zero phase error moved by 0.18 fC at tt.
+Vbrk  brk   0 pwl(0 0  5.95n 0  5.97n 0  5.99n 0  6.01n 0  6.03n 0  6.05n 0  6.07n 0
++ 6.09n 0  6.11n 0  6.13n 0  6.15n 0  6.17n 0  6.19n 0  6.21n 0  6.23n 0
++ 6.25n 0  6.27n 0  6.29n 0  6.31n 0  6.33n 0  6.35n 0  6.37n 0  6.39n 0
++ 6.41n 0  6.43n 0  6.45n 0  6.47n 0  6.49n 0  6.51n 0  6.53n 0  6.55n 0
++ 6.57n 0  6.59n 0  6.61n 0  6.63n 0  6.65n 0  6.67n 0  6.69n 0  6.71n 0
++ 6.73n 0  6.75n 0  6.77n 0  6.79n 0  6.81n 0  6.83n 0  6.85n 0  6.87n 0
++ 6.89n 0  6.91n 0  6.93n 0  6.95n 0  6.97n 0  6.99n 0  7.01n 0  7.03n 0
++ 7.05n 0  7.07n 0  7.09n 0  7.11n 0  7.13n 0  7.15n 0  7.17n 0  7.19n 0
++ 7.21n 0  7.23n 0  7.25n 0  7.27n 0  7.29n 0  7.31n 0  7.33n 0  7.35n 0
++ 7.37n 0  7.39n 0  7.41n 0  7.43n 0  7.45n 0  7.47n 0  7.49n 0  7.51n 0
++ 7.53n 0  7.55n 0  7.57n 0  7.59n 0  7.61n 0  7.63n 0  7.65n 0  7.67n 0
++ 7.69n 0  7.71n 0  7.73n 0  7.75n 0  7.77n 0  7.79n 0  7.81n 0  7.83n 0
++ 7.85n 0  7.87n 0  7.89n 0  7.91n 0  7.93n 0  7.95n 0  7.97n 0  7.99n 0
++ 8.01n 0  8.03n 0  8.05n 0  8.07n 0  8.09n 0  8.11n 0  8.13n 0  8.15n 0
++ 8.17n 0  8.19n 0  8.21n 0  8.23n 0  8.25n 0  8.27n 0  8.29n 0  8.31n 0
++ 8.33n 0  8.35n 0  8.37n 0  8.39n 0  8.41n 0  8.43n 0  8.45n 0  20n 0) r=0
 Rbrk  brk   0 1k
 
 .option klu

@@ -144,19 +144,34 @@ at the slow corner is at least 33 %.
 7. Run time
 ===========
 
-The bench is one ngspice run a corner. The ratio sequence at 1.2 GHz (675 ns
-at a 15 ps step limit, 56540 points at tt) takes about nine tenths of it, and
-the power run at 800 MHz the rest. Both run on KLU. The table below gives the
-minutes of one core, each corner run alone, before KLU (commit d562815) and
-with it (commit 87fef66). Every figure and every cycle count was the same
-in both.
+The bench is one ngspice run a corner. The ratio sequence at 1.2 GHz (675 ns)
+takes about nine tenths of it, and the power run at 800 MHz the rest. Both run
+on KLU at reltol 1e-3.
 
-=====================  ===============  ===============
-Corner                 d562815 (min)    87fef66 (min)
-=====================  ===============  ===============
-tt, 27 °C, 1.80 V      2.97             2.77
-ff, -40 °C, 1.89 V     2.98             2.95
-=====================  ===============  ===============
+The stimulus's XSPICE counter, tables and bridges would make ngspice cut
+trtol from 7 to 1, which holds every step to the finest detail of the kit
+edges. The deck sets xtrtol to 7 and a step limit of 40 ps (21 points an input
+cycle) in place of 15 ps. At tt this takes 27353 points and 136 thousand
+iterations for the sequence in place of 56540 and 228 thousand, and 3188
+rejected points fall to 112. Every count and the supply power are the same,
+and the delay reads 3 ps later. The figures of both at the corners run are
+given below, each from ``signoff sim`` on one core beside about seven other
+runs on the machine's eight cores.
 
-A step limit of 16.6 ps (50 points a cycle) in place of 15 ps took 6 % fewer
-points at tt but no less time, so the limit was kept.
+=====================  ===========  ===========  ===========  ===========
+Figure                 tt, before   tt, after    ss -40 °C,   ss -40 °C,
+                                                 before       after
+=====================  ===========  ===========  ===========  ===========
+ratios_ok              8            8            8            8
+alternating_ok         7            7            7            7
+delay_ps               372.3        375.3        484          482.6
+power_mw               0.2304       0.2305       0.200        0.199
+Core-minutes           4.2          2.0          3.5          1.9
+=====================  ===========  ===========  ===========  ===========
+
+The ss -40 °C figures before are those of section 6 and the core-minutes
+before are from the CI run of 6d2e9d6, since the old deck was run at tt
+only. Steps of 30 ps at trtol 7 took 152 thousand iterations and put the
+delay 2.3 ps later, and 15 ps at trtol 7 took 210 thousand with the delay
+unchanged. Outside the sign-off tool, the deck at trtol 1 and 15 ps took
+291 s of analysis on the loaded machine, and at trtol 7 and 40 ps 101 s.

@@ -376,6 +376,53 @@ instant. The logic registers trim on the falling edge of clk_div, half a
 reference period after the decision, so the loop never meets this case, and
 the rows on it stay open until the circuit itself holds the sign.
 
+The pfd bench sets its time step with breakpoints 20 ps apart, from 0.2 ns
+before the pins' rising edges to 2.3 ns after them, and lets the rest of each
+20 ns cycle go by in steps of up to 200 ps, with KLU. ngspice restarts at a
+tenth of the gap after each breakpoint, so the steps in the window are 2 to
+8 ps. Before this change the whole run was held to 10 ps. The window must
+hold the pump's recovery after the pulses at every corner. At ss -40 °C up
+rises 0.7 ns after the pins and dn falls 1.4 ns after them, and a window that
+ended before the pump had recovered left its output current ringing from
+step to step in the long steps after it. Ended 0.9 ns after the edges, such a
+window moved the net charge at zero phase error by 0.18 fC and the balance
+point by 2.2 ps at tt, and ended 1.35 ns after them it put the net charge at
++5 ps below the one at zero phase error at ss -40 °C.
+
+The table below compares the figures of the old and new settings, and of two
+windows with 10 ps breakpoints at tt, each run by ``signoff sim`` on one core
+beside about seven other runs on the machine's eight cores. The old setting
+at ss -40 °C was run outside the sign-off tool on the deck that signoff wrote,
+so its time is not comparable. The sign figures do not move. The others
+spread by about 0.5 ps and 0.04 fC over the settings at tt, which is the
+bench's own resolution, and the gain, read from the slope of the 21 charges
+of the sweep, by 8 %.
+
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                     tt, 10 ps   tt, 10 ps   tt, 10 ps   tt, new     ss -40 °C,  ss -40 °C,
+                           whole run   to 1.25 ns  to 1.35 ns              10 ps       new
+                                                   KLU                     whole run
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+sign_ref_leads             1           1           1           1           1           1
+sign_fb_leads              0           0           0           0           0           0
+sign_trim_step_ref_leads   0           0           0           0           0           0
+sign_trim_step_fb_leads    0           0           0           0           1           1
+sign_flip_ps               2.83        2.55        2.48        3.17        4.46        4.77
+balance_ps                 -0.98       -0.95       -0.93       -0.75       0.93        0.97
+arbiter_offset_ps          3.82        3.50        3.42        3.92        3.52        3.81
+gain_fc_per_ps             0.0519      0.0505      0.0504      0.0481      0.0441      0.0438
+charge_m20_fc              -0.992      -0.976      -0.978      -0.953      -0.958      -0.919
+charge_m5_fc               -0.218      -0.231      -0.234      -0.231      -0.268      -0.281
+charge_0_fc                0.052       0.036       0.033       0.045       -0.008      -0.039
+charge_p5_fc               0.318       0.296       0.286       0.295       0.165       0.187
+charge_p20_fc              1.102       1.069       1.071       1.095       0.871       0.899
+pulse_min_ps               373.5       372.6       372.5       373.4       502.4       501.1
+pfd_power_uw               70.73       70.69       70.68       70.70       59.72       59.70
+trim_step_delay_ps         498.3       499.2       499.2       498.8       550.1       550.5
+Time points                65575       26431       27178       23599       65507       23489
+Core-minutes               7.8         3.2         2.7         2.1         -           2.4
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+
 6.2 Charge pump
 ---------------
 
