@@ -231,9 +231,31 @@ The loop gain G = Tvco / LSB follows from the LSB column, for example
 
 The pattern of INL over the codes is not smooth, and the figures changed by
 up to 0.2 LSB (2 to 3 ps) between runs with another bias hold or code sample.
-Part of each figure is therefore likely the integration error of the
-transient, and they are best read as an upper estimate. No run with tighter
-step control was made to separate the two.
+Part of each figure is the integration error of the transient, which the
+bench runs at its 0.5 ns step limit and ngspice's default trtol of 7. The
+deck that signoff wrote at tt_027C_1v80 was rerun outside the sign-off tool
+with two changes, and the figures below show how far the bench's own figures
+are from a run with tight step control.
+
+======================  ===============  ===============  ===============
+Figure                  Bench, 0.5 ns    KLU, 0.5 ns      20 ps limit
+======================  ===============  ===============  ===============
+range_ns                3.109            2.901            2.903
+lsb_ps                  12.19            11.37            11.39
+inl_lsb                 0.29             0.51             0.14
+dnl_lsb                 0.20             0.37             0.10
+delay0_ns               2.408            2.408            2.408
+power_mw                0.287            0.290            0.284
+======================  ===============  ===============  ===============
+
+With a 20 ps limit the range is 0.21 ns (7 %) shorter than the bench gives,
+and INL and DNL are half. The solver alone moves the range by the same
+amount at the 0.5 ns limit, so the bench's figures carry an error of that
+order at every corner. The 20 ps run took 21698 points and 89 s of analysis
+on the loaded machine, against 8661 points and 100 s of one core for the
+whole bench run by signoff. The bench is kept as it
+is here, because its figures feed the dtc_range row and the crossing of
+section 1.5, which would move by the same 7 %.
 
 1.5 Crossings
 -------------

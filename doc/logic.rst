@@ -485,6 +485,17 @@ the RTL against the model's plant. The run printed ``required_cases = 40``,
 35 s of one core. Calibration now begins with 4096 cycles of the offset
 servo alone, so lock comes about 4100 cycles later than before the servo.
 
+The cocotb log gives each case's wall time. Run beside about seven other runs
+on the machine's eight cores, at commit 8ab9dfd, the bench took 5.0 minutes of
+one core. A case that only powers up to lock takes about 6 s, nearly all of
+it the 18.5 thousand reference cycles from enable to lock, of which 16384 are
+the sequencer's acquisition count. The longest cases lock two or three times:
+channel_533_667_533 takes 17.2 s, lock_loss 14.9 s, ramp_retrain 13.4 s and
+write_order_num_first 12.1 s. Under cProfile, lock_701 spends about half of
+its Python time in the plant and most of the rest in cocotb's handling of
+about five triggers a reference cycle, so the harness itself holds little
+time to cut.
+
 Every lock case also checks that the RTL's band and pump code equal
 logic_ref's on the RTL's own counts, that those counts lie within one of the
 model's counts, and that the band equals the model's band search.
