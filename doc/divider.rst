@@ -171,7 +171,10 @@ Core-minutes           4.2          2.0          3.5          1.9
 
 The ss -40 °C figures before are those of section 6 and the core-minutes
 before are from the CI run of 6d2e9d6, since the old deck was run at tt
-only. Steps of 30 ps at trtol 7 took 152 thousand iterations and put the
+only. At the other three corners the new deck gave ratios_ok 8 and
+alternating_ok 7, with delays of 489.6, 296.7 and 322.9 ps and supply powers
+of 0.215, 0.246 and 0.281 mW at ss 125 °C, ff -40 °C and ff 125 °C, and took
+1.8, 2.1 and 1.5 core-minutes. Steps of 30 ps at trtol 7 took 152 thousand iterations and put the
 delay 2.3 ps later, and 15 ps at trtol 7 took 210 thousand with the delay
 unchanged. Outside the sign-off tool, the deck at trtol 1 and 15 ps took
 291 s of analysis on the loaded machine, and at trtol 7 and 40 ps 101 s.

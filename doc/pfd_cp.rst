@@ -423,6 +423,14 @@ Time points                65575       26431       27178       23599       65507
 Core-minutes               7.8         3.2         2.7         2.1         -           2.4
 =========================  ==========  ==========  ==========  ==========  ==========  ==========
 
+At ff 125 °C the old setting, run the same way as at ss -40 °C, and the new
+one give the same signs, sign_flip_ps 1.57 and 2.22, balance_ps -5.49 and
+-5.06, arbiter_offset_ps 7.07 and 7.28, and net charges within 0.04 fC. The
+flip is read midway between neighbours of the 1 ps sweep, so it moves by up
+to 1 ps when one cycle's sign changes. The new setting took 2.1, 2.1, 2.4,
+2.3 and 1.8 core-minutes at tt, ss 125 °C, ss -40 °C, ff -40 °C and
+ff 125 °C, against 6.5 to 7.0 in the CI run of 6d2e9d6.
+
 6.2 Charge pump
 ---------------
 
