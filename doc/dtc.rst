@@ -234,8 +234,7 @@ up to 0.2 LSB (2 to 3 ps) between runs with another bias hold or code sample.
 Part of each figure is the integration error of the transient, which the
 bench runs at its 0.5 ns step limit and ngspice's default trtol of 7. The
 deck that signoff wrote at tt_027C_1v80 was rerun outside the sign-off tool
-with two changes, and the figures below show how far the bench's own figures
-are from a run with tight step control.
+with two changes, and gave the figures below.
 
 ======================  ===============  ===============  ===============
 Figure                  Bench, 0.5 ns    KLU, 0.5 ns      20 ps limit
@@ -248,14 +247,14 @@ delay0_ns               2.408            2.408            2.408
 power_mw                0.287            0.290            0.284
 ======================  ===============  ===============  ===============
 
-With a 20 ps limit the range is 0.21 ns (7 %) shorter than the bench gives,
-and INL and DNL are half. The solver alone moves the range by the same
-amount at the 0.5 ns limit, so the bench's figures carry an error of that
-order at every corner. The 20 ps run took 21698 points and 89 s of analysis
-on the loaded machine, against 8661 points and 100 s of one core for the
-whole bench run by signoff. The bench is kept as it
-is here, because its figures feed the dtc_range row and the crossing of
-section 1.5, which would move by the same 7 %.
+The two right-hand columns come from copies of the deck run outside the
+sign-off tool, and they disagree with a run of the same deck with a 20 ps
+limit through ``signoff sim``, which applies the configuration's reltol of
+1e-4. That run gave a range of 3.118 ns at tt_027C_1v80 and 2.790 ns at
+ff_125C_1v89, against 3.109 and 2.781 ns from the bench as it stands, and an
+INL of 0.18 and 0.11 LSB. The bench's range is therefore within 0.3 % of the
+run with tight step control, and the bench is kept at its 0.5 ns limit. Where
+the copies outside the tool lost 0.2 ns was not traced.
 
 1.5 Crossings
 -------------
