@@ -103,23 +103,61 @@ Cw_mb  mux_b    0  2f    $ wire estimate, mux output stub
 * Run
 * -----------------------------------------------------------------------------
 .save v(vdd) v(n0) v(n5) v(vctrl)
-.tran 20p 40n
 
-.control
 * The starving biases settle with a time constant of a few ns after start
-* falls, so the first 22 ns are skipped. Frequency is taken over 12 cycles
-* of n0, and n5 must lag n0 by 45 degrees in Mode-3.
-run
+* falls, so the first 22 ns are skipped. The period is read on a first
+* stretch of three cycles of n0, lengthened 2 ns at a time until it holds
+* them, and the run then ends one period after the 13th rising edge.
+* Frequency is taken over 12 cycles of n0, and n5 must lag n0 by 45 degrees
+* in Mode-3. A ring with no cycles in 42 ns after the skip prints no figure.
+.control
+let t_skip = 22n
+let t_next = t_skip + 2n
+stop when time > $&t_next
+tran 20p 1u
+
+* first stretch
 let vh = v(vdd)[0]/2
-meas tran t_first when v(n0)=$&vh rise=1 td=22n
-meas tran t_last  when v(n0)=$&vh rise=13 td=22n
-meas tran t_n5    when v(n5)=$&vh rise=1 td=22n
-let period = (t_last - t_first)/12
-let f_high_mhz = 1e-6/period
-let lag = (t_n5 - t_first)/period
-let n5_lag_deg = 360*(lag - floor(lag))
-meas tran vctrl_v avg v(vctrl) from=22n to=40n
-echo "f_high_mhz = $&f_high_mhz"
-echo "n5_lag_deg = $&n5_lag_deg"
+let stretches = 0
+let period = 0
+while period eq 0
+  let t_a = -1
+  let t_d = -1
+  meas tran t_a when v(n0)=$&vh rise=1 td=$&t_skip
+  meas tran t_d when v(n0)=$&vh rise=4 td=$&t_skip
+  let stretches = stretches + 1
+  if t_d gt 0
+    let period = (t_d - t_a)/3
+  else
+    if stretches ge 21
+      echo "ring: n0 has fewer than four rising edges in 42 ns after the first 22 ns"
+      let period = -1
+    else
+      let t_next = t_next + 2n
+      delete all
+      stop when time > $&t_next
+      resume
+    end
+  end
+end
+
+* read window of 12 cycles
+if period gt 0
+  let t_next = t_a + 13*period
+  delete all
+  stop when time > $&t_next
+  resume
+  meas tran t_first when v(n0)=$&vh rise=1 td=$&t_skip
+  meas tran t_last  when v(n0)=$&vh rise=13 td=$&t_skip
+  meas tran t_n5    when v(n5)=$&vh rise=1 td=$&t_skip
+  let period = (t_last - t_first)/12
+  let f_high_mhz = 1e-6/period
+  let lag = (t_n5 - t_first)/period
+  let n5_lag_deg = 360*(lag - floor(lag))
+  meas tran vctrl_v avg v(vctrl) from=$&t_skip to=$&t_last
+  echo "f_high_mhz = $&f_high_mhz"
+  echo "n5_lag_deg = $&n5_lag_deg"
+  echo "first_stretches = $&stretches"
+end
 .endc
 .end
