@@ -7,8 +7,11 @@ startup : ring oscillation mode from equal voltages on nodes i and i-4, and phas
 * The mode is judged to 20 degrees and the spacing to a tenth of a degree,
 * and ngspice's default reltol of 1e-3 holds both. KLU runs each step about a
 * seventh faster than the default solver. rshunt gives the mmd's dynamic
-* nodes a path to ground, as in the tuning bench.
-.option reltol=1e-3 klu rshunt=1e10
+* nodes a path to ground, as in the tuning bench. Device bypass skips the
+* evaluation of devices whose voltages have not moved. It cut the device
+* loads, 80 % of the run, by a third, and moved the spacing of six runs at
+* tt and ss -40 C by 0.032 degrees at most.
+.option reltol=1e-3 klu rshunt=1e10 bypass=1
 
 * -----------------------------------------------------------------------------
 * Case parameters, stepped by the control loop
@@ -320,10 +323,10 @@ end
 * Band search leaves vctrl near the 17/36 ladder tap of vdd (0.85 V at
 * 1.8 V), so the ring is set up as the loop would find it. A first band is
 * taken from band 0 at 1.2 V, assuming that the tap runs 0.82 times as fast
-* and that each band adds 9.5 % of the node capacitance. A 10 ns run on that
-* band, long enough for three periods at 430 MHz after 3 ns, then sets the
-* band nearest 800 MHz at the tap, and vctrl is trimmed toward 800 MHz on the
-* slope between the tap and 1.2 V. That run is not paused, for the same
+* and that each band adds 9.5 % of the node capacitance. A run on that band
+* for 5.5 of those predicted periods after 3 ns, 10 ns at 800 MHz, then sets
+* the band nearest 800 MHz at the tap, and vctrl is trimmed toward 800 MHz on
+* the slope between the tap and 1.2 V. That run is not paused, for the same
 * reason as the run that gives the frequency of band 0.
 * Both runs start from the Mode-3 snapshot without start. After a start pulse
 * the phases take over 60 ns to settle at ss -40 C, while from the snapshot
@@ -336,14 +339,16 @@ if f_high gt 0
   let guess = floor((0.82*f_high/800e6 - 1)/kband + 0.5)
   let guess = guess*(guess gt 0)
   let guess = guess - (guess - 15)*(guess gt 15)
+  let t_tap = 3n + 5.5*(1 + kband*guess)/(0.82*f_high)
   set guess = "$&guess"
   set vtap = "$&vtap"
+  set t_tap = "$&t_tap"
   alterparam band=$guess
   alterparam vctl=$vtap
   alterparam state=3
   alterparam release=0
   reset
-  tran 20p 10n
+  tran 20p $t_tap
   let vh = v(vdd)[0]/2
   let t_m0 = -1
   let t_m4 = -1

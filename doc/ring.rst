@@ -556,6 +556,95 @@ Its 17 checks there, each writing the waveform and starting the post script,
 cost about 7 s of the 46 s. That corner therefore gains about a tenth over
 its 21 runs, and its sample 1 alone took longer than before.
 
+A later profile of sample 2 at ss -40 °C on the present deck, with the
+machine loaded by about nine processes, is given below. It took 187 core
+seconds in all, about twice the figures above for the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part of the run
+     - Wall time, s
+     - Simulated
+   * - three band 15 cases
+     - 47.0
+     - 29 to 30 ns each
+   * - three band 0 cases
+     - 40.7
+     - 15 to 18 ns each
+   * - 10101010 without start
+     - 10.0
+     - 20.5 ns
+   * - band measure
+     - 6.1
+     - 10 ns
+   * - spacing run, 18 stretches
+     - 85.2
+     - 92 ns at 10 ps
+   * - loading the deck, operating points and checks
+     - 6.8
+     - 
+
+Every part costs about five Newton iterations for each time point, and the
+device loads take 80 % of the time. The step limit does not set the cost. A
+band 15 case run for 30 ns at 40 ps and at 88 ps took 945 and 813 time
+points with the same 4.5 thousand iterations and the same 9.0 s. Device
+bypass (``.option bypass=1``), which skips the evaluation of a device whose
+voltages have not moved, cut the load time of a band 0 case from 4.2 to
+2.7 s and the case from 7.0 to 5.3 core seconds, and the same band 15 case
+from 8.2 to 6.7. The deck therefore uses it. In the tuning bench it halved
+the run at ss 125 °C but moved f_low_mhz from 264.22 to 269.06 MHz and
+overlap_pct from 70.36 to 72.30 %, so the tuning bench does not. The
+start-up cases are as long as the judging rule needs (three periods of one
+steady mode after a window of 2.2 periods), and at ss -40 °C the spacing run
+is as long as the starving gates' settling needs (section 4.2.2), so neither
+was shortened.
+
+The deck was run with ``signoff sim signoff/lumphase.toml startup --corner
+CORNER -j 1 --samples 2`` before and after bypass, each time the nominal run
+and samples 1 and 2, on a machine loaded by other work. The results are
+given below. Every case printed mode 3 and every run order_ok 1 in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss -40 °C, before
+     - ss -40 °C, after
+   * - core seconds for the three runs
+     - 215.7
+     - 157.8
+     - 399.2
+     - 257.8
+   * - spacing_error_deg, nominal
+     - 0.0336
+     - 0.0301
+     - 0.1169
+     - 0.1266
+   * - spacing_error_deg, sample 1
+     - 4.5493
+     - 4.5558
+     - 6.1902
+     - 6.1581
+   * - spacing_error_deg, sample 2
+     - 3.3081
+     - 3.3028
+     - 4.4777
+     - 4.4768
+   * - spacing_stretches, nominal and samples 1 and 2
+     - 1, 1, 1
+     - 1, 1, 3
+     - 15, 17, 18
+     - 15, 16, 16
+
+Bypass raises the cycle-to-cycle spread of the reading by up to 0.03
+degrees, so a run near the 0.05 degree drift can take another stretch or
+two, as tt sample 2 did.
+
 4.3 Ring bench
 --------------
 
@@ -738,15 +827,21 @@ The following points are measured and not closed.
 
 The tuning bench (``python3 -m lumphase.tuning`` with ``benches/tuning.sp``)
 holds the ring, v2i, the bias block, eight output buffers with their mux loads
-and the mmd on clk at ratio 16. vctrl comes through 8.8 kΩ, the filter resistor.
-One transient visits the 16 bands at the low trip point of the window
+and the mmd on clk at ratio 16. vctrl comes through 8.8 kΩ, the filter
+resistor. One transient visits the 16 bands at the low trip point of the window
 comparators and then at the high one, with the band code stepped through kit
-buffers, so the operating point is solved once. Each point is measured from
-two rising edges of every node, and a point that is not in Mode-3 is counted
-out of mode3_runs. It prints window_lo_v and window_hi_v, f_bNN_lo and
-f_bNN_hi for every band, kvco_bNN in MHz/V for every band, f_low_mhz,
-f_high_mhz, overlap_pct, step_max_pct and the supply power of the ring with
-v2i and of the buffers at the point nearest 800 MHz.
+buffers, so the operating point is solved once. The deck's control block pauses
+the run at the end of each point, steps the band bits and vctrl over 1 ns, and
+reads the point's period from the first two rising edges of n0 after 0.8 ns of
+settling (20.8 ns after release and after the vctrl step). The point then
+settles for 0.7 of that period and is read over 2.3 periods, which holds two
+rising edges of every node. The bench carries no frequency of the ring, so a
+slower or faster ring is read in full, and a point whose n0 shows fewer than
+two rising edges in 80 looks stops the bench with the band named. A point that
+is not in Mode-3 is counted out of mode3_runs. It prints window_lo_v and
+window_hi_v, f_bNN_lo and f_bNN_hi for every band, kvco_bNN in MHz/V for every
+band, f_low_mhz, f_high_mhz, overlap_pct, step_max_pct and the supply power of
+the ring with v2i and of the buffers at the point nearest 800 MHz.
 
 The trip points are taps 5 and 12 of the 18-unit ladder of the window
 comparators, taken at the corner's supply (0.475 and 1.140 V at 1.71 V,
@@ -759,11 +854,15 @@ the ring with its drive and its loads as in the analog top: the bias block and
 v2i, vctrl at the high trip point through 8.8 kΩ, eight output buffers with
 their phase muxes, the mmd at ratio 16 on clk with its wire, and the seven
 dummy taps inside the ring. The band code is 0, through kit buffers and
-inverters. Start is pulsed after the operating point. One 40 ns transient
-gives f_high_mhz from 12 periods of n0 after 22 ns, and n5_lag_deg, the lag
-of n5 behind n0, which is 45 degrees in Mode-3. The v2i, bias, output buffers
-and mmd are included by the deck, so the ring is the configuration's only
-cell, and its extracted netlist replaces the schematic once it is drawn.
+inverters. Start is pulsed after the operating point. The transient skips the
+first 22 ns and reads the period on a first stretch of three periods of n0,
+lengthened 2 ns at a time (20 times at most). It then ends one period after the
+13th rising edge and gives f_high_mhz from 12 periods of n0 after 22 ns, and
+n5_lag_deg, the lag of n5 behind n0, which is 45 degrees in Mode-3. A ring with
+fewer than four rising edges in the 42 ns after the skip prints no figure, so
+the row fails. The v2i, bias, output buffers and mmd are included by the deck,
+so the ring is the configuration's only cell, and its extracted netlist
+replaces the schematic once it is drawn.
 
 The startup bench (``benches/startup.sp``, with the post script ``python3 -m
 lumphase.phase_spacing --last 12e-9``) holds the ring with v2i, the bias block,
@@ -771,7 +870,8 @@ the eight output buffers with their mux loads and, on clk, the mmd's first two
 2/3 cells dividing by two as they do at ratio 16. The rest of the mmd runs at a
 sixteenth of the ring's rate and loads nothing on the ring, and it made every
 step about 40 % dearer. One ngspice run per corner and sample (20 samples at
-five corners) holds the transients listed below, with reltol 1e-3 and KLU.
+five corners) holds the transients listed below, with reltol 1e-3, KLU and
+device bypass.
 
 .. list-table::
    :header-rows: 1
@@ -799,7 +899,7 @@ five corners) holds the transients listed below, with reltol 1e-3 and KLU.
      - free_mode_s2_c1, gates nothing
    * - band measure, Mode-3 snapshot
      - first guess, 17/36 of vdd
-     - 10 ns, 20 ps
+     - 3 ns and 5.5 predicted periods, 20 ps
      - frequency over three periods after 3 ns
    * - spacing, Mode-3 snapshot
      - nearest 800 MHz
@@ -836,7 +936,8 @@ from the frequency of band 0 at 1.2 V. A run on that band with vctrl at the
 17/36 ladder tap of vdd (0.85 V at 1.8 V, the preset of band search) then
 gives the band nearest 800 MHz at the tap, and vctrl is moved toward 800 MHz
 on the slope between the tap and 1.2 V, inside the window. That run lasts
-10 ns, long enough for three periods at 430 MHz after 3 ns. Both runs start from a Mode-3 snapshot (node i at 0.5 + 0.5·sin(135·i + 22.5°) of
+3 ns and then 5.5 periods of the first band's frequency predicted from band
+0, which is 10 ns at 800 MHz, so a slower ring lengthens it. Both runs start from a Mode-3 snapshot (node i at 0.5 + 0.5·sin(135·i + 22.5°) of
 vdd) without a start pulse, which reads the frequency within 1 % after 3 ns.
 After a start pulse the frequency creeps by 10 % over the first 30 ns.
 
