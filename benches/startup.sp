@@ -146,11 +146,19 @@ set wr_vecnames
 * three periods gives the same mode with its steps within 20 degrees, and
 * the run then ends. Otherwise it is judged after 28 ns on band 15 and 18 ns
 * on band 0, the settling of the slowest sample at ss -40 C with 6 ns to
-* spare, on a run of 40 or 22 ns as before. 10101010 on band 0 is always
+* spare, and the run ends at 40 or 22 ns. 10101010 on band 0 is always
 * judged at 18 ns, because band search takes its frequency and the frequency
 * still creeps by a few percent after the mode has settled. Its first pause
 * comes after the edges that give that frequency, because a pause moves later
 * edges by up to 0.2 ps and the first band guess can turn on that.
+*
+* A ring more than a quarter slower than that slowest sample, where 2 ns and
+* 5.2 of its periods (11.5 on band 0) reach past 28 ns (18 ns), has both
+* times moved out by the difference and its window cap raised to 2.2 of its
+* periods. Its window may also grow to four caps where it holds one edge of
+* n0 but not two after 2 ns and two caps, which no ring of today's spread
+* shows. The control block ends each transient, so the stop times of 160 and
+* 88 ns are only bounds.
 *
 * Vectors live in the plot of their run, so figures carried from one run to
 * the next are kept in variables.
@@ -173,6 +181,7 @@ foreach release 1 0
           reset
           let t_end = 40n
           let t_late = 28n
+          let late_periods = 5.2
           let t_check = 1n
           let window = 7.3n
           let window_cap = 8.8n
@@ -182,6 +191,7 @@ foreach release 1 0
           reset
           let t_end = 22n
           let t_late = 18n
+          let late_periods = 11.5
           let t_check = 0.4n
           let window = 2.2n
           let window_cap = 2.5n
@@ -189,9 +199,9 @@ foreach release 1 0
         let t_next = 2n + window + (t_late + window_cap - 2n - window)*fixed
         stop when time > $&t_next
         if $current eq 0
-          tran 20p 40n 0 40p
+          tran 20p 160n 0 40p
         else
-          tran 20p 22n
+          tran 20p 88n 0 20p
         end
         let vh = v(vdd)[0]/2
 
@@ -252,6 +262,15 @@ foreach release 1 0
           let n = floor(mean_advance/45 + 0.5)
           let n = (n - 8*(n gt 7)) * found * (spread lt 20)
 
+          * judging times of a slower ring
+          let late_shift = (2n + late_periods*period - t_late)*found
+          if late_shift gt 0
+            let t_late = t_late + late_shift
+            let t_end = t_end + late_shift
+            let window_ring = 2.2*period + 0.1n
+            let window_cap = window_cap + (window_ring - window_cap)*(window_ring gt window_cap)
+          end
+
           * judge late, or early on three periods of one steady mode
           if late gt 0
             let judged = found + finished
@@ -270,7 +289,9 @@ foreach release 1 0
               let window = 2.2*period + 0.1n
             else
               let window = window*1.25
-              let window = window - (window - window_cap)*(window gt window_cap)
+              let short = (t_n0 gt 0)*(t_n0b lt 0)*(t_now gt (2n + 2*window_cap))
+              let window_top = window_cap*(1 + 3*short)
+              let window = window - (window - window_top)*(window gt window_top)
             end
           end
 
@@ -292,9 +313,8 @@ foreach release 1 0
             let t_next = t_next + (t_skip - t_next)*idle*(t_next lt t_skip)
             let t_next = t_next + (t_end - t_next)*idle*(late gt 0)
             delete all
-            if t_next lt t_end
-              stop when time > $&t_next
-            end
+            let t_next = t_next + (t_end - t_next)*(t_next gt t_end)
+            stop when time > $&t_next
             resume
           end
         end

@@ -130,3 +130,48 @@ def test_tuning_bench_without_edges_fails_plainly(tmp_path):
 
     with pytest.raises(BenchError, match="band 0 at 0.5 V: n0 has fewer than two rising edges"):
         run_tuning(tmp_path, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Start-up bench on synthetic rings
+# -----------------------------------------------------------------------------
+# The same phase integrator runs from release at 2 ns, or from the start for
+# the Mode-3 snapshot (state 3). Without start it never runs, as the ring
+# latches from 10101010. The buffered phases are n(5k mod 8).
+def startup_deck(scale):
+    nodes = "".join(f"Bn{node} n{node} 0 V = 0.9*(1 + sin(2*pi*v(phase) + {node * 2.35619449 + 0.3:.8f}))\n"
+                    for node in range(8))
+    phases = "".join(f"Bp{phase} ph{phase} 0 V = v(n{(5 * phase) % 8})\n" for phase in range(8))
+    return ("synthetic ring for the start-up bench\n.param vdd=1.8\n"
+            ".param state=0 release=1 band=15 vctl=0.5\nVdd vdd 0 {vdd}\n"
+            "Vgo go 0 pwl(0 {state==3 ? 1 : 0} 2.05n {state==3 ? 1 : 0} 2.1n {state==3 ? 1 : release})\n"
+            f"Bf 0 phase I = v(go)*{scale:g}*900e6/(1 + 0.1*{{band}})*sqrt({{vctl}}/1.2)\n"
+            "Cph phase 0 1\n.ic v(phase)=0\n" + nodes + phases
+            + control_block("benches/startup.sp") + ".end\n")
+
+
+def run_startup(directory, scale, monkeypatch):
+    monkeypatch.setenv("ROOT", str(ROOT))
+    log = run_deck(directory, startup_deck(scale))
+    modes = [int(value) for value in re.findall(r"^mode_case_s\d_c\d = (\S+)$", log, re.MULTILINE)]
+    return log, modes
+
+
+@needs_ngspice
+@pytest.mark.parametrize("scale", [0.4, 0.6, 1.4])
+def test_startup_bench_judges_slow_and_fast_rings(tmp_path, scale, monkeypatch):
+    from lumphase import phase_spacing
+
+    log, modes = run_startup(tmp_path, scale, monkeypatch)
+    assert modes == [3] * 6
+    assert "free_mode_s2_c1 = 0" in log
+    if scale >= 0.6:
+        figures = phase_spacing.read(tmp_path / "spacing.dat", last=12e-9)
+        assert figures["spacing_error_deg"] < 0.05
+
+
+@needs_ngspice
+def test_startup_bench_with_a_still_ring_reads_mode_0(tmp_path, monkeypatch):
+    log, modes = run_startup(tmp_path, 0.0, monkeypatch)
+    assert modes == [0] * 6
+    assert not (tmp_path / "spacing.dat").exists()
