@@ -6,12 +6,7 @@ vwin mismatch bench: thresholds of the two window comparators on 4 mV steps
 * -----------------------------------------------------------------------------
 * Simulator options
 * -----------------------------------------------------------------------------
-* Device bypass skips the evaluation of devices whose voltages have not
-* moved, which between clock edges is nearly all of them. At tt it took the
-* 20 samples from 501 to 288 core seconds and moved 39 of the 40 margins by
-* 4 uV at most. Sample 8's low trip lies within a fraction of a mV of a ramp
-* step and came one step later (-39.76 to -35.81 mV).
-.option klu bypass=1
+.option klu
 
 * -----------------------------------------------------------------------------
 * Supply
