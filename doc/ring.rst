@@ -603,47 +603,52 @@ was shortened.
 
 The deck was run with ``signoff sim signoff/lumphase.toml startup --corner
 CORNER -j 1 --samples 2`` before and after bypass, each time the nominal run
-and samples 1 and 2, on a machine loaded by other work. The results are
-given below. Every case printed mode 3 and every run order_ok 1 in both.
+and samples 1 and 2, on a machine loaded by other work. The spacing figures
+are given below. Every case printed mode 3 and every run order_ok 1 in both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 34 11 11 11 11 11 11
 
-   * - Figure
+   * - spacing_error_deg
      - tt, before
      - tt, after
      - ss -40 °C, before
      - ss -40 °C, after
-   * - core seconds for the three runs
-     - 215.7
-     - 157.8
-     - 399.2
-     - 257.8
-   * - spacing_error_deg, nominal
+     - ff 125 °C, before
+     - ff 125 °C, after
+   * - nominal
      - 0.0336
      - 0.0301
      - 0.1169
      - 0.1266
-   * - spacing_error_deg, sample 1
+     - 0.0391
+     - 0.0391
+   * - sample 1
      - 4.5493
      - 4.5558
      - 6.1902
      - 6.1581
-   * - spacing_error_deg, sample 2
+     - 3.4476
+     - 3.4390
+   * - sample 2
      - 3.3081
      - 3.3028
      - 4.4777
      - 4.4768
-   * - spacing_stretches, nominal and samples 1 and 2
-     - 1, 1, 1
-     - 1, 1, 3
-     - 15, 17, 18
-     - 15, 16, 16
+     - 2.7427
+     - 2.7386
 
 Bypass raises the cycle-to-cycle spread of the reading by up to 0.03
 degrees, so a run near the 0.05 degree drift can take another stretch or
-two, as tt sample 2 did.
+two, as tt sample 2 did (three stretches against one). At ss -40 °C the
+runs took 15, 16 and 16 stretches against 15, 17 and 18.
+
+The load of the machine moved the core time of one and the same deck by up
+to 70 % between runs, so the times were taken from pairs run side by side.
+The three runs took 200.2 s before and 199.0 s after at tt, and 254.7 s
+before and 189.2 s after at ff 125 °C. Back to back on one core, a single
+start-up case took a fifth less with bypass, and that is the expected gain.
 
 4.3 Ring bench
 --------------
@@ -918,9 +923,16 @@ every 0.4 ns on band 0, and the mode is read from a window of 2.2 periods
 before the checkpoint. A case is judged, and its run ends, once every reading
 over three periods gives the same mode with its steps within 20 degrees. A
 case that does not settle so is judged after 28 ns on band 15 or 18 ns on
-band 0, on the same run of 40 or 22 ns as before, which leaves room for two
-periods of n0 at 167 MHz and 500 MHz, below the slowest sample of either
-(about 250 MHz and 900 MHz). ``mode_judged_ns_sS_cC`` gives the judging time
+band 0, on a run of 40 or 22 ns, which leaves room for two periods of n0 at
+167 MHz and 500 MHz, below the slowest sample of either (about 250 MHz and
+900 MHz). A ring more than a quarter slower than those samples, one for
+which 2 ns and 5.2 periods (11.5 on band 0) reach past the judging time, has
+its judging time and the end of its run moved out by the difference and its
+window cap raised to 2.2 of its periods, and its window may grow to four
+caps where it shows one edge of n0 but not two. The first condition needs
+a period above 5 ns on band 15 or 1.39 ns on band 0, far outside the spread
+above, and a synthetic ring at 0.4 of the speed is judged in Mode-3 on
+every case. ``mode_judged_ns_sS_cC`` gives the judging time
 of each case. 10101010 on band 0 is always judged after 18 ns, because band
 search takes its frequency and the frequency still rises by 2 to 5 % after
 the mode has settled (1204 MHz at 9 ns and 1231 MHz at 18 ns at tt). A ring
