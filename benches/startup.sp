@@ -7,8 +7,11 @@ startup : ring oscillation mode from equal voltages on nodes i and i-4, and phas
 * The mode is judged to 20 degrees and the spacing to a tenth of a degree,
 * and ngspice's default reltol of 1e-3 holds both. KLU runs each step about a
 * seventh faster than the default solver. rshunt gives the mmd's dynamic
-* nodes a path to ground, as in the tuning bench.
-.option reltol=1e-3 klu rshunt=1e10
+* nodes a path to ground, as in the tuning bench. Device bypass skips the
+* evaluation of devices whose voltages have not moved. It cut the device
+* loads, 80 % of the run, by a third, and moved the spacing of six runs at
+* tt and ss -40 C by 0.032 degrees at most.
+.option reltol=1e-3 klu rshunt=1e10 bypass=1
 
 * -----------------------------------------------------------------------------
 * Case parameters, stepped by the control loop
@@ -143,11 +146,19 @@ set wr_vecnames
 * three periods gives the same mode with its steps within 20 degrees, and
 * the run then ends. Otherwise it is judged after 28 ns on band 15 and 18 ns
 * on band 0, the settling of the slowest sample at ss -40 C with 6 ns to
-* spare, on a run of 40 or 22 ns as before. 10101010 on band 0 is always
+* spare, and the run ends at 40 or 22 ns. 10101010 on band 0 is always
 * judged at 18 ns, because band search takes its frequency and the frequency
 * still creeps by a few percent after the mode has settled. Its first pause
 * comes after the edges that give that frequency, because a pause moves later
 * edges by up to 0.2 ps and the first band guess can turn on that.
+*
+* A ring more than a quarter slower than that slowest sample, where 2 ns and
+* 5.2 of its periods (11.5 on band 0) reach past 28 ns (18 ns), has both
+* times moved out by the difference and its window cap raised to 2.2 of its
+* periods. Its window may also grow to four caps where it holds one edge of
+* n0 but not two after 2 ns and two caps, which no ring of today's spread
+* shows. The control block ends each transient, so the stop times of 160 and
+* 88 ns are only bounds.
 *
 * Vectors live in the plot of their run, so figures carried from one run to
 * the next are kept in variables.
@@ -170,6 +181,7 @@ foreach release 1 0
           reset
           let t_end = 40n
           let t_late = 28n
+          let late_periods = 5.2
           let t_check = 1n
           let window = 7.3n
           let window_cap = 8.8n
@@ -179,6 +191,7 @@ foreach release 1 0
           reset
           let t_end = 22n
           let t_late = 18n
+          let late_periods = 11.5
           let t_check = 0.4n
           let window = 2.2n
           let window_cap = 2.5n
@@ -186,9 +199,9 @@ foreach release 1 0
         let t_next = 2n + window + (t_late + window_cap - 2n - window)*fixed
         stop when time > $&t_next
         if $current eq 0
-          tran 20p 40n 0 40p
+          tran 20p 160n 0 40p
         else
-          tran 20p 22n
+          tran 20p 88n 0 20p
         end
         let vh = v(vdd)[0]/2
 
@@ -249,6 +262,15 @@ foreach release 1 0
           let n = floor(mean_advance/45 + 0.5)
           let n = (n - 8*(n gt 7)) * found * (spread lt 20)
 
+          * judging times of a slower ring
+          let late_shift = (2n + late_periods*period - t_late)*found
+          if late_shift gt 0
+            let t_late = t_late + late_shift
+            let t_end = t_end + late_shift
+            let window_ring = 2.2*period + 0.1n
+            let window_cap = window_cap + (window_ring - window_cap)*(window_ring gt window_cap)
+          end
+
           * judge late, or early on three periods of one steady mode
           if late gt 0
             let judged = found + finished
@@ -267,7 +289,9 @@ foreach release 1 0
               let window = 2.2*period + 0.1n
             else
               let window = window*1.25
-              let window = window - (window - window_cap)*(window gt window_cap)
+              let short = (t_n0 gt 0)*(t_n0b lt 0)*(t_now gt (2n + 2*window_cap))
+              let window_top = window_cap*(1 + 3*short)
+              let window = window - (window - window_top)*(window gt window_top)
             end
           end
 
@@ -289,9 +313,8 @@ foreach release 1 0
             let t_next = t_next + (t_skip - t_next)*idle*(t_next lt t_skip)
             let t_next = t_next + (t_end - t_next)*idle*(late gt 0)
             delete all
-            if t_next lt t_end
-              stop when time > $&t_next
-            end
+            let t_next = t_next + (t_end - t_next)*(t_next gt t_end)
+            stop when time > $&t_next
             resume
           end
         end
@@ -320,10 +343,10 @@ end
 * Band search leaves vctrl near the 17/36 ladder tap of vdd (0.85 V at
 * 1.8 V), so the ring is set up as the loop would find it. A first band is
 * taken from band 0 at 1.2 V, assuming that the tap runs 0.82 times as fast
-* and that each band adds 9.5 % of the node capacitance. A 10 ns run on that
-* band, long enough for three periods at 430 MHz after 3 ns, then sets the
-* band nearest 800 MHz at the tap, and vctrl is trimmed toward 800 MHz on the
-* slope between the tap and 1.2 V. That run is not paused, for the same
+* and that each band adds 9.5 % of the node capacitance. A run on that band
+* for 5.5 of those predicted periods after 3 ns, 10 ns at 800 MHz, then sets
+* the band nearest 800 MHz at the tap, and vctrl is trimmed toward 800 MHz on
+* the slope between the tap and 1.2 V. That run is not paused, for the same
 * reason as the run that gives the frequency of band 0.
 * Both runs start from the Mode-3 snapshot without start. After a start pulse
 * the phases take over 60 ns to settle at ss -40 C, while from the snapshot
@@ -336,14 +359,16 @@ if f_high gt 0
   let guess = floor((0.82*f_high/800e6 - 1)/kband + 0.5)
   let guess = guess*(guess gt 0)
   let guess = guess - (guess - 15)*(guess gt 15)
+  let t_tap = 3n + 5.5*(1 + kband*guess)/(0.82*f_high)
   set guess = "$&guess"
   set vtap = "$&vtap"
+  set t_tap = "$&t_tap"
   alterparam band=$guess
   alterparam vctl=$vtap
   alterparam state=3
   alterparam release=0
   reset
-  tran 20p 10n
+  tran 20p $t_tap
   let vh = v(vdd)[0]/2
   let t_m0 = -1
   let t_m4 = -1
