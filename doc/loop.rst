@@ -103,7 +103,9 @@ The fits are short transient runs through the corner's header and netlist.
 * The ring is run with the bias, v2i, phase buffers and mux loads of the top,
   and the mmd input as a 15 fF load. Each point runs 50 ns and is measured
   after 38 ns, because the starving bias settles with a time constant near
-  8 ns. A search at 0.85 V finds the two bands around the channel, and
+  8 ns. The period is first read on the stretch from 20 to 38 ns, and a
+  ring too slow to give six periods after 38 ns (below 500 MHz) is run again
+  for as long as six of those periods need, at most 200 ns. A search at 0.85 V finds the two bands around the channel, and
   three points on each give the control voltage at which it reaches the
   channel. The ring's period rises almost linearly with the band, so each
   step of the search tries the band read off the line between the two bands
@@ -119,13 +121,15 @@ The fits are short transient runs through the corner's header and netlist.
   point, which the snapshot then showed as its offset.
 * The analog top is then run open at the crossing voltage on that band, and
   the curve is scaled by the ratio of its frequency to the ring's own. It
-  runs 90 ns and is measured from 70 ns, because the start gates of n0 and
+  runs 90 ns, or longer where twelve periods of the ring alone at the
+  crossing do not fit after 70 ns, and is measured from 70 ns, because the start gates of n0 and
   n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not run
   exactly as it does in the top, and the settling run must settle at the
   vctrl at which the top runs at the channel.
 * The lag run steps vctrl of the ring alone by 30 mV about the scaled
-  crossing, 54 ns after start (later below 625 MHz, so that ten ring periods
-  come ahead of the step), and runs 50 ns more. The ring alone is still
+  crossing, 54 ns after start (later for a ring slower than 625 MHz, so that
+  ten periods of the top's measured frequency come ahead of the step), and
+  runs 50 ns more. The ring alone is still
   speeding up slowly then (about 0.1 MHz/ns at ss_n40C_1v71, because its
   floor current settles over microseconds), so a straight drift is fitted
   together with a first-order step, and the lag is the time to 63 % of the

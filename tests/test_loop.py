@@ -1,6 +1,8 @@
 # =============================================================================
 # test_loop.py : plumbing of the loop bench command
 # =============================================================================
+import shutil
+import subprocess
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 
 from lumphase import channel as channels
 from lumphase.corner import BenchError, Corner
+from lumphase.waves import WaveError
 from lumphase.loop import bench, fits, plan, settle, xtor
 
 
@@ -104,10 +107,10 @@ def test_main_refuses_missing_block(monkeypatch, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, target, window, cycles", [
-    ("13+1/3", 666.667e6, 30, 150),
-    ("10+2/3", 533.333e6, 30, 150),
-    ("14+1/50", 701e6, 100, 220),
-    ("12+0/1", 600e6, 30, 150),
+    ("13+1/3", 666.667e6, 30, 60),
+    ("10+2/3", 533.333e6, 30, 60),
+    ("14+1/50", 701e6, 100, 130),
+    ("12+0/1", 600e6, 30, 60),
 ])
 def test_channel_window_holds_whole_fraction_periods(text, target, window, cycles):
     channel = channels.Channel.parse(text)
@@ -192,20 +195,28 @@ def test_handover_round_trip(tmp_path, monkeypatch, capsys):
     settle = {"word": 2000, "vctrl": 0.91, "vz": 0.909, "error": -3e-12,
               "by_residue": {0: -1e-12, 1: -4e-12, 2: -5e-12}, "offsets": {0: 4.1e-9, 1: 3.6e-9, 2: 3.1e-9},
               "settled": np.bool_(True), "gain": np.float64(125.0)}
-    snapshot = {"state": {"xtop.n0": 1.8}, "first": 19.5e-9, "second": 39e-9, "frequency": 666.7e6}
+    snapshot = {"state": {"xtop.n0": 1.8}, "every": {"xtop.n0": 1.8, "xtop.xbias.a": 0.7},
+                "first": 19.5e-9, "second": 39e-9, "frequency": 666.7e6}
     dtc = {"offset": 3e-9, "lsb": 12e-12, "codes": np.array([0, 32]), "delays": np.array([3e-9, 3.4e-9])}
-    bench.save_handover(corner, channels.Channel.parse("10+2/3"), 12, settle, snapshot, dtc, 2.4e8)
+    bench.save_handover(corner, channels.Channel.parse("10+2/3"), 12, settle, snapshot, dtc, 2.4e8, 3)
     seen = {}
 
-    def fake_xtor(corner_, channel, band, settle_, snapshot_, dtc_, kvco, stand_ins, reltol, name):
-        seen.update(corner=corner_, channel=channel.name, band=band, settle=settle_, reltol=reltol, name=name)
-        return {"edges_ok": False, "count_ok": False, "count_mean": 10.67, "seconds": 1.0, "points": 10}
+    def fake_xtor(corner_, channel, band, settle_, snapshot_, dtc_, kvco, stand_ins, reltol, name, lead):
+        seen.update(corner=corner_, channel=channel.name, band=band, settle=settle_, reltol=reltol, name=name,
+                    lead=lead, every=snapshot_["every"])
+        nodes = {"compared": 2, "carried": [("xtop.xbias.a", 4e-3)], "before": 4e-3, "after": 2e-5,
+                 "worst": "xtop.n0"}
+        return {"edges_ok": False, "count_ok": False, "count_mean": 10.67, "seconds": 1.0, "points": 10,
+                "lead_cycles": lead, "nodes": nodes, "probe_seconds": 3.0}
 
     monkeypatch.setattr(bench, "xtor_run", fake_xtor)
     assert bench.main(["--repeat-xtor", str(tmp_path), "--xtor-reltol", "1e-4"]) == 0
     assert seen["channel"] == "10+2/3" and seen["band"] == 12 and seen["reltol"] == 1e-4
     assert seen["settle"]["offsets"][2] == 3.1e-9
-    assert "xtor_reltol = 0.0001" in capsys.readouterr().out
+    assert seen["lead"] == 3 and seen["every"]["xtop.xbias.a"] == 0.7
+    out = capsys.readouterr().out
+    assert "xtor_reltol = 0.0001" in out and "xtor_lead_cycles = 3" in out
+    assert "xtor_node_diff_mv = 0.02" in out and "xtor_node_diff_before_mv = 4" in out
 
     # a relative folder, as make loop-reltol gives it, must reach the header from inside the folder
     monkeypatch.chdir(tmp_path.parent)
@@ -370,11 +381,12 @@ def test_ring_band_search_finds_the_bisection_bracket(monkeypatch, tmp_path, tar
 
     calls = []
     monkeypatch.setattr(fits, "ring_point", lambda corner_, band, vctrl: calls.append(band) or ring(band, vctrl))
-    monkeypatch.setattr(fits, "top_frequency", lambda corner_, band, vctrl, channel_, mmd, state=False:
+    monkeypatch.setattr(fits, "top_frequency", lambda corner_, band, vctrl, channel_, mmd, state=False, period=None:
                         (ring(band, vctrl), {"xtop.n0": 0.5}) if state else ring(band, vctrl))
     channel = SimpleNamespace(target=target)
     result = fits.fit_ring(None, channel, {}, keep_state=True)
     assert result["top_state"] == {"xtop.n0": 0.5}
+    assert result["top_frequency"] == pytest.approx(ring(result["band"], result["crossing"]))
 
     above = [band for band in range(16) if ring(band, plan.PRESET) > target]
     low, high = max(above), max(above) + 1
@@ -432,7 +444,7 @@ def test_lag_run_steps_about_the_crossing(monkeypatch):
         vdd = 1.8
 
     monkeypatch.setattr(fits, "ring_deck", fake_deck)
-    lag = fits.lag_run(Ring(), 4, 0.79)
+    lag = fits.lag_run(Ring(), 4, 0.79, 1 / 666.67e6)
     assert lag["lag"] == pytest.approx(8e-9, abs=0.5e-9)
     assert lag["kvco"] == pytest.approx(15e6 / plan.LAG_STEP, rel=0.02)
     assert lag["vctrl"] == pytest.approx((0.775, 0.805))
@@ -440,11 +452,15 @@ def test_lag_run_steps_about_the_crossing(monkeypatch):
     assert seen["stop"] == pytest.approx(plan.LAG_AT + plan.LAG_AFTER)
 
 
-def test_lag_moment_keeps_the_default_and_moves_later_for_slow_channels():
-    assert plan.lag_moment(channels.DEFAULT_CHANNEL.target) == pytest.approx(plan.LAG_AT)
-    assert plan.lag_moment(701e6) == pytest.approx(plan.LAG_AT)
-    assert plan.lag_moment(533.33e6) == pytest.approx(plan.RING_MEASURE_FROM + 10 / 533.33e6)
-    assert plan.lag_moment(500e6) > plan.lag_moment(533.33e6) > plan.LAG_AT
+def test_lag_moment_keeps_the_default_and_moves_later_for_slow_rings():
+    assert plan.lag_moment(1 / channels.DEFAULT_CHANNEL.target) == pytest.approx(plan.LAG_AT)
+    assert plan.lag_moment(1 / 701e6) == pytest.approx(plan.LAG_AT)
+    assert plan.lag_moment(1 / 533.33e6) == pytest.approx(plan.RING_MEASURE_FROM + 10 / 533.33e6)
+    assert plan.lag_moment(1 / 500e6) > plan.lag_moment(1 / 533.33e6) > plan.LAG_AT
+    # an extracted ring at 0.45 of 666.67 MHz
+    assert plan.lag_moment(1 / 300e6) == pytest.approx(plan.RING_MEASURE_FROM + 10 / 300e6)
+    with pytest.raises(ValueError):
+        plan.lag_moment(0.0)
 
 
 def test_lag_run_of_a_slow_ring_has_whole_cycles_ahead_of_the_step(monkeypatch):
@@ -465,8 +481,194 @@ def test_lag_run_of_a_slow_ring_has_whole_cycles_ahead_of_the_step(monkeypatch):
         vdd = 1.8
 
     monkeypatch.setattr(fits, "ring_deck", fake_deck)
-    lag = fits.lag_run(Ring(), 10, 0.82, 533.33e6)
+    lag = fits.lag_run(Ring(), 10, 0.82, 1 / 533.33e6)
     assert lag["lag"] == pytest.approx(8e-9, abs=0.5e-9)
-    assert seen["stop"] == pytest.approx(plan.lag_moment(533.33e6) + plan.LAG_AFTER)
+    assert seen["stop"] == pytest.approx(plan.lag_moment(1 / 533.33e6) + plan.LAG_AFTER)
     with pytest.raises(BenchError, match="too few ring cycles"):
-        fits.lag_run(Ring(), 10, 0.82, 666.67e6)
+        fits.lag_run(Ring(), 10, 0.82, 1 / 666.67e6)
+
+
+@pytest.mark.parametrize("lag, lead", [(0.0, 2), (7.5e-9, 2), (8e-9, 2), (8.1e-9, 3), (21e-9, 6)])
+def test_lead_in_holds_five_lags(lag, lead):
+    assert plan.lead_cycles(lag) == lead
+    assert lead * plan.REFERENCE_PERIOD >= plan.LEAD_LAGS * lag
+
+
+def test_lead_in_refuses_a_garbled_lag():
+    with pytest.raises(ValueError):
+        plan.lead_cycles(-1e-9)
+    with pytest.raises(ValueError):
+        plan.lead_cycles(float("nan"))
+
+
+def test_read_length_from_the_measured_period():
+    assert plan.read_length(38e-9, 1.5e-9, 6, 200e-9) == pytest.approx(47e-9)
+    assert plan.read_length(38e-9, 3.3e-9, 6, 200e-9) == pytest.approx(57.8e-9)
+    assert plan.read_length(38e-9, 50e-9, 6, 200e-9) == pytest.approx(200e-9)
+    with pytest.raises(ValueError):
+        plan.read_length(38e-9, 0.0, 6, 200e-9)
+
+
+def clock_of(frequency, stop, step=2e-12):
+    time = np.arange(0, stop, step)
+    return {"time": time, "clk": 0.9 - 0.9 * np.cos(2 * np.pi * frequency * time)}
+
+
+@pytest.mark.parametrize("frequency, reruns", [(666.67e6, 0), (540e6, 0), (300e6, 1)])
+def test_ring_point_reads_a_slow_ring_over_a_longer_run(monkeypatch, frequency, reruns):
+    stops = []
+
+    def fake_deck(corner, name, band, control, stop):
+        stops.append(stop)
+        return clock_of(frequency, stop), 1.0
+
+    monkeypatch.setattr(fits, "ring_deck", fake_deck)
+    assert fits.ring_point(SimpleNamespace(vdd=1.8), 6, 0.85) == pytest.approx(frequency, rel=1e-4)
+    assert len(stops) == 1 + reruns and stops[0] == plan.RING_RUN
+    if reruns:
+        assert stops[1] == pytest.approx(plan.RING_MEASURE_FROM + plan.RING_READ_CYCLES / frequency, rel=1e-3)
+
+
+def test_ring_point_fails_on_a_ring_that_does_not_run(monkeypatch):
+    monkeypatch.setattr(fits, "ring_deck", lambda corner, name, band, control, stop:
+                        ({"time": np.linspace(0, stop, 1000), "clk": np.zeros(1000)}, 1.0))
+    with pytest.raises(WaveError, match="no rising edge"):
+        fits.ring_point(SimpleNamespace(vdd=1.8), 6, 0.85)
+
+
+def test_top_run_holds_its_read_cycles(monkeypatch, tmp_path):
+    corner, channel, seen = snapshot_corner(tmp_path), channels.Channel.parse("13+1/3"), []
+
+    def fake_top(corner_, name, band, vctrl, channel_, initial, stop, begin, vectors, **options):
+        seen.append(stop)
+        data = clock_of(500e6, stop)
+        return 1.0, {"time": data["time"], "xtop.clk": data["clk"]}
+
+    monkeypatch.setattr(xtor, "open_top", fake_top)
+    assert xtor.top_frequency(corner, 6, 0.85, channel, {}, period=1.5e-9) == pytest.approx(500e6, rel=1e-4)
+    assert seen[-1] == plan.TOP_RUN
+    xtor.top_frequency(corner, 6, 0.85, channel, {}, period=2e-9)
+    assert seen[-1] == pytest.approx(plan.TOP_MEASURE_FROM + plan.TOP_READ_CYCLES * 2e-9)
+
+
+def test_snapshot_is_sized_from_the_measured_frequency(monkeypatch, tmp_path):
+    corner, channel = snapshot_corner(tmp_path), channels.Channel.parse("13+1/3")
+    frequency, seen = 0.5 * channel.target, {}
+    monkeypatch.setattr(xtor, "open_top", running_top(frequency, 60.0e-9, seen))
+    snapshot = xtor.snapshot_run(corner, 6, 0.9, channel, {}, running={"xtop.n0": 1.2}, lead=7e-9,
+                                 measured=frequency)
+    assert seen["stop"] > plan.SNAPSHOT_RELAX + 13 / frequency
+    assert snapshot["frequency"] == pytest.approx(frequency, rel=1e-5)
+    assert snapshot["every"]["xtop.n0"] == snapshot["state"]["xtop.n0"]
+
+
+def test_every_node_keeps_the_top_and_drops_device_nodes():
+    names = ["xtop.xbias.a", "xtop.xring.xm1.msky130#dbody", "vctrl", "XTOP.XV2I.NFLT", "i(vdd)"]
+    assert xtor.every_node(names, [0.7, 0.1, 0.8, 0.6, 1e-3]) == {"xtop.xbias.a": 0.7, "xtop.xv2i.nflt": 0.6}
+
+
+def test_node_differences_skip_the_driven_parts():
+    snapshot = {"xtop.xbias.a": 0.700, "xtop.xcp.b": 0.2, "xtop.code_a3": 0.0, "xtop.xv2i.nflt": 0.6}
+    start = {"xtop.xbias.a": 0.712, "xtop.xcp.b": 0.9, "xtop.code_a3": 1.8, "xtop.xv2i.nflt": 0.6}
+    assert xtor.node_differences(snapshot, start) == pytest.approx({"xtop.xbias.a": 0.012, "xtop.xv2i.nflt": 0.0})
+    with pytest.raises(BenchError, match="share no node"):
+        xtor.node_differences(snapshot, {"xtop.xcp.b": 0.2})
+
+
+def test_carry_nodes_carries_what_the_start_misses(monkeypatch, tmp_path):
+    corner = snapshot_corner(tmp_path)
+    snapshot = {"state": {"xtop.n0": 1.2},
+                "every": {"xtop.n0": 1.2, "xtop.xbias.a": 0.700, "xtop.xbias.b": 0.3004, "xtop.xpfd.q": 1.8}}
+    decks = []
+
+    def fake_ngspice(corner_, name, text):
+        decks.append(text)
+        carried = ".ic v(xtop.xbias.a)=0.700000" in text
+        bias = 0.7001 if carried else 0.7123
+        (tmp_path / f"{name}.txt").write_text(
+            "time xtop.n0 xtop.xbias.a xtop.xbias.b xtop.xpfd.q i(vdd)\n"
+            f"0 1.2 {bias} 0.3 0.0 -1e-3\n1e-11 1.2 {bias} 0.3 0.0 -1e-3\n")
+        return 2.0
+
+    monkeypatch.setattr(xtor, "ngspice", fake_ngspice)
+    nodes = xtor.carry_nodes(corner, "xtor", lambda lines, end, output, saved: "\n".join(lines),
+                             [".ic v(xtop.n0)=1.2"], snapshot)
+    assert len(decks) == 2
+    assert nodes["carried"] == [("xtop.xbias.a", pytest.approx(0.0123))]
+    assert nodes["before"] == pytest.approx(0.0123) and nodes["after"] == pytest.approx(0.0004)
+    assert nodes["worst"] == "xtop.xbias.b" and nodes["compared"] == 3
+    assert ".ic v(xtop.xbias.a)=0.700000" in nodes["lines"]
+    assert "xtop.xbias.a 12.300" in (tmp_path / "xtor_start_nodes.txt").read_text()
+
+
+def test_carry_nodes_refuses_a_snapshot_without_nodes_or_a_garbled_start(monkeypatch, tmp_path):
+    corner = snapshot_corner(tmp_path)
+    deck = lambda lines, end, output, saved: ""
+    with pytest.raises(BenchError, match="no node voltages"):
+        xtor.carry_nodes(corner, "xtor", deck, [], {"state": {}})
+
+    def garbled(corner_, name, text):
+        (tmp_path / f"{name}.txt").write_text("time xtop.n0\n0 1.2 7\n")
+        return 1.0
+
+    monkeypatch.setattr(xtor, "ngspice", garbled)
+    with pytest.raises(BenchError, match="columns"):
+        xtor.carry_nodes(corner, "xtor", deck, [], {"state": {}, "every": {"xtop.n0": 1.2}})
+
+
+# -----------------------------------------------------------------------------
+# Behavioural DTC of the settling run
+# -----------------------------------------------------------------------------
+DTC_BENCH = """`timescale 1ps/1fs
+module dtc_tb;
+    reg  [7:0] code;
+    wire       out;
+    dtc_model #(.EDGES(2)) dtc (.code(code), .out(out));
+    initial begin
+        code = 8'd5;
+        #1500 code = 8'd200;
+    end
+    always @(out) $display("%0.3f %0d", $realtime, out);
+    initial #60000 $finish;
+endmodule
+"""
+
+
+def run_dtc_model(tmp_path, edges=None, delays=None):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp must be on PATH to test the behavioural DTC")
+    if edges is not None:
+        settle.write_femtoseconds(tmp_path / "dtc_edges.mem", edges)
+    if delays is not None:
+        settle.write_femtoseconds(tmp_path / "dtc_delays.mem", delays)
+    (tmp_path / "dtc_tb.v").write_text(DTC_BENCH)
+    build = subprocess.run(["iverilog", "-g2012", "-o", "dtc_tb.vvp", "dtc_tb.v",
+                            str(plan.ROOT / "benches" / "behavioural" / "dtc_model.v")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run(["vvp", "-n", "dtc_tb.vvp"], cwd=tmp_path, capture_output=True, text=True)
+
+
+def test_dtc_model_places_each_edge_by_its_code(tmp_path):
+    delays = settle.dtc_table({"codes": [0, 32, 64, 96, 128, 160, 192, 224, 255],
+                               "delays": 3e-9 + 12e-12 * np.array([0, 32, 64, 96, 128, 160, 192, 224, 255])})
+    assert delays[5] == pytest.approx(3.06e-9) and delays[200] == pytest.approx(5.4e-9)
+    result = run_dtc_model(tmp_path, [1e-9, 21e-9], delays)
+    lines = [line.split() for line in result.stdout.splitlines() if len(line.split()) == 2]
+    rises = [float(moment) for moment, level in lines if level == "1"]
+    falls = [float(moment) for moment, level in lines if level == "0" and float(moment) > 0]
+    late = 26.0
+    assert rises == pytest.approx([1000 + 3060 - late, 21000 + 5400 - late], abs=1e-3)
+    assert falls == pytest.approx([rise + 10000 for rise in rises], abs=1e-3)
+
+
+def test_dtc_model_stops_without_its_tables(tmp_path):
+    result = run_dtc_model(tmp_path, edges=[1e-9, 21e-9])
+    assert "missing or short" in result.stdout + result.stderr
+
+
+def test_dtc_table_refuses_a_fit_that_misses_codes():
+    with pytest.raises(BenchError, match="codes 0 to 255"):
+        settle.dtc_table({"codes": [0, 32, 224], "delays": [3e-9, 3.4e-9, 5.7e-9]})
+    with pytest.raises(BenchError, match="not positive"):
+        settle.dtc_table({"codes": [0, 128, 255], "delays": [3e-9, -1.0, 5.7e-9]})

@@ -1,18 +1,21 @@
 // =============================================================================
-// settle_logic.v : behavioural divider and RTL modulator in one simulation
+// settle_logic.v : behavioural divider and DTC, RTL modulator
 // =============================================================================
 `timescale 1ps/1fs
 
-// ngspice loads one Icarus simulation a run, so the divider model and the
-// modulator share this top.
-module settle_logic (vco, rst_n, fb, ratio, dtc_code);
+// ngspice loads one Icarus simulation a run, so the divider and DTC models
+// and the modulator share this top.
+module settle_logic (vco, rst_n, fb, ratio, dtc_code, ref_dly);
     input  wire       vco;
     input  wire       rst_n;
     output wire       fb;
     output wire [4:0] ratio;
     output wire [7:0] dtc_code;
+    output wire       ref_dly;
 
     divider_model divider (.vco(vco), .ratio(ratio), .out(fb));
 
     modulator_cosim modulator (.clk_div(fb), .rst_n(rst_n), .ratio(ratio), .dtc_code(dtc_code));
+
+    dtc_model dtc (.code(dtc_code), .out(ref_dly));
 endmodule

@@ -1,6 +1,6 @@
 lumphase loop bench, settling run
 * =============================================================================
-* settle.sp : settling run from preset band, code and control voltage
+* settle.sp : settling run from the fitted band and lock point
 * =============================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -25,21 +25,19 @@ lumphase loop bench, settling run
 VDD    vdd     0  {vdd}
 VLO    lo      0  0
 VRST   rst     0  pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
-VPRE   preset  0  pwl(0 {vdd} @PRESET_END@ {vdd} @PRESET_FALL@ 0)
+VPRE   preset  0  0
 
 * The pump stays off through the first reference cycle, whose DTC code is the
 * reset value. That cycle also clears whatever state the PFD took in the
-* operating point before it can move vctrl off the preset.
+* operating point before it can move vctrl off its start.
 VCPE   cp_en   0  pwl(0 0 @PUMP_ON@ 0 @PUMP_RISE@ {vdd})
 
 * -----------------------------------------------------------------------------
-* Reference, 50 ohm source into the kit clock buffer
+* Reference at the top's port
 * -----------------------------------------------------------------------------
+* The DTC is behavioural here, so the port's edges are only read back.
 VREF   ref_src 0  pwl(@REF_PWL@)
 RREF   ref_src ref 50
-XREF   ref      0 0 vdd vdd ref_buf   sky130_fd_sc_hd__clkbuf_4
-XREFL  ref_buf  0 0 vdd vdd clk_ref   sky130_fd_sc_hd__clkbuf_2
-Cw_ref ref_buf  0 8f    $ wire estimate, clock buffer to dtc
 
 * -----------------------------------------------------------------------------
 * Logic to analog
@@ -53,21 +51,12 @@ XBI1   @ICP1@   0 0 vdd vdd icp_a1    sky130_fd_sc_hd__buf_2
 
 ACODE  [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 code_d6 code_d7]
 +      [code0 code1 code2 code3 code4 code5 code6 code7]  logic_out
-XBC0   code0    0 0 vdd vdd code_a0   sky130_fd_sc_hd__buf_2
-XBC1   code1    0 0 vdd vdd code_a1   sky130_fd_sc_hd__buf_2
-XBC2   code2    0 0 vdd vdd code_a2   sky130_fd_sc_hd__buf_2
-XBC3   code3    0 0 vdd vdd code_a3   sky130_fd_sc_hd__buf_2
-XBC4   code4    0 0 vdd vdd code_a4   sky130_fd_sc_hd__buf_2
-XBC5   code5    0 0 vdd vdd code_a5   sky130_fd_sc_hd__buf_2
-XBC6   code6    0 0 vdd vdd code_a6   sky130_fd_sc_hd__buf_2
-XBC7   code7    0 0 vdd vdd code_a7   sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
 * Transistor blocks
 * -----------------------------------------------------------------------------
 XBIAS  vdd 0 en_n_a ib_v2i ib_dtc ib_cp  bias
-XDTC   vdd 0 ib_dtc ref_buf code_a0 code_a1 code_a2 code_a3 code_a4 code_a5
-+      code_a6 code_a7 ref_dly  dtc
+XMDD   ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dtc input diode
 XPFD   vdd 0 ref_dly fb up upb dn dnb sign_a  trim0 trim1 trim2 trim3 trim4 trim5 trim6  pfd
 * arbiter trim held at mid-code 64, through kit buffers as from the logic
 VTRH   trim_hi  0  {vdd}
@@ -88,24 +77,34 @@ Cw_dn  dn       0 2f    $ wire estimate, pfd to cp
 Cw_vc  vctrl    0 10f   $ wire estimate, filter to v2i and vwin
 
 * -----------------------------------------------------------------------------
-* Behavioural ring, divider and the modulator
+* Behavioural ring, divider and DTC, and the modulator
 * -----------------------------------------------------------------------------
+* The DTC model places each output edge the fitted delay of its code after
+* the reference edge, so that ref_dly crosses half the supply there.
 * Reset is pulsed after time 0, because a reset that starts low gives Icarus
 * no edge and leaves the state unknown.
 XVCO   vctrl vco_d  ring_model
 ARST   [rst] [rst_d]  logic_in
 ALOG   [vco_d rst_d]
 +      [fb_d ratio_d4 ratio_d3 ratio_d2 ratio_d1 ratio_d0
-+       code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0]  logic_cosim
++       code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 ref_dly_d]  logic_cosim
 .model logic_cosim d_cosim simulation="ivlng" delay=1p
 + sim_args=["settle_logic.vvp" "+nint=@NINT@" "+frac_num=@FRAC_NUM@" "+frac_den=@FRAC_DEN@" "+dtc_gain=@GAIN_WORD@"]
 AFB    [fb_d] [fb_src]  logic_out
+ADLY   [ref_dly_d] [ref_dly]  logic_out
 XBFB   fb_src   0 0 vdd vdd fb        sky130_fd_sc_hd__buf_2
 XBDV   fb       0 0 vdd vdd clk_div   sky130_fd_sc_hd__buf_2
 Cw_fb  fb       0 4f    $ wire estimate, mmd to pfd and buffer
 
 .model logic_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12
+
+* -----------------------------------------------------------------------------
+* Start at the fitted lock point
+* -----------------------------------------------------------------------------
+* vctrl and the filter's inner node are held through the operating point,
+* where the pump is off and preset is low, and released at time 0.
+@INITIAL@
 
 * -----------------------------------------------------------------------------
 * Run

@@ -17,8 +17,9 @@ from lumphase.corner import STAND_INS, BenchError, Corner, figure
 from lumphase.model import compare
 from lumphase.model import params as model_params
 from lumphase.loop.fits import fit_dtc, fit_ring, lag_run, stand_in_ring
-from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, PRESET, REFERENCE_PERIOD,
-                                SNAPSHOT_LEAD, STEP, XTOR_CYCLES, XTOR_RELTOL_VARIABLE, settle_cycles, settle_window)
+from lumphase.loop.plan import (CELLS, CHANNEL_VARIABLE, COMPARISON, HANDOVER, ICP_CODE, LEAD_CYCLES, PRESET,
+                                REFERENCE_PERIOD, SNAPSHOT_LEAD, STEP, XTOR_CYCLES, XTOR_RELTOL_VARIABLE,
+                                lead_cycles, settle_cycles, settle_window)
 from lumphase.loop.settle import fitted_table, settle_run
 from lumphase.loop.slice import slice_run
 from lumphase.loop.xtor import snapshot_run, xtor_run
@@ -76,13 +77,15 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     for code, delay in zip(dtc["codes"][1:], dtc["delays"][1:]):
         figure(f"fit_dtc_inl_ps_c{code:03d}", (delay - dtc["offset"] - code * dtc["span_lsb"]) * 1e12)
 
+    lead = LEAD_CYCLES
     if "ring" in stand_ins:
         ring, divider = stand_in_ring(channel), {"delay": 250e-12, "state": {}}
     else:
         divider = fit_divider(corner, channel)
         ring = fit_ring(corner, channel, divider["state"], keep_state=True)
-        lag = lag_run(corner, ring["band"], ring["point"], channel.target)
+        lag = lag_run(corner, ring["band"], ring["point"], 1 / ring["top_frequency"])
         ring["lag"] = {"lag_s": [lag["lag"]] * 2, "lag_vctrl_v": list(lag["vctrl"])}
+        lead = lead_cycles(lag["lag"])
         figure("fit_lag_ns", lag["lag"] * 1e9)
         figure("fit_lag_kvco_mhz_per_v", lag["kvco"] / 1e6)
         figure("fit_lag_run_s", lag["seconds"])
@@ -101,6 +104,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     figure("fit_dtc_gain", settle["gain"])
     figure("settle_cycles", settle_cycles(channel))
     figure("settle_window", settle_window(channel))
+    figure("settle_start_v", settle["start"])
     figure("settle_vctrl_v", settle["vctrl"])
     figure("settle_vz_v", settle["vz"])
     figure("settle_phase_err_ps", settle["error"] * 1e12)
@@ -110,6 +114,7 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
     figure("settle_vctrl_drift_mv", settle["vctrl_drift"] * 1e3)
     figure("settle_time_ns", settle["settle_cycle"] * REFERENCE_PERIOD * 1e9)
     figure("settle_code_errors", settle["code_misses"])
+    figure("settle_dtc_model_error_ps", settle["dtc_error"] * 1e12)
     figure("settle_settled", settle["settled"])
     figure("settle_run_s", settle["seconds"])
 
@@ -119,15 +124,15 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
         return 0
 
     snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], channel, divider["state"], stand_ins,
-                            running=ring["top_state"], lead=SNAPSHOT_LEAD)
+                            running=ring["top_state"], lead=SNAPSHOT_LEAD, measured=ring["top_frequency"])
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
     figure("snap_f_error_ppm", (snapshot["frequency"] / channel.target - 1) * 1e6)
     figure("snap_nodes", snapshot["nodes"])
     figure("snap_run_s", snapshot["seconds"])
 
-    save_handover(corner, channel, ring["band"], settle, snapshot, dtc, kvco)
+    save_handover(corner, channel, ring["band"], settle, snapshot, dtc, kvco, lead)
 
-    xtor = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins, xtor_reltol)
+    xtor = xtor_run(corner, channel, ring["band"], settle, snapshot, dtc, kvco, stand_ins, xtor_reltol, lead=lead)
     figure("xtor_reltol", xtor_reltol)
     correction_ok = report_xtor("xtor", xtor, dtc)
 
@@ -179,7 +184,7 @@ def corner_temperature(corner, environment=os.environ):
     return -float(found.group(2)) if found.group(1) else float(found.group(2))
 
 
-def save_handover(corner, channel, band, settle, snapshot, dtc, kvco):
+def save_handover(corner, channel, band, settle, snapshot, dtc, kvco, lead):
     """Write what the transistor run starts from, so that it can be repeated alone."""
     def plain(value):
         if isinstance(value, dict):
@@ -191,7 +196,7 @@ def save_handover(corner, channel, band, settle, snapshot, dtc, kvco):
         return value
 
     record = {"corner": corner.name, "vdd": corner.vdd, "channel": channel.name, "band": band,
-              "kvco": kvco, "settle": plain(settle), "snapshot": plain(snapshot), "dtc": plain(dtc)}
+              "kvco": kvco, "lead": lead, "settle": plain(settle), "snapshot": plain(snapshot), "dtc": plain(dtc)}
     (corner.directory / HANDOVER).write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -210,11 +215,11 @@ def repeat_xtor(directory, reltol):
         settle, snapshot, dtc = record["settle"], record["snapshot"], record["dtc"]
         for table in ("by_residue", "offsets"):
             settle[table] = {int(key): value for key, value in settle[table].items()}
-        band, kvco = record["band"], record["kvco"]
+        band, kvco, lead = record["band"], record["kvco"], int(record["lead"])
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path}: not a hand-over record ({error})") from None
     xtor = xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, set(), reltol,
-                    name=f"xtor_reltol_{reltol:g}")
+                    name=f"xtor_reltol_{reltol:g}", lead=lead)
     figure("xtor_reltol", reltol)
     report_xtor("xtor", xtor, dtc)
     return 0
@@ -223,6 +228,16 @@ def repeat_xtor(directory, reltol):
 def report_xtor(prefix, xtor, dtc):
     """Print the figures of one transistor run; True when its correction has the right sign."""
     figure(f"{prefix}_cycles", XTOR_CYCLES)
+    figure(f"{prefix}_lead_cycles", xtor["lead_cycles"])
+    nodes = xtor["nodes"]
+    figure(f"{prefix}_nodes_compared", nodes["compared"])
+    figure(f"{prefix}_nodes_carried", len(nodes["carried"]))
+    figure(f"{prefix}_node_diff_before_mv", nodes["before"] * 1e3)
+    figure(f"{prefix}_node_diff_mv", nodes["after"] * 1e3)
+    for node, value in nodes["carried"][:5]:
+        print(f"loop bench: {node} started {value * 1e3:.2f} mV off the snapshot and was carried", file=sys.stderr)
+    print(f"loop bench: largest start difference after the carry on {nodes['worst']}", file=sys.stderr)
+    figure(f"{prefix}_start_run_s", xtor["probe_seconds"])
     figure(f"{prefix}_edges_ok", xtor["edges_ok"])
     figure(f"{prefix}_count_ok", xtor["count_ok"])
     figure(f"{prefix}_count_mean", xtor["count_mean"])

@@ -11,9 +11,11 @@ from lumphase import loop_measure as measure
 from lumphase.channel import DEFAULT_CHANNEL, deck_values
 from lumphase.corner import BenchError, ngspice, pwl_clock, render, wave
 from lumphase.loop.plan import (LAG_AFTER, LAG_EDGE, LAG_SETTLED_CYCLES, LAG_SHARE, LAG_STEP,
-                                BANDS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_MEASURE_FROM,
-                                RING_RUN, TEMPLATES, WINDOW, lag_moment)
+                                BANDS, DTC_FIT_CODES, DTC_FIT_TMAX, PRESET, REFERENCE_PERIOD, RING_FIRST_FROM,
+                                RING_MEASURE_FROM, RING_READ_CYCLES, RING_RUN, RING_RUN_CAP, TEMPLATES, WINDOW,
+                                lag_moment, read_length)
 from lumphase.loop.xtor import steady_frequency, top_frequency
+from lumphase.waves import first_period
 
 
 def dtc_delays(corner, codes, stand_ins=()):
@@ -88,18 +90,32 @@ def ring_deck(corner, name, band, control, stop):
 
 
 def ring_point(corner, band, vctrl):
+    """Settled frequency of the ring alone at one band and vctrl.
+
+    A ring too slow to give RING_READ_CYCLES periods in the read window is
+    run again, as long as the period of its first stretch asks.
+    """
     name = f"ring_b{band:02d}_{int(round(vctrl * 1000)):04d}"
+    level = corner.vdd / 2
     data, _ = ring_deck(corner, name, band, f"{vctrl:.4f}", RING_RUN)
-    return steady_frequency(data, "clk", corner.vdd / 2, RING_MEASURE_FROM, f"{name}: the ring")
+    period = first_period(data["time"], data["clk"], level, RING_FIRST_FROM, RING_MEASURE_FROM,
+                          name=f"{name}: the ring")
+    stop = read_length(RING_MEASURE_FROM, period, RING_READ_CYCLES, RING_RUN_CAP * RING_RUN)
+    if stop > RING_RUN:
+        data, _ = ring_deck(corner, name, band, f"{vctrl:.4f}", stop)
+    return steady_frequency(data, "clk", level, RING_MEASURE_FROM, f"{name}: the ring")
 
 
 # -----------------------------------------------------------------------------
 # Lag of the ring's frequency behind vctrl
 # -----------------------------------------------------------------------------
-def lag_run(corner, band, vctrl, target=DEFAULT_CHANNEL.target):
-    """Small vctrl step with the ring running at vctrl near target: the lag of its frequency and the step's Kvco."""
+def lag_run(corner, band, vctrl, period):
+    """Small vctrl step with the ring running at vctrl: the lag of its frequency and the step's Kvco.
+
+    period is the ring's measured period near vctrl, which places the step.
+    """
     low, high = vctrl - LAG_STEP / 2, vctrl + LAG_STEP / 2
-    moment = lag_moment(target)
+    moment = lag_moment(period)
     control = (f"pwl(0 {low:.4f} {moment - LAG_EDGE / 2:.6e} {low:.4f} "
                f"{moment + LAG_EDGE / 2:.6e} {high:.4f})")
     data, seconds = ring_deck(corner, f"lag_b{band:02d}", band, control, moment + LAG_AFTER)
@@ -219,9 +235,11 @@ def fit_ring(corner, channel, mmd, keep_state=False):
     # points differed from it by up to 1500 ppm at the lock point.
     curve = np.polyfit(points, values, 3)
     crossing = curve_crossing(curve, channel.target, PRESET)
-    top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state)
+    period = 1 / float(np.polyval(curve, crossing))
+    top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state, period=period)
     ratio = (top[0] if keep_state else top) / float(np.polyval(curve, crossing))
     result = ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, runs)
+    result["top_frequency"] = top[0] if keep_state else top
     if keep_state:
         result["top_state"] = top[1]
     return result

@@ -8,10 +8,9 @@ from lumphase import loop_measure as measure
 from lumphase import modulator_ref
 from lumphase.channel import channel_sequence, deck_values
 from lumphase.corner import BEHAVIOURAL, BenchError, compile_verilog, ngspice, pwl_clock, render, wave
-from lumphase.loop.plan import (ICP_CODE, INITIAL_ERROR, MODULATOR_SOURCES, PRESET, PUMP_OFF_CYCLES,
+from lumphase.loop.plan import (DTC_MODEL_TOLERANCE, ICP_CODE, INITIAL_ERROR, MODULATOR_SOURCES, PUMP_OFF_CYCLES,
                                 REFERENCE_PERIOD, RESET_RELEASE, SETTLED_PHASE_DRIFT_LSB, SETTLED_VCTRL_DRIFT,
-                                TABLE_STEP,
-                                TEMPLATES, WINDOW, settle_cycles, settle_window)
+                                TABLE_STEP, TEMPLATES, WINDOW, settle_cycles, settle_window)
 
 
 def fitted_table(curve):
@@ -24,25 +23,40 @@ def fitted_table(curve):
     return grid, np.polyval(curve, grid)
 
 
+def dtc_table(dtc):
+    """Port-to-PFD delay of every code, the fit read linearly between its codes."""
+    codes, delays = np.asarray(dtc["codes"], dtype=float), np.asarray(dtc["delays"], dtype=float)
+    if codes.size < 2 or codes[0] != 0 or codes[-1] != 255 or np.any(np.diff(codes) <= 0):
+        raise BenchError("settle: the DTC fit does not cover codes 0 to 255 in rising order")
+    if np.any(delays <= 0) or codes.shape != delays.shape:
+        raise BenchError("settle: the DTC fit holds a delay that is not positive")
+    return np.interp(np.arange(256), codes, delays)
+
+
+def write_femtoseconds(path, values):
+    path.write_text("".join(f"{int(round(value * 1e15)):016x}\n" for value in values))
+
+
 def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
     grid, table = fitted_table(ring["curve"])
     model = render(BEHAVIOURAL / "ring_model.spice", {
         "CONTROL": " ".join(f"{value:.4f}" for value in grid),
         "FREQUENCY": " ".join(f"{value:.6e}" for value in table)})
     (corner.directory / "ring_model.spice").write_text(model)
-    compile_verilog(corner, "settle_logic.vvp",
-                    [BEHAVIOURAL / "settle_logic.v", BEHAVIOURAL / "divider_model.v"] + MODULATOR_SOURCES,
-                    {"settle_logic.divider.DELAY_PS": max(1, int(round(divider_delay * 1e12))),
-                     "settle_logic.divider.START": channel.nint})
+    delays = dtc_table(dtc)
 
     gain = (1 / channel.target) / dtc["lsb"]
     word = modulator_ref.gain_word(gain)
     ratios, codes, _ = channel_sequence(word, PUMP_OFF_CYCLES, channel)
 
-    # The pump waits for edge PUMP_OFF_CYCLES + 1, which is placed with the
-    # divider INITIAL_ERROR late. The ring model's first rising edge comes
-    # half a period in.
-    f_start = float(np.interp(PRESET, grid, table))
+    # The filter starts at the fit's lock point rather than the preset, so the
+    # run needs no pull-in of vctrl. The pump waits for edge
+    # PUMP_OFF_CYCLES + 1, which is placed with the divider INITIAL_ERROR late.
+    # The ring model's first rising edge comes half a period in.
+    start = ring["point"]
+    if not WINDOW[0] <= start <= WINDOW[1]:
+        raise BenchError(f"settle: the fit's lock point {start:.4f} V lies outside the window")
+    f_start = float(np.interp(start, grid, table))
     lengths = [channel.nint, channel.nint] + ratios
     first_pumped = (sum(lengths[:PUMP_OFF_CYCLES + 1]) - 0.5) / f_start + divider_delay
     first_pumped -= dtc["offset"] + codes[PUMP_OFF_CYCLES - 1] * dtc["lsb"] + INITIAL_ERROR
@@ -50,11 +64,18 @@ def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
     edges = first_pumped + REFERENCE_PERIOD * (np.arange(cycles) - PUMP_OFF_CYCLES)
     if edges[0] < 2e-9:
         raise BenchError("settle: the first reference edge falls before the reset is released")
+    write_femtoseconds(corner.directory / "dtc_edges.mem", edges)
+    write_femtoseconds(corner.directory / "dtc_delays.mem", delays)
+    compile_verilog(corner, "settle_logic.vvp",
+                    [BEHAVIOURAL / "settle_logic.v", BEHAVIOURAL / "divider_model.v",
+                     BEHAVIOURAL / "dtc_model.v"] + MODULATOR_SOURCES,
+                    {"settle_logic.divider.DELAY_PS": max(1, int(round(divider_delay * 1e12))),
+                     "settle_logic.divider.START": channel.nint, "settle_logic.dtc.EDGES": cycles})
     pump_on = first_pumped - 4e-9
     stop = edges[-1] + REFERENCE_PERIOD / 2
     text = render(TEMPLATES / "settle.sp", dict(deck_values(corner, stand_ins), **{
         "RING_MODEL": corner.directory / "ring_model.spice",
-        "PRESET_END": "2n", "PRESET_FALL": "2.1n",
+        "INITIAL": f".ic v(vctrl)={start:.6f} v(xlpf.vz)={start:.6f}",
         "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "ICP0": "vdd" if ICP_CODE[0] else "0", "ICP1": "vdd" if ICP_CODE[1] else "0",
@@ -90,6 +111,12 @@ def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
     bits = [data[f"code{bit}"] for bit in range(8)]
     code = measure.codes_at(data["time"], bits, reference, level)
     code_misses = int(np.count_nonzero(code[tail] != expected[tail]))
+
+    # every edge of the behavioural DTC must keep the fitted delay of its code
+    dtc_error = (delayed - reference) - delays[code]
+    worst = float(np.max(np.abs(dtc_error)))
+    if worst > DTC_MODEL_TOLERANCE:
+        raise BenchError(f"settle: a DTC edge lies {worst * 1e12:.2f} ps off the fitted delay of its code")
     residue = np.array([-1] + residues)[served]
 
     after = np.minimum(divider[index] + 1e-9, data["time"][-1])
@@ -113,7 +140,7 @@ def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
         by_residue[value] = float(np.mean(error[chosen]))
         offsets[value] = float(np.mean(divider[index[chosen]] - reference[chosen]))
     return {"seconds": seconds, "gain": gain, "word": word,
-            "vctrl": float(vctrl[-1]), "vz": float(vz[-1]), "error": float(np.mean(error[tail])),
+            "start": start, "vctrl": float(vctrl[-1]), "vz": float(vz[-1]), "error": float(np.mean(error[tail])),
             "phase_drift": phase_drift, "vctrl_drift": vctrl_drift, "settle_cycle": settle_cycle,
-            "settled": settled, "code_misses": code_misses,
+            "settled": settled, "code_misses": code_misses, "dtc_error": worst,
             "by_residue": by_residue, "offsets": offsets}

@@ -2,20 +2,30 @@
 # xtor.py : open-top snapshot and transistor run
 # =============================================================================
 
+import time
+
 import numpy as np
 
 from lumphase import loop_measure as measure
 from lumphase.channel import RELTOL, channel_sequence, deck_values
 from lumphase.corner import BenchError, bit_nets, compile_verilog, ngspice, pwl_clock, render, wave
-from lumphase.loop.plan import (ICP_CODE, LEAD_CYCLES, MODULATOR_SOURCES, REFERENCE_PERIOD, RESET_RELEASE,
-                                RESIDUE_FROM, SNAPSHOT_FROM, SNAPSHOT_LEAST_EDGES, SNAPSHOT_RELAX,
-                                SNAPSHOT_SLACK, SNAPSHOT_TAIL, STEP, TEMPLATES, TOP_MEASURE_FROM, TOP_RUN,
-                                XTOR_CYCLES, XTOR_TAIL, time_limit)
+from lumphase.loop.plan import (ICP_CODE, LEAD_CYCLES, MODULATOR_SOURCES, NODE_TOLERANCE, REFERENCE_PERIOD,
+                                RESET_RELEASE, RESIDUE_FROM, SNAPSHOT_FROM, SNAPSHOT_LEAST_EDGES, SNAPSHOT_RELAX,
+                                SNAPSHOT_SLACK, SNAPSHOT_TAIL, STEP, TEMPLATES, TOP_MEASURE_FROM,
+                                TOP_READ_CYCLES, TOP_RUN, XTOR_CYCLES, XTOR_TAIL, time_limit)
 
 SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
 START_PULSE = "pwl(0 {vdd} 0.1n {vdd} 0.12n 0)"
+PROBE_STEP = 10e-12
 SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in range(8)] + [
     "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
+
+# Parts of the top that the open snapshot does not run as the loop does: the
+# reference path, PFD, pump and their logic lines, and the filter, whose state
+# comes from the settling run. Their nodes are neither compared nor carried.
+DRIVEN_PREFIXES = ("xtop.xdtc.", "xtop.xpfd.", "xtop.xcp.", "xtop.xlpf.", "xtop.xbr", "xtop.xbc",
+                   "xtop.xbsg.", "xtop.ratio_a", "xtop.code_a", "xtop.cp_en_a", "xtop.ref_dly",
+                   "xtop.up", "xtop.dn", "xtop.sign_a")
 
 
 def top_levels(corner, band):
@@ -40,6 +50,28 @@ def open_top(corner, name, band, vctrl, channel, initial, stop, begin, vectors, 
         "OUTPUT": f"{name}.txt", "VECTORS": vectors, "STATE": f"wrdata {name}_state.txt all" if state else ""}))
     seconds = ngspice(corner, name, text)
     return seconds, wave(corner, f"{name}.txt")
+
+
+def every_node(names, values):
+    """Voltage of every node inside the top, keyed by lowered name."""
+    nodes = {}
+    for name, value in zip(names, values):
+        lowered = name.lower()
+        if lowered.startswith("xtop.") and "#" not in lowered:
+            nodes[lowered] = float(value)
+    return nodes
+
+
+def comparable(name):
+    return name.startswith("xtop.") and not name.startswith(DRIVEN_PREFIXES)
+
+
+def node_differences(snapshot, start):
+    """Start voltage less snapshot voltage of every node that both hold and the loop runs as the snapshot."""
+    common = sorted(name for name in snapshot if name in start and comparable(name))
+    if not common:
+        raise BenchError("xtor: the start and the snapshot share no node of the top")
+    return {name: start[name] - snapshot[name] for name in common}
 
 
 def state_nodes(names, values):
@@ -94,10 +126,15 @@ def steady_frequency(data, net, level, start, label):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def top_frequency(corner, band, vctrl, channel, mmd, state=False):
-    """Free-running frequency of the ring inside the analog top, and with state its final node voltages."""
+def top_frequency(corner, band, vctrl, channel, mmd, state=False, period=None):
+    """Free-running frequency of the ring inside the analog top, and with state its final node voltages.
+
+    Given the ring's measured period near vctrl, the run is made long enough
+    to read TOP_READ_CYCLES of them.
+    """
     name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
-    _, data = open_top(corner, name, band, vctrl, channel, mmd, TOP_RUN, TOP_MEASURE_FROM, "xtop.clk",
+    stop = TOP_RUN if period is None else max(TOP_RUN, TOP_MEASURE_FROM + TOP_READ_CYCLES * period)
+    _, data = open_top(corner, name, band, vctrl, channel, mmd, stop, TOP_MEASURE_FROM, "xtop.clk",
                        state=state)
     frequency = steady_frequency(data, "xtop.clk", corner.vdd / 2, TOP_MEASURE_FROM,
                                  f"{name}: the ring of the top")
@@ -106,7 +143,7 @@ def top_frequency(corner, band, vctrl, channel, mmd, state=False):
     return frequency, final_state(corner.directory / f"{name}_state.txt")
 
 
-def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, lead=None):
+def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, lead=None, measured=None):
     """Free-running top at vctrl; state near a divider edge, and when the next two come.
 
     From the operating point the ring settles until SNAPSHOT_FROM. Given
@@ -115,10 +152,11 @@ def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, 
     300 ps after the first divider edge, or with lead that long ahead of a
     divider edge. The open mmd divides by NINT, so the edges that follow
     are NINT periods of the ring apart, measured from the settled time to
-    the end of the run.
+    the end of the run. Given the ring's measured frequency, the run is
+    sized from it rather than from the channel.
     """
     settled = SNAPSHOT_FROM if running is None else SNAPSHOT_RELAX
-    period = channel.nint / channel.target
+    period = channel.nint / (channel.target if measured is None else measured)
     stop = settled + SNAPSHOT_SLACK * period + SNAPSHOT_TAIL
     seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd if running is None else running,
                              stop, settled - SNAPSHOT_TAIL, "all", stand_ins, running=running is not None)
@@ -144,11 +182,12 @@ def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, 
     if row >= data["time"].size:
         raise BenchError(f"snapshot: the run ends before the state at {moment * 1e9:g} ns")
     names = [name for name in data if name != "time"]
-    state = state_nodes(names, [data[name][row] for name in names])
+    values = [data[name][row] for name in names]
+    state = state_nodes(names, values)
     start = float(data["time"][row])
     first = following - start
-    return {"seconds": seconds, "state": state, "first": first, "second": first + channel.nint / frequency,
-            "frequency": frequency, "nodes": len(state)}
+    return {"seconds": seconds, "state": state, "every": every_node(names, values), "first": first,
+            "second": first + channel.nint / frequency, "frequency": frequency, "nodes": len(state)}
 
 
 def xtor_reference_edges(divider, locked, first, lead, cycles, step, period=REFERENCE_PERIOD):
@@ -185,9 +224,45 @@ def code_zero_delay(settle, codes, residues, lsb):
     return settle["offsets"][residue] - settle["by_residue"][residue] - by_code[residue] * lsb
 
 
-def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, reltol=RELTOL, name="xtor"):
+def start_probe(corner, name, deck, initial):
+    """Every node of the top at the transistor run's first time point, from a run of two steps."""
+    probe = f"{name}_start"
+    ngspice(corner, probe, deck(initial, 2 * PROBE_STEP, f"{probe}.txt", "all"))
+    data = wave(corner, f"{probe}.txt")
+    names = [column for column in data if column != "time"]
+    return every_node(names, [data[column][0] for column in names])
+
+
+def carry_nodes(corner, name, deck, initial, snapshot):
+    """Carry every node that starts more than NODE_TOLERANCE off the snapshot, and check the start again.
+
+    Returns the .ic lines, the largest difference before and after the
+    carry, and the nodes carried with their first difference.
+    """
+    every = snapshot.get("every")
+    if not every:
+        raise BenchError("xtor: the snapshot holds no node voltages to compare the start with")
+    before = node_differences(every, start_probe(corner, name, deck, initial))
+    carried = {node: value for node, value in before.items()
+               if abs(value) > NODE_TOLERANCE and node not in snapshot["state"]}
+    lines = list(initial) + [f".ic v({node})={every[node]:.6f}" for node in sorted(carried)]
+    after = before
+    if carried:
+        after = node_differences(every, start_probe(corner, name, deck, lines))
+    table = sorted(carried.items(), key=lambda item: -abs(item[1]))
+    (corner.directory / f"{name}_start_nodes.txt").write_text(
+        "node start_less_snapshot_mv\n" + "".join(f"{node} {value * 1e3:.3f}\n" for node, value in table))
+    worst = max(after, key=lambda node: abs(after[node]))
+    return {"lines": lines, "before": max(abs(value) for value in before.values()),
+            "after": abs(after[worst]), "worst": worst, "carried": table, "compared": len(before)}
+
+
+def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, reltol=RELTOL, name="xtor",
+             lead=LEAD_CYCLES):
     word = settle["word"]
-    ratios, codes, residues = channel_sequence(word, LEAD_CYCLES + XTOR_CYCLES + 2, channel)
+    if lead < LEAD_CYCLES:
+        raise BenchError(f"xtor: a lead-in of {lead} cycles is shorter than {LEAD_CYCLES}")
+    ratios, codes, residues = channel_sequence(word, lead + XTOR_CYCLES + 2, channel)
     compile_verilog(corner, "modulator.vvp", MODULATOR_SOURCES)
 
     # Reference edge k pairs with divider edge k, and edge k takes the code
@@ -196,30 +271,36 @@ def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, relt
     # pairs. Edge 0 meets the reset code 0 and is placed by the code-0 delay.
     cycles = [channel.nint, channel.nint] + ratios
     divider_edges = [snapshot["first"], snapshot["second"]]
-    for length in cycles[2:LEAD_CYCLES + 1]:
+    for length in cycles[2:lead + 1]:
         divider_edges.append(divider_edges[-1] + length / snapshot["frequency"])
-    locked = settle["offsets"][residues[LEAD_CYCLES - 1]]
+    locked = settle["offsets"][residues[lead - 1]]
     first = settle["error"] + code_zero_delay(settle, codes, residues, dtc["lsb"])
-    edges = xtor_reference_edges(divider_edges, locked, first, LEAD_CYCLES, XTOR_CYCLES, STEP)
+    edges = xtor_reference_edges(divider_edges, locked, first, lead, XTOR_CYCLES, STEP)
     if edges[0] < 2e-9:
         raise BenchError("xtor: the first reference edge falls before the reset is released")
     # The run ends XTOR_TAIL after the slowest DTC output edge that the codes
     # of the run allow, which leaves the last divider edge, pump pulse and
     # vctrl sample inside it.
-    latest = dtc["offset"] + max(codes[:LEAD_CYCLES + XTOR_CYCLES]) * dtc["lsb"] + XTOR_TAIL
+    latest = dtc["offset"] + max(codes[:lead + XTOR_CYCLES]) * dtc["lsb"] + XTOR_TAIL
     stop = edges[-1] + min(latest, REFERENCE_PERIOD / 2)
 
     initial = [f".ic v({name})={value:.6f}" for name, value in sorted(snapshot["state"].items())]
     initial += [f".ic v(vctrl)={settle['vctrl']:.6f}", f".ic v(xtop.xlpf.vz)={settle['vz']:.6f}"]
     vectors = ["ref", "xtop.ref_dly", "xtop.fb", "xtop.up", "xtop.dn", "xtop.clk", "vctrl",
                "xtop.xlpf.vz"] + [f"code{bit}" for bit in range(8)]
-    text = render(TEMPLATES / "xtor.sp", dict(deck_values(corner, stand_ins, reltol), **top_levels(corner, band), **{
-        "REF_PWL": pwl_clock(edges, corner.vdd),
-        "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": channel.frac_den,
-        "GAIN_WORD": word,
-        "INITIAL": "\n".join(initial), "START": "0", "STEP": "10p", "STOP": f"{stop:.6e}",
-        "TMAX": f"{time_limit(channel):.6e}", "OUTPUT": f"{name}.txt", "VECTORS": " ".join(vectors)}))
-    seconds = ngspice(corner, name, text)
+
+    def deck(lines, end, output, saved):
+        limit = min(time_limit(channel), end / 2)
+        return render(TEMPLATES / "xtor.sp", dict(deck_values(corner, stand_ins, reltol), **top_levels(corner, band), **{
+            "REF_PWL": pwl_clock(edges, corner.vdd),
+            "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": channel.frac_den,
+            "GAIN_WORD": word, "INITIAL": "\n".join(lines), "START": "0", "STEP": f"{PROBE_STEP:.6e}",
+            "STOP": f"{end:.6e}", "TMAX": f"{limit:.6e}", "OUTPUT": output, "VECTORS": saved}))
+
+    began = time.monotonic()
+    nodes = carry_nodes(corner, name, deck, initial, snapshot)
+    probes = time.monotonic() - began
+    seconds = ngspice(corner, name, deck(nodes["lines"], stop, f"{name}.txt", " ".join(vectors)))
     data = wave(corner, f"{name}.txt")
     level = corner.vdd / 2
 
@@ -228,10 +309,10 @@ def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, relt
     divider = measure.rising_edges(data, "xtop.fb", level)
     divider = divider[divider > RESET_RELEASE]
     oscillator = measure.rising_edges(data, "xtop.clk", level)
-    total = LEAD_CYCLES + XTOR_CYCLES
+    total = lead + XTOR_CYCLES
     if delayed.size < total or reference.size < total:
         raise BenchError(f"xtor: {delayed.size} of {total} reference edges reached the PFD")
-    loop = np.arange(LEAD_CYCLES, total)
+    loop = np.arange(lead, total)
     per_reference = measure.divider_edges_per_reference(delayed[:total], divider, REFERENCE_PERIOD)
     edges_ok = bool(np.all(per_reference == 1)) and divider.size >= total
 
@@ -243,14 +324,15 @@ def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, relt
                 and measure.fractional_count_ok(counts[1:], channel.nint, channel.frac_num, channel.frac_den)
                 and edges_ok)
 
-    result = {"seconds": seconds, "points": data["time"].size, "edges_ok": edges_ok,
-              "count_ok": count_ok, "counts": counts, "count_mean": float(np.mean(counts[1:]))}
+    result = {"seconds": seconds, "points": data["time"].size, "edges_ok": edges_ok, "lead_cycles": lead,
+              "count_ok": count_ok, "counts": counts, "count_mean": float(np.mean(counts[1:])),
+              "nodes": nodes, "probe_seconds": probes}
     if not edges_ok:
         return result
 
     error = measure.phase_errors(delayed[loop], divider, REFERENCE_PERIOD)
-    result["lead"] = measure.phase_errors(delayed[:LEAD_CYCLES], divider, REFERENCE_PERIOD)
-    served = slice(LEAD_CYCLES - 1, total - 1)
+    result["lead"] = measure.phase_errors(delayed[:lead], divider, REFERENCE_PERIOD)
+    served = slice(lead - 1, total - 1)
     residue = np.array(residues[served])
     bits = [data[f"code{bit}"] for bit in range(8)]
     code = measure.codes_at(data["time"], bits, reference[loop], level)
@@ -259,12 +341,12 @@ def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, relt
 
     after = np.minimum(divider[loop] + 1e-9, data["time"][-1])
     vctrl = measure.samples_at(data["time"], data["vctrl"], after)
-    before = delayed[LEAD_CYCLES] - 2e-9
+    before = delayed[lead] - 2e-9
     vctrl_start = float(measure.samples_at(data["time"], data["vctrl"], [before])[0])
     judged = measure.correction(deviation, vctrl, vctrl_start, STEP, kvco)
 
     # filter state after the last lead-in pair, where the model's run starts
-    opening = max(divider[LEAD_CYCLES - 1], delayed[LEAD_CYCLES - 1]) + 1e-9
+    opening = max(divider[lead - 1], delayed[lead - 1]) + 1e-9
     start = {"vctrl": float(measure.samples_at(data["time"], data["vctrl"], [opening])[0]),
              "vz": float(measure.samples_at(data["time"], data["xtop.xlpf.vz"], [opening])[0])}
 
