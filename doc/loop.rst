@@ -146,19 +146,30 @@ modulator share one Icarus simulation, because ngspice loads only one a run.
 2.2 Settling run
 ~~~~~~~~~~~~~~~~
 
-The settling run starts with the band from the fit, the filter at the 0.85 V
-preset and the modulator in reset. Preset is released at 2 ns. The pump is
-enabled only 4 ns before the third reference edge, for two reasons. The
-first reference cycle carries the modulator's reset code, and the state that
-the PFD takes in the operating point is arbitrary, so that a false divider
-edge in it would turn the next cycle into one long down pulse. Two edge
-pairs bring the PFD into step. The third edge is placed so that the divider
-is 0.5 ns late, and the run lasts 120 reference cycles plus its judged
-window. The control voltage for 666.67 MHz can lie well away from the preset
-(0.92 V at tt_027C_1v80), and the pull-in from 0.85 V then takes more than
-100 cycles (103 at ss_n40C_1v71, the slowest, on d263abe).
-Every reference edge of the loop bench is a 100 ps ramp centred on its edge
-time, since edges are measured at their half-supply crossing.
+The settling run closes the loop around the transistor bias, PFD, pump,
+filter and v2i. The ring, the divider and the DTC are behavioural and fitted
+at the corner. The run's only task is the lock state that the transistor
+run starts from, so it starts near that state. vctrl and the filter's inner
+node vz are held at the fit's lock point (``fit_vctrl_at_target_v``) through
+the operating point and released at time 0, and preset stays low. The
+modulator starts in reset. The pump is enabled only 4 ns before the third
+reference edge, for two reasons. The first reference cycle carries the
+modulator's reset code, and the state that the PFD takes in the operating
+point is arbitrary, so that a false divider edge in it would turn the next
+cycle into one long down pulse. Two edge pairs bring the PFD into step. The
+third edge is placed so that the divider is 0.1 ns late, and the run lasts
+30 reference cycles plus its judged window. Every reference edge of the
+loop bench is a 100 ps ramp centred on its edge time, since edges are
+measured at their half-supply crossing.
+
+The behavioural DTC runs in the Icarus simulation of the divider and the
+modulator. It places each output edge at the reference edge plus the
+port-to-PFD delay of the code held at that edge, read linearly between the
+codes of the DTC fit, and a bridge drives ``ref_dly`` with a 50 ps ramp. The
+bench checks every edge against its code's delay and stops when one lies
+more than 1 ps off (``settle_dtc_model_error_ps``). The DTC's bias output is
+loaded by a diode in its place. The transistor DTC gathered about two thirds
+of the settling run's time points, on the ramps of both reference edges.
 
 The modulator's state is followed by divider edges, because the loop may
 slip cycles while it pulls in. The judged window holds an even number of
@@ -192,8 +203,8 @@ The ring inside the top still speeds up by about 25 ppm/ns between 80 and
 from the operating point hands the transistor run a ring that is still
 drifting, and the model, which has a settled ring, then disagrees with it
 (``model_error_pct`` 43.6 % at ss_n40C_1v71 on d263abe against 18.7 % on
-1bf6f83). The run ends 1.02 divider periods and 1 ns after the 40 ns. The
-free-running frequency is measured over the VCO edges from 40 ns to the
+1bf6f83). The run ends 1.02 divider periods of the top run's measured
+frequency and 1 ns after the 40 ns. The free-running frequency is measured over the VCO edges from 40 ns to the
 end. The voltage of every node of the ring, mmd, v2i, phase buffers, muxes
 and the ``clk_div`` buffer is taken 7 ns ahead of the first divider edge
 that comes 7 ns or more after 40 ns, or ahead of the edge NINT periods after
@@ -214,17 +225,33 @@ The reset line of the PFD flip-flops is held low by an initial condition
 through the operating point and released at time 0, because fb is high there
 and the flip-flops would otherwise take an arbitrary state.
 
+The start is checked node by node before the run. The snapshot keeps the
+voltage of every node inside the top. A run of two 10 ps steps of the
+transistor deck gives every node at its first time point, and each node that
+lies more than 1 mV from the snapshot is added to the initial conditions. A
+second such run gives the largest difference that is left
+(``xtor_node_diff_mv``), and the nodes carried are listed with their first
+difference in ``xtor_start_nodes.txt`` in the corner's folder. The nodes of
+the DTC, PFD, pump and filter and of the logic lines into them are left
+out, because the open snapshot does not run them as the loop does (the
+reference is held low, the pump is off, vctrl is forced and the codes are
+fixed). Their state comes from the operating point and the settling run.
+
 Reference edge k pairs with divider edge k and takes the DTC code that the
-modulator set after divider edge k - 1. The first two reference edges are a
-lead-in of locked pairs. Edge 2 is placed where the settling run put the edge
-of its residue, and edge 1 lies one reference period before it. Edge 0 meets
+modulator set after divider edge k - 1. The first L reference edges are a
+lead-in of locked pairs, where L is the least whole number of reference
+periods that holds five lags of the ring (``fit_lag_ns``) and at least 2
+(``xtor_lead_cycles``). Edge L is placed where the settling run put the edge
+of its residue, and the lead-in edges before it lie whole reference periods
+earlier. Edge 0 meets
 the modulator's reset code 0, so it is placed on its own, ahead of its
 divider edge by the DTC delay at code 0 plus the settling run's mean phase
 error. That delay is taken from the settling run rather than from the fit,
 as the locked reference-to-divider time of the residue with the lowest code,
-less its phase error, less that code times the fitted LSB. From edge 2 on,
+less its phase error, less that code times the fitted LSB. From edge L on,
 every reference edge is 200 ps later, which is the phase step. The run covers
-15 loop cycles from the step, 17 reference cycles in all, and stops 2 ns
+the ten loop cycles from the step that the specification asks, L + 10
+reference cycles in all, and stops 2 ns
 after the slowest DTC output edge that the run's codes allow (the code-0
 delay of the fit plus the largest code times the LSB), at most half a
 reference period after the last edge.
@@ -259,7 +286,7 @@ the transistor run alone from them at another reltol.
 2.4 Model comparison
 ~~~~~~~~~~~~~~~~~~~~
 
-``model_error_pct`` is the rms difference, over the 15 loop cycles, between
+``model_error_pct`` is the rms difference, over the ten loop cycles, between
 the transistor run's phase errors and the model's, as a share of the 200 ps
 step. Both lists are taken relative to their own locked error of each
 residue.
@@ -287,7 +314,7 @@ its own lock:
 
 The model's locked level of each residue comes from a 600-cycle run of the
 same set. The model's phase errors are printed as
-``model_phase_err_ps_c01`` to ``c15``. The time-domain model of this commit
+``model_phase_err_ps_c01`` to ``c10``. The time-domain model of this commit
 does not read the lag, so the comparison runs without it
 (``model_lag_in_set`` says only that the set holds it).
 
@@ -323,6 +350,7 @@ fit_lag_ns                       lag of the ring's frequency after the 30 mV ste
 fit_lag_kvco_mhz_per_v           the step's change of frequency over its 30 mV
 fit_run_s                        wall time of the fits
 settle_cycles, settle_window     length of the settling run and of its judged window
+settle_start_v                   vctrl and vz at the start, the fit's lock point
 settle_vctrl_v, settle_vz_v      filter state handed to the transistor run
 settle_phase_err_ps              mean phase error over the final window
 settle_phase_err_ps_r0 to r2     the same for residues 0, 1/3 and 2/3
@@ -330,6 +358,7 @@ settle_phase_drift_ps            change of the mean phase error across the windo
 settle_vctrl_drift_mv            change of vctrl across the window
 settle_time_ns                   time after which the phase error stayed within one LSB
 settle_code_errors               DTC codes that differ from the modulator reference
+settle_dtc_model_error_ps        largest offset of a behavioural DTC edge from its code's delay
 settle_settled                   1 when the settling run has settled
 snap_f_mhz                       free-running transistor ring at the settled vctrl
 snap_f_error_ppm                 its offset from the channel
@@ -338,8 +367,14 @@ xtor_reltol                      reltol of the transistor run
 xtor_edges_ok                    1 when every reference edge has one divider edge
 xtor_count_ok                    1 when the divider count is right
 xtor_count_mean                  mean VCO periods per divider cycle
-xtor_lead_phase_err_ps_e0, e1    phase error of the two lead-in edges
-xtor_phase_err_ps_c01 to c15     phase error of each loop cycle less the locked error
+xtor_lead_cycles                 lead-in reference cycles ahead of the step
+xtor_nodes_compared              nodes of the top compared with the snapshot at the start
+xtor_nodes_carried               nodes more than 1 mV off, added to the initial conditions
+xtor_node_diff_before_mv         largest start difference before the carry
+xtor_node_diff_mv                largest start difference after it
+xtor_start_run_s                 wall time of the two start checks
+xtor_lead_phase_err_ps_e0 ...    phase error of each lead-in edge
+xtor_phase_err_ps_c01 to c10     phase error of each loop cycle less the locked error
 xtor_error_first_ps              mean of the first three
 xtor_error_last_ps               mean of the last three
 xtor_vctrl_move_mv               largest excursion of vctrl after the step
@@ -349,7 +384,7 @@ xtor_pfd_width_spread_lsb        their spread in DTC LSB
 locked                           1 when the loop is shown to lock
 model_ring_scale_ppm             scale that puts the model's ring at the snapshot's frequency
 model_vctrl_start_v              vctrl that the model starts from, with model_vz_start_v
-model_phase_err_ps_c01 to c15    the model's phase error of each loop cycle
+model_phase_err_ps_c01 to c10    the model's phase error of each loop cycle
 model_error_pct                  rms difference of the two lists, in % of the step
 model_lag_in_set                 1 when the comparison set holds the lag
 settle_run_s, snap_run_s         wall time of each run, as are the other names ending in run_s
@@ -731,7 +766,7 @@ settles over 70 more cycles.
 8. Limits of the bench
 ----------------------
 
-The transistor run covers 15 loop cycles, so it shows the proportional kick
+The transistor run covers ten loop cycles, so it shows the proportional kick
 and the first part of the integration, not the whole settling on
 transistors. The lead-in edges of the transistor run show errors of a few
 tens of ps before the step (section 4), so the prediction of the first

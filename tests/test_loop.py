@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from lumphase import channel as channels
-from lumphase.corner import BenchError, Corner
+from lumphase.corner import BenchError, Corner, compile_verilog
 from lumphase.waves import WaveError
 from lumphase.loop import bench, fits, plan, settle, xtor
 
@@ -107,10 +107,10 @@ def test_main_refuses_missing_block(monkeypatch, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, target, window, cycles", [
-    ("13+1/3", 666.667e6, 30, 60),
-    ("10+2/3", 533.333e6, 30, 60),
-    ("14+1/50", 701e6, 100, 130),
-    ("12+0/1", 600e6, 30, 60),
+    ("13+1/3", 666.667e6, 30, 45),
+    ("10+2/3", 533.333e6, 30, 45),
+    ("14+1/50", 701e6, 100, 115),
+    ("12+0/1", 600e6, 30, 45),
 ])
 def test_channel_window_holds_whole_fraction_periods(text, target, window, cycles):
     channel = channels.Channel.parse(text)
@@ -568,8 +568,10 @@ def test_every_node_keeps_the_top_and_drops_device_nodes():
 
 
 def test_node_differences_skip_the_driven_parts():
-    snapshot = {"xtop.xbias.a": 0.700, "xtop.xcp.b": 0.2, "xtop.code_a3": 0.0, "xtop.xv2i.nflt": 0.6}
-    start = {"xtop.xbias.a": 0.712, "xtop.xcp.b": 0.9, "xtop.code_a3": 1.8, "xtop.xv2i.nflt": 0.6}
+    snapshot = {"xtop.xbias.a": 0.700, "xtop.xcp.b": 0.2, "xtop.code_a3": 0.0, "xtop.xv2i.nflt": 0.6,
+                "xtop.hi": 1.8, "xtop.xvwin.hq": 0.0, "xtop.upb": 1.8}
+    start = {"xtop.xbias.a": 0.712, "xtop.xcp.b": 0.9, "xtop.code_a3": 1.8, "xtop.xv2i.nflt": 0.6,
+             "xtop.hi": 0.0, "xtop.xvwin.hq": 1.8, "xtop.upb": 0.0}
     assert xtor.node_differences(snapshot, start) == pytest.approx({"xtop.xbias.a": 0.012, "xtop.xv2i.nflt": 0.0})
     with pytest.raises(BenchError, match="share no node"):
         xtor.node_differences(snapshot, {"xtop.xcp.b": 0.2})
@@ -672,3 +674,25 @@ def test_dtc_table_refuses_a_fit_that_misses_codes():
         settle.dtc_table({"codes": [0, 32, 224], "delays": [3e-9, 3.4e-9, 5.7e-9]})
     with pytest.raises(BenchError, match="not positive"):
         settle.dtc_table({"codes": [0, 128, 255], "delays": [3e-9, -1.0, 5.7e-9]})
+
+
+def test_settle_logic_takes_its_parameters_at_the_root(tmp_path):
+    # iverilog -P reaches root parameters only; a hierarchical name is ignored without a word
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp must be on PATH to test the settling run's logic")
+    (tmp_path / "probe.v").write_text(
+        "`timescale 1ps/1fs\nmodule probe;\n  initial begin #10 $display(\"%0d %0d %0d\", "
+        "settle_logic.divider.DELAY_PS, settle_logic.divider.START, settle_logic.dtc.EDGES); $finish; end\n"
+        "endmodule\n")
+    corner = snapshot_corner(tmp_path)
+    settle.write_femtoseconds(tmp_path / "dtc_edges.mem", [1e-9, 21e-9])
+    settle.write_femtoseconds(tmp_path / "dtc_delays.mem", np.full(256, 3e-9))
+    behavioural = plan.ROOT / "benches" / "behavioural"
+    compile_verilog(corner, "probe.vvp", [tmp_path / "probe.v", behavioural / "settle_logic.v",
+                                          behavioural / "divider_model.v", behavioural / "dtc_model.v"]
+                    + plan.MODULATOR_SOURCES,
+                    {"settle_logic.DIVIDER_DELAY_PS": 374, "settle_logic.DIVIDER_START": 10,
+                     "settle_logic.DTC_EDGES": 2})
+    result = subprocess.run(["vvp", "-n", "probe.vvp", "+nint=10", "+frac_num=2", "+frac_den=3", "+dtc_gain=2448"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.stdout.split()[:3] == ["374", "10", "2"]

@@ -69,8 +69,8 @@ def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
     compile_verilog(corner, "settle_logic.vvp",
                     [BEHAVIOURAL / "settle_logic.v", BEHAVIOURAL / "divider_model.v",
                      BEHAVIOURAL / "dtc_model.v"] + MODULATOR_SOURCES,
-                    {"settle_logic.divider.DELAY_PS": max(1, int(round(divider_delay * 1e12))),
-                     "settle_logic.divider.START": channel.nint, "settle_logic.dtc.EDGES": cycles})
+                    {"settle_logic.DIVIDER_DELAY_PS": max(1, int(round(divider_delay * 1e12))),
+                     "settle_logic.DIVIDER_START": channel.nint, "settle_logic.DTC_EDGES": cycles})
     pump_on = first_pumped - 4e-9
     stop = edges[-1] + REFERENCE_PERIOD / 2
     text = render(TEMPLATES / "settle.sp", dict(deck_values(corner, stand_ins), **{

@@ -21,11 +21,13 @@ SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in r
     "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
 
 # Parts of the top that the open snapshot does not run as the loop does: the
-# reference path, PFD, pump and their logic lines, and the filter, whose state
-# comes from the settling run. Their nodes are neither compared nor carried.
-DRIVEN_PREFIXES = ("xtop.xdtc.", "xtop.xpfd.", "xtop.xcp.", "xtop.xlpf.", "xtop.xbr", "xtop.xbc",
-                   "xtop.xbsg.", "xtop.ratio_a", "xtop.code_a", "xtop.cp_en_a", "xtop.ref_dly",
-                   "xtop.up", "xtop.dn", "xtop.sign_a")
+# reference path, PFD, pump, window monitor and their logic lines, and the
+# filter, whose state comes from the settling run. Their nodes are neither
+# compared nor carried.
+DRIVEN_PREFIXES = ("xtop.xdtc.", "xtop.xpfd.", "xtop.xcp.", "xtop.xlpf.", "xtop.xvwin.", "xtop.xbhi.",
+                   "xtop.xblo.", "xtop.xbr", "xtop.xbc", "xtop.xbsg.", "xtop.ratio_a", "xtop.code_a")
+DRIVEN_NETS = {"xtop.cp_en_a", "xtop.ref_dly", "xtop.up", "xtop.upb", "xtop.dn", "xtop.dnb", "xtop.sign_a",
+               "xtop.hi", "xtop.lo"}
 
 
 def top_levels(corner, band):
@@ -63,7 +65,7 @@ def every_node(names, values):
 
 
 def comparable(name):
-    return name.startswith("xtop.") and not name.startswith(DRIVEN_PREFIXES)
+    return name.startswith("xtop.") and not name.startswith(DRIVEN_PREFIXES) and name not in DRIVEN_NETS
 
 
 def node_differences(snapshot, start):
