@@ -152,15 +152,19 @@ at the corner. The run's only task is the lock state that the transistor
 run starts from, so it starts near that state. vctrl and the filter's inner
 node vz are held at the fit's lock point (``fit_vctrl_at_target_v``) through
 the operating point and released at time 0, and preset stays low. The
-modulator starts in reset. The pump is enabled only 4 ns before the third
-reference edge, for two reasons. The first reference cycle carries the
-modulator's reset code, and the state that the PFD takes in the operating
-point is arbitrary, so that a false divider edge in it would turn the next
-cycle into one long down pulse. Two edge pairs bring the PFD into step. The
-third edge is placed so that the divider is 0.1 ns late, and the run lasts
-30 reference cycles plus its judged window. Every reference edge of the
-loop bench is a 100 ps ramp centred on its edge time, since edges are
-measured at their half-supply crossing.
+modulator starts in reset. As in the transistor run, the pump is on from the
+operating point and the PFD's reset line is held low through it, so that the
+PFD starts cleared. A pump enabled 4 ns before the third reference edge, as
+the bench had it, kicked vctrl down by about 50 mV at tt_027C_1v80, which
+then took most of the run to recover. Every reference edge meets its
+divider edge in lock as the behavioural ring and divider predict it. Edge 0
+meets the modulator's reset code and is placed on its own by the delay of
+code 0, and the edges from edge 1 on keep the reference period. The kit
+buffer between the behavioural divider and the PFD is not in the
+prediction, so the divider starts about 0.1 ns late. The run lasts 15
+reference cycles plus its judged window. Every reference edge of the loop
+bench is a 100 ps ramp centred on its edge time, since edges are measured
+at their half-supply crossing.
 
 The behavioural DTC runs in the Icarus simulation of the divider and the
 modulator. It places each output edge at the reference edge plus the

@@ -696,3 +696,17 @@ def test_settle_logic_takes_its_parameters_at_the_root(tmp_path):
     result = subprocess.run(["vvp", "-n", "probe.vvp", "+nint=10", "+frac_num=2", "+frac_den=3", "+dtc_gain=2448"],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.stdout.split()[:3] == ["374", "10", "2"]
+
+
+def test_settle_edges_meet_the_predicted_divider_edges():
+    delays = 3e-9 + 12e-12 * np.arange(256)
+    frequency = 2 / 3 * 1e9
+    edges = settle.settle_edges(frequency, [13, 13, 14], [40, 80], delays, 0.37e-9, 5)
+    first = 12.5 / frequency + 0.37e-9 + plan.DIVIDER_LATE
+    assert edges[0] == pytest.approx(first - 3e-9, abs=1e-15)
+    assert edges[1] == pytest.approx(first + 13 / frequency - 3.48e-9, abs=1e-15)
+    assert np.diff(edges[1:]) == pytest.approx([plan.REFERENCE_PERIOD] * 3)
+    with pytest.raises(BenchError, match="too few"):
+        settle.settle_edges(frequency, [13, 13], [], delays, 0.37e-9, 5)
+    with pytest.raises(BenchError, match="too near"):
+        settle.settle_edges(frequency, [13, 1], [255], delays, 0.37e-9, 5)

@@ -27,10 +27,9 @@ VLO    lo      0  0
 VRST   rst     0  pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
 VPRE   preset  0  0
 
-* The pump stays off through the first reference cycle, whose DTC code is the
-* reset value. That cycle also clears whatever state the PFD took in the
-* operating point before it can move vctrl off its start.
-VCPE   cp_en   0  pwl(0 0 @PUMP_ON@ 0 @PUMP_RISE@ {vdd})
+* The pump is on from the operating point, so its bias and idle-branch nodes
+* start settled at the held vctrl.
+VCPE   cp_en   0  {vdd}
 
 * -----------------------------------------------------------------------------
 * Reference at the top's port
@@ -102,9 +101,12 @@ Cw_fb  fb       0 4f    $ wire estimate, mmd to pfd and buffer
 * -----------------------------------------------------------------------------
 * Start at the fitted lock point
 * -----------------------------------------------------------------------------
-* vctrl and the filter's inner node are held through the operating point,
-* where the pump is off and preset is low, and released at time 0.
+* vctrl and the filter's inner node are held through the operating point
+* and released at time 0. The PFD flip-flops take an arbitrary state at the
+* operating point, so their reset line is held low through it and both
+* start cleared.
 @INITIAL@
+.ic v(xpfd.rstb)=0
 
 * -----------------------------------------------------------------------------
 * Run

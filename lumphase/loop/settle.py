@@ -8,7 +8,7 @@ from lumphase import loop_measure as measure
 from lumphase import modulator_ref
 from lumphase.channel import channel_sequence, deck_values
 from lumphase.corner import BEHAVIOURAL, BenchError, compile_verilog, ngspice, pwl_clock, render, wave
-from lumphase.loop.plan import (DTC_MODEL_TOLERANCE, ICP_CODE, INITIAL_ERROR, MODULATOR_SOURCES, PUMP_OFF_CYCLES,
+from lumphase.loop.plan import (DIVIDER_LATE, DTC_MODEL_TOLERANCE, ICP_CODE, INITIAL_ERROR, MODULATOR_SOURCES,
                                 REFERENCE_PERIOD, RESET_RELEASE, SETTLED_PHASE_DRIFT_LSB, SETTLED_VCTRL_DRIFT,
                                 TABLE_STEP, TEMPLATES, WINDOW, settle_cycles, settle_window)
 
@@ -37,6 +37,24 @@ def write_femtoseconds(path, values):
     path.write_text("".join(f"{int(round(value * 1e15)):016x}\n" for value in values))
 
 
+def settle_edges(frequency, lengths, codes, delays, divider_delay, cycles, period=REFERENCE_PERIOD):
+    """Reference edges that meet the behavioural divider's predicted edges in lock.
+
+    The ring model's first rising edge comes half a period in, and divider
+    edge k ends cycle k of lengths. Edge 0 meets the reset code 0 and is
+    placed on its own, and from edge 1 on the edges keep the reference
+    period, edge k taking codes[k - 1].
+    """
+    if cycles < 2 or len(lengths) < 2 or not codes or frequency <= 0:
+        raise BenchError("settle: too few cycles or codes to place the reference edges")
+    divider = (np.cumsum(lengths[:2]) - 0.5) / frequency + divider_delay + DIVIDER_LATE - INITIAL_ERROR
+    edges = divider[1] - delays[codes[0]] + period * (np.arange(cycles) - 1.0)
+    edges[0] = divider[0] - delays[0]
+    if not edges[1] - edges[0] > period / 2:
+        raise BenchError("settle: the first reference edge would fall too near the second")
+    return edges
+
+
 def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
     grid, table = fitted_table(ring["curve"])
     model = render(BEHAVIOURAL / "ring_model.spice", {
@@ -47,21 +65,18 @@ def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
 
     gain = (1 / channel.target) / dtc["lsb"]
     word = modulator_ref.gain_word(gain)
-    ratios, codes, _ = channel_sequence(word, PUMP_OFF_CYCLES, channel)
+    ratios, codes, _ = channel_sequence(word, 1, channel)
 
-    # The filter starts at the fit's lock point rather than the preset, so the
-    # run needs no pull-in of vctrl. The pump waits for edge
-    # PUMP_OFF_CYCLES + 1, which is placed with the divider INITIAL_ERROR late.
-    # The ring model's first rising edge comes half a period in.
+    # The filter starts at the fit's lock point rather than the preset, and
+    # the first edges meet the divider in lock, so the run needs no pull-in.
+    # The pump is on from the operating point, as in the transistor run,
+    # because enabling it later kicked vctrl by 50 mV at tt.
     start = ring["point"]
     if not WINDOW[0] <= start <= WINDOW[1]:
         raise BenchError(f"settle: the fit's lock point {start:.4f} V lies outside the window")
-    f_start = float(np.interp(start, grid, table))
-    lengths = [channel.nint, channel.nint] + ratios
-    first_pumped = (sum(lengths[:PUMP_OFF_CYCLES + 1]) - 0.5) / f_start + divider_delay
-    first_pumped -= dtc["offset"] + codes[PUMP_OFF_CYCLES - 1] * dtc["lsb"] + INITIAL_ERROR
     cycles, window, den = settle_cycles(channel), settle_window(channel), channel.frac_den
-    edges = first_pumped + REFERENCE_PERIOD * (np.arange(cycles) - PUMP_OFF_CYCLES)
+    edges = settle_edges(float(np.interp(start, grid, table)), [channel.nint, channel.nint] + ratios, codes,
+                         delays, divider_delay, cycles)
     if edges[0] < 2e-9:
         raise BenchError("settle: the first reference edge falls before the reset is released")
     write_femtoseconds(corner.directory / "dtc_edges.mem", edges)
@@ -71,12 +86,10 @@ def settle_run(corner, channel, ring, dtc, divider_delay, stand_ins):
                      BEHAVIOURAL / "dtc_model.v"] + MODULATOR_SOURCES,
                     {"settle_logic.DIVIDER_DELAY_PS": max(1, int(round(divider_delay * 1e12))),
                      "settle_logic.DIVIDER_START": channel.nint, "settle_logic.DTC_EDGES": cycles})
-    pump_on = first_pumped - 4e-9
     stop = edges[-1] + REFERENCE_PERIOD / 2
     text = render(TEMPLATES / "settle.sp", dict(deck_values(corner, stand_ins), **{
         "RING_MODEL": corner.directory / "ring_model.spice",
         "INITIAL": f".ic v(vctrl)={start:.6f} v(xlpf.vz)={start:.6f}",
-        "PUMP_ON": f"{pump_on:.6e}", "PUMP_RISE": f"{pump_on + 0.1e-9:.6e}",
         "REF_PWL": pwl_clock(edges, corner.vdd),
         "ICP0": "vdd" if ICP_CODE[0] else "0", "ICP1": "vdd" if ICP_CODE[1] else "0",
         "NINT": channel.nint, "FRAC_NUM": channel.frac_num, "FRAC_DEN": den, "GAIN_WORD": word,
