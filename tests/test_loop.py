@@ -710,3 +710,8 @@ def test_settle_edges_meet_the_predicted_divider_edges():
         settle.settle_edges(frequency, [13, 13], [], delays, 0.37e-9, 5)
     with pytest.raises(BenchError, match="too near"):
         settle.settle_edges(frequency, [13, 1], [255], delays, 0.37e-9, 5)
+
+
+@pytest.mark.parametrize("cycles, classes, degree", [(11, 3, 3), (6, 3, 1), (5, 3, 0), (46, 50, 0)])
+def test_trend_degree_fits_the_judged_cycles(cycles, classes, degree):
+    assert xtor.trend_degree(cycles, classes) == degree

@@ -361,7 +361,14 @@ def xtor_run(corner, channel, band, settle, snapshot, dtc, kvco, stand_ins, relt
     # A long fraction period brings each residue once or never in the run,
     # so its levels cannot be told from the trend and are not printed.
     fitted = residue[RESIDUE_FROM:]
-    if min(np.count_nonzero(fitted == value) for value in range(channel.frac_den)) >= 2:
-        levels = measure.residue_levels(width[RESIDUE_FROM:], fitted, degree=3)
-        result.update({"widths": levels, "spread": max(levels.values()) - min(levels.values())})
+    degree = trend_degree(fitted.size, channel.frac_den)
+    if degree and min(np.count_nonzero(fitted == value) for value in range(channel.frac_den)) >= 2:
+        levels = measure.residue_levels(width[RESIDUE_FROM:], fitted, degree=degree)
+        result.update({"widths": levels, "spread": max(levels.values()) - min(levels.values()),
+                       "trend_degree": degree})
     return result
+
+
+def trend_degree(cycles, classes, highest=3):
+    """Highest trend degree, up to highest, that leaves two cycles spare beside the residue levels; 0 for none."""
+    return max(0, min(highest, cycles - classes - 2))
