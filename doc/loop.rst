@@ -160,8 +160,11 @@ then took most of the run to recover. Every reference edge meets its
 divider edge in lock as the behavioural ring and divider predict it. Edge 0
 meets the modulator's reset code and is placed on its own by the delay of
 code 0, and the edges from edge 1 on keep the reference period. The kit
-buffer between the behavioural divider and the PFD is not in the
-prediction, so the divider starts about 0.1 ns late. The run lasts 15
+buffer between the behavioural divider and the PFD is taken as 100 ps in the
+prediction. In a trial run at tt_027C_1v80 without it, the DTC model's first
+output fell at the same instant as the divider's first edge in the Icarus
+simulation and never reached ``ref_dly``, and the PFD then held a down pulse
+for a whole cycle. With the 100 ps the two are apart and every edge arrived. The run lasts 15
 reference cycles plus its judged window. Every reference edge of the loop
 bench is a 100 ps ramp centred on its edge time, since edges are measured
 at their half-supply crossing.
@@ -172,8 +175,9 @@ port-to-PFD delay of the code held at that edge, read linearly between the
 codes of the DTC fit, and a bridge drives ``ref_dly`` with a 50 ps ramp. The
 bench checks every edge against its code's delay and stops when one lies
 more than 1 ps off (``settle_dtc_model_error_ps``). The DTC's bias output is
-loaded by a diode in its place. The transistor DTC gathered about two thirds
-of the settling run's time points, on the ramps of both reference edges.
+loaded by a diode in its place. In the 100 ns copy of the settling deck of
+section 5 the transistor DTC's ramps held about two thirds of the time
+points.
 
 The modulator's state is followed by divider edges, because the loop may
 slip cycles while it pulls in. The judged window holds an even number of
@@ -272,10 +276,13 @@ last three is below half of it, and the largest excursion of vctrl lowers the
 frequency.
 
 The PFD pulse width of a cycle is the width of up less the width of dn. From
-the fifth loop cycle on, the widths are fitted by a cubic trend in cycle index
-plus one level for each residue, and the levels are printed. With a correct
-DTC correction they agree within one LSB. A fraction whose residues do not
-each come twice in those cycles (14 + 1/50) prints no levels.
+the fifth loop cycle on, the widths are fitted by a trend in cycle index
+plus one level for each residue, and the levels are printed. The trend is a
+cubic where the cycles allow it and otherwise of the highest degree that
+leaves two cycles beside the unknowns, which over the six cycles of the ten
+judged is a straight line for 13 + 1/3. With a correct DTC correction the
+levels agree within one LSB. A fraction whose residues do not each come
+twice in those cycles (14 + 1/50) prints no levels.
 
 The transistor run takes the gain G of the DTC fit, as the settling run
 does. Starting it from the gain to which the model's LMS converges at the

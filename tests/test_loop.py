@@ -381,7 +381,8 @@ def test_ring_band_search_finds_the_bisection_bracket(monkeypatch, tmp_path, tar
 
     calls = []
     monkeypatch.setattr(fits, "ring_point", lambda corner_, band, vctrl: calls.append(band) or ring(band, vctrl))
-    monkeypatch.setattr(fits, "top_frequency", lambda corner_, band, vctrl, channel_, mmd, state=False, period=None:
+    monkeypatch.setattr(fits, "top_frequency", lambda corner_, band, vctrl, channel_, mmd, state=False, period=None,
+                        matched=False:
                         (ring(band, vctrl), {"xtop.n0": 0.5}) if state else ring(band, vctrl))
     channel = SimpleNamespace(target=target)
     result = fits.fit_ring(None, channel, {}, keep_state=True)
@@ -715,3 +716,13 @@ def test_settle_edges_meet_the_predicted_divider_edges():
 @pytest.mark.parametrize("cycles, classes, degree", [(11, 3, 3), (6, 3, 1), (5, 3, 0), (46, 50, 0)])
 def test_trend_degree_fits_the_judged_cycles(cycles, classes, degree):
     assert xtor.trend_degree(cycles, classes) == degree
+
+
+@pytest.mark.parametrize("matched, line", [(True, ".option trtol=1"), (False, None)])
+def test_open_top_takes_the_transistor_runs_trtol_only_when_matched(monkeypatch, tmp_path, matched, line):
+    corner, decks = snapshot_corner(tmp_path), []
+    monkeypatch.setattr(xtor, "ngspice", lambda corner_, name, text: decks.append(text) or 1.0)
+    monkeypatch.setattr(xtor, "wave", lambda corner_, name: {})
+    xtor.open_top(corner, "top", 6, 0.85, channels.DEFAULT_CHANNEL, {}, 90e-9, 70e-9, "xtop.clk", matched=matched)
+    options = [text for text in decks[0].splitlines() if text.startswith(".option")]
+    assert (line in options) if line else not any("trtol" in text for text in options)

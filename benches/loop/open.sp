@@ -16,6 +16,11 @@ lumphase loop bench, open-loop top
 * nodes float. Every loop deck takes it, so that the fits and the runs see the
 * same circuit. At tt it lowers the v2i's filtered mirror gate by 0.3 mV.
 .option reltol=@RELTOL@ rshunt=1e10 klu
+*
+* The loop bench runs its top and snapshot at the transistor run's trtol of 1,
+* which ngspice sets for any deck with XSPICE devices. At the default of 7
+* the snapshot's ring ran 717 ppm slower at tt than at 1.
+@TRTOL@
 @STANDINS@
 .include @ROOT@/cir/mmd.spice
 .include @ROOT@/cir/lumphase.spice

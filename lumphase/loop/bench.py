@@ -124,7 +124,8 @@ def run(corner, stand_ins, channel=DEFAULT_CHANNEL, xtor_reltol=RELTOL):
         return 0
 
     snapshot = snapshot_run(corner, ring["band"], settle["vctrl"], channel, divider["state"], stand_ins,
-                            running=ring["top_state"], lead=SNAPSHOT_LEAD, measured=ring["top_frequency"])
+                            running=ring["top_state"], lead=SNAPSHOT_LEAD, measured=ring["top_frequency"],
+                            matched=True)
     figure("snap_f_mhz", snapshot["frequency"] / 1e6)
     figure("snap_f_error_ppm", (snapshot["frequency"] / channel.target - 1) * 1e6)
     figure("snap_nodes", snapshot["nodes"])

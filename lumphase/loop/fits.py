@@ -236,7 +236,7 @@ def fit_ring(corner, channel, mmd, keep_state=False):
     curve = np.polyfit(points, values, 3)
     crossing = curve_crossing(curve, channel.target, PRESET)
     period = 1 / float(np.polyval(curve, crossing))
-    top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state, period=period)
+    top = top_frequency(corner, band, crossing, channel, mmd, state=keep_state, period=period, matched=True)
     ratio = (top[0] if keep_state else top) / float(np.polyval(curve, crossing))
     result = ring_result(band, points, values * ratio, curve * ratio, channel, crossing, ratio, runs)
     result["top_frequency"] = top[0] if keep_state else top

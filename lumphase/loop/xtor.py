@@ -16,6 +16,7 @@ from lumphase.loop.plan import (ICP_CODE, LEAD_CYCLES, MODULATOR_SOURCES, NODE_T
 
 SNAPSHOT_PREFIXES = ("xtop.xring.", "xtop.xmmd.", "xtop.xv2i.", "xtop.xob", "xtop.xmx", "xtop.xbdv.")
 START_PULSE = "pwl(0 {vdd} 0.1n {vdd} 0.12n 0)"
+XSPICE_TRTOL = 1                        # ngspice's own for a deck with XSPICE devices
 PROBE_STEP = 10e-12
 SNAPSHOT_NETS = ["xtop.n%d" % k for k in range(8)] + ["xtop.ph%d" % k for k in range(8)] + [
     "xtop.clk", "xtop.fb", "xtop.vbp", "xtop.vbn", "xtop.mux_a", "xtop.mux_b", "clk_div"]
@@ -36,20 +37,22 @@ def top_levels(corner, band):
 
 
 def open_top(corner, name, band, vctrl, channel, initial, stop, begin, vectors, stand_ins=(), running=False,
-             state=False):
+             state=False, matched=False):
     """Analog top in open loop at vctrl with the reference held low.
 
     initial holds node voltages for the operating point. A running start
     keeps start low from time 0, because the nodes then hold a ring that
     already oscillates. With state, every vector is also written to
-    NAME_state.txt, whose last row final_state reads.
+    NAME_state.txt, whose last row final_state reads. matched runs the top
+    at the transistor run's truncation tolerance.
     """
     lines = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(initial.items()))
     text = render(TEMPLATES / "open.sp", dict(deck_values(corner, stand_ins), **top_levels(corner, band), **{
         "VCTRL": f"{vctrl:.6f}", "RATIO": bit_nets(channel.nint, 5), "INITIAL": lines,
         "START": "0" if running else START_PULSE,
         "STEP": "10p", "STOP": f"{stop:.6e}", "BEGIN": f"{begin:.6e}", "TMAX": f"{time_limit(channel):.6e}",
-        "OUTPUT": f"{name}.txt", "VECTORS": vectors, "STATE": f"wrdata {name}_state.txt all" if state else ""}))
+        "OUTPUT": f"{name}.txt", "VECTORS": vectors, "STATE": f"wrdata {name}_state.txt all" if state else "",
+        "TRTOL": f".option trtol={XSPICE_TRTOL:g}" if matched else ""}))
     seconds = ngspice(corner, name, text)
     return seconds, wave(corner, f"{name}.txt")
 
@@ -128,7 +131,7 @@ def steady_frequency(data, net, level, start, label):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def top_frequency(corner, band, vctrl, channel, mmd, state=False, period=None):
+def top_frequency(corner, band, vctrl, channel, mmd, state=False, period=None, matched=False):
     """Free-running frequency of the ring inside the analog top, and with state its final node voltages.
 
     Given the ring's measured period near vctrl, the run is made long enough
@@ -137,7 +140,7 @@ def top_frequency(corner, band, vctrl, channel, mmd, state=False, period=None):
     name = f"top_b{band:02d}_{int(round(vctrl * 1000)):04d}"
     stop = TOP_RUN if period is None else max(TOP_RUN, TOP_MEASURE_FROM + TOP_READ_CYCLES * period)
     _, data = open_top(corner, name, band, vctrl, channel, mmd, stop, TOP_MEASURE_FROM, "xtop.clk",
-                       state=state)
+                       state=state, matched=matched)
     frequency = steady_frequency(data, "xtop.clk", corner.vdd / 2, TOP_MEASURE_FROM,
                                  f"{name}: the ring of the top")
     if not state:
@@ -145,7 +148,8 @@ def top_frequency(corner, band, vctrl, channel, mmd, state=False, period=None):
     return frequency, final_state(corner.directory / f"{name}_state.txt")
 
 
-def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, lead=None, measured=None):
+def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, lead=None, measured=None,
+                 matched=False):
     """Free-running top at vctrl; state near a divider edge, and when the next two come.
 
     From the operating point the ring settles until SNAPSHOT_FROM. Given
@@ -161,7 +165,8 @@ def snapshot_run(corner, band, vctrl, channel, mmd, stand_ins=(), running=None, 
     period = channel.nint / (channel.target if measured is None else measured)
     stop = settled + SNAPSHOT_SLACK * period + SNAPSHOT_TAIL
     seconds, data = open_top(corner, "snapshot", band, vctrl, channel, mmd if running is None else running,
-                             stop, settled - SNAPSHOT_TAIL, "all", stand_ins, running=running is not None)
+                             stop, settled - SNAPSHOT_TAIL, "all", stand_ins, running=running is not None,
+                             matched=matched)
     level = corner.vdd / 2
 
     # saved from ahead of the settled time, so that an edge just after it is whole
