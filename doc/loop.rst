@@ -49,10 +49,11 @@ vctrl                          analog     control voltage, for test and monitori
 
 The whole transistor loop costs 10 to 20 minutes of one core per simulated
 microsecond, so lock is shown by two runs at each corner. The settling run
-closes the loop with a behavioural ring and divider fitted at the corner
-around the transistor DTC, PFD, pump, filter, v2i and bias. The transistor
-run starts the whole transistor deck in lock from the state that the settling
-run reached, steps the reference phase and follows the correction. Both runs
+closes the loop with a behavioural ring, divider and DTC fitted at the corner
+around the transistor PFD, pump, filter, v2i and bias, and starts from the
+lock state that the fits predict. The transistor run starts the whole
+transistor deck in lock from the state that the settling run reached, steps
+the reference phase and follows the correction over ten reference cycles. Both runs
 use the RTL modulator in Icarus through ``d_cosim``. The channel is
 666.67 MHz (13 + 1/3) from the 50 MHz reference unless another is given as
 ``--channel NINT+NUM/DEN`` or in the variable ``LUMPHASE_LOOP_CHANNEL``, which
@@ -121,7 +122,7 @@ The fits are short transient runs through the corner's header and netlist.
   point, which the snapshot then showed as its offset.
 * The analog top is then run open at the crossing voltage on that band, and
   the curve is scaled by the ratio of its frequency to the ring's own. It
-  runs 90 ns, or longer where twelve periods of the ring alone at the
+  runs at the transistor run's truncation tolerance (section 2.3) for 90 ns, or longer where twelve periods of the ring alone at the
   crossing do not fit after 70 ns, and is measured from 70 ns, because the start gates of n0 and
   n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not run
   exactly as it does in the top, and the settling run must settle at the
@@ -232,6 +233,18 @@ operating point and not from the settling run, which does not record them.
 The reset line of the PFD flip-flops is held low by an initial condition
 through the operating point and released at time 0, because fb is high there
 and the flip-flops would otherwise take an arbitrary state.
+
+The snapshot and the top run of section 2.1 take ``trtol=1``, which ngspice
+sets by itself in every deck with an XSPICE device and so in the transistor
+run, while a deck of transistors alone runs at 7. At tt_027C_1v80 the same
+snapshot gave 666.860 MHz at 7 and 667.338 MHz at 1, 717 ppm apart, with 811
+and 1956 time points over its saved window. The transistor run's ring ran
+464 ppm faster over its first 10 ns than the snapshot at 7 in a trial run of
+the same corner. This was the lead-in's fast ring of design review finding
+Y6 (881 ppm at ss_125C_1v71 and 457 ppm at tt_027C_1v80 on 91dd453), and no
+node of the top differed from the snapshot by more than 1 mV at the start.
+The ring-alone runs of section 2.1 keep 7, because the top run scales their
+curve.
 
 The start is checked node by node before the run. The snapshot keeps the
 voltage of every node inside the top. A run of two 10 ps steps of the
@@ -506,6 +519,67 @@ what the lag of section 2.1 is expected to carry.
 
 5. Run time
 -----------
+
+5.1 Ten-cycle plan
+~~~~~~~~~~~~~~~~~~
+
+The plan of section 2 (behavioural DTC in a settling run started in lock,
+ten judged cycles after a lead-in of five lags, start nodes compared with
+the snapshot, top and snapshot at trtol 1) was run on d88b914 with
+``signoff sim`` on one core a run, on a machine shared with other helpers'
+runs at a load of 5 to 8 on 8 cores. The transistor run then took 54 ms a
+time point against 32 ms in the CI run of cf4cd2e, so every figure below is
+about 1.5 times what an idle core gives. The wall time of each part in
+minutes is given in the table below, from the time stamps of each deck and
+its log.
+
+==============  ====  ====  ====  ====  ====  ========  ========  =====  ==========  =====  =====
+Corner          DTC   mmd   Ring  Top   Lag   Settling  Snapshot  Start  Transistor  Model  Whole
+==============  ====  ====  ====  ====  ====  ========  ========  =====  ==========  =====  =====
+tt_027C_1v80    3.4   0.2   2.8   7.2   0.7   2.2       5.5       0.8    18.6        0.6    42.3
+ss_n40C_1v71    2.1   0.1   2.0   7.5   0.7   1.7       6.6       1.6    18.8        0.8    42.1
+==============  ====  ====  ====  ====  ====  ========  ========  =====  ==========  =====  =====
+
+The settling run of 45 cycles takes 2 minutes, against 15 for the 150
+cycles of the earlier plan, and a trial run of 60 cycles with the
+transistor DTC on the same fits at tt_027C_1v80 took 14.8 minutes. The
+transistor run holds 20.9 k accepted time points at tt_027C_1v80, against
+30.0 k for 17 cycles on cf4cd2e. The top run and the snapshot cost about
+twice their time at trtol 7 (1956 against 811 time points over the
+snapshot's saved window), so the fits and the snapshot now take 22
+minutes of the 42. The corner stays well above the 20 core-minutes aimed
+at. The top run and the snapshot are the next part to cut, for example by
+taking the snapshot's state from the top run itself.
+
+The figures of these runs are given in the table below. The lead-in offset
+is the ring's frequency over the lead-in of the transistor run less that of
+the snapshot.
+
+==============  ======  ========  ========  ========  ========  =========  ======  ===============
+Corner          locked  Settled   Snapshot  Lead-in   First     Last       Node    model_error_pct
+                        error     offset    offset    (ps)      (ps)       diff
+                        (ps)      (ppm)     (ppm)                          (mV)
+==============  ======  ========  ========  ========  ========  =========  ======  ===============
+tt_027C_1v80    1       -10.9     342       -122      -168.0    24.9       0.36    3.0
+ss_n40C_1v71    1       -27.1     2404      -237      -197.3    -56.3      0.26    6.7
+==============  ======  ========  ========  ========  ========  =========  ======  ===============
+
+Both corners show the right count (13.3 VCO periods a cycle, no code
+error) and a correction of the right sign, and no node was carried. The CI
+run of 91dd453 gave model_error_pct 19.8 % at tt_027C_1v80 and 18.7 % at
+ss_n40C_1v71. At ss_n40C_1v71 the snapshot still runs 2404 ppm off the
+channel, because the ring of the top is still speeding up (about
+40 ppm/ns from 70 to 85 ns in its top run) and the snapshot follows an
+8 mV step from the unscaled crossing. Over 70 to 90 ns the v2i's filtered
+floor gate held within 1 uV and vbn and vbp within 40 uV, so neither the
+floor filter nor the bias lines carry that drift, and its source inside
+the ring was not found. The comparison starts the model from the
+snapshot's frequency, so the offset does not count against
+model_error_pct. ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v89 were not run
+on this plan.
+
+5.2 Earlier plans
+~~~~~~~~~~~~~~~~~
 
 The runs below give the wall time of each part in minutes, one core a run.
 The CI run of d263abe ran eight benches at once. The other runs shared the
@@ -782,9 +856,10 @@ and the first part of the integration, not the whole settling on
 transistors. The lead-in edges of the transistor run show errors of a few
 tens of ps before the step (section 4), so the prediction of the first
 divider edges from the snapshot is not exact. The behavioural ring carries no
-noise and no temperature drift. The settling run leaves out the ring and the
-mmd, so its supply current and the ring's pull on vctrl are not those of the
-whole top. The shim between ngspice and Icarus reports a time reversal
+noise and no temperature drift. The settling run leaves out the ring, the
+mmd and the DTC, so its supply current and the ring's pull on vctrl are not
+those of the whole top, and its DTC has the fit's delays without their
+edge shape. The shim between ngspice and Icarus reports a time reversal
 whenever ngspice rejects a step after Icarus has advanced. Icarus keeps its
 input values through it, so no edge is counted twice, but an event can be
 placed up to one rejected step late.
