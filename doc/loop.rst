@@ -49,10 +49,11 @@ vctrl                          analog     control voltage, for test and monitori
 
 The whole transistor loop costs 10 to 20 minutes of one core per simulated
 microsecond, so lock is shown by two runs at each corner. The settling run
-closes the loop with a behavioural ring and divider fitted at the corner
-around the transistor DTC, PFD, pump, filter, v2i and bias. The transistor
-run starts the whole transistor deck in lock from the state that the settling
-run reached, steps the reference phase and follows the correction. Both runs
+closes the loop with a behavioural ring, divider and DTC fitted at the corner
+around the transistor PFD, pump, filter, v2i and bias, and starts from the
+lock state that the fits predict. The transistor run starts the whole
+transistor deck in lock from the state that the settling run reached, steps
+the reference phase and follows the correction over ten reference cycles. Both runs
 use the RTL modulator in Icarus through ``d_cosim``. The channel is
 666.67 MHz (13 + 1/3) from the 50 MHz reference unless another is given as
 ``--channel NINT+NUM/DEN`` or in the variable ``LUMPHASE_LOOP_CHANNEL``, which
@@ -103,7 +104,9 @@ The fits are short transient runs through the corner's header and netlist.
 * The ring is run with the bias, v2i, phase buffers and mux loads of the top,
   and the mmd input as a 15 fF load. Each point runs 50 ns and is measured
   after 38 ns, because the starving bias settles with a time constant near
-  8 ns. A search at 0.85 V finds the two bands around the channel, and
+  8 ns. The period is first read on the stretch from 20 to 38 ns, and a
+  ring too slow to give six periods after 38 ns (below 500 MHz) is run again
+  for as long as six of those periods need, at most 200 ns. A search at 0.85 V finds the two bands around the channel, and
   three points on each give the control voltage at which it reaches the
   channel. The ring's period rises almost linearly with the band, so each
   step of the search tries the band read off the line between the two bands
@@ -119,13 +122,15 @@ The fits are short transient runs through the corner's header and netlist.
   point, which the snapshot then showed as its offset.
 * The analog top is then run open at the crossing voltage on that band, and
   the curve is scaled by the ratio of its frequency to the ring's own. It
-  runs 90 ns and is measured from 70 ns, because the start gates of n0 and
+  runs at the transistor run's truncation tolerance (section 2.3) for 90 ns, or longer where twelve periods of the ring alone at the
+  crossing do not fit after 70 ns, and is measured from 70 ns, because the start gates of n0 and
   n4 settle by about 60 ns at ss_n40C_1v71. The ring alone does not run
   exactly as it does in the top, and the settling run must settle at the
   vctrl at which the top runs at the channel.
 * The lag run steps vctrl of the ring alone by 30 mV about the scaled
-  crossing, 54 ns after start (later below 625 MHz, so that ten ring periods
-  come ahead of the step), and runs 50 ns more. The ring alone is still
+  crossing, 54 ns after start (later for a ring slower than 625 MHz, so that
+  ten periods of the top's measured frequency come ahead of the step), and
+  runs 50 ns more. The ring alone is still
   speeding up slowly then (about 0.1 MHz/ns at ss_n40C_1v71, because its
   floor current settles over microseconds), so a straight drift is fitted
   together with a first-order step, and the lag is the time to 63 % of the
@@ -142,19 +147,38 @@ modulator share one Icarus simulation, because ngspice loads only one a run.
 2.2 Settling run
 ~~~~~~~~~~~~~~~~
 
-The settling run starts with the band from the fit, the filter at the 0.85 V
-preset and the modulator in reset. Preset is released at 2 ns. The pump is
-enabled only 4 ns before the third reference edge, for two reasons. The
-first reference cycle carries the modulator's reset code, and the state that
-the PFD takes in the operating point is arbitrary, so that a false divider
-edge in it would turn the next cycle into one long down pulse. Two edge
-pairs bring the PFD into step. The third edge is placed so that the divider
-is 0.5 ns late, and the run lasts 120 reference cycles plus its judged
-window. The control voltage for 666.67 MHz can lie well away from the preset
-(0.92 V at tt_027C_1v80), and the pull-in from 0.85 V then takes more than
-100 cycles (103 at ss_n40C_1v71, the slowest, on d263abe).
-Every reference edge of the loop bench is a 100 ps ramp centred on its edge
-time, since edges are measured at their half-supply crossing.
+The settling run closes the loop around the transistor bias, PFD, pump,
+filter and v2i. The ring, the divider and the DTC are behavioural and fitted
+at the corner. The run's only task is the lock state that the transistor
+run starts from, so it starts near that state. vctrl and the filter's inner
+node vz are held at the fit's lock point (``fit_vctrl_at_target_v``) through
+the operating point and released at time 0, and preset stays low. The
+modulator starts in reset. As in the transistor run, the pump is on from the
+operating point and the PFD's reset line is held low through it, so that the
+PFD starts cleared. A pump enabled 4 ns before the third reference edge, as
+the bench had it, kicked vctrl down by about 50 mV at tt_027C_1v80, which
+then took most of the run to recover. Every reference edge meets its
+divider edge in lock as the behavioural ring and divider predict it. Edge 0
+meets the modulator's reset code and is placed on its own by the delay of
+code 0, and the edges from edge 1 on keep the reference period. The kit
+buffer between the behavioural divider and the PFD is taken as 100 ps in the
+prediction. In a trial run at tt_027C_1v80 without it, the DTC model's first
+output fell at the same instant as the divider's first edge in the Icarus
+simulation and never reached ``ref_dly``, and the PFD then held a down pulse
+for a whole cycle. With the 100 ps the two are apart and every edge arrived. The run lasts 15
+reference cycles plus its judged window. Every reference edge of the loop
+bench is a 100 ps ramp centred on its edge time, since edges are measured
+at their half-supply crossing.
+
+The behavioural DTC runs in the Icarus simulation of the divider and the
+modulator. It places each output edge at the reference edge plus the
+port-to-PFD delay of the code held at that edge, read linearly between the
+codes of the DTC fit, and a bridge drives ``ref_dly`` with a 50 ps ramp. The
+bench checks every edge against its code's delay and stops when one lies
+more than 1 ps off (``settle_dtc_model_error_ps``). The DTC's bias output is
+loaded by a diode in its place. In the 100 ns copy of the settling deck of
+section 5 the transistor DTC's ramps held about two thirds of the time
+points.
 
 The modulator's state is followed by divider edges, because the loop may
 slip cycles while it pulls in. The judged window holds an even number of
@@ -188,8 +212,8 @@ The ring inside the top still speeds up by about 25 ppm/ns between 80 and
 from the operating point hands the transistor run a ring that is still
 drifting, and the model, which has a settled ring, then disagrees with it
 (``model_error_pct`` 43.6 % at ss_n40C_1v71 on d263abe against 18.7 % on
-1bf6f83). The run ends 1.02 divider periods and 1 ns after the 40 ns. The
-free-running frequency is measured over the VCO edges from 40 ns to the
+1bf6f83). The run ends 1.02 divider periods of the top run's measured
+frequency and 1 ns after the 40 ns. The free-running frequency is measured over the VCO edges from 40 ns to the
 end. The voltage of every node of the ring, mmd, v2i, phase buffers, muxes
 and the ``clk_div`` buffer is taken 7 ns ahead of the first divider edge
 that comes 7 ns or more after 40 ns, or ahead of the edge NINT periods after
@@ -210,17 +234,45 @@ The reset line of the PFD flip-flops is held low by an initial condition
 through the operating point and released at time 0, because fb is high there
 and the flip-flops would otherwise take an arbitrary state.
 
+The snapshot and the top run of section 2.1 take ``trtol=1``, which ngspice
+sets by itself in every deck with an XSPICE device and so in the transistor
+run, while a deck of transistors alone runs at 7. At tt_027C_1v80 the same
+snapshot gave 666.860 MHz at 7 and 667.338 MHz at 1, 717 ppm apart, with 811
+and 1956 time points over its saved window. The transistor run's ring ran
+464 ppm faster over its first 10 ns than the snapshot at 7 in a trial run of
+the same corner. This was the lead-in's fast ring of design review finding
+Y6 (881 ppm at ss_125C_1v71 and 457 ppm at tt_027C_1v80 on 91dd453), and no
+node of the top differed from the snapshot by more than 1 mV at the start.
+The ring-alone runs of section 2.1 keep 7, because the top run scales their
+curve.
+
+The start is checked node by node before the run. The snapshot keeps the
+voltage of every node inside the top. A run of two 10 ps steps of the
+transistor deck gives every node at its first time point, and each node that
+lies more than 1 mV from the snapshot is added to the initial conditions. A
+second such run gives the largest difference that is left
+(``xtor_node_diff_mv``), and the nodes carried are listed with their first
+difference in ``xtor_start_nodes.txt`` in the corner's folder. The nodes of
+the DTC, PFD, pump and filter and of the logic lines into them are left
+out, because the open snapshot does not run them as the loop does (the
+reference is held low, the pump is off, vctrl is forced and the codes are
+fixed). Their state comes from the operating point and the settling run.
+
 Reference edge k pairs with divider edge k and takes the DTC code that the
-modulator set after divider edge k - 1. The first two reference edges are a
-lead-in of locked pairs. Edge 2 is placed where the settling run put the edge
-of its residue, and edge 1 lies one reference period before it. Edge 0 meets
+modulator set after divider edge k - 1. The first L reference edges are a
+lead-in of locked pairs, where L is the least whole number of reference
+periods that holds five lags of the ring (``fit_lag_ns``) and at least 2
+(``xtor_lead_cycles``). Edge L is placed where the settling run put the edge
+of its residue, and the lead-in edges before it lie whole reference periods
+earlier. Edge 0 meets
 the modulator's reset code 0, so it is placed on its own, ahead of its
 divider edge by the DTC delay at code 0 plus the settling run's mean phase
 error. That delay is taken from the settling run rather than from the fit,
 as the locked reference-to-divider time of the residue with the lowest code,
-less its phase error, less that code times the fitted LSB. From edge 2 on,
+less its phase error, less that code times the fitted LSB. From edge L on,
 every reference edge is 200 ps later, which is the phase step. The run covers
-15 loop cycles from the step, 17 reference cycles in all, and stops 2 ns
+the ten loop cycles from the step that the specification asks, L + 10
+reference cycles in all, and stops 2 ns
 after the slowest DTC output edge that the run's codes allow (the code-0
 delay of the fit plus the largest code times the LSB), at most half a
 reference period after the last edge.
@@ -237,10 +289,13 @@ last three is below half of it, and the largest excursion of vctrl lowers the
 frequency.
 
 The PFD pulse width of a cycle is the width of up less the width of dn. From
-the fifth loop cycle on, the widths are fitted by a cubic trend in cycle index
-plus one level for each residue, and the levels are printed. With a correct
-DTC correction they agree within one LSB. A fraction whose residues do not
-each come twice in those cycles (14 + 1/50) prints no levels.
+the fifth loop cycle on, the widths are fitted by a trend in cycle index
+plus one level for each residue, and the levels are printed. The trend is a
+cubic where the cycles allow it and otherwise of the highest degree that
+leaves two cycles beside the unknowns, which over the six cycles of the ten
+judged is a straight line for 13 + 1/3. With a correct DTC correction the
+levels agree within one LSB. A fraction whose residues do not each come
+twice in those cycles (14 + 1/50) prints no levels.
 
 The transistor run takes the gain G of the DTC fit, as the settling run
 does. Starting it from the gain to which the model's LMS converges at the
@@ -255,7 +310,7 @@ the transistor run alone from them at another reltol.
 2.4 Model comparison
 ~~~~~~~~~~~~~~~~~~~~
 
-``model_error_pct`` is the rms difference, over the 15 loop cycles, between
+``model_error_pct`` is the rms difference, over the ten loop cycles, between
 the transistor run's phase errors and the model's, as a share of the 200 ps
 step. Both lists are taken relative to their own locked error of each
 residue.
@@ -283,7 +338,7 @@ its own lock:
 
 The model's locked level of each residue comes from a 600-cycle run of the
 same set. The model's phase errors are printed as
-``model_phase_err_ps_c01`` to ``c15``. The time-domain model of this commit
+``model_phase_err_ps_c01`` to ``c10``. The time-domain model of this commit
 does not read the lag, so the comparison runs without it
 (``model_lag_in_set`` says only that the set holds it).
 
@@ -319,6 +374,7 @@ fit_lag_ns                       lag of the ring's frequency after the 30 mV ste
 fit_lag_kvco_mhz_per_v           the step's change of frequency over its 30 mV
 fit_run_s                        wall time of the fits
 settle_cycles, settle_window     length of the settling run and of its judged window
+settle_start_v                   vctrl and vz at the start, the fit's lock point
 settle_vctrl_v, settle_vz_v      filter state handed to the transistor run
 settle_phase_err_ps              mean phase error over the final window
 settle_phase_err_ps_r0 to r2     the same for residues 0, 1/3 and 2/3
@@ -326,6 +382,7 @@ settle_phase_drift_ps            change of the mean phase error across the windo
 settle_vctrl_drift_mv            change of vctrl across the window
 settle_time_ns                   time after which the phase error stayed within one LSB
 settle_code_errors               DTC codes that differ from the modulator reference
+settle_dtc_model_error_ps        largest offset of a behavioural DTC edge from its code's delay
 settle_settled                   1 when the settling run has settled
 snap_f_mhz                       free-running transistor ring at the settled vctrl
 snap_f_error_ppm                 its offset from the channel
@@ -334,8 +391,14 @@ xtor_reltol                      reltol of the transistor run
 xtor_edges_ok                    1 when every reference edge has one divider edge
 xtor_count_ok                    1 when the divider count is right
 xtor_count_mean                  mean VCO periods per divider cycle
-xtor_lead_phase_err_ps_e0, e1    phase error of the two lead-in edges
-xtor_phase_err_ps_c01 to c15     phase error of each loop cycle less the locked error
+xtor_lead_cycles                 lead-in reference cycles ahead of the step
+xtor_nodes_compared              nodes of the top compared with the snapshot at the start
+xtor_nodes_carried               nodes more than 1 mV off, added to the initial conditions
+xtor_node_diff_before_mv         largest start difference before the carry
+xtor_node_diff_mv                largest start difference after it
+xtor_start_run_s                 wall time of the two start checks
+xtor_lead_phase_err_ps_e0 ...    phase error of each lead-in edge
+xtor_phase_err_ps_c01 to c10     phase error of each loop cycle less the locked error
 xtor_error_first_ps              mean of the first three
 xtor_error_last_ps               mean of the last three
 xtor_vctrl_move_mv               largest excursion of vctrl after the step
@@ -345,7 +408,7 @@ xtor_pfd_width_spread_lsb        their spread in DTC LSB
 locked                           1 when the loop is shown to lock
 model_ring_scale_ppm             scale that puts the model's ring at the snapshot's frequency
 model_vctrl_start_v              vctrl that the model starts from, with model_vz_start_v
-model_phase_err_ps_c01 to c15    the model's phase error of each loop cycle
+model_phase_err_ps_c01 to c10    the model's phase error of each loop cycle
 model_error_pct                  rms difference of the two lists, in % of the step
 model_lag_in_set                 1 when the comparison set holds the lag
 settle_run_s, snap_run_s         wall time of each run, as are the other names ending in run_s
@@ -456,6 +519,67 @@ what the lag of section 2.1 is expected to carry.
 
 5. Run time
 -----------
+
+5.1 Ten-cycle plan
+~~~~~~~~~~~~~~~~~~
+
+The plan of section 2 (behavioural DTC in a settling run started in lock,
+ten judged cycles after a lead-in of five lags, start nodes compared with
+the snapshot, top and snapshot at trtol 1) was run on d88b914 with
+``signoff sim`` on one core a run, on a machine shared with other helpers'
+runs at a load of 5 to 8 on 8 cores. The transistor run then took 54 ms a
+time point against 32 ms in the CI run of cf4cd2e, so every figure below is
+about 1.5 times what an idle core gives. The wall time of each part in
+minutes is given in the table below, from the time stamps of each deck and
+its log.
+
+==============  ====  ====  ====  ====  ====  ========  ========  =====  ==========  =====  =====
+Corner          DTC   mmd   Ring  Top   Lag   Settling  Snapshot  Start  Transistor  Model  Whole
+==============  ====  ====  ====  ====  ====  ========  ========  =====  ==========  =====  =====
+tt_027C_1v80    3.4   0.2   2.8   7.2   0.7   2.2       5.5       0.8    18.6        0.6    42.3
+ss_n40C_1v71    2.1   0.1   2.0   7.5   0.7   1.7       6.6       1.6    18.8        0.8    42.1
+==============  ====  ====  ====  ====  ====  ========  ========  =====  ==========  =====  =====
+
+The settling run of 45 cycles takes 2 minutes, against 15 for the 150
+cycles of the earlier plan, and a trial run of 60 cycles with the
+transistor DTC on the same fits at tt_027C_1v80 took 14.8 minutes. The
+transistor run holds 20.9 k accepted time points at tt_027C_1v80, against
+30.0 k for 17 cycles on cf4cd2e. The top run and the snapshot cost about
+twice their time at trtol 7 (1956 against 811 time points over the
+snapshot's saved window), so the fits and the snapshot now take 22
+minutes of the 42. The corner stays well above the 20 core-minutes aimed
+at. The top run and the snapshot are the next part to cut, for example by
+taking the snapshot's state from the top run itself.
+
+The figures of these runs are given in the table below. The lead-in offset
+is the ring's frequency over the lead-in of the transistor run less that of
+the snapshot.
+
+==============  ======  ========  ========  ========  ========  =========  ======  ===============
+Corner          locked  Settled   Snapshot  Lead-in   First     Last       Node    model_error_pct
+                        error     offset    offset    (ps)      (ps)       diff
+                        (ps)      (ppm)     (ppm)                          (mV)
+==============  ======  ========  ========  ========  ========  =========  ======  ===============
+tt_027C_1v80    1       -10.9     342       -122      -168.0    24.9       0.36    3.0
+ss_n40C_1v71    1       -27.1     2404      -237      -197.3    -56.3      0.26    6.7
+==============  ======  ========  ========  ========  ========  =========  ======  ===============
+
+Both corners show the right count (13.3 VCO periods a cycle, no code
+error) and a correction of the right sign, and no node was carried. The CI
+run of 91dd453 gave model_error_pct 19.8 % at tt_027C_1v80 and 18.7 % at
+ss_n40C_1v71. At ss_n40C_1v71 the snapshot still runs 2404 ppm off the
+channel, because the ring of the top is still speeding up (about
+40 ppm/ns from 70 to 85 ns in its top run) and the snapshot follows an
+8 mV step from the unscaled crossing. Over 70 to 90 ns the v2i's filtered
+floor gate held within 1 uV and vbn and vbp within 40 uV, so neither the
+floor filter nor the bias lines carry that drift, and its source inside
+the ring was not found. The comparison starts the model from the
+snapshot's frequency, so the offset does not count against
+model_error_pct. ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v89 were not run
+on this plan.
+
+5.2 Earlier plans
+~~~~~~~~~~~~~~~~~
 
 The runs below give the wall time of each part in minutes, one core a run.
 The CI run of d263abe ran eight benches at once. The other runs shared the
@@ -727,14 +851,15 @@ settles over 70 more cycles.
 8. Limits of the bench
 ----------------------
 
-The transistor run covers 15 loop cycles, so it shows the proportional kick
+The transistor run covers ten loop cycles, so it shows the proportional kick
 and the first part of the integration, not the whole settling on
 transistors. The lead-in edges of the transistor run show errors of a few
 tens of ps before the step (section 4), so the prediction of the first
 divider edges from the snapshot is not exact. The behavioural ring carries no
-noise and no temperature drift. The settling run leaves out the ring and the
-mmd, so its supply current and the ring's pull on vctrl are not those of the
-whole top. The shim between ngspice and Icarus reports a time reversal
+noise and no temperature drift. The settling run leaves out the ring, the
+mmd and the DTC, so its supply current and the ring's pull on vctrl are not
+those of the whole top, and its DTC has the fit's delays without their
+edge shape. The shim between ngspice and Icarus reports a time reversal
 whenever ngspice rejects a step after Icarus has advanced. Icarus keeps its
 input values through it, so no edge is counted twice, but an event can be
 placed up to one rejected step late.
