@@ -406,7 +406,8 @@ def test_ring_points_ascend_and_repeat_the_chosen_levels():
     for before, after in zip(points, points[1:]):
         assert before[0] == after[0] or before[1] == after[1]
     lag = runs.lag_line([10e-9, 5e-9], [0.5, 1.2], [6e-9, 4e-9])
-    runs.ring_plan(points, bench.period_guess("tt"), lag)
+    runs.ring_plan(points, runs.period_table({(0, 0.35): 1.2e-9, (15, 0.35): 3.1e-9, (0, 1.35): 0.8e-9,
+                                              (15, 1.35): 1.8e-9}), lag)
 
 
 def test_ring_points_of_the_temperature_ends():

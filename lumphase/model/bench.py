@@ -46,6 +46,7 @@ OTHER_TEMP_LAG = 1.25        # the lag at -40 C ran 13 % longer than at 27 C at 
 DTC_CODES = [0, 1, 2, 4, 8, 16, 31, 32, 64, 128, 3, 15, 17, 63, 100, 171, 255]
 DTC_END_CODES = [0, 255]
 MISMATCH_SAMPLES = 20
+SAMPLE_SEED = 1
 NOISE_CHANNEL = (13, 1, 3)
 
 # -----------------------------------------------------------------------------
@@ -67,6 +68,8 @@ CARRIED = ("dtc_jitter_s", "divider_jitter_s", "pfd_jitter_s")
 RING_CARRIED = ("ring_white_hz2", "ring_flicker_hz2")
 
 
+# The bias design tool still plans its sweeps from this estimate of the first
+# cut ring. The model bench reads its periods on the ring instead.
 def period_guess(process):
     fastest = {"ss": 750e6, "ff": 1050e6}.get(process, 900e6)
 
@@ -100,9 +103,19 @@ def ring_points(grid, ends, edge_bands, check=None, repeat=()):
     return points
 
 
-def ring_runs(corner, process, temps, window):
+def first_periods(corner, header, grid):
+    """Periods of the edge bands at the lowest and the highest level, read on the ring's first stretch."""
+    anchors, seconds = {}, 0.0
+    low, high = RING_EDGE_BANDS
+    for label, vctrl, bands in (("low", grid[0], (high, low)), ("high", grid[-1], (low, high))):
+        periods, elapsed = runs.first_stretch(corner, f"ring_first_{label}", header, vctrl, bands)
+        seconds += elapsed
+        anchors.update({(band, vctrl): period for band, period in periods.items()})
+    return anchors, seconds
+
+
+def ring_runs(corner, temps, window):
     """Lag at both window ends, then the settled sweeps at every temperature."""
-    guess = period_guess(process)
     header = runs.header_variant(corner, "corner_temp", temp=temps[0])
     lag = runs.ring_lag(corner, "ring_lag", header, LAG_BAND, *window)
     lag_s, lag_vctrl = [lag["low_s"], lag["high_s"]], list(window)
@@ -110,18 +123,24 @@ def ring_runs(corner, process, temps, window):
     report = {"lag_run_s": lag["seconds"], "lag_tail_low_ns": tail_s[0] * 1e9, "lag_tail_high_ns": tail_s[1] * 1e9,
               "lag_after_low_ns": lag["low_after_s"] * 1e9, "lag_after_high_ns": lag["high_after_s"] * 1e9}
 
+    anchors, report["first_run_s"] = first_periods(corner, header, RING_GRID)
+    report.update({f"first_b{band:02d}_{vctrl:.2f}v_ns": period * 1e9 for (band, vctrl), period in anchors.items()})
     points = ring_points(RING_GRID, WINDOW_ENDS, RING_EDGE_BANDS, RING_CHECK, RING_REPEAT)
     tables = {}
-    tables[temps[0]], sweep = runs.ring_sweep(corner, "ring_corner", header, points, guess,
+    tables[temps[0]], sweep = runs.ring_sweep(corner, "ring_corner", header, points, runs.period_table(anchors),
                                               runs.lag_line(lag_s, lag_vctrl, tail_s))
     sweeps = [sweep]
+
+    # the other temperatures are planned from the periods read at the corner's
     others = ring_points(OTHER_TEMP_VOLTS, (), OTHER_TEMP_BANDS, repeat=OTHER_TEMP_VOLTS[-1:])
+    read = runs.period_table({key: 1 / value for key, value in tables[temps[0]].items()})
     longer = runs.lag_line(lag_s, lag_vctrl, tail_s, scale=OTHER_TEMP_LAG)
     for temp in temps[1:]:
         header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)
-        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, guess, longer)
+        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, read, longer)
         sweeps.append(sweep)
     report["ring_run_s"] = sum(sweep["seconds"] for sweep in sweeps)
+    report["ring_plans"] = max(sweep["plans"] for sweep in sweeps)
     report["ring_repeat_pct"] = max(sweep["repeat_pct"] for sweep in sweeps)
     report["ring_simulated_ns"] = sum(sweep["simulated_s"] for sweep in sweeps) * 1e9
     return tables, {"lag_s": lag_s, "lag_vctrl_v": lag_vctrl}, report
@@ -170,48 +189,65 @@ def arbiter_nominal(corner, vctrl, icp):
     return result, reference, shifts, wrong, result["seconds"] + seconds
 
 
-def centred_seconds(corner, name):
-    """Wall time that a refused fine run took, from its log's timestamps."""
-    log = corner.directory / f"{name}.log"
-    return log.stat().st_mtime - (corner.directory / f"{name}.sp").stat().st_mtime if log.is_file() else 0.0
+def arbiter_samples(corner, vctrl, icp, offset, reference, shifts, low, high, count=MISMATCH_SAMPLES):
+    """Raw offset of each mismatch sample at mid-code, its centring code and what is left there.
 
-
-def arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high):
-    """Raw offset of one mismatch sample at mid-code, its centring code and what is left there.
-
-    A coarse run at mid-code, centred on the nominal threshold, places the
-    centring code on the nominal curve, and a fine run at that code measures
-    the residual. The raw offset is that residual less the curve's shift
-    there, which the coarse run's spacing would resolve only to several ps.
-    A fine sweep that misses the threshold is repeated three times as wide.
-    Where the raw offset then lies nearer another code's shift, the code and
-    its residual move along the curve to it.
+    Every sample is an instance of one deck at one seed. A coarse run at
+    mid-code, centred on the nominal threshold, places each sample's
+    centring code on the nominal curve, and a fine run at that code
+    measures the residual. The raw offset is that residual less the curve's
+    shift there, which the coarse run's spacing would resolve only to
+    several ps. A fine sweep that misses the threshold is repeated three
+    times as wide, in a deck of every sample so that the draws stay the
+    same. Where the raw offset then lies nearer another code's shift, the
+    code and its residual move along the curve to it.
     """
-    header = runs.header_variant(corner, f"s{seed:02d}", seed=seed)
-    coarse = runs.arbiter_run(corner, f"arbiter_s{seed:02d}", header, vctrl, icp, sweep=runs.SAMPLE_ERRORS_PS,
-                              period=runs.SAMPLE_PERIOD, centre=reference["threshold"] - reference["skew"],
-                              step=runs.SAMPLE_STEP)
-    ref_leads, fb_leads = runs.lead_signs(coarse["errors"], coarse["signs"])
-    code = fit.centring_code(offset + coarse["offset"] - reference["offset"], shifts)
-    shift = fit.trim_shift(shifts, code)
-    half = coarse["half"] + runs.FINE_MARGIN + runs.STEP_SPREAD * abs(shift)
-    seconds = coarse["seconds"]
+    header = runs.header_variant(corner, "samples", seed=SAMPLE_SEED)
+    centre = reference["threshold"] - reference["skew"]
+    sweep = [centre + value * 1e-12 for value in runs.SAMPLE_ERRORS_PS]
+    coarse, draws, seconds = runs.sample_cycles(corner, "arbiter_samples", header, vctrl, icp,
+                                                [sweep] * count, [[runs.TRIM_MID] * len(sweep)] * count)
+    plans, results = [], [None] * count
+    for cycles in coarse:
+        found = runs.sweep_figures(cycles)
+        code = fit.centring_code(offset + found["offset"] - reference["offset"], shifts)
+        shift = fit.trim_shift(shifts, code)
+        half = found["half"] + runs.FINE_MARGIN + runs.STEP_SPREAD * abs(shift)
+        plans.append({"code": code, "shift": shift, "expected": found["threshold"] - found["skew"] + shift,
+                      "half": half, "coarse": found, "cycles": cycles})
+
+    wanted = list(range(count))
     for attempt, widen in enumerate(runs.FINE_WIDEN):
-        try:
-            centred = runs.centred_run(corner, f"arbiter_s{seed:02d}_c{code:03d}_{attempt}", header, vctrl, icp,
-                                       code, coarse["threshold"] - coarse["skew"] + shift, half * widen)
+        errors = [runs.fine_errors(plan["expected"], plan["half"] * (widen if index in wanted else 1))
+                  for index, plan in enumerate(plans)]
+        codes = [[plan["code"]] * len(error) for plan, error in zip(plans, errors)]
+        fine, again, elapsed = runs.sample_cycles(corner, f"arbiter_samples_fine_{attempt}", header, vctrl, icp,
+                                                  errors, codes)
+        seconds += elapsed
+        runs.same_draws(draws, again)
+        missed = []
+        for index in wanted:
+            try:
+                results[index] = runs.sweep_figures(fine[index])
+            except BenchError as error:
+                if "never changed" not in str(error) or widen == runs.FINE_WIDEN[-1]:
+                    raise BenchError(f"arbiter sample {index + 1}: {error}") from None
+                missed.append(index)
+        if not missed:
             break
-        except BenchError as error:
-            if "never changed" not in str(error) or widen == runs.FINE_WIDEN[-1]:
-                raise
-            seconds += centred_seconds(corner, f"arbiter_s{seed:02d}_c{code:03d}_{attempt}")
-    residual = offset + centred["offset"] - reference["offset"]
-    raw = residual - shift
-    best = fit.centring_code(raw, shifts)
-    return {"raw": raw, "code": best, "residual": raw + fit.trim_shift(shifts, best),
-            "measured_code": code, "measured_residual": residual,
-            "margin": fit.trim_margin(raw, low, high), "ref_leads": ref_leads, "fb_leads": fb_leads,
-            "wrong": coarse["wrong"] + centred["wrong"], "seconds": seconds + centred["seconds"]}
+        wanted = missed
+
+    samples = []
+    for plan, centred in zip(plans, results):
+        ref_leads, fb_leads = runs.lead_signs(plan["cycles"]["errors"], plan["cycles"]["signs"])
+        residual = offset + centred["offset"] - reference["offset"]
+        raw = residual - plan["shift"]
+        best = fit.centring_code(raw, shifts)
+        samples.append({"raw": raw, "code": best, "residual": raw + fit.trim_shift(shifts, best),
+                        "measured_code": plan["code"], "measured_residual": residual,
+                        "margin": fit.trim_margin(raw, low, high), "ref_leads": ref_leads, "fb_leads": fb_leads,
+                        "wrong": plan["coarse"]["wrong"] + centred["wrong"]})
+    return samples, seconds
 
 
 # =============================================================================
@@ -229,7 +265,7 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     report = {}
 
     window = (WINDOW_SHARE[0] * vdd, WINDOW_SHARE[1] * vdd)
-    ring_tables, lag, ring_report = ring_runs(corner, process, temps, window)
+    ring_tables, lag, ring_report = ring_runs(corner, temps, window)
     report.update(ring_report)
     ring, report["ring_fit_miss_pct"], report["ring_fall_pct"] = ring_group(ring_tables, temps)
     ring.update(lag)
@@ -274,9 +310,9 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     balance = tables.balance(*tables.pump(icp, vctrl))
     offset = arbiter["threshold"] - balance
     step, low, high = fit.trim_fit(shifts)
-    samples = [arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high)
-               for seed in range(1, MISMATCH_SAMPLES + 1)]
-    report["arbiter_run_s"] = seconds + sum(sample["seconds"] for sample in samples)
+    samples, report["arbiter_samples_run_s"] = arbiter_samples(corner, vctrl, icp, offset, reference, shifts,
+                                                               low, high)
+    report["arbiter_run_s"] = seconds + report["arbiter_samples_run_s"]
     raw = np.array([sample["raw"] for sample in samples])
     sigma, deviation, worst = fit.arbiter_spread(offset, raw)
     params["arbiter"] = {"offset_s": offset, "sigma_s": sigma,

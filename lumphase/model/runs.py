@@ -14,8 +14,8 @@ import re
 import numpy as np
 
 from lumphase import loop_measure as measure
-from lumphase.corner import ROOT, BenchError, ngspice, render, wave
-from lumphase.waves import crossings
+from lumphase.corner import ROOT, BenchError, ngspice, pwl_clock, render, wave
+from lumphase.waves import WaveError, crossings, first_period
 
 DECKS = ROOT / "benches" / "model"
 NODES = 8
@@ -115,24 +115,133 @@ def ring_settle(lag, previous, vctrl, share=None):
     return rise + tail * max(math.log((1 - LAG_SHARE) * share / RING_SETTLED), 0.0)
 
 
-def ring_plan(points, period_guess, lag):
-    """(band, vctrl, start, measure_from, end) for each (band, vctrl) in order."""
+def ring_plan(points, period, lag):
+    """(band, vctrl, start, measure_from, end) for each (band, vctrl) in order.
+
+    period(band, vctrl) gives each point's period, read on the ring itself.
+    """
     plan, moment, previous = [], RING_START, None
     for band, vctrl in points:
         if previous is not None and vctrl < previous - RING_FALL_V:
             raise BenchError(f"ring sweep: vctrl falls from {previous:.3f} to {vctrl:.3f} V, "
                              "and a falling step does not settle within the lag")
-        period = period_guess(band, vctrl)
-        settle = RING_BAND_SETTLE + RING_SETTLE_PERIODS * period
+        cycle = period(band, vctrl)
+        settle = RING_BAND_SETTLE + RING_SETTLE_PERIODS * cycle
         if previous is None or vctrl != previous:
             settle += ring_settle(lag, previous, vctrl)
         elif band != plan[-1][0]:
-            change = abs(math.log(period / period_guess(plan[-1][0], vctrl)))
+            change = abs(math.log(cycle / period(plan[-1][0], vctrl)))
             settle += ring_settle(lag, vctrl, vctrl, RING_BAND_SHARE * change)
-        end = moment + settle + RING_MEASURE_PERIODS * period
+        end = moment + settle + RING_MEASURE_PERIODS * cycle
         plan.append((band, vctrl, moment, moment + settle, end))
         moment, previous = end, vctrl
     return plan
+
+
+# -----------------------------------------------------------------------------
+# First stretch: periods read before the sweep is planned
+# -----------------------------------------------------------------------------
+# The sweep's windows are sized from periods that the bench reads on a short
+# run of its own, never from an estimate of the drawn ring. Each band of that
+# run lasts until n0 has risen RING_FIRST_SKIP times after the release or the
+# band change and RING_FIRST_EDGES times more, checked every RING_FIRST_STRETCH
+# and at most RING_FIRST_CAP times, so a slow ring simply runs longer.
+RING_FIRST_SKIP = 1
+RING_FIRST_EDGES = 4
+RING_FIRST_STRETCH = 1e-9
+RING_FIRST_CAP = 120
+RING_RELEASE = 1.55e-9
+RING_READ_LEAST = 1.5
+RING_REPLANS = 1
+
+
+def first_segments(bands, vdd):
+    """Control lines that hold each band until its edges are counted, then write its span."""
+    wanted = RING_FIRST_SKIP + RING_FIRST_EDGES
+    lines = []
+    for index, band in enumerate(bands):
+        lines.append(f"* band {band}")
+        if index:
+            lines += [f"alter vb{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+            lines.append("let t_from = time[length(time) - 1]")
+        lines += ["let count = 0", "let done = 0", "while done eq 0",
+                  "  let last = length(time) - 1", "  let before = length(time) - 2",
+                  "  let rise = (v(n0)[1,$&last] gt vh) * (v(n0)[0,$&before] le vh) * (time[1,$&last] gt t_from)",
+                  "  let edges = mean(rise) * length(rise)", "  let count = count + 1",
+                  f"  let done = (edges ge {wanted}) + (count gt cap)", "  if done eq 0",
+                  f"    let t_next = time[length(time) - 1] + {RING_FIRST_STRETCH:.4e}", "    delete all",
+                  "    stop when time > $&t_next", "    resume", "  end", "end",
+                  "let t_now = time[length(time) - 1]", f"echo first_band_{band} = $&t_from $&t_now"]
+    return "\n".join(lines)
+
+
+def first_stretch(corner, name, header, vctrl, bands):
+    """{band: period} read on one run of the ring at vctrl, the bands in order, and the run time."""
+    end = RING_RELEASE + len(bands) * (RING_FIRST_CAP + 2) * RING_FIRST_STRETCH
+    levels = {f"B{bit}": f"{corner.vdd * ((bands[0] >> bit) & 1):g}" for bit in range(4)}
+    text = render(DECKS / "ring_first.sp", _fill(corner, header, dict(levels, **{
+        "VCTRL": f"{vctrl:.4f}", "LEVEL": f"{corner.vdd / 2:.4f}", "RELEASE": f"{RING_RELEASE:.4e}",
+        "CAP": RING_FIRST_CAP, "STRETCH": f"{RING_FIRST_STRETCH:.4e}", "SKIP": RING_FIRST_SKIP,
+        "EDGES": RING_FIRST_EDGES, "FIRST_STOP": f"{RING_RELEASE + RING_FIRST_STRETCH:.4e}",
+        "END": f"{end:.4e}", "SEGMENTS": first_segments(bands, corner.vdd), "OUTPUT": f"{name}.txt"})))
+    seconds = ngspice(corner, name, text)
+    log = (corner.directory / f"{name}.log").read_text(errors="replace")
+    spans = {band: echo_values(log, f"first_band_{band}", 2) for band in bands}
+    return stretch_periods(wave(corner, f"{name}.txt"), spans, corner.vdd / 2, f"{name}: n0"), seconds
+
+
+def stretch_periods(data, spans, level, name="n0"):
+    """{band: mean period of n0} over each band's span, after its first RING_FIRST_SKIP edges."""
+    if "v(n0)" not in data:
+        raise WaveError(f"{name}: the first stretch has no v(n0)")
+    periods = {}
+    for band, (start, end) in spans.items():
+        edges = crossings(data["time"], data["v(n0)"], level, "rise")
+        edges = edges[(edges > start) & (edges <= end)]
+        begin = edges[RING_FIRST_SKIP - 1] if edges.size >= RING_FIRST_SKIP else start
+        periods[band] = first_period(data["time"], data["v(n0)"], level, begin, end, least=RING_FIRST_EDGES,
+                                     name=f"{name} on band {band}")
+    return periods
+
+
+def period_table(anchors):
+    """period(band, vctrl) from measured {(band, vctrl): period}.
+
+    A measured point is returned as read. Between measured bands at one
+    level the period is linear in the band code, as a weighted bank makes
+    it, and between levels its logarithm is linear in vctrl, which lies
+    above a falling convex curve and so errs long. Outside the measured
+    bands and levels the nearest is taken.
+    """
+    if not anchors or min(anchors.values()) <= 0:
+        raise BenchError("ring periods: no measured period, or one that is not positive")
+    by_level = {}
+    for (band, vctrl), period in anchors.items():
+        by_level.setdefault(float(vctrl), {})[int(band)] = float(period)
+    levels = np.array(sorted(by_level))
+
+    def at_level(level, band):
+        bands = sorted(by_level[level])
+        values = [by_level[level][code] for code in bands]
+        return float(np.interp(band, bands, values))
+
+    def period(band, vctrl):
+        if (band, vctrl) in anchors:
+            return float(anchors[(band, vctrl)])
+        if vctrl <= levels[0] or vctrl >= levels[-1] or levels.size == 1:
+            return at_level(levels[0] if vctrl <= levels[0] else levels[-1], band)
+        upper = int(np.searchsorted(levels, vctrl))
+        low, high = levels[upper - 1], levels[upper]
+        share = (vctrl - low) / (high - low)
+        return math.exp((1 - share) * math.log(at_level(low, band)) + share * math.log(at_level(high, band)))
+
+    return period
+
+
+def short_reads(plan, reads):
+    """Points whose read window holds fewer than RING_READ_LEAST of their own measured periods."""
+    return [(band, vctrl) for (band, vctrl, _, start, end), (_, frequency) in zip(plan, reads)
+            if (end - start) * frequency < RING_READ_LEAST]
 
 
 def lag_line(lag_s, lag_vctrl_v, tail_s=None, below=True, scale=1.0):
@@ -185,23 +294,36 @@ def node_frequency(data, level, start, end):
     return 1.0 / float(np.mean(periods))
 
 
-def ring_sweep(corner, name, header, points, period_guess, lag):
+def ring_sweep(corner, name, header, points, period, lag):
     """{(band, vctrl): Hz} for points visited in order in one transient, and its report.
 
     A point visited twice must read the same within RING_REPEAT_PCT, since
     the second read comes long after the first and shows whether the first
     had settled. The report holds the largest repeat difference in %.
     """
-    plan = ring_plan(points, period_guess, lag)
-    text = render(DECKS / "ring.sp", _fill(corner, header, {
-        "STIMULUS": ring_stimulus(plan, corner.vdd), "STOP": f"{plan[-1][4]:.6e}",
-        "OUTPUT": f"{name}.txt"}))
-    seconds = ngspice(corner, name, text)
-    data = wave(corner, f"{name}.txt")
-    reads = [((band, vctrl), node_frequency(data, corner.vdd / 2, start, end))
-             for band, vctrl, _, start, end in plan]
+    seconds, simulated = 0.0, 0.0
+    for attempt in range(RING_REPLANS + 1):
+        plan = ring_plan(points, period, lag)
+        label = name if attempt == 0 else f"{name}_{attempt}"
+        text = render(DECKS / "ring.sp", _fill(corner, header, {
+            "STIMULUS": ring_stimulus(plan, corner.vdd), "STOP": f"{plan[-1][4]:.6e}",
+            "OUTPUT": f"{label}.txt"}))
+        seconds += ngspice(corner, label, text)
+        simulated += plan[-1][4]
+        data = wave(corner, f"{label}.txt")
+        reads = [((band, vctrl), node_frequency(data, corner.vdd / 2, start, end))
+                 for band, vctrl, _, start, end in plan]
+        short = short_reads(plan, reads)
+        if not short:
+            break
+        if attempt == RING_REPLANS:
+            band, vctrl = short[0]
+            raise BenchError(f"{name}: band {band} at {vctrl:.3f} V was read over fewer than {RING_READ_LEAST} "
+                             f"periods after {attempt + 1} plans from measured periods")
+        # plan again from the periods that this run read
+        period = period_table({key: 1 / frequency for key, frequency in reads})
     table, repeat = repeated_points(reads, name)
-    return table, {"seconds": seconds, "repeat_pct": repeat, "simulated_s": plan[-1][4]}
+    return table, {"seconds": seconds, "repeat_pct": repeat, "simulated_s": simulated, "plans": attempt + 1}
 
 
 def repeated_points(reads, name="ring sweep"):
@@ -429,7 +551,6 @@ def dtc_stimulus(codes, vdd):
 
 def dtc_delays(corner, name, header, codes):
     """Delay in seconds for each code in order, one reference edge each."""
-    from lumphase.corner import pwl_clock
 
     edges, sources = dtc_stimulus(codes, corner.vdd)
     stop = edges[-1] + REFERENCE_PERIOD / 2
@@ -509,7 +630,6 @@ def trim_pwl(codes, edges, vdd, bit, lead=TRIM_LEAD, transition=50e-12):
 
 def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERIOD, codes=None,
                  step=ARBITER_STEP):
-    from lumphase.corner import pwl_clock
 
     codes = [TRIM_MID] * len(errors) if codes is None else list(codes)
     if len(codes) != len(errors) or min(codes) < 0 or max(codes) > TRIM_TOP:
@@ -527,6 +647,110 @@ def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERI
                                    step)})))
     seconds = ngspice(corner, name, text)
     return wave(corner, f"{name}.txt"), seconds
+
+
+# -----------------------------------------------------------------------------
+# Mismatch samples as instances of one deck
+# -----------------------------------------------------------------------------
+# Each instance draws its own mismatch, in the order of the instance lines,
+# so two decks with the same instances at the same seed hold the same
+# samples whatever their stimulus. Each deck saves every sample's bias node
+# at the operating point, and a later deck must match the first there.
+SAMPLE_NETS = ("ref_dly", "fb", "up", "dn", "sign")
+DRAW_NODE = "ib_cp"
+DRAW_MATCH_V = 1e-4
+
+
+def sample_net(net, index):
+    return f"{net}_{index + 1:02d}"
+
+
+def draw_node(index):
+    return f"x{index + 1:02d}.{DRAW_NODE}"
+
+
+def sample_sources(edges, errors, codes, vdd, period):
+    """Divider edge and trim bits of every sample, one source each."""
+    lines = []
+    for index, (sample_errors, sample_codes) in enumerate(zip(errors, codes)):
+        fb = edges + np.asarray(sample_errors, dtype=float)
+        lines.append(f"VFB_{index + 1:02d} {sample_net('fb_src', index)} 0 "
+                     f"pwl({pwl_clock(fb, vdd, width=period / 2)})")
+        for bit in range(TRIM_BITS):
+            lines.append(f"VT{bit}_{index + 1:02d} {sample_net(f'trim_s{bit}', index)} 0 "
+                         f"pwl({trim_pwl(sample_codes, edges, vdd, bit)})")
+    return "\n".join(lines)
+
+
+def sample_instances(count, icp):
+    lines = []
+    for index in range(count):
+        trims = " ".join(sample_net(f"trim_s{bit}", index) for bit in range(TRIM_BITS))
+        outputs = " ".join(sample_net(net, index) for net in SAMPLE_NETS)
+        lines += [f"X{index + 1:02d} vdd lo hi_src {'hi_src' if icp & 1 else 'lo'} {'hi_src' if icp & 2 else 'lo'} "
+                  f"ref_src {sample_net('fb_src', index)}", f"+ {trims}", f"+ {outputs} arbiter_sample"]
+    return "\n".join(lines)
+
+
+def samples_deck(corner, name, header, vctrl, icp, errors, codes, period=SAMPLE_PERIOD, step=SAMPLE_STEP):
+    """Waveforms of every sample in one transient, each with its own errors and trim codes, and the run time."""
+    count = len(errors)
+    cycles = {len(sample) for sample in errors} | {len(sample) for sample in codes}
+    if count < 1 or len(codes) != count or len(cycles) != 1:
+        raise BenchError("arbiter samples: one error and one trim code a cycle, the same count for every sample")
+    flat = [code for sample in codes for code in sample]
+    if min(flat) < 0 or max(flat) > TRIM_TOP:
+        raise BenchError("arbiter samples: a trim code outside 0 to 127")
+    edges = ARBITER_FIRST_EDGE + period * np.arange(cycles.pop())
+    stop = edges[-1] + period - 0.5e-9
+    vectors = [sample_net(net, index) for index in range(count) for net in SAMPLE_NETS]
+    vectors += [draw_node(index) for index in range(count)]
+    text = render(DECKS / "arbiter_samples.sp", _fill(corner, header, {
+        "REF_PWL": pwl_clock(edges, corner.vdd, width=period / 2),
+        "SOURCES": sample_sources(edges, errors, codes, corner.vdd, period),
+        "INSTANCES": sample_instances(count, icp), "ICP_CODE": icp, "VCTRL": f"{vctrl:.4f}",
+        "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt", "VECTORS": " ".join(vectors),
+        "BREAKPOINTS": breakpoints([(edge + ARBITER_WINDOW[0], edge + ARBITER_WINDOW[1]) for edge in edges],
+                                   step)}))
+    seconds = ngspice(corner, name, text)
+    return wave(corner, f"{name}.txt"), seconds
+
+
+def sample_draws(data, count):
+    """Each sample's bias node at the first time point, which names its mismatch draw."""
+    missing = [draw_node(index) for index in range(count) if draw_node(index) not in data]
+    if missing:
+        raise BenchError(f"arbiter samples: the waveform has no {missing[0]}")
+    return np.array([data[draw_node(index)][0] for index in range(count)])
+
+
+def same_draws(first, second):
+    """Refuse a deck whose samples differ from the first deck's at the operating point."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.shape != second.shape:
+        raise BenchError("arbiter samples: the decks hold different sample counts")
+    worst = float(np.max(np.abs(first - second)))
+    if worst > DRAW_MATCH_V:
+        raise BenchError(f"arbiter samples: a sample's {DRAW_NODE} moved {worst * 1e3:.2f} mV between decks, "
+                         "so the decks do not hold the same mismatch draws")
+    return worst
+
+
+def sample_cycles(corner, name, header, vctrl, icp, errors, codes, period=SAMPLE_PERIOD, step=SAMPLE_STEP):
+    """arbiter_cycles of every sample of one deck, the samples' draws and the run time."""
+    errors = [[0.0] * ARBITER_WARM_UP + list(sample) for sample in errors]
+    codes = [[sample[0]] * ARBITER_WARM_UP + list(sample) for sample in codes]
+    data, seconds = samples_deck(corner, name, header, vctrl, icp, errors, codes, period, step)
+    level = corner.vdd / 2
+    results = []
+    for index, sample_errors in enumerate(errors):
+        own = {"time": data["time"]}
+        for net in SAMPLE_NETS:
+            if sample_net(net, index) not in data:
+                raise BenchError(f"arbiter samples: the waveform has no {sample_net(net, index)}")
+            own[net] = data[sample_net(net, index)]
+        results.append(_cycles(own, level, sample_errors, period))
+    return results, sample_draws(data, len(errors)), seconds
 
 
 def pin_errors(data, level, cycles, period=REFERENCE_PERIOD):
@@ -624,13 +848,16 @@ def arbiter_cycles(corner, name, header, vctrl, icp, errors, period, codes=None,
     if codes is not None:
         codes = [codes[0]] * ARBITER_WARM_UP + list(codes)
     data, seconds = arbiter_deck(corner, name, header, vctrl, icp, errors, period, codes, step)
-    level = corner.vdd / 2
+    return dict(_cycles(data, corner.vdd / 2, errors, period), seconds=seconds)
+
+
+def _cycles(data, level, errors, period):
     reference, measured = pin_errors(data, level, len(errors), period)
     signs, up, down = cycle_figures(data, level, reference, period)
     swept = slice(ARBITER_WARM_UP, None)
     skew = float(np.median(measured[swept] - np.asarray(errors[ARBITER_WARM_UP:])))
     return {"errors": measured[swept], "signs": signs[swept], "up": [edge[swept] for edge in up],
-            "down": [edge[swept] for edge in down], "skew": skew, "seconds": seconds}
+            "down": [edge[swept] for edge in down], "skew": skew}
 
 
 def _pick(cycles, chosen):
