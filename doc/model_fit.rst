@@ -21,8 +21,8 @@ cycles and samples.
 
 Temperatures other than the corner's are made by a copy of the corner's
 header with its ``.temp`` line changed, so the process, supply and passives
-stay those of the corner. A mismatch sample is a copy with
-``MC_MM_SWITCH=1`` and the sample's seed (1 to 20).
+stay those of the corner. The mismatch samples are 20 instances of one deck
+in a copy with ``MC_MM_SWITCH=1`` and seed 1 (section 3.5).
 
 2. Block runs
 =============
@@ -120,6 +120,23 @@ a change from band 15 to band 0 showed at tt. The other temperature ends
 take the corner's lag times 1.25, since the lag at -40 °C at tt was 13 %
 longer at the low end and 7 % shorter at the high end.
 
+Every wait and read window is sized from periods read on the ring itself.
+Before the sweep, a first stretch runs the ring at the lowest level of the
+grid on band 15 and then band 0, and at the highest level on band 0 and then
+band 15, each band until n0 has risen once after the release or the band
+change and four times more (``ring_first.sp``). The control block of that
+deck counts the edges every 1 ns of simulated time and gives up after 120
+checks, so a slow ring runs longer and a ring that does not run fails with
+the band named. Between the measured bands the period is taken linear in
+the band code, and between the two levels its logarithm linear in vctrl,
+which errs long on the falling, convex curve. The sweeps at the other
+temperatures are planned from the corner's own sweep. After each sweep
+every read must hold at least 1.5 of its own measured periods. Where one
+does not, the sweep is planned again from the periods it read and run once
+more, and the bench fails if the second run still reads short. The first
+stretch's periods are printed as ``fit_first_bBB_V.VVv_ns``, and the count
+of plans as ``fit_ring_plans``.
+
 The first read of the start level and of both window-end levels is read
 again at the end of its level. The bench fails (``BenchError``) where the
 two reads differ by more than 0.5 %, and where any band's reads or fitted
@@ -208,6 +225,27 @@ the difference of the dn and up rises at which the sign turns, less the
 difference of their falls, which is where equal currents balance. The spread
 in the set is the samples' standard deviation, raised where needed so that
 three of it reach the sample farthest from the nominal run of the same deck.
+
+The 20 mismatch samples are 20 instances of one subcircuit in one deck
+(``arbiter_samples.sp``), each with its own divider source and trim code
+sources, and every instance shares the reference source and the breakpoint
+window. The kit draws a fresh mismatch for every device of every instance,
+in the order of the instance lines, so the same instances at the same seed
+hold the same samples whatever their stimulus. A short run of inverters at
+tt_027C_1v80 showed this: 20 instances at seed 1 gave 20 different trip
+points (10.9 mV standard deviation, against 14.9 mV over 20 single-instance
+decks at seeds 1 to 20), the same deck with an added source and a deck of
+the first three instances repeated them to every digit, seed 7 changed
+them, and the first instance equalled the single-instance deck at seed 1.
+The coarse run at mid-code is one deck of all samples, and the fine run at
+each sample's centring code is a second. A fine sweep that misses the
+threshold is widened in a third deck of all samples, the others repeating
+their own sweep. Each deck saves every sample's ``ib_cp`` at its first time
+point, and the bench fails where a later deck differs from the first there
+by more than 0.5 mV, a thirtieth of the samples' spread there at
+tt_027C_1v80. The run time grows with the number of instances, about
+as much as separate decks would take, because every time point then solves
+every sample.
 
 The falls of up and dn come 1.1 to 1.6 ns after the source edge, past the
 breakpoint window that ends at 0.7 ns, and the time steps there are 50 to

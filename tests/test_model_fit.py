@@ -482,10 +482,10 @@ def test_sample_decks_give_each_sample_its_own_sources_and_nets():
     assert lines[-1] == "+ ref_dly_02 fb_02 up_02 dn_02 sign_02 arbiter_sample"
 
 
-def test_same_draws_within_a_tenth_of_a_millivolt():
-    assert runs.same_draws([0.40, 0.41], [0.40005, 0.41]) == pytest.approx(5e-5)
+def test_same_draws_within_half_a_millivolt():
+    assert runs.same_draws([0.40, 0.41], [0.4004, 0.41]) == pytest.approx(4e-4)
     with pytest.raises(BenchError):
-        runs.same_draws([0.40, 0.41], [0.40, 0.4102])
+        runs.same_draws([0.40, 0.41], [0.40, 0.4106])
     with pytest.raises(BenchError):
         runs.same_draws([0.40, 0.41], [0.40])
 

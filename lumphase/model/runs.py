@@ -658,7 +658,7 @@ def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERI
 # at the operating point, and a later deck must match the first there.
 SAMPLE_NETS = ("ref_dly", "fb", "up", "dn", "sign")
 DRAW_NODE = "ib_cp"
-DRAW_MATCH_V = 1e-4
+DRAW_MATCH_V = 0.5e-3
 
 
 def sample_net(net, index):
