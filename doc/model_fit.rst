@@ -129,11 +129,15 @@ deck counts the edges every 1 ns of simulated time and gives up after 120
 checks, so a slow ring runs longer and a ring that does not run fails with
 the band named. Between the measured bands the period is taken linear in
 the band code, and between the two levels its logarithm linear in vctrl,
-which errs long on the falling, convex curve. The sweeps at the other
-temperatures are planned from the corner's own sweep. After each sweep
+which errs long on the falling, convex curve. Each other temperature gets
+a first stretch of its own at 0.5 and 1.2 V, because planned from the
+corner's sweep the 125 °C sweep of ss_n40C_1v71 ran about 20 % slower than
+planned and left one rising edge of n5 in a read window. After each sweep
 every read must hold at least 1.5 of its own measured periods. Where one
-does not, the sweep is planned again from the periods it read and run once
-more, and the bench fails if the second run still reads short. The first
+does not, or where a window holds fewer than two rising edges of a node,
+the sweep is planned again from the periods it read (in that window from
+the edges of all eight nodes together) and run once more, and the bench
+fails if the second run still reads short. The first
 stretch's periods are printed as ``fit_first_bBB_V.VVv_ns``, and the count
 of plans as ``fit_ring_plans``.
 

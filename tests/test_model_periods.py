@@ -144,3 +144,40 @@ def test_a_sweep_read_short_is_planned_again_from_its_own_reads(monkeypatch):
     monkeypatch.setattr(runs, "RING_READ_LEAST", 3.0)
     with pytest.raises(BenchError, match="fewer than 3.0 periods"):
         runs.ring_sweep(Corner(), "sweep", "header", points, lambda band, vctrl: 1e-9, lag)
+
+
+def ring_nodes(frequency, stop=20e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    data = {"time": time}
+    for node in range(8):
+        phase = 2 * np.pi * (frequency * time - 3 * node / 8)
+        data[f"v(n{node})"] = 0.9 + 0.9 * np.tanh(5 * np.sin(phase))
+    return data
+
+
+def test_pooled_frequency_reads_a_window_of_one_edge_a_node():
+    data = ring_nodes(500e6)
+    with pytest.raises(BenchError):
+        runs.node_frequency(data, 0.9, 5e-9, 6.9e-9)
+    assert runs.pooled_frequency(data, 0.9, 5e-9, 6.9e-9) == pytest.approx(500e6, rel=0.02)
+    assert runs.pooled_frequency(data, 0.9, 2e-9, 18e-9) == pytest.approx(500e6, rel=0.002)
+    flat = {"time": data["time"], **{f"v(n{node})": np.zeros(data["time"].size) for node in range(8)}}
+    with pytest.raises(BenchError, match="did not run"):
+        runs.pooled_frequency(flat, 0.9, 2e-9, 18e-9)
+
+
+def test_a_window_too_short_for_every_node_is_planned_again(monkeypatch):
+    class Corner:
+        vdd = VDD
+        netlist = None
+
+    names = []
+    monkeypatch.setattr(runs, "ngspice", lambda corner, name, text: names.append(name) or 1.0)
+    monkeypatch.setattr(runs, "wave", lambda corner, name: ring_nodes(1 / 1.5e-9, stop=200e-9))
+    monkeypatch.setattr(runs, "render", lambda template, values: "")
+    lag = runs.lag_line([5e-9, 5e-9], [0.5, 1.2])
+    # planned at 1 ns, a ring of 1.5 ns leaves 2.3 / 1.5 periods in each read
+    table, report = runs.ring_sweep(Corner(), "sweep", "header", [(0, 0.5), (15, 0.5)],
+                                    lambda band, vctrl: 1e-9, lag)
+    assert names == ["sweep", "sweep_1"] and report["plans"] == 2
+    assert table[(0, 0.5)] == pytest.approx(1 / 1.5e-9, rel=1e-3)

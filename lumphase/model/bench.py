@@ -103,12 +103,12 @@ def ring_points(grid, ends, edge_bands, check=None, repeat=()):
     return points
 
 
-def first_periods(corner, header, grid):
+def first_periods(corner, header, grid, prefix=""):
     """Periods of the edge bands at the lowest and the highest level, read on the ring's first stretch."""
     anchors, seconds = {}, 0.0
     low, high = RING_EDGE_BANDS
     for label, vctrl, bands in (("low", grid[0], (high, low)), ("high", grid[-1], (low, high))):
-        periods, elapsed = runs.first_stretch(corner, f"ring_first_{label}", header, vctrl, bands)
+        periods, elapsed = runs.first_stretch(corner, f"ring_first_{prefix}{label}", header, vctrl, bands)
         seconds += elapsed
         anchors.update({(band, vctrl): period for band, period in periods.items()})
     return anchors, seconds
@@ -131,13 +131,14 @@ def ring_runs(corner, temps, window):
                                               runs.lag_line(lag_s, lag_vctrl, tail_s))
     sweeps = [sweep]
 
-    # the other temperatures are planned from the periods read at the corner's
     others = ring_points(OTHER_TEMP_VOLTS, (), OTHER_TEMP_BANDS, repeat=OTHER_TEMP_VOLTS[-1:])
-    read = runs.period_table({key: 1 / value for key, value in tables[temps[0]].items()})
     longer = runs.lag_line(lag_s, lag_vctrl, tail_s, scale=OTHER_TEMP_LAG)
     for temp in temps[1:]:
         header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)
-        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, read, longer)
+        anchors, seconds = first_periods(corner, header, OTHER_TEMP_VOLTS, f"t{temp:+.0f}_")
+        report["first_run_s"] += seconds
+        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others,
+                                              runs.period_table(anchors), longer)
         sweeps.append(sweep)
     report["ring_run_s"] = sum(sweep["seconds"] for sweep in sweeps)
     report["ring_plans"] = max(sweep["plans"] for sweep in sweeps)

@@ -311,9 +311,14 @@ def ring_sweep(corner, name, header, points, period, lag):
         seconds += ngspice(corner, label, text)
         simulated += plan[-1][4]
         data = wave(corner, f"{label}.txt")
-        reads = [((band, vctrl), node_frequency(data, corner.vdd / 2, start, end))
-                 for band, vctrl, _, start, end in plan]
-        short = short_reads(plan, reads)
+        reads, short = [], []
+        for band, vctrl, _, start, end in plan:
+            try:
+                reads.append(((band, vctrl), node_frequency(data, corner.vdd / 2, start, end)))
+            except BenchError:
+                reads.append(((band, vctrl), pooled_frequency(data, corner.vdd / 2, start, end)))
+                short.append((band, vctrl))
+        short = sorted(set(short) | set(short_reads(plan, reads)), key=points.index)
         if not short:
             break
         if attempt == RING_REPLANS:
@@ -324,6 +329,26 @@ def ring_sweep(corner, name, header, points, period, lag):
         period = period_table({key: 1 / frequency for key, frequency in reads})
     table, repeat = repeated_points(reads, name)
     return table, {"seconds": seconds, "repeat_pct": repeat, "simulated_s": simulated, "plans": attempt + 1}
+
+
+def pooled_frequency(data, level, start, end):
+    """Frequency from the rising edges of all eight nodes together, which come eight a period.
+
+    It serves only to plan a read again where a window held too few edges
+    of each node for node_frequency.
+    """
+    edges = []
+    for node in range(NODES):
+        name = f"v(n{node})"
+        if name not in data:
+            raise BenchError(f"the ring waveform has no {name}")
+        found = crossings(data["time"], data[name], level, "rise")
+        edges.append(found[(found >= start) & (found <= end)])
+    edges = np.sort(np.concatenate(edges))
+    if edges.size < 2:
+        raise BenchError(f"the ring has {edges.size} rising edges in {start * 1e9:.2f} to {end * 1e9:.2f} ns "
+                         "over all its nodes, so it did not run")
+    return (edges.size - 1) / (NODES * (edges[-1] - edges[0]))
 
 
 def repeated_points(reads, name="ring sweep"):
