@@ -21,8 +21,8 @@ cycles and samples.
 
 Temperatures other than the corner's are made by a copy of the corner's
 header with its ``.temp`` line changed, so the process, supply and passives
-stay those of the corner. The mismatch samples are 20 instances of one deck
-in a copy with ``MC_MM_SWITCH=1`` and seed 1 (section 3.5).
+stay those of the corner. A mismatch sample is a copy with
+``MC_MM_SWITCH=1`` and the sample's seed (1 to 20).
 
 2. Block runs
 =============
@@ -230,26 +230,25 @@ difference of their falls, which is where equal currents balance. The spread
 in the set is the samples' standard deviation, raised where needed so that
 three of it reach the sample farthest from the nominal run of the same deck.
 
-The 20 mismatch samples are 20 instances of one subcircuit in one deck
-(``arbiter_samples.sp``), each with its own divider source and trim code
-sources, and every instance shares the reference source and the breakpoint
-window. The kit draws a fresh mismatch for every device of every instance,
-in the order of the instance lines, so the same instances at the same seed
-hold the same samples whatever their stimulus. A short run of inverters at
+Each mismatch sample keeps a deck of its own. The 20 samples were also run
+as 20 instances of one subcircuit in one deck at one seed, each with its own
+divider and trim sources, and it cost more than the separate decks. The kit
+draws a fresh mismatch for every device of every instance, in the order of
+the instance lines. A short run of self-biased kit inverters at
 tt_027C_1v80 showed this: 20 instances at seed 1 gave 20 different trip
 points (10.9 mV standard deviation, against 14.9 mV over 20 single-instance
 decks at seeds 1 to 20), the same deck with an added source and a deck of
 the first three instances repeated them to every digit, seed 7 changed
 them, and the first instance equalled the single-instance deck at seed 1.
-The coarse run at mid-code is one deck of all samples, and the fine run at
-each sample's centring code is a second. A fine sweep that misses the
-threshold is widened in a third deck of all samples, the others repeating
-their own sweep. Each deck saves every sample's ``ib_cp`` at its first time
-point, and the bench fails where a later deck differs from the first there
-by more than 0.5 mV, a thirtieth of the samples' spread there at
-tt_027C_1v80. The run time grows with the number of instances, about
-as much as separate decks would take, because every time point then solves
-every sample.
+The bias node ``ib_cp`` of every instance also agreed to 0.1 µV between a
+coarse and a fine deck. The cost was measured on the coarse run at
+tt_027C_1v80 (11 errors at mid-code, run folders ``model-before-tt`` and
+``model-after-tt`` of section 2). The 20 separate decks took 10.1 minutes
+in all. The deck of 20 instances took 15.9 minutes, of which 2.8 minutes
+went to its operating point (gmin stepping, which every single deck needs
+too), and its transient solved about as many time points as one sample
+(2972 against 2926) at 26 times the cost of each. At ss_n40C_1v71 the same
+deck took 17.1 minutes, 3.5 of them for the operating point.
 
 The falls of up and dn come 1.1 to 1.6 ns after the source edge, past the
 breakpoint window that ends at 0.7 ns, and the time steps there are 50 to

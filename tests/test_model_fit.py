@@ -390,139 +390,31 @@ def test_header_variant_changes_temperature_and_seed(tmp_path):
         runs.header_variant(corner, "hot", temp=125)
 
 
-def fake_samples(monkeypatch, raws, offset, reference, shifts, missed=(), draws=None):
-    """Sample decks stood in by their figures: each sample's coarse and fine reads from its raw offset."""
-    decks = []
-    coarse_errors = np.array([0, 6, -6, 15, -15, 30, -30, 50, -50]) * 1e-12
+def test_arbiter_sample_reads_raw_offset_centre_and_residual(monkeypatch):
+    from lumphase.model import bench
 
-    def internal(index, code):
-        return reference["offset"] + raws[index] - offset + fit.trim_shift(shifts, code)
+    shifts = trim_shifts()
+    offset, reference, raw_true = 5e-12, {"offset": -150e-12, "threshold": 2e-12, "skew": 0.0}, 20e-12
+    errors = np.array([0, 6, -6, 15, -15, 30, -30, 50, -50]) * 1e-12
 
-    def cycles(corner, name, header, vctrl, icp, errors, codes):
-        decks.append({"name": name, "errors": errors, "codes": codes})
-        fine = name != "arbiter_samples"
-        found = [{"index": index, "fine": fine, "deck": len(decks), "code": code[0],
-                  "half": (max(error) - min(error)) / 2, "errors": coarse_errors,
-                  "signs": (coarse_errors > 22e-12).astype(int)} for index, (error, code) in enumerate(zip(errors, codes))]
-        drawn = np.full(len(errors), 0.4) if draws is None or len(decks) == 1 else draws
-        return found, drawn, 1.0
+    def internal(code):
+        return reference["offset"] + raw_true - offset + fit.trim_shift(shifts, code)
 
-    def figures(cycles):
-        if not cycles["fine"]:
-            # the coarse sweep reads the threshold 4 ps off, as its spacing allows
-            return {"offset": internal(cycles["index"], 64) + 4e-12, "threshold": 25e-12, "half": 7.5e-12,
-                    "skew": 0.0, "wrong": 0}
-        if cycles["index"] in missed and cycles["deck"] == 2:
-            raise BenchError("sign threshold: the sign never changed over 1.0 to 9.0 ps")
-        return {"offset": internal(cycles["index"], cycles["code"]), "wrong": 0}
+    def coarse(*args, **kwargs):
+        # the coarse sweep reads the threshold 4 ps off, as its spacing allows
+        return {"offset": internal(64) + 4e-12, "threshold": 25e-12, "half": 7.5e-12, "skew": 0.0,
+                "errors": errors, "signs": (errors > 22e-12).astype(int), "wrong": 0, "seconds": 1.0}
+
+    def centred(corner, name, header, vctrl, icp, code, expected, half):
+        assert half > 7.5e-12
+        return {"offset": internal(code), "wrong": 0, "seconds": 1.0}
 
     monkeypatch.setattr(runs, "header_variant", lambda *args, **kwargs: "header")
-    monkeypatch.setattr(runs, "sample_cycles", cycles)
-    monkeypatch.setattr(runs, "sweep_figures", figures)
-    return decks
-
-
-def test_arbiter_samples_read_raw_offset_centre_and_residual(monkeypatch):
-    from lumphase.model import bench
-
-    shifts = trim_shifts()
-    offset, reference = 5e-12, {"offset": -150e-12, "threshold": 2e-12, "skew": 0.0}
-    raws = [20e-12, -35e-12, 3e-12]
-    decks = fake_samples(monkeypatch, raws, offset, reference, shifts)
-    samples, seconds = bench.arbiter_samples(None, 0.85, 1, offset, reference, shifts, -96e-12, 94.5e-12, count=3)
-    assert [deck["name"] for deck in decks] == ["arbiter_samples", "arbiter_samples_fine_0"]
-    assert seconds == 2.0
-    assert samples[0]["raw"] == pytest.approx(20e-12)
-    assert samples[0]["code"] == 51
-    assert samples[0]["residual"] == pytest.approx(0.5e-12)
-    assert samples[0]["margin"] == pytest.approx(76e-12)
-    assert (samples[0]["ref_leads"], samples[0]["fb_leads"]) == (0, 0)
-    for sample, raw in zip(samples, raws):
-        assert sample["raw"] == pytest.approx(raw)
-        assert abs(sample["residual"]) <= 0.75e-12 + 1e-15
-    assert samples[1]["code"] > 64 > samples[0]["code"]
-
-
-def test_arbiter_samples_widen_only_the_sample_that_missed(monkeypatch):
-    from lumphase.model import bench
-
-    shifts = trim_shifts()
-    offset, reference = 5e-12, {"offset": -150e-12, "threshold": 2e-12, "skew": 0.0}
-    raws = [20e-12, -35e-12, 3e-12]
-    decks = fake_samples(monkeypatch, raws, offset, reference, shifts, missed=(1,))
-    samples, _ = bench.arbiter_samples(None, 0.85, 1, offset, reference, shifts, -96e-12, 94.5e-12, count=3)
-    assert [deck["name"] for deck in decks] == ["arbiter_samples", "arbiter_samples_fine_0",
-                                                "arbiter_samples_fine_1"]
-    first, second = decks[1]["errors"], decks[2]["errors"]
-    assert np.ptp(second[1]) == pytest.approx(3 * np.ptp(first[1]))
-    assert second[0] == first[0] and second[2] == first[2]
-    assert samples[1]["raw"] == pytest.approx(-35e-12)
-
-
-def test_arbiter_samples_refuse_a_deck_with_other_draws(monkeypatch):
-    from lumphase.model import bench
-
-    shifts = trim_shifts()
-    offset, reference = 5e-12, {"offset": -150e-12, "threshold": 2e-12, "skew": 0.0}
-    fake_samples(monkeypatch, [20e-12, 3e-12], offset, reference, shifts, draws=np.array([0.4, 0.41]))
-    with pytest.raises(BenchError, match="same mismatch draws"):
-        bench.arbiter_samples(None, 0.85, 1, offset, reference, shifts, -96e-12, 94.5e-12, count=2)
-
-
-def test_sample_decks_give_each_sample_its_own_sources_and_nets():
-    edges = runs.ARBITER_FIRST_EDGE + runs.SAMPLE_PERIOD * np.arange(3)
-    text = runs.sample_sources(edges, [[0, 1e-12, -1e-12], [0, 5e-12, -5e-12]], [[64] * 3, [3] * 3], 1.8,
-                               runs.SAMPLE_PERIOD)
-    assert text.count("VFB_") == 2 and "VFB_02 fb_src_02 0 pwl(" in text
-    assert "VT0_02 trim_s0_02 0 pwl(0.000000e+00 1.8)" in text
-    assert "VT6_01 trim_s6_01 0 pwl(0.000000e+00 1.8)" in text
-    assert "VT6_02 trim_s6_02 0 pwl(0.000000e+00 0)" in text
-    lines = runs.sample_instances(2, 2).splitlines()
-    assert lines[0].startswith("X01 vdd lo hi_src lo hi_src ref_src fb_src_01")
-    assert lines[-1] == "+ ref_dly_02 fb_02 up_02 dn_02 sign_02 arbiter_sample"
-
-
-def test_same_draws_within_half_a_millivolt():
-    assert runs.same_draws([0.40, 0.41], [0.4004, 0.41]) == pytest.approx(4e-4)
-    with pytest.raises(BenchError):
-        runs.same_draws([0.40, 0.41], [0.40, 0.4106])
-    with pytest.raises(BenchError):
-        runs.same_draws([0.40, 0.41], [0.40])
-
-
-def test_sample_cycles_read_each_instance_apart(monkeypatch):
-    period, level = runs.SAMPLE_PERIOD, 0.9
-    time = np.linspace(0, runs.ARBITER_FIRST_EDGE + 4 * period, 40001)
-    edges = runs.ARBITER_FIRST_EDGE + period * np.arange(4)
-
-    def pulses(moments, width):
-        return np.where(np.any([(time >= m) & (time < m + width) for m in moments], axis=0), 1.8, 0.0)
-
-    def deck(corner, name, header, vctrl, icp, errors, codes, period, step):
-        data = {"time": time}
-        for index, sample in enumerate(errors):
-            fb = edges + np.asarray(sample)
-            data[runs.sample_net("ref_dly", index)] = pulses(edges, period / 2)
-            data[runs.sample_net("fb", index)] = pulses(fb, period / 2)
-            data[runs.sample_net("up", index)] = pulses(edges, 0.2e-9 + np.maximum(fb - edges, 0).max())
-            data[runs.sample_net("dn", index)] = pulses(fb, 0.2e-9)
-            data[runs.sample_net("sign", index)] = pulses(edges + 1e-9, 2e-9) * 0 + 1.8 * (index == 1)
-            data[runs.draw_node(index)] = np.full(time.size, 0.4 + 0.01 * index)
-        return data, 3.0
-
-    monkeypatch.setattr(runs, "samples_deck", deck)
-    corner = type("C", (), {"vdd": 1.8})()
-    found, draws, seconds = runs.sample_cycles(corner, "s", "h", 0.85, 1, [[20e-12, -20e-12, 40e-12]] * 2,
-                                               [[64] * 3] * 2)
-    assert seconds == 3.0 and list(draws) == pytest.approx([0.40, 0.41])
-    assert found[0]["errors"] == pytest.approx([20e-12, -20e-12, 40e-12], abs=1e-12)
-    assert list(found[0]["signs"]) == [0, 0, 0] and list(found[1]["signs"]) == [1, 1, 1]
-
-    def garbled(*args):
-        data, seconds = deck(*args)
-        del data[runs.draw_node(1)]
-        return data, seconds
-
-    monkeypatch.setattr(runs, "samples_deck", garbled)
-    with pytest.raises(BenchError, match="x02.ib_cp"):
-        runs.sample_cycles(corner, "s", "h", 0.85, 1, [[20e-12, -20e-12, 40e-12]] * 2, [[64] * 3] * 2)
+    monkeypatch.setattr(runs, "arbiter_run", coarse)
+    monkeypatch.setattr(runs, "centred_run", centred)
+    sample = bench.arbiter_sample(None, 3, 0.85, 1, offset, reference, shifts, -96e-12, 94.5e-12)
+    assert sample["raw"] == pytest.approx(raw_true)
+    assert sample["code"] == 51
+    assert sample["residual"] == pytest.approx(0.5e-12)
+    assert sample["margin"] == pytest.approx(76e-12)
+    assert (sample["ref_leads"], sample["fb_leads"]) == (0, 0)

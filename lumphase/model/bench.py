@@ -46,7 +46,6 @@ OTHER_TEMP_LAG = 1.25        # the lag at -40 C ran 13 % longer than at 27 C at 
 DTC_CODES = [0, 1, 2, 4, 8, 16, 31, 32, 64, 128, 3, 15, 17, 63, 100, 171, 255]
 DTC_END_CODES = [0, 255]
 MISMATCH_SAMPLES = 20
-SAMPLE_SEED = 1
 NOISE_CHANNEL = (13, 1, 3)
 
 # -----------------------------------------------------------------------------
@@ -190,65 +189,48 @@ def arbiter_nominal(corner, vctrl, icp):
     return result, reference, shifts, wrong, result["seconds"] + seconds
 
 
-def arbiter_samples(corner, vctrl, icp, offset, reference, shifts, low, high, count=MISMATCH_SAMPLES):
-    """Raw offset of each mismatch sample at mid-code, its centring code and what is left there.
+def centred_seconds(corner, name):
+    """Wall time that a refused fine run took, from its log's timestamps."""
+    log = corner.directory / f"{name}.log"
+    return log.stat().st_mtime - (corner.directory / f"{name}.sp").stat().st_mtime if log.is_file() else 0.0
 
-    Every sample is an instance of one deck at one seed. A coarse run at
-    mid-code, centred on the nominal threshold, places each sample's
-    centring code on the nominal curve, and a fine run at that code
-    measures the residual. The raw offset is that residual less the curve's
-    shift there, which the coarse run's spacing would resolve only to
-    several ps. A fine sweep that misses the threshold is repeated three
-    times as wide, in a deck of every sample so that the draws stay the
-    same. Where the raw offset then lies nearer another code's shift, the
-    code and its residual move along the curve to it.
+
+def arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high):
+    """Raw offset of one mismatch sample at mid-code, its centring code and what is left there.
+
+    A coarse run at mid-code, centred on the nominal threshold, places the
+    centring code on the nominal curve, and a fine run at that code measures
+    the residual. The raw offset is that residual less the curve's shift
+    there, which the coarse run's spacing would resolve only to several ps.
+    A fine sweep that misses the threshold is repeated three times as wide.
+    Where the raw offset then lies nearer another code's shift, the code and
+    its residual move along the curve to it.
     """
-    header = runs.header_variant(corner, "samples", seed=SAMPLE_SEED)
-    centre = reference["threshold"] - reference["skew"]
-    sweep = [centre + value * 1e-12 for value in runs.SAMPLE_ERRORS_PS]
-    coarse, draws, seconds = runs.sample_cycles(corner, "arbiter_samples", header, vctrl, icp,
-                                                [sweep] * count, [[runs.TRIM_MID] * len(sweep)] * count)
-    plans, results = [], [None] * count
-    for cycles in coarse:
-        found = runs.sweep_figures(cycles)
-        code = fit.centring_code(offset + found["offset"] - reference["offset"], shifts)
-        shift = fit.trim_shift(shifts, code)
-        half = found["half"] + runs.FINE_MARGIN + runs.STEP_SPREAD * abs(shift)
-        plans.append({"code": code, "shift": shift, "expected": found["threshold"] - found["skew"] + shift,
-                      "half": half, "coarse": found, "cycles": cycles})
-
-    wanted = list(range(count))
+    header = runs.header_variant(corner, f"s{seed:02d}", seed=seed)
+    coarse = runs.arbiter_run(corner, f"arbiter_s{seed:02d}", header, vctrl, icp, sweep=runs.SAMPLE_ERRORS_PS,
+                              period=runs.SAMPLE_PERIOD, centre=reference["threshold"] - reference["skew"],
+                              step=runs.SAMPLE_STEP)
+    ref_leads, fb_leads = runs.lead_signs(coarse["errors"], coarse["signs"])
+    code = fit.centring_code(offset + coarse["offset"] - reference["offset"], shifts)
+    shift = fit.trim_shift(shifts, code)
+    half = coarse["half"] + runs.FINE_MARGIN + runs.STEP_SPREAD * abs(shift)
+    seconds = coarse["seconds"]
     for attempt, widen in enumerate(runs.FINE_WIDEN):
-        errors = [runs.fine_errors(plan["expected"], plan["half"] * (widen if index in wanted else 1))
-                  for index, plan in enumerate(plans)]
-        codes = [[plan["code"]] * len(error) for plan, error in zip(plans, errors)]
-        fine, again, elapsed = runs.sample_cycles(corner, f"arbiter_samples_fine_{attempt}", header, vctrl, icp,
-                                                  errors, codes)
-        seconds += elapsed
-        runs.same_draws(draws, again)
-        missed = []
-        for index in wanted:
-            try:
-                results[index] = runs.sweep_figures(fine[index])
-            except BenchError as error:
-                if "never changed" not in str(error) or widen == runs.FINE_WIDEN[-1]:
-                    raise BenchError(f"arbiter sample {index + 1}: {error}") from None
-                missed.append(index)
-        if not missed:
+        try:
+            centred = runs.centred_run(corner, f"arbiter_s{seed:02d}_c{code:03d}_{attempt}", header, vctrl, icp,
+                                       code, coarse["threshold"] - coarse["skew"] + shift, half * widen)
             break
-        wanted = missed
-
-    samples = []
-    for plan, centred in zip(plans, results):
-        ref_leads, fb_leads = runs.lead_signs(plan["cycles"]["errors"], plan["cycles"]["signs"])
-        residual = offset + centred["offset"] - reference["offset"]
-        raw = residual - plan["shift"]
-        best = fit.centring_code(raw, shifts)
-        samples.append({"raw": raw, "code": best, "residual": raw + fit.trim_shift(shifts, best),
-                        "measured_code": plan["code"], "measured_residual": residual,
-                        "margin": fit.trim_margin(raw, low, high), "ref_leads": ref_leads, "fb_leads": fb_leads,
-                        "wrong": plan["coarse"]["wrong"] + centred["wrong"]})
-    return samples, seconds
+        except BenchError as error:
+            if "never changed" not in str(error) or widen == runs.FINE_WIDEN[-1]:
+                raise
+            seconds += centred_seconds(corner, f"arbiter_s{seed:02d}_c{code:03d}_{attempt}")
+    residual = offset + centred["offset"] - reference["offset"]
+    raw = residual - shift
+    best = fit.centring_code(raw, shifts)
+    return {"raw": raw, "code": best, "residual": raw + fit.trim_shift(shifts, best),
+            "measured_code": code, "measured_residual": residual,
+            "margin": fit.trim_margin(raw, low, high), "ref_leads": ref_leads, "fb_leads": fb_leads,
+            "wrong": coarse["wrong"] + centred["wrong"], "seconds": seconds + centred["seconds"]}
 
 
 # =============================================================================
@@ -311,9 +293,9 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     balance = tables.balance(*tables.pump(icp, vctrl))
     offset = arbiter["threshold"] - balance
     step, low, high = fit.trim_fit(shifts)
-    samples, report["arbiter_samples_run_s"] = arbiter_samples(corner, vctrl, icp, offset, reference, shifts,
-                                                               low, high)
-    report["arbiter_run_s"] = seconds + report["arbiter_samples_run_s"]
+    samples = [arbiter_sample(corner, seed, vctrl, icp, offset, reference, shifts, low, high)
+               for seed in range(1, MISMATCH_SAMPLES + 1)]
+    report["arbiter_run_s"] = seconds + sum(sample["seconds"] for sample in samples)
     raw = np.array([sample["raw"] for sample in samples])
     sigma, deviation, worst = fit.arbiter_spread(offset, raw)
     params["arbiter"] = {"offset_s": offset, "sigma_s": sigma,

@@ -14,7 +14,7 @@ import re
 import numpy as np
 
 from lumphase import loop_measure as measure
-from lumphase.corner import ROOT, BenchError, ngspice, pwl_clock, render, wave
+from lumphase.corner import ROOT, BenchError, ngspice, render, wave
 from lumphase.waves import WaveError, crossings, first_period
 
 DECKS = ROOT / "benches" / "model"
@@ -576,6 +576,8 @@ def dtc_stimulus(codes, vdd):
 
 def dtc_delays(corner, name, header, codes):
     """Delay in seconds for each code in order, one reference edge each."""
+    from lumphase.corner import pwl_clock
+
 
     edges, sources = dtc_stimulus(codes, corner.vdd)
     stop = edges[-1] + REFERENCE_PERIOD / 2
@@ -655,6 +657,8 @@ def trim_pwl(codes, edges, vdd, bit, lead=TRIM_LEAD, transition=50e-12):
 
 def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERIOD, codes=None,
                  step=ARBITER_STEP):
+    from lumphase.corner import pwl_clock
+
 
     codes = [TRIM_MID] * len(errors) if codes is None else list(codes)
     if len(codes) != len(errors) or min(codes) < 0 or max(codes) > TRIM_TOP:
@@ -672,110 +676,6 @@ def arbiter_deck(corner, name, header, vctrl, icp, errors, period=REFERENCE_PERI
                                    step)})))
     seconds = ngspice(corner, name, text)
     return wave(corner, f"{name}.txt"), seconds
-
-
-# -----------------------------------------------------------------------------
-# Mismatch samples as instances of one deck
-# -----------------------------------------------------------------------------
-# Each instance draws its own mismatch, in the order of the instance lines,
-# so two decks with the same instances at the same seed hold the same
-# samples whatever their stimulus. Each deck saves every sample's bias node
-# at the operating point, and a later deck must match the first there.
-SAMPLE_NETS = ("ref_dly", "fb", "up", "dn", "sign")
-DRAW_NODE = "ib_cp"
-DRAW_MATCH_V = 0.5e-3
-
-
-def sample_net(net, index):
-    return f"{net}_{index + 1:02d}"
-
-
-def draw_node(index):
-    return f"x{index + 1:02d}.{DRAW_NODE}"
-
-
-def sample_sources(edges, errors, codes, vdd, period):
-    """Divider edge and trim bits of every sample, one source each."""
-    lines = []
-    for index, (sample_errors, sample_codes) in enumerate(zip(errors, codes)):
-        fb = edges + np.asarray(sample_errors, dtype=float)
-        lines.append(f"VFB_{index + 1:02d} {sample_net('fb_src', index)} 0 "
-                     f"pwl({pwl_clock(fb, vdd, width=period / 2)})")
-        for bit in range(TRIM_BITS):
-            lines.append(f"VT{bit}_{index + 1:02d} {sample_net(f'trim_s{bit}', index)} 0 "
-                         f"pwl({trim_pwl(sample_codes, edges, vdd, bit)})")
-    return "\n".join(lines)
-
-
-def sample_instances(count, icp):
-    lines = []
-    for index in range(count):
-        trims = " ".join(sample_net(f"trim_s{bit}", index) for bit in range(TRIM_BITS))
-        outputs = " ".join(sample_net(net, index) for net in SAMPLE_NETS)
-        lines += [f"X{index + 1:02d} vdd lo hi_src {'hi_src' if icp & 1 else 'lo'} {'hi_src' if icp & 2 else 'lo'} "
-                  f"ref_src {sample_net('fb_src', index)}", f"+ {trims}", f"+ {outputs} arbiter_sample"]
-    return "\n".join(lines)
-
-
-def samples_deck(corner, name, header, vctrl, icp, errors, codes, period=SAMPLE_PERIOD, step=SAMPLE_STEP):
-    """Waveforms of every sample in one transient, each with its own errors and trim codes, and the run time."""
-    count = len(errors)
-    cycles = {len(sample) for sample in errors} | {len(sample) for sample in codes}
-    if count < 1 or len(codes) != count or len(cycles) != 1:
-        raise BenchError("arbiter samples: one error and one trim code a cycle, the same count for every sample")
-    flat = [code for sample in codes for code in sample]
-    if min(flat) < 0 or max(flat) > TRIM_TOP:
-        raise BenchError("arbiter samples: a trim code outside 0 to 127")
-    edges = ARBITER_FIRST_EDGE + period * np.arange(cycles.pop())
-    stop = edges[-1] + period - 0.5e-9
-    vectors = [sample_net(net, index) for index in range(count) for net in SAMPLE_NETS]
-    vectors += [draw_node(index) for index in range(count)]
-    text = render(DECKS / "arbiter_samples.sp", _fill(corner, header, {
-        "REF_PWL": pwl_clock(edges, corner.vdd, width=period / 2),
-        "SOURCES": sample_sources(edges, errors, codes, corner.vdd, period),
-        "INSTANCES": sample_instances(count, icp), "ICP_CODE": icp, "VCTRL": f"{vctrl:.4f}",
-        "STOP": f"{stop:.6e}", "OUTPUT": f"{name}.txt", "VECTORS": " ".join(vectors),
-        "BREAKPOINTS": breakpoints([(edge + ARBITER_WINDOW[0], edge + ARBITER_WINDOW[1]) for edge in edges],
-                                   step)}))
-    seconds = ngspice(corner, name, text)
-    return wave(corner, f"{name}.txt"), seconds
-
-
-def sample_draws(data, count):
-    """Each sample's bias node at the first time point, which names its mismatch draw."""
-    missing = [draw_node(index) for index in range(count) if draw_node(index) not in data]
-    if missing:
-        raise BenchError(f"arbiter samples: the waveform has no {missing[0]}")
-    return np.array([data[draw_node(index)][0] for index in range(count)])
-
-
-def same_draws(first, second):
-    """Refuse a deck whose samples differ from the first deck's at the operating point."""
-    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
-    if first.shape != second.shape:
-        raise BenchError("arbiter samples: the decks hold different sample counts")
-    worst = float(np.max(np.abs(first - second)))
-    if worst > DRAW_MATCH_V:
-        raise BenchError(f"arbiter samples: a sample's {DRAW_NODE} moved {worst * 1e3:.2f} mV between decks, "
-                         "so the decks do not hold the same mismatch draws")
-    return worst
-
-
-def sample_cycles(corner, name, header, vctrl, icp, errors, codes, period=SAMPLE_PERIOD, step=SAMPLE_STEP):
-    """arbiter_cycles of every sample of one deck, the samples' draws and the run time."""
-    errors = [[0.0] * ARBITER_WARM_UP + list(sample) for sample in errors]
-    codes = [[sample[0]] * ARBITER_WARM_UP + list(sample) for sample in codes]
-    data, seconds = samples_deck(corner, name, header, vctrl, icp, errors, codes, period, step)
-    level = corner.vdd / 2
-    results = []
-    for index, sample_errors in enumerate(errors):
-        own = {"time": data["time"]}
-        for net in SAMPLE_NETS:
-            if sample_net(net, index) not in data:
-                raise BenchError(f"arbiter samples: the waveform has no {sample_net(net, index)}")
-            own[net] = data[sample_net(net, index)]
-        results.append(_cycles(own, level, sample_errors, period))
-    return results, sample_draws(data, len(errors)), seconds
 
 
 def pin_errors(data, level, cycles, period=REFERENCE_PERIOD):
@@ -873,16 +773,13 @@ def arbiter_cycles(corner, name, header, vctrl, icp, errors, period, codes=None,
     if codes is not None:
         codes = [codes[0]] * ARBITER_WARM_UP + list(codes)
     data, seconds = arbiter_deck(corner, name, header, vctrl, icp, errors, period, codes, step)
-    return dict(_cycles(data, corner.vdd / 2, errors, period), seconds=seconds)
-
-
-def _cycles(data, level, errors, period):
+    level = corner.vdd / 2
     reference, measured = pin_errors(data, level, len(errors), period)
     signs, up, down = cycle_figures(data, level, reference, period)
     swept = slice(ARBITER_WARM_UP, None)
     skew = float(np.median(measured[swept] - np.asarray(errors[ARBITER_WARM_UP:])))
     return {"errors": measured[swept], "signs": signs[swept], "up": [edge[swept] for edge in up],
-            "down": [edge[swept] for edge in down], "skew": skew}
+            "down": [edge[swept] for edge in down], "skew": skew, "seconds": seconds}
 
 
 def _pick(cycles, chosen):
