@@ -28,52 +28,57 @@ stay those of the corner. A mismatch sample is a copy with
 =============
 
 The runs made at every corner are listed below, with their wall time at
-tt_027C_1v80 and ss_n40C_1v71 at commit e16c3a5. The two corners ran at the
-same time, one core each, on a machine shared with other runs.
+tt_027C_1v80 in the run folder ``model-before-tt`` (commit b298208, one core,
+``signoff sim signoff/lumphase.toml model --corner tt_027C_1v80 -j 1``) on a
+machine whose load average was 6 to 8 on 8 cores. The first stretches are
+timed in the run folder ``model-after-tt`` (commit 8a19ffc), whose ring,
+lag and DTC decks are those of this commit.
 
-================  ==============  =====================================================  ======  ======
-Run               Deck            Content                                                tt (s)  ss (s)
-================  ==============  =====================================================  ======  ======
-ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     148     180
+================  ==============  =====================================================  ======
+Run               Deck            Content                                                tt (s)
+================  ==============  =====================================================  ======
+ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     217
                                   window threshold, each ring and its held twin in a
                                   deck of its own (section 3.2)
-ring              ring.sp         one settled transient at the corner's temperature      275     289
+first stretch     ring_first.sp   bands 15 and 0 at the lowest and the highest level     56
+                                  of each sweep, until their edges are counted
+ring              ring.sp         one settled transient at the corner's temperature      512
                                   in ascending vctrl: all 16 bands at 0.5 and 1.2 V,
                                   bands 0 and 15 at 0.35, 0.7, 0.85 and 1.35 V, band
                                   8 at 0.85 V; one at each other end of -40 and
                                   125 °C: bands 0 and 15 at 0.5, 0.85 and 1.2 V
-dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      124     111
+dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      244
                                   255 at each other temperature, one reference edge
                                   a code
-pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          32      40
+pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          52
                                   0.35 to 1.35 V by 0.1 V
-filter            filter.sp       one AC point at 1 MHz                                  0.2     0.2
-divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 8       7
-arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns; at 5 ns the trim    648     759
-                                  curve (codes 0, 64 and 127 coarse, then those and
-                                  32 and 96 fine) and, for each of 20 mismatch
-                                  samples, 11 steps of ±6 to ±80 ps at mid-code and
-                                  7 at the centring code
-bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      0.9     1.1
+filter            filter.sp       one AC point at 1 MHz                                  0.4
+divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 14
+arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns (71 s); at 5 ns      1308
+                                  the trim curve (codes 0, 64 and 127 coarse, then
+                                  those and 32 and 96 fine, 221 s) and, for each of
+                                  20 mismatch samples, 11 steps of ±6 to ±80 ps at
+                                  mid-code and 7 at the centring code (1014 s)
+bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      1.3
                                   100 MHz
-pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.3     0.9
-ring ISF          ring_isf.sp     a kick-free and a kicked transient of 48 kicks at      513     547
+pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.0
+ring ISF          ring_isf.sp     a kick-free and a kicked transient of 48 kicks at      539
                                   800 MHz and at band 15 at the low threshold
                                   (section 3.7)
-ring noise        ring_noise.sp   .noise into n0 and n2 held at eight moments of the     30      25
+ring noise        ring_noise.sp   .noise into n0 and n2 held at eight moments of the     26
                                   cycle, at 1 MHz and at the carrier, at both points
-figures           none            ``figures.figures`` on the fitted set                  99      91
-================  ==============  =====================================================  ======  ======
+figures           none            ``figures.figures`` on the fitted set                  113
+================  ==============  =====================================================  ======
 
-The ring ISF and noise rows were timed in the runs of section 4.3, not at
-e16c3a5.
-
-The whole bench took 22.3 minutes at tt_027C_1v80 and 24.7 minutes at
-ss_n40C_1v71. The same arbiter decks took 576 and 667 s in the run of
-cbe327f an hour earlier, so the machine's load moves these times by about
-15 %. In the CI run of d263abe, eight runs at a time, the bench took 39.5 to
-46.9 minutes a corner, of which the lag run, then four rings in one
-transient, took 753 to 886 s and the arbiter 787 to 1091 s.
+The whole bench took 50.5 minutes at b298208. The same decks ran 1.3 to 2.2
+times as fast in the second run an hour later, so times from runs at
+different moments cannot resolve changes of less than about half. The
+first stretches and the sweeps planned from them are therefore compared
+by their time points, which the load does not move: the three sweeps at
+tt_027C_1v80 solved 53 563 points at b298208 and 51 118 at 8a19ffc, and
+the six first stretches 7 065 more, about 9 % more ring points in all, or
+about 1.5 % of the bench. The arbiter takes 43 % of the bench, the ring's
+ISF and noise 18 %, the ring sweeps 17 %, the DTC 8 % and the lag 7 %.
 
 The ring, lag and pump decks solve with KLU, which gave the same lags as
 Sparse to 1e-8 and a ring table within 0.025 %, and ran 9 to 17 % faster in
@@ -650,12 +655,18 @@ doc/phase_noise.png``.
 * The loop bench's ``model_error_pct`` was not run on transistors. The
   comparison was tested on a deviation list saved from the model's own step
   response (``tests/cases/loop_deviation_model.json``).
-* The bench takes 22 to 25 minutes of one core a corner (section 2),
-  against the 15 aimed at. The arbiter runs are 41 to 51 % of it and the
-  ring sweeps 20 to 23 %. A load and operating point cost 1.6 s of a sample's
-  12 to 19 s coarse run, and the rest is time points, most of them forced
-  by the breakpoint windows. One run per mismatch sample, with the fine
-  sweep found by bisection while ngspice waited in pipe mode, took 24 s for
-  sample 1 at tt_027C_1v80, no less than its two runs (12 and 9 s at
-  cbe327f), and moved its raw offset by 1.2 ps, so it was not kept
-  (section 3.5).
+* The bench does not reach the 12 core-minutes a corner of its budget. It
+  took 50.5 minutes of one loaded core at tt_027C_1v80 (section 2), and
+  none of its runs was made shorter. The arbiter's samples as instances of
+  one deck ran 1.6 times as long as separate decks (section 3.5). A wider
+  breakpoint spacing of 40 ps cut a single sample's coarse run from 35 to
+  22 s but moved its offset on the PFD's outputs by 2.3 ps, and in a deck
+  of four instances it cut the time points by a third and the run time by
+  4 % only, so it was not kept. The ring runs wait as the measured lag of
+  5 to 21 ns asks, and shorten only with a faster bias path.
+* A load and operating point cost 1.6 s of a sample's 12 to 19 s coarse
+  run, and the rest is time points, most of them forced by the breakpoint
+  windows. One run per mismatch sample, with the fine sweep found by
+  bisection while ngspice waited in pipe mode, took 24 s for sample 1 at
+  tt_027C_1v80, no less than its two runs (12 and 9 s at cbe327f), and
+  moved its raw offset by 1.2 ps, so it was not kept (section 3.5).
