@@ -245,8 +245,8 @@ points (10.9 mV standard deviation, against 14.9 mV over 20 single-instance
 decks at seeds 1 to 20), the same deck with an added source and a deck of
 the first three instances repeated them to every digit, seed 7 changed
 them, and the first instance equalled the single-instance deck at seed 1.
-The bias node ``ib_cp`` of every instance also agreed to 0.1 µV between a
-coarse and a fine deck. The cost was measured on the coarse run at
+The bias node ``ib_cp`` of each of four instances also agreed to 0.1 µV
+between two coarse decks with different breakpoint spacing. The cost was measured on the coarse run at
 tt_027C_1v80 (11 errors at mid-code, run folders ``model-before-tt`` and
 ``model-after-tt`` of section 2). The 20 separate decks took 10.1 minutes
 in all. The deck of 20 instances took 15.9 minutes, of which 2.8 minutes
