@@ -80,6 +80,33 @@ the six first stretches 7 065 more, about 9 % more ring points in all, or
 about 1.5 % of the bench. The arbiter takes 43 % of the bench, the ring's
 ISF and noise 18 %, the ring sweeps 17 %, the DTC 8 % and the lag 7 %.
 
+The bench of this commit was run at tt_027C_1v80 into ``model-final-tt``,
+and its figures against those of ``model-before-tt`` are given below. The
+settled sweep read every point over 2.3 measured periods instead of 2.3
+estimated ones, which moved the ring table by less than 0.01 %. The
+operating vctrl therefore moved from 0.8294 to 0.8295 V, the arbiter decks
+held the pump's output at the new value, and the raw offsets moved by the
+scatter of section 3.5, so the samples' spread and the spur cases with it
+moved too.
+
+==========================  ==============  ==============
+Figure                      model-before-tt model-final-tt
+==========================  ==============  ==============
+jitter_ps                   28.12           28.12
+spur_533_dbc                -64.2           -65.2
+spur_667_dbc                -64.5           -58.2
+spur_701_dbc                -56.3           -55.5
+bw_min_mhz                  1.3555          1.3556
+bw_max_mhz                  2.4524          2.4529
+pm_min_deg                  48.37           48.36
+ramp_lock_lost              0               0
+ramp_gain_error_pct         1.75            1.67
+arbiter sample sigma (ps)   13.63           12.88
+raw offset (ps)             -21.7 to 24.8   -19.9 to 25.1
+least trim margin (ps)      43.5            43.2
+bench (min)                 50.5            45.3
+==========================  ==============  ==============
+
 The ring, lag and pump decks solve with KLU, which gave the same lags as
 Sparse to 1e-8 and a ring table within 0.025 %, and ran 9 to 17 % faster in
 a side-by-side test.
