@@ -28,52 +28,84 @@ stay those of the corner. A mismatch sample is a copy with
 =============
 
 The runs made at every corner are listed below, with their wall time at
-tt_027C_1v80 and ss_n40C_1v71 at commit e16c3a5. The two corners ran at the
-same time, one core each, on a machine shared with other runs.
+tt_027C_1v80 in the run folder ``model-before-tt`` (commit b298208, one core,
+``signoff sim signoff/lumphase.toml model --corner tt_027C_1v80 -j 1``) on a
+machine whose load average was 6 to 8 on 8 cores. The first stretches are
+timed in the run folder ``model-after-tt`` (commit 8a19ffc), whose ring,
+lag and DTC decks are those of this commit.
 
-================  ==============  =====================================================  ======  ======
-Run               Deck            Content                                                tt (s)  ss (s)
-================  ==============  =====================================================  ======  ======
-ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     148     180
+================  ==============  =====================================================  ======
+Run               Deck            Content                                                tt (s)
+================  ==============  =====================================================  ======
+ring lag          ring_lag.sp     band 8 stepped by 30 mV about the low and the high     217
                                   window threshold, each ring and its held twin in a
                                   deck of its own (section 3.2)
-ring              ring.sp         one settled transient at the corner's temperature      275     289
+first stretch     ring_first.sp   bands 15 and 0 at the lowest and the highest level     56
+                                  of each sweep, until their edges are counted
+ring              ring.sp         one settled transient at the corner's temperature      512
                                   in ascending vctrl: all 16 bands at 0.5 and 1.2 V,
                                   bands 0 and 15 at 0.35, 0.7, 0.85 and 1.35 V, band
                                   8 at 0.85 V; one at each other end of -40 and
                                   125 °C: bands 0 and 15 at 0.5, 0.85 and 1.2 V
-dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      124     111
+dtc               dtc.sp          17 codes at the corner's temperature, codes 0 and      244
                                   255 at each other temperature, one reference edge
                                   a code
-pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          32      40
+pump              pump.sp         DC sweeps of Iup and Iup - Idn, codes 0 to 3,          52
                                   0.35 to 1.35 V by 0.1 V
-filter            filter.sp       one AC point at 1 MHz                                  0.2     0.2
-divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 8       7
-arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns; at 5 ns the trim    648     759
-                                  curve (codes 0, 64 and 127 coarse, then those and
-                                  32 and 96 fine) and, for each of 20 mismatch
-                                  samples, 11 steps of ±6 to ±80 ps at mid-code and
-                                  7 at the centring code
-bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      0.9     1.1
+filter            filter.sp       one AC point at 1 MHz                                  0.4
+divider           divider_fit.sp  the loop bench's divider fit, ratio 13                 14
+arbiter           arbiter.sp      13 steps of ±1 to ±12 ps at 20 ns (71 s); at 5 ns      1308
+                                  the trim curve (codes 0, 64 and 127 coarse, then
+                                  those and 32 and 96 fine, 221 s) and, for each of
+                                  20 mismatch samples, 11 steps of ±6 to ±80 ps at
+                                  mid-code and 7 at the centring code (1014 s)
+bias noise        bias_noise.sp   .noise of vbn and vbp referred to vctrl, 1 kHz to      1.3
                                   100 MHz
-pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.3     0.9
-ring ISF          ring_isf.sp     a kick-free and a kicked transient of 48 kicks at      513     547
+pump noise        pump_noise.sp   .noise of the output current with up and dn on         1.0
+ring ISF          ring_isf.sp     a kick-free and a kicked transient of 48 kicks at      539
                                   800 MHz and at band 15 at the low threshold
                                   (section 3.7)
-ring noise        ring_noise.sp   .noise into n0 and n2 held at eight moments of the     30      25
+ring noise        ring_noise.sp   .noise into n0 and n2 held at eight moments of the     26
                                   cycle, at 1 MHz and at the carrier, at both points
-figures           none            ``figures.figures`` on the fitted set                  99      91
-================  ==============  =====================================================  ======  ======
+figures           none            ``figures.figures`` on the fitted set                  113
+================  ==============  =====================================================  ======
 
-The ring ISF and noise rows were timed in the runs of section 4.3, not at
-e16c3a5.
+The whole bench took 50.5 minutes at b298208. The same decks ran 1.3 to 2.2
+times as fast in the second run an hour later, so times from runs at
+different moments cannot resolve changes of less than about half. The
+first stretches and the sweeps planned from them are therefore compared
+by their time points, which the load does not move: the three sweeps at
+tt_027C_1v80 solved 53 563 points at b298208 and 51 118 at 8a19ffc, and
+the six first stretches 7 065 more, about 9 % more ring points in all, or
+about 1.5 % of the bench. The arbiter takes 43 % of the bench, the ring's
+ISF and noise 18 %, the ring sweeps 17 %, the DTC 8 % and the lag 7 %.
 
-The whole bench took 22.3 minutes at tt_027C_1v80 and 24.7 minutes at
-ss_n40C_1v71. The same arbiter decks took 576 and 667 s in the run of
-cbe327f an hour earlier, so the machine's load moves these times by about
-15 %. In the CI run of d263abe, eight runs at a time, the bench took 39.5 to
-46.9 minutes a corner, of which the lag run, then four rings in one
-transient, took 753 to 886 s and the arbiter 787 to 1091 s.
+The bench of this commit was run at tt_027C_1v80 into ``model-final-tt``,
+and its figures against those of ``model-before-tt`` are given below. The
+settled sweep read every point over 2.3 measured periods instead of 2.3
+estimated ones, which moved the ring table by less than 0.01 %. The
+operating vctrl therefore moved from 0.8294 to 0.8295 V, the arbiter decks
+held the pump's output at the new value, and the raw offsets moved by the
+scatter of section 3.5, so the samples' spread and the spur cases with it
+moved too.
+
+==========================  ==============  ==============
+Figure                      model-before-tt model-final-tt
+==========================  ==============  ==============
+jitter_ps                   28.12           28.12
+spur_533_dbc                -64.2           -65.2
+spur_667_dbc                -64.5           -58.2
+spur_701_dbc                -56.3           -55.5
+bw_min_mhz                  1.3555          1.3556
+bw_max_mhz                  2.4524          2.4529
+pm_min_deg                  48.37           48.36
+ramp_lock_lost              0               0
+ramp_gain_error_pct         1.75            1.67
+arbiter sample sigma (ps)   13.63           12.88
+raw offset (ps)             -21.7 to 24.8   -19.9 to 25.1
+least trim margin (ps)      43.5            43.2
+bench (min)                 50.5            45.3
+==========================  ==============  ==============
 
 The ring, lag and pump decks solve with KLU, which gave the same lags as
 Sparse to 1e-8 and a ring table within 0.025 %, and ran 9 to 17 % faster in
@@ -119,6 +151,27 @@ the same way for a change of 0.5 % per unit of log frequency, which is what
 a change from band 15 to band 0 showed at tt. The other temperature ends
 take the corner's lag times 1.25, since the lag at -40 °C at tt was 13 %
 longer at the low end and 7 % shorter at the high end.
+
+Every wait and read window is sized from periods read on the ring itself.
+Before the sweep, a first stretch runs the ring at the lowest level of the
+grid on band 15 and then band 0, and at the highest level on band 0 and then
+band 15, each band until n0 has risen once after the release or the band
+change and four times more (``ring_first.sp``). The control block of that
+deck counts the edges every 1 ns of simulated time and gives up after 120
+checks, so a slow ring runs longer and a ring that does not run fails with
+the band named. Between the measured bands the period is taken linear in
+the band code, and between the two levels its logarithm linear in vctrl,
+which errs long on the falling, convex curve. Each other temperature gets
+a first stretch of its own at 0.5 and 1.2 V, because planned from the
+corner's sweep the 125 °C sweep of ss_n40C_1v71 ran about 20 % slower than
+planned and left one rising edge of n5 in a read window. After each sweep
+every read must hold at least 1.5 of its own measured periods. Where one
+does not, or where a window holds fewer than two rising edges of a node,
+the sweep is planned again from the periods it read (in that window from
+the edges of all eight nodes together) and run once more, and the bench
+fails if the second run still reads short. The first
+stretch's periods are printed as ``fit_first_bBB_V.VVv_ns``, and the count
+of plans as ``fit_ring_plans``.
 
 The first read of the start level and of both window-end levels is read
 again at the end of its level. The bench fails (``BenchError``) where the
@@ -208,6 +261,26 @@ the difference of the dn and up rises at which the sign turns, less the
 difference of their falls, which is where equal currents balance. The spread
 in the set is the samples' standard deviation, raised where needed so that
 three of it reach the sample farthest from the nominal run of the same deck.
+
+Each mismatch sample keeps a deck of its own. The 20 samples were also run
+as 20 instances of one subcircuit in one deck at one seed, each with its own
+divider and trim sources, and it cost more than the separate decks. The kit
+draws a fresh mismatch for every device of every instance, in the order of
+the instance lines. A short run of self-biased kit inverters at
+tt_027C_1v80 showed this: 20 instances at seed 1 gave 20 different trip
+points (10.9 mV standard deviation, against 14.9 mV over 20 single-instance
+decks at seeds 1 to 20), the same deck with an added source and a deck of
+the first three instances repeated them to every digit, seed 7 changed
+them, and the first instance equalled the single-instance deck at seed 1.
+The bias node ``ib_cp`` of each of four instances also agreed to 0.1 µV
+between two coarse decks with different breakpoint spacing. The cost was measured on the coarse run at
+tt_027C_1v80 (11 errors at mid-code, run folders ``model-before-tt`` and
+``model-after-tt`` of section 2). The 20 separate decks took 10.1 minutes
+in all. The deck of 20 instances took 15.9 minutes, of which 2.8 minutes
+went to its operating point (gmin stepping, which every single deck needs
+too), and its transient solved about as many time points as one sample
+(2972 against 2926) at 26 times the cost of each. At ss_n40C_1v71 the same
+deck took 17.1 minutes, 3.5 of them for the operating point.
 
 The falls of up and dn come 1.1 to 1.6 ns after the source edge, past the
 breakpoint window that ends at 0.7 ns, and the time steps there are 50 to
@@ -609,12 +682,18 @@ doc/phase_noise.png``.
 * The loop bench's ``model_error_pct`` was not run on transistors. The
   comparison was tested on a deviation list saved from the model's own step
   response (``tests/cases/loop_deviation_model.json``).
-* The bench takes 22 to 25 minutes of one core a corner (section 2),
-  against the 15 aimed at. The arbiter runs are 41 to 51 % of it and the
-  ring sweeps 20 to 23 %. A load and operating point cost 1.6 s of a sample's
-  12 to 19 s coarse run, and the rest is time points, most of them forced
-  by the breakpoint windows. One run per mismatch sample, with the fine
-  sweep found by bisection while ngspice waited in pipe mode, took 24 s for
-  sample 1 at tt_027C_1v80, no less than its two runs (12 and 9 s at
-  cbe327f), and moved its raw offset by 1.2 ps, so it was not kept
-  (section 3.5).
+* The bench does not reach the 12 core-minutes a corner of its budget. It
+  took 50.5 minutes of one loaded core at tt_027C_1v80 (section 2), and
+  none of its runs was made shorter. The arbiter's samples as instances of
+  one deck ran 1.6 times as long as separate decks (section 3.5). A wider
+  breakpoint spacing of 40 ps cut a single sample's coarse run from 35 to
+  22 s but moved its offset on the PFD's outputs by 2.3 ps, and in a deck
+  of four instances it cut the time points by a third and the run time by
+  4 % only, so it was not kept. The ring runs wait as the measured lag of
+  5 to 21 ns asks, and shorten only with a faster bias path.
+* A load and operating point cost 1.6 s of a sample's 12 to 19 s coarse
+  run, and the rest is time points, most of them forced by the breakpoint
+  windows. One run per mismatch sample, with the fine sweep found by
+  bisection while ngspice waited in pipe mode, took 24 s for sample 1 at
+  tt_027C_1v80, no less than its two runs (12 and 9 s at cbe327f), and
+  moved its raw offset by 1.2 ps, so it was not kept (section 3.5).

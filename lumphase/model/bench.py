@@ -67,6 +67,8 @@ CARRIED = ("dtc_jitter_s", "divider_jitter_s", "pfd_jitter_s")
 RING_CARRIED = ("ring_white_hz2", "ring_flicker_hz2")
 
 
+# The bias design tool still plans its sweeps from this estimate of the first
+# cut ring. The model bench reads its periods on the ring instead.
 def period_guess(process):
     fastest = {"ss": 750e6, "ff": 1050e6}.get(process, 900e6)
 
@@ -100,9 +102,19 @@ def ring_points(grid, ends, edge_bands, check=None, repeat=()):
     return points
 
 
-def ring_runs(corner, process, temps, window):
+def first_periods(corner, header, grid, prefix=""):
+    """Periods of the edge bands at the lowest and the highest level, read on the ring's first stretch."""
+    anchors, seconds = {}, 0.0
+    low, high = RING_EDGE_BANDS
+    for label, vctrl, bands in (("low", grid[0], (high, low)), ("high", grid[-1], (low, high))):
+        periods, elapsed = runs.first_stretch(corner, f"ring_first_{prefix}{label}", header, vctrl, bands)
+        seconds += elapsed
+        anchors.update({(band, vctrl): period for band, period in periods.items()})
+    return anchors, seconds
+
+
+def ring_runs(corner, temps, window):
     """Lag at both window ends, then the settled sweeps at every temperature."""
-    guess = period_guess(process)
     header = runs.header_variant(corner, "corner_temp", temp=temps[0])
     lag = runs.ring_lag(corner, "ring_lag", header, LAG_BAND, *window)
     lag_s, lag_vctrl = [lag["low_s"], lag["high_s"]], list(window)
@@ -110,18 +122,25 @@ def ring_runs(corner, process, temps, window):
     report = {"lag_run_s": lag["seconds"], "lag_tail_low_ns": tail_s[0] * 1e9, "lag_tail_high_ns": tail_s[1] * 1e9,
               "lag_after_low_ns": lag["low_after_s"] * 1e9, "lag_after_high_ns": lag["high_after_s"] * 1e9}
 
+    anchors, report["first_run_s"] = first_periods(corner, header, RING_GRID)
+    report.update({f"first_b{band:02d}_{vctrl:.2f}v_ns": period * 1e9 for (band, vctrl), period in anchors.items()})
     points = ring_points(RING_GRID, WINDOW_ENDS, RING_EDGE_BANDS, RING_CHECK, RING_REPEAT)
     tables = {}
-    tables[temps[0]], sweep = runs.ring_sweep(corner, "ring_corner", header, points, guess,
+    tables[temps[0]], sweep = runs.ring_sweep(corner, "ring_corner", header, points, runs.period_table(anchors),
                                               runs.lag_line(lag_s, lag_vctrl, tail_s))
     sweeps = [sweep]
+
     others = ring_points(OTHER_TEMP_VOLTS, (), OTHER_TEMP_BANDS, repeat=OTHER_TEMP_VOLTS[-1:])
     longer = runs.lag_line(lag_s, lag_vctrl, tail_s, scale=OTHER_TEMP_LAG)
     for temp in temps[1:]:
         header = runs.header_variant(corner, f"t{temp:+.0f}", temp=temp)
-        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others, guess, longer)
+        anchors, seconds = first_periods(corner, header, OTHER_TEMP_VOLTS, f"t{temp:+.0f}_")
+        report["first_run_s"] += seconds
+        tables[temp], sweep = runs.ring_sweep(corner, f"ring_t{temp:+.0f}", header, others,
+                                              runs.period_table(anchors), longer)
         sweeps.append(sweep)
     report["ring_run_s"] = sum(sweep["seconds"] for sweep in sweeps)
+    report["ring_plans"] = max(sweep["plans"] for sweep in sweeps)
     report["ring_repeat_pct"] = max(sweep["repeat_pct"] for sweep in sweeps)
     report["ring_simulated_ns"] = sum(sweep["simulated_s"] for sweep in sweeps) * 1e9
     return tables, {"lag_s": lag_s, "lag_vctrl_v": lag_vctrl}, report
@@ -229,7 +248,7 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     report = {}
 
     window = (WINDOW_SHARE[0] * vdd, WINDOW_SHARE[1] * vdd)
-    ring_tables, lag, ring_report = ring_runs(corner, process, temps, window)
+    ring_tables, lag, ring_report = ring_runs(corner, temps, window)
     report.update(ring_report)
     ring, report["ring_fit_miss_pct"], report["ring_fall_pct"] = ring_group(ring_tables, temps)
     ring.update(lag)
