@@ -148,6 +148,14 @@ loads while the arbiter's inputs rise, and turns a 6 ps decision at four
 corners. The logic registers trim on the falling edge of clk_div, so the loop
 never steps it there, but the circuit case is open.
 
+**Fine-step window of the pfd bench too short.** The pfd bench now takes
+short steps only around each cycle's edges. With the window ending 0.9 ns
+after the edges at tt, the pump's output rang on into the long steps after it
+and shifted the net charge by 0.18 fC and the balance point by 2.2 ps; at
+ss_n40C_1v71 an end 1.35 ns after the edges made the charge at +5 ps lower than
+at zero error. The window now ends 2.3 ns after the edges, because up rises
+0.7 ns and dn falls 1.4 ns after the pins there.
+
 1.5 DTC
 -------
 
@@ -440,6 +448,28 @@ from the model's settled ring and model_error_pct read 43.6 % there (CI run of
 d263abe). The snapshot now starts from the final state of the top run, 90 ns
 into a running ring, and gave 18.7 % at that corner in a design run (1bf6f83).
 
+**Open top at another truncation tolerance.** The transistor run's ring ran
+457 ppm (tt) to 881 ppm (ss_125C_1v71) faster over its lead-in than the
+snapshot that the model starts from. Every node of the top's first time point
+agreed with the snapshot within 0.4 mV, so no state was lost. The open-top
+runs hold no XSPICE device and ran at ngspice's default trtol of 7, while the
+transistor run, which holds the logic, runs at trtol 1. The same snapshot deck
+gave 666.860 MHz at trtol 7 and 667.338 MHz at trtol 1 at tt. The top run and
+the snapshot now run at trtol 1, and model_error_pct fell from 19.8 to 3.0 %
+at tt and from 18.7 to 6.7 % at ss_n40C_1v71 (design runs at d88b914).
+
+**Divider parameters that never reached the settling run.** The settling run
+set its divider model's parameters with hierarchical ``iverilog -P`` names,
+which iverilog ignores without a warning, so the divider always ran with a
+200 ps delay and a first cycle of 13, on the 10 + 2/3 channel too. The
+parameters now pass through the settling logic's own top-level parameters.
+
+**Pump kick at the settling run's start.** Enabling the pump 4 ns before the
+third reference edge kicked vctrl down by about 50 mV at tt, and the run spent
+most of its 150 cycles recovering. The settling run now starts at the fitted
+lock point with the pump on from the operating point and every reference edge
+placed in lock, and judges 30 cycles after 15.
+
 1.8 Control logic
 -----------------
 
@@ -562,6 +592,13 @@ line and its ``1overf`` line only.
 white noise at tt (346 Hz²/Hz). Their channel noise is filtered by the
 starving gates, so the fold takes the white density at the carrier for all
 but the mean of the ISF, which gave 102 Hz²/Hz at tt.
+
+**Hot sweep planned from the cold one.** Planning the 125 °C ring sweep from
+the periods of the corner's own sweep failed at ss_n40C_1v71, where the ring
+ran about 20 % slower at 125 °C and n5 gave one rising edge in a read window.
+Each temperature end now reads its own first stretch, and a sweep whose read
+holds fewer than 1.5 measured periods is planned again from its own edges and
+run once more.
 
 1.10 Power and mismatch benches
 -------------------------------
