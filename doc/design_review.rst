@@ -442,3 +442,85 @@ whole run of ``.ci/run`` given in the README's results table.
      - 12 servo cases pass (threshold left -1.40 to +0.75 ps, gain -0.26 to
        +0.36 %), and the trim_fail case flags with lock held (logic bench at
        8bea65a).
+
+5. Findings of the review of the calibration and the first bias-path work
+=========================================================================
+
+The calibration and the first bias-path work were reviewed in the same way.
+Findings Y1, Y3, Y6 and Y9 concern the benches and the CI time and are
+listed below with the run or test that covers each. Findings Y2, Y4, Y5, Y7,
+Y8, Y10 and Y11 concern the bias path, the window comparators and the
+starving-gate switches. They are not taken up yet, and their rows stay in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - Y1
+     - The CI run of 6d2e9d6 took 102 minutes and 768 core-minutes, and a
+       rerun of 6c4ecef 79 minutes and 587 core-minutes, against a stop at
+       120 minutes and a budget of 50 minutes and 320 core-minutes.
+     - The settling run starts at the fitted lock point with a behavioural
+       DTC and judges 30 cycles after 15, in place of 150 cycles with the
+       transistor DTC. The transistor run judges the ten reference cycles
+       after a lead-in of five measured lags. The pfd bench steps finely only
+       around its edges, the divider bench keeps trtol 7 with a 40 ps limit,
+       and the power bench stops its closed loop on two steady cycles. The
+       arbiter's twenty samples as instances of one deck and the window
+       comparators' twenty samples in one deck were built and measured, and
+       both ran longer than the twenty single decks, so neither was kept.
+     - ``doc/bench_times.rst`` with the sub-run profile and the total against
+       320 core-minutes, from the CI run of add679a. The budget is not met: 101.7 minutes and 768 core-minutes, listed as ci_time in ``signoff/pending``.
+   * - Y3
+     - The tuning bench sized its windows from a period estimate that had to
+       hold within 15 %, and stopped at both ss corners on the redesigned
+       bias path. The model bench's sweep needed a period scale of 1.5.
+     - The ring bench reads its period on a first stretch inside the run and
+       sizes its window from it. The tuning bench did the same for each band,
+       but stopped at tt_027C_1v80 in the CI run of add679a and was withdrawn,
+       so it keeps its estimate (tuning_periods in ``signoff/pending``). The
+       model bench
+       runs a first stretch of the ring at both ends of its grid at each
+       temperature, plans every window from the periods read there, and
+       plans a sweep again from its own edges when a read holds fewer than
+       1.5 periods. The loop bench sizes its ring reads, lag step and top run
+       from measured periods, and the start-up bench sizes its band read from
+       the measured band 0 frequency.
+     - ``tests/test_period_reading.py``, ``tests/test_model_periods.py`` and
+       ``tests/test_loop.py``: synthetic rings 40 % slower and 40 % faster than
+       any estimate are read in full, and a stretch with no edge fails with a
+       message that names it. The tuning bench's two such tests are listed
+       misses.
+   * - Y6
+     - The transistor run's ring ran 881 ppm faster over its lead-in than the
+       snapshot at ss_125C_1v71 (457 ppm at tt), and model_agreement read
+       34.6 % there.
+     - The transistor run compares every node of its first time point with
+       the snapshot, carries each that differs by more than 1 mV, and prints
+       the largest difference. No node differed by more than 0.4 mV. The
+       offset came from the open-top runs, which hold no XSPICE device and
+       ran at ngspice's default trtol of 7, against trtol 1 in the transistor
+       run (717 ppm at tt). They now run at trtol 1, and the lead-in is the
+       least whole number of reference cycles that holds five measured lags,
+       two at least.
+     - Loop bench figures ``xtor_node_diff_mv`` and ``model_error_pct`` at
+       five corners in the CI run of add679a: the largest node difference is
+       0.17 to 0.51 mV, no node is carried, and model_error_pct is 1.1 to
+       6.7 %, against 7.8 to 34.6 % before, so model_agreement is met.
+   * - Y9
+     - The fault that must move a model row reruns the model bench at five
+       corners, 33 to 41 core-minutes a corner.
+     - Not fixed. The model bench still costs 37 to 64 core-minutes a
+       corner, with the arbiter's twenty samples (43 %) and the ring's lag,
+       sweeps, ISF and noise runs set by the present bias path's 5 to 21 ns
+       lag. A bench of its own for bandwidth_low, bandwidth_high and
+       phase_margin (lag, first stretch, corner sweep, pump, filter and
+       divider, about 6 core-minutes a corner under CI load) would give the
+       model-row fault a short bench, with the lock's figure names moved to
+       it.
+     - The fault's entry is not built, and ``signoff/pending`` lists it.

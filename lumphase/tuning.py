@@ -36,32 +36,21 @@ LADDER_TAPS = (5 / 18, 12 / 18)
 # -----------------------------------------------------------------------------
 # One transient visits every band at the low trip point and then every band
 # at the high one, so the operating point is solved once. start is released
-# at 1.5 ns. The deck's control block steps the band and vctrl at each pause
-# and reads the segment's period from the first two rising edges of n0 after
-# a fixed settling time. The segment then settles for 0.7 periods more and is
-# measured over 2.3 periods, which holds two rising edges of every node. No
-# frequency of the ring is assumed, so a slower or faster ring is read in full.
+# at 1.5 ns. Each segment settles for 0.8 ns and 0.7 periods after its band
+# change and is measured over 2.3 periods, which holds two rising edges of
+# every node while the period is within 15 % of the estimate. The estimate is 900 MHz at band 0
+# (750 MHz at ss) and falls by 10 % a band.
 #
 # The starving biases move by 3 % of frequency between the resting and the
 # running ring and settle with a time constant of a few ns, so the first
 # segment and the one after the control-voltage step get 20 ns more.
-FIRST_SEGMENT   = 1.5e-9
-SETTLE_FIXED    = 0.8e-9
-SETTLE_PERIODS  = 0.7
+FIRST_SEGMENT = 1.5e-9
+SETTLE_FIXED = 0.8e-9
+SETTLE_PERIODS = 0.7
 MEASURE_PERIODS = 2.3
-BIAS_SETTLE     = 20e-9
-SWEEP_EDGE      = 1e-9
-
-# The first stretch of a segment is first looked at after 2.2 periods of the
-# segment before, then 0.5 of them later each time, up to PROBE_LIMIT looks.
-# The first segment has no period before it and looks every 0.5 ns.
-PROBE_FIRST  = 2.2
-PROBE_STEP   = 0.5
-PROBE_START  = 1e-9
-PROBE_LIMIT  = 80
-RUN_CAP      = 20e-6
-PLAN_MARK    = "tuning_segment"
-NO_EDGE_MARK = "tuning_no_edges"
+BIAS_SETTLE = 20e-9
+EDGE = 50e-12
+SWEEP_EDGE = 1e-9
 
 
 class BenchError(RuntimeError):
@@ -71,6 +60,10 @@ class BenchError(RuntimeError):
 # =============================================================================
 # Measurement
 # =============================================================================
+def period_estimate(band, process="tt"):
+    return (1 + 0.1 * band) / (750e6 if process == "ss" else 900e6)
+
+
 def window(vdd):
     """Trip points (low, high) of the window comparators at supply vdd."""
     if not vdd > 0:
@@ -78,32 +71,27 @@ def window(vdd):
     return tuple(vdd * tap for tap in LADDER_TAPS)
 
 
-def sweep_order(vdd=1.8):
-    """(band, vctrl) in the order of the sweep."""
+def segments(process="tt", vdd=1.8):
+    """(band, vctrl, start, measure_from, end) for every point of the sweep."""
     low, high = window(vdd)
     order = [(band, low) for band in range(BANDS)]
-    return order + [(band, high) for band in reversed(range(BANDS))]
-
-
-def read_plan(log_text):
-    """(band, vctrl, start, measure_from, end) of every segment, from the run's log."""
-    if NO_EDGE_MARK in log_text:
-        line = next(line for line in log_text.splitlines() if NO_EDGE_MARK in line)
-        words = line.split()
-        band, vctrl, since = words[-3:]
-        raise BenchError(f"band {int(float(band))} at {float(vctrl):.4g} V: n0 has fewer than two "
-                         f"rising edges in the {PROBE_LIMIT} looks after {float(since) * 1e9:.2f} ns, "
-                         "so no period can be read there")
-    plan = []
-    for line in log_text.splitlines():
-        words = line.split()
-        if len(words) == 6 and words[0] == PLAN_MARK:
-            try:
-                band, vctrl, start, measure_from, end = (float(word) for word in words[1:])
-            except ValueError:
-                raise BenchError(f"unreadable segment line: {line.strip()}") from None
-            plan.append((int(band), vctrl, start, measure_from, end))
+    order += [(band, high) for band in reversed(range(BANDS))]
+    plan, time, previous = [], FIRST_SEGMENT, None
+    for band, vctrl in order:
+        period = period_estimate(band, process)
+        settle = SETTLE_FIXED + SETTLE_PERIODS * period + (BIAS_SETTLE if vctrl != previous else 0)
+        end = time + settle + MEASURE_PERIODS * period
+        plan.append((band, vctrl, time, time + settle, end))
+        time, previous = end, vctrl
     return plan
+
+
+def pwl(points, vdd, edge=EDGE):
+    """PWL text for (time, level) steps, each a linear ramp, level in units of vdd or volts."""
+    words = ["0", f"{points[0][1] * vdd:.4g}"]
+    for time, level in points[1:]:
+        words += [f"{time:.6g}", words[-1], f"{time + edge:.6g}", f"{level * vdd:.4g}"]
+    return "pwl(" + " ".join(words) + ")"
 
 
 def node_edges(wave, level, start, end=np.inf):
@@ -196,121 +184,49 @@ def band_figures(table):
 # =============================================================================
 _FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"no such vector|singular matrix|could not find", re.IGNORECASE)
-_PROBE = re.compile(r"measure\s+probe_[ab]\b", re.IGNORECASE)
 
 
-def stimulus(vdd):
-    """Band bits and vctrl at the first segment, stepped later by the control block."""
-    band, vctrl = sweep_order(vdd)[0]
-    lines = [f"Vb{bit} b{bit}_src 0 pwl(0 {((band >> bit) & 1) * vdd:.4g})" for bit in range(4)]
-    return lines + [f"Vctl vc_src 0 pwl(0 {vctrl:.4g})"]
-
-
-def segment_control(band, vctrl, previous, vdd):
-    """Control lines that step to (band, vctrl) and run one segment sized from its own period."""
-    lines = [f"* band {band} at {vctrl:.4g} V", "if failed eq 0",
-             "  let t0 = time[length(time) - 1]", f"  let t1 = t0 + {SWEEP_EDGE:g}"]
-
-    # Band bits and vctrl ramp over 1 ns. With 50 ps steps, ngspice stopped
-    # on "timestep too small" at ss -40 C.
-    if previous is not None:
-        old_band, old_vctrl = previous
-        for bit in range(4):
-            old, new = ((old_band >> bit) & 1) * vdd, ((band >> bit) & 1) * vdd
-            if old != new:
-                lines.append(f"  alter @vb{bit}[pwl] = [ 0 {old:.4g} $&t0 {old:.4g} $&t1 {new:.4g} ]")
-        if vctrl != old_vctrl:
-            lines.append(f"  alter @vctl[pwl] = [ 0 {old_vctrl:.4g} $&t0 {old_vctrl:.4g} $&t1 {vctrl:.4g} ]")
-    bias = previous is None or vctrl != previous[1]
-    settle = SETTLE_FIXED + (BIAS_SETTLE if bias else 0)
-
-    # first stretch
-    lines += [f"  let t_settle = t0 + {settle:g}",
-              f"  let step = {PROBE_STEP:g}*guess + {PROBE_START * PROBE_STEP:g}*(guess eq 0)",
-              f"  let t_look = t_settle + {PROBE_FIRST / PROBE_STEP:g}*step",
-              "  let period = 0",
-              "  let looks = 0",
-              "  while period eq 0",
-              "    delete all",
-              "    stop when time > $&t_look",
-              "    resume",
-              "    let probe_a = -1",
-              "    let probe_b = -1",
-              "    meas tran probe_a when v(n0)=$&vh rise=1 td=$&t_settle",
-              "    meas tran probe_b when v(n0)=$&vh rise=2 td=$&t_settle",
-              "    let looks = looks + 1",
-              "    if probe_b gt 0",
-              "      let period = probe_b - probe_a",
-              "    else",
-              f"      if looks ge {PROBE_LIMIT}",
-              f"        echo {NO_EDGE_MARK} {band} {vctrl:.6g} $&t_settle",
-              "        let failed = 1",
-              "        let period = -1",
-              "      else",
-              "        let t_look = t_look + step",
-              "      end",
-              "    end",
-              "  end",
-
-    # read window
-              "  if period gt 0",
-              f"    let t_from = t_settle + {SETTLE_PERIODS:g}*period",
-              f"    let t_end = t_from + {MEASURE_PERIODS:g}*period",
-              f"    echo {PLAN_MARK} {band} {vctrl:.6g} $&t0 $&t_from $&t_end",
-              "    let t_now = time[length(time) - 1]",
-              "    if t_end gt t_now",
-              "      delete all",
-              "      stop when time > $&t_end",
-              "      resume",
-              "    end",
-              "    let guess = period",
-              "  end",
-              "end"]
+def stimulus(plan, vdd):
+    """Sources for the band bits and the control voltage over the whole sweep."""
+    lines = []
+    for bit in range(4):
+        steps = [(start, (band >> bit) & 1) for band, _, start, _, _ in plan]
+        lines.append(f"Vb{bit} b{bit}_src 0 {pwl([(0, steps[0][1])] + steps, vdd, SWEEP_EDGE)}")
+    # Band bits and vctrl ramp over 1 ns. With 50 ps steps, ngspice stopped on
+    # "timestep too small" at ss -40 C.
+    volts = [(start, vctrl) for _, vctrl, start, _, _ in plan]
+    lines.append(f"Vctl vc_src 0 {pwl([(0, volts[0][1])] + volts, 1.0, SWEEP_EDGE)}")
     return lines
 
 
-def write_deck(directory, header, netlist, vdd, template=DECK):
-    text = Path(template).read_text()
+def write_deck(directory, header, netlist, vdd, process):
+    text = DECK.read_text()
     for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT)):
         text = text.replace(key, str(value))
     if "@" in text:
-        raise BenchError(f"{template}: a placeholder is left unfilled")
+        raise BenchError(f"{DECK}: a placeholder is left unfilled")
+    plan = segments(process, vdd)
     vectors = " ".join(f"v(n{node})" for node in range(NODES)) + " i(vmring) i(vmbuf)"
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-               f"let vh = {vdd / 2:.6g}", "let guess = 0", "let failed = 0",
-               f"let t_next = {FIRST_SEGMENT:g}", "stop when time > $&t_next",
-               f"tran 20p {RUN_CAP:g}", ""]
-    previous = None
-    for band, vctrl in sweep_order(vdd):
-        control += segment_control(band, vctrl, previous, vdd) + [""]
-        previous = band, vctrl
-    control += [f"wrdata sweep.dat {vectors}", ".endc", ".end"]
+               f"tran 20p {plan[-1][4]:.6g}", f"wrdata sweep.dat {vectors}", ".endc", ".end"]
     deck = Path(directory) / "tuning_run.sp"
-    deck.write_text(text.rstrip() + "\n\n" + "\n".join(stimulus(vdd) + control) + "\n")
-    return deck
+    deck.write_text(text.rstrip() + "\n\n" + "\n".join(stimulus(plan, vdd) + control) + "\n")
+    return deck, plan
 
 
 def simulate(directory, deck):
-    """Run the deck and return the segments that its control block printed."""
     log = Path(directory) / "tuning_run.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
                                 stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-
-    # The first-stretch probes fail by design until their edges exist.
-    bad = [line for line in text.splitlines() if _FAILURE.search(line) and not _PROBE.search(line)]
+    bad = [line for line in text.splitlines() if _FAILURE.search(line)]
     if result.returncode != 0 or bad:
         raise BenchError(f"{deck.name} failed ({bad[0].strip() if bad else result.returncode}); see {log}")
-
     # A transient operating point leaves the 20 kHz floor filter unsettled,
     # so the floor current and every frequency would be wrong.
     if "Transient op finished" in text:
         raise BenchError(f"an operating point converged only by the transient fallback; see {log}")
-    plan = read_plan(text)
-    if len(plan) != 2 * BANDS:
-        raise BenchError(f"the sweep printed {len(plan)} of {2 * BANDS} segments; see {log}")
-    return plan
 
 
 def measure(directory, vdd, plan):
@@ -370,8 +286,9 @@ def main():
                                           "set ngbehavior=hsa\n")
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        deck = write_deck(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-        plan = simulate(directory, deck)
+        deck, plan = write_deck(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                vdd, os.environ.get("SIGNOFF_PROCESS", "tt"))
+        simulate(directory, deck)
         lines = report(*measure(directory, vdd, plan))
     except (BenchError, WaveError) as error:
         print(f"tuning: {error}", file=sys.stderr)

@@ -115,7 +115,13 @@ def run_tuning(directory, scale):
     return tuning.measure(directory, 1.8, plan)[0]
 
 
+TUNING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the tuning bench that read its own periods "
+                                 "stopped at tt_027C_1v80 in CI and was withdrawn, so the bench still sizes its "
+                                 "windows from a period estimate (signoff/pending, tuning_periods)")
+
+
 @needs_ngspice
+@TUNING_MISS
 @pytest.mark.parametrize("scale", [0.6, 1.4])
 def test_tuning_bench_reads_slow_and_fast_rings_in_full(tmp_path, scale):
     table = run_tuning(tmp_path, scale)
@@ -125,6 +131,7 @@ def test_tuning_bench_reads_slow_and_fast_rings_in_full(tmp_path, scale):
 
 
 @needs_ngspice
+@TUNING_MISS
 def test_tuning_bench_without_edges_fails_plainly(tmp_path):
     from lumphase.tuning import BenchError
 

@@ -30,10 +30,6 @@ def ring_wave(advance_deg, period=1e-9, vdd=1.8, points=4000, length=8e-9):
     return wave
 
 
-# two segments of 1 GHz rings, as the run would print them
-PLAN = [(0, 0.5, 1.5e-9, 3e-9, 6e-9), (1, 0.5, 18e-9, 21e-9, 24e-9)]
-
-
 def table_of(ranges):
     return {key: value for band, (low, high) in ranges.items()
             for key, value in (((band, 0.5), low), ((band, 1.2), high))}
@@ -142,63 +138,14 @@ def test_incomplete_table_fails():
 # Files
 # -----------------------------------------------------------------------------
 def test_deck_saves_only_what_it_writes(tmp_path):
-    deck = tuning.write_deck(tmp_path, "header.spice", "netlist.spice", 1.8)
+    deck, plan = tuning.write_deck(tmp_path, "header.spice", "netlist.spice", 1.8, "tt")
     lines = deck.read_text().splitlines()
     saves = [line.split()[1:] for line in lines if line.startswith("save ")]
     writes = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
     assert saves == writes == [[f"v(n{node})" for node in range(8)] + ["i(vmring)", "i(vmbuf)"]]
     assert lines.index(next(line for line in lines if line.startswith("save "))) < \
         lines.index(next(line for line in lines if line.startswith("tran ")))
-
-
-def test_deck_steps_each_source_only_where_it_changes(tmp_path):
-    text = tuning.write_deck(tmp_path, "header.spice", "netlist.spice", 1.8).read_text()
-    segments = text.split("* band ")[1:]
-    assert len(segments) == 32
-    assert "alter" not in segments[0]
-    assert segments[1].count("alter") == 1 and "@vb0[pwl] = [ 0 0 $&t0 0 $&t1 1.8 ]" in segments[1]
-    assert segments[16].count("alter") == 1 and "@vctl[pwl] = [ 0 0.5 $&t0 0.5 $&t1 1.2 ]" in segments[16]
-    assert segments[2].count("alter") == 2
-
-
-def test_bias_settling_after_each_vctrl_step_only(tmp_path):
-    text = tuning.write_deck(tmp_path, "header.spice", "netlist.spice", 1.8).read_text()
-    settles = [line.split("+")[1].strip() for line in text.splitlines() if "let t_settle" in line]
-    assert settles[0] == settles[16] == "2.08e-08"
-    assert set(settles[1:16] + settles[17:]) == {"8e-10"}
-
-
-def test_unfilled_placeholder_fails(tmp_path):
-    template = tmp_path / "template.sp"
-    template.write_text("title\n.include @MISSING@\n")
-    with pytest.raises(BenchError, match="placeholder"):
-        tuning.write_deck(tmp_path, "h", "n", 1.8, template=template)
-
-
-# -----------------------------------------------------------------------------
-# Segments printed by the run
-# -----------------------------------------------------------------------------
-def test_plan_is_read_from_the_log():
-    log = "noise\ntuning_segment 3 0.5 1e-08 1.2e-08 1.5e-08\ntuning_segment 4 0.5 1.5e-08 1.7e-08 2e-08\n"
-    assert tuning.read_plan(log) == [(3, 0.5, 1e-8, 1.2e-8, 1.5e-8), (4, 0.5, 1.5e-8, 1.7e-8, 2e-8)]
-
-
-def test_no_edge_mark_names_the_band():
-    log = "tuning_segment 0 0.5 1e-08 1.2e-08 1.5e-08\ntuning_no_edges 11 0.475 2.31e-07\n"
-    with pytest.raises(BenchError, match="band 11 at 0.475 V: n0 has fewer than two rising edges"):
-        tuning.read_plan(log)
-
-
-def test_garbled_segment_line_fails():
-    with pytest.raises(BenchError, match="unreadable"):
-        tuning.read_plan("tuning_segment 3 0.5 1e-08 oops 1.5e-08\n")
-
-
-def test_sweep_order_visits_every_band_at_both_trip_points():
-    order = tuning.sweep_order(1.71)
-    assert sorted((band, round(vctrl, 6)) for band, vctrl in order) == sorted(
-        (band, vctrl) for band in range(16) for vctrl in (0.475, 1.14))
-    assert order[15] == (15, pytest.approx(0.475)) and order[16] == (15, pytest.approx(1.14))
+    assert f"tran 20p {plan[-1][4]:.6g}" in lines
 
 
 # -----------------------------------------------------------------------------
@@ -214,6 +161,28 @@ def test_window_is_the_ladder_taps_of_the_supply():
 def test_window_refuses_a_missing_supply(vdd):
     with pytest.raises(BenchError, match="supply"):
         tuning.window(vdd)
+
+
+def test_plan_visits_every_band_at_both_trip_points_in_time_order():
+    plan = tuning.segments("ss", 1.71)
+    assert sorted((band, round(vctrl, 6)) for band, vctrl, *_ in plan) == sorted(
+        (band, vctrl) for band in range(16) for vctrl in (0.475, 1.14))
+    for band, vctrl, start, measure_from, end in plan:
+        assert start < measure_from < end
+        assert end - measure_from >= 2 * 1.15 * tuning.period_estimate(band, "ss") * 0.99
+    starts = [segment[2] for segment in plan]
+    assert starts == sorted(starts)
+    assert all(a[4] == pytest.approx(b[2]) for a, b in zip(plan, plan[1:]))
+
+
+def test_slow_corner_gets_longer_windows():
+    assert tuning.period_estimate(15, "ss") > tuning.period_estimate(15, "ff") * 1.19
+    assert tuning.period_estimate(15, "tt") == pytest.approx(2.5 / 900e6)
+
+
+def test_pwl_steps():
+    text = tuning.pwl([(0, 0), (1e-9, 1), (3e-9, 0)], 1.8)
+    assert text == "pwl(0 0 1e-09 0 1.05e-09 1.8 3e-09 1.8 3.05e-09 0)"
 
 
 def test_report_names_each_trip_point():
@@ -235,13 +204,13 @@ def test_report_names_each_trip_point():
 # -----------------------------------------------------------------------------
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(BenchError, match="no such waveform file"):
-        tuning.measure(tmp_path, 1.8, PLAN)
+        tuning.measure(tmp_path, 1.8, tuning.segments())
 
 
 def test_garbled_waveform_file_fails(tmp_path):
     (tmp_path / "sweep.dat").write_text("time v(n0)\n0 0.1\n1e-9 oops\n")
     with pytest.raises(BenchError, match="not a number"):
-        tuning.measure(tmp_path, 1.8, PLAN)
+        tuning.measure(tmp_path, 1.8, tuning.segments())
 
 
 def test_waveform_that_stops_early_fails(tmp_path):
@@ -251,8 +220,8 @@ def test_waveform_that_stops_early_fails(tmp_path):
     rows = np.column_stack([wave[name] for name in names])
     (tmp_path / "sweep.dat").write_text(" ".join(names) + "\n"
                                         + "\n".join(" ".join(f"{v:.9g}" for v in row) for row in rows))
-    with pytest.raises(BenchError, match="band 1 at 0.5 V: only 0"):
-        tuning.measure(tmp_path, 1.8, PLAN)
+    with pytest.raises(BenchError, match="band"):
+        tuning.measure(tmp_path, 1.8, tuning.segments())
 
 
 def test_not_run_by_signoff(monkeypatch, capsys):
