@@ -355,6 +355,14 @@ asks for 10 ns or more, so its runs there are as they were, and
 ``runs.ring_lag`` of da0780a on the drawn design at tt read 9.81 and 5.26 ns
 with a low-end run of 80 ns, as the fitted set has them.
 
+**Tuning bench paused at every point.** The tuning bench was changed to pause
+the run at each point, step the band and vctrl, and size the point's read from
+the period of the first two edges of n0. It read ss_125C_1v71 and ff_n40C_1v89
+as before, but in the CI run of add679a it stopped at tt_027C_1v80: at band 8
+on the low trip ngspice reported "Too many iterations without convergence" at
+a pause, and the read found one rising edge. The bench is back on its period
+estimate, and its tests on slower and faster rings are listed misses.
+
 1.7 Loop bench
 --------------
 

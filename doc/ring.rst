@@ -835,14 +835,14 @@ holds the ring, v2i, the bias block, eight output buffers with their mux loads
 and the mmd on clk at ratio 16. vctrl comes through 8.8 kΩ, the filter
 resistor. One transient visits the 16 bands at the low trip point of the window
 comparators and then at the high one, with the band code stepped through kit
-buffers, so the operating point is solved once. The deck's control block pauses
-the run at the end of each point, steps the band bits and vctrl over 1 ns, and
-reads the point's period from the first two rising edges of n0 after 0.8 ns of
-settling (20.8 ns after release and after the vctrl step). The point then
-settles for 0.7 of that period and is read over 2.3 periods, which holds two
-rising edges of every node. The bench carries no frequency of the ring, so a
-slower or faster ring is read in full, and a point whose n0 shows fewer than
-two rising edges in 80 looks stops the bench with the band named. A point that
+buffers, so the operating point is solved once. Each point settles for 0.8 ns
+and 0.7 periods after its band change and is read over 2.3 periods of a period
+estimate (900 MHz at band 0, 750 MHz at ss, 10 % slower a band), which holds
+two rising edges of every node while the ring runs within 15 % of the
+estimate. A version that paused the run at each point and read the period of
+its first two edges of n0 stopped at tt_027C_1v80 in the CI run of add679a
+(band 8 at the low trip, one rising edge after a pause at which ngspice
+reported a failed convergence), and was withdrawn. A point that
 is not in Mode-3 is counted out of mode3_runs. It prints window_lo_v and
 window_hi_v, f_bNN_lo and f_bNN_hi for every band, kvco_bNN in MHz/V for every
 band, f_low_mhz, f_high_mhz, overlap_pct, step_max_pct and the supply power of

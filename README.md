@@ -61,9 +61,9 @@ the model, not a simulation of the transistors.
 | phase_margin | ≥ 50 deg | 43.3 deg (ss_n40C_1v71); 45.6 to 48.8 deg elsewhere | model | model | open |
 | ramp_lock | 0 | 0 at five corners | model | model | met |
 | ramp_dtc_gain | ≤ 5 % | 1.78 % (ss_125C_1v71) | model | model | met |
-| lock_typical | 1 | 1 (tt_027C_1v80) | loop | transistors, two runs | met |
-| lock_corners | 1 | 1 at five corners | loop | transistors, two runs | met |
-| model_agreement | ≤ 20 % | 34.6 % (ss_125C_1v71); 19.8 (tt), 18.7 (ss_n40C_1v71), 18.3 (ff_125C_1v89), 7.8 (ff_n40C_1v89) | loop | model against transistors | open |
+| lock_typical | 1 | 1 (tt_027C_1v80) | loop | transistors, two runs, CI run of add679a | met |
+| lock_corners | 1 | 1 at five corners | loop | transistors, two runs, CI run of add679a | met |
+| model_agreement | ≤ 20 % | 6.71 % (ss_n40C_1v71); 3.01 (tt), 4.12 (ss_125C_1v71), 1.90 (ff_n40C_1v89), 1.14 (ff_125C_1v89), CI run of add679a | loop | model against transistors | met |
 | power | ≤ 22 mW | 5.02 mW (tt_027C_1v80) | power | transistors | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 9, 0 | 0 failures of 40 cases, 0 unknown outputs | logic | RTL against the model | met |
 | flow rows | | flow not built | | | open |
@@ -150,7 +150,9 @@ run of d263abe).
 
 ### 2.2 Run time
 
-The CI run of 6d2e9d6 took 102 minutes on 8 cores and about 768 core-minutes, under the 120 minutes at which CI is stopped but above the 60 minutes and 400 core-minutes aimed at. The loop bench costs 51 to 67 core-minutes a corner, nearly all in the switching of the transistor blocks, the model bench 33 to 41 with the ring's noise runs, and the start-up bench 23 to 46. The earlier runs of cf4cd2e and 91dd453 took 89 and 97 minutes. The core-minutes of every bench are in `doc/bench_times.rst`.
+The CI run of add679a took 101.7 minutes on 8 cores and 768 core-minutes with the planted logic fault, against the budget of 50 minutes and 320 core-minutes, which is not met (`ci_time` in `signoff/pending`). The loop bench costs 51 to 62 core-minutes a corner, the model bench 37 to 64 and the start-up bench 17 to 32. The benches ran about 1.5 times slower per time point on that machine than in the CI run of cf4cd2e, so the earlier runs' 89 to 102 minutes are not comparable one for one. The core-minutes of every bench, with the sub-run profile of each command bench, are in `doc/bench_times.rst`.
+
+In that run the loop bench's transistor run judged ten reference cycles after a lead-in of two, from a settling run with a behavioural DTC, and it compared every node of its first time point with the snapshot (largest difference 0.17 to 0.51 mV, no node carried). The open-top runs now run at trtol 1 as the transistor run does, which removed the 457 to 881 ppm offset of its ring and brought model_agreement from 7.8 to 34.6 % down to 1.1 to 6.7 %. The tuning bench failed at tt_027C_1v80 in that run with a version that read each band's period on a first stretch, and it is back on its period estimate (`doc/failures.rst`); its figures above are those of the CI run of 6d2e9d6 and of a run of the restored bench at tt, which printed 82.18 % overlap and 1232.1 MHz at the top.
 
 ## 3. Use
 
