@@ -278,15 +278,22 @@ def ring_stimulus(plan, vdd):
     return "\n".join(lines)
 
 
-def node_frequency(data, level, start, end):
-    """Mean frequency over the rising edges of n0 to n7 between start and end."""
-    periods = []
+def window_edges(data, level, start, end):
+    """Rising edges of n0 to n7 between start and end, in node order."""
+    edges = []
     for node in range(NODES):
         name = f"v(n{node})"
         if name not in data:
             raise BenchError(f"the ring waveform has no {name}")
-        edges = crossings(data["time"], data[name], level, "rise")
-        edges = edges[(edges >= start) & (edges <= end)]
+        found = crossings(data["time"], data[name], level, "rise")
+        edges.append(found[(found >= start) & (found <= end)])
+    return edges
+
+
+def node_frequency(data, level, start, end):
+    """Mean frequency over the rising edges of n0 to n7 between start and end."""
+    periods = []
+    for node, edges in enumerate(window_edges(data, level, start, end)):
         if edges.size < 2:
             raise BenchError(f"n{node} has {edges.size} rising edges in "
                              f"{start * 1e9:.2f} to {end * 1e9:.2f} ns, so the ring did not run")
@@ -337,14 +344,7 @@ def pooled_frequency(data, level, start, end):
     It serves only to plan a read again where a window held too few edges
     of each node for node_frequency.
     """
-    edges = []
-    for node in range(NODES):
-        name = f"v(n{node})"
-        if name not in data:
-            raise BenchError(f"the ring waveform has no {name}")
-        found = crossings(data["time"], data[name], level, "rise")
-        edges.append(found[(found >= start) & (found <= end)])
-    edges = np.sort(np.concatenate(edges))
+    edges = np.sort(np.concatenate(window_edges(data, level, start, end)))
     if edges.size < 2:
         raise BenchError(f"the ring has {edges.size} rising edges in {start * 1e9:.2f} to {end * 1e9:.2f} ns "
                          "over all its nodes, so it did not run")
