@@ -67,7 +67,7 @@ Cdtc   dtc_out 0 5f   $ wire estimate, dtc to pfd
 
 * pump held idle, its output on the filter preset tap
 XCP    vdd 0 tie_lo tie_hi tie_lo tie_hi lc tie_lo tie_lo tie_hi vctrl  cp
-XLPF   vdd 0 vctrl tie_hi  lpf
+XLPF   vdd 0 vctrl tie_hi tie_lo  lpf
 
 * -----------------------------------------------------------------------------
 * Second copy, enabled while its supply ramps

@@ -40,7 +40,7 @@ XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
 * -----------------------------------------------------------------------------
 XCP   vdd 0 up upb dn dnb ib_cp icp0 icp1 en out  cp
 Vout  out   0 0.85
-XLPF  vdd 0 out preset  lpf
+XLPF  vdd 0 out preset 0  lpf
 
 * -----------------------------------------------------------------------------
 * Sweeps

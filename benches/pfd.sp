@@ -82,7 +82,7 @@ XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
 
 XCP   vddc 0 up upb dn dnb ib_cp icp0 icp1 en out  cp
 Vq    out   vctrl 0
-XLPF  vdd 0 vctrl preset  lpf
+XLPF  vdd 0 vctrl preset 0  lpf
 Cwv   vctrl 0 10f  $ wire estimate, filter to v2i and vwin
 XDS   sign  0 0 vdd vdd signl  sky130_fd_sc_hd__buf_2
 

@@ -28,7 +28,7 @@ Vvc   vcs   0 pwl(0 0.40 0.2u 0.40 2.2u 0.60 2.4u 1.10 2.6u 1.10 4.6u 1.30)
 Rvc   vcs   vctrl 1k
 Vpr   prs   0 0
 XBPR  prs   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
-XLPF  vdd 0 vctrl preset  lpf
+XLPF  vdd 0 vctrl preset 0  lpf
 
 * -----------------------------------------------------------------------------
 * Comparators and their logic loads

@@ -1,7 +1,7 @@
 * =============================================================================
 * lumphase.spice : analog top of the clock generator
 * =============================================================================
-.subckt lumphase vdd vss ref bias_en_n fast start preset cp_en icp0 icp1
+.subckt lumphase vdd vss ref bias_en_n fast start preset preset_hi cp_en icp0 icp1
 + band0 band1 band2 band3 ratio0 ratio1 ratio2 ratio3 ratio4
 + code0 code1 code2 code3 code4 code5 code6 code7
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
@@ -21,6 +21,7 @@ XBEN   bias_en_n vss vss vdd vdd en_n_a    sky130_fd_sc_hd__buf_2
 XBFA   fast      vss vss vdd vdd fast_a    sky130_fd_sc_hd__buf_2
 XBST   start     vss vss vdd vdd start_a   sky130_fd_sc_hd__buf_2
 XBPR   preset    vss vss vdd vdd preset_a  sky130_fd_sc_hd__buf_2
+XBPH   preset_hi vss vss vdd vdd preset_hi_a sky130_fd_sc_hd__buf_2
 XBCE   cp_en     vss vss vdd vdd cp_en_a   sky130_fd_sc_hd__buf_2
 XBI0   icp0      vss vss vdd vdd icp_a0    sky130_fd_sc_hd__buf_2
 XBI1   icp1      vss vss vdd vdd icp_a1    sky130_fd_sc_hd__buf_2
@@ -81,7 +82,7 @@ Cw_dn  dn       vss 2f    $ wire estimate, pfd to cp
 * Pump, filter and window monitor
 * -----------------------------------------------------------------------------
 XCP    vdd vss up upb dn dnb ib_cp icp_a0 icp_a1 cp_en_a vctrl  cp
-XLPF   vdd vss vctrl preset_a  lpf
+XLPF   vdd vss vctrl preset_a preset_hi_a  lpf
 XVWIN  vdd vss ref_buf vctrl hi lo  vwin
 Cw_vc  vctrl    vss 10f   $ wire estimate, filter to v2i and vwin
 

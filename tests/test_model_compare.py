@@ -85,7 +85,7 @@ def built(monkeypatch, tmp_path):
     grid = np.linspace(0.35, 1.35, 11)
     monkeypatch.setattr(runs, "pump_currents",
                         lambda corner, header: (grid, np.full((4, 11), 50e-6), np.full((4, 11), 49e-6), 1.0))
-    monkeypatch.setattr(runs, "filter_run", lambda corner, header: (8.8e3, 40e-12, 2e-12, 1.0))
+    monkeypatch.setattr(runs, "filter_run", lambda corner, header: (8.8e3, 40e-12, 2e-12, (0.85, 1.05), 1.0))
     (tmp_path / "header.spice").write_text("* nokit\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     corner = Corner("nokit_n40C_1v71", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.71)

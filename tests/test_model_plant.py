@@ -196,7 +196,8 @@ def test_window_comparators(nominal):
 
 
 def test_preset_taps(nominal):
-    for preset_hi, tap in ((False, 0.85), (True, 1.05)):
+    window = nominal["window"]
+    for preset_hi, tap in ((False, window["preset_v"]), (True, window["preset_hi_v"])):
         plant = Plant(nominal, seed=1)
         plant.preset = True
         plant.preset_hi = preset_hi

@@ -19,6 +19,22 @@ OLD_TOP = """* a top of the form that had no preset_hi pin
 """
 
 
+def test_top_has_preset_hi_after_preset():
+    ports = taps.top_ports(taps.TOP.read_text())
+    assert ports.index("preset_hi") == ports.index("preset") + 1
+    assert ports[:2] == ["vdd", "vss"] and ports[-1] == "vctrl"
+
+
+def test_port_nets_of_the_top():
+    ports = taps.top_ports(taps.TOP.read_text())
+    nets = dict(zip(ports, taps.port_nets(ports, 13)))
+    assert nets["vss"] == "0" and nets["preset"] == "hi" and nets["start"] == "hi"
+    assert nets["preset_hi"] == "preset_hi" and nets["cp_en"] == "lo" and nets["ref"] == "lo"
+    # 13 = 01101
+    assert [nets[f"ratio{bit}"] for bit in range(5)] == ["hi", "lo", "hi", "hi", "lo"]
+    assert nets["trim6"] == "hi" and nets["trim5"] == "lo"
+
+
 def test_a_top_without_preset_hi_leaves_the_line_unconnected():
     ports = taps.top_ports(OLD_TOP)
     assert "preset_hi" not in ports

@@ -37,7 +37,7 @@ VLO    lo      0  0
 VHI    hi      0  {vdd}
 VST    start   0  @START@
 
-XTOP   vdd 0 lo lo lo start lo lo @ICP@ @BAND@ @RATIO@
+XTOP   vdd 0 lo lo lo start lo lo lo @ICP@ @BAND@ @RATIO@
 +      lo lo lo lo lo lo lo lo
 +      lo lo lo lo lo lo hi
 +      clk_ref clk_div sign vhi vlo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl  lumphase

@@ -68,7 +68,7 @@ XBT5   lo       0 0 vdd vdd trim5     sky130_fd_sc_hd__buf_2
 XBT6   trim_hi  0 0 vdd vdd trim6     sky130_fd_sc_hd__buf_2
 XBSG   sign_a   0 0 vdd vdd sign      sky130_fd_sc_hd__buf_2
 XCP    vdd 0 up upb dn dnb ib_cp icp_a0 icp_a1 cp_en_a vctrl  cp
-XLPF   vdd 0 vctrl preset_a  lpf
+XLPF   vdd 0 vctrl preset_a 0  lpf
 XV2I   vdd 0 ib_v2i vctrl fast_a vbp vbn  v2i
 Cw_dly ref_dly  0 3f    $ wire estimate, dtc to pfd
 Cw_up  up       0 2f    $ wire estimate, pfd to cp

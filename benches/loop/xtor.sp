@@ -62,7 +62,7 @@ AOUT   [ratio_d0 ratio_d1 ratio_d2 ratio_d3 ratio_d4
 * -----------------------------------------------------------------------------
 * Analog top
 * -----------------------------------------------------------------------------
-XTOP   vdd 0 ref lo lo start lo cp_en @ICP@ @BAND@
+XTOP   vdd 0 ref lo lo start lo lo cp_en @ICP@ @BAND@
 +      ratio0 ratio1 ratio2 ratio3 ratio4
 +      code0 code1 code2 code3 code4 code5 code6 code7
 +      lo lo lo lo lo lo hi

@@ -32,7 +32,7 @@ RREF   ref_src ref 50
 * -----------------------------------------------------------------------------
 * Analog top, ratio and DTC code held as the modulator holds them in integer mode
 * -----------------------------------------------------------------------------
-XTOP   vdd 0 ref lo lo start lo cp_en @ICP@ @BAND@
+XTOP   vdd 0 ref lo lo start lo lo cp_en @ICP@ @BAND@
 +      @RATIO@
 +      @CODE@
 +      lo lo lo lo lo lo hi

@@ -49,12 +49,12 @@ MISMATCH_SAMPLES = 20
 NOISE_CHANNEL = (13, 1, 3)
 
 # -----------------------------------------------------------------------------
-# Window comparators and ladder taps, as fractions of vdd
+# Window comparators, as fractions of vdd
 # -----------------------------------------------------------------------------
 # The vwin bench measured the thresholds at 0.2783 and 0.6667 of vdd at both
-# supply ends. The preset taps are the filter ladder's.
+# supply ends. The preset taps are read from the filter ladder at each corner
+# by the filter run.
 WINDOW_SHARE = (0.2783, 0.6667)
-PRESET_SHARE = (8 / 17, 1.05 / 1.8)
 
 # -----------------------------------------------------------------------------
 # Carried over from the hand-written set
@@ -257,7 +257,8 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
 
     header = runs.header_variant(corner, "corner_temp")
     grid, up, down, report["pump_run_s"] = runs.pump_currents(corner, header)
-    r_ohm, c1_f, c2_f, report["filter_run_s"] = runs.filter_run(corner, header)
+    r_ohm, c1_f, c2_f, taps, report["filter_run_s"] = runs.filter_run(corner, header)
+    report["tap_lower_v"], report["tap_upper_v"] = taps
     started_divider = time.monotonic()
     divider_delay = channel.fit_divider(corner, channel.DEFAULT_CHANNEL)["delay"]
     report["divider_run_s"] = time.monotonic() - started_divider
@@ -271,8 +272,7 @@ def fit_corner(corner, name, process, temp, vdd, whole=True):
     params["pump"] = {"vctrl": grid, "up_a": up, "down_a": down, "reset_s": params["pump"]["reset_s"]}
     params["filter"] = {"r_ohm": r_ohm, "c1_f": c1_f, "c2_f": c2_f}
     params["divider"] = {"delay_s": divider_delay}
-    params["window"] = {"low_v": window[0], "high_v": window[1],
-                        "preset_v": PRESET_SHARE[0] * vdd, "preset_hi_v": PRESET_SHARE[1] * vdd}
+    params["window"] = {"low_v": window[0], "high_v": window[1], "preset_v": taps[0], "preset_hi_v": taps[1]}
     tables = Tables(model_params.check(params))
     ratio = operating.channel_ratio(*NOISE_CHANNEL)
     band = operating.band_for(tables, ratio)

@@ -71,11 +71,11 @@ def comparison_set(corner, fits, temp, process=None):
     the gain held does not read, apart from the reset overlap.
     """
     from lumphase.model import runs
-    from lumphase.model.bench import PRESET_SHARE, WINDOW_SHARE
+    from lumphase.model.bench import WINDOW_SHARE
 
     vdd = corner.vdd
     grid, up, down, pump_s = runs.pump_currents(corner, corner.header)
-    r_ohm, c1_f, c2_f, filter_s = runs.filter_run(corner, corner.header)
+    r_ohm, c1_f, c2_f, taps, filter_s = runs.filter_run(corner, corner.header)
     codes = np.asarray(fits["dtc_codes"], dtype=float)
     delays = np.asarray(fits["dtc_delays"], dtype=float)
     if codes[0] != 0 or codes[-1] != model_params.CODES - 1 or np.any(np.diff(delays) <= 0):
@@ -97,7 +97,7 @@ def comparison_set(corner, fits, temp, process=None):
     params["filter"] = {"r_ohm": r_ohm, "c1_f": c1_f, "c2_f": c2_f}
     params["divider"] = {"delay_s": float(fits["divider_delay"])}
     params["window"] = {"low_v": WINDOW_SHARE[0] * vdd, "high_v": WINDOW_SHARE[1] * vdd,
-                        "preset_v": PRESET_SHARE[0] * vdd, "preset_hi_v": PRESET_SHARE[1] * vdd}
+                        "preset_v": taps[0], "preset_hi_v": taps[1]}
     return model_params.check(params), pump_s + filter_s
 
 

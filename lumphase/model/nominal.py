@@ -59,6 +59,9 @@ TRIM_STEP_S = 1.5e-12           # threshold move per trim code near mid-code (pl
 TRIM_LOW_S = -96e-12            # shift at code 0 from code 64
 TRIM_HIGH_S = 94.5e-12          # shift at code 127 from code 64
 DIVIDER_DELAY_S = 372e-12
+# preset ladder taps as shares of vdd, vctrl at the analog top with preset
+# alone and with preset_hi (taps bench at tt_027C_1v80: 0.8463 and 1.0436 V)
+TAP_SHARES = (0.8463 / 1.8, 1.0436 / 1.8)
 
 # -----------------------------------------------------------------------------
 # Noise (estimates, to be replaced by the fit's ISF and .noise figures)
@@ -110,7 +113,7 @@ def nominal():
         "filter": {"r_ohm": 8.8e3, "c1_f": 40e-12, "c2_f": 2e-12},
         "dtc": {"temps": DTC_TEMPS, "delay_s": dtc_table()},
         "divider": {"delay_s": DIVIDER_DELAY_S},
-        "window": {"low_v": 0.5, "high_v": 1.2, "preset_v": 0.85, "preset_hi_v": 1.05},
+        "window": {"low_v": 0.5, "high_v": 1.2, "preset_v": TAP_SHARES[0] * 1.8, "preset_hi_v": TAP_SHARES[1] * 1.8},
         "noise": {"ring_white_hz2": RING_WHITE, "ring_flicker_hz2": RING_WHITE * RING_FLICKER_CORNER,
                   "ring_f0_hz": RING_F0, "bias_f_hz": bias_f,
                   "bias_hz2": BIAS_FLOOR_HZ2 / (1 + (bias_f / BIAS_CORNER_HZ) ** 2),
@@ -196,7 +199,7 @@ def corner_set(name):
         "dtc": {"temps": list(dtc), "delay_s": np.array(rows)},
         "divider": {"delay_s": corner["divider_ps"] * 1e-12},
         "window": {"low_v": corner["window"][0], "high_v": corner["window"][1],
-                   "preset_v": 0.847 * vdd / 1.8, "preset_hi_v": 1.05 * vdd / 1.8},
+                   "preset_v": TAP_SHARES[0] * vdd, "preset_hi_v": TAP_SHARES[1] * vdd},
     })
     return params
 

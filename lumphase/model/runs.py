@@ -951,12 +951,22 @@ def filter_elements(v, vz, frequency=FILTER_FREQUENCY):
 
 
 def filter_run(corner, header):
-    text = render(DECKS / "filter.sp", _fill(corner, header, {"FREQUENCY": f"{FILTER_FREQUENCY:g}"}))
+    """R, C1 and C2, the preset ladder's lower and upper taps in volts, and the run's seconds.
+
+    The taps are vctrl with preset high and preset_hi low, then high, through
+    the kit buffers, so the model counts where the logic's PUMP state counts.
+    """
+    text = render(DECKS / "filter.sp", _fill(corner, header, {"FREQUENCY": f"{FILTER_FREQUENCY:g}",
+                                                              "VDD": f"{corner.vdd:g}"}))
     seconds = ngspice(corner, "filter", text)
     log = (corner.directory / "filter.log").read_text(errors="replace")
     vr, vi = echo_values(log, "filter_v", 2)
     zr, zi = echo_values(log, "filter_vz", 2)
-    return filter_elements(complex(vr, vi), complex(zr, zi)) + (seconds,)
+    lower, = echo_values(log, "ladder_lower", 1)
+    upper, = echo_values(log, "ladder_upper", 1)
+    if not 0 < lower < upper < corner.vdd:
+        raise BenchError(f"filter: ladder taps {lower:.4f} and {upper:.4f} V are not in order inside the supply")
+    return filter_elements(complex(vr, vi), complex(zr, zi)) + ((lower, upper), seconds)
 
 
 # =============================================================================

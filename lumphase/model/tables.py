@@ -18,7 +18,7 @@ from lumphase.model import params as model_params
 # -----------------------------------------------------------------------------
 # Defaults of the optional keys
 # -----------------------------------------------------------------------------
-PRESET_R_OHM = 27e3          # ladder Thevenin (21 kOhm) plus the transmission gate
+PRESET_R_OHM = 27e3          # ladder Thevenin (22 kOhm) plus the transmission gate
 FLOOR_SHARE = 0.5            # share of the ring current carried by the floor
 FLOOR_TAU_S = 9.3e-6         # 640 kOhm and 14.5 pF on the floor mirror gate
 FLOOR_FAST_TAU_S = 0.2e-6    # the same filter bypassed by fast
