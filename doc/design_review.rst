@@ -451,7 +451,7 @@ Findings Y1, Y3, Y6 and Y9 concern the benches and the CI time and are
 listed below with the run or test that covers each. Findings Y2, Y4, Y5, Y7,
 Y8, Y10 and Y11 concern the bias path, the window comparators and the
 starving-gate switches. They are not taken up yet, and their rows stay in
-``signoff/pending``.
+``signoff/pending``. P1 is a later finding on the pump code.
 
 .. list-table::
    :header-rows: 1
@@ -524,3 +524,8 @@ starving-gate switches. They are not taken up yet, and their rows stay in
        model-row fault a short bench, with the lock's figure names moved to
        it.
      - The fault's entry is not built, and ``signoff/pending`` lists it.
+   * - P1
+     - The chip's pump code was 3 everywhere: the top had no preset_hi pin,
+       so both pump counts read one tap.
+     - A preset_hi pin and a second switched ladder tap.
+     - Row pump_taps (taps bench), five corners.

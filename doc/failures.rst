@@ -156,6 +156,21 @@ ss_n40C_1v71 an end 1.35 ns after the edges made the charge at +5 ps lower than
 at zero error. The window now ends 2.3 ns after the edges, because up rises
 0.7 ns and dn falls 1.4 ns after the pins there.
 
+**Pump code always 3 on the chip.** The logic counts the divider at an upper
+ladder tap (preset_hi high) and at the lower one, and picks icp from the
+difference. The analog top had no preset_hi pin and the filter one switched
+tap, so both counts read the same vctrl and the rule picked icp 3 (100 µA) on
+every band, ratio and corner. The model, tools/pump_window.py and the logic
+bench's harness counted at an upper tap of 1.05/1.8 of vdd that existed only
+in the model, so none of them saw it; with icp 3 the fitted sets give a
+bandwidth up to 6.30 MHz at ff_n40C_1v89 and a phase margin down to 20.9°.
+The taps bench (row pump_taps) now reads both taps on the transistor top at
+each corner, and on the top of 0cc1ac6 it read a span of 0 % of vdd and icp 3
+at every corner. Fix: a preset_hi pin through a kit buffer, and a 36-unit
+ladder with a switched tap at 17 and at 21 units (10.95 to 10.98 % of vdd
+apart, run of 87a3db1). The model bench reads both taps from the ladder at
+each corner, and the sets in tests/cases carry the taps bench's figures.
+
 1.5 DTC
 -------
 

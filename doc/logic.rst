@@ -77,8 +77,9 @@ trim          out    7      arbiter trim, 64 at mid-code; changes on the
 icp           out    2      pump current 25, 50, 75 or 100 µA for 0 to 3
 cp_en         out    1      pump enable
 preset        out    1      vctrl to a ladder tap
-preset_hi     out    1      upper tap (about 1.05 V at 1.8 V) while preset is
-                            high, else the lower tap (0.85 V)
+preset_hi     out    1      upper tap (1.05 V at 1.8 V) while preset is high,
+                            else the lower tap (0.85 V); the analog top's pin
+                            of the same name
 start         out    1      ring held at its start state while high
 fast          out    1      floor filter bypass during the bias wait
 bias_en_n     out    1      bias off while high
@@ -224,12 +225,15 @@ fast needs no fifth count. The residual is therefore at most half a band step.
 -------------
 
 On the chosen band, the divider is counted once with vctrl at the upper tap
-and once at the lower tap, in that order so that acquisition starts from the
-lower tap. The difference D of the two counts is proportional to Kvco/N over
-the taps' 0.2 V, and the unity-gain frequency is close to (icp + 1)·D·34.2 kHz
-with the nominal filter (Icp·R·Kvco/(2πN), Icp·R being a share of vdd like
-the taps). The rule aims at 2 MHz, that is (icp + 1)·D near 58.5, with the
-limits at the geometric means of adjacent codes rounded to the nearest count.
+(preset and preset_hi high) and once at the lower tap (preset_hi low), in
+that order so that acquisition starts from the lower tap. Both taps are on
+the filter's ladder in the analog top, 11.0 % of vdd apart (0.197 V at
+1.8 V, taps bench; pump and filter datasheet, section 4.3). The difference D
+of the two counts is proportional to Kvco/N over that span, and the
+unity-gain frequency is close to (icp + 1)·D·34.6 kHz with the nominal
+filter (Icp·R·Kvco/(2πN), Icp·R being a share of vdd like the taps). The
+rule aims at 2 MHz, that is (icp + 1)·D near 57.7, with the limits at the
+geometric means of adjacent codes rounded to the nearest count.
 
 =============  =========
 Difference D   icp[1:0]
@@ -249,17 +253,20 @@ near the taps and falls towards both thresholds, by up to 7 times on one
 band at ss_n40C_1v71, so D does not give the slope where the loop locks.
 ``python3 tools/pump_window.py`` computes the bandwidth and phase margin of
 the rule over the five fitted sets with the lag that each carries
-(doc/model.rst, section 9.7). With this rule the bandwidth row misses at
-ss_n40C_1v71 (0.843 MHz) and the phase margin at every corner (43.3 to
-48.8°).
+(doc/model.rst, section 9.7). On the sets of tests/cases, with the taps
+that the taps bench read on the analog top, this rule gives 1.06 to
+3.08 MHz and a phase margin of 43.3 to 48.4° (pump_window at f18c92b), so
+the phase margin misses at every corner.
 
 A rule with one row of limits for each range of the lower count's offset
-from 256 was tried as the third recorded attempt (``--rows-by-offset``).
-It holds 50° at four corners, but it gives icp 0 near the taps at
-ss_n40C_1v71 and halves the bandwidth there. The jitter at that corner rises
-from 36.7 to 54.2 ps, the worst figure of the jitter row, and tt_027C_1v80
-gets a 0.993 MHz case. That rule is therefore not in the logic. Both rows
-stay open until the bias path's lag and slope spread come down.
+from 256 was tried as the third recorded attempt (``--rows-by-offset``),
+with the model's taps of 8/17 and 1.05/1.8 of vdd. It held 50° at four
+corners there, but it gave icp 0 near the taps at ss_n40C_1v71 and halved
+the bandwidth there. The jitter at that corner rose from 36.7 to 54.2 ps,
+the worst figure of the jitter row, and tt_027C_1v80 got a 0.993 MHz case.
+On the top's taps it holds 50° at two corners. That rule is therefore not in
+the logic. The phase margin row stays open until the bias path's lag and
+slope spread come down.
 
 Two counts at fixed taps cannot choose well everywhere. Near the bottom of
 the window the ring's slope at the locked vctrl depends on the corner in a

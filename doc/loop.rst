@@ -30,7 +30,8 @@ ref                            in         50 MHz reference
 bias_en_n                      in         bias enable, active low
 fast                           in         start-up bypass of the v2i mirror filter
 start                          in         holds the ring at rest while high
-preset                         in         connects vctrl to the 0.85 V ladder tap
+preset                         in         connects vctrl to the lower ladder tap (0.85 V at 1.8 V)
+preset_hi                      in         with preset, the upper tap (1.05 V at 1.8 V) in place of the lower
 cp_en                          in         charge pump enable
 icp0, icp1                     in         pump current code (icp0 high, icp1 low: 50 uA)
 band0 to band3                 in         bank code of the ring
@@ -454,6 +455,22 @@ carried into its transistor run. The run of dce8b47 at ss_n40C_1v71 settled
 (vctrl 0.8694 V) but stopped in the snapshot, because a divider edge fell
 ahead of the first saved VCO edge. ce84e2f drops such an edge, and that
 corner has not been run again.
+
+The analog top with the preset_hi pin and the filter's two-tap ladder was
+run with ``signoff sim signoff/lumphase.toml loop --corner C`` at commit
+f18c92b, at two corners beside seven other runs on eight cores. Preset and
+preset_hi are low throughout the loop bench, so the change reaches it only
+through the second switch's load on vctrl.
+
+==============  ======  =================  =================  ==================  =============
+Corner          locked  model_error_pct    xtor_node_diff_mv  xtor_vctrl_move_mv  Wall minutes
+==============  ======  =================  =================  ==================  =============
+tt_027C_1v80    1       3.02               0.36               -5.65               34.8
+ss_n40C_1v71    1       6.72               0.25               -5.90               38.9
+==============  ======  =================  =================  ==================  =============
+
+The CI run of add679a, with the one-tap ladder, gave model_error_pct 3.01 and
+6.71 % at these corners.
 
 4.1 CI run with the v2i of 99f1380
 ----------------------------------

@@ -44,13 +44,15 @@ in ``lumphase/model/params.py``: corner, reference, ring tables f(T, band,
 vctrl), pump currents per icp code against vctrl with the reset overlap,
 arbiter offset and its random spread, filter R, C1 and C2, DTC delay at every
 code and temperature, divider delay, window thresholds and preset taps, and
-the noise group. The model reads the optional keys below, which keep their
+the noise group. The model bench reads both preset taps at each corner from
+the filter's ladder with the kit buffers (the filter run), and the sets in
+tests/cases hold the taps that the taps bench reads on the analog top. The model reads the optional keys below, which keep their
 defaults where a set leaves them out.
 
 =========================  ==========  ============================================
 Key                        Default     Meaning
 =========================  ==========  ============================================
-window.preset_r_ohm        27 kΩ       ladder Thevenin (21 kΩ) and preset switch
+window.preset_r_ohm        27 kΩ       ladder Thevenin (22 kΩ) and preset switch
 ring.floor_share           0.5         share of the ring current in the floor
 ring.floor_tau_s           9.3 µs      floor mirror filter, 640 kΩ and 14.5 pF
 ring.floor_fast_tau_s      0.2 µs      the same filter bypassed by fast
@@ -97,7 +99,7 @@ Name                     Kind        Function
 band                     input       0 to 15
 icp                      input       0 to 3
 cp_en                    input       pump enable
-preset, preset_hi        input       vctrl to the 0.85 V tap, or to the upper tap
+preset, preset_hi        input       vctrl to the lower tap, or to the upper tap
 start                    input       ring at rest while high
 bias_en_n                input       bias off while high: ring, pump and DTC stop
 fast                     input       bypass of the floor filter
@@ -630,7 +632,9 @@ wherever the band runs at 500 to 800 MHz. ``python3 tools/pump_window.py``
 prints them for the rule of ``lumphase.logic_ref`` (one row of limits), and
 with ``--rows-by-offset`` for the rule of rows chosen by the lower count's
 offset, the third recorded attempt. The fitted sets are those of
-``tests/cases/``, from the model bench of the CI run of cf4cd2e.
+``tests/cases/``, from the model bench of the CI run of cf4cd2e, with the
+ladder taps that the taps bench read on the analog top at 87a3db1. The table
+below is pump_window's output on them at f18c92b.
 
 The rows' cases under both rules are given below (fc in MHz, PM in degrees).
 
@@ -638,23 +642,27 @@ The rows' cases under both rules are given below (fc in MHz, PM in degrees).
 Set             Cases  One row (17, 24, 41)    Rows by offset          Slope spread,
                        fc range, PM least      fc range, PM least      worst band
 ==============  =====  ======================  ======================  ==============
-tt_027C_1v80    68     1.36 to 2.45, 48.4      0.99 to 2.30, 50.5      2.12 (band 0)
-ss_125C_1v71    33     1.29 to 2.37, 45.6      1.24 to 1.70, 52.9      2.10 (band 0)
-ss_n40C_1v71    52     0.84 to 2.40, 43.3      0.60 to 2.00, 47.6      6.96 (band 0)
-ff_n40C_1v89    88     1.21 to 2.90, 48.8      1.21 to 2.44, 50.2      1.95 (band 0)
-ff_125C_1v89    75     1.37 to 2.83, 47.6      1.17 to 2.44, 50.2      2.22 (band 11)
+tt_027C_1v80    68     1.36 to 2.45, 48.4      0.99 to 2.39, 49.7      2.12 (band 0)
+ss_125C_1v71    33     1.33 to 2.37, 45.6      1.24 to 1.94, 51.7      2.10 (band 0)
+ss_n40C_1v71    52     1.06 to 2.40, 43.3      0.60 to 2.05, 47.6      6.96 (band 0)
+ff_n40C_1v89    88     1.21 to 3.08, 47.6      1.21 to 2.44, 50.2      1.95 (band 0)
+ff_125C_1v89    75     1.51 to 2.83, 47.6      1.17 to 2.51, 49.8      2.22 (band 11)
 ==============  =====  ======================  ======================  ==============
 
 The slope spread is the greatest df/dvctrl over the least inside the window
 on one band, against the target of 1.8. The ring's slope peaks near the
 ladder taps and falls towards both thresholds. The one-row rule sees only
 the slope between the taps, so it gave the same current wherever the band
-locks, and the phase margin fell short at every corner. With the row chosen by the
-lower count's offset, three corners hold both rows on every case of the
+locks, and the phase margin falls short at every corner. With the row chosen by the
+lower count's offset, two corners hold both rows on every case of the
 rows, but that rule is not adopted (see the end of this section).
 
-At tt_027C_1v80 one case stays out. Band 3 at 666.67 MHz locks at 0.534 V
-(offset +60, D = 37) and gets 0.99 MHz at icp 0, while icp 1 would give
+The rest of this section gives the third recorded attempt as it was made,
+on the same sets with the model's taps of 8/17 and 1.05/1.8 of vdd, which
+the analog top did not have then (failures, section 1.4). On those taps
+three corners held both rows, and at tt_027C_1v80 one case stayed out.
+Band 3 at 666.67 MHz locks at 0.534 V (offset +60, D = 37) and got
+0.99 MHz at icp 0, while icp 1 would give
 1.83 MHz and 52.3°. Points of the same offset at ff_125C_1v89 with D = 27 to
 31 need icp 0, so no limit on D serves both.
 

@@ -226,7 +226,8 @@ Port      Direction  Function
 ========  =========  ==========================================================
 vdd, vss  supply     1.8 V supply and ground
 vctrl     in/out     control voltage, the pump output
-preset    input      ties vctrl to the 0.85 V ladder tap when high
+preset    input      ties vctrl to the lower ladder tap when high
+preset_hi input      with preset, ties vctrl to the upper ladder tap instead
 ========  =========  ==========================================================
 
 4.2 Values
@@ -252,14 +253,41 @@ frequency of 1.8 MHz. C1 is built from the same unit as C2, so C1/C2 stays at
 4.3 Preset
 ----------
 
-A 17-unit res_high_po ladder of 5 kΩ units with its tap 8 units up gives
-0.847 V at 1.8 V (the tap follows vdd). The ladder is gated at both ends and is
-off, drawing no current, when preset is low. With preset high it draws 21 µA
-and a transmission gate (NMOS and LVT PMOS, so that it conducts at ss cold)
-ties vctrl to the tap. In a plain ngspice run of the filter alone with the
-kit models, vctrl rose from 0.3 V to 0.79 V within 2.6 µs at typical, 6.4 µs at
-ss cold (where the tap itself is 0.80 V) and 1.6 µs at ff hot, and it held
-within 2.1 mV over the 5 µs after preset fell.
+A ladder of 36 res_high_po units of about 2.5 kΩ has two taps: the lower 17
+units up (0.85 V at 1.8 V) for start-up, band search and the second pump
+count, and the upper 21 units up (1.05 V) for the first pump count. Both
+follow vdd. The ladder is gated at both ends and is off, drawing no current,
+when preset is low; with preset high it draws 20 µA, and its Thevenin
+resistance is about 22 kΩ at each tap. Each tap has its own transmission gate
+(NMOS and LVT PMOS, so that it conducts at ss cold), driven by preset and not
+preset_hi for the lower tap and by preset and preset_hi for the upper one,
+from a NAND, a NOR and two inverters inside the block. preset_hi with preset
+low connects nothing.
+
+The taps bench drives preset and preset_hi at the analog top's pins and
+reads vctrl from an operating point of the whole top (row pump_taps; run of
+87a3db1, five corners):
+
+=================  ===============  ================  ================  ================  ================
+Figure             tt 27 °C 1.80 V  ss 125 °C 1.71 V  ss -40 °C 1.71 V  ff -40 °C 1.89 V  ff 125 °C 1.89 V
+=================  ===============  ================  ================  ================  ================
+tap_lower_v        0.8463           0.8050            0.8029            0.8879            0.8897
+tap_upper_v        1.0436           0.9922            0.9904            1.0953            1.0969
+tap_span_pct       10.97            10.95             10.97             10.98             10.96
+=================  ===============  ================  ================  ================  ================
+
+The span is 11.1 % of vdd less the gating devices' share; the pump rule's
+limits (logic datasheet, section 1.6) are the same for this span as for
+0.2 V at 1.8 V.
+
+In plain ngspice runs of the filter alone with its kit buffers, started from
+0.3 V with the netlist of 87a3db1, vctrl came within 1 mV of the lower tap in
+8.3 µs at tt, 10.6 µs at ss -40 °C, 10.8 µs at ss 125 °C and 6.2 to 6.7 µs at
+the ff corners. After preset_hi rose it came within 1 mV of the upper tap in
+7.2 µs at tt, 9.4 µs at ss -40 °C, 9.5 µs at ss 125 °C and 5.3 to 5.7 µs at
+ff, inside the 512 reference cycles (10.24 µs) that the sequencer lets each
+pump count settle. Released from the upper tap, vctrl moved 4.9 mV in 10 µs
+at ff 125 °C and under 0.03 mV at the other corners.
 
 5. Window comparators
 =====================
@@ -480,7 +508,7 @@ power_uw    26.5             21.9              21.9              32.6           
 
 The supply power of the pfd and the pump is given below, from separate
 supplies in the pfd bench (code 1, 50 MHz). The window comparators' power is in
-section 6.3. The filter draws only its 21 µA ladder current while preset is
+section 6.3. The filter draws only its 20 µA ladder current while preset is
 high. At typical the three blocks take 283 µW.
 
 ========================  ===============  ================  ================  ================  ================  ================
@@ -724,7 +752,7 @@ The points below are measured and not met, or not yet covered.
 - The buffer can source or sink only about 15 µA. During long one-sided
   pulses in acquisition vbuf leaves out, and the next few pulses carry the
   charge-sharing error of section 3.5 until it recovers.
-- The window thresholds and the preset tap are ratios of vdd, so they move by
-  ±5 % with the supply (0.476 and 1.140 V at 1.71 V).
+- The window thresholds and the preset taps are ratios of vdd, so they move by
+  ±5 % with the supply (thresholds 0.476 and 1.140 V at 1.71 V).
 - No signoff bench of its own covers the filter, and no block here is run
   with the passives at the corner opposite to the transistors.

@@ -92,8 +92,10 @@ exactly 16 oscillator edges.
 
 The table below gives each block's supply power beside the plan's budget at
 800 MHz and typical. The figures are from ``signoff sim signoff/lumphase.toml
-power --corner tt_027C_1v80 -j 1`` at commit 6fa634a, on the schematic with
-estimated wire loads.
+power --corner tt_027C_1v80`` at commit f18c92b, with the filter's two-tap
+preset ladder, on the schematic with estimated wire loads. Every block's
+figure is the same to the digits shown as in the run of 6fa634a, with the
+one-tap ladder.
 
 ==========================  ============  ============
 Block                       Budget (mW)   Power (mW)
@@ -135,13 +137,14 @@ dtc_code                    102
 cycles, run_cycles          2, 3
 count_min, count_max        16, 16
 locked                      1
-phase_err_first_ps          -16.4
-phase_err_last_ps           -11.0
-vctrl_move_mv               -0.13
+phase_err_first_ps          -14.0
+phase_err_last_ps           -9.3
+vctrl_move_mv               -0.08
 ==========================  ==================
 
 The bench before these cuts (commit b298208, run the same way on the same
-day) gave 5.0183 mW, against 5.0179 mW now. The ring moved by 0.3 µW, the pfd
+day) gave 5.0183 mW, against 5.0179 mW in the run of 6fa634a (5.0181 mW at
+f18c92b). The ring moved by 0.3 µW, the pfd
 by 0.1 µW and the mmd by 0.15 µW. The quadratic through three points puts the
 crossing at 0.80010 V where the cubic through five put it at 0.80059 V, so the
 snapshot runs 0.5 mV lower, but the scaled point is the same within 0.01 mV.

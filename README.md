@@ -41,7 +41,11 @@ of every other bench are unchanged between the two runs. Transistor figures are 
 schematic, with junction areas and estimated wire loads, because nothing is
 drawn or extracted yet. Model figures come from the model fitted at each corner
 by the model bench's own block runs, and every one of them is an estimate of
-the model, not a simulation of the transistors.
+the model, not a simulation of the transistors. The rows marked "run of
+f18c92b" were printed by `signoff sim signoff/lumphase.toml model --corner C`
+at that commit at all five corners, with the filter's two-tap preset ladder,
+so that the model counts the pump code at the taps that the analog top has
+and picks the code that the chip picks.
 
 | Row | Limit | Worst figure (corner) | Bench | Source | State |
 |---|---|---|---|---|---|
@@ -52,22 +56,23 @@ the model, not a simulation of the transistors.
 | phase_spacing | ≤ 3 deg | 9.81 deg (ss_n40C_1v71); 8.34 (tt), 8.47 (ss_125C_1v71), 7.85 (ff_n40C_1v89), 6.55 (ff_125C_1v89), read once steady | startup | transistors | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners, and N, N+1 alternating 7 of 7 | divider | transistors | met |
-| jitter | ≤ 15 ps | 36.8 ps (ss_n40C_1v71); 20.6 to 36.8 ps, with the ring's own noise measured | model | model | open |
-| spur_533 | ≤ -30 dBc | -59.4 dBc (ff_125C_1v89) | model | model | met |
-| spur_667 | ≤ -30 dBc | -54.3 dBc (ff_n40C_1v89) | model | model | met |
-| spur_701 | ≤ -30 dBc | -45.6 dBc (ff_n40C_1v89); -51.2 to -56.6 dBc elsewhere | model | model | met |
-| bandwidth_low | ≥ 1 MHz | 0.843 MHz (ss_n40C_1v71); 1.21 to 1.37 MHz elsewhere | model | model | open |
-| bandwidth_high | ≤ 4 MHz | 2.90 MHz (ff_n40C_1v89) | model | model | met |
-| phase_margin | ≥ 50 deg | 43.3 deg (ss_n40C_1v71); 45.6 to 48.8 deg elsewhere | model | model | open |
-| ramp_lock | 0 | 0 at five corners | model | model | met |
-| ramp_dtc_gain | ≤ 5 % | 1.78 % (ss_125C_1v71) | model | model | met |
+| jitter | ≤ 15 ps | 36.8 ps (ss_n40C_1v71); 20.1 to 36.8 ps, with the ring's own noise measured | model, run of f18c92b | model | open |
+| spur_533 | ≤ -30 dBc | -59.4 dBc (ss_n40C_1v71) | model, run of f18c92b | model | met |
+| spur_667 | ≤ -30 dBc | -55.4 dBc (ff_n40C_1v89) | model, run of f18c92b | model | met |
+| spur_701 | ≤ -30 dBc | -45.9 dBc (ff_n40C_1v89); -50.5 to -56.2 dBc elsewhere | model, run of f18c92b | model | met |
+| bandwidth_low | ≥ 1 MHz | 1.063 MHz (ss_n40C_1v71); 1.21 to 1.51 MHz elsewhere | model, run of f18c92b | model | met |
+| bandwidth_high | ≤ 4 MHz | 3.07 MHz (ff_n40C_1v89) | model, run of f18c92b | model | met |
+| phase_margin | ≥ 50 deg | 43.3 deg (ss_n40C_1v71); 45.6 to 48.3 deg elsewhere | model, run of f18c92b | model | open |
+| ramp_lock | 0 | 0 at five corners | model, run of f18c92b | model | met |
+| ramp_dtc_gain | ≤ 5 % | 1.86 % (ss_125C_1v71) | model, run of f18c92b | model | met |
 | lock_typical | 1 | 1 (tt_027C_1v80) | loop | transistors, two runs, CI run of add679a | met |
 | lock_corners | 1 | 1 at five corners | loop | transistors, two runs, CI run of add679a | met |
 | model_agreement | ≤ 20 % | 6.71 % (ss_n40C_1v71); 3.01 (tt), 4.12 (ss_125C_1v71), 1.90 (ff_n40C_1v89), 1.14 (ff_125C_1v89), CI run of add679a | loop | model against transistors | met |
 | power | ≤ 22 mW | 5.02 mW (tt_027C_1v80) | power | transistors | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 9, 0 | 0 failures of 40 cases, 0 unknown outputs | logic | RTL against the model | met |
 | flow rows | | flow not built | | | open |
-| pfd_trim_range (project row) | ≥ 0 ps | 37.0 ps of range to spare (ss_n40C_1v71), every sample at five corners | model | transistors | met |
+| pump_taps (project row) | 10.56 to 11.67 % of vdd | 10.95 % (ss_125C_1v71); 10.95 to 10.98 % at five corners, run of 87a3db1 | taps | transistors | met |
+| pfd_trim_range (project row) | ≥ 0 ps | 36.1 ps of range to spare (ss_n40C_1v71), every sample at five corners | model, run of f18c92b | transistors | met |
 | ring_range_high (ring configuration) | ≥ 800 MHz | 899.6 MHz, from the CI run of 585c615 (the ring is unchanged) on the schematic (ss_125C_1v71) | ring | transistors | open until drawn |
 
 The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is
@@ -93,7 +98,9 @@ row is listed with its reason in `signoff/pending`, and each design failure in
 The project's own rows hold cases found in the design reviews: N and N+1
 alternating on successive divider cycles, the sign polarity for both edge
 orders, the phase order of the buffered outputs, the modulator's sequence
-inside ngspice, the trim's range against every sample's raw offset, the sign
+inside ngspice, the span between the two preset ladder taps that the pump
+code is counted at, read at the analog top's pins, the trim's range against
+every sample's raw offset, the sign
 with the trim stepped 0.5 ns after the divider edge, and 20-sample rows of the
 arbiter's raw offset and sign polarity at trim mid-code and of the window
 comparators' trip points. The raw-offset rows are listed misses, because the
@@ -112,9 +119,12 @@ tests/cases doc/tuning_curves.png`, and
 typical set with the ring's noise measured (`tests/cases/model_tt_027C_1v80_ring.json`).
 The fitted sets in `tests/cases/` were copied from the CI run of cf4cd2e by
 `python3 -m lumphase.model.cases`, and the ring set was written from them by
-`tools/ring_noise_run.py`. The circuits of the fitted sets have not changed
-since, and the CI run of 6d2e9d6 printed the same tuning and model figures
-apart from the jitter, which now carries the measured ring noise.
+`tools/ring_noise_run.py`. Their preset taps were then written from the taps
+bench's run of 87a3db1 on the analog top by `python3 -m lumphase.model.cases
+--taps`. Apart from the filter's preset ladder, the circuits of the fitted
+sets have not changed since, and the CI run of 6d2e9d6 printed the same
+tuning and model figures apart from the jitter, which now carries the
+measured ring noise.
 
 ### 2.1 Closed loop
 
