@@ -515,8 +515,9 @@ starving-gate switches. They are not taken up yet, and their rows stay in
    * - Y9
      - The fault that must move a model row reruns the model bench at five
        corners, 33 to 41 core-minutes a corner.
-     - Not fixed. The model bench still costs 37 to 64 core-minutes a
-       corner, with the arbiter's twenty samples (43 %) and the ring's lag,
+     - Not fixed. The model bench still costs 29 to 36 core-minutes a
+       corner (CI run of f7f4f0a), with the arbiter's twenty samples (36 to
+       44 %) and the ring's lag,
        sweeps, ISF and noise runs set by the present bias path's 5 to 21 ns
        lag. A bench of its own for bandwidth_low, bandwidth_high and
        phase_margin (lag, first stretch, corner sweep, pump, filter and

@@ -41,11 +41,12 @@ of every other bench are unchanged between the two runs. Transistor figures are 
 schematic, with junction areas and estimated wire loads, because nothing is
 drawn or extracted yet. Model figures come from the model fitted at each corner
 by the model bench's own block runs, and every one of them is an estimate of
-the model, not a simulation of the transistors. The rows marked "run of
-f18c92b" were printed by `signoff sim signoff/lumphase.toml model --corner C`
-at that commit at all five corners, with the filter's two-tap preset ladder,
-so that the model counts the pump code at the taps that the analog top has
-and picks the code that the chip picks.
+the model, not a simulation of the transistors. The rows marked "CI run of
+f7f4f0a" were printed by the whole CI run of that commit, with the filter's
+two-tap preset ladder and the top's preset_hi pin, so that the model counts
+the pump code at the taps that the analog top has and picks the code that the
+chip picks. The model bench run by `signoff sim` at f18c92b at all five
+corners printed the same model figures.
 
 | Row | Limit | Worst figure (corner) | Bench | Source | State |
 |---|---|---|---|---|---|
@@ -56,23 +57,23 @@ and picks the code that the chip picks.
 | phase_spacing | ≤ 3 deg | 9.81 deg (ss_n40C_1v71); 8.34 (tt), 8.47 (ss_125C_1v71), 7.85 (ff_n40C_1v89), 6.55 (ff_125C_1v89), read once steady | startup | transistors | open |
 | dtc_range | ≥ 2.2 ns | 2.781 ns (ff_125C_1v89) | dtc | transistors | met |
 | divider_ratios | 8 | 8 at five corners, and N, N+1 alternating 7 of 7 | divider | transistors | met |
-| jitter | ≤ 15 ps | 36.8 ps (ss_n40C_1v71); 20.1 to 36.8 ps, with the ring's own noise measured | model, run of f18c92b | model | open |
-| spur_533 | ≤ -30 dBc | -59.4 dBc (ss_n40C_1v71) | model, run of f18c92b | model | met |
-| spur_667 | ≤ -30 dBc | -55.4 dBc (ff_n40C_1v89) | model, run of f18c92b | model | met |
-| spur_701 | ≤ -30 dBc | -45.9 dBc (ff_n40C_1v89); -50.5 to -56.2 dBc elsewhere | model, run of f18c92b | model | met |
-| bandwidth_low | ≥ 1 MHz | 1.063 MHz (ss_n40C_1v71); 1.21 to 1.51 MHz elsewhere | model, run of f18c92b | model | met |
-| bandwidth_high | ≤ 4 MHz | 3.07 MHz (ff_n40C_1v89) | model, run of f18c92b | model | met |
-| phase_margin | ≥ 50 deg | 43.3 deg (ss_n40C_1v71); 45.6 to 48.3 deg elsewhere | model, run of f18c92b | model | open |
-| ramp_lock | 0 | 0 at five corners | model, run of f18c92b | model | met |
-| ramp_dtc_gain | ≤ 5 % | 1.86 % (ss_125C_1v71) | model, run of f18c92b | model | met |
-| lock_typical | 1 | 1 (tt_027C_1v80) | loop | transistors, two runs, CI run of add679a | met |
-| lock_corners | 1 | 1 at five corners | loop | transistors, two runs, CI run of add679a | met |
-| model_agreement | ≤ 20 % | 6.71 % (ss_n40C_1v71); 3.01 (tt), 4.12 (ss_125C_1v71), 1.90 (ff_n40C_1v89), 1.14 (ff_125C_1v89), CI run of add679a | loop | model against transistors | met |
+| jitter | ≤ 15 ps | 36.8 ps (ss_n40C_1v71); 20.1 to 36.8 ps, with the ring's own noise measured | model, CI run of f7f4f0a | model | open |
+| spur_533 | ≤ -30 dBc | -59.4 dBc (ss_n40C_1v71) | model, CI run of f7f4f0a | model | met |
+| spur_667 | ≤ -30 dBc | -55.4 dBc (ff_n40C_1v89) | model, CI run of f7f4f0a | model | met |
+| spur_701 | ≤ -30 dBc | -45.9 dBc (ff_n40C_1v89); -50.5 to -56.2 dBc elsewhere | model, CI run of f7f4f0a | model | met |
+| bandwidth_low | ≥ 1 MHz | 1.063 MHz (ss_n40C_1v71); 1.21 to 1.51 MHz elsewhere | model, CI run of f7f4f0a | model | met |
+| bandwidth_high | ≤ 4 MHz | 3.07 MHz (ff_n40C_1v89) | model, CI run of f7f4f0a | model | met |
+| phase_margin | ≥ 50 deg | 43.3 deg (ss_n40C_1v71); 45.6 to 48.3 deg elsewhere | model, CI run of f7f4f0a | model | open |
+| ramp_lock | 0 | 0 at five corners | model, CI run of f7f4f0a | model | met |
+| ramp_dtc_gain | ≤ 5 % | 1.86 % (ss_125C_1v71) | model, CI run of f7f4f0a | model | met |
+| lock_typical | 1 | 1 (tt_027C_1v80) | loop | transistors, two runs, CI run of f7f4f0a | met |
+| lock_corners | 1 | 1 at five corners | loop | transistors, two runs, CI run of f7f4f0a | met |
+| model_agreement | ≤ 20 % | 6.72 % (ss_n40C_1v71); 3.02 (tt), 4.19 (ss_125C_1v71), 1.79 (ff_n40C_1v89), 0.93 (ff_125C_1v89), CI run of f7f4f0a | loop | model against transistors | met |
 | power | ≤ 22 mW | 5.02 mW (tt_027C_1v80) | power | transistors | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 9, 0 | 0 failures of 40 cases, 0 unknown outputs | logic | RTL against the model | met |
 | flow rows | | flow not built | | | open |
-| pump_taps (project row) | 10.56 to 11.67 % of vdd | 10.95 % (ss_125C_1v71); 10.95 to 10.98 % at five corners, run of 87a3db1 | taps | transistors | met |
-| pfd_trim_range (project row) | ≥ 0 ps | 36.1 ps of range to spare (ss_n40C_1v71), every sample at five corners | model, run of f18c92b | transistors | met |
+| pump_taps (project row) | 10.56 to 11.67 % of vdd | 10.95 % (ss_125C_1v71); 10.95 to 10.98 % at five corners, CI run of f7f4f0a | taps | transistors | met |
+| pfd_trim_range (project row) | ≥ 0 ps | 36.1 ps of range to spare (ss_n40C_1v71), every sample at five corners | model, CI run of f7f4f0a | transistors | met |
 | ring_range_high (ring configuration) | ≥ 800 MHz | 899.6 MHz, from the CI run of 585c615 (the ring is unchanged) on the schematic (ss_125C_1v71) | ring | transistors | open until drawn |
 
 The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is
@@ -160,9 +161,9 @@ run of d263abe).
 
 ### 2.2 Run time
 
-The CI run of add679a took 101.7 minutes on 8 cores and 768 core-minutes with the planted logic fault, against the budget of 50 minutes and 320 core-minutes, which is not met (`ci_time` in `signoff/pending`). The loop bench costs 51 to 62 core-minutes a corner, the model bench 37 to 64 and the start-up bench 17 to 32. The benches ran about 1.5 times slower per time point on that machine than in the CI run of cf4cd2e, so the earlier runs' 89 to 102 minutes are not comparable one for one. The core-minutes of every bench, with the sub-run profile of each command bench, are in `doc/bench_times.rst`.
+The CI run of f7f4f0a took 71.6 minutes on 8 cores and 525.8 core-minutes with the planted logic fault, against the budget of 50 minutes and 320 core-minutes, which is not met (`ci_time` in `signoff/pending`). The loop bench costs 30 to 40 core-minutes a corner, the model bench 29 to 36 and the start-up bench 14 to 29. The same benches took 0.6 to 0.9 of the core-minutes of the CI run of add679a (101.7 minutes, 768 core-minutes), mostly because that machine ran slower, so the two runs are not comparable one for one. The core-minutes of every bench, with the sub-run profile of each command bench, are in `doc/bench_times.rst`.
 
-In that run the loop bench's transistor run judged ten reference cycles after a lead-in of two, from a settling run with a behavioural DTC, and it compared every node of its first time point with the snapshot (largest difference 0.17 to 0.51 mV, no node carried). The open-top runs now run at trtol 1 as the transistor run does, which removed the 457 to 881 ppm offset of its ring and brought model_agreement from 7.8 to 34.6 % down to 1.1 to 6.7 %. The tuning bench failed at tt_027C_1v80 in that run with a version that read each band's period on a first stretch, and it is back on its period estimate (`doc/failures.rst`); its figures above are those of the CI run of 6d2e9d6 and of a run of the restored bench at tt, which printed 82.18 % overlap and 1232.1 MHz at the top.
+In the CI run of add679a the loop bench's transistor run judged ten reference cycles after a lead-in of two, from a settling run with a behavioural DTC, and it compared every node of its first time point with the snapshot (largest difference 0.17 to 0.51 mV, no node carried). The open-top runs now run at trtol 1 as the transistor run does, which removed the 457 to 881 ppm offset of its ring and brought model_agreement from 7.8 to 34.6 % down to 1.1 to 6.7 %. The tuning bench failed at tt_027C_1v80 in that run with a version that read each band's period on a first stretch, and it is back on its period estimate (`doc/failures.rst`); its figures above are those of the CI run of 6d2e9d6 and of a run of the restored bench at tt, which printed 82.18 % overlap and 1232.1 MHz at the top.
 
 ## 3. Use
 
