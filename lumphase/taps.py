@@ -29,6 +29,7 @@ from lumphase.channel import DEFAULT_CHANNEL, fit_divider
 from lumphase.corner import ROOT, BenchError, Corner, figure, ngspice, render
 from lumphase.model import operating
 from lumphase.model import params as model_params
+from lumphase.model.runs import echo_values
 from lumphase.model.tables import Tables
 
 TEMPLATE = ROOT / "benches" / "taps" / "taps.sp"
@@ -94,16 +95,9 @@ def read_taps(corner):
                              "VDD": f"{corner.vdd:g}"})
     ngspice(corner, "taps", text)
     log = (corner.directory / "taps.log").read_text(errors="replace")
-    values = {}
-    for key in ("tap_lower_v", "tap_upper_v"):
-        found = re.findall(rf"^{key} = (\S+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise BenchError(f"taps.log: {len(found)} lines of {key}, one expected")
-        try:
-            values[key] = float(found[0])
-        except ValueError:
-            raise BenchError(f"taps.log: {key} = {found[0]} is not a number") from None
-    return values["tap_lower_v"], values["tap_upper_v"]
+    lower, = echo_values(log, "tap_lower_v", 1)
+    upper, = echo_values(log, "tap_upper_v", 1)
+    return lower, upper
 
 
 def pump_point(corner_name, lower, upper):
