@@ -171,6 +171,16 @@ ladder with a switched tap at 17 and at 21 units (10.95 to 10.98 % of vdd
 apart, run of 87a3db1). The model bench reads both taps from the ladder at
 each corner, and the sets in tests/cases carry the taps bench's figures.
 
+**Taps bench without a converging operating point.** The first taps bench
+took a plain .op of the whole analog top. At ff_n40C_1v89 gmin stepping had
+not converged after five minutes, because the mmd's dynamic and keeper nodes
+have no unique operating point with the ring at rest. A run from zero (uic)
+settled at ff -40 C, but at ff 125 C it took over six minutes even from an
+operating point. The bench now holds the mmd at its fitted state with .ic
+through the operating point of a 2 ps transient, as the loop decks do, and
+reads each tap at time 0 (0.7 to 2.0 core-minutes a corner in the CI run of
+f7f4f0a).
+
 1.5 DTC
 -------
 
